@@ -1,0 +1,458 @@
+"""Liberty from the fitted models: one file per cell and corner, merged per corner.
+
+Every file is built as liberty-parser groups (`Group`, `Attribute`, tables by
+`array_to_strings`) and serialised by liberty-parser (`str(group)`); the same
+package reads the files back (`merge`, `read_cell`, `read_tables`).
+
+Units are the header's: tables index `input_net_transition` (index_1, time
+unit, ns) by `total_output_net_capacitance` (index_2, load unit, pF); values
+are in the time unit and keep their sign (delays go negative at small loads
+and slow inputs). `array_to_strings` writes table numbers with 6 decimals of
+the unit (1 fs, 1 aF); scalar attributes (area, capacitances, PVT) are written
+with Python's shortest round-trip form.
+
+Generator facts go in the library-level `comment` attribute (liberty-parser
+keeps no /* */ comments). A corner whose temperature lies outside -40 C to
+125 C gets an `extrapolation` line in that comment.
+"""
+from __future__ import annotations
+
+import hashlib
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group, array_to_strings
+
+from dolem.table import TableError, check
+
+THRESHOLDS = tuple(f"{kind}_pct_{edge}" for kind in (
+    "input_threshold", "output_threshold", "slew_lower_threshold", "slew_upper_threshold")
+    for edge in ("rise", "fall"))
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+TEMP_RANGE_C = (-40.0, 125.0)
+
+
+class LibertyError(Exception):
+    """A Liberty file or view that can't be written, read or merged."""
+
+
+@dataclass
+class Table:
+    index_1: list[float]  # input_net_transition, time unit (ns)
+    index_2: list[float]  # total_output_net_capacitance, load unit (pF)
+    values: list[list[float]]  # time unit (ns), values[i][j] at index_1[i], index_2[j]
+
+
+@dataclass
+class Arc:
+    related_pin: str
+    timing_sense: str  # positive_unate, negative_unate, non_unate
+    cell_rise: Table | None = None
+    rise_transition: Table | None = None
+    cell_fall: Table | None = None
+    fall_transition: Table | None = None
+    timing_type: str = "combinational"
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str  # input, output
+    capacitance: float | None = None  # pF
+    rise_capacitance: float | None = None
+    fall_capacitance: float | None = None
+    function: str | None = None
+    max_capacitance: float | None = None  # pF
+    arcs: tuple[Arc, ...] = ()
+    related_power_pin: str | None = None
+    related_ground_pin: str | None = None
+
+
+@dataclass
+class PgPin:
+    name: str
+    voltage_name: str
+    pg_type: str  # primary_power, primary_ground, nwell, pwell
+
+
+@dataclass
+class CellView:
+    name: str
+    area: float  # um^2
+    pg_pins: tuple[PgPin, ...]
+    pins: tuple[Pin, ...]
+    comment: str = ""  # for reports; not written: Liberty has no cell-level comment
+
+
+@dataclass
+class HeaderView:
+    library_name: str
+    corner_name: str
+    process: float
+    voltage: float  # V
+    temperature: float  # C
+    time_unit: str  # "1ns"
+    voltage_unit: str  # "1V"
+    capacitive_load_unit: tuple[float, str]  # (1, "pf")
+    thresholds: dict[str, float]  # the eight *_pct_* attributes, percent
+    slew_derate_from_library: float
+    voltage_map: dict[str, float]
+    comment: tuple[str, ...] = ()  # generator, run
+    current_unit: str | None = None  # "1mA"
+
+
+def _q(s: str) -> EscapedString:
+    if '"' in s or "\n" in s:
+        raise LibertyError(f"string {s!r} holds a quote or newline")
+    return EscapedString(s)
+
+
+def _num(x, what: str) -> float:
+    try:
+        v = float(x)
+    except (TypeError, ValueError):
+        raise LibertyError(f"{what}: {x!r} is not a number") from None
+    if not np.isfinite(v):
+        raise LibertyError(f"{what}: {v} is not finite")
+    return v
+
+
+def extrapolated(temperature: float) -> bool:
+    """True when the temperature lies outside -40 C to 125 C (ends inside)."""
+    return not (TEMP_RANGE_C[0] <= temperature <= TEMP_RANGE_C[1])
+
+
+def comment_lines(header: HeaderView) -> list[str]:
+    lines = list(header.comment)
+    if extrapolated(header.temperature):
+        lines.append(f"extrapolation: corner {header.corner_name} at {header.temperature:g} C lies "
+                     f"outside {TEMP_RANGE_C[0]:g} C to {TEMP_RANGE_C[1]:g} C")
+    return lines
+
+
+def _table_strings(t: Table, what: str):
+    try:
+        i1, i2, v = check(t.index_1, t.index_2, t.values)
+    except TableError as e:
+        raise LibertyError(f"{what}: {e}") from None
+    return array_to_strings(i1), array_to_strings(i2), array_to_strings(v)
+
+
+def template_name(t: Table) -> str:
+    """lu_table_template name from the index sizes and a hash of the written index."""
+    s1, s2, _ = _table_strings(t, "template")
+    h = hashlib.sha1(("|".join(s1) + "/" + "|".join(s2)).encode()).hexdigest()[:8]
+    return f"dolem_{len(t.index_1)}x{len(t.index_2)}_{h}"
+
+
+def _template_group(t: Table) -> Group:
+    s1, s2, _ = _table_strings(t, "template")
+    return Group("lu_table_template", [template_name(t)], attributes=[
+        Attribute("variable_1", "input_net_transition"),
+        Attribute("variable_2", "total_output_net_capacitance"),
+        Attribute("index_1", [EscapedString(s) for s in s1]),
+        Attribute("index_2", [EscapedString(s) for s in s2]),
+    ])
+
+
+def _table_group(kind: str, t: Table, what: str) -> Group:
+    s1, s2, sv = _table_strings(t, what)
+    return Group(kind, [template_name(t)], attributes=[
+        Attribute("index_1", [EscapedString(s) for s in s1]),
+        Attribute("index_2", [EscapedString(s) for s in s2]),
+        Attribute("values", [EscapedString(s) for s in sv]),
+    ])
+
+
+def _timing_group(cell: str, pin: str, arc: Arc) -> Group:
+    what = f"{cell} {pin} from {arc.related_pin}"
+    if arc.timing_sense not in SENSES:
+        raise LibertyError(f"{what}: timing_sense {arc.timing_sense!r} is not one of {SENSES}")
+    if arc.timing_type != "combinational":
+        raise LibertyError(f"{what}: timing_type {arc.timing_type!r}; only combinational is written")
+    tables = [_table_group(k, getattr(arc, k), f"{what} {k}") for k in TABLES
+              if getattr(arc, k) is not None]
+    if not tables:
+        raise LibertyError(f"{what}: arc has no table")
+    return Group("timing", [], attributes=[
+        Attribute("related_pin", _q(arc.related_pin)),
+        Attribute("timing_sense", arc.timing_sense),
+        Attribute("timing_type", arc.timing_type),
+    ], groups=tables)
+
+
+def _pin_group(cell: str, p: Pin) -> Group:
+    what = f"{cell} pin {p.name}"
+    attrs = [Attribute("direction", p.direction)]
+    if p.direction == "input":
+        if p.capacitance is None:
+            raise LibertyError(f"{what}: input pin without capacitance")
+        if p.function is not None or p.arcs:
+            raise LibertyError(f"{what}: input pin with a function or timing arcs")
+        for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            if getattr(p, k) is not None:
+                attrs.append(Attribute(k, _num(getattr(p, k), f"{what} {k}")))
+    elif p.direction == "output":
+        if not p.function:
+            raise LibertyError(f"{what}: output pin without function")
+        attrs.append(Attribute("function", _q(p.function)))
+        if p.max_capacitance is not None:
+            attrs.append(Attribute("max_capacitance", _num(p.max_capacitance, f"{what} max_capacitance")))
+    else:
+        raise LibertyError(f"{what}: direction {p.direction!r}; only input and output are written")
+    for k in ("related_power_pin", "related_ground_pin"):
+        if getattr(p, k) is None:
+            raise LibertyError(f"{what}: no {k}")
+        attrs.append(Attribute(k, _q(getattr(p, k))))
+    related = [a.related_pin for a in p.arcs]
+    if len(set(related)) != len(related):
+        raise LibertyError(f"{what}: two arcs from the same related_pin")
+    return Group("pin", [_q(p.name)], attributes=attrs,
+                 groups=[_timing_group(cell, p.name, a) for a in p.arcs])
+
+
+def cell_group(c: CellView, voltage_map: dict[str, float] | None = None) -> Group:
+    groups = []
+    names = [g.name for g in c.pg_pins] + [p.name for p in c.pins]
+    if len(set(names)) != len(names):
+        raise LibertyError(f"{c.name}: a pin name appears twice: {names}")
+    if not c.pins:
+        raise LibertyError(f"{c.name}: cell without pins")
+    for g in c.pg_pins:
+        if voltage_map is not None and g.voltage_name not in voltage_map:
+            raise LibertyError(f"{c.name} pg_pin {g.name}: voltage_name {g.voltage_name} "
+                               f"is not in the header's voltage_map")
+        groups.append(Group("pg_pin", [_q(g.name)], attributes=[
+            Attribute("voltage_name", _q(g.voltage_name)),
+            Attribute("pg_type", g.pg_type)]))
+    pg = {g.name for g in c.pg_pins}
+    for p in c.pins:
+        for k in ("related_power_pin", "related_ground_pin"):
+            if getattr(p, k) is not None and getattr(p, k) not in pg:
+                raise LibertyError(f"{c.name} pin {p.name}: {k} {getattr(p, k)} is not a pg_pin")
+        groups.append(_pin_group(c.name, p))
+    return Group("cell", [_q(c.name)], attributes=[Attribute("area", _num(c.area, f"{c.name} area"))],
+                 groups=groups)
+
+
+def _header_group(h: HeaderView, templates: list[Group]) -> Group:
+    missing = [k for k in THRESHOLDS if k not in h.thresholds]
+    extra = [k for k in h.thresholds if k not in THRESHOLDS]
+    if missing or extra:
+        raise LibertyError(f"{h.library_name}: thresholds missing {missing}, unknown {extra}")
+    if not h.voltage_map:
+        raise LibertyError(f"{h.library_name}: empty voltage_map")
+    attrs = []
+    lines = comment_lines(h)
+    if lines:
+        attrs.append(Attribute("comment", _q("; ".join(lines))))
+    attrs += [
+        Attribute("delay_model", "table_lookup"),
+        Attribute("time_unit", _q(h.time_unit)),
+        Attribute("voltage_unit", _q(h.voltage_unit)),
+    ]
+    if h.current_unit is not None:
+        attrs.append(Attribute("current_unit", _q(h.current_unit)))
+    value, unit = h.capacitive_load_unit
+    attrs.append(Attribute("capacitive_load_unit", [_num(value, "capacitive_load_unit"), unit]))
+    attrs += [Attribute(k, _num(h.thresholds[k], k)) for k in THRESHOLDS]
+    attrs.append(Attribute("slew_derate_from_library",
+                           _num(h.slew_derate_from_library, "slew_derate_from_library")))
+    attrs += [
+        Attribute("nom_process", _num(h.process, "process")),
+        Attribute("nom_voltage", _num(h.voltage, "voltage")),
+        Attribute("nom_temperature", _num(h.temperature, "temperature")),
+        Attribute("default_operating_conditions", _q(h.corner_name)),
+    ]
+    for k, v in h.voltage_map.items():
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", k):
+            raise LibertyError(f"{h.library_name}: voltage_map name {k!r} is not a plain name")
+        attrs.append(Attribute("voltage_map", [k, _num(v, f"voltage_map {k}")]))
+    oc = Group("operating_conditions", [_q(h.corner_name)], attributes=[
+        Attribute("process", _num(h.process, "process")),
+        Attribute("voltage", _num(h.voltage, "voltage")),
+        Attribute("temperature", _num(h.temperature, "temperature"))])
+    return Group("library", [_q(h.library_name)], attributes=attrs, groups=[oc] + templates)
+
+
+def _tables_of(cells: list[CellView]):
+    for c in cells:
+        for p in c.pins:
+            for a in p.arcs:
+                for k in TABLES:
+                    if getattr(a, k) is not None:
+                        yield getattr(a, k)
+
+
+def library_group(header: HeaderView, cells: list[CellView]) -> Group:
+    names = [c.name for c in cells]
+    if len(set(names)) != len(names):
+        raise LibertyError(f"{header.library_name}: a cell appears twice: {names}")
+    templates = {}
+    cell_groups = [cell_group(c, header.voltage_map) for c in cells]  # checks tables first
+    for t in _tables_of(cells):
+        templates.setdefault(template_name(t), t)
+    lib = _header_group(header, [_template_group(templates[k]) for k in sorted(templates)])
+    lib.groups += cell_groups
+    return lib
+
+
+def write_library(path, header: HeaderView, cells: list[CellView]) -> Path:
+    path = Path(path)
+    text = str(library_group(header, cells)) + "\n"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def read_library(path) -> Group:
+    """The library group of a file; LibertyError naming the file otherwise."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise LibertyError(f"{path}: {e.strerror or e}") from None
+    if not text.strip():
+        raise LibertyError(f"{path}: empty file")
+    try:
+        lib = parse_liberty(text)
+    except Exception as e:  # liberty-parser raises several kinds on bad text
+        raise LibertyError(f"{path}: does not parse: {e}") from None
+    if lib.group_name != "library":
+        raise LibertyError(f"{path}: top group is {lib.group_name}, not library")
+    return lib
+
+
+def _name(v) -> str:
+    return v.value if isinstance(v, EscapedString) else str(v)
+
+
+def merge(paths, header: HeaderView, out_path) -> Path:
+    """Cells of the per-cell files under `header`, sorted by name, into out_path.
+
+    Each file's header (everything but templates and cells) must be the one
+    `header` writes, so a cell from another corner or unit can't slip in."""
+    want = str(_header_group(header, []))
+    cells: dict[str, tuple[Group, Path]] = {}
+    templates: dict[str, Group] = {}
+    paths = [Path(p) for p in paths]
+    if not paths:
+        raise LibertyError(f"{out_path}: nothing to merge")
+    for path in paths:
+        lib = read_library(path)
+        own = lib.get_groups("cell")
+        if not own:
+            raise LibertyError(f"{path}: no cell")
+        rest = [g for g in lib.groups if g.group_name not in ("cell", "lu_table_template")]
+        if str(Group(lib.group_name, lib.args, lib.attributes, rest)) != want:
+            raise LibertyError(f"{path}: header differs from {header.library_name} at {header.corner_name}")
+        for t in lib.get_groups("lu_table_template"):
+            name = _name(t.args[0])
+            if name in templates and str(templates[name]) != str(t):
+                raise LibertyError(f"{path}: lu_table_template {name} differs from an earlier file's")
+            templates[name] = t
+        for c in own:
+            name = _name(c.args[0])
+            if name in cells:
+                raise LibertyError(f"{path}: cell {name} already in {cells[name][1]}")
+            cells[name] = (c, path)
+    lib = _header_group(header, [templates[k] for k in sorted(templates)])
+    lib.groups += [cells[k][0] for k in sorted(cells)]
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(str(lib) + "\n")
+    return out_path
+
+
+def _cell(lib: Group, path, cell: str) -> Group:
+    found = [g for g in lib.get_groups("cell") if _name(g.args[0]) == cell]
+    if len(found) != 1:
+        raise LibertyError(f"{path}: {len(found)} cells named {cell}")
+    return found[0]
+
+
+def _one(g: Group, key: str, path, what: str, need: bool = True):
+    vals = g.get_attributes(key)
+    if len(vals) > 1 or (need and not vals):
+        raise LibertyError(f"{path}: {what}: {len(vals)} {key} attributes")
+    return vals[0] if vals else None
+
+
+def _read_table(g: Group, path, what: str) -> Table:
+    try:
+        i1 = g.get_array("index_1")
+        i2 = g.get_array("index_2")
+        v = g.get_array("values")
+    except Exception as e:
+        raise LibertyError(f"{path}: {what}: table does not read: {e}") from None
+    if i1.shape[0] != 1 or i2.shape[0] != 1:
+        raise LibertyError(f"{path}: {what}: index is not one row")
+    try:
+        i1, i2, v = check(i1[0], i2[0], v)
+    except TableError as e:
+        raise LibertyError(f"{path}: {what}: {e}") from None
+    return Table(i1.tolist(), i2.tolist(), v.tolist())
+
+
+def _read_arc(t: Group, path, what: str) -> Arc:
+    rp = _name(_one(t, "related_pin", path, what))
+    what = f"{what} from {rp}"
+    tables = {}
+    for k in TABLES:
+        gs = t.get_groups(k)
+        if len(gs) > 1:
+            raise LibertyError(f"{path}: {what}: {len(gs)} {k} tables")
+        tables[k] = _read_table(gs[0], path, f"{what} {k}") if gs else None
+    return Arc(rp, _name(_one(t, "timing_sense", path, what)), **tables,
+               timing_type=_name(_one(t, "timing_type", path, what)))
+
+
+def _opt_num(g, key, path, what):
+    v = _one(g, key, path, what, need=False)
+    return None if v is None else _num(v, f"{path}: {what} {key}")
+
+
+def _opt_name(g, key, path, what):
+    v = _one(g, key, path, what, need=False)
+    return None if v is None else _name(v)
+
+
+def read_cell(path, cell: str) -> CellView:
+    """The cell as written: area, pg_pins, pins with their arcs and tables."""
+    c = _cell(read_library(path), path, cell)
+    pg = tuple(PgPin(_name(g.args[0]), _name(_one(g, "voltage_name", path, cell)),
+                     _name(_one(g, "pg_type", path, cell))) for g in c.get_groups("pg_pin"))
+    pins = []
+    for g in c.get_groups("pin"):
+        name = _name(g.args[0])
+        what = f"{cell} pin {name}"
+        pins.append(Pin(
+            name=name, direction=_name(_one(g, "direction", path, what)),
+            capacitance=_opt_num(g, "capacitance", path, what),
+            rise_capacitance=_opt_num(g, "rise_capacitance", path, what),
+            fall_capacitance=_opt_num(g, "fall_capacitance", path, what),
+            function=_opt_name(g, "function", path, what),
+            max_capacitance=_opt_num(g, "max_capacitance", path, what),
+            arcs=tuple(_read_arc(t, path, what) for t in g.get_groups("timing")),
+            related_power_pin=_opt_name(g, "related_power_pin", path, what),
+            related_ground_pin=_opt_name(g, "related_ground_pin", path, what)))
+    return CellView(cell, _num(_one(c, "area", path, cell), f"{path}: {cell} area"), pg, tuple(pins))
+
+
+def read_tables(path, cell: str, pin: str, related_pin: str) -> dict[str, Table]:
+    """The tables of one arc by Liberty name (cell_rise, rise_transition, ...)."""
+    c = _cell(read_library(path), path, cell)
+    pins = [g for g in c.get_groups("pin") if _name(g.args[0]) == pin]
+    if len(pins) != 1:
+        raise LibertyError(f"{path}: {cell}: {len(pins)} pins named {pin}")
+    what = f"{cell} pin {pin}"
+    arcs = [t for t in pins[0].get_groups("timing")
+            if _name(_one(t, "related_pin", path, what)) == related_pin]
+    if len(arcs) != 1:
+        raise LibertyError(f"{path}: {what}: {len(arcs)} timing groups from {related_pin}")
+    arc = _read_arc(arcs[0], path, what)
+    return {k: getattr(arc, k) for k in TABLES if getattr(arc, k) is not None}

@@ -1,0 +1,238 @@
+"""Transient points of an arc, their deck, and the delays and transitions measured.
+
+Input: a straight ramp whose time between the header's slew thresholds, times
+slew_derate_from_library, equals the index slew. Delay: from the input's
+input_threshold_pct_* crossing to the output's output_threshold_pct_*
+crossing (negative where the output crosses first). Transition: between
+slew_lower_threshold_pct_* and slew_upper_threshold_pct_* of the output
+edge, divided by the derate. Units: ps, fF, V.
+
+Time step (review R11): the ramp's corners are pwl breakpoints; tmax is 1/20
+of the expected output transition (`expected_transition_ps`), and the run
+stops a margin after the ramp's end sized on that expectation. Every point
+measures the output at the stop time; `settled` checks it within 1 % of the
+rail.
+"""
+from __future__ import annotations
+
+import csv
+import math
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from . import decks, spice
+from .kits import Corner, Library
+
+T0_PS = 10.0  # ramp start: the circuit sits at its DC operating point before
+SETTLE_FRACTION = 0.01  # of the supply, at the stop time
+STEPS_PER_TRANSITION = 20
+STOP_TRANSITIONS = 8.0  # stop = ramp end + this many expected output transitions
+
+# On-resistance times width of one device, kohm*um, per library and process: an
+# order-of-magnitude figure that sizes the time step and the stop time only;
+# a wrong figure shows in the half-step check and in failed measures, never in
+# a value. Read off this project's first inv_1 runs at 10 ps, 300 fF (see
+# reports of the tt corner); the other processes scaled from it.
+R_ON_KOHM_UM = {
+    ("sky130_fd_sc_hd", "tt"): {"n": 2.0, "p": 7.5},
+    ("sky130_fd_sc_hd", "ff"): {"n": 1.4, "p": 5.0},
+    ("sky130_fd_sc_hd", "ss"): {"n": 3.2, "p": 12.0},
+}
+C_DRAIN_FF_PER_UM = 1.0  # drain capacitance per um of width on the output, for the estimate only
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One arc in one side state: a switching input, an output and its edge."""
+
+    pin: str
+    out: str
+    out_edge: str  # rise | fall
+    in_edge: str  # rise | fall
+    state: tuple  # ((pin, 0|1), ...) side inputs, in port order
+
+    @property
+    def key(self) -> str:
+        bits = "".join(f"{p}{v}" for p, v in self.state) or "none"
+        return f"{self.pin}-{self.out}-{self.out_edge}-{bits}"
+
+
+@dataclass(frozen=True)
+class Point:
+    arc: Arc
+    slew_ps: float
+    load_fF: float
+    role: str  # fit | heldout | sweep | halfstep
+    tmax_ps: float
+    tstop_ps: float
+
+    @property
+    def id(self) -> str:
+        return f"{self.arc.key}_{self.role}_{self.slew_ps:.6g}_{self.load_fF:.6g}".replace(".", "p")
+
+
+@dataclass
+class Result:
+    arc: str
+    pin: str
+    out: str
+    out_edge: str
+    in_edge: str
+    state: str
+    role: str
+    slew_ps: float
+    load_fF: float
+    delay_ps: float
+    transition_ps: float
+    v_end: float
+    tmax_ps: float
+    tstop_ps: float
+
+
+def expected_transition_ps(lib: Library, corner: Corner, w_eq_um: float, w_drain_um: float,
+                           edge: str, load_fF: float, slew_ps: float) -> float:
+    """Order-of-magnitude output transition: ln(4) R C for a step, or the input's share when slower."""
+    r = R_ON_KOHM_UM[(lib.name, corner.process)]["p" if edge == "rise" else "n"] / w_eq_um
+    step = math.log(4.0) * r * (load_fF + C_DRAIN_FF_PER_UM * w_drain_um)  # kohm * fF = ps
+    return max(step, 0.1 * slew_ps, 1.0)
+
+
+def point(lib, corner, arc: Arc, slew_ps, load_fF, role, w_eq_um, w_drain_um, step_scale=1.0) -> Point:
+    est = expected_transition_ps(lib, corner, w_eq_um, w_drain_um, arc.out_edge, load_fF, slew_ps)
+    tmax = est / STEPS_PER_TRANSITION * step_scale
+    ramp = ramp_ps(slew_ps, None, arc.in_edge)
+    tstop = T0_PS + ramp + STOP_TRANSITIONS * est
+    return Point(arc, float(slew_ps), float(load_fF), role, tmax, tstop)
+
+
+def ramp_ps(slew_ps: float, header, edge: str) -> float:
+    """0-100 % time of the input ramp whose threshold-to-threshold time is slew * derate."""
+    if header is None:
+        return slew_ps / 0.6  # for the stop time only; the deck uses the header
+    lo = getattr(header, f"slew_lower_threshold_pct_{edge}")
+    hi = getattr(header, f"slew_upper_threshold_pct_{edge}")
+    return slew_ps * header.slew_derate_from_library / ((hi - lo) / 100.0)
+
+
+def _wave(v0: float, v1: float, t0: float, ramp: float) -> str:
+    return f"0 {v0:.6g} {t0:.6g}p {v0:.6g} {t0 + ramp:.9g}p {v1:.6g}"
+
+
+def deck_points(points: list[Point], inputs: list[str], header, vdd: float) -> list[dict]:
+    """Per point: the pwl waves of every input and the .meas lines."""
+    out = []
+    for p in points:
+        a = p.arc
+        ramp = ramp_ps(p.slew_ps, header, a.in_edge)
+        rising = a.in_edge == "rise"
+        state = dict(a.state)
+        waves = []
+        for pin in inputs:
+            if pin == a.pin:
+                waves.append((pin, _wave(0 if rising else vdd, vdd if rising else 0, T0_PS, ramp)))
+            elif pin in state:
+                v = vdd * state[pin]
+                waves.append((pin, f"0 {v:.6g} 1 {v:.6g}"))
+            else:
+                raise MeasureError(f"{a.key}: input {pin} has no side state")
+        th_in = getattr(header, f"input_threshold_pct_{a.in_edge}") / 100 * vdd
+        th_out = getattr(header, f"output_threshold_pct_{a.out_edge}") / 100 * vdd
+        lo = getattr(header, f"slew_lower_threshold_pct_{a.out_edge}") / 100 * vdd
+        hi = getattr(header, f"slew_upper_threshold_pct_{a.out_edge}") / 100 * vdd
+        oe = a.out_edge
+        meas = [
+            f"tin when v({a.pin})={th_in:.6g} {a.in_edge}=1",
+            f"tout when v({a.out})={th_out:.6g} {oe}=1",
+            f"tlo when v({a.out})={lo:.6g} {oe}=1",
+            f"thi when v({a.out})={hi:.6g} {oe}=1",
+            f"vend find v({a.out}) at={p.tstop_ps - p.tmax_ps:.9g}p",
+        ]
+        out.append(dict(id=p.id, waves=waves, load_fF=p.load_fF, tstep_ps=p.tmax_ps,
+                        tstop_ps=p.tstop_ps, tmax_ps=p.tmax_ps, meas=meas))
+    return out
+
+
+MEASURES = ("tin", "tout", "tlo", "thi", "vend")
+
+
+def run_arcs(lib: Library, variant: str, corner: Corner, cell: str, sub, points: list[Point],
+             header, run_dir: Path, name: str = "arcs") -> list[Result]:
+    """Write one deck for all `points` of one cell and corner, run it, and read the results."""
+    from .netlist import rails  # the subcircuit's supply, ground and body ports
+
+    supply, ground, bodies = rails(sub)
+    inputs = sorted({p.arc.pin for p in points} | {s for p in points for s, _ in p.arc.state},
+                    key=sub.ports.index)
+    outs = {p.arc.out for p in points}
+    if len(outs) != 1:
+        raise MeasureError(f"{cell}: one output per deck, got {sorted(outs)}")
+    out = outs.pop()
+    ports = []
+    for port in sub.ports:
+        if port in bodies:
+            ports.append(bodies[port])
+        else:
+            ports.append(port)
+    dp = deck_points(points, inputs, header, corner.vdd)
+    deck = decks.write(
+        run_dir / f"{name}.sp", "arc.sp.j2",
+        cell=cell, corner=corner, library=lib.name, variant=variant,
+        model_lines=lib.model_lines(corner), netlist=str(lib.spice()),
+        supply=supply, ground=ground, vdd=corner.vdd, inputs=inputs, ports=ports,
+        subckt=sub.name, out=out, points=dp,
+    )
+    init = decks.render("spiceinit.j2", lines=lib.spiceinit_lines())
+    text = spice.run(deck, init)
+    got = spice.parse(text, deck, {p.id: MEASURES for p in points})
+    results = []
+    for p in points:
+        m = got[p.id]
+        a = p.arc
+        lo_first = a.out_edge == "rise"
+        trans = (m["thi"] - m["tlo"]) if lo_first else (m["tlo"] - m["thi"])
+        results.append(Result(
+            arc=a.key, pin=a.pin, out=a.out, out_edge=a.out_edge, in_edge=a.in_edge,
+            state="".join(f"{k}{v}" for k, v in a.state), role=p.role,
+            slew_ps=p.slew_ps, load_fF=p.load_fF,
+            delay_ps=(m["tout"] - m["tin"]) * 1e12,
+            transition_ps=trans * 1e12 / header.slew_derate_from_library,
+            v_end=m["vend"], tmax_ps=p.tmax_ps, tstop_ps=p.tstop_ps,
+        ))
+    return results
+
+
+def settled(r: Result, vdd: float) -> bool:
+    """The output sits within 1 % of its final rail at the stop time."""
+    target = vdd if r.out_edge == "rise" else 0.0
+    return abs(r.v_end - target) <= SETTLE_FRACTION * vdd
+
+
+def write_csv(path: Path, results: list[Result]) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as f:
+        w = csv.DictWriter(f, fieldnames=list(Result.__dataclass_fields__))
+        w.writeheader()
+        for r in results:
+            w.writerow(asdict(r))
+
+
+def read_csv(path: Path) -> list[Result]:
+    try:
+        with open(path, newline="") as f:
+            rows = list(csv.DictReader(f))
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no measurements") from None
+    out = []
+    floats = {k for k, v in Result.__dataclass_fields__.items() if v.type in ("float", float)}
+    for n, row in enumerate(rows, 2):
+        try:
+            out.append(Result(**{k: (float(v) if k in floats else v) for k, v in row.items()}))
+        except (TypeError, ValueError) as e:
+            raise MeasureError(f"{path}: line {n}: {e}") from None
+    if not out:
+        raise MeasureError(f"{path}: no measurements")
+    return out

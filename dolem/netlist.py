@@ -1,0 +1,257 @@
+"""Transistor netlists of the kits' cells, and the widths that logical effort needs.
+
+sky130_fd_sc_hd: `X0 D G S B sky130_fd_pr__nfet_01v8 w=650000u l=150000u`, the
+models' `.option scale=1e-6` making 650000u (0.65 in SPICE units) 0.65 um.
+sg13g2_stdcell: `XN0 D G S B sg13_lv_nmos w=740.00n l=130.00n ng=1 ... m=1`,
+metres; w is the total width over the ng fingers (the PSP subcircuit divides
+it by ng), m multiplies it. Widths and lengths here are in um.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
+          "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+# model name -> (kind, um per SPICE unit of w and l)
+MODELS = [
+    (re.compile(r"sky130_fd_pr__(special_)?nfet_\w+"), "n", 1.0),
+    (re.compile(r"sky130_fd_pr__(special_)?pfet_\w+"), "p", 1.0),
+    (re.compile(r"sg13_lv_nmos"), "n", 1e6),
+    (re.compile(r"sg13_lv_pmos"), "p", 1e6),
+]
+SUPPLIES = ("VPWR", "VDD")
+GROUNDS = ("VGND", "VSS")
+BODIES = ("VPB", "VNB")
+
+
+class NetlistError(Exception):
+    """A subcircuit that is missing or garbled, or a width figure that has no answer."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str  # 'n' or 'p'
+    d: str
+    g: str
+    s: str
+    b: str
+    w_um: float  # total width, m and fingers included
+    l_um: float
+    model: str
+
+
+@dataclass(frozen=True)
+class Subckt:
+    name: str
+    ports: tuple
+    devices: tuple
+    source: str = ""  # file it was read from
+
+
+def spice_number(text: str) -> float:
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*",
+                     text.lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
+
+
+def _lines(path: Path):
+    """(line number, text) with `+` continuations joined, comments dropped."""
+    out = []
+    for num, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not out:
+                raise NetlistError(f"{path}:{num}: continuation line with nothing to continue")
+            out[-1] = (out[-1][0], out[-1][1] + " " + line[1:])
+        else:
+            out.append((num, line))
+    return out
+
+
+def _device(path, num, line) -> Device:
+    fields = line.split()
+    nodes = [f for f in fields[1:] if "=" not in f]
+    params = dict(f.lower().split("=", 1) for f in fields[1:] if "=" in f)
+    if len(nodes) != 5 or "w" not in params or "l" not in params:
+        raise NetlistError(f"{path}:{num}: not a 4-terminal device with w and l: {line}")
+    d, g, s, b, model = nodes
+    for pattern, kind, scale in MODELS:
+        if pattern.fullmatch(model):
+            break
+    else:
+        raise NetlistError(f"{path}:{num}: unknown model kind {model!r}")
+    try:
+        w = spice_number(params["w"]) * scale * spice_number(params.get("m", "1"))
+        l = spice_number(params["l"]) * scale
+    except ValueError as e:
+        raise NetlistError(f"{path}:{num}: {e}") from None
+    if w <= 0 or l <= 0:
+        raise NetlistError(f"{path}:{num}: width and length must be positive: {line}")
+    return Device(fields[0], kind, d, g, s, b, w, l, model)
+
+
+def read_subckt(path, name: str) -> Subckt:
+    """The subcircuit `name` of a SPICE file, every device line parsed."""
+    path = Path(path)
+    try:
+        lines = _lines(path)
+    except OSError as e:
+        raise NetlistError(f"{path}: can't read: {e.strerror}") from None
+    ports, devices, start = None, [], None
+    for num, line in lines:
+        word = line.split()[0].lower()
+        if ports is None:
+            if word == ".subckt" and line.split()[1:2] == [name]:
+                ports, start = tuple(line.split()[2:]), num
+            continue
+        if word == ".ends":
+            break
+        if not word.startswith(("x", "m")):
+            raise NetlistError(f"{path}:{num}: unparsed line in {name}: {line}")
+        devices.append(_device(path, num, line))
+    else:
+        if ports is None:
+            raise NetlistError(f"{path}: no subcircuit {name}")
+        raise NetlistError(f"{path}:{start}: {name} has no .ends")
+    if not devices:
+        raise NetlistError(f"{path}:{start}: {name} has no devices")
+    return Subckt(name, ports, tuple(devices), str(path))
+
+
+def rails(sub: Subckt) -> tuple[str, str, tuple]:
+    """(supply, ground, body ports) among the subcircuit's ports."""
+    supply = [p for p in sub.ports if p in SUPPLIES]
+    ground = [p for p in sub.ports if p in GROUNDS]
+    if len(supply) != 1 or len(ground) != 1:
+        raise NetlistError(f"{sub.source}: {sub.name}: ports {sub.ports} lack one supply "
+                           f"({'/'.join(SUPPLIES)}) and one ground ({'/'.join(GROUNDS)})")
+    return supply[0], ground[0], tuple(p for p in sub.ports if p in BODIES)
+
+
+def pin_width(sub: Subckt, pin: str) -> float:
+    """W_pin (um): summed width of the devices gated by `pin`."""
+    w = sum(dev.w_um for dev in sub.devices if dev.g == pin)
+    if w == 0:
+        raise NetlistError(f"{sub.source}: {sub.name}: no device is gated by {pin}")
+    return w
+
+
+def drain_width(sub: Subckt, out: str) -> float:
+    """W_drain,out (um): summed width of the devices with drain or source on `out`."""
+    w = sum(dev.w_um for dev in sub.devices if out in (dev.d, dev.s))
+    if w == 0:
+        raise NetlistError(f"{sub.source}: {sub.name}: no device touches {out}")
+    return w
+
+
+def inverter_gamma(sub: Subckt) -> float:
+    """gamma = W_p / W_n of an inverter (1.00/0.65 for sky130 inv_1)."""
+    wn = sum(dev.w_um for dev in sub.devices if dev.kind == "n")
+    wp = sum(dev.w_um for dev in sub.devices if dev.kind == "p")
+    gates = {dev.g for dev in sub.devices}
+    if wn == 0 or wp == 0 or len(gates) != 1:
+        raise NetlistError(f"{sub.source}: {sub.name}: not an inverter (gates {sorted(gates)})")
+    return wp / wn
+
+
+def conducting_width(sub: Subckt, out: str, edge: str, pin: str, state: dict) -> float:
+    """W_eq (um) of the network that pulls `out` for the output edge.
+
+    fall: the n devices between out and ground, rise: the p devices between
+    out and supply. Devices gated by `pin` are on (the pin at its final
+    value); a side input in `state` (pin -> 0/1) turns an n device on at 1 and
+    a p device on at 0. Each on device is a conductance W; W_eq is the
+    conductance between out and the rail, by node elimination on the
+    network's Laplacian (series and parallel widths follow from it).
+    """
+    if edge not in ("rise", "fall"):
+        raise NetlistError(f"edge {edge!r}: not rise or fall")
+    if pin in state:
+        raise NetlistError(f"{sub.name}: state {state} sets the switching pin {pin}")
+    supply, ground, _ = rails(sub)
+    kind, rail = ("n", ground) if edge == "fall" else ("p", supply)
+    ties = {supply: 1, ground: 0}
+    stop = {supply, ground}
+    # devices of this kind whose channel reaches out without crossing a rail
+    reach, todo, network = {out}, [out], set()
+    same = [dev for dev in sub.devices if dev.kind == kind]
+    while todo:
+        node = todo.pop()
+        for i, dev in enumerate(same):
+            if node in (dev.d, dev.s):
+                network.add(i)
+                for other in (dev.d, dev.s):
+                    if other not in reach and other not in stop:
+                        reach.add(other)
+                        todo.append(other)
+    on = []
+    for i in sorted(network):
+        dev = same[i]
+        if dev.g == pin:
+            on.append(dev)
+            continue
+        if dev.g in state:
+            value = state[dev.g]
+        elif dev.g in ties:
+            value = ties[dev.g]
+        elif dev.g in sub.ports:
+            raise NetlistError(f"{sub.name}: {dev.name} is gated by {dev.g}, not in state {state}")
+        else:
+            raise NetlistError(f"{sub.name}: {dev.name} is gated by internal node {dev.g}: "
+                               "inner stage")
+        if value not in (0, 1):
+            raise NetlistError(f"{sub.name}: state {dev.g}={value!r} is not 0 or 1")
+        if value == (1 if kind == "n" else 0):
+            on.append(dev)
+    weq = _conductance(on, out, rail)
+    if weq == 0:
+        raise NetlistError(f"{sub.name}: no conducting {kind} path from {out} to {rail} "
+                           f"with {pin} switching and {state}")
+    return weq
+
+
+def _conductance(devices, a: str, b: str) -> float:
+    """Conductance between nodes a and b of a network of conductances W."""
+    nodes = {a}
+    grew = True
+    while grew:  # the part of the network connected to a
+        grew = False
+        for dev in devices:
+            if (dev.d in nodes) != (dev.s in nodes):
+                nodes |= {dev.d, dev.s}
+                grew = True
+    if b not in nodes:
+        return 0.0
+    index = {n: i for i, n in enumerate(sorted(nodes))}
+    lap = np.zeros((len(index), len(index)))
+    for dev in devices:
+        if dev.d in nodes and dev.d != dev.s:
+            i, j = index[dev.d], index[dev.s]
+            lap[i, i] += dev.w_um
+            lap[j, j] += dev.w_um
+            lap[i, j] -= dev.w_um
+            lap[j, i] -= dev.w_um
+    # node a at 1, node b at 0, the rest floating: solve, then the current out of a
+    inner = [index[n] for n in sorted(nodes) if n not in (a, b)]
+    ia = index[a]
+    v = np.zeros(len(index))
+    v[ia] = 1.0
+    if inner:
+        v[inner] = np.linalg.solve(lap[np.ix_(inner, inner)], -lap[inner, ia])
+    return float(lap[ia] @ v)
+
+
+def logical_effort(sub: Subckt, out: str, edge: str, pin: str, state: dict, gamma: float) -> float:
+    """g = W_pin / W_ref; fall: W_ref = W_eq,n (1 + gamma), rise: W_eq,p (1 + 1/gamma)."""
+    weq = conducting_width(sub, out, edge, pin, state)
+    wref = weq * (1 + gamma) if edge == "fall" else weq * (1 + 1 / gamma)
+    return pin_width(sub, pin) / wref

@@ -1,0 +1,117 @@
+"""Run one ngspice deck in its own run folder and read its output strictly.
+
+Every line that ngspice prints must be one of the known shapes below; a line
+that is not, a failed `.meas`, an error or warning line, a non-zero exit or a
+point whose measures are missing fails the run with the deck's path.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MEAS = re.compile(rf"^(\w+)\s+=\s+({NUMBER})(?:\s+(?:targ|trig|from|to)=\s*{NUMBER})*\s*$")
+BEGIN = re.compile(r"^DOLEM begin (\S+)$")
+END = re.compile(r"^DOLEM end (\S+)$")
+# Lines ngspice prints on a good run, matched whole.
+KNOWN = [
+    re.compile(p)
+    for p in (
+        r"^$",
+        r"^Note: Compatibility modes selected: [\w ]+$",
+        r"^Circuit: .*$",
+        r"^option SCALE: Scale is set to \S+ for instance and model parameters$",
+        rf"^Doing analysis at TEMP = {NUMBER} and TNOM = {NUMBER}$",
+        r"^Using SPARSE 1\.3 as Direct Linear Solver$",
+        rf"^Reference value :\s+{NUMBER}$",
+        r"^No\. of Data Rows : \d+$",
+        r"^Note: Simulation executed from \.control section$",
+        r"^DOLEM done$",
+    )
+]
+
+
+class SpiceError(Exception):
+    """An ngspice run that failed or printed something this reader does not know."""
+
+
+def run(deck: Path, spiceinit: str, ngspice: str = "ngspice") -> str:
+    """Run `deck` in its own folder with `spiceinit` as that folder's .spiceinit.
+
+    One thread (the deck sets num_threads=1); no time limit. Returns stdout and
+    stderr together, in the order ngspice wrote them, and writes them to
+    <deck>.out beside the deck.
+    """
+    deck = Path(deck).resolve()
+    (deck.parent / ".spiceinit").write_text(spiceinit)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        proc = subprocess.run(
+            [ngspice, "-b", deck.name],
+            cwd=deck.parent,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            env=env,
+        )
+    except FileNotFoundError:
+        raise SpiceError(f"{deck}: {ngspice} is not installed") from None
+    out = proc.stdout
+    deck.with_suffix(".out").write_text(out)
+    if proc.returncode != 0:
+        tail = "\n".join(out.splitlines()[-5:])
+        raise SpiceError(f"{deck}: ngspice exited {proc.returncode}\n{tail}")
+    return out
+
+
+def parse(text: str, deck: Path, expected: dict[str, tuple[str, ...]]) -> dict[str, dict[str, float]]:
+    """Measures per point from ngspice output.
+
+    `expected` maps each point id to the measure names it must give. Returns
+    {point id: {measure: value in seconds or volts}}.
+    """
+    results: dict[str, dict[str, float]] = {}
+    current = None
+    done = False
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        m = BEGIN.match(line)
+        if m:
+            if current is not None:
+                raise SpiceError(f"{deck}: line {n}: point {current} has no end")
+            current = m.group(1)
+            if current not in expected or current in results:
+                raise SpiceError(f"{deck}: line {n}: unexpected point {current}")
+            results[current] = {}
+            continue
+        m = END.match(line)
+        if m:
+            if m.group(1) != current:
+                raise SpiceError(f"{deck}: line {n}: end of {m.group(1)} inside {current}")
+            current = None
+            continue
+        m = MEAS.match(line)
+        if m and current is not None:
+            name, value = m.group(1).lower(), float(m.group(2))
+            if name in results[current]:
+                raise SpiceError(f"{deck}: line {n}: {name} given twice for {current}")
+            results[current][name] = value
+            continue
+        if any(k.match(line) for k in KNOWN):
+            done = done or line == "DOLEM done"
+            continue
+        raise SpiceError(f"{deck}: line {n}: unparsed ngspice output: {raw!r}")
+    if current is not None:
+        raise SpiceError(f"{deck}: point {current} has no end (ngspice stopped early)")
+    if not done:
+        raise SpiceError(f"{deck}: the .control block did not finish")
+    for pid, names in expected.items():
+        got = results.get(pid)
+        if got is None:
+            raise SpiceError(f"{deck}: point {pid} was not run")
+        missing = [k for k in names if k not in got]
+        if missing:
+            raise SpiceError(f"{deck}: point {pid}: measure {', '.join(missing)} failed")
+    return results

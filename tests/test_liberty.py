@@ -1,0 +1,284 @@
+"""Liberty writing, reading back with liberty-parser, merging, and reading by
+OpenSTA and Yosys. Cell names are the kit's; every table value, capacitance
+and area below is made up."""
+import dataclasses
+import shutil
+import subprocess
+
+import pytest
+from liberty.parser import parse_liberty
+
+from dolem.liberty import (THRESHOLDS, Arc, CellView, HeaderView, LibertyError, PgPin, Pin, Table,
+                           library_group, merge, read_cell, read_tables, template_name,
+                           write_library)
+from dolem.table import interpolate
+
+S = [0.01, 0.05, 0.3, 1.5]  # ns
+L = [0.0005, 0.004, 0.03, 0.3]  # pF
+
+
+def table(k, index_1=S, index_2=L):
+    """Made-up values, 6 decimals at most, no two corners equal; one negative."""
+    v = [[round(0.011 + k + 0.1 * i + 1.3 * j + 0.01 * i * j, 6) for j, _ in enumerate(index_2)]
+         for i, _ in enumerate(index_1)]
+    v[-1][0] = round(-0.062 - k, 6)  # slow input, small load
+    return Table(list(index_1), list(index_2), v)
+
+
+def header(temperature=25.0, corner="tt_025C_1v80"):
+    return HeaderView(
+        library_name="dolem_sky130_fd_sc_hd_plain__" + corner, corner_name=corner,
+        process=1.0, voltage=1.8, temperature=temperature, time_unit="1ns", voltage_unit="1V",
+        capacitive_load_unit=(1.0, "pf"),
+        thresholds=dict(zip(THRESHOLDS, [50.0, 50.0, 50.0, 50.0, 20.0, 20.0, 80.0, 80.0])),
+        slew_derate_from_library=1.0,
+        voltage_map={"VPWR": 1.8, "VGND": 0.0, "VPB": 1.8, "VNB": 0.0},
+        comment=("generator: dolem tests", "run: test_liberty"), current_unit="1mA")
+
+
+PG = (PgPin("VGND", "VGND", "primary_ground"), PgPin("VNB", "VNB", "pwell"),
+      PgPin("VPB", "VPB", "nwell"), PgPin("VPWR", "VPWR", "primary_power"))
+
+
+def inp(name, c):
+    return Pin(name, "input", capacitance=c, rise_capacitance=c + 0.0001, fall_capacitance=c - 0.0001,
+               related_power_pin="VPWR", related_ground_pin="VGND")
+
+
+def arc(rp, k, sense="negative_unate", **kw):
+    return Arc(rp, sense, table(k, **kw), table(k + 0.001, **kw), table(k + 0.002, **kw),
+               table(k + 0.003, **kw))
+
+
+INV = CellView("sky130_fd_sc_hd__inv_1", 3.5, PG, (
+    inp("A", 0.0019),
+    Pin("Y", "output", function="(!A)", max_capacitance=0.3, arcs=(arc("A", 0.0),),
+        related_power_pin="VPWR", related_ground_pin="VGND")))
+
+S5 = [0.01, 0.03, 0.1, 0.4, 1.5]
+A21OI = CellView("sky130_fd_sc_hd__a21oi_1", 5.25, PG, (
+    inp("A1", 0.0021), inp("A2", 0.0022), inp("B1", 0.0015),
+    Pin("Y", "output", function="(!A1&!B1) | (!A2&!B1)", max_capacitance=0.25,
+        arcs=(arc("A1", 0.01, index_1=S5), arc("A2", 0.02, index_1=S5), arc("B1", 0.03, index_1=S5)),
+        related_power_pin="VPWR", related_ground_pin="VGND")))
+
+
+def test_round_trip_every_number(tmp_path):
+    p = write_library(tmp_path / "two.lib", header(), [INV, A21OI])
+    assert read_cell(p, INV.name) == INV
+    assert read_cell(p, A21OI.name) == A21OI
+    lib = parse_liberty(p.read_text())
+    assert lib["nom_temperature"] == 25.0 and lib["nom_voltage"] == 1.8
+    assert lib["delay_model"] == "table_lookup"
+    oc = lib.get_group("operating_conditions")
+    assert oc.args[0].value == "tt_025C_1v80" and oc["temperature"] == 25.0
+    assert lib["default_operating_conditions"].value == "tt_025C_1v80"
+    names = [g.args[0] for g in lib.get_groups("lu_table_template")]
+    assert sorted(names) == sorted({template_name(table(0)), template_name(table(0, index_1=S5))})
+    assert len(names) == 2
+
+
+def test_read_tables_and_negative_value(tmp_path):
+    p = write_library(tmp_path / "inv.lib", header(), [INV])
+    t = read_tables(p, INV.name, "Y", "A")
+    assert list(t) == ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    assert t["cell_fall"] == INV.pins[1].arcs[0].cell_fall
+    assert t["cell_rise"].values[-1][0] == -0.062
+    assert '"-0.062000, ' in p.read_text()
+    with pytest.raises(LibertyError, match="0 timing groups from B"):
+        read_tables(p, INV.name, "Y", "B")
+    with pytest.raises(LibertyError, match="0 cells named sky130_fd_sc_hd__inv_2"):
+        read_tables(p, "sky130_fd_sc_hd__inv_2", "Y", "A")
+
+
+def test_half_ps_survives(tmp_path):
+    a = table(0.0)
+    b = dataclasses.replace(a, values=[row[:] for row in a.values])
+    b.values[1][2] = a.values[1][2] + 0.0005  # 0.5 ps
+    c = dataclasses.replace(INV, pins=(INV.pins[0], dataclasses.replace(
+        INV.pins[1], arcs=(Arc("A", "negative_unate", a, a, b, a),))))
+    p = write_library(tmp_path / "h.lib", header(), [c])
+    t = read_tables(p, INV.name, "Y", "A")
+    assert t["cell_fall"].values[1][2] - t["cell_rise"].values[1][2] == pytest.approx(0.0005, abs=1e-9)
+    # a value with more than 6 decimals is written to 1e-6 ns (1 fs)
+    d = dataclasses.replace(a, values=[[x + 1.23e-7 for x in row] for row in a.values])
+    c = dataclasses.replace(c, pins=(c.pins[0], dataclasses.replace(
+        c.pins[1], arcs=(Arc("A", "negative_unate", d, None, None, None),))))
+    p = write_library(tmp_path / "h2.lib", header(), [c])
+    got = read_tables(p, INV.name, "Y", "A")
+    assert list(got) == ["cell_rise"]
+    for r, w in zip(got["cell_rise"].values, d.values):
+        assert r == pytest.approx(w, abs=5e-7)
+
+
+def test_merge_two_files(tmp_path):
+    h = header()
+    a = write_library(tmp_path / "a21oi_1.lib", h, [A21OI])
+    b = write_library(tmp_path / "inv_1.lib", h, [INV])
+    out = merge([b, a], h, tmp_path / "merged.lib")
+    lib = parse_liberty(out.read_text())
+    assert [g.args[0].value for g in lib.get_groups("cell")] == [A21OI.name, INV.name]
+    assert len(lib.get_groups("lu_table_template")) == 2
+    assert read_cell(out, INV.name) == INV and read_cell(out, A21OI.name) == A21OI
+    assert lib["comment"].value == "generator: dolem tests; run: test_liberty"
+
+
+def test_merge_duplicate_cell_fails(tmp_path):
+    h = header()
+    a = write_library(tmp_path / "one.lib", h, [INV])
+    b = write_library(tmp_path / "two.lib", h, [INV])
+    with pytest.raises(LibertyError, match=r"two\.lib: cell sky130_fd_sc_hd__inv_1 already in .*one\.lib"):
+        merge([a, b], h, tmp_path / "m.lib")
+
+
+@pytest.mark.parametrize("text,says", [
+    ("library (x) {\n  cell (a) {\n    area : 1;\n  }\n", "does not parse"),
+    ("", "empty file"),
+    ("cell (a) {\n}\n", "top group is cell"),
+])
+def test_merge_garbled_file_fails(tmp_path, text, says):
+    h = header()
+    good = write_library(tmp_path / "inv_1.lib", h, [INV])
+    bad = tmp_path / "liberty_bad.lib"
+    bad.write_text(text)
+    with pytest.raises(LibertyError, match=f"liberty_bad.lib: {says}"):
+        merge([good, bad], h, tmp_path / "m.lib")
+
+
+def test_merge_file_without_cell_or_missing_fails(tmp_path):
+    h = header()
+    empty = write_library(tmp_path / "nocell.lib", h, [])
+    with pytest.raises(LibertyError, match="nocell.lib: no cell"):
+        merge([empty], h, tmp_path / "m.lib")
+    with pytest.raises(LibertyError, match="absent.lib"):
+        merge([tmp_path / "absent.lib"], h, tmp_path / "m.lib")
+    with pytest.raises(LibertyError, match="nothing to merge"):
+        merge([], h, tmp_path / "m.lib")
+
+
+def test_merge_other_corner_fails(tmp_path):
+    other = write_library(tmp_path / "inv_ss.lib", header(100.0, "ss_100C_1v60"), [INV])
+    with pytest.raises(LibertyError, match="inv_ss.lib: header differs"):
+        merge([other], header(), tmp_path / "m.lib")
+
+
+@pytest.mark.parametrize("temp,flagged", [(-40.0, False), (-40.1, True), (125.0, False),
+                                          (125.1, True), (25.0, False)])
+def test_extrapolation_flag(tmp_path, temp, flagged):
+    p = write_library(tmp_path / "x.lib", header(temp, "c"), [INV])
+    comment = parse_liberty(p.read_text())["comment"].value
+    assert ("extrapolation" in comment) == flagged
+    assert comment.startswith("generator: dolem tests; run: test_liberty")
+
+
+def test_header_without_threshold_fails():
+    h = header()
+    h.thresholds = {k: v for k, v in h.thresholds.items() if k != "slew_upper_threshold_pct_fall"}
+    with pytest.raises(LibertyError, match="slew_upper_threshold_pct_fall"):
+        library_group(h, [INV])
+
+
+@pytest.mark.parametrize("change,says", [
+    (lambda c: dataclasses.replace(c, pins=(dataclasses.replace(c.pins[0], capacitance=None), c.pins[1])),
+     "input pin without capacitance"),
+    (lambda c: dataclasses.replace(c, pins=(c.pins[0], dataclasses.replace(c.pins[1], function=None))),
+     "output pin without function"),
+    (lambda c: dataclasses.replace(c, pins=(c.pins[0], dataclasses.replace(
+        c.pins[1], arcs=(Arc("A", "negative_unate", Table([0.1, 0.05, 1.5], L, table(0).values[:3])),)))),
+     "sky130_fd_sc_hd__inv_1 Y from A cell_rise: index_1 is not strictly increasing"),
+    (lambda c: dataclasses.replace(c, pins=(c.pins[0], dataclasses.replace(
+        c.pins[1], arcs=(Arc("A", "negative_unate", Table(S, L, [[0.1] * 4] * 3)),)))),
+     "values have shape"),
+    (lambda c: dataclasses.replace(c, pins=(c.pins[0], dataclasses.replace(
+        c.pins[1], arcs=(Arc("A", "unate", table(0)),)))), "timing_sense"),
+    (lambda c: dataclasses.replace(c, pins=(c.pins[0], dataclasses.replace(
+        c.pins[1], arcs=(Arc("A", "negative_unate"),)))), "arc has no table"),
+    (lambda c: dataclasses.replace(c, pg_pins=(PgPin("VPWR", "KAPWR", "primary_power"),) + c.pg_pins[:3]),
+     "not in the header's voltage_map"),
+    (lambda c: dataclasses.replace(c, pins=(dataclasses.replace(c.pins[0], related_ground_pin="VSS"),
+                                            c.pins[1])), "is not a pg_pin"),
+])
+def test_bad_cell_fails(change, says):
+    with pytest.raises(LibertyError, match=says):
+        library_group(header(), [change(INV)])
+
+
+def test_template_names_stable_and_distinct():
+    assert template_name(table(0)) == template_name(table(0.5))  # same index, other values
+    assert template_name(table(0)).startswith("dolem_4x4_")
+    assert template_name(table(0)) != template_name(table(0, index_2=[0.0005, 0.004, 0.03, 0.31]))
+
+
+def _tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH"
+    return path
+
+
+def test_opensta_reads_merged_without_warnings(tmp_path):
+    h = header()
+    a = write_library(tmp_path / "a21oi_1.lib", h, [A21OI])
+    b = write_library(tmp_path / "inv_1.lib", h, [INV])
+    merge([a, b], h, tmp_path / "merged.lib")
+    (tmp_path / "script.tcl").write_text(
+        "read_liberty merged.lib\n"
+        "report_lib_cell sky130_fd_sc_hd__a21oi_1\n")
+    r = subprocess.run([_tool("sta"), "-no_init", "-no_splash", "-exit", "script.tcl"],
+                       cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0, out
+    assert "Warning" not in out and "Error" not in out, out
+    assert "B1 -> Y" in out and "function=" in out, out
+
+
+def test_opensta_sees_a_fault(tmp_path):
+    """The same check catches a warning: an axis name OpenSTA does not know."""
+    p = write_library(tmp_path / "inv_1.lib", header(), [INV])
+    p.write_text(p.read_text().replace("variable_2 : total_output_net_capacitance;",
+                                       "variable_2 : total_output_net_capacitancex;"))
+    (tmp_path / "script.tcl").write_text("read_liberty inv_1.lib\n")
+    r = subprocess.run([_tool("sta"), "-no_init", "-no_splash", "-exit", "script.tcl"],
+                       cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert "Warning" in r.stdout + r.stderr
+
+
+def test_yosys_reads_merged(tmp_path):
+    h = header()
+    a = write_library(tmp_path / "a21oi_1.lib", h, [A21OI])
+    b = write_library(tmp_path / "inv_1.lib", h, [INV])
+    merge([a, b], h, tmp_path / "merged.lib")
+    r = subprocess.run([_tool("yosys"), "-q", "-p", "read_liberty -lib merged.lib"],
+                       cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "warning" not in (r.stdout + r.stderr).lower(), r.stdout + r.stderr
+
+
+TOP_V = """module top (in, out);
+  input in;
+  output out;
+  sky130_fd_sc_hd__inv_1 u1 (.A(in), .Y(out));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("edge,slew,load", [("rise", 0.2, 0.02), ("fall", 2.0, 0.5)])
+def test_opensta_interpolates_as_table_py(tmp_path, edge, slew, load):
+    """OpenSTA's delay and slew of the written inv_1 at one point inside the
+    grid and one past its last interval in both axes equal dolem.table's."""
+    write_library(tmp_path / "inv_1.lib", header(), [INV])
+    (tmp_path / "top.v").write_text(TOP_V)
+    (tmp_path / "script.tcl").write_text(
+        "read_liberty inv_1.lib\nread_verilog top.v\nlink_design top\n"
+        f"set_input_transition {slew} [get_ports in]\nset_load {load} [get_ports out]\n"
+        f"report_checks -unconstrained -{edge}_from [get_ports in] -to [get_ports out] "
+        "-digits 6 -fields {slew cap}\n")
+    r = subprocess.run([_tool("sta"), "-no_init", "-no_splash", "-exit", "script.tcl"],
+                       cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    rows = [ln.split() for ln in r.stdout.splitlines() if "u1/Y (" in ln]
+    assert r.returncode == 0 and len(rows) == 1, r.stdout + r.stderr
+    cap, out_slew, delay = map(float, rows[0][:3])
+    a = INV.pins[1].arcs[0]
+    d, t = (a.cell_fall, a.fall_transition) if edge == "rise" else (a.cell_rise, a.rise_transition)
+    assert cap == pytest.approx(load)
+    assert delay == pytest.approx(interpolate(d.index_1, d.index_2, d.values, slew, load), abs=1e-6)
+    assert out_slew == pytest.approx(interpolate(t.index_1, t.index_2, t.values, slew, load), abs=1e-6)

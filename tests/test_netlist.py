@@ -1,0 +1,172 @@
+"""Subcircuit reader and the widths of logical effort, against hand calculations.
+
+sky130_fd_sc_hd widths (um), read from the kit netlist: every n device 0.65,
+every p device 1.00 in inv_1, inv_8, nand3_1 and a21oi_2; gamma = 1.00/0.65.
+"""
+from pathlib import Path
+
+import pytest
+
+from dolem import kits
+from dolem.netlist import (NetlistError, conducting_width, drain_width, inverter_gamma,
+                           logical_effort, pin_width, rails, read_subckt, spice_number)
+
+DATA = Path(__file__).parent / "data"
+SKY = kits.library("sky130_fd_sc_hd")
+SG = kits.library("sg13g2_stdcell")
+GAMMA = 1.00 / 0.65
+
+
+def sky(short):
+    return read_subckt(SKY.spice(), SKY.cell(short))
+
+
+def sg(short):
+    return read_subckt(SG.spice(), SG.cell(short))
+
+
+def test_spice_numbers():
+    assert spice_number("650000u") == pytest.approx(0.65)
+    assert spice_number("1e+06u") == pytest.approx(1.0)
+    assert spice_number("740.00n") == pytest.approx(740e-9)
+    assert spice_number("2meg") == 2e6 and spice_number("3m") == 3e-3
+    with pytest.raises(ValueError):
+        spice_number("wide")
+
+
+def test_sky130_units_and_gamma():
+    inv = sky("inv_1")
+    assert [(d.kind, d.w_um, d.l_um) for d in inv.devices] == [
+        ("n", pytest.approx(0.65), pytest.approx(0.15)), ("p", pytest.approx(1.0), pytest.approx(0.15))]
+    assert inverter_gamma(inv) == pytest.approx(GAMMA)
+    assert rails(inv) == ("VPWR", "VGND", ("VNB", "VPB"))
+
+
+def test_sg13g2_units_and_rails():
+    inv = sg("inv_1")
+    assert [(d.kind, d.w_um, d.l_um) for d in inv.devices] == [
+        ("n", pytest.approx(0.74), pytest.approx(0.13)), ("p", pytest.approx(1.12), pytest.approx(0.13))]
+    assert rails(inv) == ("VDD", "VSS", ())
+    g = inverter_gamma(inv)
+    assert logical_effort(inv, "Y", "rise", "A", {}, g) == pytest.approx(1.0)
+    assert logical_effort(inv, "Y", "fall", "A", {}, g) == pytest.approx(1.0)
+    # buf_8 XN1: w=5.92u with ng=8 is the total width (the PSP subcircuit divides by ng)
+    assert sg("buf_8").devices[1].w_um == pytest.approx(5.92)
+
+
+def test_continuation_and_multiplier():
+    sub = read_subckt(DATA / "netlist_cont.spice", "cont_inv")
+    assert sub.ports == ("Y", "A", "VDD", "VSS")
+    assert [d.w_um for d in sub.devices] == [pytest.approx(1.48), pytest.approx(1.12)]
+
+
+def test_a21oi_2_hand_values():
+    sub = sky("a21oi_2")
+    # A1 with A2=1, B1=0. W_pin = 2 n (0.65) + 2 p (1.00) = 3.30.
+    # fall: two n stacks A1-A2 in parallel, each 0.65/2: W_eq,n = 0.65, W_ref = 0.65 + 1.00 = 1.65
+    # rise: B1 p pair (2.00) in series with A1 p pair (2.00): W_eq,p = 1.00, W_ref = 1.00 * 1.65
+    st = {"A2": 1, "B1": 0}
+    assert pin_width(sub, "A1") == pytest.approx(3.3)
+    assert conducting_width(sub, "Y", "fall", "A1", st) == pytest.approx(0.65)
+    assert conducting_width(sub, "Y", "rise", "A1", st) == pytest.approx(1.0)
+    assert logical_effort(sub, "Y", "rise", "A1", st, GAMMA) == pytest.approx(2.0)
+    assert logical_effort(sub, "Y", "fall", "A1", st, GAMMA) == pytest.approx(2.0)
+    # B1 with A1=1, A2=0: fall through the two B1 n devices (1.30): g = 3.30 / (1.30 * 2.538) = 1.0
+    # rise: B1 pair (2.00) in series with the A2 pair (2.00): g = 3.30 / (1.00 * 1.65) = 2.0
+    st = {"A1": 1, "A2": 0}
+    assert logical_effort(sub, "Y", "rise", "B1", st, GAMMA) == pytest.approx(2.0)
+    assert logical_effort(sub, "Y", "fall", "B1", st, GAMMA) == pytest.approx(1.0)
+    # B1 with A1=A2=0: rise through B1 (2.00) in series with A1 and A2 pairs (4.00): W_eq,p = 4/3
+    st = {"A1": 0, "A2": 0}
+    assert conducting_width(sub, "Y", "rise", "B1", st) == pytest.approx(4 / 3)
+    assert logical_effort(sub, "Y", "rise", "B1", st, GAMMA) == pytest.approx(1.5)
+    # devices touching Y: B1 p pair 2.00, B1 n pair 1.30, A1 n pair 1.30
+    assert drain_width(sub, "Y") == pytest.approx(4.6)
+
+
+@pytest.mark.parametrize("short, wdrain", [("inv_1", 1.65), ("inv_8", 8 * 1.65)])
+def test_inverters_have_unit_effort(short, wdrain):
+    sub = sky(short)
+    for edge in ("rise", "fall"):
+        assert logical_effort(sub, "Y", edge, "A", {}, GAMMA) == pytest.approx(1.0)
+    assert pin_width(sub, "A") == pytest.approx(wdrain)
+    assert drain_width(sub, "Y") == pytest.approx(wdrain)
+
+
+def test_nand3_1_hand_values():
+    # A: W_pin = 0.65 + 1.00 = 1.65. fall (B=C=1): three 0.65 n in series, W_eq,n = 0.65/3,
+    # W_ref = (0.65/3)(1 + 1.00/0.65) = 1.65/3 = 0.55, g_fall = 1.65/0.55 = 3.0.
+    # rise: the A p device alone (B, C p off), W_eq,p = 1.00, W_ref = 1.65, g_rise = 1.0.
+    sub = sky("nand3_1")
+    st = {"B": 1, "C": 1}
+    assert conducting_width(sub, "Y", "fall", "A", st) == pytest.approx(0.65 / 3)
+    assert logical_effort(sub, "Y", "fall", "A", st, GAMMA) == pytest.approx(3.0)
+    assert logical_effort(sub, "Y", "rise", "A", st, GAMMA) == pytest.approx(1.0)
+    # C, at the bottom of the stack, has the same stack: g_fall = 3.0
+    assert logical_effort(sub, "Y", "fall", "C", {"A": 1, "B": 1}, GAMMA) == pytest.approx(3.0)
+
+
+def test_bridge_by_node_elimination():
+    # Y-a 1, Y-b 2, a-b 3, a-VSS 4, b-VSS 5 (um): node equations give Va = 16/71,
+    # Vb = 19/71 and a conductance of (1 - 16/71) + 2 (1 - 19/71) = 159/71.
+    sub = read_subckt(DATA / "netlist_cont.spice", "bridge")
+    assert conducting_width(sub, "Y", "fall", "A", {}) == pytest.approx(159 / 71)
+
+
+def test_no_conducting_path_fails():
+    with pytest.raises(NetlistError, match="no conducting p path"):
+        conducting_width(sky("a21oi_2"), "Y", "rise", "A1", {"A2": 1, "B1": 1})
+
+
+def test_inner_stage_fails():
+    with pytest.raises(NetlistError, match="inner stage"):
+        conducting_width(sky("buf_1"), "X", "fall", "A", {})
+    with pytest.raises(NetlistError, match="inner stage"):
+        conducting_width(sg("buf_8"), "X", "rise", "A", {})
+
+
+def test_bad_state_fails():
+    sub = sky("a21oi_2")
+    with pytest.raises(NetlistError, match="not in state"):
+        conducting_width(sub, "Y", "fall", "A1", {"A2": 1})
+    with pytest.raises(NetlistError, match="switching pin"):
+        conducting_width(sub, "Y", "fall", "A1", {"A1": 1, "A2": 1, "B1": 0})
+    with pytest.raises(NetlistError, match="not 0 or 1"):
+        conducting_width(sub, "Y", "fall", "A1", {"A2": 2, "B1": 0})
+    with pytest.raises(NetlistError, match="not rise or fall"):
+        conducting_width(sub, "Y", "up", "A1", {"A2": 1, "B1": 0})
+
+
+def test_widths_of_absent_nets_fail():
+    sub = sky("inv_1")
+    with pytest.raises(NetlistError, match="no device is gated by B"):
+        pin_width(sub, "B")
+    with pytest.raises(NetlistError, match="no device touches Z"):
+        drain_width(sub, "Z")
+    with pytest.raises(NetlistError, match="not an inverter"):
+        inverter_gamma(sky("a21oi_2"))
+
+
+def test_reader_errors_name_file_and_line(tmp_path):
+    bad = DATA / "netlist_garbled.spice"
+    with pytest.raises(NetlistError, match=rf"{bad}:4: not a 4-terminal device"):
+        read_subckt(bad, "garbled")
+    with pytest.raises(NetlistError, match=rf"{bad}:8: unknown model kind 'nokit_nmos'"):
+        read_subckt(bad, "badmodel")
+    with pytest.raises(NetlistError, match=rf"{bad}:11: not a SPICE number"):
+        read_subckt(bad, "badwidth")
+    with pytest.raises(NetlistError, match=rf"{bad}: no subcircuit nokit__inv_1"):
+        read_subckt(bad, "nokit__inv_1")
+    cont = DATA / "netlist_cont.spice"
+    with pytest.raises(NetlistError, match="noends has no .ends"):
+        read_subckt(cont, "noends")
+    with pytest.raises(NetlistError, match="lack one supply"):
+        rails(read_subckt(cont, "noground"))
+    empty = tmp_path / "empty.spice"
+    empty.write_text("")
+    with pytest.raises(NetlistError, match=rf"{empty}: no subcircuit"):
+        read_subckt(empty, "inv")
+    with pytest.raises(NetlistError, match="can't read"):
+        read_subckt(tmp_path / "absent.spice", "inv")
+    with pytest.raises(NetlistError, match=f"no subcircuit {SKY.cell('nokit_1')}"):
+        sky("nokit_1")
