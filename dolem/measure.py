@@ -22,6 +22,7 @@ from pathlib import Path
 
 from . import decks, spice
 from .kits import Corner, Library
+from .netlist import rails
 
 T0_PS = 10.0  # ramp start: the circuit sits at its DC operating point before
 SETTLE_FRACTION = 0.01  # of the supply, at the stop time
@@ -39,6 +40,9 @@ R_ON_KOHM_UM = {
     ("sky130_fd_sc_hd", "ss"): {"n": 3.2, "p": 12.0},
 }
 C_DRAIN_FF_PER_UM = 1.0  # drain capacitance per um of width on the output, for the estimate only
+
+
+ROLES = ("fit", "heldout", "halfstep", "sweep", "cap")
 
 
 class MeasureError(Exception):
@@ -101,18 +105,19 @@ def expected_transition_ps(lib: Library, corner: Corner, w_eq_um: float, w_drain
     return max(step, 0.1 * slew_ps, 1.0)
 
 
-def point(lib, corner, arc: Arc, slew_ps, load_fF, role, w_eq_um, w_drain_um, step_scale=1.0) -> Point:
+def point(lib, corner, header, arc: Arc, slew_ps, load_fF, role, w_eq_um, w_drain_um,
+          step_scale=1.0) -> Point:
+    """A transient at (slew, load): tmax 1/20 of the expected output transition
+    (times step_scale: 0.5 for the half-step check), stop a margin after the ramp."""
     est = expected_transition_ps(lib, corner, w_eq_um, w_drain_um, arc.out_edge, load_fF, slew_ps)
     tmax = est / STEPS_PER_TRANSITION * step_scale
-    ramp = ramp_ps(slew_ps, None, arc.in_edge)
+    ramp = ramp_ps(slew_ps, header, arc.in_edge)
     tstop = T0_PS + ramp + STOP_TRANSITIONS * est
     return Point(arc, float(slew_ps), float(load_fF), role, tmax, tstop)
 
 
 def ramp_ps(slew_ps: float, header, edge: str) -> float:
     """0-100 % time of the input ramp whose threshold-to-threshold time is slew * derate."""
-    if header is None:
-        return slew_ps / 0.6  # for the stop time only; the deck uses the header
     lo = getattr(header, f"slew_lower_threshold_pct_{edge}")
     hi = getattr(header, f"slew_upper_threshold_pct_{edge}")
     return slew_ps * header.slew_derate_from_library / ((hi - lo) / 100.0)
@@ -156,28 +161,46 @@ def deck_points(points: list[Point], inputs: list[str], header, vdd: float) -> l
     return out
 
 
-MEASURES = ("tin", "tout", "tlo", "thi", "vend")
+ARC_MEASURES = ("tin", "tout", "tlo", "thi", "vend")
+CAP_MEASURES = ("q", "vend")
 
 
-def run_arcs(lib: Library, variant: str, corner: Corner, cell: str, sub, points: list[Point],
-             header, run_dir: Path, name: str = "arcs") -> list[Result]:
-    """Write one deck for all `points` of one cell and corner, run it, and read the results."""
-    from .netlist import rails  # the subcircuit's supply, ground and body ports
+@dataclass
+class CapResult:
+    pin: str
+    state: str
+    in_edge: str
+    slew_ps: float
+    c_fF: float  # charge drawn from the pin's source over the swing
+    v_end: float  # the output at the stop time
+    out_edge: str
 
-    supply, ground, bodies = rails(sub)
-    inputs = sorted({p.arc.pin for p in points} | {s for p in points for s, _ in p.arc.state},
-                    key=sub.ports.index)
+
+def cap_meas(p: Point) -> list[str]:
+    """Charge through the pin's source from the ramp's start to the stop time."""
+    return [f"q integ i(V{p.arc.pin}) from={T0_PS:.6g}p to={p.tstop_ps - p.tmax_ps:.9g}p",
+            f"vend find v({p.arc.out}) at={p.tstop_ps - p.tmax_ps:.9g}p"]
+
+
+def run_deck(lib: Library, variant: str, corner: Corner, cell: str, sub, bodies: dict,
+             points: list[Point], header, run_dir: Path, name: str = "cell"):
+    """Write one deck for every point of one cell and corner, run it, read it.
+
+    `bodies` maps each body port to the rail it is tied to. Points whose role
+    is 'cap' measure the pin's charge; the others the arc's delay and
+    transition. Returns (arc Results, CapResults) in the order of `points`.
+    """
+    supply, ground, _ = rails(sub)
+    inputs = [p for p in sub.ports if p in {q.arc.pin for q in points} | {s for q in points for s, _ in q.arc.state}]
     outs = {p.arc.out for p in points}
     if len(outs) != 1:
         raise MeasureError(f"{cell}: one output per deck, got {sorted(outs)}")
     out = outs.pop()
-    ports = []
-    for port in sub.ports:
-        if port in bodies:
-            ports.append(bodies[port])
-        else:
-            ports.append(port)
+    ports = [bodies.get(port, port) for port in sub.ports]
     dp = deck_points(points, inputs, header, corner.vdd)
+    for d, p in zip(dp, points):
+        if p.role == "cap":
+            d["meas"] = cap_meas(p)
     deck = decks.write(
         run_dir / f"{name}.sp", "arc.sp.j2",
         cell=cell, corner=corner, library=lib.name, variant=variant,
@@ -187,22 +210,26 @@ def run_arcs(lib: Library, variant: str, corner: Corner, cell: str, sub, points:
     )
     init = decks.render("spiceinit.j2", lines=lib.spiceinit_lines())
     text = spice.run(deck, init)
-    got = spice.parse(text, deck, {p.id: MEASURES for p in points})
-    results = []
+    got = spice.parse(text, deck, {p.id: CAP_MEASURES if p.role == "cap" else ARC_MEASURES
+                                   for p in points})
+    arcs, caps = [], []
     for p in points:
         m = got[p.id]
         a = p.arc
-        lo_first = a.out_edge == "rise"
-        trans = (m["thi"] - m["tlo"]) if lo_first else (m["tlo"] - m["thi"])
-        results.append(Result(
+        state = "".join(f"{k}{v}" for k, v in a.state)
+        if p.role == "cap":
+            caps.append(CapResult(a.pin, state, a.in_edge, p.slew_ps, abs(m["q"]) / corner.vdd * 1e15,
+                                  m["vend"], a.out_edge))
+            continue
+        trans = (m["thi"] - m["tlo"]) if a.out_edge == "rise" else (m["tlo"] - m["thi"])
+        arcs.append(Result(
             arc=a.key, pin=a.pin, out=a.out, out_edge=a.out_edge, in_edge=a.in_edge,
-            state="".join(f"{k}{v}" for k, v in a.state), role=p.role,
-            slew_ps=p.slew_ps, load_fF=p.load_fF,
+            state=state, role=p.role, slew_ps=p.slew_ps, load_fF=p.load_fF,
             delay_ps=(m["tout"] - m["tin"]) * 1e12,
             transition_ps=trans * 1e12 / header.slew_derate_from_library,
             v_end=m["vend"], tmax_ps=p.tmax_ps, tstop_ps=p.tstop_ps,
         ))
-    return results
+    return arcs, caps
 
 
 def settled(r: Result, vdd: float) -> bool:
@@ -211,28 +238,47 @@ def settled(r: Result, vdd: float) -> bool:
     return abs(r.v_end - target) <= SETTLE_FRACTION * vdd
 
 
-def write_csv(path: Path, results: list[Result]) -> None:
+def settled_cap(r: CapResult, vdd: float) -> bool:
+    """The capacitance run's output sits within 1 % of its final rail at the stop time."""
+    target = vdd if r.out_edge == "rise" else 0.0
+    return abs(r.v_end - target) <= SETTLE_FRACTION * vdd
+
+
+def write_csv(path: Path, rows: list) -> None:
+    if not rows:
+        raise MeasureError(f"{path}: nothing to write")
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as f:
-        w = csv.DictWriter(f, fieldnames=list(Result.__dataclass_fields__))
+        w = csv.DictWriter(f, fieldnames=list(type(rows[0]).__dataclass_fields__))
         w.writeheader()
-        for r in results:
+        for r in rows:
             w.writerow(asdict(r))
 
 
-def read_csv(path: Path) -> list[Result]:
+def read_csv(path: Path, cls=Result) -> list:
+    """Rows of `cls` (Result or CapResult); a missing, empty or garbled file fails."""
     try:
         with open(path, newline="") as f:
             rows = list(csv.DictReader(f))
     except FileNotFoundError:
         raise MeasureError(f"{path}: no measurements") from None
+    fields = cls.__dataclass_fields__
+    floats = {k for k, v in fields.items() if v.type in ("float", float)}
     out = []
-    floats = {k for k, v in Result.__dataclass_fields__.items() if v.type in ("float", float)}
     for n, row in enumerate(rows, 2):
+        if set(row) != set(fields) or None in row.values():
+            raise MeasureError(f"{path}: line {n}: columns {sorted(row)} are not {sorted(fields)}")
         try:
-            out.append(Result(**{k: (float(v) if k in floats else v) for k, v in row.items()}))
+            values = {k: (float(v) if k in floats else v) for k, v in row.items()}
         except (TypeError, ValueError) as e:
             raise MeasureError(f"{path}: line {n}: {e}") from None
+        bad = [k for k in floats if not math.isfinite(values[k])]
+        bad += [k for k in ("in_edge", "out_edge") if k in values and values[k] not in ("rise", "fall")]
+        if "role" in values and values["role"] not in ROLES:
+            bad.append("role")
+        if bad:
+            raise MeasureError(f"{path}: line {n}: bad {', '.join(bad)}: {row}")
+        out.append(cls(**values))
     if not out:
         raise MeasureError(f"{path}: no measurements")
     return out

@@ -21,6 +21,7 @@ KNOWN = [
     for p in (
         r"^$",
         r"^Note: Compatibility modes selected: [\w ]+$",
+        r"^Note: No compatibility mode selected!$",  # a .spiceinit without ngbehavior (sg13g2)
         r"^Circuit: .*$",
         r"^option SCALE: Scale is set to \S+ for instance and model parameters$",
         rf"^Doing analysis at TEMP = {NUMBER} and TNOM = {NUMBER}$",
@@ -45,6 +46,8 @@ def run(deck: Path, spiceinit: str, ngspice: str = "ngspice") -> str:
     <deck>.out beside the deck.
     """
     deck = Path(deck).resolve()
+    if not deck.is_file():
+        raise SpiceError(f"{deck}: no such deck")
     (deck.parent / ".spiceinit").write_text(spiceinit)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
@@ -56,8 +59,8 @@ def run(deck: Path, spiceinit: str, ngspice: str = "ngspice") -> str:
             text=True,
             env=env,
         )
-    except FileNotFoundError:
-        raise SpiceError(f"{deck}: {ngspice} is not installed") from None
+    except (FileNotFoundError, PermissionError) as e:
+        raise SpiceError(f"{deck}: can't run {ngspice}: {e}") from None
     out = proc.stdout
     deck.with_suffix(".out").write_text(out)
     if proc.returncode != 0:

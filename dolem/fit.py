@@ -1,0 +1,145 @@
+"""Fit the delay and transition forms of dolem.mle to measured points (lmfit).
+
+Least squares on the error normalised by the specification's allowance,
+max(5 % of |y|, 2 ps), from a fixed, ordered list of starting values (no
+random draw), keeping the lowest cost. A fit that does not converge, or whose
+Jacobian at the optimum has lower rank than its parameter count (review R9),
+is an error, never a default.
+"""
+from __future__ import annotations
+
+import warnings
+
+import lmfit
+import numpy as np
+
+from . import mle
+
+RANK_TOL = 1e-7  # singular values below this share of the largest count as zero
+
+
+class FitError(Exception):
+    pass
+
+
+def allowance(y, pct: float, ps: float):
+    return np.maximum(pct / 100.0 * np.abs(y), ps)
+
+
+def _jacobian(fun, x, h=1e-6):
+    f0 = fun(x)
+    J = np.empty((f0.size, x.size))
+    for i in range(x.size):
+        step = h * max(1.0, abs(x[i]))
+        xp = x.copy()
+        xp[i] += step
+        xm = x.copy()
+        xm[i] -= step
+        J[:, i] = (fun(xp) - fun(xm)) / (2 * step)
+    return J
+
+
+def rank_check(fun, x, names, what: str) -> int:
+    """Raise FitError when the Jacobian of `fun` at x has lower rank than len(x).
+
+    Columns are scaled to unit length first, so the test reads how nearly one
+    parameter's effect is a combination of the others', whatever their units."""
+    J = _jacobian(fun, np.asarray(x, float))
+    norms = np.linalg.norm(J, axis=0)
+    if np.any(norms == 0) or not np.all(np.isfinite(norms)):
+        zero = [n for n, v in zip(names, norms) if not v > 0]
+        raise FitError(f"{what}: the points do not move parameter(s) {', '.join(zero)}")
+    sv = np.linalg.svd(J / norms, compute_uv=False)
+    if not np.all(np.isfinite(sv)) or sv[0] == 0:
+        raise FitError(f"{what}: Jacobian is not finite or zero")
+    rank = int(np.sum(sv > RANK_TOL * sv[0]))
+    if rank < len(names):
+        raise FitError(f"{what}: Jacobian rank {rank} < {len(names)} parameters ({', '.join(names)}); "
+                       f"the points do not identify the form")
+    return rank
+
+
+def points(s, c, y, what: str):
+    """The three columns as float arrays; empty, unequal or non-finite input fails."""
+    s, c, y = (np.asarray(a, float) for a in (s, c, y))
+    if s.ndim != 1 or not (s.size == c.size == y.size) or s.size == 0:
+        raise FitError(f"{what}: slews, loads and values must be equal, non-empty lists "
+                       f"({s.size}, {c.size}, {y.size})")
+    bad = ~(np.isfinite(s) & np.isfinite(c) & np.isfinite(y))
+    if bad.any():
+        i = int(np.argmax(bad))
+        raise FitError(f"{what}: point {i} ({s[i]} ps, {c[i]} fF) is not finite: {y[i]}")
+    if np.any(s <= 0) or np.any(c <= 0):
+        raise FitError(f"{what}: slews and loads must be positive")
+    return s, c, y
+
+
+def _least_squares(names, model, starts, y, pct, ps, what):
+    """lmfit over each start in order; returns (best values, worst normalised residual)."""
+    scale = allowance(y, pct, ps)
+    best = None
+    for start in starts:
+        params = lmfit.Parameters()
+        for n, v in zip(names, start):
+            params.add(n, value=float(v))
+
+        def resid(p):
+            v = np.array([p[n].value for n in names])
+            return (model(v) - y) / scale
+
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", RuntimeWarning)
+            try:
+                res = lmfit.minimize(resid, params, method="least_squares", max_nfev=20000)
+            except (ValueError, FloatingPointError):
+                continue
+        if not res.success:
+            continue
+        v = np.array([res.params[n].value for n in names])
+        r = (model(v) - y) / scale
+        if not np.all(np.isfinite(r)):
+            continue
+        cost = float(r @ r)
+        if best is None or cost < best[0]:
+            best = (cost, v)
+    if best is None:
+        raise FitError(f"{what}: no start converged ({len(starts)} tried)")
+    v = best[1]
+    rank_check(lambda x: (model(x) - y) / scale, v, names, what)
+    return dict(zip(names, v)), float(np.max(np.abs((model(v) - y) / scale)))
+
+
+def fit_delay(s, c, d, pct, ps, what="delay"):
+    """(D0, K, shape dict, worst normalised fit residual) for points (s ps, c fF, d ps)."""
+    s, c, d = points(s, c, d, what)
+    names = ("D0", "K") + mle.DELAY.params
+    fast = s == s.min()
+    k0 = np.polyfit(c[fast], d[fast], 1)[0] if fast.sum() >= 2 else np.ptp(d) / np.ptp(c)
+    d00 = float(np.min(d[fast]) - k0 * np.min(c[fast]))
+    starts = [(d00, k0) + st for st in mle.DELAY.starts]
+
+    def model(v):
+        return mle.physical_delay(v[0], v[1], dict(zip(mle.DELAY.params, v[2:])), s, c)
+
+    vals, worst = _least_squares(names, model, starts, d, pct, ps, what)
+    shape = {k: vals[k] for k in mle.DELAY.params}
+    return vals["D0"], vals["K"], shape, worst
+
+
+def fit_transition(s, c, t, pct, ps, what="transition"):
+    """(S0, S1, shape dict, worst normalised fit residual) for points (s ps, c fF, t ps)."""
+    s, c, t = points(s, c, t, what)
+    names = ("S0", "S1") + mle.SLEW.params
+    fast = s == s.min()
+    if fast.sum() >= 2:
+        s1, s0 = np.polyfit(c[fast], t[fast], 1)
+    else:
+        s1, s0 = np.ptp(t) / np.ptp(c), float(np.min(t))
+    starts = [(max(s0, 0.1), s1) + st for st in mle.SLEW.starts]
+
+    def model(v):
+        return mle.physical_transition(v[0], v[1], dict(zip(mle.SLEW.params, v[2:])), s, c)
+
+    vals, worst = _least_squares(names, model, starts, t, pct, ps, what)
+    shape = {k: vals[k] for k in mle.SLEW.params}
+    return vals["S0"], vals["S1"], shape, worst

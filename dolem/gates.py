@@ -1,0 +1,182 @@
+"""The project's own accuracy gates and measurement checks.
+
+- held-out (architecture section 6): at every held-out point, each state's
+  model against its own ngspice run, and the written table (the pointwise
+  maximum over states, interpolated bilinearly) and the states' model maximum
+  against the slowest state's ngspice value there; delay and transition;
+  within max(heldout_error_pct of |ngspice|, heldout_error_ps).
+- input capacitance: alpha*W_pin against the pin's ngspice charge over swing,
+  within the library's bound, at every pin.
+- measurement: every run settled within 1 % of its rail at its stop time, and
+  the half-step runs within 0.5 % (0.1 ps floor) of the same points at the
+  normal step.
+- index density: bilinear interpolation of each table within 1 % (0.4 ps
+  floor) of the model at every cell midpoint of the index.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from . import mle
+from .measure import settled
+from .table import index_density_error, interpolate
+
+HALF_STEP_PCT = 0.5
+HALF_STEP_FLOOR_PS = 0.1
+DENSITY_PCT = 1.0
+DENSITY_FLOOR_PS = 0.4
+
+
+class GateError(Exception):
+    pass
+
+
+def ratio(model, truth, pct, ps):
+    """|model - truth| over the allowance max(pct % of |truth|, ps); <= 1 passes."""
+    model, truth = np.asarray(model, float), np.asarray(truth, float)
+    return np.abs(model - truth) / np.maximum(pct / 100.0 * np.abs(truth), ps)
+
+
+def alpha(caps: dict) -> float:
+    """alpha (fF/um): least squares of C = alpha*W over every pin, through the origin."""
+    if not caps:
+        raise GateError("no pin capacitance measured")
+    w = np.array([v[0] for v in caps.values()])
+    c = np.array([v[1] for v in caps.values()])
+    if np.any(w <= 0) or np.any(~np.isfinite(c)) or np.any(c <= 0):
+        raise GateError(f"pin widths or capacitances not positive: {caps}")
+    return float(w @ c / (w @ w))
+
+
+def capacitance(caps: dict, a: float, bound_fF: float) -> dict:
+    """Every pin's alpha*W against its measured capacitance; the worst pin named."""
+    pins = []
+    for (cell, pin), (w, c) in sorted(caps.items()):
+        err = a * w - c
+        pins.append(dict(cell=cell, pin=pin, W_um=w, C_ngspice_fF=c, C_model_fF=a * w, error_fF=err,
+                         **{"pass": bool(abs(err) <= bound_fF)}))
+    worst = max(pins, key=lambda p: abs(p["error_fF"]))
+    return dict(bound_fF=bound_fF, pins=pins, worst=worst, passed=all(p["pass"] for p in pins))
+
+
+def _by(rows, **kw):
+    return [r for r in rows if all(getattr(r, k) == v for k, v in kw.items())]
+
+
+def _pct(model, truth):
+    """Largest |error| in % of |truth| (reported only; the gate reads `ratio`)."""
+    return float(np.max(100 * np.abs(model - truth) / np.maximum(np.abs(truth), 1e-9)))
+
+
+def heldout(card: dict, rows, pct: float, ps: float) -> list:
+    """Held-out errors of each arc, edge and state's model against its own ngspice runs."""
+    tau = card["tau_ps"]
+    per_arc = []
+    for a in card["arcs"]:
+        hr = _by(rows, arc=a["key"], role="heldout")
+        if len(hr) != 5:
+            raise GateError(f"{card['cell']} {a['key']}: {len(hr)} held-out points, not 5")
+        s = np.array([r.slew_ps for r in hr])
+        c = np.array([r.load_fF for r in hr])
+        d, t = np.array([r.delay_ps for r in hr]), np.array([r.transition_ps for r in hr])
+        md, mt = mle.delay(a, tau, s, c), mle.transition(a, tau, s, c)
+        rd, rt = ratio(md, d, pct, ps), ratio(mt, t, pct, ps)
+        k = int(np.argmax(np.maximum(rd, rt)))
+        per_arc.append(dict(arc=a["key"], worst_ratio=float(max(rd.max(), rt.max())),
+                            delay_ratio=float(rd.max()), transition_ratio=float(rt.max()),
+                            worst_at=(float(s[k]), float(c[k])),
+                            delay_pct=_pct(md, d),
+                            delay_ps=float(np.max(np.abs(md - d))),
+                            transition_pct=_pct(mt, t),
+                            transition_ps=float(np.max(np.abs(mt - t)))))
+    return per_arc
+
+
+def tables_heldout(card: dict, tabs: dict, rows, pct: float, ps: float) -> list:
+    """The written tables (interpolated) and the states' model maximum against the
+    slowest state's ngspice value at each held-out point."""
+    ix = card["index"]
+    out = []
+    for (pin, kind), table in sorted(tabs.items()):
+        edge = kind.split("_")[1] if kind.startswith("cell_") else kind.split("_")[0]
+        arcs = [a for a in card["arcs"] if a["pin"] == pin and a["out_edge"] == edge]
+        col = "delay_ps" if kind.startswith("cell_") else "transition_ps"
+        evaluate = mle.delay if kind.startswith("cell_") else mle.transition
+        points = {}
+        for a in arcs:
+            for r in _by(rows, arc=a["key"], role="heldout"):
+                p = (r.slew_ps, r.load_fF)
+                slowest = max(points.get(p, (-np.inf, None))[0], getattr(r, col))
+                model = max(points.get(p, (None, -np.inf))[1],
+                            float(evaluate(a, card["tau_ps"], r.slew_ps, r.load_fF)))
+                points[p] = (slowest, model)
+        if len(points) != 5:
+            raise GateError(f"{card['cell']} {pin} {kind}: {len(points)} held-out points, not 5")
+        worst = None
+        for (s, c), (truth, model) in points.items():
+            tab = interpolate(ix["slews_ps"], ix["loads_fF"], table, s, c)
+            rt, rm = float(ratio(tab, truth, pct, ps)), float(ratio(model, truth, pct, ps))
+            item = dict(pin=pin, table=kind, at=(s, c), ngspice_ps=truth, table_ps=tab, model_ps=model,
+                        table_ratio=rt, model_ratio=rm)
+            if worst is None or max(rt, rm) > max(worst["table_ratio"], worst["model_ratio"]):
+                worst = item
+        out.append(worst)
+    return out
+
+
+def half_step(rows) -> list:
+    """Each half-step run against the fit run at the same arc and point."""
+    out = []
+    for h in _by(rows, role="halfstep"):
+        ref = [r for r in _by(rows, arc=h.arc, role="fit") if (r.slew_ps, r.load_fF) == (h.slew_ps, h.load_fF)]
+        if len(ref) != 1:
+            raise GateError(f"half-step point {h.arc} ({h.slew_ps}, {h.load_fF}) has no fit run to compare")
+        r = ref[0]
+        worst = 0.0
+        for col in ("delay_ps", "transition_ps"):
+            a, b = getattr(h, col), getattr(r, col)
+            worst = max(worst, abs(a - b) / max(HALF_STEP_PCT / 100 * abs(b), HALF_STEP_FLOOR_PS))
+        out.append(dict(arc=h.arc, at=(h.slew_ps, h.load_fF), ratio=worst, delay_ps=(r.delay_ps, h.delay_ps),
+                        transition_ps=(r.transition_ps, h.transition_ps), **{"pass": worst <= 1.0}))
+    if not out:
+        raise GateError("no half-step run")
+    return out
+
+
+def density(card: dict, tabs_fn) -> list:
+    """Interpolation of each table's model between index values, at every cell midpoint."""
+    ix = card["index"]
+    out = []
+    for (pin, kind), f in tabs_fn.items():
+        e = index_density_error(f, ix["slews_ps"], ix["loads_fF"], DENSITY_PCT, DENSITY_FLOOR_PS, unit_ps=1.0)
+        out.append(dict(pin=pin, table=kind, pct=e.pct, ps=e.ps, at=e.where, ratio=e.ratio,
+                        **{"pass": e.ok}))
+    return out
+
+
+def table_functions(card: dict) -> dict:
+    """{(pin, kind): f(slew ps, load fF) -> ps}, the pointwise maximum over states."""
+    fns = {}
+    for a in card["arcs"]:
+        for kind, ev in ((f"cell_{a['out_edge']}", mle.delay), (f"{a['out_edge']}_transition", mle.transition)):
+            fns.setdefault((a["pin"], kind), []).append((ev, a))
+    tau = card["tau_ps"]
+    return {k: (lambda s, c, v=v: np.max([ev(a, tau, s, c) for ev, a in v], axis=0)) for k, v in fns.items()}
+
+
+def judge_cell(card: dict, rows, vdd: float, pct: float, ps: float, spec: dict) -> dict:
+    """Every gate and measurement check of one cell; 'passed' only if all pass."""
+    from .flow import tables
+
+    unsettled = [f"{r.arc} ({r.slew_ps:.4g} ps, {r.load_fF:.4g} fF): {r.v_end:.4g} V" for r in rows
+                 if not settled(r, vdd)]
+    arcs = heldout(card, rows, pct, ps)
+    tabs = tables_heldout(card, tables(card), rows, pct, ps)
+    steps = half_step(rows)
+    dens = density(card, table_functions(card))
+    passed = (not unsettled and all(a["worst_ratio"] <= 1 for a in arcs)
+              and all(max(t["table_ratio"], t["model_ratio"]) <= 1 for t in tabs)
+              and all(s["pass"] for s in steps) and all(d["pass"] for d in dens))
+    worst = max(arcs, key=lambda a: a["worst_ratio"])
+    return dict(cell=card["cell"], passed=passed, heldout_arcs=arcs, heldout_tables=tabs, half_step=steps,
+                density=dens, unsettled=unsettled, worst_heldout=worst)

@@ -1,0 +1,57 @@
+"""signoff/pending: one row per item not built or not met, each with its reason.
+
+A row is `KEY reason`. Keys are signoff's (NAME:CHECK or NAME:CHECK:ITEM) or the
+project's own (dolem:...). No row may name an accuracy gate (held-out arcs,
+input capacitance, paths, OpenSTA agreement, the kit median): those fail CI
+when missed and never wait on this list.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+# Keys that would put an accuracy gate on the list.
+GATE_KEYS = (
+    re.compile(r"^[^:\s]+:(arcs|reference)(:|$)"),  # signoff's arcs and reference checks
+    re.compile(r"^dolem:gate(:|$)"),  # the project's own gates
+    re.compile(r"^dolem:(heldout|capacitance|paths|sta)(:|$)"),
+)
+ROW = re.compile(r"^(\S+)\s+(\S.*)$")
+
+
+class PendingError(Exception):
+    pass
+
+
+def read(path: Path) -> list[tuple[str, str]]:
+    """(key, reason) per row; comments (#) and blank lines skipped; a row with no reason fails."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise PendingError(f"{path}: missing") from None
+    rows = []
+    for n, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        m = ROW.match(line.strip())
+        if not m:
+            raise PendingError(f"{path}:{n}: a row needs a key and a reason: {line!r}")
+        rows.append((m.group(1), m.group(2)))
+    return rows
+
+
+def check(rows) -> list[str]:
+    """Problems: rows naming an accuracy gate, keys listed twice."""
+    problems, seen = [], set()
+    for key, reason in rows:
+        if any(g.match(key) for g in GATE_KEYS):
+            problems.append(f"{key}: names an accuracy gate, which never waits on the list")
+        if key in seen:
+            problems.append(f"{key}: listed twice")
+        seen.add(key)
+    return problems
+
+
+def cell_key(config: str, cell: str, corner: str) -> str:
+    """signoff's key for a cell left out of a corner's library."""
+    return f"{config}:liberty:{cell}/{corner}/present"

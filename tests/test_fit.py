@@ -1,0 +1,64 @@
+"""Fitting the forms of dolem.mle (dolem.fit): the rank check (review R9), recovery of
+known parameters from noise-free points on the fit design of dolem.points, and a
+garbled input."""
+import numpy as np
+import pytest
+
+from dolem import fit, mle, points
+from dolem.fit import FitError
+
+S, C = points.as_array(points.fit_points(points.index("sky130_fd_sc_hd", 300.0)))
+
+
+def cubic_in_slew(levels):
+    """a + b*s + c*s^2 + d*s^3 at 4 loads per slew level, s in ns; residual against y = 1 + s."""
+    s = np.repeat(levels, 4)
+
+    def resid(x):
+        return x[0] + x[1] * s + x[2] * s ** 2 + x[3] * s ** 3 - (1.0 + s)
+    return resid
+
+
+X0, ABCD = [1.0, 1.0, 0.0, 0.0], ("a", "b", "c", "d")
+
+
+def test_rank_check_three_levels_fails():
+    with pytest.raises(FitError, match=r"planted: Jacobian rank 3 < 4 parameters \(a, b, c, d\)"):
+        fit.rank_check(cubic_in_slew([0.01, 0.3, 1.5]), X0, ABCD, "planted")
+
+
+def test_rank_check_five_levels_passes():
+    assert fit.rank_check(cubic_in_slew([0.01, 0.05, 0.3, 0.8, 1.5]), X0, ABCD, "planted") == 4
+
+
+def test_design_is_the_one_fitted():
+    assert len(S) == 11 and points.levels(list(zip(S, C))) == (7, 7)
+
+
+def test_fit_delay_recovers_its_own_form():
+    # the first starting shape (0.4, -0.1, -1.0, 0.4, 0.0), perturbed
+    shape = dict(zip(mle.DELAY.params, (0.45, -0.05, -0.8, 0.5, 0.2)))
+    d = mle.physical_delay(10.0, 3.0, shape, S, C)
+    D0, K, got, worst = fit.fit_delay(S, C, d, 5.0, 2.0)
+    assert (D0, K) == pytest.approx((10.0, 3.0), rel=1e-6)
+    assert [got[k] for k in mle.DELAY.params] == pytest.approx(list(shape.values()), rel=1e-5, abs=1e-6)
+    assert worst < 1e-6
+
+
+def test_fit_transition_recovers_its_own_form():
+    # the first starting shape (0.0, 0.4, 0.02, 0.0), perturbed
+    shape = dict(zip(mle.SLEW.params, (0.2, 0.5, 0.03, 0.3)))
+    t = mle.physical_transition(8.0, 2.0, shape, S, C)
+    S0, S1, got, worst = fit.fit_transition(S, C, t, 5.0, 2.0)
+    assert (S0, S1) == pytest.approx((8.0, 2.0), rel=1e-6)
+    assert [got[k] for k in mle.SLEW.params] == pytest.approx(list(shape.values()), rel=1e-5, abs=1e-6)
+    assert worst < 1e-6
+
+
+def test_nan_in_measured_values_fails():
+    y = mle.physical_transition(8.0, 2.0, dict(zip(mle.SLEW.params, (0.2, 0.5, 0.03, 0.3))), S, C)
+    y[3] = np.nan
+    with pytest.raises(FitError, match="inv_1 A-Y-fall delay"):
+        fit.fit_delay(S, C, y, 5.0, 2.0, "inv_1 A-Y-fall delay")
+    with pytest.raises(FitError, match="inv_1 A-Y-fall transition"):
+        fit.fit_transition(S, C, y, 5.0, 2.0, "inv_1 A-Y-fall transition")

@@ -1,0 +1,137 @@
+"""The project's accuracy gates and measurement checks (dolem.gates), on hand numbers."""
+import numpy as np
+import pytest
+
+from dolem import gates, mle
+from dolem.gates import GateError
+from dolem.measure import Result
+
+
+def test_ratio():
+    # 5 % of 100 ps is 5 ps (over the 2 ps floor); above and below the truth
+    assert gates.ratio([104.9, 95.1, 105.1, 94.9], 100.0, 5.0, 2.0) == pytest.approx([0.98, 0.98, 1.02, 1.02])
+    # 5 % of 20 ps is 1 ps: the 2 ps floor rules
+    assert gates.ratio([21.9, 18.1, 22.1, 17.9], 20.0, 5.0, 2.0) == pytest.approx([0.95, 0.95, 1.05, 1.05])
+    # a negative delay: 5 % of |truth|
+    assert gates.ratio(-104.9, -100.0, 5.0, 2.0) == pytest.approx(0.98)
+
+
+def test_alpha():
+    # sum(W C) / sum(W^2) = (1.1 + 3.8 + 9.6) / 14
+    caps = {("x", "A"): (1.0, 1.1), ("x", "B"): (2.0, 1.9), ("y", "A"): (3.0, 3.2)}
+    assert gates.alpha(caps) == pytest.approx(14.5 / 14)
+    for bad in ({}, {("x", "A"): (0.0, 1.0)}, {("x", "A"): (1.0, float("nan"))}, {("x", "A"): (1.0, -1.0)}):
+        with pytest.raises(GateError):
+            gates.alpha(bad)
+
+
+def test_capacitance():
+    # alpha = 2 fF/um, W = 1 um: model 2 fF
+    for c, ok in ((1.51, True), (2.49, True), (1.49, False), (2.51, False)):
+        g = gates.capacitance({("inv_1", "A"): (1.0, c)}, 2.0, 0.5)
+        assert g["passed"] is ok and g["pins"][0]["pass"] is ok, c
+    for errs, worst in (((0.2, -0.3), "B"), ((-0.3, 0.2), "A")):
+        caps = {("x", "A"): (1.0, 2.0 - errs[0]), ("x", "B"): (1.0, 2.0 - errs[1])}
+        g = gates.capacitance(caps, 2.0, 0.5)
+        assert g["worst"]["pin"] == worst and g["worst"]["error_fF"] == pytest.approx(min(errs))
+
+
+def result(arc="A-Y-rise-B0", role="fit", s=10.0, c=1.0, d=0.0, t=0.0):
+    return Result(arc=arc, pin="A", out="Y", out_edge="rise", in_edge="fall", state=arc[-2:], role=role,
+                  slew_ps=s, load_fF=c, delay_ps=d, transition_ps=t, v_end=1.8, tmax_ps=1.0, tstop_ps=100.0)
+
+
+def test_half_step():
+    def one(fit, half):
+        rows = [result(role="fit", d=fit[0], t=fit[1]), result(role="halfstep", d=half[0], t=half[1])]
+        return gates.half_step(rows)[0]
+    # 0.5 % of 100 ps = 0.5 ps
+    for d, ok in ((100.49, True), (99.51, True), (100.51, False), (99.49, False)):
+        assert one((100.0, 100.0), (d, 100.0))["pass"] is ok, d
+    # 0.5 % of 10 ps = 0.05 ps: the 0.1 ps floor rules
+    for t, ok in ((10.09, True), (9.91, True), (10.11, False), (9.89, False)):
+        assert one((100.0, 10.0), (100.0, t))["pass"] is ok, t
+    # the worse column is kept, in both orders
+    assert one((100.0, 10.0), (100.4, 10.11))["ratio"] == pytest.approx(1.1)
+    assert one((100.0, 10.0), (100.55, 10.05))["ratio"] == pytest.approx(1.1)
+    with pytest.raises(GateError, match="has no fit run"):
+        gates.half_step([result(role="fit", c=1.0), result(role="halfstep", c=2.0)])
+    with pytest.raises(GateError, match="no half-step run"):
+        gates.half_step([result(role="fit")])
+
+
+def arc(key, D0, a, S0, S1):
+    """tau = g = M_f = C_in = 1: delay = D0 + c + a*s, transition = S0 + S1*c (ps, fF)."""
+    return dict(key=key, pin="A", out_edge="rise", g=1.0, M_f=1.0, C_in_fF=1.0, p=D0 / 2, q=D0 / 2,
+                r=dict(a0=a, a_inf=a, ln_k=0.0, m=0.5, ln_cp=0.0), s_1=S1, s_0=S0,
+                s_r=dict(ln_x0=0.0, m=0.0, m2=0.0, ln_cx=0.0))
+
+
+# state B0: d = 10 + c, t = 20 + c; state B1: d = 5 + c + 0.1 s, t = 10 + 2 c.
+# B0 is the slower delay below 50 ps and the slower transition below 10 fF.
+CARD = dict(cell="x", tau_ps=1.0, index=dict(slews_ps=[10, 20, 40, 60, 100, 200], loads_fF=[1, 10, 100]),
+            arcs=[arc("A-Y-rise-B0", 10.0, 0.0, 20.0, 1.0), arc("A-Y-rise-B1", 5.0, 0.1, 10.0, 2.0)])
+HELD = [(15.0, 5.0), (30.0, 50.0), (80.0, 5.0), (150.0, 5.0), (150.0, 50.0)]
+
+
+def rows(off):
+    """Held-out rows equal to each state's model, plus off[(state, 'd'|'t', point)] ps."""
+    out = []
+    for a in CARD["arcs"]:
+        for s, c in HELD:
+            d, t = float(mle.delay(a, 1.0, s, c)), float(mle.transition(a, 1.0, s, c))
+            st = a["key"][-2:]
+            out.append(result(a["key"], "heldout", s, c, d + off.get((st, "d", (s, c)), 0.0),
+                              t + off.get((st, "t", (s, c)), 0.0)))
+    return out
+
+
+def tables():
+    s, c = np.array(CARD["index"]["slews_ps"])[:, None], np.array(CARD["index"]["loads_fF"])[None, :]
+    d = np.maximum(*[mle.delay(a, 1.0, s, c) for a in CARD["arcs"]])
+    t = np.maximum(*[mle.transition(a, 1.0, s, c) for a in CARD["arcs"]])
+    return {("A", "cell_rise"): d, ("A", "rise_transition"): t}
+
+
+@pytest.mark.parametrize("off, want_d, want_t", [
+    # B0 slower at (15, 5): d 15 vs 11.5, t 25 vs 20; 3 ps over 2 ps
+    ({("B0", "d", (15.0, 5.0)): 3.0, ("B0", "t", (15.0, 5.0)): 3.0, ("B1", "d", (15.0, 5.0)): 3.0},
+     ((15.0, 5.0), 18.0, 15.0, 1.5), ((15.0, 5.0), 28.0, 25.0, 1.5)),
+    # B1 slower at (150, 5): d 25 vs 15; at (150, 50): t 110 vs 70; 3 ps over 5 % of 113 ps
+    ({("B1", "d", (150.0, 5.0)): 3.0, ("B1", "t", (150.0, 50.0)): 3.0, ("B0", "t", (150.0, 50.0)): 3.0},
+     ((150.0, 5.0), 28.0, 25.0, 1.5), ((150.0, 50.0), 113.0, 110.0, 3.0 / 5.65)),
+])
+def test_tables_heldout_slowest_state(off, want_d, want_t):
+    got = gates.tables_heldout(CARD, tables(), rows(off), 5.0, 2.0)
+    for g, (at, truth, model, r) in zip(got, (want_d, want_t)):
+        assert g["at"] == at and g["ngspice_ps"] == pytest.approx(truth)
+        assert g["table_ps"] == pytest.approx(model) and g["model_ps"] == pytest.approx(model)
+        assert g["table_ratio"] == pytest.approx(r) and g["model_ratio"] == pytest.approx(r)
+
+
+def test_heldout_per_state():
+    a = gates.heldout(CARD, rows({("B1", "d", (150.0, 5.0)): 3.0, ("B1", "t", (15.0, 5.0)): 1.0}), 5.0, 2.0)
+    assert [x["worst_ratio"] for x in a] == pytest.approx([0.0, 1.5])
+    assert a[1]["worst_at"] == (150.0, 5.0) and a[1]["transition_ratio"] == pytest.approx(0.5)
+    a = gates.heldout(CARD, rows({("B0", "t", (30.0, 50.0)): 7.0, ("B0", "d", (15.0, 5.0)): 1.0}), 5.0, 2.0)
+    assert a[0]["worst_at"] == (30.0, 50.0) and a[0]["worst_ratio"] == pytest.approx(7 / 3.85)  # 5 % of 77
+
+
+def test_four_heldout_points():
+    four = [r for r in rows({}) if (r.slew_ps, r.load_fF) != HELD[2]]
+    with pytest.raises(GateError, match="A-Y-rise-B0: 4 held-out points, not 5"):
+        gates.heldout(CARD, four, 5.0, 2.0)
+    with pytest.raises(GateError, match="cell_rise: 4 held-out points, not 5"):
+        gates.tables_heldout(CARD, tables(), four, 5.0, 2.0)
+
+
+@pytest.mark.parametrize("f, ok", [
+    # index 1, 4 on both axes; midpoint 2: s^2 interpolates to 1 + 15/3 = 6 against 4, error 2 ps
+    (lambda s, c: 197.0 + s * s, True),  # 2 / 2.01
+    (lambda s, c: 195.0 + s * s, False),  # 2 / 1.99
+    (lambda s, c: 0.19 * s * s, True),  # 0.38 ps under the 0.4 ps floor
+    (lambda s, c: 0.21 * s * s, False),  # 0.42 ps
+])
+def test_density(f, ok):
+    (d,) = gates.density(dict(index=dict(slews_ps=[1.0, 4.0], loads_fF=[1.0, 4.0])), {("A", "cell_rise"): f})
+    assert d["pass"] is ok and d["at"] == (2.0, 2.0)

@@ -1,0 +1,140 @@
+"""Input ramp, deck waves and .meas lines, delay and transition from the measures,
+settling and the measure.csv files (dolem.measure). Expected numbers are worked
+by hand in the comments."""
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from dolem import kits, measure
+from dolem.measure import Arc, MeasureError, Point, Result, deck_points, ramp_ps, read_csv, settled, write_csv
+from dolem.netlist import read_subckt
+
+DATA = Path(__file__).parent / "data"
+
+
+def header(derate=1.0, lo=(20.0, 10.0), hi=(80.0, 90.0)):
+    """A header stand-in: rise and fall thresholds differ, so a swapped edge shows."""
+    return SimpleNamespace(
+        input_threshold_pct_rise=40.0, input_threshold_pct_fall=60.0,
+        output_threshold_pct_rise=45.0, output_threshold_pct_fall=55.0,
+        slew_lower_threshold_pct_rise=lo[0], slew_lower_threshold_pct_fall=lo[1],
+        slew_upper_threshold_pct_rise=hi[0], slew_upper_threshold_pct_fall=hi[1],
+        slew_derate_from_library=derate)
+
+
+def test_ramp():
+    # 100 ps between 20 % and 80 %: 100 / 0.6 = 166.67 ps from 0 to 100 %
+    assert ramp_ps(100.0, header(), "rise") == pytest.approx(166.6667, abs=1e-4)
+    # derate 0.5, 30/70: 100 * 0.5 / 0.4 = 125 ps
+    assert ramp_ps(100.0, header(0.5, lo=(30.0, 30.0), hi=(70.0, 70.0)), "fall") == pytest.approx(125.0)
+    # the edge's own thresholds: fall 10/90 gives 100 / 0.8 = 125 ps
+    assert ramp_ps(100.0, header(), "fall") == pytest.approx(125.0)
+
+
+RISE_IN = Arc("A", "Y", "fall", "rise", (("B", 1),))
+FALL_IN = Arc("A", "Y", "rise", "fall", (("B", 0),))
+
+
+def test_deck_points_rising_input():
+    (d,) = deck_points([Point(RISE_IN, 60.0, 5.0, "fit", 0.5, 300.0)], ["A", "B"], header(), 2.0)
+    # ramp 60 / 0.6 = 100 ps from t0 = 10 ps, 0 -> vdd; side input B at its DC level 1 -> 2 V
+    assert d["waves"] == [("A", "0 0 10p 0 110p 2"), ("B", "0 2 1 2")]
+    assert d["meas"] == [
+        "tin when v(A)=0.8 rise=1",  # 40 % of 2 V
+        "tout when v(Y)=1.1 fall=1",  # 55 %
+        "tlo when v(Y)=0.2 fall=1",  # 10 %
+        "thi when v(Y)=1.8 fall=1",  # 90 %
+        "vend find v(Y) at=299.5p",  # tstop - tmax
+    ]
+    assert (d["load_fF"], d["tmax_ps"], d["tstop_ps"]) == (5.0, 0.5, 300.0)
+
+
+def test_deck_points_falling_input():
+    (d,) = deck_points([Point(FALL_IN, 60.0, 5.0, "fit", 0.5, 300.0)], ["A", "B"], header(), 2.0)
+    # fall thresholds 10/90: 60 / 0.8 = 75 ps, vdd -> 0; B at 0 V
+    assert d["waves"] == [("A", "0 2 10p 2 85p 0"), ("B", "0 0 1 0")]
+    assert d["meas"][:4] == ["tin when v(A)=1.2 fall=1", "tout when v(Y)=0.9 rise=1",
+                             "tlo when v(Y)=0.4 rise=1", "thi when v(Y)=1.6 rise=1"]
+
+
+def test_deck_points_side_input_without_state():
+    with pytest.raises(MeasureError, match="input C has no side state"):
+        deck_points([Point(RISE_IN, 60.0, 5.0, "fit", 0.5, 300.0)], ["A", "B", "C"], header(), 2.0)
+
+
+def meas_text(values):
+    lines = []
+    for pid, ms in values.items():
+        lines += [f"DOLEM begin {pid}"] + [f"{k}                 =  {v:e}" for k, v in ms.items()]
+        lines += [f"DOLEM end {pid}"]
+    return "\n".join(lines + ["DOLEM done", ""])
+
+
+@pytest.mark.parametrize("derate", [1.0, 0.5])
+def test_run_deck_delay_and_transition(tmp_path, monkeypatch, derate):
+    lib = kits.library("sky130_fd_sc_hd")
+    corner = kits.corner(lib, "tt_025C_1v80")
+    sub = read_subckt(lib.spice(), lib.cell("inv_1"))
+    fall, rise = Arc("A", "Y", "fall", "rise", ()), Arc("A", "Y", "rise", "fall", ())
+    pts = [Point(fall, 10.0, 1.0, "fit", 0.5, 300.0), Point(rise, 10.0, 1.0, "fit", 0.5, 300.0),
+           Point(fall, 10.0, 0.5, "cap", 0.5, 300.0)]
+    ps = 1e-12
+    text = meas_text({
+        pts[0].id: dict(tin=20 * ps, tout=50 * ps, thi=100 * ps, tlo=140 * ps, vend=0.001),
+        pts[1].id: dict(tin=50 * ps, tout=40 * ps, tlo=100 * ps, thi=130 * ps, vend=1.799),
+        pts[2].id: dict(q=-3.6e-15, vend=0.002)})
+    monkeypatch.setattr(measure.spice, "run", lambda deck, init: text)
+    bodies = {"VNB": "VGND", "VPB": "VPWR"}
+    arcs, caps = measure.run_deck(lib, "plain", corner, lib.cell("inv_1"), sub, bodies, pts, header(derate),
+                                  tmp_path)
+    # falling output: tlo - thi = 40 ps, over the derate; delay tout - tin = 30 ps
+    assert arcs[0].transition_ps == pytest.approx(40.0 / derate)
+    assert arcs[0].delay_ps == pytest.approx(30.0)
+    # rising output: thi - tlo = 30 ps; the output crosses first: -10 ps
+    assert arcs[1].transition_ps == pytest.approx(30.0 / derate)
+    assert arcs[1].delay_ps == pytest.approx(-10.0)
+    # 3.6 fC over 1.8 V = 2.0 fF
+    assert caps[0].c_fF == pytest.approx(2.0) and caps[0].v_end == 0.002
+    deck = (tmp_path / "cell.sp").read_text()  # 40 % of 1.8 V
+    assert "meas tran tin when v(A)=0.72 rise=1" in deck and "meas tran q integ i(VA)" in deck
+
+
+def result(**kw):
+    base = dict(arc="A-Y-fall-none", pin="A", out="Y", out_edge="fall", in_edge="rise", state="",
+                role="fit", slew_ps=10.0, load_fF=0.5, delay_ps=20.8, transition_ps=15.3, v_end=0.0,
+                tmax_ps=1.09, tstop_ps=200.7)
+    return Result(**{**base, **kw})
+
+
+def test_settled():
+    vdd = 1.8  # 1 % is 18 mV
+    for edge, rail in (("rise", 1.8), ("fall", 0.0)):
+        for off, ok in ((0.017, True), (-0.017, True), (0.019, False), (-0.019, False)):
+            assert settled(result(out_edge=edge, v_end=rail + off), vdd) is ok, (edge, off)
+    # the wrong rail: a rising output at 0 V
+    assert not settled(result(out_edge="rise", v_end=0.0), vdd)
+
+
+def test_csv_round_trip(tmp_path):
+    rows = [result(), result(role="heldout", delay_ps=-62.0, state="B1")]
+    write_csv(tmp_path / "m" / "measure.csv", rows)
+    assert read_csv(tmp_path / "m" / "measure.csv") == rows
+
+
+def test_csv_missing_empty_garbled(tmp_path):
+    with pytest.raises(MeasureError, match="nope.csv: no measurements"):
+        read_csv(tmp_path / "nope.csv")
+    (tmp_path / "empty.csv").write_text("")
+    with pytest.raises(MeasureError, match="empty.csv: no measurements"):
+        read_csv(tmp_path / "empty.csv")
+    with pytest.raises(MeasureError, match=r"measure_wrong_column.csv: line 2: columns .*slew_out_ps"):
+        read_csv(DATA / "measure_wrong_column.csv")
+    with pytest.raises(MeasureError, match=r"measure_not_a_number.csv: line 2: .*20.8ps"):
+        read_csv(DATA / "measure_not_a_number.csv")
+    short = (DATA / "measure_not_a_number.csv").read_text().replace("20.8ps,", "")
+    (tmp_path / "short.csv").write_text(short)
+    with pytest.raises(MeasureError, match="short.csv: line 2: columns"):
+        read_csv(tmp_path / "short.csv")
+    with pytest.raises(MeasureError, match="nothing to write"):
+        write_csv(tmp_path / "none.csv", [])

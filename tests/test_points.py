@@ -1,0 +1,91 @@
+"""Arcs, index, fit and held-out points of a cell (dolem.points)."""
+import pytest
+
+from dolem import kits, points
+from dolem.logic import read_logic
+from dolem.points import PointsError, check_design, fit_points, heldout_points, load_top_fF
+
+IX = points.index("sky130_fd_sc_hd", 300.0)
+S, C = IX.slews_ps, IX.loads_fF
+
+
+def test_index():
+    assert len(S) == len(C) == 16
+    assert (S[0], S[-1], C[0], C[-1]) == (10.0, 1500.0, 0.5, 300.0)
+
+
+def test_fit_design():
+    fit = fit_points(IX)
+    assert len(fit) >= 11 and len(set(fit)) == len(fit)
+    ns, nc = points.levels(fit)
+    assert ns >= 5 and nc >= 5
+    assert all(s in S and c in C for s, c in fit)
+    assert {(S[0], C[0]), (S[0], C[-1]), (S[-1], C[0]), (S[-1], C[-1])} <= set(fit)
+
+
+def test_heldout_points():
+    fit, held = fit_points(IX), heldout_points(IX)
+    assert len(held) == 5
+    for s, c in held:
+        i = max(k for k in range(15) if S[k] < s)
+        j = max(k for k in range(15) if C[k] < c)
+        assert s == pytest.approx((S[i] + S[i + 1]) / 2, rel=1e-12)
+        assert c == pytest.approx((C[j] + C[j + 1]) / 2, rel=1e-12)
+        assert s not in {f for f, _ in fit} and c not in {f for _, f in fit}
+    # one in the last interval of both axes: (1074 + 1500) / 2 = 1287 ps, (195.8 + 300) / 2 = 247.9 fF
+    assert held[-1] == pytest.approx((1287.0176, 247.9222), rel=1e-6)
+    check_design(fit, held)
+
+
+def design(ns, nc, n):
+    """n distinct points on the first ns slew and nc load index values, every level used."""
+    cells = sorted(((i, j) for i in range(ns) for j in range(nc)), key=lambda ij: ((ij[1] - ij[0]) % nc, ij))
+    pts = [(S[i], C[j]) for i, j in cells[:n]]
+    assert len(set(pts)) == n and points.levels(pts) == (ns, nc)
+    return pts
+
+
+def test_check_design_limits():
+    held = [(0.5 * (S[i] + S[i + 1]), 0.5 * (C[i] + C[i + 1])) for i in (6, 8, 10, 12, 14)]
+    check_design(design(5, 5, 11), held)  # at each limit: passes
+    for ns, nc, n, says in ((5, 5, 10, "10 points on 5 slew and 5 load"),
+                            (4, 5, 11, "11 points on 4 slew and 5 load"),
+                            (5, 4, 11, "11 points on 5 slew and 4 load"),
+                            (3, 5, 15, "15 points on 3 slew and 5 load")):  # the planted 3-level design (R9)
+        with pytest.raises(PointsError, match=says):
+            check_design(design(ns, nc, n), held)
+
+
+def test_heldout_on_a_fit_level():
+    fit, held = fit_points(IX), heldout_points(IX)
+    for moved in ((fit[3][0], held[2][1]), (held[2][0], fit[3][1])):
+        with pytest.raises(PointsError, match="lies on a fit level"):
+            check_design(fit, held[:2] + [moved] + held[3:])
+    with pytest.raises(PointsError, match="4 held-out points, not 5"):
+        check_design(fit, held[:4])
+
+
+def test_load_top():
+    assert load_top_fF(1.0, 0.5) == 300.0  # floor: 60 and 150 below it
+    assert load_top_fF(10.0, 1.2) == 600.0  # 60 * 10 over 300 * 1.2 = 360
+    assert load_top_fF(6.0, 2.5) == 750.0  # 300 * 2.5 over 60 * 6 = 360
+
+
+def test_drive_ratio():
+    ref = {"rise": 1.0, "fall": 0.5}
+    assert points.drive_ratio({"rise": 3.0, "fall": 1.0}, ref) == 3.0
+    assert points.drive_ratio({"rise": 1.0, "fall": 2.0}, ref) == 4.0
+
+
+def test_arcs_a21oi():
+    lib = kits.library("sky130_fd_sc_hd")
+    found = points.arcs(read_logic(lib, lib.cell("a21oi_2")), "Y")
+    a1 = [a for a in found if a.pin == "A1"]
+    b1 = [a for a in found if a.pin == "B1"]
+    assert [(a.in_edge, a.out_edge, a.state) for a in a1] == [
+        ("rise", "fall", (("A2", 1), ("B1", 0))), ("fall", "rise", (("A2", 1), ("B1", 0)))]
+    assert len(b1) == 6
+    assert {a.state for a in b1} == {(("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0))}
+    assert all(a.out_edge == {"rise": "fall", "fall": "rise"}[a.in_edge] for a in b1)
+    assert sorted(a.in_edge for a in b1) == ["fall"] * 3 + ["rise"] * 3
+    assert len({a.key for a in found}) == len(found) == 10
