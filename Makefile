@@ -5,6 +5,8 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
 
+# One ngspice thread per run, as many runs as cores.
+MAKEFLAGS += -j$(shell nproc) --output-sync=target
 PYTHON311 ?= $(shell command -v python3.11 2>/dev/null)
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -24,7 +26,7 @@ MERGED := build/liberty/dolem_$(LIB)_$(VARIANT)__$(CORNER).lib
 REPORT := reports/$(LIB)/$(VARIANT)/$(CORNER).md
 SAMPLES := liberty/$(LIB)/$(VARIANT)/$(CORNER)
 # What a simulation depends on; the fit, gates and Liberty depend on all of dolem/.
-SIM_SOURCES := $(addprefix dolem/,kits.py header.py netlist.py logic.py decks.py spice.py measure.py points.py table.py) \
+SIM_SOURCES := $(addprefix dolem/,kits.py header.py netlist.py logic.py lef.py decks.py spice.py measure.py points.py table.py flow.py) \
 	$(wildcard decks/*.j2) signoff/sky130hd.limits.toml
 SOURCES := $(wildcard dolem/*.py) $(wildcard decks/*.j2) spec/acceptance.toml
 
@@ -49,6 +51,7 @@ $(MERGED): $(MODELS)/corner.json
 	$(PY) -m dolem.cli merge $(LIB) $(VARIANT) $(CORNER) $(CELLS)
 
 $(REPORT): $(MERGED) dolem/report.py
+	mkdir -p $(dir $@)
 	$(PY) -m dolem.report $(LIB) $(VARIANT) $(CORNER) $(CELLS) > $@.tmp
 	mv $@.tmp $@
 

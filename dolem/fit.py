@@ -90,7 +90,7 @@ def _least_squares(names, model, starts, y, pct, ps, what):
         with warnings.catch_warnings():
             warnings.simplefilter("ignore", RuntimeWarning)
             try:
-                res = lmfit.minimize(resid, params, method="least_squares", max_nfev=20000)
+                res = lmfit.minimize(resid, params, method="leastsq", max_nfev=3000 * len(names))
             except (ValueError, FloatingPointError):
                 continue
         if not res.success:
@@ -110,36 +110,39 @@ def _least_squares(names, model, starts, y, pct, ps, what):
 
 
 def fit_delay(s, c, d, pct, ps, what="delay"):
-    """(D0, K, shape dict, worst normalised fit residual) for points (s ps, c fF, d ps)."""
+    """(D0, K, shape dict, worst normalised fit residual) for points (s ps, c fF, d ps).
+
+    D0 and K start from a line through the fastest-slew points; the shape from
+    mle.DELAY.starts in order."""
     s, c, d = points(s, c, d, what)
     names = ("D0", "K") + mle.DELAY.params
-    fast = s == s.min()
-    k0 = np.polyfit(c[fast], d[fast], 1)[0] if fast.sum() >= 2 else np.ptp(d) / np.ptp(c)
-    d00 = float(np.min(d[fast]) - k0 * np.min(c[fast]))
+    fast = s <= s.min() * (1 + 1e-9)
+    if fast.sum() >= 2 and np.ptp(c[fast]) > 0:
+        k0, d00 = np.polyfit(c[fast], d[fast], 1)
+    else:
+        k0, d00 = np.ptp(d) / np.ptp(c), float(np.min(d))
     starts = [(d00, k0) + st for st in mle.DELAY.starts]
 
     def model(v):
         return mle.physical_delay(v[0], v[1], dict(zip(mle.DELAY.params, v[2:])), s, c)
 
     vals, worst = _least_squares(names, model, starts, d, pct, ps, what)
-    shape = {k: vals[k] for k in mle.DELAY.params}
-    return vals["D0"], vals["K"], shape, worst
+    return vals["D0"], vals["K"], {k: vals[k] for k in mle.DELAY.params}, worst
 
 
 def fit_transition(s, c, t, pct, ps, what="transition"):
-    """(S0, S1, shape dict, worst normalised fit residual) for points (s ps, c fF, t ps)."""
+    """(S0, S1, shape dict, worst normalised fit residual) for points (s ps, c fF, t ps).
+
+    The step line is fitted as S1*(C + cp) (cp > 0 through ln cp) and returned
+    as S0 = S1*cp and S1."""
     s, c, t = points(s, c, t, what)
-    names = ("S0", "S1") + mle.SLEW.params
-    fast = s == s.min()
-    if fast.sum() >= 2:
-        s1, s0 = np.polyfit(c[fast], t[fast], 1)
-    else:
-        s1, s0 = np.ptp(t) / np.ptp(c), float(np.min(t))
-    starts = [(max(s0, 0.1), s1) + st for st in mle.SLEW.starts]
+    names = ("S1", "ln_cp") + mle.SLEW.params
+    s1 = np.ptp(t) / np.ptp(c) if np.ptp(c) > 0 else float(np.max(t))
+    starts = [(s1, lcp) + st for lcp in mle.SLEW_CP_STARTS for st in mle.SLEW.starts]
 
     def model(v):
-        return mle.physical_transition(v[0], v[1], dict(zip(mle.SLEW.params, v[2:])), s, c)
+        return mle.physical_transition(v[0] * np.exp(v[1]), v[0], dict(zip(mle.SLEW.params, v[2:])), s, c)
 
     vals, worst = _least_squares(names, model, starts, t, pct, ps, what)
-    shape = {k: vals[k] for k in mle.SLEW.params}
-    return vals["S0"], vals["S1"], shape, worst
+    S1 = vals["S1"]
+    return S1 * np.exp(vals["ln_cp"]), S1, {k: vals[k] for k in mle.SLEW.params}, worst

@@ -152,12 +152,8 @@ def fit_corner(lib_name: str, variant: str, corner_name: str, cells: list[str]) 
     ref_sub = read_subckt(lib.spice(), lib.cell(lib.reference))
     gamma = inverter_gamma(ref_sub)
     ref = _fit_cell_arcs(lib, variant, corner, lib.reference, pct, ps)
-    k = {a["out_edge"]: a["K"] for a in ref}
-    d0 = {a["out_edge"]: a["D0"] for a in ref}
     cin_inv = alpha * pin_width(ref_sub, ref[0]["pin"])
-    tau = cin_inv * (k["rise"] + k["fall"]) / 2.0
-    mf_inv = {e: cin_inv * k[e] / tau for e in k}
-    p_inv = float(np.mean([d0[e] / (tau * mf_inv[e]) for e in k]))
+    tau, mf_inv, p_inv = reference_figures(ref, cin_inv)
     summary = dict(library=lib.name, variant=variant, corner=corner.name, tau_ps=tau,
                    alpha_fF_per_um=alpha, p_inv=p_inv, gamma=gamma, cin_inv_fF=cin_inv,
                    capacitance=cap_gate, cells={})
@@ -166,6 +162,7 @@ def fit_corner(lib_name: str, variant: str, corner_name: str, cells: list[str]) 
         cp = card_path(lib, variant, corner, cell)
         cp.parent.mkdir(parents=True, exist_ok=True)
         cp.write_text(json.dumps(card, indent=1))
+        card = read_card(cp)  # the gates and the Liberty read the card as written
         result = gates.judge_cell(card, measure.read_csv(run_dir(lib, variant, corner, cell) / "measure.csv"),
                                   corner.vdd, pct, ps, spec)
         cap_miss = [p for p in cap_gate["pins"] if p["cell"] == cell and not p["pass"]]
@@ -180,6 +177,61 @@ def fit_corner(lib_name: str, variant: str, corner_name: str, cells: list[str]) 
     sp = BUILD / "models" / lib.name / variant / corner.name / "corner.json"
     sp.write_text(json.dumps(summary, indent=1))
     return summary
+
+
+def reference_figures(ref_arcs: list, cin_inv_fF: float):
+    """tau (ps), M_f per edge and p_inv of the reference inverter (architecture section 2).
+
+    tau = C_in,inv * (dD_rise/dC_L + dD_fall/dC_L) / 2 with the step-delay slopes K of
+    its two arcs; M_f,e = C_in,inv * K_e / tau (g = 1); p_inv = mean over edges of
+    D0_e / (tau * M_f,e), D0 the step-input zero-load intercept."""
+    k = {a["out_edge"]: a["K"] for a in ref_arcs}
+    d0 = {a["out_edge"]: a["D0"] for a in ref_arcs}
+    if sorted(k) != ["fall", "rise"] or len(ref_arcs) != 2:
+        raise FlowError(f"the reference inverter needs one rise and one fall arc, got {sorted(k)}")
+    if not all(v > 0 for v in k.values()) or cin_inv_fF <= 0:
+        raise FlowError(f"reference inverter slopes {k} or C_in {cin_inv_fF} fF not positive")
+    tau = cin_inv_fF * (k["rise"] + k["fall"]) / 2.0
+    mf = {e: cin_inv_fF * k[e] / tau for e in k}
+    p_inv = float(np.mean([d0[e] / (tau * mf[e]) for e in k]))
+    return tau, mf, p_inv
+
+
+CARD_FIELDS = ("library", "variant", "corner", "cell", "cell_name", "out", "function", "inputs", "area_um2",
+               "tau_ps", "alpha_fF_per_um", "index", "load_top_fF", "arcs")
+ARC_FIELDS = ("key", "pin", "out", "out_edge", "in_edge", "state", "sense", "C_in_fF", "g", "M_f", "p", "q",
+              "r", "s_1", "s_0", "s_r")
+
+
+def read_card(path: Path) -> dict:
+    """A model card, every field the evaluation reads present and every number finite."""
+    try:
+        card = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise FlowError(f"{path}: no model card") from None
+    except json.JSONDecodeError as e:
+        raise FlowError(f"{path}: not a model card: {e}") from None
+    if not isinstance(card, dict):
+        raise FlowError(f"{path}: not a model card")
+    missing = [f for f in CARD_FIELDS if f not in card]
+    if missing or not card["arcs"]:
+        raise FlowError(f"{path}: model card lacks {', '.join(missing) or 'arcs'}")
+    for a in card["arcs"]:
+        lack = [f for f in ARC_FIELDS if f not in a]
+        if lack:
+            raise FlowError(f"{path}: arc {a.get('key', '?')} lacks {', '.join(lack)}")
+        nums = [a[f] for f in ("C_in_fF", "g", "M_f", "p", "q", "s_1", "s_0")]
+        nums += list(a["r"].values()) + list(a["s_r"].values())
+        if set(a["r"]) != set(mle.DELAY.params) or set(a["s_r"]) != set(mle.SLEW.params):
+            raise FlowError(f"{path}: arc {a['key']}: shape parameters are not the forms' "
+                            f"({sorted(a['r'])}, {sorted(a['s_r'])})")
+        if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in nums):
+            raise FlowError(f"{path}: arc {a['key']}: a figure is not a finite number")
+        if a["C_in_fF"] <= 0 or a["g"] <= 0 or a["M_f"] <= 0:
+            raise FlowError(f"{path}: arc {a['key']}: C_in, g and M_f must be positive")
+    if not (isinstance(card["tau_ps"], (int, float)) and card["tau_ps"] > 0):
+        raise FlowError(f"{path}: tau_ps must be a positive number")
+    return card
 
 
 def _fit_cell_arcs(lib, variant, corner, cell, pct, ps):
@@ -202,10 +254,6 @@ def _fit_cell_arcs(lib, variant, corner, cell, pct, ps):
     return out
 
 
-def _state_dict(state: str) -> dict:
-    return {m.group(1): int(m.group(2)) for m in re.finditer(r"([A-Za-z_]\w*?)([01])(?=[A-Za-z_]|$)", state)}
-
-
 def _card(lib, variant, corner, cell, tau, alpha, p_inv, gamma, pct, ps, caps) -> dict:
     """The model card: MLE figures per arc, edge and state, from the physical fits and widths."""
     full = lib.cell(cell)
@@ -216,7 +264,7 @@ def _card(lib, variant, corner, cell, tau, alpha, p_inv, gamma, pct, ps, caps) -
     wd = drain_width(sub, out)
     arcs = []
     for a in _fit_cell_arcs(lib, variant, corner, cell, pct, ps):
-        state = _state_dict(a["state"])
+        state = measure.parse_state(a["state"])
         g = logical_effort(sub, out, a["out_edge"], a["pin"], state, gamma)
         weq = conducting_width(sub, out, a["out_edge"], a["pin"], state)
         wref = weq * (1 + gamma) if a["out_edge"] == "fall" else weq * (1 + 1 / gamma)

@@ -26,6 +26,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group, array_to_strings
 
+from dolem.kits import acceptance
 from dolem.table import TableError, check
 
 THRESHOLDS = tuple(f"{kind}_pct_{edge}" for kind in (
@@ -33,7 +34,6 @@ THRESHOLDS = tuple(f"{kind}_pct_{edge}" for kind in (
     for edge in ("rise", "fall"))
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
-TEMP_RANGE_C = (-40.0, 125.0)
 
 
 class LibertyError(Exception):
@@ -121,16 +121,23 @@ def _num(x, what: str) -> float:
     return v
 
 
+def temperature_range() -> tuple[float, float]:
+    """The specification's range, spec/acceptance.toml [temperature] (-40 C to 125 C)."""
+    t = acceptance()["temperature"]
+    return float(t["min_c"]), float(t["max_c"])
+
+
 def extrapolated(temperature: float) -> bool:
-    """True when the temperature lies outside -40 C to 125 C (ends inside)."""
-    return not (TEMP_RANGE_C[0] <= temperature <= TEMP_RANGE_C[1])
+    """True when the temperature lies outside the specification's range (ends inside)."""
+    lo, hi = temperature_range()
+    return not (lo <= temperature <= hi)
 
 
 def comment_lines(header: HeaderView) -> list[str]:
     lines = list(header.comment)
     if extrapolated(header.temperature):
         lines.append(f"extrapolation: corner {header.corner_name} at {header.temperature:g} C lies "
-                     f"outside {TEMP_RANGE_C[0]:g} C to {TEMP_RANGE_C[1]:g} C")
+                     f"outside {temperature_range()[0]:g} C to {temperature_range()[1]:g} C")
     return lines
 
 

@@ -176,6 +176,22 @@ class CapResult:
     out_edge: str
 
 
+def state_text(state) -> str:
+    """Side state as written in the CSVs: 'A1=0,A2=1' ('' for none)."""
+    return ",".join(f"{k}={v}" for k, v in state)
+
+
+def parse_state(text: str) -> dict:
+    """The inverse of state_text; a garbled state fails."""
+    out = {}
+    for part in filter(None, text.split(",")):
+        name, eq, value = part.partition("=")
+        if not eq or not name or value not in ("0", "1"):
+            raise MeasureError(f"side state {text!r}: can't read {part!r}")
+        out[name] = int(value)
+    return out
+
+
 def cap_meas(p: Point) -> list[str]:
     """Charge through the pin's source from the ramp's start to the stop time."""
     return [f"q integ i(V{p.arc.pin}) from={T0_PS:.6g}p to={p.tstop_ps - p.tmax_ps:.9g}p",
@@ -216,7 +232,7 @@ def run_deck(lib: Library, variant: str, corner: Corner, cell: str, sub, bodies:
     for p in points:
         m = got[p.id]
         a = p.arc
-        state = "".join(f"{k}{v}" for k, v in a.state)
+        state = state_text(a.state)
         if p.role == "cap":
             caps.append(CapResult(a.pin, state, a.in_edge, p.slew_ps, abs(m["q"]) / corner.vdd * 1e15,
                                   m["vend"], a.out_edge))

@@ -21,7 +21,11 @@ import numpy as np
 from .measure import Arc
 from .table import geometric_index
 
-N_INDEX = 16
+# 40 points per axis: the index check (bilinear interpolation of the model within 1 %, 0.4 ps
+# floor, at every cell midpoint) failed at 16 on all four cells of the first tt run (up to 4.7
+# times its bound, slow slews and small loads, where delays cross zero) and at 32 x 32 on inv_8
+# (1.19); 40 x 40 met it on all four (worst 0.81, inv_8 cell_fall). A point costs no transient.
+N_INDEX = 40
 SLEW_MIN_PS = {"sky130_fd_sc_hd": 10.0, "sg13g2_stdcell": 10.0}  # the kits' own smallest table slew
 SLEW_MAX_PS = 1500.0  # the slowest slew the paths reach is at most this in this release
 LOAD_MIN_FF = 0.5
@@ -29,12 +33,17 @@ LOAD_FLOOR_FF = 300.0
 CIN_TIMES = 60.0
 CIN_ESTIMATE_FF_PER_UM = 1.6  # estimate only, before the measure; the index is then held to it
 
-# Fit design: levels (positions in the N_INDEX-point index) and a Latin square
-# permutation on them; the four corners are added.
-FIT_LEVELS = (0, 2, 5, 7, 10, 12, 15)
-FIT_PERMUTATION = (1, 4, 0, 3, 6, 2, 5)  # (3i + 1) mod 7: no corner, spread over the table
-# Held-out: intervals (slew interval, load interval) of the index, 0-based; the last is both last.
-HELDOUT_INTERVALS = ((1, 9), (5, 1), (9, 12), (12, 4), (N_INDEX - 2, N_INDEX - 2))
+# Fit design: three Latin squares on FIT_LEVELS levels per axis (positions in the
+# N_INDEX-point index), permutations i -> (a*i + b) mod 9, plus the four corners: 28 points
+# on 9 levels per axis (chosen on the sweeps of reports/forms.md; 11 points on 7 levels
+# generalised up to 15 times the bound with the forms that meet it on the full grid).
+FIT_LEVELS = tuple(int(v) for v in np.round(np.linspace(0, N_INDEX - 1, 9)))
+FIT_LATIN = ((4, 0), (2, 4), (7, 2))
+# Held-out: intervals (slew interval, load interval) of the index, 0-based, spread over the table
+# (fast and slow slews, small and large loads); the last is the last interval of both axes.
+_I = N_INDEX - 1  # intervals
+HELDOUT_INTERVALS = tuple((round(a * _I), round(b * _I)) for a, b in
+                          ((0.08, 0.6), (0.33, 0.07), (0.6, 0.8), (0.8, 0.27))) + ((_I - 1, _I - 1),)
 
 
 class PointsError(Exception):
@@ -64,8 +73,10 @@ def load_top_fF(cin_max_fF: float, drive_ratio: float) -> float:
 
 
 def index(lib_name: str, load_top: float) -> Index:
-    s = geometric_index(SLEW_MIN_PS[lib_name], SLEW_MAX_PS, N_INDEX)
-    c = geometric_index(LOAD_MIN_FF, load_top, N_INDEX)
+    """Geometric index, rounded to 1 fs and 1 aF (what the Liberty file holds), so the
+    simulated points, the model's table values and the written index are the same numbers."""
+    s = np.round(geometric_index(SLEW_MIN_PS[lib_name], SLEW_MAX_PS, N_INDEX), 3)
+    c = np.round(geometric_index(LOAD_MIN_FF, load_top, N_INDEX), 3)
     return Index(tuple(float(v) for v in s), tuple(float(v) for v in c))
 
 
@@ -73,7 +84,8 @@ def fit_points(ix: Index) -> list[tuple[float, float]]:
     """(slew ps, load fF) of the fit design: Latin square plus corners, on index values."""
     if len(ix.slews_ps) != N_INDEX or len(ix.loads_fF) != N_INDEX:
         raise PointsError(f"index has {len(ix.slews_ps)} x {len(ix.loads_fF)} points, not {N_INDEX}")
-    cells = {(FIT_LEVELS[i], FIT_LEVELS[FIT_PERMUTATION[i]]) for i in range(len(FIT_LEVELS))}
+    n = len(FIT_LEVELS)
+    cells = {(FIT_LEVELS[i], FIT_LEVELS[(a * i + b) % n]) for a, b in FIT_LATIN for i in range(n)}
     lo, hi = FIT_LEVELS[0], FIT_LEVELS[-1]
     cells |= {(lo, lo), (lo, hi), (hi, lo), (hi, hi)}
     return [(ix.slews_ps[i], ix.loads_fF[j]) for i, j in sorted(cells)]

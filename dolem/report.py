@@ -9,8 +9,8 @@ import sys
 
 from . import flow, kits, mle
 
-# The stated point for r and theta: an index slew near 100 ps and h = 4.
-R_POINT_SLEW_LEVEL = 7
+# The stated point for r and theta: the index slew nearest 100 ps, and h = 4.
+R_POINT_SLEW_PS = 100.0
 R_POINT_H = 4.0
 
 
@@ -23,7 +23,7 @@ def render(lib_name: str, variant: str, corner_name: str, cells: list[str]) -> s
     corner = kits.corner(lib, corner_name, variant)
     base = flow.BUILD / "models" / lib.name / variant / corner.name
     summary = json.loads((base / "corner.json").read_text())
-    cards = {c: json.loads((base / f"{c}.json").read_text()) for c in cells}
+    cards = {c: flow.read_card(base / f"{c}.json") for c in cells}
     out = [
         f"# {lib.name} {variant} {corner.name}",
         "",
@@ -40,7 +40,8 @@ def render(lib_name: str, variant: str, corner_name: str, cells: list[str]) -> s
         "",
         "## Cells",
         "",
-        "| cell | verdict | worst held-out arc | of bound | delay error | transition error |",
+        "| cell | verdict | worst held-out arc | of bound | delay: largest % / largest ps | "
+        "transition: largest % / largest ps |",
         "|---|---|---|---|---|---|",
     ]
     for c in cells:
@@ -59,26 +60,28 @@ def render(lib_name: str, variant: str, corner_name: str, cells: list[str]) -> s
         out.append(f"| {p['cell']} | {p['pin']} | {_f(p['W_um'], 2)} | {_f(p['C_ngspice_fF'])} | "
                    f"{_f(p['C_model_fF'])} | {p['error_fF']:+.3f} |")
     out += ["", "## MLE figures per arc, output edge and side state", "",
-            f"r and theta at t_in = the index slew of level {R_POINT_SLEW_LEVEL} and h = {R_POINT_H:g}; "
-            "units of tau. Held-out: worst error over the allowance at the five held-out points.", "",
-            "| cell | arc | g | M_f | p | q | t_in (ps) | r | theta | s_1 | s_0 | fit pts | held-out |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            f"r, q(h) and theta at t_in = the index slew nearest {R_POINT_SLEW_PS:g} ps and h = {R_POINT_H:g}; "
+            "q is the zero-load q of the plan, q(h) adds the step line's bend; units of tau. Held-out: worst "
+            "error over the allowance at the five held-out points.", "",
+            "| cell | arc | g | M_f | p | q | t_in (ps) | q(h) | r | theta | s_1 | s_0 | fit pts | held-out |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells:
         card = cards[c]
         held = {a["arc"]: a for a in summary["cells"][c]["heldout_arcs"]}
-        s = card["index"]["slews_ps"][R_POINT_SLEW_LEVEL]
+        s = min(card["index"]["slews_ps"], key=lambda v: abs(v - R_POINT_SLEW_PS))
         for a in card["arcs"]:
             cl = R_POINT_H * a["C_in_fF"]
             r = float(mle.r_term(a, card["tau_ps"], s, cl))
+            qh = float(mle.q_term(a, card["tau_ps"], cl))
             out.append(f"| {c} | {a['key']} | {_f(a['g'])} | {_f(a['M_f'])} | {_f(a['p'])} | {_f(a['q'])} | "
-                       f"{s:.1f} | {_f(r)} | {_f(r + a['q'] + a['p'])} | {_f(a['s_1'])} | {_f(a['s_0'])} | "
+                       f"{s:.1f} | {_f(qh)} | {_f(r)} | {_f(r + qh + a['p'])} | {_f(a['s_1'])} | {_f(a['s_0'])} | "
                        f"{a['fit_points']} | {held[a['key']]['worst_ratio']:.2f} |")
     out += ["", "## Measurement checks", ""]
     for c in cells:
         r = summary["cells"][c]
         hs = max(r["half_step"], key=lambda h: h["ratio"])
         dn = max(r["density"], key=lambda d: d["ratio"])
-        out.append(f"- {c}: half-step runs within {hs['ratio'] * 0.5:.3f} % (worst {hs['arc']}); "
+        out.append(f"- {c}: half-step runs: worst {hs['ratio']:.2f} of the 0.5 % (0.1 ps floor) bound ({hs['arc']}); "
                    f"index interpolation worst {dn['pct']:.2f} % / {dn['ps']:.2f} ps ({dn['table']} of {dn['pin']}); "
                    f"unsettled runs: {len(r['unsettled'])}")
     return "\n".join(out) + "\n"

@@ -32,12 +32,21 @@ def test_rank_check_five_levels_passes():
 
 
 def test_design_is_the_one_fitted():
-    assert len(S) == 11 and points.levels(list(zip(S, C))) == (7, 7)
+    assert len(S) == 28 and points.levels(list(zip(S, C))) == (9, 9)
+
+
+def test_three_level_design_fails():
+    """R9: a 3 x 3 grid that spans the table is refused before any fit (the forms' Jacobian
+    can keep full rank on it, so the level count is the check that catches it)."""
+    ix = points.index("sky130_fd_sc_hd", 300.0)
+    grid = [(ix.slews_ps[i], ix.loads_fF[j]) for i in (0, 20, 39) for j in (0, 20, 39)]
+    with pytest.raises(points.PointsError, match="3 slew and 3 load levels"):
+        points.check_design(grid, points.heldout_points(ix))
 
 
 def test_fit_delay_recovers_its_own_form():
-    # the first starting shape (0.4, -0.1, -1.0, 0.4, 0.0), perturbed
-    shape = dict(zip(mle.DELAY.params, (0.45, -0.05, -0.8, 0.5, 0.2)))
+    # near the first starting shape (a0 0.4, b 0.25, ln k 1, m 0.5, ln cp 0, d1 1), perturbed
+    shape = dict(zip(mle.DELAY.params, (0.45, 0.3, 1.2, 0.6, 0.3, 1.5)))
     d = mle.physical_delay(10.0, 3.0, shape, S, C)
     D0, K, got, worst = fit.fit_delay(S, C, d, 5.0, 2.0)
     assert (D0, K) == pytest.approx((10.0, 3.0), rel=1e-6)

@@ -63,7 +63,7 @@ def test_half_step():
 def arc(key, D0, a, S0, S1):
     """tau = g = M_f = C_in = 1: delay = D0 + c + a*s, transition = S0 + S1*c (ps, fF)."""
     return dict(key=key, pin="A", out_edge="rise", g=1.0, M_f=1.0, C_in_fF=1.0, p=D0 / 2, q=D0 / 2,
-                r=dict(a0=a, a_inf=a, ln_k=0.0, m=0.5, ln_cp=0.0), s_1=S1, s_0=S0,
+                r=dict(a0=a, b=0.0, ln_k=0.0, m=0.5, ln_cp=0.0, d1=0.0), s_1=S1, s_0=S0,
                 s_r=dict(ln_x0=0.0, m=0.0, m2=0.0, ln_cx=0.0))
 
 

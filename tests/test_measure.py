@@ -138,3 +138,19 @@ def test_csv_missing_empty_garbled(tmp_path):
         read_csv(tmp_path / "short.csv")
     with pytest.raises(MeasureError, match="nothing to write"):
         write_csv(tmp_path / "none.csv", [])
+
+
+def test_state_text_round_trip():
+    from dolem.measure import parse_state, state_text
+
+    assert state_text((("A1", 0), ("A2", 1))) == "A1=0,A2=1"
+    assert parse_state("A1=0,A2=1") == {"A1": 0, "A2": 1}
+    assert parse_state("") == {}
+
+
+@pytest.mark.parametrize("bad", ["A1=2", "A1", "=1", "A1=0,,B"])
+def test_parse_state_garbled(bad):
+    from dolem.measure import MeasureError, parse_state
+
+    with pytest.raises(MeasureError):
+        parse_state(bad)

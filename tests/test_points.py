@@ -10,7 +10,7 @@ S, C = IX.slews_ps, IX.loads_fF
 
 
 def test_index():
-    assert len(S) == len(C) == 16
+    assert len(S) == len(C) == points.N_INDEX == 40
     assert (S[0], S[-1], C[0], C[-1]) == (10.0, 1500.0, 0.5, 300.0)
 
 
@@ -27,13 +27,13 @@ def test_heldout_points():
     fit, held = fit_points(IX), heldout_points(IX)
     assert len(held) == 5
     for s, c in held:
-        i = max(k for k in range(15) if S[k] < s)
-        j = max(k for k in range(15) if C[k] < c)
+        i = max(k for k in range(len(S) - 1) if S[k] < s)
+        j = max(k for k in range(len(C) - 1) if C[k] < c)
         assert s == pytest.approx((S[i] + S[i + 1]) / 2, rel=1e-12)
         assert c == pytest.approx((C[j] + C[j + 1]) / 2, rel=1e-12)
         assert s not in {f for f, _ in fit} and c not in {f for _, f in fit}
-    # one in the last interval of both axes: (1074 + 1500) / 2 = 1287 ps, (195.8 + 300) / 2 = 247.9 fF
-    assert held[-1] == pytest.approx((1287.0176, 247.9222), rel=1e-6)
+    # one in the last interval of both axes: (1319.150 + 1500) / 2 ps, (254.617 + 300) / 2 fF
+    assert held[-1] == pytest.approx((1409.575, 277.3085), rel=1e-9)
     check_design(fit, held)
 
 

@@ -1,0 +1,94 @@
+"""Model cards, the reference figures, the states' pointwise maximum, and a garbled deck."""
+import copy
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dolem import flow, mle, spice
+
+CARD = Path(__file__).parent / "data" / "card_inv_1.json"  # copied from this project's tt run
+
+
+def test_card_reads():
+    card = flow.read_card(CARD)
+    assert card["cell"] == "inv_1" and len(card["arcs"]) == 2
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "no model card"),
+    ("", "not a model card"),
+    ("{garbled", "not a model card"),
+    ("[1, 2]", "not a model card"),
+])
+def test_card_missing_empty_garbled(tmp_path, text, says):
+    p = tmp_path / "card.json"
+    if text is not None:
+        p.write_text(text)
+    with pytest.raises(flow.FlowError, match=says):
+        flow.read_card(p)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda c: c.pop("tau_ps"), "lacks tau_ps"),
+    (lambda c: c["arcs"][0].pop("M_f"), "lacks M_f"),
+    (lambda c: c["arcs"][0]["r"].pop("d1"), "shape parameters"),
+    (lambda c: c["arcs"][0].__setitem__("g", float("nan")), "not a finite number"),
+    (lambda c: c["arcs"][0].__setitem__("g", "2"), "not a finite number"),
+    (lambda c: c["arcs"][0].__setitem__("M_f", -0.5), "must be positive"),
+    (lambda c: c.__setitem__("tau_ps", 0), "tau_ps must be"),
+])
+def test_card_garbled_fields(tmp_path, change, says):
+    card = json.loads(CARD.read_text())
+    change(card)
+    p = tmp_path / "card.json"
+    p.write_text(json.dumps(card))
+    with pytest.raises(flow.FlowError, match=says):
+        flow.read_card(p)
+
+
+def arcs(k_fall, k_rise):
+    return [dict(out_edge="fall", K=k_fall, D0=4.0), dict(out_edge="rise", K=k_rise, D0=9.0)]
+
+
+@pytest.mark.parametrize("kf, kr", [(3.0, 7.0), (7.0, 3.0)])
+def test_reference_figures_both_orders(kf, kr):
+    tau, mf, p_inv = flow.reference_figures(arcs(kf, kr), 2.0)
+    assert tau == pytest.approx(2.0 * (kf + kr) / 2)  # 10 ps either way
+    assert mf["fall"] == pytest.approx(2.0 * kf / tau) and mf["rise"] == pytest.approx(2.0 * kr / tau)
+    assert mf["fall"] + mf["rise"] == pytest.approx(2.0)
+    assert p_inv == pytest.approx((4.0 / (tau * mf["fall"]) + 9.0 / (tau * mf["rise"])) / 2)
+
+
+def test_reference_figures_need_both_edges():
+    with pytest.raises(flow.FlowError, match="one rise and one fall"):
+        flow.reference_figures(arcs(3.0, 7.0)[:1], 2.0)
+    with pytest.raises(flow.FlowError, match="not positive"):
+        flow.reference_figures(arcs(-3.0, 7.0), 2.0)
+
+
+def test_tables_are_the_pointwise_maximum_where_states_cross():
+    card = flow.read_card(CARD)
+    fall = next(a for a in card["arcs"] if a["out_edge"] == "fall")
+    slow_at_small = copy.deepcopy(fall)  # a second state: slower at small loads, faster at large
+    slow_at_small["key"] = "A-Y-fall-other"
+    slow_at_small["q"] += 3.0
+    slow_at_small["M_f"] *= 0.7
+    card["arcs"] = [fall, slow_at_small]
+    s = np.array(card["index"]["slews_ps"])[:, None]
+    c = np.array(card["index"]["loads_fF"])[None, :]
+    one, two = (mle.delay(a, card["tau_ps"], s, c) for a in card["arcs"])
+    assert (one > two).any() and (two > one).any()  # they cross on the table
+    got = flow.tables(card)[("A", "cell_fall")]
+    assert np.array_equal(got, np.maximum(one, two))
+    card["arcs"].reverse()  # the other order
+    assert np.array_equal(flow.tables(card)[("A", "cell_fall")], np.maximum(one, two))
+
+
+def test_garbled_deck_fails(tmp_path):
+    deck = tmp_path / "cell.sp"
+    deck.write_text("* garbled\nR1 a\nXbad 1 2 nosuchsubckt\n.control\ntran 1p 1n\n.endc\n.end\n")
+    # ngspice either exits non-zero (run raises) or prints errors (parse raises); both name the deck
+    with pytest.raises(spice.SpiceError, match="cell.sp"):
+        spice.parse(spice.run(deck, ""), deck, {"p": ("tin",)})

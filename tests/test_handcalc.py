@@ -1,0 +1,89 @@
+"""Reported figures that signoff does not re-simulate (tau, alpha, M_f, p, q), each held at one
+point to a hand calculation from raw ngspice numbers of this project's tt_025C_1v80 run
+(fixtures tests/data/handcalc_*.csv, copied from build/runs/sky130_fd_sc_hd/plain/tt_025C_1v80),
+tightly enough to catch a factor of 2 or a swapped edge."""
+import csv
+import os
+from pathlib import Path
+
+import pytest
+
+from dolem import fit, flow, gates, kits, measure, mle, netlist
+
+DATA = Path(__file__).parent / "data"
+MEASURE = measure.read_csv(DATA / "handcalc_inv_1_measure.csv")
+os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+LIB = kits.library("sky130_fd_sc_hd")
+
+
+def caps():
+    with open(DATA / "handcalc_caps.csv") as f:
+        rows = list(csv.DictReader(f))
+    out = {}
+    for r in rows:
+        sub = netlist.read_subckt(LIB.spice(), LIB.cell(r["cell"]))
+        key = (r["cell"], r["pin"])
+        out[key] = (netlist.pin_width(sub, r["pin"]), max(out.get(key, (0, 0))[1], float(r["c_fF"])))
+    return out
+
+
+def inv_arcs():
+    arcs = []
+    for key in ("A-Y-fall-none", "A-Y-rise-none"):
+        rows = [r for r in MEASURE if r.arc == key and r.role == "fit"]
+        D0, K, shape, _ = fit.fit_delay([r.slew_ps for r in rows], [r.load_fF for r in rows],
+                                        [r.delay_ps for r in rows], 5.0, 2.0)
+        arcs.append(dict(out_edge=rows[0].out_edge, K=K, D0=D0))
+    return arcs
+
+
+def delay(edge, slew, load):
+    return next(r.delay_ps for r in MEASURE if r.out_edge == edge and r.role == "fit"
+                and r.slew_ps == slew and r.load_fF == load)
+
+
+def test_alpha_by_hand():
+    # sum(C*W)/sum(W^2) over the 8 pins: W = 3.3 (a21oi_2 A1 A2 B1), 1.65 (inv_1 A; nand3_1 A B C),
+    # 13.2 (inv_8 A); C the larger of rise and fall from handcalc_caps.csv:
+    # a21oi_2 4.088 3.969 4.118; inv_1 2.057; inv_8 16.463; nand3_1 2.057 2.018 2.017 (fF)
+    sw2 = 3 * 3.3 ** 2 + 4 * 1.65 ** 2 + 13.2 ** 2  # 217.8 um^2
+    scw = 3.3 * (4.088 + 3.969 + 4.118) + 1.65 * (2.057 + 2.057 + 2.018 + 2.017) + 13.2 * 16.463
+    assert gates.alpha(caps()) == pytest.approx(scw / sw2, rel=1e-3)  # 1.244 fF/um
+
+
+def test_tau_mf_p_q_by_hand():
+    alpha = gates.alpha(caps())
+    cin = alpha * 1.65  # inv_1 A: 0.65 + 1.00 um
+    tau, mf, p_inv = flow.reference_figures(inv_arcs(), cin)
+    # step-delay slopes by hand: the chord at the smallest slew (10 ps) from 13.294 fF to 300 fF
+    k_fall = (delay("fall", 10.0, 300.0) - delay("fall", 10.0, 13.294)) / (300.0 - 13.294)  # 3.211 ps/fF
+    k_rise = (delay("rise", 10.0, 300.0) - delay("rise", 10.0, 13.294)) / (300.0 - 13.294)  # 7.363 ps/fF
+    tau_hand = cin * (k_fall + k_rise) / 2  # 10.85 ps
+    assert tau == pytest.approx(tau_hand, rel=0.02)
+    # M_f by hand: C_in * slope / (g * tau), g = 1; the edges are not swapped (fall < 1 < rise)
+    assert mf["fall"] == pytest.approx(cin * k_fall / tau_hand, rel=0.02)  # 0.61
+    assert mf["rise"] == pytest.approx(cin * k_rise / tau_hand, rel=0.02)  # 1.39
+    # p_inv and q by hand from the fitted step intercepts D0 (p_inv = mean of D0/(tau*M_f) over
+    # edges; q = D0/(tau*M_f) - p_inv, so q_fall = -q_rise for the inverter, whose p = p_inv)
+    arcs = {a["out_edge"]: a for a in inv_arcs()}
+    per_edge = {e: arcs[e]["D0"] / (tau * mf[e]) for e in ("fall", "rise")}
+    assert p_inv == pytest.approx((per_edge["fall"] + per_edge["rise"]) / 2, rel=1e-9)
+    # and D0 held to the raw runs: the step delay at 0.5 fF, extrapolated by hand to slew 0 along
+    # the chord of the two smallest slews there (10 and 19.01 ps), against the fitted step line
+    for e in ("fall", "rise"):
+        d10, d19 = delay(e, 10.0, 0.5), delay(e, 19.01, 0.5)
+        step_hand = d10 - 10.0 * (d19 - d10) / 9.01  # fall 7.25 ps
+        rows = [r for r in MEASURE if r.out_edge == e and r.role == "fit"]
+        D0, K, shape, _ = fit.fit_delay([r.slew_ps for r in rows], [r.load_fF for r in rows],
+                                        [r.delay_ps for r in rows], 5.0, 2.0)
+        step_fit = float(mle.physical_delay(D0, K, shape, 0.0, 0.5))
+        assert step_fit == pytest.approx(step_hand, rel=0.15)
+
+
+def test_p_of_a21oi_2_from_widths():
+    # B1 falling, A1 = 1, A2 = 0: devices on Y: n 0.65 x 4 (B1 x2, A1 x2) + p 1.0 x 2 (B1) = 4.6 um;
+    # W_ref = W_eq,n (1 + gamma) = 1.3 * (1 + 1/0.65) = 3.3 um, so p = p_inv * 4.6 / 3.3
+    sub = netlist.read_subckt(LIB.spice(), LIB.cell("a21oi_2"))
+    assert netlist.drain_width(sub, "Y") == pytest.approx(4.6)
+    weq = netlist.conducting_width(sub, "Y", "fall", "B1", {"A1": 1, "A2": 0})
+    assert weq * (1 + 1 / 0.65) == pytest.approx(3.3)

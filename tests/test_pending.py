@@ -1,0 +1,53 @@
+"""signoff/pending: rows, reasons, and no accuracy gate on the list."""
+import pytest
+
+from dolem import pending
+
+
+def rows_of(tmp_path, text):
+    p = tmp_path / "pending"
+    p.write_text(text)
+    return pending.read(p)
+
+
+def test_rows_and_comments(tmp_path):
+    rows = rows_of(tmp_path, "# a comment\n\nsky130hd:liberty:ff_n40C_1v95/present not characterised yet\n")
+    assert rows == [("sky130hd:liberty:ff_n40C_1v95/present", "not characterised yet")]
+    assert pending.check(rows) == []
+
+
+@pytest.mark.parametrize("key", ["sky130hd:arcs", "sky130hd:arcs:x", "sky130hd:reference", "dolem:gate:heldout",
+                                 "dolem:heldout:a21oi_2", "dolem:capacitance", "dolem:paths:tree", "dolem:sta"])
+def test_gate_rows_fail(key):
+    assert pending.check([(key, "a reason")])
+
+
+@pytest.mark.parametrize("key", ["sky130hd:liberty:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/present",
+                                 "dolem:build:paths", "sky130hd:faults"])
+def test_other_rows_pass(key):
+    assert pending.check([(key, "a reason")]) == []
+
+
+def test_twice_fails():
+    assert pending.check([("dolem:build:sta", "x"), ("dolem:build:sta", "y")])
+
+
+def test_row_without_reason_fails(tmp_path):
+    with pytest.raises(pending.PendingError, match="key and a reason"):
+        rows_of(tmp_path, "dolem:build:sta\n")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(pending.PendingError, match="missing"):
+        pending.read(tmp_path / "nope")
+
+
+def test_cell_key():
+    assert pending.cell_key("sky130hd", "sky130_fd_sc_hd__nand3_1", "tt_025C_1v80") == \
+        "sky130hd:liberty:sky130_fd_sc_hd__nand3_1/tt_025C_1v80/present"
+
+
+def test_project_list_is_clean():
+    from dolem.kits import ROOT
+
+    assert pending.check(pending.read(ROOT / "signoff" / "pending")) == []
