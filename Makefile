@@ -71,7 +71,7 @@ gates: $(MERGED)
 
 signoff: $(MERGED)
 	signoff run $(CONFIG) | tee build/signoff-$(notdir $(CONFIG:.toml=)).txt
-	tail -n 1 build/signoff-$(notdir $(CONFIG:.toml=)).txt | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	tail -n 1 build/signoff-$(notdir $(CONFIG:.toml=)).txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 pending-check: $(VENV)/done
 	echo "signoff/pending:"
@@ -82,3 +82,18 @@ check: test all gates signoff pending-check
 
 clean:
 	rm -rf build
+
+# The form study (review R1, reports/forms.md): dense sweeps of the cells and corners the
+# forms in dolem/mle.py and the fit design in dolem/points.py were chosen on, then the
+# evidence. Not part of `make` or `make check`: run `make -j4 forms` when the forms or the
+# design change (one ngspice thread per sweep, about a minute each).
+STUDY := build/study/$(LIB)
+STUDY_SWEEPS := $(foreach k,tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95,$(foreach c,inv_1 nand3_1 a21oi_2,$(STUDY)/$(k)/$(c)/sweep.csv)) \
+	$(STUDY)/tt_025C_1v80/inv_8/sweep.csv
+
+$(STUDY)/%/sweep.csv: $(VENV)/done $(SIM_SOURCES) dolem/study.py
+	$(PY) -m dolem.study sweep $(LIB) $(*D) $(*F)
+
+.PHONY: forms
+forms: $(STUDY_SWEEPS)
+	$(PY) -m dolem.study report

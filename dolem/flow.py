@@ -11,7 +11,7 @@ from __future__ import annotations
 import json
 import re
 import subprocess
-from dataclasses import asdict
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
@@ -68,11 +68,35 @@ def _ref_widths(lib) -> dict:
     return {e: conducting_width(ref, out, e, pin, {}) for e in ("rise", "fall")}
 
 
-def simulate(lib_name: str, variant: str, corner_name: str, cell: str) -> Path:
-    """Run every point of `cell` at the corner; write measure.csv, caps.csv and plan.json."""
-    lib, corner, header = _context(lib_name, variant, corner_name)
-    if variant != "plain":
-        raise FlowError(f"variant {variant}: not built yet")
+def load_top(lib, sub, logic, out: str):
+    """(top load fF, drive over the reference inverter's, C_in estimate fF) of a cell's index:
+    the widest conducting network per output edge over the reference inverter's, and the
+    largest input's width at CIN_ESTIMATE_FF_PER_UM (held to the measured value after the run)."""
+    best = {}
+    for a in points.arcs(logic, out):
+        w = conducting_width(sub, out, a.out_edge, a.pin, dict(a.state))
+        best[a.out_edge] = max(best.get(a.out_edge, 0.0), w)
+    ratio = points.drive_ratio(best, _ref_widths(lib))
+    cin_est = points.CIN_ESTIMATE_FF_PER_UM * max(pin_width(sub, p) for p in logic.inputs)
+    return points.load_top_fF(cin_est, ratio), ratio, cin_est
+
+
+@dataclass(frozen=True)
+class CellSetup:
+    """What a cell's decks are built from: netlist, logic, arcs, widths and its load top."""
+    full: str
+    sub: object
+    logic: object
+    out: str
+    arcs: list
+    weq: dict  # arc key -> W_eq of its conducting network, um
+    wd: float  # W_drain,out, um
+    load_top_fF: float
+    drive_ratio: float
+    cin_estimate_fF: float
+
+
+def cell_setup(lib, cell: str) -> CellSetup:
     full = lib.cell(cell)
     sub = read_subckt(lib.spice(), full)
     logic = read_logic(lib, full)
@@ -81,11 +105,18 @@ def simulate(lib_name: str, variant: str, corner_name: str, cell: str) -> Path:
     out = logic.outputs[0]
     arcs = points.arcs(logic, out)
     weq = {a.key: conducting_width(sub, out, a.out_edge, a.pin, dict(a.state)) for a in arcs}
-    wd = drain_width(sub, out)
-    best = {e: max(weq[a.key] for a in arcs if a.out_edge == e) for e in ("rise", "fall")}
-    ratio = points.drive_ratio(best, _ref_widths(lib))
-    cin_est = points.CIN_ESTIMATE_FF_PER_UM * max(pin_width(sub, p) for p in logic.inputs)
-    top = points.load_top_fF(cin_est, ratio)
+    top, ratio, cin_est = load_top(lib, sub, logic, out)
+    return CellSetup(full, sub, logic, out, arcs, weq, drain_width(sub, out), top, ratio, cin_est)
+
+
+def simulate(lib_name: str, variant: str, corner_name: str, cell: str) -> Path:
+    """Run every point of `cell` at the corner; write measure.csv, caps.csv and plan.json."""
+    lib, corner, header = _context(lib_name, variant, corner_name)
+    if variant != "plain":
+        raise FlowError(f"variant {variant}: not built yet")
+    cs = cell_setup(lib, cell)
+    full, sub, out, arcs, weq, wd = cs.full, cs.sub, cs.out, cs.arcs, cs.weq, cs.wd
+    top, ratio, cin_est = cs.load_top_fF, cs.drive_ratio, cs.cin_estimate_fF
     ix = points.index(lib.name, top)
     fitp, held = points.fit_points(ix), points.heldout_points(ix)
     points.check_design(fitp, held)
@@ -97,8 +128,8 @@ def simulate(lib_name: str, variant: str, corner_name: str, cell: str) -> Path:
         for s, c in held:
             pts.append(measure.point(lib, corner, header, a, s, c, "heldout", weq[a.key], wd))
         if (a.pin, a.out_edge) not in kinds_done:  # the half-step check, once per arc kind
-            kinds_done.add((a.pin, a.out_edge))
-            for s, c in ((ix.slews_ps[-1], ix.loads_fF[0]), (ix.slews_ps[0], ix.loads_fF[-1])):
+            kinds_done.add((a.pin, a.out_edge))  # at two table corners and every held-out point
+            for s, c in [(ix.slews_ps[-1], ix.loads_fF[0]), (ix.slews_ps[0], ix.loads_fF[-1])] + held:
                 pts.append(measure.point(lib, corner, header, a, s, c, "halfstep", weq[a.key], wd, 0.5))
     for a in arcs:  # pin capacitance: a rising and a falling ramp in each sensitising state
         pts.append(measure.point(lib, corner, header, a, ix.slews_ps[0], ix.loads_fF[0], "cap",
@@ -110,7 +141,7 @@ def simulate(lib_name: str, variant: str, corner_name: str, cell: str) -> Path:
     measure.write_csv(rd / "caps.csv", caps)
     plan = dict(cell=cell, out=out, index=asdict(ix), load_top_fF=top, drive_ratio=ratio,
                 cin_estimate_fF=cin_est, deck=str((rd / "cell.sp").relative_to(ROOT)),
-                transients=sum(1 for p in pts), deck_temp=_deck_temp(rd / "cell.sp"))
+                transients=len(pts), deck_temp=_deck_temp(rd / "cell.sp"))
     (rd / "plan.json").write_text(json.dumps(plan, indent=1))
     return rd
 
@@ -282,6 +313,10 @@ def _card(lib, variant, corner, cell, tau, alpha, p_inv, gamma, pct, ps, caps) -
             fit_points=a["fit_points"], fit_worst_delay=a["fit_worst_delay"],
             fit_worst_transition=a["fit_worst_transition"],
         ))
+    cin_max = max(a["C_in_fF"] for a in arcs)
+    if points.CIN_TIMES * cin_max > plan["load_top_fF"] * (1 + 1e-9):
+        raise FlowError(f"{cell}: index tops at {plan['load_top_fF']:.4g} fF, short of {points.CIN_TIMES:g} times "
+                        f"its measured input capacitance {cin_max:.4g} fF; raise CIN_ESTIMATE_FF_PER_UM")
     return dict(library=lib.name, variant=variant, corner=corner.name, cell=cell, cell_name=full,
                 out=out, function=logic.function(out), inputs=list(logic.inputs),
                 area_um2=cell_area(lib.lef(), full), tau_ps=tau, alpha_fF_per_um=alpha,
@@ -336,12 +371,17 @@ def cell_view(lib, card: dict) -> liberty.CellView:
                             tuple(liberty.PgPin(n, v, k) for n, v, k in pgs), tuple(pins))
 
 
-def _commit() -> str:
+def commit() -> str:
+    """The short commit of the checkout, and whether the code or specification differ from it.
+    A report names the commit that made it, so a failing git is an error."""
     try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
+        c = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                           text=True, check=True).stdout.strip()
+        st = subprocess.run(["git", "status", "--porcelain", "--", "dolem", "decks", "spec", "Makefile"],
+                            cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as e:
+        raise FlowError(f"git failed ({e}); a report names the commit that made it") from None
+    return c + (" (with uncommitted changes under dolem/, decks/, spec/ or Makefile)" if st.strip() else "")
 
 
 def header_view(lib, variant, corner, header) -> liberty.HeaderView:

@@ -125,12 +125,14 @@ def tables_heldout(card: dict, tabs: dict, rows, pct: float, ps: float) -> list:
 
 
 def half_step(rows) -> list:
-    """Each half-step run against the fit run at the same arc and point."""
+    """Each half-step run against the fit or held-out run at the same arc and point."""
     out = []
     for h in _by(rows, role="halfstep"):
-        ref = [r for r in _by(rows, arc=h.arc, role="fit") if (r.slew_ps, r.load_fF) == (h.slew_ps, h.load_fF)]
+        ref = [r for r in rows if r.arc == h.arc and r.role in ("fit", "heldout")
+               and (r.slew_ps, r.load_fF) == (h.slew_ps, h.load_fF)]
         if len(ref) != 1:
-            raise GateError(f"half-step point {h.arc} ({h.slew_ps}, {h.load_fF}) has no fit run to compare")
+            raise GateError(f"half-step point {h.arc} ({h.slew_ps}, {h.load_fF}) has no fit or held-out "
+                            "run to compare")
         r = ref[0]
         worst = 0.0
         for col in ("delay_ps", "transition_ps"):

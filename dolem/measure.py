@@ -7,7 +7,7 @@ crossing (negative where the output crosses first). Transition: between
 slew_lower_threshold_pct_* and slew_upper_threshold_pct_* of the output
 edge, divided by the derate. Units: ps, fF, V.
 
-Time step (review R11): the ramp's corners are pwl breakpoints; tmax is 1/20
+Time step (review R11): the ramp's corners are pwl breakpoints; tmax is 1/60
 of the expected output transition (`expected_transition_ps`), and the run
 stops a margin after the ramp's end sized on that expectation. Every point
 measures the output at the stop time; `settled` checks it within 1 % of the
@@ -17,7 +17,7 @@ from __future__ import annotations
 
 import csv
 import math
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import decks, spice
@@ -26,7 +26,11 @@ from .netlist import rails
 
 T0_PS = 10.0  # ramp start: the circuit sits at its DC operating point before
 SETTLE_FRACTION = 0.01  # of the supply, at the stop time
-STEPS_PER_TRANSITION = 20
+# tmax = expected output transition / STEPS_PER_TRANSITION. At 20 (the plan's figure) nand3_1
+# and a21oi_2 at tt differed from a run at 200 by up to 0.68 % (nand3_1 C rise, 10 ps, 13.3 fF),
+# past the 0.5 % that the half-step check allows; at 60 by at most 0.14 % (run of 2026-12-19,
+# every fit and held-out point of both cells), for about 40 % more simulation time.
+STEPS_PER_TRANSITION = 60
 STOP_TRANSITIONS = 8.0  # stop = ramp end + this many expected output transitions
 
 # On-resistance times width of one device, kohm*um, per library and process: an
@@ -107,7 +111,7 @@ def expected_transition_ps(lib: Library, corner: Corner, w_eq_um: float, w_drain
 
 def point(lib, corner, header, arc: Arc, slew_ps, load_fF, role, w_eq_um, w_drain_um,
           step_scale=1.0) -> Point:
-    """A transient at (slew, load): tmax 1/20 of the expected output transition
+    """A transient at (slew, load): tmax 1/60 of the expected output transition
     (times step_scale: 0.5 for the half-step check), stop a margin after the ramp."""
     est = expected_transition_ps(lib, corner, w_eq_um, w_drain_um, arc.out_edge, load_fF, slew_ps)
     tmax = est / STEPS_PER_TRANSITION * step_scale

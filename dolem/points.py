@@ -35,8 +35,9 @@ CIN_ESTIMATE_FF_PER_UM = 1.6  # estimate only, before the measure; the index is 
 
 # Fit design: three Latin squares on FIT_LEVELS levels per axis (positions in the
 # N_INDEX-point index), permutations i -> (a*i + b) mod 9, plus the four corners: 28 points
-# on 9 levels per axis (chosen on the sweeps of reports/forms.md; 11 points on 7 levels
-# generalised up to 15 times the bound with the forms that meet it on the full grid).
+# on 9 levels per axis (chosen on the sweeps of reports/forms.md). With the first candidate
+# forms, 11 points on 7 levels left errors of up to 15 times the bound away from the fit
+# points (a scratch study on 12 x 12 tt sweeps; reports/forms.md quotes the first study's record).
 FIT_LEVELS = tuple(int(v) for v in np.round(np.linspace(0, N_INDEX - 1, 9)))
 FIT_LATIN = ((4, 0), (2, 4), (7, 2))
 # Held-out: intervals (slew interval, load interval) of the index, 0-based, spread over the table

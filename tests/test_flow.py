@@ -86,9 +86,27 @@ def test_tables_are_the_pointwise_maximum_where_states_cross():
     assert np.array_equal(flow.tables(card)[("A", "cell_fall")], np.maximum(one, two))
 
 
-def test_garbled_deck_fails(tmp_path):
+@pytest.mark.parametrize("text", ["", "* garbled\nR1 a\nXbad 1 2 nosuchsubckt\n.control\ntran 1p 1n\n.endc\n.end\n"])
+def test_empty_or_garbled_deck_fails(tmp_path, text):
     deck = tmp_path / "cell.sp"
-    deck.write_text("* garbled\nR1 a\nXbad 1 2 nosuchsubckt\n.control\ntran 1p 1n\n.endc\n.end\n")
+    deck.write_text(text)
     # ngspice either exits non-zero (run raises) or prints errors (parse raises); both name the deck
     with pytest.raises(spice.SpiceError, match="cell.sp"):
         spice.parse(spice.run(deck, ""), deck, {"p": ("tin",)})
+
+
+def test_judge_cell_names_the_worst_arc_in_either_order():
+    """The card and the runs of the same tt run (tests/data): the worst held-out arc is the same
+    whichever order the card lists its arcs in, and its ratio is the largest."""
+    from dolem import gates, kits, measure
+
+    rows = measure.read_csv(Path(__file__).parent / "data" / "handcalc_inv_1_measure.csv")
+    card = flow.read_card(CARD)
+    spec = kits.acceptance()
+    first = gates.judge_cell(card, rows, 1.8, 5.0, 2.0, spec)
+    card["arcs"].reverse()
+    second = gates.judge_cell(card, rows, 1.8, 5.0, 2.0, spec)
+    assert first["worst_heldout"]["arc"] == second["worst_heldout"]["arc"]
+    ratios = [a["worst_ratio"] for a in first["heldout_arcs"]]
+    assert ratios[0] != ratios[1] and first["worst_heldout"]["worst_ratio"] == max(ratios)
+    assert first["passed"] and second["passed"]

@@ -54,7 +54,7 @@ def test_half_step():
     # the worse column is kept, in both orders
     assert one((100.0, 10.0), (100.4, 10.11))["ratio"] == pytest.approx(1.1)
     assert one((100.0, 10.0), (100.55, 10.05))["ratio"] == pytest.approx(1.1)
-    with pytest.raises(GateError, match="has no fit run"):
+    with pytest.raises(GateError, match="has no fit or held-out run"):
         gates.half_step([result(role="fit", c=1.0), result(role="halfstep", c=2.0)])
     with pytest.raises(GateError, match="no half-step run"):
         gates.half_step([result(role="fit")])

@@ -89,3 +89,25 @@ def test_arcs_a21oi():
     assert all(a.out_edge == {"rise": "fall", "fall": "rise"}[a.in_edge] for a in b1)
     assert sorted(a.in_edge for a in b1) == ["fall"] * 3 + ["rise"] * 3
     assert len({a.key for a in found}) == len(found) == 10
+
+
+@pytest.mark.parametrize("cell, top, drive", [("inv_1", 300.0, 1.0), ("nand3_1", 300.0, 1.0),
+                                              ("a21oi_2", 600.0, 2.0), ("inv_8", 2400.0, 8.0)])
+def test_load_top_follows_drive(cell, top, drive):
+    """Second review, case 2: a strong output is tabled to 300 fF times its drive over inv_1's
+    (the widest conducting network per edge: a21oi_2 B1 fall 1.3 um against 0.65 um)."""
+    from dolem import flow
+    from dolem.netlist import read_subckt
+
+    lib = kits.library("sky130_fd_sc_hd")
+    sub = read_subckt(lib.spice(), lib.cell(cell))
+    got, ratio, _ = flow.load_top(lib, sub, read_logic(lib, lib.cell(cell)), "Y")
+    assert (got, ratio) == pytest.approx((top, drive))
+
+
+def test_committed_sample_writes_max_capacitance():
+    from dolem import liberty
+
+    lib = kits.ROOT / "liberty/sky130_fd_sc_hd/plain/tt_025C_1v80/inv_8.lib"
+    out = next(p for p in liberty.read_cell(lib, "sky130_fd_sc_hd__inv_8").pins if p.direction == "output")
+    assert out.max_capacitance == pytest.approx(2.4)  # pF, the top of its load index

@@ -1,0 +1,426 @@
+"""The form study (review R1): dense ngspice sweeps and the evidence for the delay and
+transition forms of dolem.mle and the fit design of dolem.points.
+
+    python -m dolem.study sweep LIBRARY CORNER CELL   -> build/study/LIBRARY/CORNER/CELL/sweep.csv
+    python -m dolem.study report                      -> reports/forms.md
+
+sweep: every arc, edge and side state of the cell (dolem.points.arcs), each at every
+point of a study grid: N_STUDY x N_STUDY geometric values over the table index's slew
+and load range (the ends of dolem.points.index, rounded as it rounds) plus the
+(N_STUDY - 1) x (N_STUDY - 1) arithmetic midpoints of adjacent values in both axes;
+role 'sweep'; one ngspice process (one thread) as dolem.flow.simulate runs it.
+
+report: for every sweep.csv under build/study, per arc, edge and state, the delay and
+transition forms are fitted with dolem.fit on the points of the project's fit design
+mapped onto the study grid (`design`), and the worst error over its allowance
+max(pct % of |ngspice|, ps) (spec/acceptance.toml [arcs]) is read at every other grid
+point and at every midpoint.
+
+The study is not part of `make` or `make check`; `make forms` runs it.
+"""
+from __future__ import annotations
+
+import argparse
+import inspect
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import fit, flow, kits, measure, mle, points
+from .kits import ROOT
+from .table import geometric_index
+
+N_STUDY = 16  # study grid values per axis
+STUDY = flow.BUILD / "study"
+REPORT = ROOT / "reports" / "forms.md"
+MARGIN = 0.8  # of the bound: the first study's target for the design (room for the table index)
+
+
+class StudyError(Exception):
+    pass
+
+
+# --- sweep ---------------------------------------------------------------------------------
+
+def sweep_path(lib_name: str, corner_name: str, cell: str) -> Path:
+    return STUDY / lib_name / corner_name / cell / "sweep.csv"
+
+
+def grid(lib_name: str, load_top_fF: float, n: int = N_STUDY):
+    """(slews ps, loads fF): n geometric values per axis over the table index's range,
+    rounded to 1 fs and 1 aF as dolem.points.index rounds."""
+    s = np.round(geometric_index(points.SLEW_MIN_PS[lib_name], points.SLEW_MAX_PS, n), 3)
+    c = np.round(geometric_index(points.LOAD_MIN_FF, load_top_fF, n), 3)
+    return tuple(float(v) for v in s), tuple(float(v) for v in c)
+
+
+def grid_points(slews, loads) -> list[tuple[float, float]]:
+    """Every (slew, load) of the grid, then every midpoint of adjacent values in both axes."""
+    idx = [(s, c) for s in slews for c in loads]
+    mid = [(points.midpoint(slews, i), points.midpoint(loads, j))
+           for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+    return idx + mid
+
+
+def sweep(lib_name: str, corner_name: str, cell: str) -> Path:
+    """Run the study grid for every arc, edge and side state of `cell`; write sweep.csv.
+
+    Widths, load top (dolem.flow.load_top) and time steps as dolem.flow.simulate takes them."""
+    lib, corner, header = flow._context(lib_name, "plain", corner_name)
+    cs = flow.cell_setup(lib, cell)
+    full, sub = cs.full, cs.sub
+    slews, loads = grid(lib.name, cs.load_top_fF)
+    pts = [measure.point(lib, corner, header, a, s, c, "sweep", cs.weq[a.key], cs.wd)
+           for a in cs.arcs for s, c in grid_points(slews, loads)]
+    ids = [p.id for p in pts]
+    if len(set(ids)) != len(ids):
+        raise StudyError(f"{full}: two study points share a deck id")
+    path = sweep_path(lib.name, corner.name, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    results, _ = measure.run_deck(lib, "plain", corner, full, sub, flow._bodies(lib, sub), pts, header,
+                                  path.parent, name="sweep")
+    measure.write_csv(path, results)
+    return path
+
+
+# --- design --------------------------------------------------------------------------------
+
+def design(n: int = N_STUDY) -> list[tuple[int, int]]:
+    """(slew position, load position) of the project's fit design on an n x n grid:
+    len(points.FIT_LEVELS) levels at round(linspace(0, n - 1, levels)), the Latin squares
+    i -> (a*i + b) mod levels of points.FIT_LATIN, plus the four corners (as
+    dolem.points.fit_points places them on its N_INDEX-point index)."""
+    k = len(points.FIT_LEVELS)
+    if n < k:
+        raise StudyError(f"a {n}-point grid can't hold {k} fit levels")
+    lv = [int(v) for v in np.round(np.linspace(0, n - 1, k))]
+    cells = {(lv[i], lv[(a * i + b) % k]) for a, b in points.FIT_LATIN for i in range(k)}
+    cells |= {(0, 0), (0, n - 1), (n - 1, 0), (n - 1, n - 1)}
+    return sorted(cells)
+
+
+# --- report --------------------------------------------------------------------------------
+
+def read_sweep(path: Path) -> list:
+    """Rows of a sweep.csv; a missing, empty or garbled file, or a row whose role is not
+    'sweep', fails naming the file."""
+    try:
+        rows = measure.read_csv(path)
+    except measure.MeasureError as e:
+        raise StudyError(f"sweep {e}") from None
+    bad = [r for r in rows if r.role != "sweep"]
+    if bad:
+        raise StudyError(f"{path}: {len(bad)} rows are not study points (role {bad[0].role!r})")
+    return rows
+
+
+def split_grid(rows, what: str):
+    """(slews, loads, is_midpoint) of one arc's rows: the grid values are every other of the
+    sorted distinct values, the midpoints between them; the rows must be exactly the
+    N_STUDY x N_STUDY grid and its midpoints, each once."""
+    us = sorted({r.slew_ps for r in rows})
+    uc = sorted({r.load_fF for r in rows})
+    n = N_STUDY
+    if len(us) != 2 * n - 1 or len(uc) != 2 * n - 1:
+        raise StudyError(f"{what}: {len(us)} slews and {len(uc)} loads, not {2 * n - 1} "
+                         f"({n} grid values and {n - 1} midpoints per axis)")
+    slews, loads = us[0::2], uc[0::2]
+    for axis, mids, name in ((slews, us[1::2], "slew"), (loads, uc[1::2], "load")):
+        for i, m in enumerate(mids):
+            if not math.isclose(m, points.midpoint(axis, i), rel_tol=1e-9):
+                raise StudyError(f"{what}: {name} {m} is not the midpoint of {axis[i]} and {axis[i + 1]}")
+    want = set(grid_points(slews, loads))
+    got = [(r.slew_ps, r.load_fF) for r in rows]
+    if len(got) != len(want) or set(got) != want:
+        raise StudyError(f"{what}: {len(got)} rows ({len(set(got))} distinct) are not the "
+                         f"{len(want)} grid points and midpoints")
+    on_grid = set(slews)
+    mid = np.array([s not in on_grid for s, _ in got])
+    return tuple(slews), tuple(loads), mid
+
+
+def worst(err, s, c) -> tuple[float, float, float]:
+    """(signed error, slew, load) where |err| is largest (the first such point on a tie)."""
+    err = np.asarray(err, float)
+    if err.size == 0 or not np.all(np.isfinite(err)):
+        raise StudyError(f"worst of {err.size} errors, not all finite")
+    j = int(np.argmax(np.abs(err)))
+    return float(err[j]), float(s[j]), float(c[j])
+
+
+def evaluate(rows, pct: float, ps: float, what: str) -> dict:
+    """Fit one arc's delay and transition on the design's points; the worst error over
+    allowance at the other grid points and at the midpoints, and at the fit points."""
+    slews, loads, mid = split_grid(rows, what)
+    s = np.array([r.slew_ps for r in rows])
+    c = np.array([r.load_fF for r in rows])
+    chosen = {(slews[i], loads[j]) for i, j in design(len(slews))}
+    on_fit = np.array([(a, b) in chosen for a, b in zip(s, c)])
+    other = ~on_fit & ~mid
+    out = dict(fit_points=int(on_fit.sum()), slews=slews, loads=loads)
+    for kind, y, fitter, model in (
+            ("delay", np.array([r.delay_ps for r in rows]), fit.fit_delay, mle.physical_delay),
+            ("transition", np.array([r.transition_ps for r in rows]), fit.fit_transition,
+             mle.physical_transition)):
+        try:
+            a0, a1, shape, _ = fitter(s[on_fit], c[on_fit], y[on_fit], pct, ps, f"{what} {kind}")
+        except fit.FitError as e:
+            out[kind] = dict(raised=str(e))
+            continue
+        err = (model(a0, a1, shape, s, c) - y) / fit.allowance(y, pct, ps)
+        out[kind] = dict(raised=None, other=worst(err[other], s[other], c[other]),
+                         mid=worst(err[mid], s[mid], c[mid]), fit_max=float(np.max(np.abs(err[on_fit]))))
+    return out
+
+
+def arc_worst(ev: dict):
+    """The largest |error|/allowance over the other grid points and midpoints, delay and
+    transition, of the fits that did not raise (None when both raised)."""
+    vals = [abs(ev[k][w][0]) for k in ("delay", "transition") if not ev[k]["raised"] for w in ("other", "mid")]
+    return max(vals) if vals else None
+
+
+def sweeps(root: Path = STUDY) -> list[Path]:
+    found = sorted(root.glob("*/*/*/sweep.csv"))
+    if not found:
+        raise StudyError(f"{root}: no */*/*/sweep.csv (run `make forms`)")
+    return found
+
+
+def summary(worsts: list) -> tuple:
+    """(count, largest, how many above MARGIN, how many above 1.0) of per-arc worst ratios;
+    None (a fit that raised on both forms) is counted but not scored."""
+    scored = [w for w in worsts if w is not None]
+    return (len(worsts), max(scored) if scored else None, sum(1 for w in scored if w > MARGIN),
+            sum(1 for w in scored if w > 1.0))
+
+
+def form_comments(source: str | None = None) -> dict:
+    """The comment block above DELAY = and SLEW = in dolem/mle.py (or `source`), as written there."""
+    lines = (inspect.getsource(mle) if source is None else source).splitlines()
+    out = {}
+    for name in ("DELAY", "SLEW"):
+        at = [i for i, ln in enumerate(lines) if ln.startswith(f"{name} = Shape(")]
+        if len(at) != 1:
+            raise StudyError(f"{mle.__file__}: not one '{name} = Shape(' line but {len(at)}")
+        i = at[0]
+        block = []
+        while i > 0 and lines[i - 1].startswith("#"):
+            i -= 1
+            block.insert(0, lines[i])
+        if not block:
+            raise StudyError(f"{mle.__file__}: no comment above {name}")
+        out[name] = "\n".join(block)
+    return out
+
+
+
+def _at(v) -> str:
+    return f"{v[0]:+.2f} ({v[1]:.0f}, {v[2]:.1f})"
+
+
+def _cell(ev: dict, kind: str, which: str) -> str:
+    e = ev[kind]
+    if e["raised"]:
+        return "raised"
+    return f"{e[which]:.2f}" if which == "fit_max" else _at(e[which])
+
+
+def render(results: list, files: list, pct: float, ps: float, commit: str) -> str:
+    """reports/forms.md from [(lib, corner, cell, arc, evaluation)] and [(path, rows, unsettled)]."""
+    worsts = [(arc_worst(ev), r) for *r, ev in results]
+    n_arc, largest, n_margin, n_bound = summary([w for w, _ in worsts])
+    top = next((r for w, r in worsts if w is not None and w == largest), None)
+    raised = [(r, k, ev[k]["raised"]) for *r, ev in results for k in ("delay", "transition") if ev[k]["raised"]]
+    unsettled = [(path, r) for path, _, bad in files for r in bad]
+    comments = form_comments()
+    lv = [int(v) for v in np.round(np.linspace(0, N_STUDY - 1, len(points.FIT_LEVELS)))]
+    dz = design()
+    L = [
+        "# Delay and transition forms, and the fit design: the study (review R1)",
+        "",
+        "The evidence for the forms in dolem/mle.py and the fit design in dolem/points.py: per arc, "
+        "edge and side state, both forms fitted by dolem.fit on the design's points of a dense ngspice "
+        "sweep, and the error at every other point of the sweep against the specification's allowance, "
+        f"max({pct:g} % of |ngspice|, {ps:g} ps) (spec/acceptance.toml [arcs]).",
+        "",
+        f"Generated by `python -m dolem.study report` (run by `make forms`) at commit {commit}, from "
+        "the sweeps `python -m dolem.study sweep LIBRARY CORNER CELL` wrote (decks "
+        "build/study/LIBRARY/CORNER/CELL/sweep.sp: dolem.measure, decks/arc.sp.j2, one ngspice process "
+        "and one thread per cell and corner). Not part of `make` or `make check`; rerun when the forms or "
+        "the design change.",
+        "",
+        "## Sweeps",
+        "",
+        f"Per arc, edge and side state: a {N_STUDY} x {N_STUDY} geometric grid over the table index's "
+        f"slew and load range (dolem.points: slew {points.SLEW_MIN_PS['sky130_fd_sc_hd']:g}.."
+        f"{points.SLEW_MAX_PS:g} ps, load {points.LOAD_MIN_FF:g} fF to the cell's load top), plus the "
+        f"{N_STUDY - 1} x {N_STUDY - 1} arithmetic midpoints of adjacent grid values in both axes: "
+        f"{N_STUDY ** 2 + (N_STUDY - 1) ** 2} transients each.",
+        "",
+        "| library | corner | cell | arc-edge-states | transients | slew (ps) | load (fF) | unsettled |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for p, rows, u in files:
+        lib, corner, cell = p.parts[-4:-1]
+        evs = [ev for r0, r1, r2, _, ev in results if (r0, r1, r2) == (lib, corner, cell)]
+        g = evs[0]
+        L.append(f"| {lib} | {corner} | {cell} | {len(evs)} | {len(rows)} | {g['slews'][0]:g}..{g['slews'][-1]:g} "
+                 f"| {g['loads'][0]:g}..{g['loads'][-1]:g} | {len(u)} |")
+    L += ["", "## Forms (dolem/mle.py, its comments as written there)", "",
+          f"Delay ramp `{mle.DELAY.name}`, parameters D0, K, {', '.join(mle.DELAY.params)}:", "", "```",
+          comments["DELAY"], "```", "",
+          f"Transition `{mle.SLEW.name}`, parameters S1, ln_cp, {', '.join(mle.SLEW.params)}:", "", "```",
+          comments["SLEW"], "```", "",
+          "Fits: dolem.fit (lmfit `leastsq`) on (model - ngspice)/allowance from the forms' fixed, ordered "
+          f"starts ({len(mle.DELAY.starts)} delay, {len(mle.SLEW_CP_STARTS) * len(mle.SLEW.starts)} transition); "
+          "lowest cost kept; a fit with no converged start or a rank-deficient Jacobian raises.", "",
+          "## Design", "",
+          f"dolem.points: FIT_LEVELS = {len(points.FIT_LEVELS)} levels per axis on its {points.N_INDEX}-point "
+          f"index, FIT_LATIN = {points.FIT_LATIN} (Latin squares i -> (a*i + b) mod {len(points.FIT_LEVELS)}), "
+          f"plus the four corners. On the {N_STUDY}-point study grid the levels are positions {lv} "
+          f"(round(linspace(0, {N_STUDY - 1}, {len(points.FIT_LEVELS)}))): {len(dz)} fit points, "
+          f"(slew position, load position):", "",
+          "    " + " ".join(f"({i},{j})" for i, j in dz), "",
+          f"Evidence: worst signed error/allowance over the {N_STUDY ** 2 - len(dz)} other grid points and "
+          f"over the {(N_STUDY - 1) ** 2} midpoints, at (slew ps, load fF).", "",
+          "## Summary", ""]
+    L.append(f"{n_arc} arc-edge-states; worst {largest:.2f} ({' '.join(top)}); above {MARGIN}: {n_margin}; "
+             f"above 1.0: {n_bound}; fits raised: {len(raised)}; unsettled points: {len(unsettled)}"
+             if top else f"{n_arc} arc-edge-states; every fit raised; unsettled points: {len(unsettled)}")
+    L += ["", f"Misses (above {MARGIN} of the bound, a fit that raised, an unsettled run):", ""]
+    miss = []
+    for *r, ev in results:
+        for k in ("delay", "transition"):
+            e = ev[k]
+            if e["raised"]:
+                continue
+            for w, name in (("other", "grid"), ("mid", "midpoint")):
+                if abs(e[w][0]) > MARGIN:
+                    miss.append(f"- {r[2]} {r[1]} {r[3]} {k}: {_at(e[w])} {name}")
+    miss += [f"- {r[2]} {r[1]} {r[3]} {k}: fit raised: {msg}" for r, k, msg in raised]
+    miss += [f"- {p}: {u.arc} ({u.slew_ps:g} ps, {u.load_fF:g} fF): output {u.v_end:.4g} V at the stop time"
+             for p, u in unsettled]
+    L += miss or ["- none"]
+    L += ["", "Worst per cell and corner (|error|/allowance over the other grid points and midpoints):", "",
+          "| library | corner | cell | delay | transition |", "|---|---|---|---|---|"]
+    for p, _, _ in files:
+        key = tuple(p.parts[-4:-1])
+        evs = [ev for *r, ev in results if tuple(r[:3]) == key]
+        cols = []
+        for k in ("delay", "transition"):
+            v = [abs(ev[k][w][0]) for ev in evs if not ev[k]["raised"] for w in ("other", "mid")]
+            n_raised = sum(1 for ev in evs if ev[k]["raised"])
+            cols.append((f"{max(v):.2f}" if v else "-") + (f" ({n_raised} raised)" if n_raised else ""))
+        L.append(f"| {' | '.join(key)} | {cols[0]} | {cols[1]} |")
+    L += ["", "## Evidence", "",
+          "| corner | cell | arc | fit pts | delay: worst other grid point | delay: worst midpoint | delay fit max "
+          "| transition: worst other grid point | transition: worst midpoint | transition fit max | raised |",
+          "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (w, r), (*_, ev) in zip(worsts, results):
+        flag = f" **above {MARGIN}**" if w is not None and w > MARGIN else ""
+        rz = ", ".join(k for k in ("delay", "transition") if ev[k]["raised"]) or "no"
+        L.append(f"| {r[1]} | {r[2]} | {r[3]} | {ev['fit_points']} | {_cell(ev, 'delay', 'other')} | "
+                 f"{_cell(ev, 'delay', 'mid')} | {_cell(ev, 'delay', 'fit_max')} | "
+                 f"{_cell(ev, 'transition', 'other')} | {_cell(ev, 'transition', 'mid')} | "
+                 f"{_cell(ev, 'transition', 'fit_max')} | {rz}{flag} |")
+    L += ["", FIRST_STUDY, ""]
+    return "\n".join(L)
+
+
+def report(out: Path = REPORT, root: Path = STUDY) -> str:
+    """Evaluate every sweep.csv under `root` and write `out`; returns the summary line."""
+    spec = kits.acceptance()
+    pct, ps = spec["arcs"]["heldout_error_pct"], spec["arcs"]["heldout_error_ps"]
+    results, files = [], []
+    for path in sweeps(root):
+        lib_name, corner_name, cell = path.parts[-4:-1]
+        lib = kits.library(lib_name)
+        corner = kits.corner(lib, corner_name)
+        rows = read_sweep(path)
+        files.append((path.relative_to(ROOT) if path.is_relative_to(ROOT) else path, rows,
+                      [r for r in rows if not measure.settled(r, corner.vdd)]))
+        for key in dict.fromkeys(r.arc for r in rows):
+            ev = evaluate([r for r in rows if r.arc == key], pct, ps, f"{path}: {key}")
+            results.append((lib_name, corner_name, cell, key, ev))
+    text = render(results, files, pct, ps, flow.commit())
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".md.tmp")
+    tmp.write_text(text)
+    tmp.replace(out)
+    return next(ln for ln in text.splitlines() if "arc-edge-states;" in ln)
+
+
+# The first study's record, quoted from its report (run with its own scipy fit code and a
+# scratch copy of dolem's measurement code, not with this module).
+FIRST_STUDY_QUOTE = """\
+Design comparison with these forms (56 arc-edge-states, worst of delay and transition):
+
+| design | fit points | worst | > 0.8 | > 1.0 |
+|---|---|---|---|---|
+| 2 Latin squares on 9 levels + corners | 20 | 1.21 | 11 | 4 |
+| same + 4 points at the smallest load / slew | 24 | 1.22 | 11 | 2 |
+| 5 x 5 full factorial | 25 | 1.23 | 7 | 4 |
+| **3 Latin squares on 9 levels + corners (chosen)** | **28** | **1.22** | **5** | **2** |
+| 2 Latin squares on all 16 levels + corners | 33 | 1.56 | 11 | 6 |
+| 255 of 256 index points | 255 | 1.10 | 2 | 2 |
+
+Designs of 10..12 points (one Latin square on 7 or 9 levels + corners, earlier 7- and
+9-coefficient delay forms) reached 1.4 to 11.5 (tt only).
+
+Rejected (full grid = fitted on all index points, worst over those points; tt):
+
+- delay `form3` (7 coefficients, no small-load bend): full-grid 0.98 (a21oi_2 tt B1 rise
+  A10A21 at (10, 4.2)); 20..33 design points 0.84..0.96 at tt.
+- delay with m fixed at 1/2 (6): full-grid 1.77 (a21oi_2 tt B1 fall, (1500, 0.5)).
+- two-step delay, x = s/(s1*(C + cx)) from the transition fit (6 or 5): full-grid 3.2 on
+  inv_8 fall, 2.1 on nand3_1 A fall: the delay's knee capacitance is not the transition's.
+- delay with a bump term (a1*x) or free knee sharpness n (8): worst over the tt arcs unchanged
+  (0.98, 0.97); n free on top of the chosen form: <= 0.09 better on single arcs.
+- transition `lin4`, `pow4`, `mx` (5, 4, 5; 12 x 12 grids): worst 1.6, 2.6, 1.6; sqrt(s*T0)-plus-linear
+  slow term (`phys` 4, 12 x 12: 1.7; `px` 5, 16 x 16: 3.6 at (1500, 0.5)); same with free exponent
+  (`pxm`, 6): full grid like mxx but 1.48 on 20 points; knee sharpness 3, 6 or free, or a small-load
+  bend of T0 (`mxxc`, 8): no gain at the worst arcs.
+
+From its robustness notes: a 9-coefficient delay (separate cq for the small-load bend) raised
+"Jacobian rank 8 < 9" on one arc and was dropped."""
+FIRST_STUDY = "\n".join([
+    "## The first study's record (quoted)", "",
+    "Quoted below from the first study's report. That study ran a scratch copy of this project's "
+    "measurement code and its own scipy fit code (`least_squares(method=\"lm\", x_scale=\"jac\")`), "
+    "not dolem.study and dolem.fit; its grid ran loads to 300 fF on every cell but inv_8 (2400 fF). "
+    "Names such as `form3`, `lin4` or `mxx` are its forms.", ""]
+    + [("> " + ln).rstrip() for ln in FIRST_STUDY_QUOTE.splitlines()])
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m dolem.study", description=__doc__.split("\n\n")[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("sweep")
+    p.add_argument("library")
+    p.add_argument("corner")
+    p.add_argument("cell")
+    sub.add_parser("report")
+    args = ap.parse_args(argv)
+    try:
+        if args.cmd == "sweep":
+            path = sweep(args.library, args.corner, args.cell)
+            lib = kits.library(args.library)
+            vdd = kits.corner(lib, args.corner).vdd
+            rows = read_sweep(path)
+            bad = sum(1 for r in rows if not measure.settled(r, vdd))
+            print(f"dolem: study sweep {args.library} {args.corner} {args.cell}: {len(rows)} transients, "
+                  f"{bad} unsettled: {path.relative_to(ROOT)}")
+        else:
+            print(f"dolem: study report: {REPORT.relative_to(ROOT)}: {report()}")
+    except (StudyError, kits.KitError, measure.MeasureError, flow.FlowError, points.PointsError,
+            fit.FitError) as e:
+        print(f"dolem: study: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,148 @@
+"""The form study's own logic (dolem.study): design on the study grid, worst pick, sweep files."""
+import dataclasses
+
+import pytest
+
+from dolem import measure, mle, points, study
+from dolem.study import StudyError
+
+LEVELS16 = [0, 2, 4, 6, 8, 9, 11, 13, 15]
+# The first study's design on a 16 x 16 index (its forms.design(range(16), range(16)), printed
+# and compared with study.design(16) when this module was written).
+FIRST_STUDY_DESIGN = [(0, 0), (0, 4), (0, 8), (0, 15), (2, 0), (2, 8), (2, 11), (4, 13), (4, 15), (6, 2),
+                      (6, 6), (6, 9), (8, 6), (8, 13), (9, 2), (9, 4), (9, 9), (11, 11), (11, 13), (11, 15),
+                      (13, 0), (13, 2), (13, 11), (15, 0), (15, 4), (15, 8), (15, 9), (15, 15)]
+
+
+def test_design_on_16():
+    d = study.design(16)
+    assert len(d) == len(set(d)) == 28
+    assert sorted({i for i, _ in d}) == LEVELS16 and sorted({j for _, j in d}) == LEVELS16
+    assert {(0, 0), (0, 15), (15, 0), (15, 15)} <= set(d)
+    assert d == FIRST_STUDY_DESIGN
+
+
+def test_design_is_the_projects_on_its_own_index():
+    ix = points.index("sky130_fd_sc_hd", 300.0)
+    mapped = [(ix.slews_ps[i], ix.loads_fF[j]) for i, j in study.design(points.N_INDEX)]
+    assert mapped == points.fit_points(ix)
+
+
+def test_design_needs_the_levels():
+    study.design(9)
+    with pytest.raises(StudyError, match="8-point grid"):
+        study.design(8)
+
+
+def test_worst_picks_largest_magnitude_in_both_orders():
+    s, c = [10.0, 20.0], [1.0, 2.0]
+    assert study.worst([0.3, -0.9], s, c) == (-0.9, 20.0, 2.0)
+    assert study.worst([-0.9, 0.3], s, c) == (-0.9, 10.0, 1.0)
+    assert study.worst([0.7, -0.6], s, c) == (0.7, 10.0, 1.0)
+    assert study.worst([-0.6, 0.7], s, c) == (0.7, 20.0, 2.0)
+
+
+def test_worst_refuses_empty_or_not_finite():
+    with pytest.raises(StudyError):
+        study.worst([], [], [])
+    with pytest.raises(StudyError):
+        study.worst([0.1, float("nan")], [1, 2], [1, 2])
+
+
+def _ev(d_other, d_mid, t_other, t_mid):
+    return dict(delay=dict(raised=None, other=(d_other, 1, 1), mid=(d_mid, 1, 1)),
+                transition=dict(raised=None, other=(t_other, 1, 1), mid=(t_mid, 1, 1)))
+
+
+def test_arc_worst_both_orders_and_raised():
+    assert study.arc_worst(_ev(0.2, -0.5, 0.4, 0.1)) == 0.5
+    assert study.arc_worst(_ev(0.1, 0.4, -0.5, 0.2)) == 0.5
+    ev = _ev(0.2, 0.1, 0.9, 0.9)
+    ev["transition"] = dict(raised="no start converged")
+    assert study.arc_worst(ev) == 0.2
+    ev["delay"] = dict(raised="rank")
+    assert study.arc_worst(ev) is None
+
+
+def test_summary_counts_just_past_each_limit():
+    n, largest, margin, bound = study.summary([0.79, 0.8, 0.81, 1.0, 1.01, None])
+    assert (n, largest, margin, bound) == (6, 1.01, 3, 1)
+    assert study.summary([1.01, 0.79]) == study.summary([0.79, 1.01]) == (2, 1.01, 1, 1)
+    assert study.summary([None]) == (1, None, 0, 0)
+
+
+def _rows(delay=lambda s, c: 10 + 2 * c + 0.4 * s, trans=lambda s, c: 5 + 3 * c + 0.2 * s):
+    slews, loads = study.grid("sky130_fd_sc_hd", 300.0)
+    rows = []
+    for s, c in study.grid_points(slews, loads):
+        rows.append(measure.Result("A-Y-fall-none", "A", "Y", "fall", "rise", "", "sweep", s, c,
+                                   float(delay(s, c)), float(trans(s, c)), 0.0, 1.0, 100.0))
+    return rows
+
+
+def test_split_grid():
+    rows = _rows()
+    slews, loads, mid = study.split_grid(rows, "t")
+    assert len(slews) == len(loads) == 16 and (slews[0], slews[-1], loads[-1]) == (10.0, 1500.0, 300.0)
+    assert mid.sum() == 225 and (~mid).sum() == 256
+    with pytest.raises(StudyError, match="t: 480 rows"):
+        study.split_grid(rows[:100] + rows[101:], "t")
+    with pytest.raises(StudyError, match="not the midpoint"):
+        moved = dataclasses.replace(rows[-1], slew_ps=rows[-1].slew_ps * 1.01)
+        study.split_grid([r for r in rows if r.slew_ps != rows[-1].slew_ps] +
+                         [dataclasses.replace(r, slew_ps=moved.slew_ps) for r in rows
+                          if r.slew_ps == rows[-1].slew_ps], "t")
+    with pytest.raises(StudyError, match="31"):
+        study.split_grid([r for r in rows if r.load_fF != loads[-1]], "t")
+
+
+def test_evaluate_on_the_forms_own_values():
+    """Data made by the forms themselves: the fit on 28 design points meets every other point."""
+    dshape = dict(a0=0.4, b=0.2, ln_k=2.0, m=0.7, ln_cp=1.0, d1=2.0)
+    tshape = dict(ln_x0=0.5, m=0.5, m2=0.02, ln_cx=0.3)
+    rows = _rows(lambda s, c: mle.physical_delay(8.0, 3.0, dshape, s, c),
+                 lambda s, c: mle.physical_transition(4.0, 2.5, tshape, s, c))
+    ev = study.evaluate(rows, 5.0, 2.0, "synthetic")
+    assert ev["fit_points"] == 28
+    assert ev["delay"]["raised"] is None and ev["transition"]["raised"] is None
+    assert study.arc_worst(ev) < 0.01
+
+
+def test_read_sweep_missing_empty_garbled(tmp_path):
+    with pytest.raises(StudyError, match="nope.csv: no measurements"):
+        study.read_sweep(tmp_path / "nope.csv")
+    empty = tmp_path / "empty.csv"
+    empty.write_text("")
+    with pytest.raises(StudyError, match="empty.csv"):
+        study.read_sweep(empty)
+    good = tmp_path / "good.csv"
+    measure.write_csv(good, _rows()[:3])
+    assert len(study.read_sweep(good)) == 3
+    bad = tmp_path / "garbled.csv"
+    bad.write_text(good.read_text().replace(",sweep,", ",sweep,x", 1))
+    with pytest.raises(StudyError, match="garbled.csv: line 2"):
+        study.read_sweep(bad)
+    other = tmp_path / "fit.csv"
+    measure.write_csv(other, [dataclasses.replace(r, role="fit") for r in _rows()[:3]])
+    with pytest.raises(StudyError, match="fit.csv: 3 rows are not study points"):
+        study.read_sweep(other)
+
+
+def test_report_without_sweeps_or_with_a_garbled_one(tmp_path):
+    with pytest.raises(StudyError, match="no \\*/\\*/\\*/sweep.csv"):
+        study.report(tmp_path / "forms.md", tmp_path / "study")
+    path = tmp_path / "study" / "sky130_fd_sc_hd" / "tt_025C_1v80" / "inv_1" / "sweep.csv"
+    path.parent.mkdir(parents=True)
+    path.write_text("arc,pin\nA-Y-fall-none,A\n")
+    with pytest.raises(StudyError, match=f"{path}: line 2"):
+        study.report(tmp_path / "forms.md", tmp_path / "study")
+    assert not (tmp_path / "forms.md").exists()
+
+
+def test_form_comments():
+    got = study.form_comments()
+    assert got["DELAY"].startswith("# Delay") and got["SLEW"].startswith("# Transition")
+    with pytest.raises(StudyError, match="no comment above DELAY"):
+        study.form_comments("x = 1\nDELAY = Shape(\nSLEW = Shape(\n")
+    with pytest.raises(StudyError, match="not one 'SLEW = Shape\\(' line but 0"):
+        study.form_comments("# d\nDELAY = Shape(\n")
