@@ -182,14 +182,15 @@ def fit_corner(lib_name: str, variant: str, corner_name: str, cells: list[str]) 
     cap_gate = gates.capacitance(caps, alpha, cap_bound)
     ref_sub = read_subckt(lib.spice(), lib.cell(lib.reference))
     gamma = inverter_gamma(ref_sub)
-    ref = _fit_cell_arcs(lib, variant, corner, lib.reference, pct, ps)
+    fits = {cell: _fit_cell_arcs(lib, variant, corner, cell, pct, ps) for cell in cells}
+    ref = fits[lib.reference]
     cin_inv = alpha * pin_width(ref_sub, ref[0]["pin"])
     tau, mf_inv, p_inv = reference_figures(ref, cin_inv)
     summary = dict(library=lib.name, variant=variant, corner=corner.name, tau_ps=tau,
                    alpha_fF_per_um=alpha, p_inv=p_inv, gamma=gamma, cin_inv_fF=cin_inv,
                    capacitance=cap_gate, cells={})
     for cell in cells:
-        card = _card(lib, variant, corner, cell, tau, alpha, p_inv, gamma, pct, ps, caps)
+        card = _card(lib, variant, corner, cell, fits[cell], tau, alpha, p_inv, gamma, caps)
         cp = card_path(lib, variant, corner, cell)
         cp.parent.mkdir(parents=True, exist_ok=True)
         cp.write_text(json.dumps(card, indent=1))
@@ -285,7 +286,7 @@ def _fit_cell_arcs(lib, variant, corner, cell, pct, ps):
     return out
 
 
-def _card(lib, variant, corner, cell, tau, alpha, p_inv, gamma, pct, ps, caps) -> dict:
+def _card(lib, variant, corner, cell, fitted, tau, alpha, p_inv, gamma, caps) -> dict:
     """The model card: MLE figures per arc, edge and state, from the physical fits and widths."""
     full = lib.cell(cell)
     sub = read_subckt(lib.spice(), full)
@@ -294,7 +295,7 @@ def _card(lib, variant, corner, cell, tau, alpha, p_inv, gamma, pct, ps, caps) -
     out = logic.outputs[0]
     wd = drain_width(sub, out)
     arcs = []
-    for a in _fit_cell_arcs(lib, variant, corner, cell, pct, ps):
+    for a in fitted:
         state = measure.parse_state(a["state"])
         g = logical_effort(sub, out, a["out_edge"], a["pin"], state, gamma)
         weq = conducting_width(sub, out, a["out_edge"], a["pin"], state)

@@ -104,6 +104,8 @@ class Result:
 def expected_transition_ps(lib: Library, corner: Corner, w_eq_um: float, w_drain_um: float,
                            edge: str, load_fF: float, slew_ps: float) -> float:
     """Order-of-magnitude output transition: ln(4) R C for a step, or the input's share when slower."""
+    if (lib.name, corner.process) not in R_ON_KOHM_UM:
+        raise MeasureError(f"{lib.name} {corner.process}: no on-resistance figure to size the time step")
     r = R_ON_KOHM_UM[(lib.name, corner.process)]["p" if edge == "rise" else "n"] / w_eq_um
     step = math.log(4.0) * r * (load_fF + C_DRAIN_FF_PER_UM * w_drain_um)  # kohm * fF = ps
     return max(step, 0.1 * slew_ps, 1.0)
