@@ -34,6 +34,9 @@ over the reference inverter's (the widest conducting network per output edge ove
 inv_1's, from the netlist). The cell is characterised to that load, and the top
 load is written as the output pin's `max_capacitance`. On this release's cells the
 case shows on sky130_fd_sc_hd inv_8 (drive 8 times inv_1's): its index runs to
-2400 fF (the shipped table stops at 1035 fF) and its last held-out point lies in
-the last load interval; see the tt_025C_1v80 report for its error there. The sg13g2
-buf_8 is not built yet (it has an inner stage).
+2400 fF (the shipped table stops at 1035 fF), `max_capacitance : 2.4` (pF) is
+written (`tests/test_points.py` holds both), and its last held-out point lies in
+the last interval of both axes, at 1409.6 ps and 2165.6 fF, where the model gives
+1413.9 ps against ngspice's 1416.0 ps (A to Y fall; 0.03 of the bound) and
+2670.3 ps against 2662.9 ps (rise; 0.06 of the bound) in the `make` run of the
+tt_025C_1v80 report. The sg13g2 buf_8 is not built yet (it has an inner stage).
