@@ -17,6 +17,6 @@ here are `make` at the commit of the tt_025C_1v80 report
 | R7 | one alpha against the largest drive strengths | per-pin gate `alpha*W` against the ngspice charge, every pin, worst pin named (`dolem/gates.py`, `capacitance`; tests in `tests/test_gates.py`); alpha held to a hand least squares (`tests/test_handcalc.py`) | tt: alpha 1.243 fF/um, worst pin a21oi_2 A2 +0.135 fF against 0.5 fF | inv_16 and the other path families (`dolem:build:cells:sky130_fd_sc_hd:paths`) |
 | R8 | a cell dropped at one corner | `make gates`: a cell that missed is not in the merged library nor in the configuration's `[library] cells`, and stands in `signoff/pending` by name | every cell passed at tt | paths and sizer (`dolem:build:paths`, `dolem:build:sizing`) |
 | R9 | fit points not identifiable | `dolem/points.py` `check_design` (at least 11 points on 5 levels per axis; `tests/test_fit.py` plants a 3 x 3 grid spanning the table, which fails); the Jacobian rank check (`dolem/fit.py`, `tests/test_fit.py` on a 3-level set of a 4-unknown form). The forms in use keep full numerical rank on a 3 x 3 grid, so the level count is the check that refuses it | passes; design in use: 28 points on 9 levels per axis | - |
-| R10 | interpolation eats the bound | index of 40 points per axis, chosen by the density check (bilinear interpolation of the model within 1 %, 0.4 ps floor, at every cell midpoint; 16 failed on all four cells, up to 4.7 times that bound, and 32 on inv_8); the held-out gate reads the written table, interpolated, at the midpoints; `tests/test_table.py` (off the grid in both axes, last interval, corners all differ) | tt: interpolation worst 1.01 % / 0.32 ps (inv_8 cell_fall); tables within 0.55 of the bound at held-out points | - |
+| R10 | interpolation eats the bound | index of 40 points per axis, chosen by the density check (bilinear interpolation of the model within 1 %, 0.4 ps floor, at every cell midpoint; 16 failed on all four cells, up to 4.7 times that bound, and 32 on inv_8); the held-out gate reads the written table, interpolated, at the midpoints; `tests/test_table.py` (off the grid in both axes, last interval, corners all differ) | tt: interpolation worst 1.01 % / 0.32 ps (inv_8 cell_fall); tables within 0.51 of the bound at held-out points | - |
 | R11 | time step tied to the input ramp | tmax from the expected output transition, ramp corners as breakpoints, stop 8 expected transitions after the ramp (`dolem/measure.py`); every run checked settled within 1 % of its rail; half-step runs per pin and output edge at (slowest slew, smallest load), (fastest slew, largest load) and the five held-out points. The plan's 1/20 of the transition was too coarse: against runs at 1/200, nand3_1 and a21oi_2 at tt differed by up to 0.68 % (nand3_1 C rise, 10 ps, 13.3 fF), a point the first half-step placement (two table corners) did not reach; at 1/60 by at most 0.14 %, so the step is 1/60 and the half-step runs now include the held-out points | tt: no unsettled run; half-step worst 0.23 of the 0.5 % bound (nand3_1 A fall) | the RC-limit hand calculation (`dolem:build:measure:rc-limit`) |
 | R12 | CI past its budget on 2 cores | not measured yet | - | `make bench` (`dolem:build:bench`) |
