@@ -21,7 +21,7 @@ from .header import check_corner_temperature, corner_header
 from .kits import ROOT
 from .lef import cell_area
 from .logic import pg_pins, read_logic
-from .netlist import conducting_width, drain_width, inverter_gamma, logical_effort, pin_width, read_subckt
+from .netlist import conducting_width, drain_width, inverter_gamma, pin_width, read_subckt, reference_width
 
 BUILD = ROOT / "build"
 
@@ -195,8 +195,9 @@ def fit_corner(lib_name: str, variant: str, corner_name: str, cells: list[str]) 
         cp.parent.mkdir(parents=True, exist_ok=True)
         cp.write_text(json.dumps(card, indent=1))
         card = read_card(cp)  # the gates and the Liberty read the card as written
-        result = gates.judge_cell(card, measure.read_csv(run_dir(lib, variant, corner, cell) / "measure.csv"),
-                                  corner.vdd, pct, ps, spec)
+        tabs = tables(card)
+        result = gates.judge_cell(card, tabs, measure.read_csv(run_dir(lib, variant, corner, cell) / "measure.csv"),
+                                  corner.vdd, pct, ps)
         cap_miss = [p for p in cap_gate["pins"] if p["cell"] == cell and not p["pass"]]
         result["capacitance_pass"] = not cap_miss
         result["passed"] = result["passed"] and not cap_miss
@@ -205,7 +206,7 @@ def fit_corner(lib_name: str, variant: str, corner_name: str, cells: list[str]) 
         if lp.exists():
             lp.unlink()
         if result["passed"]:
-            liberty.write_library(lp, header_view(lib, variant, corner, header), [cell_view(lib, card)])
+            liberty.write_library(lp, header_view(lib, variant, corner, header), [cell_view(lib, card, tabs)])
     sp = BUILD / "models" / lib.name / variant / corner.name / "corner.json"
     sp.write_text(json.dumps(summary, indent=1))
     return summary
@@ -297,10 +298,9 @@ def _card(lib, variant, corner, cell, fitted, tau, alpha, p_inv, gamma, caps) ->
     arcs = []
     for a in fitted:
         state = measure.parse_state(a["state"])
-        g = logical_effort(sub, out, a["out_edge"], a["pin"], state, gamma)
-        weq = conducting_width(sub, out, a["out_edge"], a["pin"], state)
-        wref = weq * (1 + gamma) if a["out_edge"] == "fall" else weq * (1 + 1 / gamma)
+        wref = reference_width(sub, out, a["out_edge"], a["pin"], state, gamma)
         w_pin = pin_width(sub, a["pin"])
+        g = w_pin / wref
         cin = alpha * w_pin
         mf = cin * a["K"] / (g * tau)
         p = p_inv * wd / wref
@@ -334,24 +334,17 @@ def tables(card: dict):
     ix = card["index"]
     s = np.array(ix["slews_ps"])[:, None]
     c = np.array(ix["loads_fF"])[None, :]
-    out = {}
-    for a in card["arcs"]:
-        d = mle.delay(a, card["tau_ps"], s, c)
-        t = mle.transition(a, card["tau_ps"], s, c)
-        for kind, v in ((f"cell_{a['out_edge']}", d), (f"{a['out_edge']}_transition", t)):
-            key = (a["pin"], kind)
-            out[key] = v if key not in out else np.maximum(out[key], v)
-    return out
+    return {key: f(s, c) for key, f in mle.state_maximum(card).items()}
 
 
-def cell_view(lib, card: dict) -> liberty.CellView:
+def cell_view(lib, card: dict, tabs: dict) -> liberty.CellView:
+    """The cell's Liberty view from its card and its tables (`tables(card)`, ps)."""
     pgs = pg_pins(lib)
     power = next(n for n, _, k in pgs if k == "primary_power")
     ground = next(n for n, _, k in pgs if k == "primary_ground")
     ix = card["index"]
     i1 = [v / 1000.0 for v in ix["slews_ps"]]  # ns
     i2 = [v / 1000.0 for v in ix["loads_fF"]]  # pF
-    tabs = tables(card)
     pins = []
     by_pin = {a["pin"]: a for a in card["arcs"]}
     for pin in card["inputs"]:

@@ -18,6 +18,7 @@ from __future__ import annotations
 import numpy as np
 
 from . import mle
+from .fit import allowance
 from .measure import settled
 from .table import index_density_error, interpolate
 
@@ -34,7 +35,7 @@ class GateError(Exception):
 def ratio(model, truth, pct, ps):
     """|model - truth| over the allowance max(pct % of |truth|, ps); <= 1 passes."""
     model, truth = np.asarray(model, float), np.asarray(truth, float)
-    return np.abs(model - truth) / np.maximum(pct / 100.0 * np.abs(truth), ps)
+    return np.abs(model - truth) / allowance(truth, pct, ps)
 
 
 def alpha(caps: dict) -> float:
@@ -156,26 +157,15 @@ def density(card: dict, tabs_fn) -> list:
     return out
 
 
-def table_functions(card: dict) -> dict:
-    """{(pin, kind): f(slew ps, load fF) -> ps}, the pointwise maximum over states."""
-    fns = {}
-    for a in card["arcs"]:
-        for kind, ev in ((f"cell_{a['out_edge']}", mle.delay), (f"{a['out_edge']}_transition", mle.transition)):
-            fns.setdefault((a["pin"], kind), []).append((ev, a))
-    tau = card["tau_ps"]
-    return {k: (lambda s, c, v=v: np.max([ev(a, tau, s, c) for ev, a in v], axis=0)) for k, v in fns.items()}
-
-
-def judge_cell(card: dict, rows, vdd: float, pct: float, ps: float, spec: dict) -> dict:
-    """Every gate and measurement check of one cell; 'passed' only if all pass."""
-    from .flow import tables
-
+def judge_cell(card: dict, tabs: dict, rows, vdd: float, pct: float, ps: float) -> dict:
+    """Every gate and measurement check of one cell, its written tables `tabs` (flow.tables)
+    among them; 'passed' only if all pass."""
     unsettled = [f"{r.arc} ({r.slew_ps:.4g} ps, {r.load_fF:.4g} fF): {r.v_end:.4g} V" for r in rows
                  if not settled(r, vdd)]
     arcs = heldout(card, rows, pct, ps)
-    tabs = tables_heldout(card, tables(card), rows, pct, ps)
+    tabs = tables_heldout(card, tabs, rows, pct, ps)
     steps = half_step(rows)
-    dens = density(card, table_functions(card))
+    dens = density(card, mle.state_maximum(card))
     passed = (not unsettled and all(a["worst_ratio"] <= 1 for a in arcs)
               and all(max(t["table_ratio"], t["model_ratio"]) <= 1 for t in tabs)
               and all(s["pass"] for s in steps) and all(d["pass"] for d in dens))

@@ -131,6 +131,17 @@ def delay(arc: dict, tau: float, s, c):
     return physical_delay(D0, K, arc["r"], s, c)
 
 
+def state_maximum(card: dict) -> dict:
+    """{(pin, 'cell_rise'|'rise_transition'|...): f(slew ps, load fF) -> ps}: per pin and
+    output edge, the pointwise maximum over the states (and input edges) that give it."""
+    fns = {}
+    for a in card["arcs"]:
+        for kind, ev in ((f"cell_{a['out_edge']}", delay), (f"{a['out_edge']}_transition", transition)):
+            fns.setdefault((a["pin"], kind), []).append((ev, a))
+    tau = card["tau_ps"]
+    return {k: (lambda s, c, v=v: np.max([ev(a, tau, s, c) for ev, a in v], axis=0)) for k, v in fns.items()}
+
+
 def q_term(arc: dict, tau: float, c):
     """q(h) in units of tau: the zero-load q of the card plus the step line's bend."""
     return arc["q"] + bend_delay(arc["r"], c) / (tau * arc["M_f"])

@@ -250,8 +250,13 @@ def _conductance(devices, a: str, b: str) -> float:
     return float(lap[ia] @ v)
 
 
-def logical_effort(sub: Subckt, out: str, edge: str, pin: str, state: dict, gamma: float) -> float:
-    """g = W_pin / W_ref; fall: W_ref = W_eq,n (1 + gamma), rise: W_eq,p (1 + 1/gamma)."""
+def reference_width(sub: Subckt, out: str, edge: str, pin: str, state: dict, gamma: float) -> float:
+    """W_ref (um): the total input width of an inverter of ratio gamma whose pull network
+    for the edge is as wide as the arc's; fall: W_eq,n (1 + gamma), rise: W_eq,p (1 + 1/gamma)."""
     weq = conducting_width(sub, out, edge, pin, state)
-    wref = weq * (1 + gamma) if edge == "fall" else weq * (1 + 1 / gamma)
-    return pin_width(sub, pin) / wref
+    return weq * (1 + gamma) if edge == "fall" else weq * (1 + 1 / gamma)
+
+
+def logical_effort(sub: Subckt, out: str, edge: str, pin: str, state: dict, gamma: float) -> float:
+    """g = W_pin / W_ref."""
+    return pin_width(sub, pin) / reference_width(sub, out, edge, pin, state, gamma)

@@ -98,14 +98,13 @@ def test_empty_or_garbled_deck_fails(tmp_path, text):
 def test_judge_cell_names_the_worst_arc_in_either_order():
     """The card and the runs of the same tt run (tests/data): the worst held-out arc is the same
     whichever order the card lists its arcs in, and its ratio is the largest."""
-    from dolem import gates, kits, measure
+    from dolem import gates, measure
 
     rows = measure.read_csv(Path(__file__).parent / "data" / "handcalc_inv_1_measure.csv")
     card = flow.read_card(CARD)
-    spec = kits.acceptance()
-    first = gates.judge_cell(card, rows, 1.8, 5.0, 2.0, spec)
+    first = gates.judge_cell(card, flow.tables(card), rows, 1.8, 5.0, 2.0)
     card["arcs"].reverse()
-    second = gates.judge_cell(card, rows, 1.8, 5.0, 2.0, spec)
+    second = gates.judge_cell(card, flow.tables(card), rows, 1.8, 5.0, 2.0)
     assert first["worst_heldout"]["arc"] == second["worst_heldout"]["arc"]
     ratios = [a["worst_ratio"] for a in first["heldout_arcs"]]
     assert ratios[0] != ratios[1] and first["worst_heldout"]["worst_ratio"] == max(ratios)
