@@ -1,42 +1,133 @@
-Second design review: cases that held for the plan
-===================================================
+Design review
+=============
 
-Cases from the second review of the plan (a person's reading of the plan and the
-specification; nothing was simulated by the reviewer). Each entry says what the
-project did with the case and which run or test shows it.
+This table holds what became of each finding of the DOLEM design review (R1 to
+R17) and of the second review's cases 1 and 2, which were found by reading the
+plan and the specification. Severity is high where the finding would let a wrong
+figure pass a gate, and medium where it costs time or leaves a part unguarded. A
+run named here is ``make`` at tt_025C_1v80 as the committed report under
+``reports/`` records it. Parts not built stand in ``signoff/pending`` under the
+key given.
 
-1. Paths timed in one side-input state, Liberty in the slowest
----------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 37 37
 
-A stage entered on a pin with several sensitising side states (a21oi_2 B1: A1 A2 =
-00, 01, 10) has a different logical effort in each (g_rise 1.5 with A1 = A2 = 0,
-2.0 with A1 = 1, A2 = 0; `tests/test_netlist.py` holds these hand values). A path
-timed and sized in one state can meet its required time there and miss it in
-another, while OpenSTA reads the slowest-state table, so the calculator and OpenSTA
-would disagree with both working as planned.
-
-Status: not built yet (paths, sizing and OpenSTA come in later issues). The rule
-for that part, written into its pending row (`dolem:build:paths`): the calculator,
-the sizer and the path deck take, per stage, the slowest side-input state that
-sensitises it. The per-state models it needs exist now: every sensitising state
-of every arc is its own model in the card (`build/models/.../a21oi_2.json`).
-
-2. Load range tied to input capacitance
----------------------------------------
-
-With the top load at the larger of 300 fF and 60 times the input capacitance, a
-cell with a small input and a strong output stage (sg13g2 buf_8) would be tabled
-far short of its drive, and no max_capacitance would warn a user who drives past it.
-
-Status: fixed in `dolem/points.py` (`load_top_fF`): the top load is the largest of
-300 fF, 60 times the largest input capacitance, and 300 fF times the cell's drive
-over the reference inverter's (the widest conducting network per output edge over
-inv_1's, from the netlist). The cell is characterised to that load, and the top
-load is written as the output pin's `max_capacitance`. On this release's cells the
-case shows on sky130_fd_sc_hd inv_8 (drive 8 times inv_1's): its index runs to
-2400 fF (the shipped table stops at 1035 fF), `max_capacitance : 2.4` (pF) is
-written (`tests/test_points.py` holds both), and its last held-out point lies in
-the last interval of both axes, at 1409.6 ps and 2165.6 fF, where the model gives
-1413.9 ps against ngspice's 1416.0 ps (A to Y fall; 0.03 of the bound) and
-2670.3 ps against 2662.9 ps (rise; 0.06 of the bound) in the `make` run of the
-tt_025C_1v80 report. The sg13g2 buf_8 is not built yet (it has an inner stage).
+   * - Case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1 slew model has no load term
+     - high
+     - The ramp terms ``r(t_in, h)`` and ``s_r(t_in, h)``, whose slew term fades with load, were
+       chosen on 2-D ngspice sweeps of inv_1, nand3_1 and a21oi_2 (and inv_8 at tt).
+     - ``make forms`` and the form study report; the held-out gate of every ``make``. On each
+       cell's own slew span (to 5 ns at ss) the study misses on 4 of 56 models, all a21oi_2
+       transitions at ss and ff, worst 1.71 of the bound; listed
+       (``dolem:forms:a21oi_2-transition``).
+   * - R2 ss_125C_1v60 built as a 100 C corner
+     - high
+     - Process, voltage and temperature come from the locked limits. Only thresholds, units,
+       derate, ``voltage_map`` and ``default_max_transition`` are read from ss_100C_1v60.
+     - ``tests/test_header.py`` plants 100 C against 125 C in each of header, deck and lock.
+       ``dolem merge`` checks every merged library. The corner is not built
+       (``sky130hd:liberty:ss_125C_1v60/present``).
+   * - R3 OpenSTA steps report no path
+     - high
+     - ``report_checks -unconstrained`` per input edge with ``-digits 4``, and "No paths found."
+       failing, are the rule for the path flow.
+     - Not built (``dolem:build:sta``). ``tests/test_liberty.py`` already holds OpenSTA's delay
+       and slew of a written table to the project's interpolation at two points.
+   * - R4 branching effort unguarded, sizer drops C_off
+     - high
+     - ``C_i = b_i C_{i+1} / h_iR``, with B and F held to a hand calculation on ``tree``.
+     - Not built (``dolem:build:paths``, ``dolem:build:sizing``, ``dolem:build:fault:branching``).
+   * - R5 g absorbed by M_f
+     - high
+     - g, M_f, p and q are reported figures held to hand calculations from the widths, and every
+       delay is evaluated through the card's g and M_f.
+     - ``tests/test_netlist.py`` (g of a21oi_2 per arc, edge and state) and
+       ``tests/test_handcalc.py`` (tau, alpha, M_f and p of inv_1; g, p, M_f and q of a21oi_2 B1
+       on both edges). The g-swap fault is not built (``dolem:build:fault:g-swap``).
+   * - R6 slowest side state flips along the slew axis
+     - high
+     - Every sensitising state is its own model. Tables are the pointwise maximum, and held-out
+       points are judged against the slowest state there.
+     - ``tests/test_flow.py`` (two states that cross, both orders), ``tests/test_gates.py``.
+       mux2i_1 is not built (``dolem:build:cells:sky130_fd_sc_hd:brief``).
+   * - R7 one alpha against the largest drive strengths
+     - medium
+     - The 0.5 fF and 0.6 fF bounds hold at every pin, and the worst pin is named.
+     - ``tests/test_gates.py``, ``tests/test_handcalc.py``. tt run: worst pin a21oi_2 A2,
+       +0.135 fF. inv_16 is not built (``dolem:build:cells:sky130_fd_sc_hd:paths``).
+   * - R8 a cell dropped at one corner
+     - medium
+     - A cell that misses leaves that corner's library and stands in the pending list with its
+       cell, corner and measured error. The calculator and sizer will load only cells present.
+     - ``make gates`` with ``tests/test_pending.py`` (a row without the error fails). Paths are
+       not built (``dolem:build:paths``).
+   * - R9 fit points not identifiable
+     - high
+     - At least 11 fit points on at least 5 levels per axis, and a Jacobian rank check. The
+       design in use has 28 points on 9 levels.
+     - ``tests/test_fit.py`` and ``tests/test_points.py`` (a planted 3-level design fails).
+   * - R10 interpolation eats the bound
+     - high
+     - A 40-point index, chosen by the density check. The held-out gate also reads the written
+       table, interpolated.
+     - ``tests/test_table.py`` (off the grid in both axes and in the last interval). tt run:
+       density worst 1.01 % and 0.32 ps (inv_8 ``cell_fall``, inside the 0.4 ps floor).
+   * - R11 time step tied to the input ramp
+     - medium
+     - tmax is 1/60 of the expected output transition, the ramp's corners are breakpoints, and
+       every run is checked settled. Half-step runs sit at two table corners and every
+       held-out point.
+     - ``tests/test_measure.py`` (the ln 4 R C estimate by hand, step and stop) and
+       ``tests/test_gates.py`` (an unsettled run fails a cell through ``judge_cell``). tt run:
+       half-step worst 0.23 of its bound. The RC-limit hand calculation is not built
+       (``dolem:build:measure:rc-limit``).
+   * - R12 CI past its budget on 2 cores
+     - high
+     - The step rule above, ``make -j``, and a bench run under ``taskset -c 0,1``.
+     - Not built (``dolem:build:bench``).
+   * - R13 limits looser than the kit at ss
+     - high
+     - ``default_max_transition`` is the kit header's, apart from the index top.
+       ``max_capacitance`` is the load where the slowest modelled transition, at that input
+       slew, reaches it. The slew index is each kit cell's own table span (5 ns at ss).
+     - ``tests/test_limits.py`` (the rule on cards worked by hand; OpenSTA on the written inv_1
+       reports 290 fF on the first stage, and 1 % either side of ``max_capacitance``),
+       ``tests/test_points.py`` (slew span per kit and corner). The tt report's limits beside
+       the kit's: inv_1 140.87 against 181.28 fF, nand3_1 139.13 against 146.49 fF. The ss
+       corners are not built (``sky130hd:liberty:ss_100C_1v60/present``).
+   * - R14 sg13g2's own convention differs
+     - medium
+     - The same rule for both kits, with the deviation and its reason in the Liberty comment
+       and the report.
+     - ``tests/test_points.py`` and ``tests/test_header.py`` read sg13g2's 18.6 ps to 2.507 ns
+       span and 2.5074 ns limit. sg13g2 is not built (``dolem:build:sg13g2``).
+   * - R15 acceptance paths past max_capacitance
+     - medium
+     - Every path run prints ``report_check_types -max_slew -max_capacitance -violators``, and
+       the sizer takes only drives whose ``max_capacitance`` covers the load.
+     - ``sta/limits.tcl`` with ``tests/test_sta.py`` and ``tests/test_limits.py``. Paths and
+       sizing are not built (``dolem:build:paths``, ``dolem:build:sizing``).
+   * - R16 a stamp that misses what moves results
+     - medium
+     - Committed measurement files would carry a hash of every content that decides them.
+     - Not built (``dolem:build:sample-mode``).
+   * - R17 the budget trigger measures the wrong run
+     - medium
+     - Sample mode as the normal CI, sized by the bench's projection of that run.
+     - Not built (``dolem:build:bench``, ``dolem:build:sample-mode``).
+   * - Case 1 paths timed in one side state, Liberty in the slowest
+     - medium
+     - The calculator, sizer and path deck take, per stage, the slowest sensitising side state.
+       Every state's model is in the card already.
+     - Not built (``dolem:build:paths``, whose row states the rule).
+   * - Case 2 load range tied to input capacitance
+     - medium
+     - The load index tops at the largest of 300 fF, 60 times the input capacitance and 300 fF
+       times the drive over inv_1's. ``max_capacitance`` follows the limit rule of R13.
+     - ``tests/test_points.py`` (tops of 300, 300, 600 and 2400 fF). tt run: inv_8's
+       last-interval held-out point within 0.06 of the bound.

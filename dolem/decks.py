@@ -1,4 +1,4 @@
-"""Render the ngspice deck templates in decks/ (Jinja2)."""
+"""ngspice deck templates."""
 from __future__ import annotations
 
 from pathlib import Path

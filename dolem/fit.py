@@ -1,11 +1,4 @@
-"""Fit the delay and transition forms of dolem.mle to measured points (lmfit).
-
-Least squares on the error normalised by the specification's allowance,
-max(5 % of |y|, 2 ps), from a fixed, ordered list of starting values (no
-random draw), keeping the lowest cost. A fit that does not converge, or whose
-Jacobian at the optimum has lower rank than its parameter count (review R9),
-is an error, never a default.
-"""
+"""Fitting the delay and transition forms."""
 from __future__ import annotations
 
 import warnings

@@ -1,27 +1,18 @@
-"""The characterisation flow of one library, variant and corner.
-
-simulate(cell): one ngspice process for every point of the cell (capacitance,
-fit, held-out and half-step points), written to build/runs/.../<cell>/.
-fit_corner(cells): alpha from every pin, tau and p_inv from the reference
-inverter, a model card per cell, the gates, and a Liberty file per cell that
-passes them (build/lib/...). merge(): the corner's library of passing cells.
-"""
+"""Characterisation flow of one library, variant and corner."""
 from __future__ import annotations
 
 import json
 import re
 import subprocess
-from dataclasses import asdict, dataclass
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
 
 from . import fit, gates, kits, liberty, measure, mle, points
-from .header import check_corner_temperature, corner_header
+from .cell import CellKit, CornerKit, cell_kit
+from .header import check_corner_temperature
 from .kits import ROOT
-from .lef import cell_area
-from .logic import pg_pins, read_logic
-from .netlist import conducting_width, drain_width, inverter_gamma, pin_width, read_subckt, reference_width
 
 BUILD = ROOT / "build"
 
@@ -30,208 +21,281 @@ class FlowError(Exception):
     pass
 
 
-def run_dir(lib, variant, corner, cell) -> Path:
-    return BUILD / "runs" / lib.name / variant / corner.name / cell
+def _corner_dir(kind: str, kit: CornerKit) -> Path:
+    return BUILD / kind / kit.lib.name / kit.variant / kit.corner.name
 
 
-def card_path(lib, variant, corner, cell) -> Path:
-    return BUILD / "models" / lib.name / variant / corner.name / f"{cell}.json"
+def run_dir(kit: CornerKit, cell: str) -> Path:
+    return _corner_dir("runs", kit) / cell
 
 
-def lib_path(lib, variant, corner, cell) -> Path:
-    return BUILD / "lib" / lib.name / variant / corner.name / f"{cell}.lib"
+def card_path(kit: CornerKit, cell: str) -> Path:
+    return _corner_dir("models", kit) / f"{cell}.json"
 
 
-def merged_path(lib, variant, corner) -> Path:
-    return BUILD / "liberty" / f"dolem_{lib.name}_{variant}__{corner.name}.lib"
+def summary_path(kit: CornerKit) -> Path:
+    return _corner_dir("models", kit) / "corner.json"
 
 
-def _context(lib_name, variant, corner_name):
-    lib = kits.library(lib_name)
-    corner = kits.corner(lib, corner_name, variant)
-    return lib, corner, corner_header(lib, corner)
+def lib_path(kit: CornerKit, cell: str) -> Path:
+    return _corner_dir("lib", kit) / f"{cell}.lib"
 
 
-def _bodies(lib, sub) -> dict:
-    """Body ports tied to their rails: nwell to the supply, pwell to the ground."""
-    kinds = {name: kind for name, _, kind in pg_pins(lib)}
-    supply = next(n for n, k in kinds.items() if k == "primary_power")
-    ground = next(n for n, k in kinds.items() if k == "primary_ground")
-    return {p: (supply if kinds[p] == "nwell" else ground) for p in sub.ports
-            if kinds.get(p) in ("nwell", "pwell")}
+def merged_path(kit: CornerKit) -> Path:
+    return BUILD / "liberty" / f"dolem_{kit.lib.name}_{kit.variant}__{kit.corner.name}.lib"
 
 
-def _ref_widths(lib) -> dict:
-    ref = read_subckt(lib.spice(), lib.cell(lib.reference))
-    out = [p for p in ref.ports if p == "Y"][0]
-    pin = [d.g for d in ref.devices][0]
-    return {e: conducting_width(ref, out, e, pin, {}) for e in ("rise", "fall")}
+def report_path(kit: CornerKit) -> Path:
+    return BUILD / "reports" / kit.lib.name / kit.variant / f"{kit.corner.name}.md"
 
 
-def load_top(lib, sub, logic, out: str):
-    """(top load fF, drive over the reference inverter's, C_in estimate fF) of a cell's index:
-    the widest conducting network per output edge over the reference inverter's, and the
-    largest input's width at CIN_ESTIMATE_FF_PER_UM (held to the measured value after the run)."""
-    best = {}
-    for a in points.arcs(logic, out):
-        w = conducting_width(sub, out, a.out_edge, a.pin, dict(a.state))
-        best[a.out_edge] = max(best.get(a.out_edge, 0.0), w)
-    ratio = points.drive_ratio(best, _ref_widths(lib))
-    cin_est = points.CIN_ESTIMATE_FF_PER_UM * max(pin_width(sub, p) for p in logic.inputs)
-    return points.load_top_fF(cin_est, ratio), ratio, cin_est
+RUN_FILES = ("measure.csv", "caps.csv", "plan.json")
 
 
-@dataclass(frozen=True)
-class CellSetup:
-    """What a cell's decks are built from: netlist, logic, arcs, widths and its load top."""
-    full: str
-    sub: object
-    logic: object
-    out: str
-    arcs: list
-    weq: dict  # arc key -> W_eq of its conducting network, um
-    wd: float  # W_drain,out, um
-    load_top_fF: float
-    drive_ratio: float
-    cin_estimate_fF: float
+def _clear(paths) -> None:
+    """Remove a step's outputs before it runs, so that a stale file is never read as its own."""
+    for path in paths:
+        Path(path).unlink(missing_ok=True)
 
 
-def cell_setup(lib, cell: str) -> CellSetup:
-    full = lib.cell(cell)
-    sub = read_subckt(lib.spice(), full)
-    logic = read_logic(lib, full)
-    if len(logic.outputs) != 1:
-        raise FlowError(f"{full}: {len(logic.outputs)} outputs; one per cell in this release")
-    out = logic.outputs[0]
-    arcs = points.arcs(logic, out)
-    weq = {a.key: conducting_width(sub, out, a.out_edge, a.pin, dict(a.state)) for a in arcs}
-    top, ratio, cin_est = load_top(lib, sub, logic, out)
-    return CellSetup(full, sub, logic, out, arcs, weq, drain_width(sub, out), top, ratio, cin_est)
+def say(message: str) -> None:
+    print(f"dolem: {message}", flush=True)
 
 
-def simulate(lib_name: str, variant: str, corner_name: str, cell: str) -> Path:
-    """Run every point of `cell` at the corner; write measure.csv, caps.csv and plan.json."""
-    lib, corner, header = _context(lib_name, variant, corner_name)
-    if variant != "plain":
-        raise FlowError(f"variant {variant}: not built yet")
-    cs = cell_setup(lib, cell)
-    full, sub, out, arcs, weq, wd = cs.full, cs.sub, cs.out, cs.arcs, cs.weq, cs.wd
-    top, ratio, cin_est = cs.load_top_fF, cs.drive_ratio, cs.cin_estimate_fF
-    ix = points.index(lib.name, top)
-    fitp, held = points.fit_points(ix), points.heldout_points(ix)
-    points.check_design(fitp, held)
-    pts = []
-    kinds_done = set()
-    for a in arcs:
-        for s, c in fitp:
-            pts.append(measure.point(lib, corner, header, a, s, c, "fit", weq[a.key], wd))
-        for s, c in held:
-            pts.append(measure.point(lib, corner, header, a, s, c, "heldout", weq[a.key], wd))
-        if (a.pin, a.out_edge) not in kinds_done:  # the half-step check, once per arc kind
-            kinds_done.add((a.pin, a.out_edge))  # at two table corners and every held-out point
-            for s, c in [(ix.slews_ps[-1], ix.loads_fF[0]), (ix.slews_ps[0], ix.loads_fF[-1])] + held:
-                pts.append(measure.point(lib, corner, header, a, s, c, "halfstep", weq[a.key], wd, 0.5))
-    for a in arcs:  # pin capacitance: a rising and a falling ramp in each sensitising state
-        pts.append(measure.point(lib, corner, header, a, ix.slews_ps[0], ix.loads_fF[0], "cap",
-                                 weq[a.key], wd))
-    rd = run_dir(lib, variant, corner, cell)
-    rd.mkdir(parents=True, exist_ok=True)
-    results, caps = measure.run_deck(lib, variant, corner, full, sub, _bodies(lib, sub), pts, header, rd)
-    measure.write_csv(rd / "measure.csv", results)
-    measure.write_csv(rd / "caps.csv", caps)
-    plan = dict(cell=cell, out=out, index=asdict(ix), load_top_fF=top, drive_ratio=ratio,
-                cin_estimate_fF=cin_est, deck=str((rd / "cell.sp").relative_to(ROOT)),
-                transients=len(pts), deck_temp=_deck_temp(rd / "cell.sp"))
-    (rd / "plan.json").write_text(json.dumps(plan, indent=1))
-    return rd
+def progress(label: str, total: int):
+    """A callback for each finished transient that prints every tenth of `total`."""
+    done = [0]
+
+    def point_done(_):
+        done[0] += 1
+        if done[0] % max(1, total // 10) == 0:
+            say(f"{label}: {done[0]} of {total}")
+
+    return point_done
 
 
-def _deck_temp(deck: Path) -> float:
+# simulation
+
+def plan_points(cell: CellKit) -> list:
+    """Every transient of a cell: fit, held-out, half-step and capacitance points."""
+    index = cell.index
+    fit_points, held = points.fit_points(index), points.heldout_points(index)
+    points.check_design(fit_points, held)
+    planned, kinds = [], set()
+    for arc in cell.arcs:
+        planned += [measure.point(cell, arc, s, c, "fit") for s, c in fit_points]
+        planned += [measure.point(cell, arc, s, c, "heldout") for s, c in held]
+        # half-step runs once per pin and output edge, at two table corners and every held-out point
+        if (arc.pin, arc.out_edge) not in kinds:
+            kinds.add((arc.pin, arc.out_edge))
+            corners = [(index.slews_ps[-1], index.loads_fF[0]), (index.slews_ps[0], index.loads_fF[-1])]
+            planned += [measure.point(cell, arc, s, c, "halfstep", 0.5) for s, c in corners + held]
+    # pin capacitance: a rising and a falling ramp in each sensitising state
+    planned += [measure.point(cell, arc, index.slews_ps[0], index.loads_fF[0], "cap") for arc in cell.arcs]
+    return planned
+
+
+def simulate(kit: CornerKit, short: str) -> Path:
+    """Run every point of a cell at the corner; write measure.csv, caps.csv and plan.json."""
+    cell = cell_kit(kit, short)
+    where = run_dir(kit, short)
+    where.mkdir(parents=True, exist_ok=True)
+    _clear(where / f for f in RUN_FILES)
+    planned = plan_points(cell)
+    label = f"{kit.lib.name} {kit.variant} {kit.corner.name} {short}"
+    say(f"simulate {label}: {len(planned)} transients, slews {cell.index.slews_ps[0]:g} to "
+        f"{cell.index.slews_ps[-1]:g} ps, loads {cell.index.loads_fF[0]:g} to {cell.index.loads_fF[-1]:g} fF")
+    results, caps = measure.run_deck(cell, planned, where, progress=progress(f"simulate {label}", len(planned)))
+    measure.write_csv(where / "measure.csv", results)
+    measure.write_csv(where / "caps.csv", caps)
+    plan = dict(cell=short, out=cell.out, index=asdict(cell.index), load_top_fF=cell.load_top_fF,
+                drive_ratio=cell.drive_ratio, cin_estimate_fF=cell.cin_estimate_fF,
+                deck=str((where / "cell.sp").relative_to(ROOT)), transients=len(planned),
+                deck_temp=deck_temperature(where / "cell.sp"))
+    (where / "plan.json").write_text(json.dumps(plan, indent=1))
+    return where
+
+
+def deck_temperature(deck: Path) -> float:
     m = re.search(r"^\.temp\s+(\S+)", deck.read_text(), re.M)
     if not m:
         raise FlowError(f"{deck}: no .temp line")
     return float(m.group(1))
 
 
-def _pin_caps(lib, variant, corner, cells):
-    """{(cell, pin): (W_pin um, C fF: the larger of rise and fall over states)}."""
+def read_plan(kit: CornerKit, cell: CellKit) -> dict:
+    """The run's plan, held to the index the code would simulate now."""
+    path = run_dir(kit, cell.short) / "plan.json"
+    try:
+        plan = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise FlowError(f"{path}: no plan; simulate {cell.short} first") from None
+    except json.JSONDecodeError as e:
+        raise FlowError(f"{path}: {e}") from None
+    if plan.get("index") != json.loads(json.dumps(asdict(cell.index))):
+        raise FlowError(f"{path}: the run's index is not the one {cell.short} is characterised on now; "
+                        "simulate it again")
+    return plan
+
+
+# fit
+
+def pin_capacitances(rows, pin_widths: dict, vdd: float, where) -> dict:
+    """{pin: (W um, C fF)}, C the larger of the rising and falling ramp over states; every
+    run settled."""
     out = {}
-    for cell in cells:
-        rd = run_dir(lib, variant, corner, cell)
-        sub = read_subckt(lib.spice(), lib.cell(cell))
-        for r in measure.read_csv(rd / "caps.csv", measure.CapResult):
-            if not measure.settled_cap(r, corner.vdd):
-                raise FlowError(f"{rd / 'cell.sp'}: {cell} {r.pin} capacitance run not settled "
-                                f"(output {r.v_end:.4g} V)")
-            key = (cell, r.pin)
-            w = pin_width(sub, r.pin)
-            out[key] = (w, max(out.get(key, (w, 0.0))[1], r.c_fF))
+    for row in rows:
+        if not measure.settled(row, vdd):
+            raise FlowError(f"{where}: {row.pin} capacitance run not settled (output {row.v_end:.4g} V)")
+        if row.pin not in pin_widths:
+            raise FlowError(f"{where}: capacitance of {row.pin}, which is not an input")
+        width = pin_widths[row.pin]
+        out[row.pin] = (width, max(out.get(row.pin, (width, 0.0))[1], row.c_fF))
+    missing = sorted(set(pin_widths) - set(out))
+    if missing:
+        raise FlowError(f"{where}: no capacitance run of {', '.join(missing)}")
     return out
 
 
-def fit_corner(lib_name: str, variant: str, corner_name: str, cells: list[str]) -> dict:
+def check_load_top(cell: str, cin_fF: dict, load_top_fF: float) -> None:
+    """The index reaches CIN_TIMES times the largest measured input capacitance."""
+    largest = max(cin_fF.values())
+    if points.CIN_TIMES * largest > load_top_fF * (1 + 1e-9):
+        raise FlowError(f"{cell}: index tops at {load_top_fF:.4g} fF, short of {points.CIN_TIMES:g} times "
+                        f"its measured input capacitance {largest:.4g} fF; raise CIN_ESTIMATE_FF_PER_UM")
+
+
+def fit_corner(kit: CornerKit, cells: list[str]) -> dict:
     """Fit, gate and write every cell of the corner; returns the corner summary."""
-    lib, corner, header = _context(lib_name, variant, corner_name)
+    lib, corner = kit.lib, kit.corner
+    if lib.reference not in cells:
+        raise FlowError(f"{lib.reference} (the reference inverter) must be characterised too")
+    _clear([summary_path(kit)] + [p for c in cells for p in (card_path(kit, c), lib_path(kit, c))])
     spec = kits.acceptance()
     pct, ps = spec["arcs"]["heldout_error_pct"], spec["arcs"]["heldout_error_ps"]
-    cap_bound = spec["input_capacitance"][lib.limits_fF]
-    if lib.reference not in cells:
-        raise FlowError(f"{lib.reference} (the reference inverter) must be characterised first")
-    caps = _pin_caps(lib, variant, corner, cells)
+    records = {c: cell_kit(kit, c) for c in cells}
+    plans = {c: read_plan(kit, records[c]) for c in cells}
+    rows = {c: measure.read_csv(run_dir(kit, c) / "measure.csv") for c in cells}
+    caps = {}
+    for c in cells:
+        where = run_dir(kit, c) / "caps.csv"
+        found = pin_capacitances(measure.read_csv(where, measure.CapResult), records[c].pin_widths, corner.vdd, where)
+        caps.update({(c, pin): value for pin, value in found.items()})
     alpha = gates.alpha(caps)
-    cap_gate = gates.capacitance(caps, alpha, cap_bound)
-    ref_sub = read_subckt(lib.spice(), lib.cell(lib.reference))
-    gamma = inverter_gamma(ref_sub)
-    fits = {cell: _fit_cell_arcs(lib, variant, corner, cell, pct, ps) for cell in cells}
-    ref = fits[lib.reference]
-    cin_inv = alpha * pin_width(ref_sub, ref[0]["pin"])
-    tau, mf_inv, p_inv = reference_figures(ref, cin_inv)
-    summary = dict(library=lib.name, variant=variant, corner=corner.name, tau_ps=tau,
-                   alpha_fF_per_um=alpha, p_inv=p_inv, gamma=gamma, cin_inv_fF=cin_inv,
-                   capacitance=cap_gate, cells={})
-    for cell in cells:
-        card = _card(lib, variant, corner, cell, fits[cell], tau, alpha, p_inv, gamma, caps)
-        cp = card_path(lib, variant, corner, cell)
-        cp.parent.mkdir(parents=True, exist_ok=True)
-        cp.write_text(json.dumps(card, indent=1))
-        card = read_card(cp)  # the gates and the Liberty read the card as written
-        tabs = tables(card)
-        result = gates.judge_cell(card, tabs, measure.read_csv(run_dir(lib, variant, corner, cell) / "measure.csv"),
-                                  corner.vdd, pct, ps)
-        cap_miss = [p for p in cap_gate["pins"] if p["cell"] == cell and not p["pass"]]
-        result["capacitance_pass"] = not cap_miss
-        result["passed"] = result["passed"] and not cap_miss
-        summary["cells"][cell] = result
-        lp = lib_path(lib, variant, corner, cell)
-        if lp.exists():
-            lp.unlink()
+    cap_gate = gates.capacitance(caps, alpha, spec["input_capacitance"][lib.capacitance_key])
+    fits = {c: fit_cell_arcs(rows[c], c, pct, ps) for c in cells}
+    reference = records[lib.reference]
+    tau, _, p_inv = reference_figures(fits[lib.reference], alpha * reference.pin_widths[reference.logic.inputs[0]])
+    summary = dict(library=lib.name, variant=kit.variant, corner=corner.name, tau_ps=tau, alpha_fF_per_um=alpha,
+                   p_inv=p_inv, gamma=kit.gamma, capacitance=cap_gate,
+                   max_transition_ps=kit.header.max_transition_ps(), cells={})
+    for c in cells:
+        say(f"fit {lib.name} {kit.variant} {corner.name} {c}")
+        cell = records[c]
+        card = model_card(cell, fits[c], tau, alpha, p_inv, caps, plans[c])
+        path = card_path(kit, c)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(card, indent=1))
+        card = read_card(path)  # the gates and the Liberty read the card as written
+        tables = corner_tables(card)
+        result = gates.judge_cell(card, tables, rows[c], corner.vdd, pct, ps)
+        misses = [p for p in cap_gate["pins"] if p["cell"] == c and not p["pass"]]
+        result["capacitance_pass"] = not misses
+        result["passed"] = result["passed"] and not misses
+        result["miss"] = gates.miss_text(result, misses)
+        result["max_capacitance_fF"] = card["max_capacitance_fF"]
+        result["kit_max_capacitance_fF"] = cell.kit_cell.max_capacitance_fF.get(cell.out)
+        summary["cells"][c] = result
         if result["passed"]:
-            liberty.write_library(lp, header_view(lib, variant, corner, header), [cell_view(lib, card, tabs)])
-    sp = BUILD / "models" / lib.name / variant / corner.name / "corner.json"
-    sp.write_text(json.dumps(summary, indent=1))
+            liberty.write_library(lib_path(kit, c), header_view(kit), [cell_view(kit, card, tables)])
+        say(f"fit {lib.name} {kit.variant} {corner.name} {c}: {'pass' if result['passed'] else 'MISS'}; "
+            f"worst held-out {result['worst_heldout']['arc']} {result['worst_heldout']['worst_ratio']:.2f} "
+            f"of the bound")
+    summary_path(kit).write_text(json.dumps(summary, indent=1))
     return summary
 
 
-def reference_figures(ref_arcs: list, cin_inv_fF: float):
-    """tau (ps), M_f per edge and p_inv of the reference inverter (architecture section 2).
+def reference_figures(reference_arcs: list, cin_inv_fF: float):
+    """tau (ps), M_f per edge and p_inv of the reference inverter.
 
-    tau = C_in,inv * (dD_rise/dC_L + dD_fall/dC_L) / 2 with the step-delay slopes K of
-    its two arcs; M_f,e = C_in,inv * K_e / tau (g = 1); p_inv = mean over edges of
-    D0_e / (tau * M_f,e), D0 the step-input zero-load intercept."""
-    k = {a["out_edge"]: a["K"] for a in ref_arcs}
-    d0 = {a["out_edge"]: a["D0"] for a in ref_arcs}
-    if sorted(k) != ["fall", "rise"] or len(ref_arcs) != 2:
-        raise FlowError(f"the reference inverter needs one rise and one fall arc, got {sorted(k)}")
-    if not all(v > 0 for v in k.values()) or cin_inv_fF <= 0:
-        raise FlowError(f"reference inverter slopes {k} or C_in {cin_inv_fF} fF not positive")
-    tau = cin_inv_fF * (k["rise"] + k["fall"]) / 2.0
-    mf = {e: cin_inv_fF * k[e] / tau for e in k}
-    p_inv = float(np.mean([d0[e] / (tau * mf[e]) for e in k]))
-    return tau, mf, p_inv
+    tau = C_in,inv (K_rise + K_fall) / 2 with the step-delay slopes K of its two arcs;
+    M_f = C_in,inv K / tau (g = 1); p_inv the mean over edges of D0 / (tau M_f)."""
+    slope = {a["out_edge"]: a["K"] for a in reference_arcs}
+    intercept = {a["out_edge"]: a["D0"] for a in reference_arcs}
+    if sorted(slope) != ["fall", "rise"] or len(reference_arcs) != 2:
+        raise FlowError(f"the reference inverter needs one rise and one fall arc, got {sorted(slope)}")
+    if not all(v > 0 for v in slope.values()) or cin_inv_fF <= 0:
+        raise FlowError(f"reference inverter slopes {slope} or C_in {cin_inv_fF} fF not positive")
+    tau = cin_inv_fF * (slope["rise"] + slope["fall"]) / 2.0
+    effort = {e: cin_inv_fF * slope[e] / tau for e in slope}
+    p_inv = float(np.mean([intercept[e] / (tau * effort[e]) for e in slope]))
+    return tau, effort, p_inv
+
+
+def fit_cell_arcs(rows, cell: str, pct: float, ps: float) -> list:
+    """Physical fits (D0, K, shapes) of every arc, edge and state of a cell, on its fit points."""
+    out = []
+    for key in dict.fromkeys(r.arc for r in rows):
+        chosen = [r for r in rows if r.arc == key and r.role == "fit"]
+        if not chosen:
+            raise FlowError(f"{cell}: arc {key} has no fit points")
+        s = [r.slew_ps for r in chosen]
+        c = [r.load_fF for r in chosen]
+        D0, K, ramp, delay_worst = fit.fit_delay(s, c, [r.delay_ps for r in chosen], pct, ps, f"{cell} {key} delay")
+        S0, S1, slew, transition_worst = fit.fit_transition(s, c, [r.transition_ps for r in chosen], pct, ps,
+                                                             f"{cell} {key} transition")
+        first = chosen[0]
+        out.append(dict(key=key, pin=first.pin, out=first.out, out_edge=first.out_edge, in_edge=first.in_edge,
+                        state=first.state, D0=D0, K=K, r=ramp, S0=S0, S1=S1, s_r=slew, fit_points=len(chosen),
+                        fit_worst_delay=delay_worst, fit_worst_transition=transition_worst))
+    return out
+
+
+def arc_figures(fitted: dict, w_pin: float, w_ref: float, w_drain: float, tau: float, alpha: float,
+                p_inv: float) -> dict:
+    """g, C_in, M_f, p, q, s_1 and s_0 of one arc, edge and state from its physical fit and widths."""
+    g = w_pin / w_ref
+    cin = alpha * w_pin
+    effort = cin * fitted["K"] / (g * tau)
+    p = p_inv * w_drain / w_ref
+    return dict(g=g, C_in_fF=cin, M_f=effort, p=p, q=fitted["D0"] / (tau * effort) - p,
+                s_1=fitted["S1"] * cin / (g * tau), s_0=fitted["S0"] / tau)
+
+
+def model_card(cell: CellKit, fitted: list, tau: float, alpha: float, p_inv: float, caps: dict,
+               plan: dict) -> dict:
+    """The model card: MLE figures per arc, edge and state, from the physical fits and widths."""
+    kit = cell.kit
+    arcs = []
+    for a in fitted:
+        if a["key"] not in cell.reference_widths:
+            raise FlowError(f"{cell.short}: measured arc {a['key']} is not an arc of the cell")
+        w_pin, w_ref = cell.pin_widths[a["pin"]], cell.reference_widths[a["key"]]
+        arcs.append(dict(
+            key=a["key"], pin=a["pin"], out=a["out"], out_edge=a["out_edge"], in_edge=a["in_edge"],
+            state=a["state"], sense=cell.logic.sense(cell.out, a["pin"]),
+            W_pin_um=w_pin, W_ref_um=w_ref, W_drain_um=cell.drain_width,
+            **arc_figures(a, w_pin, w_ref, cell.drain_width, tau, alpha, p_inv),
+            r=a["r"], s_r=a["s_r"], fit_points=a["fit_points"], fit_worst_delay=a["fit_worst_delay"],
+            fit_worst_transition=a["fit_worst_transition"],
+        ))
+    check_load_top(cell.short, {a["pin"]: a["C_in_fF"] for a in arcs}, plan["load_top_fF"])
+    card = dict(library=kit.lib.name, variant=kit.variant, corner=kit.corner.name, cell=cell.short,
+                cell_name=cell.name, out=cell.out, function=cell.logic.function(cell.out),
+                inputs=list(cell.logic.inputs), area_um2=cell.area_um2, tau_ps=tau, alpha_fF_per_um=alpha,
+                p_inv=p_inv, gamma=kit.gamma, index=plan["index"], load_top_fF=plan["load_top_fF"],
+                deck=plan["deck"], deck_temp=plan["deck_temp"],
+                pin_capacitance_fF={p: caps[(cell.short, p)][1] for p in cell.logic.inputs},
+                forms=dict(delay=mle.DELAY.name, slew=mle.SLEW.name, chosen_by=mle.FORMS_CHOSEN_BY),
+                arcs=arcs)
+    card["max_transition_ps"] = kit.header.max_transition_ps()
+    card["max_capacitance_fF"] = mle.max_capacitance(card, card["max_transition_ps"])
+    return card
 
 
 CARD_FIELDS = ("library", "variant", "corner", "cell", "cell_name", "out", "function", "inputs", "area_um2",
-               "tau_ps", "alpha_fF_per_um", "index", "load_top_fF", "arcs")
+               "tau_ps", "alpha_fF_per_um", "index", "load_top_fF", "max_transition_ps", "max_capacitance_fF",
+               "arcs")
 ARC_FIELDS = ("key", "pin", "out", "out_edge", "in_edge", "state", "sense", "C_in_fF", "g", "M_f", "p", "q",
               "r", "s_1", "s_0", "s_r")
 
@@ -253,166 +317,106 @@ def read_card(path: Path) -> dict:
         lack = [f for f in ARC_FIELDS if f not in a]
         if lack:
             raise FlowError(f"{path}: arc {a.get('key', '?')} lacks {', '.join(lack)}")
-        nums = [a[f] for f in ("C_in_fF", "g", "M_f", "p", "q", "s_1", "s_0")]
-        nums += list(a["r"].values()) + list(a["s_r"].values())
+        numbers = [a[f] for f in ("C_in_fF", "g", "M_f", "p", "q", "s_1", "s_0")]
+        numbers += list(a["r"].values()) + list(a["s_r"].values())
         if set(a["r"]) != set(mle.DELAY.params) or set(a["s_r"]) != set(mle.SLEW.params):
             raise FlowError(f"{path}: arc {a['key']}: shape parameters are not the forms' "
                             f"({sorted(a['r'])}, {sorted(a['s_r'])})")
-        if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in nums):
+        if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in numbers):
             raise FlowError(f"{path}: arc {a['key']}: a figure is not a finite number")
         if a["C_in_fF"] <= 0 or a["g"] <= 0 or a["M_f"] <= 0:
             raise FlowError(f"{path}: arc {a['key']}: C_in, g and M_f must be positive")
-    if not (isinstance(card["tau_ps"], (int, float)) and card["tau_ps"] > 0):
-        raise FlowError(f"{path}: tau_ps must be a positive number")
+    for key in ("tau_ps", "max_transition_ps", "max_capacitance_fF"):
+        if not (isinstance(card[key], (int, float)) and card[key] > 0):
+            raise FlowError(f"{path}: {key} must be a positive number")
+    if card["max_capacitance_fF"] > card["load_top_fF"] * (1 + 1e-12):
+        raise FlowError(f"{path}: max_capacitance_fF {card['max_capacitance_fF']} is past the index's "
+                        f"{card['load_top_fF']} fF")
     return card
 
 
-def _fit_cell_arcs(lib, variant, corner, cell, pct, ps):
-    """Physical fits (D0, K, shapes) of every arc, edge and state of a cell, on its fit points."""
-    rows = measure.read_csv(run_dir(lib, variant, corner, cell) / "measure.csv")
-    out = []
-    for key in dict.fromkeys(r.arc for r in rows):
-        fr = [r for r in rows if r.arc == key and r.role == "fit"]
-        if not fr:
-            raise FlowError(f"{cell}: arc {key} has no fit points")
-        s = [r.slew_ps for r in fr]
-        c = [r.load_fF for r in fr]
-        D0, K, rshape, dworst = fit.fit_delay(s, c, [r.delay_ps for r in fr], pct, ps, f"{cell} {key} delay")
-        S0, S1, sshape, tworst = fit.fit_transition(s, c, [r.transition_ps for r in fr], pct, ps,
-                                                    f"{cell} {key} transition")
-        r0 = fr[0]
-        out.append(dict(key=key, pin=r0.pin, out=r0.out, out_edge=r0.out_edge, in_edge=r0.in_edge,
-                        state=r0.state, D0=D0, K=K, r=rshape, S0=S0, S1=S1, s_r=sshape,
-                        fit_points=len(fr), fit_worst_delay=dworst, fit_worst_transition=tworst))
-    return out
-
-
-def _card(lib, variant, corner, cell, fitted, tau, alpha, p_inv, gamma, caps) -> dict:
-    """The model card: MLE figures per arc, edge and state, from the physical fits and widths."""
-    full = lib.cell(cell)
-    sub = read_subckt(lib.spice(), full)
-    logic = read_logic(lib, full)
-    plan = json.loads((run_dir(lib, variant, corner, cell) / "plan.json").read_text())
-    out = logic.outputs[0]
-    wd = drain_width(sub, out)
-    arcs = []
-    for a in fitted:
-        state = measure.parse_state(a["state"])
-        wref = reference_width(sub, out, a["out_edge"], a["pin"], state, gamma)
-        w_pin = pin_width(sub, a["pin"])
-        g = w_pin / wref
-        cin = alpha * w_pin
-        mf = cin * a["K"] / (g * tau)
-        p = p_inv * wd / wref
-        q = a["D0"] / (tau * mf) - p
-        arcs.append(dict(
-            key=a["key"], pin=a["pin"], out=a["out"], out_edge=a["out_edge"], in_edge=a["in_edge"],
-            state=a["state"], sense=logic.sense(out, a["pin"]),
-            W_pin_um=w_pin, W_ref_um=wref, W_drain_um=wd, C_in_fF=cin,
-            g=g, M_f=mf, p=p, q=q, r=a["r"],
-            s_1=a["S1"] * cin / (g * tau), s_0=a["S0"] / tau, s_r=a["s_r"],
-            fit_points=a["fit_points"], fit_worst_delay=a["fit_worst_delay"],
-            fit_worst_transition=a["fit_worst_transition"],
-        ))
-    cin_max = max(a["C_in_fF"] for a in arcs)
-    if points.CIN_TIMES * cin_max > plan["load_top_fF"] * (1 + 1e-9):
-        raise FlowError(f"{cell}: index tops at {plan['load_top_fF']:.4g} fF, short of {points.CIN_TIMES:g} times "
-                        f"its measured input capacitance {cin_max:.4g} fF; raise CIN_ESTIMATE_FF_PER_UM")
-    return dict(library=lib.name, variant=variant, corner=corner.name, cell=cell, cell_name=full,
-                out=out, function=logic.function(out), inputs=list(logic.inputs),
-                area_um2=cell_area(lib.lef(), full), tau_ps=tau, alpha_fF_per_um=alpha,
-                p_inv=p_inv, gamma=gamma, index=plan["index"], load_top_fF=plan["load_top_fF"],
-                deck=plan["deck"], deck_temp=plan["deck_temp"],
-                pin_capacitance_fF={p: caps[(cell, p)][1] for p in logic.inputs},
-                forms=dict(delay=mle.DELAY.name, slew=mle.SLEW.name, chosen_by=mle.FORMS_CHOSEN_BY),
-                arcs=arcs)
-
-
-def tables(card: dict):
+def corner_tables(card: dict) -> dict:
     """{(pin, 'cell_rise'|...): 2-D array in ps} on the card's index: the pointwise
     maximum over the states (and input edges) that give each output edge."""
-    ix = card["index"]
-    s = np.array(ix["slews_ps"])[:, None]
-    c = np.array(ix["loads_fF"])[None, :]
-    return {key: f(s, c) for key, f in mle.state_maximum(card).items()}
+    slews = np.array(card["index"]["slews_ps"])[:, None]
+    loads = np.array(card["index"]["loads_fF"])[None, :]
+    return {key: f(slews, loads) for key, f in mle.state_maximum(card).items()}
 
 
-def cell_view(lib, card: dict, tabs: dict) -> liberty.CellView:
-    """The cell's Liberty view from its card and its tables (`tables(card)`, ps)."""
-    pgs = pg_pins(lib)
-    power = next(n for n, _, k in pgs if k == "primary_power")
-    ground = next(n for n, _, k in pgs if k == "primary_ground")
-    ix = card["index"]
-    i1 = [v / 1000.0 for v in ix["slews_ps"]]  # ns
-    i2 = [v / 1000.0 for v in ix["loads_fF"]]  # pF
-    pins = []
+def cell_view(kit: CornerKit, card: dict, tables: dict) -> liberty.CellView:
+    """The cell's Liberty view from its card and its tables (ps), in the header's units."""
+    lib = kit.lib
+    time_ps, cap_fF = kit.header.time_scale_ps(), kit.header.cap_scale_fF()
+    power, ground = lib.rail("primary_power"), lib.rail("primary_ground")
+    index_1 = [v / time_ps for v in card["index"]["slews_ps"]]
+    index_2 = [v / cap_fF for v in card["index"]["loads_fF"]]
     by_pin = {a["pin"]: a for a in card["arcs"]}
+    pins, arcs = [], []
     for pin in card["inputs"]:
-        cap = by_pin[pin]["C_in_fF"] / 1000.0
+        cap = by_pin[pin]["C_in_fF"] / cap_fF
         pins.append(liberty.Pin(pin, "input", capacitance=cap, rise_capacitance=cap, fall_capacitance=cap,
                                 related_power_pin=power, related_ground_pin=ground))
-    arcs = []
-    for pin in card["inputs"]:
-        kw = {}
-        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            if (pin, kind) in tabs:
-                kw[kind] = liberty.Table(i1, i2, (tabs[(pin, kind)] / 1000.0).tolist())
-        arcs.append(liberty.Arc(related_pin=pin, timing_sense=by_pin[pin]["sense"], **kw))
+        found = {kind: liberty.Table(index_1, index_2, (tables[(pin, kind)] / time_ps).tolist())
+                 for kind in liberty.TABLES if (pin, kind) in tables}
+        arcs.append(liberty.Arc(related_pin=pin, timing_sense=by_pin[pin]["sense"], **found))
     pins.append(liberty.Pin(card["out"], "output", function=card["function"],
-                            max_capacitance=card["load_top_fF"] / 1000.0, arcs=tuple(arcs),
+                            max_capacitance=round(card["max_capacitance_fF"] / cap_fF, 6), arcs=tuple(arcs),
                             related_power_pin=power, related_ground_pin=ground))
     return liberty.CellView(card["cell_name"], card["area_um2"],
-                            tuple(liberty.PgPin(n, v, k) for n, v, k in pgs), tuple(pins))
+                            tuple(liberty.PgPin(n, v, k) for n, v, k in lib.pg_pins), tuple(pins))
 
 
-def commit() -> str:
-    """The short commit of the checkout, and whether the code or specification differ from it.
-    A report names the commit that made it, so a failing git is an error."""
-    try:
-        c = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                           text=True, check=True).stdout.strip()
-        st = subprocess.run(["git", "status", "--porcelain", "--", "dolem", "decks", "spec", "Makefile"],
-                            cwd=ROOT, capture_output=True, text=True, check=True).stdout
-    except (OSError, subprocess.CalledProcessError) as e:
-        raise FlowError(f"git failed ({e}); a report names the commit that made it") from None
-    return c + (" (with uncommitted changes under dolem/, decks/, spec/ or Makefile)" if st.strip() else "")
+LIMIT_RULE = ("max_capacitance of each output: the load at which its slowest modelled transition, at an input "
+              "slew of default_max_transition, reaches default_max_transition, never above the characterised load")
 
 
-def header_view(lib, variant, corner, header) -> liberty.HeaderView:
+def header_view(kit: CornerKit) -> liberty.HeaderView:
+    lib, corner, header = kit.lib, kit.corner, kit.header
     return liberty.HeaderView(
-        library_name=f"dolem_{lib.name}_{variant}__{corner.name}",
+        library_name=f"dolem_{lib.name}_{kit.variant}__{corner.name}",
         corner_name=corner.name, process=1.0, voltage=corner.vdd, temperature=corner.temp,
         time_unit=header.time_unit, voltage_unit=header.voltage_unit,
         capacitive_load_unit=header.capacitive_load_unit,
         thresholds={k: getattr(header, k) for k in liberty.THRESHOLDS},
         slew_derate_from_library=header.slew_derate_from_library,
         voltage_map=dict(header.voltage_map),
-        comment=(f"Generated by DOLEM (dolem.flow, make) from its own ngspice runs, {lib.name} {variant} "
+        default_max_transition=header.default_max_transition,
+        comment=(f"Generated by DOLEM (dolem.flow, make) from its own ngspice runs, {lib.name} {kit.variant} "
                  f"at {corner.name}; tables are the fitted MLE model evaluated",
-                 f"thresholds, units, derate and voltage_map read from the kit header "
-                 f"{lib.shipped_liberty(corner.name).name}"),
+                 f"thresholds, units, derate, voltage_map and default_max_transition read from the kit header "
+                 f"{lib.shipped_liberty(corner.name).name}",
+                 LIMIT_RULE),
     )
 
 
-def merge(lib_name: str, variant: str, corner_name: str, cells: list[str]) -> Path:
+def merge(kit: CornerKit, cells: list[str]) -> Path:
     """The corner's library: the per-cell files of the cells that passed, under the corner's header."""
-    lib, corner, header = _context(lib_name, variant, corner_name)
-    hv = header_view(lib, variant, corner, header)
-    paths = [lib_path(lib, variant, corner, c) for c in cells if lib_path(lib, variant, corner, c).exists()]
+    out = merged_path(kit)
+    _clear([out])
+    paths = [lib_path(kit, c) for c in cells if lib_path(kit, c).exists()]
     if not paths:
-        raise FlowError(f"{lib.name} {variant} {corner.name}: no cell passed; nothing to merge")
-    out = merged_path(lib, variant, corner)
-    liberty.merge(paths, hv, out)
-    written = liberty.read_library(out)
-    temp = _written_temperature(written, out)
+        raise FlowError(f"{kit.lib.name} {kit.variant} {kit.corner.name}: no cell passed; nothing to merge")
+    liberty.merge(paths, header_view(kit), out)
+    temperature = written_temperature(liberty.read_library(out), out)
     for c in cells:
-        rd = run_dir(lib, variant, corner, c)
-        check_corner_temperature(temp, _deck_temp(rd / "cell.sp"), corner.temp)
+        check_corner_temperature(temperature, deck_temperature(run_dir(kit, c) / "cell.sp"), kit.corner.temp)
     return out
 
 
-def _written_temperature(group, path) -> float:
+def written_temperature(group, path) -> float:
     for g in group.groups:
         if g.group_name == "operating_conditions":
             return float(g["temperature"])
     raise FlowError(f"{path}: no operating_conditions")
+
+
+def commit() -> str:
+    """The short commit of the checkout, and whether the code or specification differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--", "dolem", "decks", "spec", "Makefile"],
+                                cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as e:
+        raise FlowError(f"git failed ({e}); a report names the commit that made it") from None
+    return head + (" (with uncommitted changes under dolem/, decks/, spec/ or Makefile)" if status.strip() else "")

@@ -1,18 +1,4 @@
-"""The project's own accuracy gates and measurement checks.
-
-- held-out (architecture section 6): at every held-out point, each state's
-  model against its own ngspice run, and the written table (the pointwise
-  maximum over states, interpolated bilinearly) and the states' model maximum
-  against the slowest state's ngspice value there; delay and transition;
-  within max(heldout_error_pct of |ngspice|, heldout_error_ps).
-- input capacitance: alpha*W_pin against the pin's ngspice charge over swing,
-  within the library's bound, at every pin.
-- measurement: every run settled within 1 % of its rail at its stop time, and
-  the half-step runs within 0.5 % (0.1 ps floor) of the same points at the
-  normal step.
-- index density: bilinear interpolation of each table within 1 % (0.4 ps
-  floor) of the model at every cell midpoint of the index.
-"""
+"""Accuracy gates and measurement checks."""
 from __future__ import annotations
 
 import numpy as np
@@ -81,10 +67,10 @@ def heldout(card: dict, rows, pct: float, ps: float) -> list:
         c = np.array([r.load_fF for r in hr])
         d, t = np.array([r.delay_ps for r in hr]), np.array([r.transition_ps for r in hr])
         md, mt = mle.delay(a, tau, s, c), mle.transition(a, tau, s, c)
-        rd, rt = ratio(md, d, pct, ps), ratio(mt, t, pct, ps)
-        k = int(np.argmax(np.maximum(rd, rt)))
-        per_arc.append(dict(arc=a["key"], worst_ratio=float(max(rd.max(), rt.max())),
-                            delay_ratio=float(rd.max()), transition_ratio=float(rt.max()),
+        delay_ratio, transition_ratio = ratio(md, d, pct, ps), ratio(mt, t, pct, ps)
+        k = int(np.argmax(np.maximum(delay_ratio, transition_ratio)))
+        per_arc.append(dict(arc=a["key"], worst_ratio=float(max(delay_ratio.max(), transition_ratio.max())),
+                            delay_ratio=float(delay_ratio.max()), transition_ratio=float(transition_ratio.max()),
                             worst_at=(float(s[k]), float(c[k])),
                             delay_pct=_pct(md, d),
                             delay_ps=float(np.max(np.abs(md - d))),
@@ -93,12 +79,12 @@ def heldout(card: dict, rows, pct: float, ps: float) -> list:
     return per_arc
 
 
-def tables_heldout(card: dict, tabs: dict, rows, pct: float, ps: float) -> list:
+def tables_heldout(card: dict, tables: dict, rows, pct: float, ps: float) -> list:
     """The written tables (interpolated) and the states' model maximum against the
     slowest state's ngspice value at each held-out point."""
-    ix = card["index"]
+    index = card["index"]
     out = []
-    for (pin, kind), table in sorted(tabs.items()):
+    for (pin, kind), table in sorted(tables.items()):
         edge = kind.split("_")[1] if kind.startswith("cell_") else kind.split("_")[0]
         arcs = [a for a in card["arcs"] if a["pin"] == pin and a["out_edge"] == edge]
         col = "delay_ps" if kind.startswith("cell_") else "transition_ps"
@@ -115,11 +101,11 @@ def tables_heldout(card: dict, tabs: dict, rows, pct: float, ps: float) -> list:
             raise GateError(f"{card['cell']} {pin} {kind}: {len(points)} held-out points, not 5")
         worst = None
         for (s, c), (truth, model) in points.items():
-            tab = interpolate(ix["slews_ps"], ix["loads_fF"], table, s, c)
-            rt, rm = float(ratio(tab, truth, pct, ps)), float(ratio(model, truth, pct, ps))
-            item = dict(pin=pin, table=kind, at=(s, c), ngspice_ps=truth, table_ps=tab, model_ps=model,
-                        table_ratio=rt, model_ratio=rm)
-            if worst is None or max(rt, rm) > max(worst["table_ratio"], worst["model_ratio"]):
+            read = interpolate(index["slews_ps"], index["loads_fF"], table, s, c)
+            table_ratio, model_ratio = float(ratio(read, truth, pct, ps)), float(ratio(model, truth, pct, ps))
+            item = dict(pin=pin, table=kind, at=(s, c), ngspice_ps=truth, table_ps=read, model_ps=model,
+                        table_ratio=table_ratio, model_ratio=model_ratio)
+            if worst is None or max(table_ratio, model_ratio) > max(worst["table_ratio"], worst["model_ratio"]):
                 worst = item
         out.append(worst)
     return out
@@ -146,29 +132,52 @@ def half_step(rows) -> list:
     return out
 
 
-def density(card: dict, tabs_fn) -> list:
+def density(card: dict, models: dict) -> list:
     """Interpolation of each table's model between index values, at every cell midpoint."""
-    ix = card["index"]
+    index = card["index"]
     out = []
-    for (pin, kind), f in tabs_fn.items():
-        e = index_density_error(f, ix["slews_ps"], ix["loads_fF"], DENSITY_PCT, DENSITY_FLOOR_PS, unit_ps=1.0)
+    for (pin, kind), f in models.items():
+        e = index_density_error(f, index["slews_ps"], index["loads_fF"], DENSITY_PCT, DENSITY_FLOOR_PS, unit_ps=1.0)
         out.append(dict(pin=pin, table=kind, pct=e.pct, ps=e.ps, at=e.where, ratio=e.ratio,
                         **{"pass": e.ok}))
     return out
 
 
-def judge_cell(card: dict, tabs: dict, rows, vdd: float, pct: float, ps: float) -> dict:
-    """Every gate and measurement check of one cell, its written tables `tabs` (flow.tables)
+def judge_cell(card: dict, tables: dict, rows, vdd: float, pct: float, ps: float) -> dict:
+    """Every gate and measurement check of one cell, its written tables (flow.corner_tables)
     among them; 'passed' only if all pass."""
     unsettled = [f"{r.arc} ({r.slew_ps:.4g} ps, {r.load_fF:.4g} fF): {r.v_end:.4g} V" for r in rows
                  if not settled(r, vdd)]
     arcs = heldout(card, rows, pct, ps)
-    tabs = tables_heldout(card, tabs, rows, pct, ps)
+    read = tables_heldout(card, tables, rows, pct, ps)
     steps = half_step(rows)
     dens = density(card, mle.state_maximum(card))
     passed = (not unsettled and all(a["worst_ratio"] <= 1 for a in arcs)
-              and all(max(t["table_ratio"], t["model_ratio"]) <= 1 for t in tabs)
+              and all(max(t["table_ratio"], t["model_ratio"]) <= 1 for t in read)
               and all(s["pass"] for s in steps) and all(d["pass"] for d in dens))
     worst = max(arcs, key=lambda a: a["worst_ratio"])
-    return dict(cell=card["cell"], passed=passed, heldout_arcs=arcs, heldout_tables=tabs, half_step=steps,
+    return dict(cell=card["cell"], passed=passed, heldout_arcs=arcs, heldout_tables=read, half_step=steps,
                 density=dens, unsettled=unsettled, worst_heldout=worst)
+
+
+def miss_text(result: dict, capacitance_misses: list) -> str:
+    """Each miss of a judged cell with its measured figure, '' when it passed. A pending row
+    for a cell left out must carry this text."""
+    said = []
+    worst = result["worst_heldout"]
+    if worst["worst_ratio"] > 1:
+        said.append(f"held-out {worst['arc']} {worst['worst_ratio']:.2f} of the bound")
+    for t in result["heldout_tables"]:
+        ratio = max(t["table_ratio"], t["model_ratio"])
+        if ratio > 1:
+            said.append(f"table {t['pin']} {t['table']} {ratio:.2f} of the bound")
+    said += [f"input capacitance {p['pin']} {p['error_fF']:+.3f} fF" for p in capacitance_misses]
+    if result["unsettled"]:
+        said.append(f"{len(result['unsettled'])} runs unsettled")
+    steps = [h["ratio"] for h in result["half_step"] if not h["pass"]]
+    if steps:
+        said.append(f"half-step {max(steps):.2f} of its bound")
+    dense = [d["ratio"] for d in result["density"] if not d["pass"]]
+    if dense:
+        said.append(f"index density {max(dense):.2f} of its bound")
+    return "; ".join(said)

@@ -1,8 +1,4 @@
-"""The header of a shipped Liberty: thresholds, derate, units and voltage_map.
-
-Only these header attributes are read from a kit's Liberty (section 1 of the
-plan); no table, capacitance or area. The file is read with liberty-parser.
-"""
+"""Kit Liberty reader: header, slew range and limits."""
 from __future__ import annotations
 
 import dataclasses
@@ -11,33 +7,24 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import parse_liberty
-from liberty.types import EscapedString, WithUnit
 
 from dolem.kits import Corner, Library
-from dolem.logic import pg_pins
+from dolem.liberty import TABLES, THRESHOLDS, LibertyError, text
 
-THRESHOLDS = tuple(
-    f"{kind}_{edge}"
-    for kind in ("input_threshold_pct", "output_threshold_pct",
-                 "slew_lower_threshold_pct", "slew_upper_threshold_pct")
-    for edge in ("rise", "fall")
-)
-NUMBERS = THRESHOLDS + ("slew_derate_from_library", "nom_temperature", "nom_voltage")
+NUMBERS = THRESHOLDS + ("slew_derate_from_library", "nom_temperature", "nom_voltage", "default_max_transition")
 TIME_PS = {"s": 1e12, "ms": 1e9, "us": 1e6, "ns": 1e3, "ps": 1.0, "fs": 1e-3}
 CAP_FF = {"pf": 1e3, "ff": 1.0, "nf": 1e6}
 VOLT_V = {"v": 1.0, "mv": 1e-3}
 VDD_TOL = 1e-3  # V
-# whether the kit's Liberty headers carry voltage_map (sg13g2_stdcell's do not)
-KIT_VOLTAGE_MAP = {"sky130_fd_sc_hd": True, "sg13g2_stdcell": False}
-TEMP_TOL = 1e-6  # degrees C
+TEMP_TOL = 1e-6  # C
 
 
 class HeaderError(Exception):
-    """A Liberty header that is missing, garbled or lacks an attribute."""
+    """A kit Liberty that is missing, garbled or lacks an attribute."""
 
 
 class CornerMismatch(Exception):
-    """Header, deck and locked corner disagree (R2)."""
+    """Header, deck and locked corner disagree."""
 
 
 @dataclass(frozen=True)
@@ -55,12 +42,13 @@ class Header:
     capacitive_load_unit: tuple  # (1.0, "pf")
     voltage_unit: str  # "1V"
     voltage_map: dict  # name -> V
-    nom_temperature: float  # degrees C, for the R2 test only
+    nom_temperature: float  # C
     nom_voltage: float  # V
-    source: str = ""  # the Liberty file read
+    default_max_transition: float  # time unit
+    source: str = ""
 
     def time_scale_ps(self) -> float:
-        """ps per Liberty time unit (1000 for 1ns)."""
+        """ps per time unit (1000 for 1ns)."""
         value, unit = _unit(self.time_unit, TIME_PS, self.source, "time_unit")
         return value * TIME_PS[unit]
 
@@ -71,13 +59,8 @@ class Header:
             raise HeaderError(f"{self.source}: capacitive_load_unit: unknown unit {unit!r}")
         return value * CAP_FF[unit.lower()]
 
-
-def _text(value) -> str:
-    if isinstance(value, EscapedString):
-        return str(value.value)
-    if isinstance(value, (str, WithUnit)):
-        return str(value)
-    raise TypeError(f"not a string: {value!r}")
+    def max_transition_ps(self) -> float:
+        return self.default_max_transition * self.time_scale_ps()
 
 
 def _number(value) -> float:
@@ -86,35 +69,44 @@ def _number(value) -> float:
     return float(value)
 
 
-def _unit(text: str, table: dict, path, attr) -> tuple[float, str]:
-    m = re.fullmatch(r"\s*([0-9.]+(?:[eE][-+]?\d+)?)\s*([A-Za-z]+)\s*", text)
+def _unit(words: str, table: dict, path, attr) -> tuple[float, str]:
+    m = re.fullmatch(r"\s*([0-9.]+(?:[eE][-+]?\d+)?)\s*([A-Za-z]+)\s*", words)
     if not m or m.group(2).lower() not in table:
-        raise HeaderError(f"{path}: {attr}: can't read {text!r}")
+        raise HeaderError(f"{path}: {attr}: can't read {words!r}")
     return float(m.group(1)), m.group(2).lower()
 
 
-def read_header(path, require_voltage_map: bool = True) -> Header:
-    """Read the header attributes of a Liberty file.
-
-    The text is cut before the first `cell (` group and the library group's
-    brace is closed there, so that liberty-parser reads the header only (the
-    sky130 tt Liberty is 12.8 MB; its cells are never read). Every attribute
-    of `Header` must be present and parse, else HeaderError. With
-    `require_voltage_map=False` a header without voltage_map gives an empty
-    map (the sg13g2 kit Liberty has none; corner_header fills it).
-    """
-    path = Path(path)
+def _read(path: Path) -> str:
     try:
-        text = path.read_text()
+        return path.read_text()
     except OSError as e:
         raise HeaderError(f"{path}: can't read: {e.strerror}") from None
-    cut = re.search(r"^\s*cell\s*\(", text, re.M)
-    if cut:
-        text = text[:cut.start()] + "\n}\n"
+
+
+def _parse(source: str, path, what: str):
     try:
-        lib = parse_liberty(text)
+        return parse_liberty(source)
     except Exception as e:  # liberty-parser raises lark and its own errors
-        raise HeaderError(f"{path}: not a readable Liberty header: {e}") from None
+        raise HeaderError(f"{path}: not a readable {what}: {e}") from None
+
+
+def _header_text(source: str) -> str:
+    """The library group up to its first cell, closed there (the cells are never parsed)."""
+    cut = re.search(r"^\s*cell\s*\(", source, re.M)
+    return source[:cut.start()] + "\n}\n" if cut else source
+
+
+def read_header(path, require_voltage_map: bool = True) -> Header:
+    """Thresholds, derate, units, voltage_map and default_max_transition of a Liberty file.
+
+    Every attribute must be present once and parse. With require_voltage_map=False a
+    header without voltage_map gives an empty map (sg13g2's headers have none)."""
+    path = Path(path)
+    return _fields(_parse(_header_text(_read(path)), path, "Liberty header"), path, require_voltage_map)
+
+
+def _fields(lib, path: Path, require_voltage_map: bool) -> Header:
+    """The Header of a parsed library header group."""
 
     def one(attr):
         values = lib.get_attributes(attr)
@@ -128,72 +120,143 @@ def read_header(path, require_voltage_map: bool = True) -> Header:
             fields[attr] = _number(one(attr))
         except TypeError as e:
             raise HeaderError(f"{path}: {attr}: {e}") from None
+    if fields["default_max_transition"] <= 0:
+        raise HeaderError(f"{path}: default_max_transition must be positive")
     for attr in ("time_unit", "voltage_unit"):
         try:
-            fields[attr] = _text(one(attr))
-        except TypeError as e:
+            fields[attr] = text(one(attr))
+        except LibertyError as e:
             raise HeaderError(f"{path}: {attr}: {e}") from None
     _unit(fields["time_unit"], TIME_PS, path, "time_unit")
     _unit(fields["voltage_unit"], VOLT_V, path, "voltage_unit")
     load = one("capacitive_load_unit")
     try:
         value, unit = load
-        fields["capacitive_load_unit"] = (_number(value), _text(unit).lower())
-    except (TypeError, ValueError):
+        fields["capacitive_load_unit"] = (_number(value), text(unit).lower())
+    except (TypeError, ValueError, LibertyError):
         raise HeaderError(f"{path}: capacitive_load_unit: can't read {load!r}") from None
     if fields["capacitive_load_unit"][1] not in CAP_FF:
         raise HeaderError(f"{path}: capacitive_load_unit: unknown unit {load!r}")
-    vmap = {}
+    voltage_map = {}
     for entry in lib.get_attributes("voltage_map"):
         try:
             name, volts = entry
-            vmap[_text(name)] = _number(volts)
-        except (TypeError, ValueError):
+            voltage_map[text(name)] = _number(volts)
+        except (TypeError, ValueError, LibertyError):
             raise HeaderError(f"{path}: voltage_map: can't read {entry!r}") from None
-    if not vmap and require_voltage_map:
+    if not voltage_map and require_voltage_map:
         raise HeaderError(f"{path}: voltage_map: missing")
-    return Header(**fields, voltage_map=vmap, source=str(path))
+    return Header(**fields, voltage_map=voltage_map, source=str(path))
 
 
 def corner_header(lib: Library, corner: Corner) -> Header:
-    """The shipped header that serves `corner`, its supply held to corner.vdd.
+    """The shipped header that serves `corner`, its supply held to the corner's.
 
-    Reads lib.shipped_liberty(corner.name) (ss_125C_1v60 reads
-    ss_100C_1v60). The header's nom_voltage and the voltage_map entries of
-    the library's pg pins must equal corner.vdd (power, nwell) or 0 V
-    (ground, pwell) within 1 mV. The sg13g2 kit Liberty has no voltage_map;
-    for it the map is built from the pg pins and the corner's vdd, once
-    nom_voltage has been held to corner.vdd.
-    """
+    nom_voltage and the voltage_map entries of the library's pg pins must equal the
+    corner's supply (power, nwell) or 0 V (ground, pwell) within 1 mV. Where the kit's
+    header has no voltage_map, the map is built from the pg pins and the corner."""
     path = lib.shipped_liberty(corner.name)
-    pins = pg_pins(lib)
-    if lib.name not in KIT_VOLTAGE_MAP:
-        raise HeaderError(f"{lib.name}: not a library of this project")
-    h = read_header(path, require_voltage_map=KIT_VOLTAGE_MAP[lib.name])
-    want = {
-        voltage_name: corner.vdd if pg_type in ("primary_power", "nwell") else 0.0
-        for _, voltage_name, pg_type in pins
-    }
-    if abs(h.nom_voltage - corner.vdd) > VDD_TOL:
+    header = read_header(path, require_voltage_map=lib.header_has_voltage_map)
+    want = {voltage_name: corner.vdd if pg_type in ("primary_power", "nwell") else 0.0
+            for _, voltage_name, pg_type in lib.pg_pins}
+    if abs(header.nom_voltage - corner.vdd) > VDD_TOL:
         raise HeaderError(
-            f"{path}: nom_voltage {h.nom_voltage} V is not corner {corner.name}'s {corner.vdd} V")
-    if not h.voltage_map:
-        return dataclasses.replace(h, voltage_map=want)
+            f"{path}: nom_voltage {header.nom_voltage} V is not corner {corner.name}'s {corner.vdd} V")
+    if not header.voltage_map:
+        return dataclasses.replace(header, voltage_map=want)
     for name, volts in want.items():
-        if name not in h.voltage_map:
+        if name not in header.voltage_map:
             raise HeaderError(f"{path}: voltage_map: no {name}")
-        if abs(h.voltage_map[name] - volts) > VDD_TOL:
-            raise HeaderError(
-                f"{path}: voltage_map {name} = {h.voltage_map[name]} V, "
-                f"corner {corner.name} needs {volts} V")
-    return h
+        if abs(header.voltage_map[name] - volts) > VDD_TOL:
+            raise HeaderError(f"{path}: voltage_map {name} = {header.voltage_map[name]} V, "
+                              f"corner {corner.name} needs {volts} V")
+    return header
 
 
 def check_corner_temperature(header_temp: float, deck_temp: float, locked_temp: float) -> None:
-    """R2: the written Liberty's header temperature, the deck's .temp and the
-    locked corner temperature must be equal within 1e-6 C."""
+    """The written header's temperature, the deck's .temp and the locked corner's agree
+    within 1e-6 C."""
     temps = {"Liberty header": header_temp, "deck .temp": deck_temp, "locked corner": locked_temp}
-    lo, hi = min(temps.values()), max(temps.values())
-    if hi - lo > TEMP_TOL:
+    low, high = min(temps.values()), max(temps.values())
+    if high - low > TEMP_TOL:
         said = ", ".join(f"{k} {v!r} C" for k, v in temps.items())
-        raise CornerMismatch(f"temperatures differ by {hi - lo:.3g} C: {said}")
+        raise CornerMismatch(f"temperatures differ by {high - low:.3g} C: {said}")
+
+
+# kit cells
+
+def _cell_text(source: str, path, cell: str) -> str:
+    """The text of one cell group, found by its name and closed by brace count."""
+    found = list(re.finditer(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', source, re.M))
+    if len(found) != 1:
+        raise HeaderError(f"{path}: {len(found)} cells named {cell}")
+    start = found[0].start()
+    depth = 0
+    for i in range(found[0].end() - 1, len(source)):
+        if source[i] == "{":
+            depth += 1
+        elif source[i] == "}":
+            depth -= 1
+            if depth == 0:
+                return source[start:i + 1]
+    raise HeaderError(f"{path}: cell {cell} is not closed")
+
+
+@dataclass(frozen=True)
+class KitCell:
+    """What the project reads of a kit cell: the span of its delay and transition tables'
+    slew index, and its outputs' max_capacitance (for reports, beside the project's)."""
+
+    slew_min_ps: float
+    slew_max_ps: float
+    max_capacitance_fF: dict  # output pin -> fF
+    source: str
+
+
+def read_kit_cell(path, cell: str) -> KitCell:
+    """The slew span of a kit cell's cell_rise, cell_fall, rise_transition and
+    fall_transition tables (own index_1, else its template's), and max_capacitance."""
+    path = Path(path)
+    source = _read(path)
+    head = _parse(_header_text(source), path, "Liberty header")
+    header = _fields(head, path, require_voltage_map=False)
+    templates = {}
+    for group in head.get_groups("lu_table_template"):
+        try:
+            templates[text(group.args[0])] = group
+        except (IndexError, LibertyError):
+            raise HeaderError(f"{path}: lu_table_template without a name") from None
+    body = _parse(f"library (kit) {{\n{_cell_text(source, path, cell)}\n}}\n", path, f"cell {cell}")
+    slews, limits = [], {}
+    for pin in body.get_groups("cell")[0].get_groups("pin"):
+        name = text(pin.args[0])
+        caps = pin.get_attributes("max_capacitance")
+        if caps:
+            limits[name] = _number(caps[0]) * header.cap_scale_fF()
+        for timing in pin.get_groups("timing"):
+            for kind in TABLES:
+                for table in timing.get_groups(kind):
+                    slews += _slew_index(table, templates, path, f"{cell} {name} {kind}")
+    if not slews:
+        raise HeaderError(f"{path}: cell {cell} has no delay or transition table")
+    scale = header.time_scale_ps()
+    return KitCell(min(slews) * scale, max(slews) * scale, limits, str(path))
+
+
+def _slew_index(table, templates: dict, path, what: str) -> list[float]:
+    """index_1 of a table, from the table or its template; input_net_transition only."""
+    try:
+        template = templates[text(table.args[0])]
+    except (IndexError, KeyError, LibertyError):
+        raise HeaderError(f"{path}: {what}: no lu_table_template {table.args}") from None
+    variable = template.get_attributes("variable_1")
+    if len(variable) != 1 or text(variable[0]) != "input_net_transition":
+        raise HeaderError(f"{path}: {what}: index_1 is not input_net_transition ({variable})")
+    own = table if table.get_attributes("index_1") else template
+    try:
+        values = [float(v) for v in own.get_array("index_1").ravel()]
+    except Exception as e:  # liberty-parser raises several kinds on a bad array
+        raise HeaderError(f"{path}: {what}: index_1 does not read: {e}") from None
+    if not values or min(values) <= 0:
+        raise HeaderError(f"{path}: {what}: index_1 {values} is not a positive slew index")
+    return values

@@ -1,15 +1,9 @@
-"""Kits, libraries and corners on this machine.
-
-A corner's process, voltage and temperature are the locked specification's
-(signoff/<name>.limits.toml). A library's files are found under $PDK_ROOT.
-Only the Liberty header of a shipped library is read (dolem.header); no table,
-capacitance or area is taken from it.
-"""
+"""Kits, libraries and corners."""
 from __future__ import annotations
 
 import os
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,18 +19,31 @@ class Corner:
     name: str
     process: str  # tt ff ss
     vdd: float  # V
-    temp: float  # degrees C
+    temp: float  # C
 
 
 @dataclass(frozen=True)
 class Library:
+    """Everything the flow needs to know of one kit library, in one place."""
+
     name: str  # sky130_fd_sc_hd
-    config: str  # signoff configuration stem for the plain variant: sky130hd
-    prefix: str  # cell name prefix, sky130_fd_sc_hd__
+    config: str  # signoff configuration stem of the plain variant
+    prefix: str  # cell name prefix
     pdk: str  # folder under $PDK_ROOT
     reference: str  # reference inverter, short name
-    header_from: dict  # corner name -> shipped corner whose header is read
-    limits_fF: str  # key of [input_capacitance] in spec/acceptance.toml
+    liberty_file: str  # kit Liberty file name, {corner} replaced
+    header_from: dict  # corner -> shipped corner whose Liberty serves it
+    header_has_voltage_map: bool
+    pg_pins: tuple  # (pin, voltage_name, pg_type), names as in the kit's voltage_map
+    verilog_defines: tuple
+    primitives: str  # UDP file beside the kit's Verilog
+    cut_module: bool  # Yosys needs the cell's module cut out of the file
+    model_file: str  # device models, relative to the kit root
+    model_sections: dict  # process -> section of model_file
+    spiceinit: tuple  # .spiceinit lines; {root} is the kit root
+    capacitance_key: str  # key of [input_capacitance] in spec/acceptance.toml
+    # on-resistance times width (kohm um) per process and device kind; sizes time steps only
+    on_resistance: dict = field(default_factory=dict)
 
     def root(self) -> Path:
         pdk_root = os.environ.get("PDK_ROOT")
@@ -60,11 +67,9 @@ class Library:
         return _exists(self.ref() / "lef" / f"{self.name}.lef")
 
     def shipped_liberty(self, corner: str) -> Path:
-        """The shipped Liberty whose header serves `corner` (section 1 of the plan)."""
-        src = self.header_from.get(corner, corner)
-        if self.name == "sky130_fd_sc_hd":
-            return _exists(self.ref() / "lib" / f"{self.name}__{src}.lib")
-        return _exists(self.ref() / "lib" / f"{self.name}_{src}.lib")
+        """The kit Liberty that serves `corner`: its own, or the one header_from names."""
+        source = self.header_from.get(corner, corner)
+        return _exists(self.ref() / "lib" / self.liberty_file.format(corner=source))
 
     def has_shipped_table(self, corner: str) -> bool:
         return corner not in self.header_from
@@ -77,21 +82,32 @@ class Library:
             raise KitError(f"{full}: not a {self.name} cell")
         return full[len(self.prefix):]
 
+    def rail(self, pg_type: str) -> str:
+        """The pg pin of a type (primary_power, primary_ground, nwell, pwell)."""
+        found = [pin for pin, _, kind in self.pg_pins if kind == pg_type]
+        if len(found) != 1:
+            raise KitError(f"{self.name}: {len(found)} pg pins of type {pg_type}")
+        return found[0]
+
     def model_lines(self, corner: Corner) -> list[str]:
-        """Netlist lines that load the kit's device models for the corner's process."""
-        if self.name == "sky130_fd_sc_hd":
-            lib = _exists(self.root() / "libs.tech" / "combined" / "sky130.lib.spice")
-            return [f'.lib "{lib}" {corner.process}']
-        lib = _exists(self.root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib")
-        section = {"tt": "mos_tt", "ff": "mos_ff", "ss": "mos_ss"}[corner.process]
-        return [f'.lib "{lib}" {section}']
+        """Deck lines that load the device models for the corner's process."""
+        if corner.process not in self.model_sections:
+            raise KitError(f"{self.name}: no model section for process {corner.process}")
+        path = _exists(self.root() / self.model_file)
+        return [f'.lib "{path}" {self.model_sections[corner.process]}']
 
     def spiceinit_lines(self) -> list[str]:
-        """Lines of the .spiceinit that ngspice reads from the run folder."""
-        if self.name == "sky130_fd_sc_hd":
-            return ["set ngbehavior=hsa", "set ng_nomodcheck"]
-        osdi = self.root() / "libs.tech" / "ngspice" / "osdi"
-        return [f"osdi '{_exists(osdi / n)}'" for n in ("psp103.osdi", "psp103_nqs.osdi")]
+        root = self.root()
+        lines = [line.format(root=root) for line in self.spiceinit]
+        for line in lines:
+            if line.startswith("osdi "):
+                _exists(Path(line.split(None, 1)[1].strip("'\"")))
+        return lines
+
+    def resistance(self, process: str) -> dict:
+        if process not in self.on_resistance:
+            raise KitError(f"{self.name} {process}: no on-resistance figure to size the time step")
+        return self.on_resistance[process]
 
 
 def _exists(path: Path) -> Path:
@@ -100,6 +116,9 @@ def _exists(path: Path) -> Path:
     return path
 
 
+# On-resistance figures: read off the first inv_1 runs at tt (10 ps, 300 fF), other processes
+# scaled from them. They set the time step and stop time only; a wrong figure shows in the
+# half-step and settling checks, never in a value.
 LIBRARIES = {
     "sky130_fd_sc_hd": Library(
         name="sky130_fd_sc_hd",
@@ -107,8 +126,20 @@ LIBRARIES = {
         prefix="sky130_fd_sc_hd__",
         pdk="sky130A",
         reference="inv_1",
+        liberty_file="sky130_fd_sc_hd__{corner}.lib",
         header_from={"ss_125C_1v60": "ss_100C_1v60"},
-        limits_fF="sky130_fd_sc_hd_fF",
+        header_has_voltage_map=True,
+        pg_pins=(("VPWR", "VPWR", "primary_power"), ("VGND", "VGND", "primary_ground"),
+                 ("VPB", "VPB", "nwell"), ("VNB", "VNB", "pwell")),
+        # the sequential models name UNIT_DELAY, and the file does not parse without it
+        verilog_defines=("FUNCTIONAL", "UNIT_DELAY="),
+        primitives="primitives.v",
+        cut_module=False,
+        model_file="libs.tech/combined/sky130.lib.spice",
+        model_sections={"tt": "tt", "ff": "ff", "ss": "ss"},
+        spiceinit=("set ngbehavior=hsa", "set ng_nomodcheck"),
+        capacitance_key="sky130_fd_sc_hd_fF",
+        on_resistance={"tt": {"n": 2.0, "p": 7.5}, "ff": {"n": 1.4, "p": 5.0}, "ss": {"n": 3.2, "p": 12.0}},
     ),
     "sg13g2_stdcell": Library(
         name="sg13g2_stdcell",
@@ -116,8 +147,19 @@ LIBRARIES = {
         prefix="sg13g2_",
         pdk="ihp-sg13g2",
         reference="inv_1",
+        liberty_file="sg13g2_stdcell_{corner}.lib",
         header_from={},
-        limits_fF="sg13g2_stdcell_fF",
+        header_has_voltage_map=False,
+        pg_pins=(("VDD", "VDD", "primary_power"), ("VSS", "VSS", "primary_ground")),
+        verilog_defines=(),
+        primitives="sg13g2_udp.v",
+        # Yosys can't parse the file's specify blocks or its unnamed UDP instances
+        cut_module=True,
+        model_file="libs.tech/ngspice/models/cornerMOSlv.lib",
+        model_sections={"tt": "mos_tt", "ff": "mos_ff", "ss": "mos_ss"},
+        spiceinit=("osdi '{root}/libs.tech/ngspice/osdi/psp103.osdi'",
+                   "osdi '{root}/libs.tech/ngspice/osdi/psp103_nqs.osdi'"),
+        capacitance_key="sg13g2_stdcell_fF",
     ),
 }
 
@@ -125,16 +167,20 @@ VARIANTS = {"plain": "", "extracted": "_extracted"}
 
 
 def library(name: str) -> Library:
-    try:
-        return LIBRARIES[name]
-    except KeyError:
-        raise KitError(f"{name}: not a library of this project ({', '.join(LIBRARIES)})") from None
+    if name not in LIBRARIES:
+        raise KitError(f"{name}: not a library of this project ({', '.join(LIBRARIES)})")
+    return LIBRARIES[name]
+
+
+def config_name(lib: Library, variant: str) -> str:
+    """signoff configuration stem of a library and variant (sky130hd, sky130hd_extracted)."""
+    if variant not in VARIANTS:
+        raise KitError(f"{variant}: not a variant ({', '.join(VARIANTS)})")
+    return lib.config + VARIANTS[variant]
 
 
 def limits_path(lib: Library, variant: str = "plain") -> Path:
-    if variant not in VARIANTS:
-        raise KitError(f"{variant}: not a variant ({', '.join(VARIANTS)})")
-    return ROOT / "signoff" / f"{lib.config}{VARIANTS[variant]}.limits.toml"
+    return ROOT / "signoff" / f"{config_name(lib, variant)}.limits.toml"
 
 
 def corners(lib: Library, variant: str = "plain", path: Path | None = None) -> dict[str, Corner]:
@@ -158,10 +204,10 @@ def corners(lib: Library, variant: str = "plain", path: Path | None = None) -> d
 
 
 def corner(lib: Library, name: str, variant: str = "plain") -> Corner:
-    cs = corners(lib, variant)
-    if name not in cs:
-        raise KitError(f"{name}: not a locked corner of {lib.name} ({', '.join(cs)})")
-    return cs[name]
+    found = corners(lib, variant)
+    if name not in found:
+        raise KitError(f"{name}: not a locked corner of {lib.name} ({', '.join(found)})")
+    return found[name]
 
 
 def acceptance(path: Path = SPEC) -> dict:
@@ -170,3 +216,5 @@ def acceptance(path: Path = SPEC) -> dict:
         return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise KitError(f"{path}: specification missing") from None
+    except tomllib.TOMLDecodeError as e:
+        raise KitError(f"{path}: {e}") from None

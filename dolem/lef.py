@@ -1,4 +1,4 @@
-"""Cell area from the kit's LEF: the MACRO's `SIZE W BY H ;` in um."""
+"""Cell area from the LEF."""
 from __future__ import annotations
 
 import re

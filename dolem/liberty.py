@@ -1,20 +1,4 @@
-"""Liberty from the fitted models: one file per cell and corner, merged per corner.
-
-Every file is built as liberty-parser groups (`Group`, `Attribute`, tables by
-`array_to_strings`) and serialised by liberty-parser (`str(group)`); the same
-package reads the files back (`merge`, `read_cell`, `read_tables`).
-
-Units are the header's: tables index `input_net_transition` (index_1, time
-unit, ns) by `total_output_net_capacitance` (index_2, load unit, pF); values
-are in the time unit and keep their sign (delays go negative at small loads
-and slow inputs). `array_to_strings` writes table numbers with 6 decimals of
-the unit (1 fs, 1 aF); scalar attributes (area, capacitances, PVT) are written
-with Python's shortest round-trip form.
-
-Generator facts go in the library-level `comment` attribute (liberty-parser
-keeps no /* */ comments). A corner whose temperature lies outside -40 C to
-125 C gets an `extrapolation` line in that comment.
-"""
+"""Liberty writer and reader."""
 from __future__ import annotations
 
 import hashlib
@@ -24,14 +8,14 @@ from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
-from liberty.types import Attribute, EscapedString, Group, array_to_strings
+from liberty.types import Attribute, EscapedString, Group, WithUnit, array_to_strings
 
 from dolem.kits import acceptance
 from dolem.table import TableError, check
 
 THRESHOLDS = tuple(f"{kind}_pct_{edge}" for kind in (
     "input_threshold", "output_threshold", "slew_lower_threshold", "slew_upper_threshold")
-    for edge in ("rise", "fall"))
+    for edge in ("rise", "fall"))  # in this order in every header
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 
@@ -101,6 +85,7 @@ class HeaderView:
     thresholds: dict[str, float]  # the eight *_pct_* attributes, percent
     slew_derate_from_library: float
     voltage_map: dict[str, float]
+    default_max_transition: float  # time unit
     comment: tuple[str, ...] = ()  # generator, run
     current_unit: str | None = None  # "1mA"
 
@@ -269,6 +254,9 @@ def _header_group(h: HeaderView, templates: list[Group]) -> Group:
     attrs += [Attribute(k, _num(h.thresholds[k], k)) for k in THRESHOLDS]
     attrs.append(Attribute("slew_derate_from_library",
                            _num(h.slew_derate_from_library, "slew_derate_from_library")))
+    if _num(h.default_max_transition, "default_max_transition") <= 0:
+        raise LibertyError(f"{h.library_name}: default_max_transition must be positive")
+    attrs.append(Attribute("default_max_transition", float(h.default_max_transition)))
     attrs += [
         Attribute("nom_process", _num(h.process, "process")),
         Attribute("nom_voltage", _num(h.voltage, "voltage")),
@@ -310,9 +298,9 @@ def library_group(header: HeaderView, cells: list[CellView]) -> Group:
 
 def write_library(path, header: HeaderView, cells: list[CellView]) -> Path:
     path = Path(path)
-    text = str(library_group(header, cells)) + "\n"
+    source = str(library_group(header, cells)) + "\n"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    path.write_text(source)
     return path
 
 
@@ -320,13 +308,13 @@ def read_library(path) -> Group:
     """The library group of a file; LibertyError naming the file otherwise."""
     path = Path(path)
     try:
-        text = path.read_text()
+        source = path.read_text()
     except OSError as e:
         raise LibertyError(f"{path}: {e.strerror or e}") from None
-    if not text.strip():
+    if not source.strip():
         raise LibertyError(f"{path}: empty file")
     try:
-        lib = parse_liberty(text)
+        lib = parse_liberty(source)
     except Exception as e:  # liberty-parser raises several kinds on bad text
         raise LibertyError(f"{path}: does not parse: {e}") from None
     if lib.group_name != "library":
@@ -334,8 +322,13 @@ def read_library(path) -> Group:
     return lib
 
 
-def _name(v) -> str:
-    return v.value if isinstance(v, EscapedString) else str(v)
+def text(value) -> str:
+    """A name or string attribute as text, its quotes taken off."""
+    if isinstance(value, EscapedString):
+        return str(value.value)
+    if isinstance(value, (str, WithUnit)):
+        return str(value)
+    raise LibertyError(f"not a string: {value!r}")
 
 
 def merge(paths, header: HeaderView, out_path) -> Path:
@@ -358,12 +351,12 @@ def merge(paths, header: HeaderView, out_path) -> Path:
         if str(Group(lib.group_name, lib.args, lib.attributes, rest)) != want:
             raise LibertyError(f"{path}: header differs from {header.library_name} at {header.corner_name}")
         for t in lib.get_groups("lu_table_template"):
-            name = _name(t.args[0])
+            name = text(t.args[0])
             if name in templates and str(templates[name]) != str(t):
                 raise LibertyError(f"{path}: lu_table_template {name} differs from an earlier file's")
             templates[name] = t
         for c in own:
-            name = _name(c.args[0])
+            name = text(c.args[0])
             if name in cells:
                 raise LibertyError(f"{path}: cell {name} already in {cells[name][1]}")
             cells[name] = (c, path)
@@ -376,7 +369,7 @@ def merge(paths, header: HeaderView, out_path) -> Path:
 
 
 def _cell(lib: Group, path, cell: str) -> Group:
-    found = [g for g in lib.get_groups("cell") if _name(g.args[0]) == cell]
+    found = [g for g in lib.get_groups("cell") if text(g.args[0]) == cell]
     if len(found) != 1:
         raise LibertyError(f"{path}: {len(found)} cells named {cell}")
     return found[0]
@@ -406,7 +399,7 @@ def _read_table(g: Group, path, what: str) -> Table:
 
 
 def _read_arc(t: Group, path, what: str) -> Arc:
-    rp = _name(_one(t, "related_pin", path, what))
+    rp = text(_one(t, "related_pin", path, what))
     what = f"{what} from {rp}"
     tables = {}
     for k in TABLES:
@@ -414,8 +407,8 @@ def _read_arc(t: Group, path, what: str) -> Arc:
         if len(gs) > 1:
             raise LibertyError(f"{path}: {what}: {len(gs)} {k} tables")
         tables[k] = _read_table(gs[0], path, f"{what} {k}") if gs else None
-    return Arc(rp, _name(_one(t, "timing_sense", path, what)), **tables,
-               timing_type=_name(_one(t, "timing_type", path, what)))
+    return Arc(rp, text(_one(t, "timing_sense", path, what)), **tables,
+               timing_type=text(_one(t, "timing_type", path, what)))
 
 
 def _opt_num(g, key, path, what):
@@ -423,42 +416,42 @@ def _opt_num(g, key, path, what):
     return None if v is None else _num(v, f"{path}: {what} {key}")
 
 
-def _opt_name(g, key, path, what):
+def _opt_text(g, key, path, what):
     v = _one(g, key, path, what, need=False)
-    return None if v is None else _name(v)
+    return None if v is None else text(v)
 
 
 def read_cell(path, cell: str) -> CellView:
     """The cell as written: area, pg_pins, pins with their arcs and tables."""
     c = _cell(read_library(path), path, cell)
-    pg = tuple(PgPin(_name(g.args[0]), _name(_one(g, "voltage_name", path, cell)),
-                     _name(_one(g, "pg_type", path, cell))) for g in c.get_groups("pg_pin"))
+    pg = tuple(PgPin(text(g.args[0]), text(_one(g, "voltage_name", path, cell)),
+                     text(_one(g, "pg_type", path, cell))) for g in c.get_groups("pg_pin"))
     pins = []
     for g in c.get_groups("pin"):
-        name = _name(g.args[0])
+        name = text(g.args[0])
         what = f"{cell} pin {name}"
         pins.append(Pin(
-            name=name, direction=_name(_one(g, "direction", path, what)),
+            name=name, direction=text(_one(g, "direction", path, what)),
             capacitance=_opt_num(g, "capacitance", path, what),
             rise_capacitance=_opt_num(g, "rise_capacitance", path, what),
             fall_capacitance=_opt_num(g, "fall_capacitance", path, what),
-            function=_opt_name(g, "function", path, what),
+            function=_opt_text(g, "function", path, what),
             max_capacitance=_opt_num(g, "max_capacitance", path, what),
             arcs=tuple(_read_arc(t, path, what) for t in g.get_groups("timing")),
-            related_power_pin=_opt_name(g, "related_power_pin", path, what),
-            related_ground_pin=_opt_name(g, "related_ground_pin", path, what)))
+            related_power_pin=_opt_text(g, "related_power_pin", path, what),
+            related_ground_pin=_opt_text(g, "related_ground_pin", path, what)))
     return CellView(cell, _num(_one(c, "area", path, cell), f"{path}: {cell} area"), pg, tuple(pins))
 
 
 def read_tables(path, cell: str, pin: str, related_pin: str) -> dict[str, Table]:
     """The tables of one arc by Liberty name (cell_rise, rise_transition, ...)."""
     c = _cell(read_library(path), path, cell)
-    pins = [g for g in c.get_groups("pin") if _name(g.args[0]) == pin]
+    pins = [g for g in c.get_groups("pin") if text(g.args[0]) == pin]
     if len(pins) != 1:
         raise LibertyError(f"{path}: {cell}: {len(pins)} pins named {pin}")
     what = f"{cell} pin {pin}"
     arcs = [t for t in pins[0].get_groups("timing")
-            if _name(_one(t, "related_pin", path, what)) == related_pin]
+            if text(_one(t, "related_pin", path, what)) == related_pin]
     if len(arcs) != 1:
         raise LibertyError(f"{path}: {what}: {len(arcs)} timing groups from {related_pin}")
     arc = _read_arc(arcs[0], path, what)

@@ -1,20 +1,4 @@
-"""A cell's logic from the kit's Verilog functional model, read by Yosys.
-
-Yosys runs `read_verilog; hierarchy -top CELL; flatten; proc; opt; write_json`
-and the JSON netlist is evaluated here over every input assignment.
-
-sky130_fd_sc_hd.v: defines FUNCTIONAL (the gate-level functional models) and
-UNIT_DELAY as empty (the sequential models name it; the file does not parse
-without it); USE_POWER_PINS stays undefined, so no udp_pwrgood cell appears.
-sg13g2_stdcell.v: Yosys cannot parse its specify blocks nor its unnamed UDP
-instances, so the cell's module alone is cut from the file, its specify block
-dropped and each UDP instance named before Yosys reads it.
-
-Yosys does not read UDPs (`primitive`). A UDP instance stays a cell of the
-UDP's name; its output comes from the UDP's table, read here from the kit's
-primitive file (sky130 primitives.v, sg13g2 sg13g2_udp.v). Only
-combinational UDPs evaluate; a sequential one is an error.
-"""
+"""Cell logic from the kit's Verilog, through Yosys."""
 from __future__ import annotations
 
 import itertools
@@ -27,30 +11,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dolem.kits import Library
-from dolem.netlist import NetlistError, read_subckt
-
-PG_PINS = {  # (pin, voltage_name, pg_type), names as in the kit's voltage_map
-    "sky130_fd_sc_hd": [("VPWR", "VPWR", "primary_power"), ("VGND", "VGND", "primary_ground"),
-                        ("VPB", "VPB", "nwell"), ("VNB", "VNB", "pwell")],
-    "sg13g2_stdcell": [("VDD", "VDD", "primary_power"), ("VSS", "VSS", "primary_ground")],
-}
-DEFINES = {"sky130_fd_sc_hd": ["FUNCTIONAL", "UNIT_DELAY="], "sg13g2_stdcell": []}
-PRIMITIVES = {"sky130_fd_sc_hd": "primitives.v", "sg13g2_stdcell": "sg13g2_udp.v"}
-CUT_MODULE = {"sky130_fd_sc_hd": False, "sg13g2_stdcell": True}
 
 
 class LogicError(Exception):
     """Verilog that Yosys can't read, or a netlist that can't be evaluated."""
 
 
-def pg_pins(lib: Library) -> list[tuple[str, str, str]]:
-    """(pin, voltage_name, pg_type) of the library's power and ground pins."""
-    if lib.name not in PG_PINS:
-        raise LogicError(f"{lib.name}: no pg pins known")
-    return list(PG_PINS[lib.name])
-
-
-# --- Yosys -----------------------------------------------------------------
+# Yosys
 
 def yosys_module(verilog: Path, cell: str, defines=()) -> dict:
     """The cell's module of Yosys's JSON netlist."""
@@ -92,7 +59,7 @@ def cut_module(verilog: Path, cell: str, udps: dict, dest: Path) -> Path:
     return dest
 
 
-# --- UDP tables ----------------------------------------------------------------
+# UDP tables
 
 def read_udps(path: Path) -> dict:
     """name -> (ports, rows or None for a sequential UDP); rows are
@@ -135,7 +102,7 @@ def udp_value(name: str, udp, ins: list[int]) -> int:
     return int(got.pop())
 
 
-# --- evaluation ----------------------------------------------------------------
+# evaluation
 
 def _bitwise(f):
     def op(c):
@@ -223,7 +190,7 @@ def evaluate(module: dict, udps: dict, assignment: dict) -> dict:
     return out
 
 
-# --- the cell's logic -------------------------------------------------------
+# the cell's logic
 
 @dataclass(frozen=True)
 class Logic:
@@ -319,17 +286,16 @@ def _cover(primes, ones, n):
     raise LogicError("no cover of the minterms")
 
 
-def read_logic(lib: Library, cell: str, verilog: Path | None = None) -> Logic:
+def read_logic(lib: Library, cell: str, sub, verilog: Path | None = None) -> Logic:
     """Inputs, outputs, pg ports and truth tables of a kit cell.
 
-    `verilog` replaces the kit's Verilog file (tests). The subcircuit's ports
-    must be the Verilog ports plus the pg ports.
-    """
+    `sub` is the cell's subcircuit, whose ports must be the Verilog ports plus pg pins.
+    `verilog` replaces the kit's Verilog file (tests)."""
     verilog = Path(verilog or lib.verilog())
-    udps = read_udps(lib.verilog().parent / PRIMITIVES[lib.name])
+    udps = read_udps(lib.verilog().parent / lib.primitives)
     with tempfile.TemporaryDirectory() as tmp:
-        source = cut_module(verilog, cell, udps, Path(tmp) / "cell.v") if CUT_MODULE[lib.name] else verilog
-        module = yosys_module(source, cell, DEFINES[lib.name])
+        source = cut_module(verilog, cell, udps, Path(tmp) / "cell.v") if lib.cut_module else verilog
+        module = yosys_module(source, cell, lib.verilog_defines)
     ports = module["ports"]
     bad = [p for p, v in ports.items() if v["direction"] not in ("input", "output")]
     if bad:
@@ -346,11 +312,7 @@ def read_logic(lib: Library, cell: str, verilog: Path | None = None) -> Logic:
             raise LogicError(f"{verilog}: {cell}: {e}") from None
         for o, v in values.items():
             tables[o].append(v)
-    try:
-        sub = read_subckt(lib.spice(), cell)
-    except NetlistError as e:
-        raise LogicError(str(e)) from None
-    names = {p for p, _, _ in pg_pins(lib)}
+    names = {p for p, _, _ in lib.pg_pins}
     pg = tuple(p for p in sub.ports if p in names)
     if set(sub.ports) - set(pg) != set(inputs) | set(outputs):
         raise LogicError(f"{cell}: subcircuit ports {sub.ports} are not Verilog ports "

@@ -1,18 +1,4 @@
-"""Transient points of an arc, their deck, and the delays and transitions measured.
-
-Input: a straight ramp whose time between the header's slew thresholds, times
-slew_derate_from_library, equals the index slew. Delay: from the input's
-input_threshold_pct_* crossing to the output's output_threshold_pct_*
-crossing (negative where the output crosses first). Transition: between
-slew_lower_threshold_pct_* and slew_upper_threshold_pct_* of the output
-edge, divided by the derate. Units: ps, fF, V.
-
-Time step (review R11): the ramp's corners are pwl breakpoints; tmax is 1/60
-of the expected output transition (`expected_transition_ps`), and the run
-stops a margin after the ramp's end sized on that expectation. Every point
-measures the output at the stop time; `settled` checks it within 1 % of the
-rail.
-"""
+"""Transient points, their deck, and the delays and transitions measured."""
 from __future__ import annotations
 
 import csv
@@ -21,30 +7,17 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import decks, spice
-from .kits import Corner, Library
 from .netlist import rails
 
 T0_PS = 10.0  # ramp start: the circuit sits at its DC operating point before
 SETTLE_FRACTION = 0.01  # of the supply, at the stop time
-# tmax = expected output transition / STEPS_PER_TRANSITION. At 20 (the plan's figure) nand3_1
-# and a21oi_2 at tt differed from a run at 200 by up to 0.68 % (nand3_1 C rise, 10 ps, 13.3 fF),
-# past the 0.5 % that the half-step check allows; at 60 by at most 0.14 % (run of 2026-12-19,
-# every fit and held-out point of both cells), for about 40 % more simulation time.
+# tmax is the expected output transition over STEPS_PER_TRANSITION. At 20, nand3_1 and a21oi_2 at
+# tt differed from a run at 200 by up to 0.68 % (nand3_1 C rise, 10 ps, 13.3 fF), past the 0.5 %
+# that the half-step check allows; at 60 by at most 0.14 % (run of 2026-12-19, every fit and
+# held-out point of both cells), for about 40 % more simulation time.
 STEPS_PER_TRANSITION = 60
 STOP_TRANSITIONS = 8.0  # stop = ramp end + this many expected output transitions
-
-# On-resistance times width of one device, kohm*um, per library and process: an
-# order-of-magnitude figure that sizes the time step and the stop time only;
-# a wrong figure shows in the half-step check and in failed measures, never in
-# a value. Read off this project's first inv_1 runs at 10 ps, 300 fF (see
-# reports of the tt corner); the other processes scaled from it.
-R_ON_KOHM_UM = {
-    ("sky130_fd_sc_hd", "tt"): {"n": 2.0, "p": 7.5},
-    ("sky130_fd_sc_hd", "ff"): {"n": 1.4, "p": 5.0},
-    ("sky130_fd_sc_hd", "ss"): {"n": 3.2, "p": 12.0},
-}
-C_DRAIN_FF_PER_UM = 1.0  # drain capacitance per um of width on the output, for the estimate only
-
+C_DRAIN_FF_PER_UM = 1.0  # drain capacitance per um of width on the output, estimate only
 
 ROLES = ("fit", "heldout", "halfstep", "sweep", "cap")
 
@@ -101,24 +74,24 @@ class Result:
     tstop_ps: float
 
 
-def expected_transition_ps(lib: Library, corner: Corner, w_eq_um: float, w_drain_um: float,
-                           edge: str, load_fF: float, slew_ps: float) -> float:
-    """Order-of-magnitude output transition: ln(4) R C for a step, or the input's share when slower."""
-    if (lib.name, corner.process) not in R_ON_KOHM_UM:
-        raise MeasureError(f"{lib.name} {corner.process}: no on-resistance figure to size the time step")
-    r = R_ON_KOHM_UM[(lib.name, corner.process)]["p" if edge == "rise" else "n"] / w_eq_um
-    step = math.log(4.0) * r * (load_fF + C_DRAIN_FF_PER_UM * w_drain_um)  # kohm * fF = ps
+def expected_transition_ps(resistance: dict, w_eq_um: float, w_drain_um: float, edge: str,
+                           load_fF: float, slew_ps: float) -> float:
+    """Order-of-magnitude output transition: ln(4) R C for a step, or the input's share when
+    slower. `resistance` is kohm um per device kind (n, p)."""
+    r_kohm = resistance["p" if edge == "rise" else "n"] / w_eq_um
+    step = math.log(4.0) * r_kohm * (load_fF + C_DRAIN_FF_PER_UM * w_drain_um)  # kohm fF = ps
     return max(step, 0.1 * slew_ps, 1.0)
 
 
-def point(lib, corner, header, arc: Arc, slew_ps, load_fF, role, w_eq_um, w_drain_um,
-          step_scale=1.0) -> Point:
-    """A transient at (slew, load): tmax 1/60 of the expected output transition
-    (times step_scale: 0.5 for the half-step check), stop a margin after the ramp."""
-    est = expected_transition_ps(lib, corner, w_eq_um, w_drain_um, arc.out_edge, load_fF, slew_ps)
-    tmax = est / STEPS_PER_TRANSITION * step_scale
-    ramp = ramp_ps(slew_ps, header, arc.in_edge)
-    tstop = T0_PS + ramp + STOP_TRANSITIONS * est
+def point(cell, arc: Arc, slew_ps, load_fF, role, step_scale=1.0) -> Point:
+    """A transient of a cell (dolem.cell.CellKit) at (slew, load): tmax 1/60 of the expected
+    output transition (times step_scale, 0.5 for the half-step check), stop a margin after
+    the ramp."""
+    kit = cell.kit
+    expected = expected_transition_ps(kit.lib.resistance(kit.corner.process), cell.conducting_widths[arc.key],
+                                      cell.drain_width, arc.out_edge, load_fF, slew_ps)
+    tmax = expected / STEPS_PER_TRANSITION * step_scale
+    tstop = T0_PS + ramp_ps(slew_ps, kit.header, arc.in_edge) + STOP_TRANSITIONS * expected
     return Point(arc, float(slew_ps), float(load_fF), role, tmax, tstop)
 
 
@@ -154,12 +127,12 @@ def deck_points(points: list[Point], inputs: list[str], header, vdd: float) -> l
         th_out = getattr(header, f"output_threshold_pct_{a.out_edge}") / 100 * vdd
         lo = getattr(header, f"slew_lower_threshold_pct_{a.out_edge}") / 100 * vdd
         hi = getattr(header, f"slew_upper_threshold_pct_{a.out_edge}") / 100 * vdd
-        oe = a.out_edge
+        edge = a.out_edge
         meas = [
             f"tin when v({a.pin})={th_in:.6g} {a.in_edge}=1",
-            f"tout when v({a.out})={th_out:.6g} {oe}=1",
-            f"tlo when v({a.out})={lo:.6g} {oe}=1",
-            f"thi when v({a.out})={hi:.6g} {oe}=1",
+            f"tout when v({a.out})={th_out:.6g} {edge}=1",
+            f"tlo when v({a.out})={lo:.6g} {edge}=1",
+            f"thi when v({a.out})={hi:.6g} {edge}=1",
             f"vend find v({a.out}) at={p.tstop_ps - p.tmax_ps:.9g}p",
         ]
         out.append(dict(id=p.id, waves=waves, load_fF=p.load_fF, tstep_ps=p.tmax_ps,
@@ -204,44 +177,44 @@ def cap_meas(p: Point) -> list[str]:
             f"vend find v({p.arc.out}) at={p.tstop_ps - p.tmax_ps:.9g}p"]
 
 
-def run_deck(lib: Library, variant: str, corner: Corner, cell: str, sub, bodies: dict,
-             points: list[Point], header, run_dir: Path, name: str = "cell"):
-    """Write one deck for every point of one cell and corner, run it, read it.
+def run_deck(cell, points: list[Point], run_dir: Path, name: str = "cell", progress=None):
+    """Write one deck for every point of a cell (dolem.cell.CellKit), run it, read it.
 
-    `bodies` maps each body port to the rail it is tied to. Points whose role
-    is 'cap' measure the pin's charge; the others the arc's delay and
-    transition. Returns (arc Results, CapResults) in the order of `points`.
-    """
-    supply, ground, _ = rails(sub)
-    inputs = [p for p in sub.ports if p in {q.arc.pin for q in points} | {s for q in points for s, _ in q.arc.state}]
+    Points whose role is 'cap' measure the pin's charge; the others the arc's delay and
+    transition. Returns (arc Results, CapResults) in the order of `points`."""
+    kit = cell.kit
+    header, vdd = kit.header, kit.corner.vdd
     outs = {p.arc.out for p in points}
     if len(outs) != 1:
-        raise MeasureError(f"{cell}: one output per deck, got {sorted(outs)}")
+        raise MeasureError(f"{cell.name}: one output per deck, got {sorted(outs)}")
     out = outs.pop()
-    ports = [bodies.get(port, port) for port in sub.ports]
-    dp = deck_points(points, inputs, header, corner.vdd)
-    for d, p in zip(dp, points):
+    supply, ground, _ = rails(cell.sub)
+    used = {p.arc.pin for p in points} | {pin for p in points for pin, _ in p.arc.state}
+    inputs = [port for port in cell.sub.ports if port in used]
+    bodies = cell.bodies()
+    deck_rows = deck_points(points, inputs, header, vdd)
+    for row, p in zip(deck_rows, points):
         if p.role == "cap":
-            d["meas"] = cap_meas(p)
+            row["meas"] = cap_meas(p)
     deck = decks.write(
         run_dir / f"{name}.sp", "arc.sp.j2",
-        cell=cell, corner=corner, library=lib.name, variant=variant,
-        model_lines=lib.model_lines(corner), netlist=str(lib.spice()),
-        supply=supply, ground=ground, vdd=corner.vdd, inputs=inputs, ports=ports,
-        subckt=sub.name, out=out, points=dp,
+        cell=cell.name, corner=kit.corner, library=kit.lib.name, variant=kit.variant,
+        model_lines=kit.lib.model_lines(kit.corner), netlist=str(kit.lib.spice()),
+        supply=supply, ground=ground, vdd=vdd, inputs=inputs,
+        ports=[bodies.get(port, port) for port in cell.sub.ports],
+        subckt=cell.sub.name, out=out, points=deck_rows,
     )
-    init = decks.render("spiceinit.j2", lines=lib.spiceinit_lines())
-    text = spice.run(deck, init)
-    got = spice.parse(text, deck, {p.id: CAP_MEASURES if p.role == "cap" else ARC_MEASURES
-                                   for p in points})
+    init = decks.render("spiceinit.j2", lines=kit.lib.spiceinit_lines())
+    output = spice.run(deck, init, progress=progress)
+    got = spice.parse(output, deck, {p.id: CAP_MEASURES if p.role == "cap" else ARC_MEASURES for p in points})
     arcs, caps = [], []
     for p in points:
         m = got[p.id]
         a = p.arc
         state = state_text(a.state)
         if p.role == "cap":
-            caps.append(CapResult(a.pin, state, a.in_edge, p.slew_ps, abs(m["q"]) / corner.vdd * 1e15,
-                                  m["vend"], a.out_edge))
+            caps.append(CapResult(a.pin, state, a.in_edge, p.slew_ps, abs(m["q"]) / vdd * 1e15, m["vend"],
+                                  a.out_edge))
             continue
         trans = (m["thi"] - m["tlo"]) if a.out_edge == "rise" else (m["tlo"] - m["thi"])
         arcs.append(Result(
@@ -254,16 +227,10 @@ def run_deck(lib: Library, variant: str, corner: Corner, cell: str, sub, bodies:
     return arcs, caps
 
 
-def settled(r: Result, vdd: float) -> bool:
-    """The output sits within 1 % of its final rail at the stop time."""
-    target = vdd if r.out_edge == "rise" else 0.0
-    return abs(r.v_end - target) <= SETTLE_FRACTION * vdd
-
-
-def settled_cap(r: CapResult, vdd: float) -> bool:
-    """The capacitance run's output sits within 1 % of its final rail at the stop time."""
-    target = vdd if r.out_edge == "rise" else 0.0
-    return abs(r.v_end - target) <= SETTLE_FRACTION * vdd
+def settled(row, vdd: float) -> bool:
+    """The output of a run (Result or CapResult) sits within 1 % of its final rail at the stop time."""
+    target = vdd if row.out_edge == "rise" else 0.0
+    return abs(row.v_end - target) <= SETTLE_FRACTION * vdd
 
 
 def write_csv(path: Path, rows: list) -> None:

@@ -1,41 +1,20 @@
-"""The Modified Logical Effort model of one arc, output edge and side state.
-
-Stage delay (architecture section 2), in ps:
-
-    D = tau * M_f * (g*h + p + q(h) + r(t_in, h)),   h = C_L / C_in,  theta = r + q + p
-
-q(h) is the plan's q (the step-input zero-load intercept over tau*M_f, less
-p) plus the bend of the step line at small loads, which is zero at h = 0.
-
-Output transition, in ps:
-
-    t_out = tau * (s_1*g*h + s_0 + s_r(t_in, h))
-
-g comes from the netlist's widths (dolem.netlist), p from the reference
-inverter's p_inv and the widths; M_f, q, r, s_1, s_0 and s_r are fitted.
-`delay` and `transition` read g and M_f from the model card, so a fault in a
-card shows in every delay that is evaluated from it.
-
-The forms of r and s_r are written in terms of the step line and a shape:
-
-    D(t_in, C)  = D0 + K*C + bend(C) + ramp(t_in, C)        (r = ramp / (tau*M_f))
-    t_out(t_in, C) = (S0 + S1*C) * factor(t_in, C)          (s_r = (factor - 1)*T0 / tau)
-
-with K = tau*M_f*g/C_in, D0 = tau*M_f*(p+q), S1 = tau*s_1*g/C_in and
-S0 = tau*s_0. Both ramp terms vanish at t_in = 0. The shapes are chosen on
-2-D ngspice sweeps (see FORMS_CHOSEN_BY below).
-"""
+"""Modified Logical Effort model of an arc."""
 from __future__ import annotations
 
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import brentq
 
 FORMS_CHOSEN_BY = (
     "16 x 16 index plus 15 x 15 midpoint ngspice sweeps of sky130_fd_sc_hd inv_1, nand3_1, a21oi_2 "
     "(every arc, edge and side state) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and inv_8 at "
     "tt_025C_1v80; see reports/forms.md"
 )
+
+
+class ModelError(Exception):
+    pass
 
 
 @dataclass(frozen=True)
@@ -70,7 +49,7 @@ DELAY = Shape(
 #   x = s/(S1*(C + cx))
 # Fast input: T = T0. Slow input: log-log slope m + 2*m2*u in x, about 1/2 (lag limited by the
 # output charge) drifting toward 1 where the output follows the input. Knee at x = x0; the
-# slew term fades with load through x (review R1).
+# slew term fades with load through x.
 # Starts: ln cp in (0, 1); ln x0 in (0, 1); m in (0.4, 0.6); m2 = 0.02; ln cx = 0.
 SLEW = Shape(
     "psi",
@@ -120,7 +99,7 @@ def physical_transition(S0, S1, shape, s, c):
     return (S0 + S1 * np.asarray(c, float)) * slew_factor(shape, s, c, S1)
 
 
-# --- evaluation from a model card's arc entry ---------------------------------
+# evaluation from a model card
 
 def delay(arc: dict, tau: float, s, c):
     """Delay in ps at input slew s (ps) and load c (fF), read through g and M_f of the card:
@@ -158,3 +137,27 @@ def transition(arc: dict, tau: float, s, c):
 def r_term(arc: dict, tau: float, s, c):
     """r(t_in, h) in units of tau, at slew s (ps) and load c (fF); r(0, h) = 0."""
     return ramp_delay(arc["r"], s, c) / (tau * arc["M_f"])
+
+
+def max_capacitance(card: dict, max_transition_ps: float, steps: int = 400) -> float:
+    """The load (fF) at which the slowest modelled transition of the cell (every pin, state
+    and edge), at an input slew of max_transition_ps, first reaches max_transition_ps; the
+    index's top load where it never does."""
+    transitions = [f for (_, kind), f in state_maximum(card).items() if kind.endswith("_transition")]
+    loads = card["index"]["loads_fF"]
+    if not transitions or not max_transition_ps > 0:
+        raise ModelError(f"{card['cell']}: no transition model, or a limit of {max_transition_ps} ps")
+    grid = np.geomspace(loads[0], loads[-1], steps)
+    slowest = np.max([f(max_transition_ps, grid) for f in transitions], axis=0)
+    reached = np.nonzero(slowest >= max_transition_ps)[0]
+    if reached.size == 0:
+        return float(loads[-1])
+    first = int(reached[0])
+    if first == 0:
+        raise ModelError(f"{card['cell']}: transition {slowest[0]:.4g} ps at {loads[0]:g} fF already reaches "
+                         f"{max_transition_ps:g} ps")
+
+    def excess(load):
+        return max(float(f(max_transition_ps, load)) for f in transitions) - max_transition_ps
+
+    return float(brentq(excess, grid[first - 1], grid[first], xtol=1e-9))

@@ -1,11 +1,4 @@
-"""Transistor netlists of the kits' cells, and the widths that logical effort needs.
-
-sky130_fd_sc_hd: `X0 D G S B sky130_fd_pr__nfet_01v8 w=650000u l=150000u`, the
-models' `.option scale=1e-6` making 650000u (0.65 in SPICE units) 0.65 um.
-sg13g2_stdcell: `XN0 D G S B sg13_lv_nmos w=740.00n l=130.00n ng=1 ... m=1`,
-metres; w is the total width over the ng fingers (the PSP subcircuit divides
-it by ng), m multiplies it. Widths and lengths here are in um.
-"""
+"""Cell netlists and the widths of logical effort."""
 from __future__ import annotations
 
 import re
@@ -16,7 +9,8 @@ import numpy as np
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
           "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-# model name -> (kind, um per SPICE unit of w and l)
+# model name -> (kind, um per SPICE unit of w and l). sky130's models set `.option scale=1e-6`,
+# so its w=650000u is 0.65 um; sg13g2's widths are in metres, w the total over ng fingers.
 MODELS = [
     (re.compile(r"sky130_fd_pr__(special_)?nfet_\w+"), "n", 1.0),
     (re.compile(r"sky130_fd_pr__(special_)?pfet_\w+"), "p", 1.0),
@@ -212,11 +206,11 @@ def conducting_width(sub: Subckt, out: str, edge: str, pin: str, state: dict) ->
             raise NetlistError(f"{sub.name}: state {dev.g}={value!r} is not 0 or 1")
         if value == (1 if kind == "n" else 0):
             on.append(dev)
-    weq = _conductance(on, out, rail)
-    if weq == 0:
+    width = _conductance(on, out, rail)
+    if width == 0:
         raise NetlistError(f"{sub.name}: no conducting {kind} path from {out} to {rail} "
                            f"with {pin} switching and {state}")
-    return weq
+    return width
 
 
 def _conductance(devices, a: str, b: str) -> float:
@@ -253,8 +247,8 @@ def _conductance(devices, a: str, b: str) -> float:
 def reference_width(sub: Subckt, out: str, edge: str, pin: str, state: dict, gamma: float) -> float:
     """W_ref (um): the total input width of an inverter of ratio gamma whose pull network
     for the edge is as wide as the arc's; fall: W_eq,n (1 + gamma), rise: W_eq,p (1 + 1/gamma)."""
-    weq = conducting_width(sub, out, edge, pin, state)
-    return weq * (1 + gamma) if edge == "fall" else weq * (1 + 1 / gamma)
+    width = conducting_width(sub, out, edge, pin, state)
+    return width * (1 + gamma) if edge == "fall" else width * (1 + 1 / gamma)
 
 
 def logical_effort(sub: Subckt, out: str, edge: str, pin: str, state: dict, gamma: float) -> float:

@@ -1,16 +1,10 @@
-"""signoff/pending: one row per item not built or not met, each with its reason.
-
-A row is `KEY reason`. Keys are signoff's (NAME:CHECK or NAME:CHECK:ITEM) or the
-project's own (dolem:...). No row may name an accuracy gate (held-out arcs,
-input capacitance, paths, OpenSTA agreement, the kit median): those fail CI
-when missed and never wait on this list.
-"""
+"""The pending list, signoff/pending."""
 from __future__ import annotations
 
 import re
 from pathlib import Path
 
-# Keys that would put an accuracy gate on the list.
+# keys that would put an accuracy gate on the list
 GATE_KEYS = (
     re.compile(r"^[^:\s]+:(arcs|reference)(:|$)"),  # signoff's arcs and reference checks
     re.compile(r"^dolem:gate(:|$)"),  # the project's own gates
@@ -55,3 +49,17 @@ def check(rows) -> list[str]:
 def cell_key(config: str, cell: str, corner: str) -> str:
     """signoff's key for a cell left out of a corner's library."""
     return f"{config}:liberty:{cell}/{corner}/present"
+
+
+def check_cell_row(rows: dict, config: str, cell: str, corner: str, miss: str) -> list[str]:
+    """Problems with the row of a cell left out of a corner's library: it must stand under
+    signoff's key, which names the cell and the corner, and its reason must carry the
+    measured miss as the gates wrote it."""
+    key = cell_key(config, cell, corner)
+    if key not in rows:
+        return [f"{cell} missed a gate at {corner} and has no row {key}"]
+    if not miss:
+        return [f"{key}: the cell missed but no measured error was given"]
+    if miss not in rows[key]:
+        return [f"{key}: the reason must give the measured error '{miss}'"]
+    return []

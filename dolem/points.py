@@ -1,17 +1,4 @@
-"""Where a cell is simulated: its arcs and side states, its table index, fit and held-out points.
-
-- Arcs: every input to every output, in every side state that sensitises it
-  (from the kit's Verilog), both input edges; each state is its own model.
-- Index: geometric, N_INDEX points per axis; slews from the kit's smallest
-  table slew to SLEW_MAX_PS; loads from LOAD_MIN_FF to the largest of 300 fF,
-  60 times the cell's largest input capacitance (estimated from widths, then
-  held to the measured value) and 300 fF times the cell's drive over the
-  reference inverter's (review case: a buffer or wide driver is tabled to its
-  drive, not to its input).
-- Fit points on index values (a Latin square on FIT_LEVELS levels plus the four
-  corners); held-out points at the arithmetic midpoints of adjacent index
-  values in both axes, four inside and one in the last interval of both axes.
-"""
+"""Arcs, table index, fit and held-out points of a cell."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -26,8 +13,6 @@ from .table import geometric_index
 # times its bound, slow slews and small loads, where delays cross zero) and at 32 x 32 on inv_8
 # (1.19); 40 x 40 met it on all four (worst 0.81, inv_8 cell_fall). A point costs no transient.
 N_INDEX = 40
-SLEW_MIN_PS = {"sky130_fd_sc_hd": 10.0, "sg13g2_stdcell": 10.0}  # the kits' own smallest table slew
-SLEW_MAX_PS = 1500.0  # the slowest slew the paths reach is at most this in this release
 LOAD_MIN_FF = 0.5
 LOAD_FLOOR_FF = 300.0
 CIN_TIMES = 60.0
@@ -73,31 +58,33 @@ def load_top_fF(cin_max_fF: float, drive_ratio: float) -> float:
     return max(LOAD_FLOOR_FF, CIN_TIMES * cin_max_fF, LOAD_FLOOR_FF * drive_ratio)
 
 
-def index(lib_name: str, load_top: float) -> Index:
-    """Geometric index, rounded to 1 fs and 1 aF (what the Liberty file holds), so the
-    simulated points, the model's table values and the written index are the same numbers."""
-    s = np.round(geometric_index(SLEW_MIN_PS[lib_name], SLEW_MAX_PS, N_INDEX), 3)
-    c = np.round(geometric_index(LOAD_MIN_FF, load_top, N_INDEX), 3)
-    return Index(tuple(float(v) for v in s), tuple(float(v) for v in c))
+def index(slew_min_ps: float, slew_max_ps: float, load_top: float, n: int = N_INDEX) -> Index:
+    """Geometric index over the kit cell's own slew span and the cell's loads, rounded to
+    1 fs and 1 aF (what the Liberty file holds), so that the simulated points, the model's
+    table values and the written index are the same numbers."""
+    slews = np.round(geometric_index(slew_min_ps, slew_max_ps, n), 3)
+    loads = np.round(geometric_index(LOAD_MIN_FF, load_top, n), 3)
+    return Index(tuple(float(v) for v in slews), tuple(float(v) for v in loads))
 
 
-def fit_points(ix: Index) -> list[tuple[float, float]]:
+def fit_points(index: Index) -> list[tuple[float, float]]:
     """(slew ps, load fF) of the fit design: Latin square plus corners, on index values."""
-    if len(ix.slews_ps) != N_INDEX or len(ix.loads_fF) != N_INDEX:
-        raise PointsError(f"index has {len(ix.slews_ps)} x {len(ix.loads_fF)} points, not {N_INDEX}")
+    if len(index.slews_ps) != N_INDEX or len(index.loads_fF) != N_INDEX:
+        raise PointsError(f"index has {len(index.slews_ps)} x {len(index.loads_fF)} points, not {N_INDEX}")
     n = len(FIT_LEVELS)
     cells = {(FIT_LEVELS[i], FIT_LEVELS[(a * i + b) % n]) for a, b in FIT_LATIN for i in range(n)}
     lo, hi = FIT_LEVELS[0], FIT_LEVELS[-1]
     cells |= {(lo, lo), (lo, hi), (hi, lo), (hi, hi)}
-    return [(ix.slews_ps[i], ix.loads_fF[j]) for i, j in sorted(cells)]
+    return [(index.slews_ps[i], index.loads_fF[j]) for i, j in sorted(cells)]
 
 
 def midpoint(axis, i: int) -> float:
     return 0.5 * (axis[i] + axis[i + 1])
 
 
-def heldout_points(ix: Index) -> list[tuple[float, float]]:
-    return [(midpoint(ix.slews_ps, i), midpoint(ix.loads_fF, j)) for i, j in HELDOUT_INTERVALS]
+def heldout_points(index: Index) -> list[tuple[float, float]]:
+    """Arithmetic midpoints of adjacent index values in both axes, at HELDOUT_INTERVALS."""
+    return [(midpoint(index.slews_ps, i), midpoint(index.loads_fF, j)) for i, j in HELDOUT_INTERVALS]
 
 
 def levels(points) -> tuple[int, int]:
@@ -120,9 +107,19 @@ def check_design(fit, held) -> None:
         raise PointsError(f"{len(held)} held-out points, not 5")
 
 
-def drive_ratio(widths: dict, ref_widths: dict) -> float:
+def widest_per_edge(widths) -> dict:
+    """{output edge: the largest conducting width} of (edge, width um) pairs."""
+    out = {}
+    for edge, width in widths:
+        out[edge] = max(out.get(edge, 0.0), width)
+    if not out:
+        raise PointsError("no conducting width")
+    return out
+
+
+def drive_ratio(widths: dict, reference_widths: dict) -> float:
     """Largest conducting width per edge over the reference inverter's, over edges."""
-    return max(widths[e] / ref_widths[e] for e in widths)
+    return max(widths[edge] / reference_widths[edge] for edge in widths)
 
 
 def as_array(points):

@@ -1,9 +1,4 @@
-"""Run one ngspice deck in its own run folder and read its output strictly.
-
-Every line that ngspice prints must be one of the known shapes below; a line
-that is not, a failed `.meas`, an error or warning line, a non-zero exit or a
-point whose measures are missing fails the run with the deck's path.
-"""
+"""ngspice runs and their output."""
 from __future__ import annotations
 
 import os
@@ -38,30 +33,29 @@ class SpiceError(Exception):
     """An ngspice run that failed or printed something this reader does not know."""
 
 
-def run(deck: Path, spiceinit: str, ngspice: str = "ngspice") -> str:
+def run(deck: Path, spiceinit: str, ngspice: str = "ngspice", progress=None) -> str:
     """Run `deck` in its own folder with `spiceinit` as that folder's .spiceinit.
 
-    One thread (the deck sets num_threads=1); no time limit. Returns stdout and
-    stderr together, in the order ngspice wrote them, and writes them to
-    <deck>.out beside the deck.
-    """
+    One thread (the deck sets num_threads=1); no time limit. Returns stdout and stderr
+    together, as ngspice wrote them, and writes them to <deck>.out. `progress`, if given,
+    is called with each point id as ngspice ends it."""
     deck = Path(deck).resolve()
     if not deck.is_file():
         raise SpiceError(f"{deck}: no such deck")
     (deck.parent / ".spiceinit").write_text(spiceinit)
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    lines = []
     try:
-        proc = subprocess.run(
-            [ngspice, "-b", deck.name],
-            cwd=deck.parent,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            env=env,
-        )
+        with subprocess.Popen([ngspice, "-b", deck.name], cwd=deck.parent, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, env=env) as proc:
+            for line in proc.stdout:
+                lines.append(line)
+                ended = END.match(line.strip())
+                if ended and progress:
+                    progress(ended.group(1))
     except (FileNotFoundError, PermissionError) as e:
         raise SpiceError(f"{deck}: can't run {ngspice}: {e}") from None
-    out = proc.stdout
+    out = "".join(lines)
     deck.with_suffix(".out").write_text(out)
     if proc.returncode != 0:
         tail = "\n".join(out.splitlines()[-5:])

@@ -1,23 +1,4 @@
-"""The form study (review R1): dense ngspice sweeps and the evidence for the delay and
-transition forms of dolem.mle and the fit design of dolem.points.
-
-    python -m dolem.study sweep LIBRARY CORNER CELL   -> build/study/LIBRARY/CORNER/CELL/sweep.csv
-    python -m dolem.study report                      -> reports/forms.md
-
-sweep: every arc, edge and side state of the cell (dolem.points.arcs), each at every
-point of a study grid: N_STUDY x N_STUDY geometric values over the table index's slew
-and load range (the ends of dolem.points.index, rounded as it rounds) plus the
-(N_STUDY - 1) x (N_STUDY - 1) arithmetic midpoints of adjacent values in both axes;
-role 'sweep'; one ngspice process (one thread) as dolem.flow.simulate runs it.
-
-report: for every sweep.csv under build/study, per arc, edge and state, the delay and
-transition forms are fitted with dolem.fit on the points of the project's fit design
-mapped onto the study grid (`design`), and the worst error over its allowance
-max(pct % of |ngspice|, ps) (spec/acceptance.toml [arcs]) is read at every other grid
-point and at every midpoint.
-
-The study is not part of `make` or `make check`; `make forms` runs it.
-"""
+"""Form study: dense sweeps and the forms' evidence."""
 from __future__ import annotations
 
 import argparse
@@ -29,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from . import fit, flow, kits, measure, mle, points
+from .cell import cell_kit, corner_kit
 from .kits import ROOT
-from .table import geometric_index
 
 N_STUDY = 16  # study grid values per axis
 STUDY = flow.BUILD / "study"
@@ -42,18 +23,17 @@ class StudyError(Exception):
     pass
 
 
-# --- sweep ---------------------------------------------------------------------------------
+# sweep
 
 def sweep_path(lib_name: str, corner_name: str, cell: str) -> Path:
     return STUDY / lib_name / corner_name / cell / "sweep.csv"
 
 
-def grid(lib_name: str, load_top_fF: float, n: int = N_STUDY):
-    """(slews ps, loads fF): n geometric values per axis over the table index's range,
-    rounded to 1 fs and 1 aF as dolem.points.index rounds."""
-    s = np.round(geometric_index(points.SLEW_MIN_PS[lib_name], points.SLEW_MAX_PS, n), 3)
-    c = np.round(geometric_index(points.LOAD_MIN_FF, load_top_fF, n), 3)
-    return tuple(float(v) for v in s), tuple(float(v) for v in c)
+def grid(cell, n: int = N_STUDY):
+    """(slews ps, loads fF): n geometric values per axis over the cell's table index range
+    (the kit cell's slew span, the cell's loads), rounded as dolem.points.index rounds."""
+    index = points.index(cell.kit_cell.slew_min_ps, cell.kit_cell.slew_max_ps, cell.load_top_fF, n)
+    return index.slews_ps, index.loads_fF
 
 
 def grid_points(slews, loads) -> list[tuple[float, float]]:
@@ -64,28 +44,26 @@ def grid_points(slews, loads) -> list[tuple[float, float]]:
     return idx + mid
 
 
-def sweep(lib_name: str, corner_name: str, cell: str) -> Path:
-    """Run the study grid for every arc, edge and side state of `cell`; write sweep.csv.
-
-    Widths, load top (dolem.flow.load_top) and time steps as dolem.flow.simulate takes them."""
-    lib, corner, header = flow._context(lib_name, "plain", corner_name)
-    cs = flow.cell_setup(lib, cell)
-    full, sub = cs.full, cs.sub
-    slews, loads = grid(lib.name, cs.load_top_fF)
-    pts = [measure.point(lib, corner, header, a, s, c, "sweep", cs.weq[a.key], cs.wd)
-           for a in cs.arcs for s, c in grid_points(slews, loads)]
-    ids = [p.id for p in pts]
+def sweep(library: str, corner_name: str, short: str) -> Path:
+    """Run the study grid for every arc, edge and side state of a cell; write sweep.csv.
+    Widths, load top and time steps as dolem.flow.simulate takes them."""
+    cell = cell_kit(corner_kit(library, "plain", corner_name), short)
+    slews, loads = grid(cell)
+    planned = [measure.point(cell, arc, s, c, "sweep") for arc in cell.arcs for s, c in grid_points(slews, loads)]
+    ids = [p.id for p in planned]
     if len(set(ids)) != len(ids):
-        raise StudyError(f"{full}: two study points share a deck id")
-    path = sweep_path(lib.name, corner.name, cell)
+        raise StudyError(f"{cell.name}: two study points share a deck id")
+    path = sweep_path(library, corner_name, short)
     path.parent.mkdir(parents=True, exist_ok=True)
-    results, _ = measure.run_deck(lib, "plain", corner, full, sub, flow._bodies(lib, sub), pts, header,
-                                  path.parent, name="sweep")
+    path.unlink(missing_ok=True)
+    label = f"study sweep {library} {corner_name} {short}"
+    flow.say(f"{label}: {len(planned)} transients")
+    results, _ = measure.run_deck(cell, planned, path.parent, name="sweep", progress=flow.progress(label, len(planned)))
     measure.write_csv(path, results)
     return path
 
 
-# --- design --------------------------------------------------------------------------------
+# design
 
 def design(n: int = N_STUDY) -> list[tuple[int, int]]:
     """(slew position, load position) of the project's fit design on an n x n grid:
@@ -101,7 +79,7 @@ def design(n: int = N_STUDY) -> list[tuple[int, int]]:
     return sorted(cells)
 
 
-# --- report --------------------------------------------------------------------------------
+# report
 
 def read_sweep(path: Path) -> list:
     """Rows of a sweep.csv; a missing, empty or garbled file, or a row whose role is not
@@ -239,7 +217,7 @@ def render(results: list, files: list, pct: float, ps: float, commit: str) -> st
     lv = [int(v) for v in np.round(np.linspace(0, N_STUDY - 1, len(points.FIT_LEVELS)))]
     dz = design()
     L = [
-        "# Delay and transition forms, and the fit design: the study (review R1)",
+        "# Delay and transition forms, and the fit design: the study",
         "",
         "The evidence for the forms in dolem/mle.py and the fit design in dolem/points.py: per arc, "
         "edge and side state, both forms fitted by dolem.fit on the design's points of a dense ngspice "
@@ -254,9 +232,9 @@ def render(results: list, files: list, pct: float, ps: float, commit: str) -> st
         "",
         "## Sweeps",
         "",
-        f"Per arc, edge and side state: a {N_STUDY} x {N_STUDY} geometric grid over the table index's "
-        f"slew and load range (dolem.points: slew {points.SLEW_MIN_PS['sky130_fd_sc_hd']:g}.."
-        f"{points.SLEW_MAX_PS:g} ps, load {points.LOAD_MIN_FF:g} fF to the cell's load top), plus the "
+        f"Per arc, edge and side state: a {N_STUDY} x {N_STUDY} geometric grid over the cell's table index "
+        f"range (slew: the kit cell's own table span at that corner; load {points.LOAD_MIN_FF:g} fF to the "
+        f"cell's load top), plus the "
         f"{N_STUDY - 1} x {N_STUDY - 1} arithmetic midpoints of adjacent grid values in both axes: "
         f"{N_STUDY ** 2 + (N_STUDY - 1) ** 2} transients each.",
         "",

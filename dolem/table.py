@@ -1,23 +1,4 @@
-"""Table indexes and bilinear interpolation of 2-D Liberty tables.
-
-`interpolate` reads a 2-D `table_lookup` table as OpenSTA does: in each axis
-the bracketing pair of index values is found, and the value is bilinear
-between the four entries. A point outside an axis uses that axis's first or
-last interval and is extrapolated linearly from it. (tests/test_liberty.py
-runs OpenSTA 3.1.0 on a written table at one point inside the grid and one
-past its last interval in both axes and compares with this function.) Callers that must not extrapolate ask `inside` first; the
-interpolation itself never refuses a point.
-
-Axis 1 is `input_net_transition`, axis 2 `total_output_net_capacitance`;
-`values[i][j]` belongs to `index_1[i]`, `index_2[j]`, as in Liberty.
-
-`index_density_error` and `dense_index` hold the interpolation of a model's own
-grid values to the model at every cell midpoint (the geometric midpoint of
-adjacent index values in both axes). The bound is the project's rule: a point
-passes when |interpolated - model| <= max(pct / 100 * |model|, ps). For the
-index the plan asks 1 % of the model; the default floor of 0.4 ps is the same
-fifth of the held-out bound's 2 ps floor that 1 % is of its 5 %.
-"""
+"""Table index and bilinear interpolation."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -88,21 +69,15 @@ def _point(x, name: str) -> float:
 
 
 def interpolate(index_1, index_2, values, x1: float, x2: float) -> float:
-    """Bilinear value of the table at (x1, x2); linear extrapolation from the
-    first or last interval of an axis outside it (OpenSTA's rule)."""
+    """Bilinear value of the table at (x1, x2), values[i][j] at (index_1[i], index_2[j]);
+    outside an axis, linear extrapolation from its first or last interval, as OpenSTA reads
+    a table_lookup table (tests/test_liberty.py compares the two)."""
     i1, i2, v = check(index_1, index_2, values)
     x1, x2 = _point(x1, "x1"), _point(x2, "x2")
     a, t = _bracket(i1, x1)
     b, u = _bracket(i2, x2)
     return float((1 - t) * (1 - u) * v[a, b] + t * (1 - u) * v[a + 1, b]
                  + (1 - t) * u * v[a, b + 1] + t * u * v[a + 1, b + 1])
-
-
-def inside(index_1, index_2, x1: float, x2: float) -> bool:
-    """True when (x1, x2) lies on the grid's span in both axes (ends included)."""
-    i1, i2 = _axis(index_1, "index_1"), _axis(index_2, "index_2")
-    x1, x2 = _point(x1, "x1"), _point(x2, "x2")
-    return bool(i1[0] <= x1 <= i1[-1] and i2[0] <= x2 <= i2[-1])
 
 
 @dataclass(frozen=True)
@@ -121,7 +96,7 @@ class DensityError:
 
 def index_density_error(f: Callable, index_1, index_2, pct: float = 1.0, ps: float = 0.4,
                         unit_ps: float = 1000.0) -> DensityError:
-    """Interpolation of f's grid values against f at every cell midpoint.
+    """Interpolation of f's grid values against f at every cell's geometric midpoint.
 
     f(slew, load) takes arrays in the library's units and returns values in
     the library's time unit, `unit_ps` ps each (1000 for ns). The worst point
@@ -152,21 +127,3 @@ def index_density_error(f: Callable, index_1, index_2, pct: float = 1.0, ps: flo
     pct_k = float(100.0 * err[k] / abs(true[k])) if true[k] != 0 else float("inf")
     return DensityError(pct=pct_k, ps=float(err[k]), where=(float(ms[k]), float(mc[k])),
                         ratio=float(ratio[k]))
-
-
-def dense_index(f: Callable, lo1: float, hi1: float, lo2: float, hi2: float,
-                pct: float = 1.0, ps: float = 0.4, start: int = 8, stop: int = 32,
-                unit_ps: float = 1000.0) -> tuple[np.ndarray, np.ndarray]:
-    """The smallest geometric n x n index, n in start..stop, whose bilinear
-    interpolation of f stays within the bound at every cell midpoint."""
-    if start < 2 or stop < start:
-        raise TableError(f"need 2 <= start <= stop, got start={start}, stop={stop}")
-    worst = None
-    for n in range(start, stop + 1):
-        i1, i2 = geometric_index(lo1, hi1, n), geometric_index(lo2, hi2, n)
-        worst = index_density_error(f, i1, i2, pct=pct, ps=ps, unit_ps=unit_ps)
-        if worst.ok:
-            return i1, i2
-    raise TableError(f"no index of {start} to {stop} points per axis keeps interpolation within "
-                     f"{pct} % or {ps} ps; at {stop}: {worst.pct:.3g} %, {worst.ps:.3g} ps "
-                     f"at slew {worst.where[0]:.4g}, load {worst.where[1]:.4g}")

@@ -1,13 +1,11 @@
-"""Fitting the forms of dolem.mle (dolem.fit): the rank check (review R9), recovery of
-known parameters from noise-free points on the fit design of dolem.points, and a
-garbled input."""
+"""Fitting the forms."""
 import numpy as np
 import pytest
 
 from dolem import fit, mle, points
 from dolem.fit import FitError
 
-S, C = points.as_array(points.fit_points(points.index("sky130_fd_sc_hd", 300.0)))
+S, C = points.as_array(points.fit_points(points.index(10.0, 1500.0, 300.0)))
 
 
 def cubic_in_slew(levels):
@@ -36,12 +34,12 @@ def test_design_is_the_one_fitted():
 
 
 def test_three_level_design_fails():
-    """R9: a 3 x 3 grid that spans the table is refused before any fit (the forms' Jacobian
-    can keep full rank on it, so the level count is the check that catches it)."""
-    ix = points.index("sky130_fd_sc_hd", 300.0)
-    grid = [(ix.slews_ps[i], ix.loads_fF[j]) for i in (0, 20, 39) for j in (0, 20, 39)]
+    """A 3 x 3 grid that spans the table is refused before any fit (the forms' Jacobian can
+    keep full rank on it, so the level count is the check that catches it)."""
+    index = points.index(10.0, 1500.0, 300.0)
+    grid = [(index.slews_ps[i], index.loads_fF[j]) for i in (0, 20, 39) for j in (0, 20, 39)]
     with pytest.raises(points.PointsError, match="3 slew and 3 load levels"):
-        points.check_design(grid, points.heldout_points(ix))
+        points.check_design(grid, points.heldout_points(index))
 
 
 def test_fit_delay_recovers_its_own_form():

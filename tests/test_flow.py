@@ -1,4 +1,4 @@
-"""Model cards, the reference figures, the states' pointwise maximum, and a garbled deck."""
+"""Model cards, reference figures, tables and pin capacitance."""
 import copy
 import json
 from pathlib import Path
@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dolem import flow, mle, spice
+from dolem import flow, measure, mle, spice
 
-CARD = Path(__file__).parent / "data" / "card_inv_1.json"  # copied from this project's tt run
+CARD = Path(__file__).parent / "fixtures" / "card_inv_1.json"
 
 
 def test_card_reads():
@@ -80,10 +80,10 @@ def test_tables_are_the_pointwise_maximum_where_states_cross():
     c = np.array(card["index"]["loads_fF"])[None, :]
     one, two = (mle.delay(a, card["tau_ps"], s, c) for a in card["arcs"])
     assert (one > two).any() and (two > one).any()  # they cross on the table
-    got = flow.tables(card)[("A", "cell_fall")]
+    got = flow.corner_tables(card)[("A", "cell_fall")]
     assert np.array_equal(got, np.maximum(one, two))
     card["arcs"].reverse()  # the other order
-    assert np.array_equal(flow.tables(card)[("A", "cell_fall")], np.maximum(one, two))
+    assert np.array_equal(flow.corner_tables(card)[("A", "cell_fall")], np.maximum(one, two))
 
 
 @pytest.mark.parametrize("text", ["", "* garbled\nR1 a\nXbad 1 2 nosuchsubckt\n.control\ntran 1p 1n\n.endc\n.end\n"])
@@ -96,16 +96,58 @@ def test_empty_or_garbled_deck_fails(tmp_path, text):
 
 
 def test_judge_cell_names_the_worst_arc_in_either_order():
-    """The card and the runs of the same tt run (tests/data): the worst held-out arc is the same
-    whichever order the card lists its arcs in, and its ratio is the largest."""
-    from dolem import gates, measure
+    """The card and the runs of the same tt run: the worst held-out arc is the same whichever
+    order the card lists its arcs in, and its ratio is the largest."""
+    from dolem import gates
 
-    rows = measure.read_csv(Path(__file__).parent / "data" / "handcalc_inv_1_measure.csv")
+    rows = measure.read_csv(Path(__file__).parent / "fixtures" / "handcalc_inv_1_measure.csv")
     card = flow.read_card(CARD)
-    first = gates.judge_cell(card, flow.tables(card), rows, 1.8, 5.0, 2.0)
+    first = gates.judge_cell(card, flow.corner_tables(card), rows, 1.8, 5.0, 2.0)
     card["arcs"].reverse()
-    second = gates.judge_cell(card, flow.tables(card), rows, 1.8, 5.0, 2.0)
+    second = gates.judge_cell(card, flow.corner_tables(card), rows, 1.8, 5.0, 2.0)
     assert first["worst_heldout"]["arc"] == second["worst_heldout"]["arc"]
     ratios = [a["worst_ratio"] for a in first["heldout_arcs"]]
     assert ratios[0] != ratios[1] and first["worst_heldout"]["worst_ratio"] == max(ratios)
     assert first["passed"] and second["passed"]
+
+
+# pin capacitance and the load top
+
+def cap(pin, edge, c, v_end=None):
+    out = "fall" if edge == "rise" else "rise"
+    return measure.CapResult(pin, "", edge, 10.0, c, (0.0 if out == "fall" else 1.8) if v_end is None else v_end, out)
+
+
+@pytest.mark.parametrize("rows", [
+    [cap("A", "rise", 2.0), cap("A", "fall", 2.3), cap("B", "rise", 1.9), cap("B", "fall", 1.7)],
+    [cap("A", "fall", 2.3), cap("A", "rise", 2.0), cap("B", "fall", 1.7), cap("B", "rise", 1.9)],
+])
+def test_pin_capacitance_keeps_the_larger_ramp(rows):
+    got = flow.pin_capacitances(rows, {"A": 1.65, "B": 1.5}, 1.8, "caps.csv")
+    assert got == {"A": (1.65, 2.3), "B": (1.5, 1.9)}
+
+
+def test_pin_capacitance_refuses():
+    with pytest.raises(flow.FlowError, match="caps.csv: A capacitance run not settled"):
+        flow.pin_capacitances([cap("A", "rise", 2.0, v_end=0.05)], {"A": 1.65}, 1.8, "caps.csv")
+    with pytest.raises(flow.FlowError, match="no capacitance run of B"):
+        flow.pin_capacitances([cap("A", "rise", 2.0)], {"A": 1.65, "B": 1.5}, 1.8, "caps.csv")
+    with pytest.raises(flow.FlowError, match="capacitance of C, which is not an input"):
+        flow.pin_capacitances([cap("C", "rise", 2.0)], {"A": 1.65}, 1.8, "caps.csv")
+
+
+@pytest.mark.parametrize("cin", [{"A": 5.0, "B": 4.9}, {"A": 4.9, "B": 5.0}])
+def test_load_top_holds_the_largest_pin(cin):
+    """60 times the largest pin: 300 fF passes at a top of 300 fF, 5.0 fF one step past it fails,
+    whichever pin is the larger."""
+    flow.check_load_top("x", {k: min(v, 4.99) for k, v in cin.items()}, 300.0)
+    with pytest.raises(flow.FlowError, match="short of 60 times its measured input capacitance 5.01 fF"):
+        flow.check_load_top("x", {k: v + 0.01 for k, v in cin.items()}, 300.0)
+
+
+def test_arc_figures_are_the_formulas():
+    """g = W_pin/W_ref, C_in = alpha W_pin, M_f = C_in K/(g tau), p = p_inv W_drain/W_ref,
+    q = D0/(tau M_f) - p, s_1 = S1 C_in/(g tau), s_0 = S0/tau, on round numbers."""
+    got = flow.arc_figures(dict(K=2.0, D0=30.0, S1=4.0, S0=20.0), w_pin=3.0, w_ref=1.5, w_drain=6.0,
+                           tau=10.0, alpha=1.0, p_inv=0.5)
+    assert got == pytest.approx(dict(g=2.0, C_in_fF=3.0, M_f=0.3, p=2.0, q=8.0, s_1=0.6, s_0=2.0))

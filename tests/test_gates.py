@@ -1,4 +1,7 @@
-"""The project's accuracy gates and measurement checks (dolem.gates), on hand numbers."""
+"""Accuracy gates and measurement checks."""
+import dataclasses
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -135,3 +138,38 @@ def test_four_heldout_points():
 def test_density(f, ok):
     (d,) = gates.density(dict(index=dict(slews_ps=[1.0, 4.0], loads_fF=[1.0, 4.0])), {("A", "cell_rise"): f})
     assert d["pass"] is ok and d["at"] == (2.0, 2.0)
+
+
+# the wiring of judge_cell and the miss text a pending row carries
+
+FIXTURES = Path(__file__).parent / "fixtures"
+
+
+def fixture_cell():
+    from dolem import flow, measure
+
+    card = flow.read_card(FIXTURES / "card_inv_1.json")
+    rows = measure.read_csv(FIXTURES / "handcalc_inv_1_measure.csv")
+    return card, flow.corner_tables(card), rows
+
+
+def test_judge_cell_fails_an_unsettled_run():
+    """One fit run whose output stopped 2 % short of its rail fails the cell through judge_cell,
+    whose other checks all pass on the same rows."""
+    card, tables, rows = fixture_cell()
+    assert gates.judge_cell(card, tables, rows, 1.8, 5.0, 2.0)["passed"]
+    k = next(i for i, r in enumerate(rows) if r.role == "fit" and r.out_edge == "rise")
+    rows[k] = dataclasses.replace(rows[k], v_end=1.8 * 0.98)
+    result = gates.judge_cell(card, tables, rows, 1.8, 5.0, 2.0)
+    assert not result["passed"] and len(result["unsettled"]) == 1
+    assert gates.miss_text(result, []) == "1 runs unsettled"
+
+
+def test_miss_text_names_each_figure():
+    card, tables, rows = fixture_cell()
+    result = gates.judge_cell(card, tables, rows, 1.8, 5.0, 2.0)
+    assert gates.miss_text(result, []) == ""
+    result["worst_heldout"] = dict(result["worst_heldout"], arc="A-Y-fall-none", worst_ratio=1.234)
+    misses = [dict(pin="A", error_fF=-0.612)]
+    assert gates.miss_text(result, misses) == ("held-out A-Y-fall-none 1.23 of the bound; "
+                                               "input capacitance A -0.612 fF")

@@ -1,8 +1,6 @@
-"""Reported figures that signoff does not re-simulate (tau, alpha, M_f, p, q), each held at one
-point to a hand calculation from raw ngspice numbers of this project's tt_025C_1v80 run
-(fixtures tests/data/handcalc_*.csv, copied from build/runs/sky130_fd_sc_hd/plain/tt_025C_1v80),
-tightly enough to catch a factor of 2 or a swapped edge."""
+"""Reported figures against hand calculations."""
 import csv
+import json
 import os
 from pathlib import Path
 
@@ -10,14 +8,14 @@ import pytest
 
 from dolem import fit, flow, gates, kits, measure, mle, netlist
 
-DATA = Path(__file__).parent / "data"
-MEASURE = measure.read_csv(DATA / "handcalc_inv_1_measure.csv")
+FIXTURES = Path(__file__).parent / "fixtures"
+MEASURE = measure.read_csv(FIXTURES / "handcalc_inv_1_measure.csv")
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 LIB = kits.library("sky130_fd_sc_hd")
 
 
 def caps():
-    with open(DATA / "handcalc_caps.csv") as f:
+    with open(FIXTURES / "handcalc_caps.csv") as f:
         rows = list(csv.DictReader(f))
     out = {}
     for r in rows:
@@ -87,3 +85,53 @@ def test_p_of_a21oi_2_from_widths():
     assert netlist.drain_width(sub, "Y") == pytest.approx(4.6)
     weq = netlist.conducting_width(sub, "Y", "fall", "B1", {"A1": 1, "A2": 0})
     assert weq * (1 + 1 / 0.65) == pytest.approx(3.3)
+
+
+def a21oi_2_b1():
+    """The card's figures of a21oi_2 B1 with A1 = 1, A2 = 0, both edges, from the fixture's fit runs,
+    the netlist's widths and the tt run's tau, alpha and p_inv (card_inv_1.json)."""
+    from dolem.cell import cell_kit, corner_kit
+
+    rows = measure.read_csv(FIXTURES / "handcalc_a21oi_2_B1_measure.csv")
+    card = json.loads((FIXTURES / "card_inv_1.json").read_text())
+    cell = cell_kit(corner_kit("sky130_fd_sc_hd", "plain", "tt_025C_1v80"), "a21oi_2")
+    out = {}
+    for fitted in flow.fit_cell_arcs(rows, "a21oi_2", 5.0, 2.0):
+        out[fitted["out_edge"]] = flow.arc_figures(
+            fitted, cell.pin_widths["B1"], cell.reference_widths[fitted["key"]], cell.drain_width,
+            card["tau_ps"], card["alpha_fF_per_um"], card["p_inv"])
+    return out, card, rows
+
+
+def test_a21oi_2_b1_g_p_m_f_q_by_hand():
+    """B1 gates 2 x 0.65 um n and 2 x 1.0 um p: W_pin = 3.3 um; on Y sit 4.6 um of devices.
+    Falling Y: the two B1 n devices, W_eq,n = 1.3 um, W_ref = 1.3 (1 + 1/0.65) = 3.3 um, g = 1.
+    Rising Y: B1's p (2.0 um) in series with A2's (2.0 um; A1's is off), W_eq,p = 1.0 um,
+    W_ref = 1.0 (1 + 0.65) = 1.65 um, g = 2. So p = p_inv 4.6/3.3 and p_inv 4.6/1.65."""
+    got, card, rows = a21oi_2_b1()
+    tau, alpha, p_inv = card["tau_ps"], card["alpha_fF_per_um"], card["p_inv"]
+    cin = alpha * 3.3  # 4.10 fF
+    g = {"fall": 1.0, "rise": 2.0}
+    w_ref = {"fall": 3.3, "rise": 1.65}
+
+    def delay(edge, slew, load):
+        return next(r.delay_ps for r in rows if r.out_edge == edge and r.role == "fit"
+                    and r.slew_ps == slew and r.load_fF == load)
+
+    for edge in ("fall", "rise"):
+        # slope by hand: the chord at 10 ps from 18.969 fF to 600 fF (fall 1.607, rise 7.564 ps/fF)
+        slope = (delay(edge, 10.0, 600.0) - delay(edge, 10.0, 18.969)) / (600.0 - 18.969)
+        effort = cin * slope / (g[edge] * tau)  # fall 0.608, rise 1.432
+        p = p_inv * 4.6 / w_ref[edge]  # fall 0.770, rise 1.541
+        # step intercept by hand: 0.5 fF taken to slew 0 along the chord of 10 and 19.01 ps, then to
+        # 0 fF along the chord of 0.5 and 3.08 fF at 10 ps (fall 6.54 ps, rise 42.15 ps)
+        at_half = delay(edge, 10.0, 0.5) - 10.0 * (delay(edge, 19.01, 0.5) - delay(edge, 10.0, 0.5)) / 9.01
+        intercept = at_half - 0.5 * (delay(edge, 10.0, 3.08) - delay(edge, 10.0, 0.5)) / 2.58
+        figures = got[edge]
+        assert figures["g"] == pytest.approx(g[edge], rel=1e-9)
+        assert figures["C_in_fF"] == pytest.approx(cin, rel=1e-9)
+        assert figures["p"] == pytest.approx(p, rel=1e-9)
+        assert figures["M_f"] == pytest.approx(effort, rel=0.02)
+        # the fitted step line bends at small loads, the hand chord does not: p + q within 10 %
+        assert figures["p"] + figures["q"] == pytest.approx(intercept / (tau * effort), rel=0.10)
+        assert figures["q"] == pytest.approx(intercept / (tau * effort) - p, abs=0.25)

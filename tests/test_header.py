@@ -1,21 +1,21 @@
-"""Liberty header reader and the R2 temperature check."""
+"""Kit Liberty reader."""
 from pathlib import Path
 
 import pytest
 
 from dolem import kits
-from dolem.header import (CornerMismatch, HeaderError, check_corner_temperature,
-                          corner_header, read_header)
+from dolem.header import (CornerMismatch, Header, HeaderError, check_corner_temperature,
+                          corner_header, read_header, read_kit_cell)
 from dolem.kits import Corner
 
-DATA = Path(__file__).parent / "data"
-OK = DATA / "header_ok.lib"
+CASES = Path(__file__).parent / "cases"
+OK = CASES / "header_ok.lib"
 ATTRS = ["input_threshold_pct_rise", "input_threshold_pct_fall",
          "output_threshold_pct_rise", "output_threshold_pct_fall",
          "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
          "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
          "slew_derate_from_library", "time_unit", "capacitive_load_unit",
-         "voltage_unit", "voltage_map", "nom_temperature", "nom_voltage"]
+         "voltage_unit", "voltage_map", "nom_temperature", "nom_voltage", "default_max_transition"]
 SKY = kits.library("sky130_fd_sc_hd")
 SG = kits.library("sg13g2_stdcell")
 
@@ -28,11 +28,28 @@ def _without(tmp_path, attr, replace=None):
     return path
 
 
-def test_fixture_reads():
+def test_case_reads():
     h = read_header(OK)
     assert h.voltage_map == {"VPWR": 1.8, "VGND": 0.0}
     assert h.capacitive_load_unit == (1.0, "pf")
     assert h.time_scale_ps() == 1000.0 and h.cap_scale_fF() == 1000.0
+    assert h.default_max_transition == 1.5 and h.max_transition_ps() == 1500.0
+
+
+def test_unknown_capacitance_unit_fails():
+    """Both places that turn the load unit into fF refuse a unit they don't know."""
+    h = read_header(OK)
+    import dataclasses
+    with pytest.raises(HeaderError, match="unknown unit 'kg'"):
+        dataclasses.replace(h, capacitive_load_unit=(1.0, "kg")).cap_scale_fF()
+    assert dataclasses.replace(h, capacitive_load_unit=(1.0, "ff")).cap_scale_fF() == 1.0
+
+
+@pytest.mark.parametrize("value", ["0", "-1.5"])
+def test_max_transition_must_be_positive(tmp_path, value):
+    path = _without(tmp_path, "default_max_transition", replace=f"  default_max_transition : {value};")
+    with pytest.raises(HeaderError, match="default_max_transition must be positive"):
+        read_header(path)
 
 
 @pytest.mark.parametrize("attr", ATTRS)
@@ -51,6 +68,7 @@ def test_missing_attribute_fails(tmp_path, attr):
     ("capacitive_load_unit", '  capacitive_load_unit (1);'),
     ("input_threshold_pct_rise", '  input_threshold_pct_rise : "fifty";'),
     ("slew_derate_from_library", '  slew_derate_from_library : "one";'),
+    ("default_max_transition", '  default_max_transition : "1.5ns";'),
     ("voltage_map (\"VPWR\"", '  voltage_map ("VPWR");'),
 ])
 def test_unparsable_attribute_fails(tmp_path, attr, line):
@@ -70,7 +88,7 @@ def test_twice_fails(tmp_path):
 def test_missing_empty_garbled_fail(tmp_path):
     empty = tmp_path / "empty.lib"
     empty.write_text("")
-    for path in (tmp_path / "absent.lib", empty, DATA / "header_garbled.lib"):
+    for path in (tmp_path / "absent.lib", empty, CASES / "header_garbled.lib"):
         with pytest.raises(HeaderError, match=str(path)):
             read_header(path)
 
@@ -92,6 +110,7 @@ def test_sky130_tt_header():
     assert h.time_scale_ps() == 1000.0 and h.cap_scale_fF() == 1000.0
     assert h.voltage_map["VPWR"] == 1.8 and h.voltage_map["VGND"] == 0.0
     assert h.nom_temperature == 25.0 and h.nom_voltage == 1.8
+    assert h.default_max_transition == 1.5
 
 
 @pytest.mark.parametrize("lib, variant", [(SKY, "plain"), (SKY, "extracted"), (SG, "plain")])
@@ -115,7 +134,46 @@ def test_ss_125C_reads_ss_100C_header():
 def test_sg13g2_map_from_corner():
     h = corner_header(SG, kits.corner(SG, "slow_1p08V_125C"))
     assert h.voltage_map == {"VDD": 1.08, "VSS": 0.0}
-    assert h.nom_temperature == 125.0
+    assert h.nom_temperature == 125.0 and h.default_max_transition == 2.5074
+
+
+KIT_CELLS = CASES / "kit_cells.lib"
+
+
+def test_kit_cell_own_index():
+    """The span over every delay and transition table: 5 ps (fall_transition) to 1.5 ns (cell_rise)."""
+    cell = read_kit_cell(KIT_CELLS, "own_index")
+    assert (cell.slew_min_ps, cell.slew_max_ps) == pytest.approx((5.0, 1500.0))
+    assert cell.max_capacitance_fF == {"Y": pytest.approx(180.0)}
+
+
+def test_kit_cell_template_index():
+    cell = read_kit_cell(KIT_CELLS, "template_index")
+    assert (cell.slew_min_ps, cell.slew_max_ps) == pytest.approx((20.0, 2500.0))
+    assert cell.max_capacitance_fF == {}
+
+
+@pytest.mark.parametrize("cell, says", [
+    ("load_first_cell", "index_1 is not input_net_transition"),
+    ("no_timing", "no delay or transition table"),
+    ("nokit_inv_1", "0 cells named nokit_inv_1"),
+])
+def test_kit_cell_refused(cell, says):
+    with pytest.raises(HeaderError, match=says):
+        read_kit_cell(KIT_CELLS, cell)
+
+
+def test_kit_cell_missing_or_garbled(tmp_path):
+    with pytest.raises(HeaderError, match="absent.lib"):
+        read_kit_cell(tmp_path / "absent.lib", "own_index")
+    cut = tmp_path / "cut.lib"
+    cut.write_text(KIT_CELLS.read_text().split("        fall_transition")[0])
+    with pytest.raises(HeaderError, match="cell own_index is not closed"):
+        read_kit_cell(cut, "own_index")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(KIT_CELLS.read_text().replace('index_1 ("0.01, 0.1, 1.5");', 'index_1 ("0.01, fast, 1.5");'))
+    with pytest.raises(HeaderError, match="garbled.lib"):
+        read_kit_cell(garbled, "own_index")
 
 
 @pytest.mark.parametrize("lib, name, vdd", [

@@ -6,8 +6,8 @@ import pytest
 from dolem import kits
 from dolem.lef import LefError, cell_area
 
-DATA = Path(__file__).parent / "data"
-BAD = DATA / "lef_garbled.lef"
+CASES = Path(__file__).parent / "cases"
+BAD = CASES / "lef_garbled.lef"
 
 
 def test_kit_areas():

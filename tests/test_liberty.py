@@ -1,6 +1,4 @@
-"""Liberty writing, reading back with liberty-parser, merging, and reading by
-OpenSTA and Yosys. Cell names are the kit's; every table value, capacitance
-and area below is made up."""
+"""Liberty writing, reading and merging."""
 import dataclasses
 import shutil
 import subprocess
@@ -13,6 +11,7 @@ from dolem.liberty import (THRESHOLDS, Arc, CellView, HeaderView, LibertyError, 
                            write_library)
 from dolem.table import interpolate
 
+# cell names are the kit's; every table value, capacitance and area below is made up
 S = [0.01, 0.05, 0.3, 1.5]  # ns
 L = [0.0005, 0.004, 0.03, 0.3]  # pF
 
@@ -32,7 +31,7 @@ def header(temperature=25.0, corner="tt_025C_1v80"):
         capacitive_load_unit=(1.0, "pf"),
         thresholds=dict(zip(THRESHOLDS, [50.0, 50.0, 50.0, 50.0, 20.0, 20.0, 80.0, 80.0])),
         slew_derate_from_library=1.0,
-        voltage_map={"VPWR": 1.8, "VGND": 0.0, "VPB": 1.8, "VNB": 0.0},
+        voltage_map={"VPWR": 1.8, "VGND": 0.0, "VPB": 1.8, "VNB": 0.0}, default_max_transition=1.5,
         comment=("generator: dolem tests", "run: test_liberty"), current_unit="1mA")
 
 
@@ -73,6 +72,7 @@ def test_round_trip_every_number(tmp_path):
     oc = lib.get_group("operating_conditions")
     assert oc.args[0].value == "tt_025C_1v80" and oc["temperature"] == 25.0
     assert lib["default_operating_conditions"].value == "tt_025C_1v80"
+    assert lib["default_max_transition"] == 1.5
     names = [g.args[0] for g in lib.get_groups("lu_table_template")]
     assert sorted(names) == sorted({template_name(table(0)), template_name(table(0, index_1=S5))})
     assert len(names) == 2

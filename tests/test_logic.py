@@ -7,16 +7,21 @@ import sympy
 from liberty.boolean_functions import parse_boolean_function
 
 from dolem import kits
-from dolem.logic import (Logic, LogicError, evaluate, pg_pins, read_logic, read_udps,
+from dolem.netlist import read_subckt
+from dolem.logic import (Logic, LogicError, evaluate, read_logic, read_udps,
                          udp_value)
 
-DATA = Path(__file__).parent / "data"
+CASES = Path(__file__).parent / "cases"
 SKY = kits.library("sky130_fd_sc_hd")
 SG = kits.library("sg13g2_stdcell")
 
 
+def subckt(lib, short):
+    return read_subckt(lib.spice(), lib.cell(short))
+
+
 def logic(lib, short):
-    return read_logic(lib, lib.cell(short))
+    return read_logic(lib, lib.cell(short), subckt(lib, short))
 
 
 def test_a21oi_2():
@@ -74,24 +79,27 @@ def test_function_reads_back_equal(lib, short):
 
 
 def test_pg_pins():
-    assert pg_pins(SKY) == [("VPWR", "VPWR", "primary_power"), ("VGND", "VGND", "primary_ground"),
-                            ("VPB", "VPB", "nwell"), ("VNB", "VNB", "pwell")]
-    assert pg_pins(SG) == [("VDD", "VDD", "primary_power"), ("VSS", "VSS", "primary_ground")]
+    assert SKY.pg_pins == (("VPWR", "VPWR", "primary_power"), ("VGND", "VGND", "primary_ground"),
+                           ("VPB", "VPB", "nwell"), ("VNB", "VNB", "pwell"))
+    assert SG.pg_pins == (("VDD", "VDD", "primary_power"), ("VSS", "VSS", "primary_ground"))
+    assert (SKY.rail("primary_power"), SKY.rail("pwell"), SG.rail("primary_ground")) == ("VPWR", "VNB", "VSS")
+    with pytest.raises(kits.KitError, match="0 pg pins of type nwell"):
+        SG.rail("nwell")
 
 
 def test_garbled_verilog_fails():
-    bad = DATA / "logic_garbled.v"
+    bad = CASES / "logic_garbled.v"
     with pytest.raises(LogicError, match=rf"{bad}: yosys failed"):
-        read_logic(SKY, SKY.cell("inv_1"), verilog=bad)
+        read_logic(SKY, SKY.cell("inv_1"), subckt(SKY, "inv_1"), verilog=bad)
     with pytest.raises(LogicError, match=rf"{bad}: no module sg13g2_inv_1"):
-        read_logic(SG, SG.cell("inv_1"), verilog=bad)
+        read_logic(SG, SG.cell("inv_1"), subckt(SG, "inv_1"), verilog=bad)
 
 
 def test_cell_absent_fails():
     with pytest.raises(LogicError, match="nokit__inv_1"):
-        read_logic(SKY, "nokit__inv_1")
+        read_logic(SKY, "nokit__inv_1", subckt(SKY, "inv_1"))
     with pytest.raises(LogicError, match="no module nokit__inv_1"):
-        read_logic(SG, "nokit__inv_1")
+        read_logic(SG, "nokit__inv_1", subckt(SG, "inv_1"))
 
 
 def test_missing_yosys_fails(tmp_path, monkeypatch):
@@ -130,7 +138,7 @@ def test_udp_tables():
     with pytest.raises(LogicError, match="no row"):
         udp_value("odd", (["Y", "A"], [(["1"], "1")]), [0])
     with pytest.raises(LogicError, match="no primitive"):
-        read_udps(DATA / "logic_garbled.v")
+        read_udps(CASES / "logic_garbled.v")
 
 
 def test_logic_questions_fail_clearly():
@@ -149,6 +157,13 @@ def test_logic_questions_fail_clearly():
 
 
 def test_unknown_cell_type_in_yosys_json_fails():
-    path = DATA / "logic_adder.v"
+    path = CASES / "logic_adder.v"
     with pytest.raises(LogicError, match=rf"{path}: sky130_fd_sc_hd__a21oi_2: cell .* is not evaluated"):
-        read_logic(SKY, SKY.cell("a21oi_2"), verilog=path)
+        read_logic(SKY, SKY.cell("a21oi_2"), subckt(SKY, "a21oi_2"), verilog=path)
+
+
+@pytest.mark.parametrize("case", ["logic_no_output.v", "logic_no_input.v"])
+def test_module_without_inputs_or_outputs_fails(case):
+    path = CASES / case
+    with pytest.raises(LogicError, match=rf"{path}: sky130_fd_sc_hd__inv_1: needs inputs and outputs"):
+        read_logic(SKY, SKY.cell("inv_1"), subckt(SKY, "inv_1"), verilog=path)

@@ -1,6 +1,5 @@
-"""Input ramp, deck waves and .meas lines, delay and transition from the measures,
-settling and the measure.csv files (dolem.measure). Expected numbers are worked
-by hand in the comments."""
+"""Input ramp, deck, measures, settling and measure.csv."""
+import dataclasses
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -8,9 +7,9 @@ import pytest
 
 from dolem import kits, measure
 from dolem.measure import Arc, MeasureError, Point, Result, deck_points, ramp_ps, read_csv, settled, write_csv
-from dolem.netlist import read_subckt
+from dolem.cell import cell_kit, corner_kit
 
-DATA = Path(__file__).parent / "data"
+CASES = Path(__file__).parent / "cases"
 
 
 def header(derate=1.0, lo=(20.0, 10.0), hi=(80.0, 90.0)):
@@ -71,11 +70,15 @@ def meas_text(values):
     return "\n".join(lines + ["DOLEM done", ""])
 
 
+INV_1 = cell_kit(corner_kit("sky130_fd_sc_hd", "plain", "tt_025C_1v80"), "inv_1")
+
+
+def with_header(cell, head):
+    return dataclasses.replace(cell, kit=dataclasses.replace(cell.kit, header=head))
+
+
 @pytest.mark.parametrize("derate", [1.0, 0.5])
 def test_run_deck_delay_and_transition(tmp_path, monkeypatch, derate):
-    lib = kits.library("sky130_fd_sc_hd")
-    corner = kits.corner(lib, "tt_025C_1v80")
-    sub = read_subckt(lib.spice(), lib.cell("inv_1"))
     fall, rise = Arc("A", "Y", "fall", "rise", ()), Arc("A", "Y", "rise", "fall", ())
     pts = [Point(fall, 10.0, 1.0, "fit", 0.5, 300.0), Point(rise, 10.0, 1.0, "fit", 0.5, 300.0),
            Point(fall, 10.0, 0.5, "cap", 0.5, 300.0)]
@@ -84,10 +87,8 @@ def test_run_deck_delay_and_transition(tmp_path, monkeypatch, derate):
         pts[0].id: dict(tin=20 * ps, tout=50 * ps, thi=100 * ps, tlo=140 * ps, vend=0.001),
         pts[1].id: dict(tin=50 * ps, tout=40 * ps, tlo=100 * ps, thi=130 * ps, vend=1.799),
         pts[2].id: dict(q=-3.6e-15, vend=0.002)})
-    monkeypatch.setattr(measure.spice, "run", lambda deck, init: text)
-    bodies = {"VNB": "VGND", "VPB": "VPWR"}
-    arcs, caps = measure.run_deck(lib, "plain", corner, lib.cell("inv_1"), sub, bodies, pts, header(derate),
-                                  tmp_path)
+    monkeypatch.setattr(measure.spice, "run", lambda deck, init, progress=None: text)
+    arcs, caps = measure.run_deck(with_header(INV_1, header(derate)), pts, tmp_path)
     # falling output: tlo - thi = 40 ps, over the derate; delay tout - tin = 30 ps
     assert arcs[0].transition_ps == pytest.approx(40.0 / derate)
     assert arcs[0].delay_ps == pytest.approx(30.0)
@@ -98,6 +99,39 @@ def test_run_deck_delay_and_transition(tmp_path, monkeypatch, derate):
     assert caps[0].c_fF == pytest.approx(2.0) and caps[0].v_end == 0.002
     deck = (tmp_path / "cell.sp").read_text()  # 40 % of 1.8 V
     assert "meas tran tin when v(A)=0.72 rise=1" in deck and "meas tran q integ i(VA)" in deck
+    # body ports tied to their rails
+    assert "Xdut A VGND VGND VPWR VPWR Y sky130_fd_sc_hd__inv_1" in deck
+
+
+def test_run_deck_two_outputs_fail(tmp_path, monkeypatch):
+    """One deck serves one output: points of a second output fail before ngspice runs."""
+    monkeypatch.setattr(measure.spice, "run", lambda *a, **k: pytest.fail("ngspice ran"))
+    pts = [Point(Arc("A", "Y", "fall", "rise", ()), 10.0, 1.0, "fit", 0.5, 300.0),
+           Point(Arc("A", "Z", "fall", "rise", ()), 10.0, 1.0, "fit", 0.5, 300.0)]
+    with pytest.raises(MeasureError, match=r"one output per deck, got \['Y', 'Z'\]"):
+        measure.run_deck(INV_1, pts, tmp_path)
+
+
+def test_expected_transition_by_hand():
+    """ln 4 R C: 7.5 kohm um over 1.5 um is 5 kohm; C = 100 fF + 1 fF/um * 2 um; ln 4 * 5 * 102 =
+    707.0 ps (a factor ln 8 / ln 4 = 1.5 off shows). The input's share rules at a slow input."""
+    resistance = {"n": 2.0, "p": 7.5}
+    assert measure.expected_transition_ps(resistance, 1.5, 2.0, "rise", 100.0, 10.0) == pytest.approx(707.01, abs=0.01)
+    # the n figure for a falling output: 2 / 1.5 * 102 * ln 4 = 188.5 ps
+    assert measure.expected_transition_ps(resistance, 1.5, 2.0, "fall", 100.0, 10.0) == pytest.approx(188.54, abs=0.01)
+    # 10 % of a 3 ns input is more than the step's 188.5 ps
+    assert measure.expected_transition_ps(resistance, 1.5, 2.0, "fall", 100.0, 3000.0) == pytest.approx(300.0)
+
+
+def test_point_time_step_and_stop():
+    """tmax is 1/60 of the expected transition, halved for the half-step check; the stop is the
+    ramp end plus 8 expected transitions."""
+    arc = INV_1.arcs[0]
+    expected = measure.expected_transition_ps(INV_1.kit.lib.resistance("tt"), INV_1.conducting_widths[arc.key],
+                                              INV_1.drain_width, arc.out_edge, 300.0, 10.0)
+    full, half = measure.point(INV_1, arc, 10.0, 300.0, "fit"), measure.point(INV_1, arc, 10.0, 300.0, "halfstep", 0.5)
+    assert full.tmax_ps == pytest.approx(expected / 60) and half.tmax_ps == pytest.approx(expected / 120)
+    assert full.tstop_ps == pytest.approx(10.0 + 10.0 / 0.6 + 8 * expected)
 
 
 def result(**kw):
@@ -114,6 +148,9 @@ def test_settled():
             assert settled(result(out_edge=edge, v_end=rail + off), vdd) is ok, (edge, off)
     # the wrong rail: a rising output at 0 V
     assert not settled(result(out_edge="rise", v_end=0.0), vdd)
+    # a capacitance run is judged by the same rule
+    cap = measure.CapResult("A", "", "rise", 10.0, 2.0, 0.019, "fall")
+    assert not settled(cap, vdd) and settled(dataclasses.replace(cap, v_end=0.017), vdd)
 
 
 def test_csv_round_trip(tmp_path):
@@ -129,10 +166,10 @@ def test_csv_missing_empty_garbled(tmp_path):
     with pytest.raises(MeasureError, match="empty.csv: no measurements"):
         read_csv(tmp_path / "empty.csv")
     with pytest.raises(MeasureError, match=r"measure_wrong_column.csv: line 2: columns .*slew_out_ps"):
-        read_csv(DATA / "measure_wrong_column.csv")
+        read_csv(CASES / "measure_wrong_column.csv")
     with pytest.raises(MeasureError, match=r"measure_not_a_number.csv: line 2: .*20.8ps"):
-        read_csv(DATA / "measure_not_a_number.csv")
-    short = (DATA / "measure_not_a_number.csv").read_text().replace("20.8ps,", "")
+        read_csv(CASES / "measure_not_a_number.csv")
+    short = (CASES / "measure_not_a_number.csv").read_text().replace("20.8ps,", "")
     (tmp_path / "short.csv").write_text(short)
     with pytest.raises(MeasureError, match="short.csv: line 2: columns"):
         read_csv(tmp_path / "short.csv")

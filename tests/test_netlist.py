@@ -1,8 +1,4 @@
-"""Subcircuit reader and the widths of logical effort, against hand calculations.
-
-sky130_fd_sc_hd widths (um), read from the kit netlist: every n device 0.65,
-every p device 1.00 in inv_1, inv_8, nand3_1 and a21oi_2; gamma = 1.00/0.65.
-"""
+"""Netlists and the widths of logical effort."""
 from pathlib import Path
 
 import pytest
@@ -11,9 +7,11 @@ from dolem import kits
 from dolem.netlist import (NetlistError, conducting_width, drain_width, inverter_gamma,
                            logical_effort, pin_width, rails, read_subckt, spice_number)
 
-DATA = Path(__file__).parent / "data"
+CASES = Path(__file__).parent / "cases"
 SKY = kits.library("sky130_fd_sc_hd")
 SG = kits.library("sg13g2_stdcell")
+# sky130_fd_sc_hd widths (um) as the kit netlist gives them: every n device 0.65, every p device
+# 1.00 in inv_1, inv_8, nand3_1 and a21oi_2
 GAMMA = 1.00 / 0.65
 
 
@@ -55,7 +53,7 @@ def test_sg13g2_units_and_rails():
 
 
 def test_continuation_and_multiplier():
-    sub = read_subckt(DATA / "netlist_cont.spice", "cont_inv")
+    sub = read_subckt(CASES / "netlist_cont.spice", "cont_inv")
     assert sub.ports == ("Y", "A", "VDD", "VSS")
     assert [d.w_um for d in sub.devices] == [pytest.approx(1.48), pytest.approx(1.12)]
 
@@ -109,7 +107,7 @@ def test_nand3_1_hand_values():
 def test_bridge_by_node_elimination():
     # Y-a 1, Y-b 2, a-b 3, a-VSS 4, b-VSS 5 (um): node equations give Va = 16/71,
     # Vb = 19/71 and a conductance of (1 - 16/71) + 2 (1 - 19/71) = 159/71.
-    sub = read_subckt(DATA / "netlist_cont.spice", "bridge")
+    sub = read_subckt(CASES / "netlist_cont.spice", "bridge")
     assert conducting_width(sub, "Y", "fall", "A", {}) == pytest.approx(159 / 71)
 
 
@@ -148,7 +146,7 @@ def test_widths_of_absent_nets_fail():
 
 
 def test_reader_errors_name_file_and_line(tmp_path):
-    bad = DATA / "netlist_garbled.spice"
+    bad = CASES / "netlist_garbled.spice"
     with pytest.raises(NetlistError, match=rf"{bad}:4: not a 4-terminal device"):
         read_subckt(bad, "garbled")
     with pytest.raises(NetlistError, match=rf"{bad}:8: unknown model kind 'nokit_nmos'"):
@@ -157,7 +155,7 @@ def test_reader_errors_name_file_and_line(tmp_path):
         read_subckt(bad, "badwidth")
     with pytest.raises(NetlistError, match=rf"{bad}: no subcircuit nokit__inv_1"):
         read_subckt(bad, "nokit__inv_1")
-    cont = DATA / "netlist_cont.spice"
+    cont = CASES / "netlist_cont.spice"
     with pytest.raises(NetlistError, match="noends has no .ends"):
         read_subckt(cont, "noends")
     with pytest.raises(NetlistError, match="lack one supply"):

@@ -1,4 +1,4 @@
-"""signoff/pending: rows, reasons, and no accuracy gate on the list."""
+"""The pending list."""
 import pytest
 
 from dolem import pending
@@ -51,3 +51,29 @@ def test_project_list_is_clean():
     from dolem.kits import ROOT
 
     assert pending.check(pending.read(ROOT / "signoff" / "pending")) == []
+
+
+KEY = "sky130hd:liberty:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/present"
+MISS = "held-out B1-Y-rise-A11A20 1.23 of the bound"
+
+
+def test_missed_cell_row_with_its_error():
+    rows = {KEY: f"left out: {MISS} (make gates)"}
+    assert pending.check_cell_row(rows, "sky130hd", "sky130_fd_sc_hd__a21oi_2", "tt_025C_1v80", MISS) == []
+
+
+@pytest.mark.parametrize("reason", ["left out: misses the held-out gate", "left out: held-out 1.22 of the bound",
+                                    "held-out B1-Y-rise-A11A20 1.2 of the bound"])
+def test_missed_cell_row_without_its_error_fails(reason):
+    problems = pending.check_cell_row({KEY: reason}, "sky130hd", "sky130_fd_sc_hd__a21oi_2", "tt_025C_1v80", MISS)
+    assert problems == [f"{KEY}: the reason must give the measured error '{MISS}'"]
+
+
+def test_missed_cell_without_row_or_error_fails():
+    assert pending.check_cell_row({}, "sky130hd", "sky130_fd_sc_hd__a21oi_2", "tt_025C_1v80", MISS) == [
+        f"sky130_fd_sc_hd__a21oi_2 missed a gate at tt_025C_1v80 and has no row {KEY}"]
+    # another corner's row does not serve
+    other = {KEY.replace("tt_025C_1v80", "ff_n40C_1v95"): MISS}
+    assert pending.check_cell_row(other, "sky130hd", "sky130_fd_sc_hd__a21oi_2", "tt_025C_1v80", MISS)
+    assert pending.check_cell_row({KEY: "x"}, "sky130hd", "sky130_fd_sc_hd__a21oi_2", "tt_025C_1v80", "") == [
+        f"{KEY}: the cell missed but no measured error was given"]

@@ -1,11 +1,14 @@
-"""Arcs, index, fit and held-out points of a cell (dolem.points)."""
+"""Arcs, index, fit and held-out points of a cell."""
 import pytest
 
 from dolem import kits, points
+from dolem.cell import cell_kit, corner_kit
 from dolem.logic import read_logic
+from dolem.netlist import read_subckt
 from dolem.points import PointsError, check_design, fit_points, heldout_points, load_top_fF
 
-IX = points.index("sky130_fd_sc_hd", 300.0)
+IX = points.index(10.0, 1500.0, 300.0)
+TT = corner_kit("sky130_fd_sc_hd", "plain", "tt_025C_1v80")
 S, C = IX.slews_ps, IX.loads_fF
 
 
@@ -51,7 +54,7 @@ def test_check_design_limits():
     for ns, nc, n, says in ((5, 5, 10, "10 points on 5 slew and 5 load"),
                             (4, 5, 11, "11 points on 4 slew and 5 load"),
                             (5, 4, 11, "11 points on 5 slew and 4 load"),
-                            (3, 5, 15, "15 points on 3 slew and 5 load")):  # the planted 3-level design (R9)
+                            (3, 5, 15, "15 points on 3 slew and 5 load")):  # a planted 3-level design
         with pytest.raises(PointsError, match=says):
             check_design(design(ns, nc, n), held)
 
@@ -77,9 +80,23 @@ def test_drive_ratio():
     assert points.drive_ratio({"rise": 1.0, "fall": 2.0}, ref) == 4.0
 
 
+@pytest.mark.parametrize("pairs", [
+    [("rise", 1.0), ("rise", 3.0), ("fall", 2.0), ("fall", 0.5)],
+    [("rise", 3.0), ("rise", 1.0), ("fall", 0.5), ("fall", 2.0)],
+])
+def test_widest_per_edge_both_orders(pairs):
+    """The load top follows the widest conducting network of each edge, whatever the arc order."""
+    assert points.widest_per_edge(pairs) == {"rise": 3.0, "fall": 2.0}
+
+
+def test_widest_per_edge_needs_a_width():
+    with pytest.raises(PointsError, match="no conducting width"):
+        points.widest_per_edge([])
+
+
 def test_arcs_a21oi():
     lib = kits.library("sky130_fd_sc_hd")
-    found = points.arcs(read_logic(lib, lib.cell("a21oi_2")), "Y")
+    found = points.arcs(read_logic(lib, lib.cell("a21oi_2"), read_subckt(lib.spice(), lib.cell("a21oi_2"))), "Y")
     a1 = [a for a in found if a.pin == "A1"]
     b1 = [a for a in found if a.pin == "B1"]
     assert [(a.in_edge, a.out_edge, a.state) for a in a1] == [
@@ -94,20 +111,24 @@ def test_arcs_a21oi():
 @pytest.mark.parametrize("cell, top, drive", [("inv_1", 300.0, 1.0), ("nand3_1", 300.0, 1.0),
                                               ("a21oi_2", 600.0, 2.0), ("inv_8", 2400.0, 8.0)])
 def test_load_top_follows_drive(cell, top, drive):
-    """Second review, case 2: a strong output is tabled to 300 fF times its drive over inv_1's
-    (the widest conducting network per edge: a21oi_2 B1 fall 1.3 um against 0.65 um)."""
-    from dolem import flow
-    from dolem.netlist import read_subckt
-
-    lib = kits.library("sky130_fd_sc_hd")
-    sub = read_subckt(lib.spice(), lib.cell(cell))
-    got, ratio, _ = flow.load_top(lib, sub, read_logic(lib, lib.cell(cell)), "Y")
-    assert (got, ratio) == pytest.approx((top, drive))
+    """A strong output is tabled to 300 fF times its drive over inv_1's (the widest conducting
+    network per edge: a21oi_2 B1 fall 1.3 um against 0.65 um)."""
+    record = cell_kit(TT, cell)
+    assert (record.load_top_fF, record.drive_ratio) == pytest.approx((top, drive))
+    assert record.index.loads_fF[-1] == pytest.approx(top)
 
 
-def test_committed_sample_writes_max_capacitance():
-    from dolem import liberty
-
-    lib = kits.ROOT / "liberty/sky130_fd_sc_hd/plain/tt_025C_1v80/inv_8.lib"
-    out = next(p for p in liberty.read_cell(lib, "sky130_fd_sc_hd__inv_8").pins if p.direction == "output")
-    assert out.max_capacitance == pytest.approx(2.4)  # pF, the top of its load index
+@pytest.mark.parametrize("library, corner, cell, low, high", [
+    ("sky130_fd_sc_hd", "tt_025C_1v80", "inv_1", 10.0, 1500.0),
+    ("sky130_fd_sc_hd", "ff_n40C_1v95", "nand3_1", 10.0, 1500.0),
+    ("sky130_fd_sc_hd", "ss_100C_1v60", "inv_1", 10.0, 5000.0),
+    ("sky130_fd_sc_hd", "ss_125C_1v60", "a21oi_2", 10.0, 5000.0),
+    ("sg13g2_stdcell", "typ_1p20V_25C", "inv_1", 18.6, 2507.4),
+    ("sg13g2_stdcell", "slow_1p08V_125C", "a21oi_1", 18.6, 2507.4),
+])
+def test_slew_index_is_the_kit_cells_own(library, corner, cell, low, high):
+    """Each kit's figures as its Liberty files give them: the cell's cell_rise, cell_fall and
+    transition tables run from `low` to `high` (index_1 in ns there)."""
+    record = cell_kit(corner_kit(library, "plain", corner), cell)
+    assert (record.kit_cell.slew_min_ps, record.kit_cell.slew_max_ps) == pytest.approx((low, high))
+    assert (record.index.slews_ps[0], record.index.slews_ps[-1]) == (low, high)

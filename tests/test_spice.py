@@ -1,16 +1,12 @@
-"""Reading ngspice output (dolem.spice.parse) and running ngspice (dolem.spice.run).
-
-The fixtures are ngspice-45 text in the shape a DOLEM deck prints: lines
-copied from a run of inv_1 at tt_025C_1v80, and the two lines ngspice-45
-prints for a `meas` that finds no crossing.
-"""
+"""ngspice runs and their output."""
 from pathlib import Path
 
 import pytest
 
 from dolem.spice import SpiceError, parse, run
 
-DATA = Path(__file__).parent / "data"
+# ngspice 45's own output of two inv_1 decks (tests/fixtures/refresh.py)
+FIXTURES = Path(__file__).parent / "fixtures"
 DECK = Path("/runs/inv_1/cell.sp")
 FIT = "A-Y-fall-none_fit_10_0p5"
 CAP = "A-Y-rise-none_cap_10_0p5"
@@ -18,7 +14,7 @@ EXPECTED = {FIT: ("tin", "tout", "tlo", "thi", "vend"), CAP: ("q", "vend")}
 
 
 def good():
-    return (DATA / "spice_good.out").read_text()
+    return (FIXTURES / "spice_good.out").read_text()
 
 
 def fails(text, says, expected=EXPECTED):
@@ -29,10 +25,10 @@ def fails(text, says, expected=EXPECTED):
 
 def test_two_points():
     got = parse(good(), DECK, EXPECTED)
-    assert got[FIT] == {"tin": 1.833333e-11, "tout": 2.860086e-11, "tlo": 3.107794e-11,
-                        "thi": 2.658373e-11, "vend": 5.121845e-09}
+    assert got[FIT] == {"tin": 1.833333e-11, "tout": 2.860011e-11, "tlo": 3.107276e-11,
+                        "thi": 2.658554e-11, "vend": 4.642605e-09}
     # the from= and to= fields of an integ measure are not read as values
-    assert got[CAP] == {"q": 3.70219e-15, "vend": 1.8}
+    assert got[CAP] == {"q": 3.70148e-15, "vend": 1.8}
 
 
 def test_no_compatibility_mode():
@@ -42,17 +38,17 @@ def test_no_compatibility_mode():
 
 
 def test_failed_meas():
-    fails((DATA / "spice_meas_failed.out").read_text(), r"line 14: unparsed .*Error: measure  tout")
+    fails((FIXTURES / "spice_meas_failed.out").read_text(), r"line 19: unparsed .*Error: measure  tout")
 
 
 def test_failed_meas_without_its_error_lines():
-    text = good().replace("tout                =  2.860086e-11\n", "")
+    text = good().replace("tout                =  2.860011e-11\n", "")
     fails(text, f"point {FIT}: measure tout failed")
 
 
 def test_unknown_line():
-    text = good().replace("No. of Data Rows : 198", "Warning: singular matrix")
-    fails(text, "line 25: unparsed ngspice output: 'Warning: singular matrix'")
+    text = good().replace("No. of Data Rows : 566", "Warning: singular matrix")
+    fails(text, "line 28: unparsed ngspice output: 'Warning: singular matrix'")
 
 
 def test_measure_outside_a_point():
@@ -106,9 +102,9 @@ def fake(tmp_path, body):
 
 
 def test_run_writes_output_and_spiceinit(tmp_path):
-    exe, deck = fake(tmp_path, f'cat "{DATA / "spice_good.out"}"\necho "$@" > args\n')
+    exe, deck = fake(tmp_path, f'cat "{FIXTURES / "spice_good.out"}"\necho "$@" > args\n')
     text = run(deck, "set ngbehavior=hsa\n", ngspice=exe)
-    assert parse(text, deck, EXPECTED)[CAP]["q"] == 3.70219e-15
+    assert parse(text, deck, EXPECTED)[CAP]["q"] == 3.70148e-15
     assert deck.with_suffix(".out").read_text() == text
     assert (deck.parent / ".spiceinit").read_text() == "set ngbehavior=hsa\n"
     assert (deck.parent / "args").read_text() == "-b cell.sp\n"

@@ -1,11 +1,14 @@
-"""The form study's own logic (dolem.study): design on the study grid, worst pick, sweep files."""
+"""Form study: design, worst pick, sweep files."""
 import dataclasses
+from types import SimpleNamespace
 
 import pytest
 
 from dolem import measure, mle, points, study
 from dolem.study import StudyError
 
+# a cell record's two fields that the grid reads: the kit cell's slew span and the load top
+CELL = SimpleNamespace(kit_cell=SimpleNamespace(slew_min_ps=10.0, slew_max_ps=1500.0), load_top_fF=300.0)
 LEVELS16 = [0, 2, 4, 6, 8, 9, 11, 13, 15]
 # The first study's design on a 16 x 16 index (its forms.design(range(16), range(16)), printed
 # and compared with study.design(16) when this module was written).
@@ -23,9 +26,9 @@ def test_design_on_16():
 
 
 def test_design_is_the_projects_on_its_own_index():
-    ix = points.index("sky130_fd_sc_hd", 300.0)
-    mapped = [(ix.slews_ps[i], ix.loads_fF[j]) for i, j in study.design(points.N_INDEX)]
-    assert mapped == points.fit_points(ix)
+    index = points.index(10.0, 1500.0, 300.0)
+    mapped = [(index.slews_ps[i], index.loads_fF[j]) for i, j in study.design(points.N_INDEX)]
+    assert mapped == points.fit_points(index)
 
 
 def test_design_needs_the_levels():
@@ -72,7 +75,7 @@ def test_summary_counts_just_past_each_limit():
 
 
 def _rows(delay=lambda s, c: 10 + 2 * c + 0.4 * s, trans=lambda s, c: 5 + 3 * c + 0.2 * s):
-    slews, loads = study.grid("sky130_fd_sc_hd", 300.0)
+    slews, loads = study.grid(CELL)
     rows = []
     for s, c in study.grid_points(slews, loads):
         rows.append(measure.Result("A-Y-fall-none", "A", "Y", "fall", "rise", "", "sweep", s, c,

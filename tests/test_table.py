@@ -1,11 +1,10 @@
-"""Bilinear interpolation, index density. Expected values are worked by hand
-from the tables below (not by the code under test)."""
+"""Bilinear interpolation and index density, worked by hand."""
 import math
 
 import numpy as np
 import pytest
 
-from dolem.table import (TableError, dense_index, geometric_index, index_density_error, inside,
+from dolem.table import (TableError, geometric_index, index_density_error,
                          interpolate)
 
 I1 = [1.0, 2.0, 4.0]
@@ -58,14 +57,6 @@ def test_axes_swapped_differ():
     assert interpolate(i, i, V, 1.5, 2.5) == pytest.approx(5.25)
     # the transposed table at the same point: .375*3 + .125*6 + .375*7 + .125*8 = 5.5
     assert interpolate(i, i, np.array(V).T, 1.5, 2.5) == pytest.approx(5.5)
-
-
-def test_inside_edges():
-    assert inside(I1, I2, 1.0, 10.0) and inside(I1, I2, 4.0, 40.0)
-    assert not inside(I1, I2, 4.0001, 20.0)
-    assert not inside(I1, I2, 0.9999, 20.0)
-    assert not inside(I1, I2, 2.0, 40.001)
-    assert not inside(I1, I2, 2.0, 9.999)
 
 
 @pytest.mark.parametrize("i1,i2,v,x1,x2", [
@@ -137,25 +128,6 @@ def test_density_worst_is_by_allowance_not_by_ps():
     r = index_density_error(f, [1.0, 2.0, 4.0], [1.0, 4.0])
     # m1: 80 ps of 10080 ps (ratio 0.79); m2: 60 ps of about 6333 ps (ratio 0.95)
     assert r.where[0] == pytest.approx(m2) and r.ps == pytest.approx(60.0)
-
-
-def _model(s, c):
-    return 0.01 + 0.3 * np.sqrt(s) + 5.0 * c * (1.0 + s) + 0.02 * np.log1p(c / (s + 0.01))
-
-
-def test_dense_index_smallest_n_each_side():
-    e = [index_density_error(_model, geometric_index(0.01, 1.5, n), geometric_index(0.0005, 0.3, n),
-                             pct=1.0, ps=0.0).pct for n in (9, 10, 11)]
-    assert e[0] > e[1] > e[2]  # precondition of this test: error falls with n
-    i1, i2 = dense_index(_model, 0.01, 1.5, 0.0005, 0.3, pct=e[1] * (1 + 1e-9), ps=0.0, start=2)
-    assert len(i1) == len(i2) == 10
-    i1, i2 = dense_index(_model, 0.01, 1.5, 0.0005, 0.3, pct=e[1] * (1 - 1e-9), ps=0.0, start=2)
-    assert len(i1) == 11
-
-
-def test_dense_index_none_meets_bound_raises():
-    with pytest.raises(TableError, match="no index of 8 to 9"):
-        dense_index(_model, 0.01, 1.5, 0.0005, 0.3, pct=1e-6, ps=0.0, start=8, stop=9)
 
 
 def test_density_rejects_bad_f():

@@ -16,6 +16,7 @@ library (header_ok) {
   slew_derate_from_library : 1;
   nom_temperature : 25;
   nom_voltage : 1.8;
+  default_max_transition : 1.5;
   cell (header_ok_cell) {
     area : 1;
   }

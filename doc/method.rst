@@ -1,0 +1,502 @@
+Characterisation method
+=======================
+
+DOLEM characterises standard cells with the Modified Logical Effort (MLE) model
+of "Logical Path Delay Distribution And Transistor Sizing" (Kabbani, Al-Khalili,
+Al-Khalili). For each timing arc of a cell it runs ngspice transients, fits the
+arc's MLE figures to them and writes Liberty tables that are the fitted model
+evaluated on an index. Before a cell enters the library, its models are compared
+with ngspice runs at points that the fit did not use. Units inside DOLEM are ps,
+fF, um and V, and the Liberty files use the units of the kit header.
+
+Design
+------
+
+You run DOLEM on one library, variant and corner at a time. The plain variant
+simulates the kit's SPICE netlists. The corner's process, supply and temperature
+come from the locked corner list of the sign-off configuration (tt_025C_1v80 is
+tt, 1.80 V and 25 C).
+
+=============== ===================================== ===================================
+Input           Source                                Used for
+=============== ===================================== ===================================
+Device widths   kit SPICE netlist of the cell         W_pin, W_eq, W_drain,out, the deck
+Logic           kit Verilog model, read by Yosys      states, ``function``, ``timing_sense``
+Area            kit LEF, the MACRO's ``SIZE``         ``area`` (um^2)
+Header          kit Liberty of the corner             thresholds, derate, units, ``voltage_map``,
+                                                      ``default_max_transition``
+Slew range      kit Liberty, the cell's tables        ends of the slew index
+Device models   kit model library, corner section     ngspice
+Bounds          the specification's acceptance bounds fit weighting and gates
+=============== ===================================== ===================================
+
+DOLEM takes no table value, capacitance or area from the kit Liberty. The
+ss_125C_1v60 corner, which sky130_fd_sc_hd does not ship, reads the ss_100C_1v60
+file.
+
+All points of a cell go into one deck, run by one ngspice process with one
+thread. The fit then takes alpha from all pins of the corner, tau and p_inv from
+the reference inverter (inv_1) and each model from its fit points, and writes a
+model card per cell. A Liberty file is written only for a cell that passes the
+gates, and the passing cells are merged under the corner's header.
+
+=============================== ===================================================
+Output                          Location
+=============================== ===================================================
+Deck, measurements, run plan    ``build/runs/<library>/<variant>/<corner>/<cell>/``
+Model cards, corner summary     ``build/models/<library>/<variant>/<corner>/``
+Liberty per passing cell        ``build/lib/<library>/<variant>/<corner>/<cell>.lib``
+Merged Liberty                  ``build/liberty/dolem_<library>_<variant>__<corner>.lib``
+Corner report                   ``build/reports/``
+=============================== ===================================================
+
+Running the flow
+----------------
+
+The Makefile names the library, variant, corner and cells to build. The reference
+inverter must be among the cells because tau and p_inv come from it. The kits are
+found under ``$PDK_ROOT`` (``/opt/pdk`` unless you set it).
+
+================= ==================================================================
+Command           Result
+================= ==================================================================
+``make``          simulate, fit, gate, merge, and write the report to ``build/reports/``
+``make check``    unit tests, ``make``, the gates, the report check and ``signoff run``,
+                  then ``signoff/pending``
+``make reports``  rewrite the committed reports under ``reports/``
+``make samples``  rewrite the committed Liberty samples under ``liberty/``
+``make forms``    the form study, which is not part of ``make`` or ``make check``
+================= ==================================================================
+
+Only ``make reports`` and ``make samples`` rewrite the committed copies, and a
+check holds those copies to the build. Rerun them after you change the code.
+Each step of ``make`` removes its outputs before it runs and fails when it
+writes none, so a file left over from an earlier build is never judged. Each
+step prints its progress per cell and corner as it runs.
+
+The corner report names the commit that generated it. It gives tau, alpha, gamma,
+p_inv, the cells' verdicts, the pin capacitances, the measurement checks and each
+model's MLE figures, with ``r``, ``q(h)`` and ``theta`` at ``h = 4`` and the
+index slew nearest 100 ps.
+
+The model
+---------
+
+Library figures
+~~~~~~~~~~~~~~~
+
+Four figures hold for a whole library, variant and corner. ``K_e`` and ``D_0,e``
+are the large-load slope and the zero-load intercept of the reference inverter's
+step-input delay line for output edge ``e``, taken from its fitted delay form.
+
+.. math::
+
+   \tau = C_{in,inv}\,\frac{K_{rise} + K_{fall}}{2}, \qquad
+   M_{f,e}^{inv} = \frac{C_{in,inv} K_e}{\tau}, \qquad
+   p_{inv} = \operatorname{mean}_e \frac{D_{0,e}}{\tau M_{f,e}^{inv}}
+
+alpha (fF/um) is the least-squares fit of ``C = alpha * W`` through the origin
+over all characterised pins of the corner, ``alpha = sum(W*C) / sum(W^2)``, with
+``W`` the summed gate width on the pin and ``C`` its measured capacitance.
+``C_in,inv`` is alpha times the reference inverter's input width. gamma is the
+reference inverter's ``W_p / W_n`` (1.00/0.65 for sky130_fd_sc_hd inv_1).
+
+Arc figures
+~~~~~~~~~~~
+
+Each arc, output edge and side state has a set of figures. A stage with input
+transition ``t_in`` that drives a load ``C_L`` has the delay and output transition
+
+.. math::
+
+   D = \tau M_f \left(g h + \theta\right), \qquad
+   h = \frac{C_L}{C_{in}}, \qquad
+   \theta = r(t_{in}, h) + q(h) + p
+
+   t_{out} = \tau \left(s_1 g h + s_0 + s_r(t_{in}, h)\right)
+
+========== ====== ====================================================================
+Figure     Unit   Definition
+========== ====== ====================================================================
+``C_in``   fF     ``alpha * W_pin``
+``g``      1      ``W_pin / W_ref``, from the netlist's widths, not fitted
+``M_f``    1      ``C_in * K / (g * tau)``
+``p``      tau    ``p_inv * W_drain,out / W_ref``
+``q``      tau    ``D_0 / (tau * M_f) - p``
+``q(h)``   tau    ``q + d_1 C / (C + c_p) / (tau * M_f)``, with the step line's bend
+``r``      tau    ``t_in * phi(x) / (tau * M_f)``, zero at ``t_in = 0``
+``theta``  tau    ``r + q(h) + p``
+``s_1``    1      ``S_1 * C_in / (g * tau)``
+``s_0``    1      ``S_0 / tau``
+``s_r``    1      ``(psi - 1) * T_0 / tau``, zero at ``t_in = 0``
+========== ====== ====================================================================
+
+``K`` and ``D_0`` are the arc's step-input slope and intercept, and ``S_1`` and
+``S_0`` those of its step-input transition line. Because the bend is zero at
+``h = 0``, ``q`` alone is the paper's zero-load figure. Delays and transitions
+are always evaluated through ``g`` and ``M_f`` as the model card stores them, so
+an error in a card shows in each delay read from it.
+
+Logical effort from widths
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``W_pin`` is the summed width of the devices gated by the pin, fingers and
+multipliers included, and ``W_drain,out`` that of the devices whose drain or
+source is on the output. ``W_eq`` is the width of the network that pulls the
+output for the edge. It is made of the n devices between the output and ground for a
+falling output and of the p devices between the output and the supply for a
+rising one. The switching pin's devices are on, and a side input turns an n
+device on at 1 and a p device on at 0. Each on device is a conductance equal to
+its width, and ``W_eq`` is the conductance between the output and the rail, found
+by node elimination on the network's Laplacian. Series and parallel widths
+follow from it. A device gated by an internal node marks an inner stage, which
+DOLEM does not model, and stops the run.
+
+``W_ref`` is the input width of an inverter of ratio gamma whose pull network is
+as wide as the arc's:
+
+.. math::
+
+   W_{ref} = W_{eq,n}\,(1 + \gamma) \;\text{(fall)}, \qquad
+   W_{ref} = W_{eq,p}\,(1 + 1/\gamma) \;\text{(rise)}
+
+An inverter of the reference ratio has ``g = 1``. In the tt_025C_1v80 run of the
+committed report, a21oi_2's B1 arc has ``g = 1.5`` for a rising output with
+A1 = A2 = 0, ``g = 2.0`` with one of A1 and A2 at 1, and ``g = 1.0`` for a falling
+output in all three states.
+
+Delay form phi
+~~~~~~~~~~~~~~
+
+The fit works on the delay in ps, with the input slew ``s`` in ps and the load
+``C`` in fF:
+
+.. math::
+
+   D(s, C) = D_0 + K C + d_1 \frac{C}{C + c_p} + s\,\varphi(x), \qquad
+   x = \frac{s}{C + c_p}
+
+   \varphi(x) = a_0 - \frac{b}{m}\left(1 - \left(1 + (x/k)^2\right)^{-m/2}\right)
+   \qquad \left(a_0 - \tfrac{b}{2}\ln\left(1 + (x/k)^2\right) \text{ at } m = 0\right)
+
+For a step input the delay is ``D_0 + K C`` plus the bend, which is zero at
+``C = 0``. For a fast input (``x << k``) ``phi`` equals ``a_0``. For a slow input
+(``x >> k``) ``phi`` tends to ``a_inf + (a_0 - a_inf)(k/x)^m`` with
+``a_inf = a_0 - b/m``. The output then follows the input with the offset
+``a_inf * s`` of the switching threshold, plus a lag that grows like
+``sqrt(s*C)`` at ``m = 1/2``. The knee lies at ``x = k``. Delays go negative at
+slow inputs and small loads, and the model and the tables keep the sign.
+
+=========== ====== ============================== ===========================================
+Coefficient Unit   Role                           Starting values
+=========== ====== ============================== ===========================================
+``D_0``     ps     zero-load intercept            line through the fastest-slew points
+``K``       ps/fF  large-load slope               same line
+``d_1``     ps     bend at small loads            1
+``c_p``     fF     load scale of bend and ``x``   ``ln c_p`` = 0, 2
+``a_0``     1      ``phi`` for a fast input       0.4
+``b``       1      fall of ``phi`` to ``a_inf``   ``(a_0 - a_inf) m``, ``a_inf`` = -0.1, 0.2
+``k``       ps/fF  knee                           ``ln k`` = 1, 3
+``m``       1      exponent of the slow lag       0.5, 1
+=========== ====== ============================== ===========================================
+
+Transition form psi
+~~~~~~~~~~~~~~~~~~~
+
+.. math::
+
+   t_{out}(s, C) = T_0\,\psi, \qquad \psi = \exp\left(m u + m_2 u^2\right), \qquad
+   T_0 = S_0 + S_1 C = S_1 (C + c_p)
+
+   u = \tfrac{1}{4}\ln\left(1 + (x/x_0)^4\right), \qquad
+   x = \frac{s}{S_1 (C + c_x)}
+
+For a fast input ``t_out`` equals ``T_0``. For a slow input the log-log slope of
+``t_out`` in ``x`` is ``m + 2 m_2 u``, near 1/2 where the output charge limits
+the lag and drifting toward 1 where the output follows the input. The knee lies
+at ``x = x_0``, and the slew term fades with load through ``x``. The transition
+fit has a separate ``c_p``, which keeps ``S_0 = S_1 c_p`` positive.
+
+=========== ====== ============================== ===========================================
+Coefficient Unit   Role                           Starting values
+=========== ====== ============================== ===========================================
+``S_1``     ps/fF  slope of the step line         transition range over load range
+``c_p``     fF     intercept ``S_0 = S_1 c_p``    ``ln c_p`` = 0, 1
+``x_0``     1      knee                           ``ln x_0`` = 0, 1
+``m``       1      slow-input log-log slope       0.4, 0.6
+``m_2``     1      drift of that slope            0.02
+``c_x``     fF     load scale of the fade         ``ln c_x`` = 0
+=========== ====== ============================== ===========================================
+
+The fits and the model card use the logarithms ``ln_cp``, ``ln_k``, ``ln_x0``
+and ``ln_cx``. The transition's ``c_p`` reaches the card only through ``s_0``.
+
+Arcs and side states
+--------------------
+
+An arc runs from an input pin to the output. From the cell's truth table DOLEM
+takes each side-input state in which the output follows the pin, in binary order
+of the side inputs. Each sensitising state is driven by a rising and a falling
+input, and each state and output edge is a separate model with its
+conducting network, ``g``, ``p``, ``q``, ``r`` and transition figures. A model is
+named ``PIN-OUT-EDGE-STATE`` after its output edge, so ``B1-Y-rise-A10A21`` is B1
+to Y, rising output, with A1 = 0 and A2 = 1.
+
+``timing_sense`` comes from the function. It is ``positive_unate`` when the
+output rises with the pin in all sensitising states, ``negative_unate`` when it
+falls in all of them, and ``non_unate`` otherwise.
+
+Each table of a pin and output edge (``cell_rise``, ``rise_transition``,
+``cell_fall``, ``fall_transition``) is the pointwise maximum over the states and
+input edges that give that edge. The timing group has no ``when``, and the
+slowest state can change from one table entry to the next.
+
+Measurement
+-----------
+
+The switching input is a straight ramp that starts at 10 ps. Its time between the
+header's ``slew_lower_threshold_pct_*`` and ``slew_upper_threshold_pct_*``, times
+``slew_derate_from_library``, equals the index slew. The full swing takes
+``t_in * derate / ((upper - lower) / 100)``. The side inputs sit at their state
+from time zero, and the body pins are tied to their rails.
+
+The delay runs from the input's ``input_threshold_pct_*`` crossing to the
+output's ``output_threshold_pct_*`` crossing, negative where the output crosses
+first. The transition runs between the output's slew thresholds and is divided by
+the derate. The sky130_fd_sc_hd headers of tt_025C_1v80, ff_n40C_1v95 and
+ss_100C_1v60 give 50 % for the delay thresholds, 20 % and 80 % for the slew
+thresholds and a derate of 1.0.
+
+Time step and stop time
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The ramp's corners are ``pwl`` breakpoints, and the time step follows the
+expected output transition instead of the input ramp:
+
+.. math::
+
+   t_{est} = \max\left(\ln 4 \cdot \frac{R_{on}}{W_{eq}}
+   \left(C_L + 1.0\,\mathrm{fF/\mu m} \cdot W_{drain,out}\right),\;
+   0.1\,t_{in},\; 1\,\mathrm{ps}\right)
+
+``R_on`` is in kohm*um, and kohm times fF gives ps. ``tmax`` is 1/60 of
+``t_est``, and the run stops ``8 * t_est`` after the ramp ends. The ``R_on``
+figures are order-of-magnitude values that size the step and the stop time only.
+A wrong figure shows in the half-step check or in a failed measure, not in a
+value. A library or process without a figure stops before its deck is written.
+
+=========== ==================== ====================
+Process     R_on n (kohm*um)     R_on p (kohm*um)
+=========== ==================== ====================
+sky130 tt   2.0                  7.5
+sky130 ff   1.4                  5.0
+sky130 ss   3.2                  12.0
+=========== ==================== ====================
+
+Each run reads the output one step before its stop time, and the run has settled
+when that value lies within 1 % of the supply from its final rail. For each pin
+and output edge, the first state is run again at half the step at seven points:
+the slowest slew with the smallest load, the fastest slew with the largest load,
+and the five held-out points. A failed ``.meas``, a non-zero ngspice exit or an
+unknown output line fails the cell with the deck's path in the message.
+
+Pin capacitance
+~~~~~~~~~~~~~~~
+
+Each sensitising state and input edge of an arc also gets a capacitance run at
+the smallest index slew and load. DOLEM integrates the current of the pin's
+source from the start of the ramp to the output reading, and the capacitance is
+the charge over the swing, ``C = |Q| / V_DD``. A pin keeps the larger of its
+rising and falling values over its states. A capacitance run that has not
+settled stops the corner's fit.
+
+Table index and fit design
+--------------------------
+
+Both axes are geometric with 40 points. ``index_1`` is the input slew and
+``index_2`` the load. Both are rounded to 1 fs and 1 aF, the resolution of the
+written numbers, so the simulated points, the model's table values and the
+written index are the same numbers.
+
+The slew index of each cell and corner runs from the smallest to the largest
+slew of that kit cell's delay and transition tables at that corner, so a
+comparison with the kit tables reads no extrapolated entry. For sky130_fd_sc_hd
+this is 10 ps to 1.5 ns at tt_025C_1v80 and ff_n40C_1v95 for most cells (411 of
+the 414 cells with such tables in the kit's files) and 10 ps to 5 ns at
+ss_100C_1v60 (all 414), which ss_125C_1v60 also uses. inv_1, nand3_1, a21oi_2
+and inv_8 follow these ranges.
+
+The load index runs from 0.5 fF to the largest of 300 fF, 60 times the cell's
+largest input capacitance, and 300 fF times the cell's drive over the reference
+inverter's. The drive is the widest conducting network of each output edge, and
+the ratio is the larger over the two edges. The load top is set before the
+capacitance is measured, from an estimate of 1.6 fF/um of pin width, and the fit
+stops if 60 times the measured value exceeds it. The load tops are 300 fF for
+inv_1 and nand3_1, 600 fF for a21oi_2 and 2400 fF for inv_8.
+
+Fit and held-out points
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The fit points lie on nine levels of the index per axis, at positions 0, 5, 10,
+15, 20, 24, 29, 34 and 39. Three Latin squares pair slew level ``i`` with load
+level ``(a*i + b) mod 9`` for ``(a, b)`` = (4, 0), (2, 4) and (7, 2), and the
+four corners of the index are added, which gives 28 points on 9 slew and 9 load
+levels. The flow refuses a design with fewer than 11 points or fewer than 5
+levels per axis.
+
+The five held-out points lie at the arithmetic midpoints of adjacent index values
+in both axes, and none lies on a fit level. Counting intervals from 0, they sit in
+the slew and load intervals (3, 23), (13, 3), (23, 31), (31, 11) and (38, 38).
+Four lie inside the table, and the last lies in the last interval of both axes.
+
+Each model costs 33 transients (28 fit and 5 held-out) plus its capacitance
+runs, and each pin and output edge seven half-step runs. Table values cost none.
+
+Form study
+~~~~~~~~~~
+
+``make forms`` runs each model of inv_1, nand3_1 and a21oi_2 at tt_025C_1v80,
+ss_100C_1v60 and ff_n40C_1v95, and of inv_8 at tt_025C_1v80, on a 16 x 16
+geometric grid over the cell's index range plus its 15 x 15 arithmetic midpoints.
+The forms are fitted on the fit design mapped onto the grid and judged at the
+other 228 grid points and 225 midpoints. The committed study ran on each cell's
+own slew span, to 5 ns at ss_100C_1v60. Of its 56 models, 4 miss the bound, all
+a21oi_2 transitions (worst 1.71 of the bound, ss_100C_1v60 A1-Y-rise-A21B10 at
+5 ns and 90.6 fF), and they stand in ``signoff/pending``. Its worst at
+tt_025C_1v80 is 0.86.
+
+Fitting
+-------
+
+Each model's delay and transition are fitted separately on its 28 fit points
+with lmfit (``leastsq``). The residual is the error divided by the
+specification's allowance, ``max(5 % of |y|, 2 ps)``, the bound of the held-out
+gate. The fit runs from each of the fixed, ordered starting values above (16 for
+the delay, 8 for the transition), with no random draw, and keeps the lowest cost
+among the starts that converge.
+
+A fit with no converged start is an error, and so is a fit whose Jacobian at the
+optimum has lower rank than its parameter count, because its points do not
+identify the form. The Jacobian of the normalised residual is taken by central
+differences with each column scaled to unit length, and a singular value below
+1e-7 of the largest counts as zero. A failed fit is never replaced by a default.
+
+Gates
+-----
+
+A cell enters the library only if it passes all of these checks.
+
+================= ======================================================= ===============
+Check             Compared at                                             Bound
+================= ======================================================= ===============
+Held-out models   each model against its own runs, the 5 held-out points  5 % or 2 ps
+Held-out tables   tables and model maximum against the slowest state      5 % or 2 ps
+Input capacitance ``alpha * W_pin`` against the measured value, each pin  0.5 or 0.6 fF
+Settling          each delay and transition run, at the stop time         1 % of supply
+Half-step         the half-step runs against the normal step              0.5 % or 0.1 ps
+Index density     each table against the model, geometric cell midpoints  1 % or 0.4 ps
+================= ======================================================= ===============
+
+A bound such as "5 % or 2 ps" is the larger of 5 % of the ngspice value and
+2 ps, and the held-out checks read delay and transition. The table check compares
+each written table and the states' model maximum with the slowest state's ngspice
+value. Tables are interpolated as OpenSTA reads them, bilinear inside the index
+and linear from the end interval outside it. The capacitance bound is 0.5 fF for
+sky130_fd_sc_hd and 0.6 fF for sg13g2_stdcell.
+
+========= ==================== ======== ========= ===============
+Cell      Worst held-out model Of bound Half-step Index density
+========= ==================== ======== ========= ===============
+inv_1     A-Y-fall-none        0.25     0.11      0.73 %, 0.23 ps
+nand3_1   C-Y-fall-A1B1        0.27     0.23      0.45 %, 0.17 ps
+a21oi_2   B1-Y-rise-A11A20     0.51     0.14      0.60 %, 0.25 ps
+inv_8     A-Y-fall-none        0.44     0.10      1.01 %, 0.32 ps
+========= ==================== ======== ========= ===============
+
+The table gives the tt_025C_1v80 run of the committed report, with the half-step
+column as a share of its bound. inv_8's ``cell_fall`` passes the density check
+through the 0.4 ps floor. In the same run alpha was 1.2432 fF/um, the largest pin
+error +0.135 fF (a21oi_2 A2), tau 10.837 ps and p_inv 0.553, with no unsettled
+run.
+
+A cell that misses is left out of the library. Its Liberty file is not written,
+and the merge takes only the files that exist. The cell must then be listed in
+``signoff/pending`` under sign-off's key
+``<configuration>:liberty:<cell>/<corner>/present``, and the row's reason must
+carry the measured miss exactly as ``make gates`` prints it (for example
+``held-out B1-Y-fall-A11A20 1.23 of the bound``).
+``make check`` fails if a missed cell has no row, a passing cell still has one,
+or the sign-off configuration's cell list differs from the passing cells. A
+pending row may not name an accuracy gate.
+
+Liberty output
+--------------
+
+DOLEM builds each file as liberty-parser groups and lets liberty-parser write it.
+The library is named ``dolem_<library>_<variant>__<corner>``, and cells keep their
+full kit names.
+
+========================= ==================================================================
+Group                     Attributes
+========================= ==================================================================
+``library``               ``comment``, ``delay_model : table_lookup``, the units, the eight
+                          ``*_pct_*`` thresholds, ``slew_derate_from_library``,
+                          ``default_max_transition``, ``nom_process``, ``nom_voltage``,
+                          ``nom_temperature``, ``default_operating_conditions``,
+                          ``voltage_map``
+``operating_conditions``  ``process`` (1), ``voltage``, ``temperature``
+``lu_table_template``     ``variable_1 : input_net_transition``,
+                          ``variable_2 : total_output_net_capacitance``, the index
+``cell``                  ``area``, ``pg_pin`` with ``voltage_name`` and ``pg_type``
+input ``pin``             ``direction``, ``capacitance``, ``rise_capacitance`` and
+                          ``fall_capacitance`` (each ``alpha * W_pin``), related pg pins
+output ``pin``            ``direction``, ``function``, ``max_capacitance``, related pg pins
+``timing``                ``related_pin``, ``timing_sense``, ``timing_type : combinational``,
+                          ``cell_rise``, ``rise_transition``, ``cell_fall``, ``fall_transition``
+========================= ==================================================================
+
+Units, thresholds, derate and ``voltage_map`` are the kit header's (ns, pF and V
+for sky130_fd_sc_hd). DOLEM uses the kit's ``voltage_map`` only after it and the
+kit's ``nom_voltage`` match the corner's supply (power and nwell) or 0 V (ground
+and pwell) within 1 mV. The sg13g2_stdcell headers carry no ``voltage_map``, so
+DOLEM builds one from the pg pins and the corner's supply. The sky130_fd_sc_hd pg
+pins are VPWR, VGND, VPB (``nwell``) and VNB (``pwell``), and each signal pin's
+``related_power_pin`` and ``related_ground_pin`` are VPWR and VGND.
+
+Table values are the model evaluated at the index points, written in the time
+unit with 6 decimals (1 fs), and they keep their sign. A template is named
+``dolem_<n1>x<n2>_<hash>``, where the hash is the first 8 hex digits of the SHA-1
+of the written index. ``function`` is the minimal sum of products of the Verilog
+model.
+
+Limits
+~~~~~~
+
+``default_max_transition`` is the kit header's figure for the corner (1.5 ns at
+each sky130_fd_sc_hd corner). It is kept apart from the top of the slew index,
+which reaches 5 ns at ss_100C_1v60.
+
+Each output's ``max_capacitance`` is the load at which its slowest modelled
+transition, over all arcs, states and edges, reaches ``default_max_transition``
+at an input slew equal to ``default_max_transition``. It is capped at the
+characterised load, and the tables still run to the characterised load. When you
+time a design with the written library, OpenSTA's
+``report_check_types -max_slew -max_capacitance -violators`` reports each stage
+that would be timed past these limits.
+
+Comment, merge and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The library's ``comment`` attribute names DOLEM and the library, variant and
+corner, says that the tables are the fitted MLE model evaluated, names the kit
+header that the thresholds, units, derate, ``voltage_map`` and
+``default_max_transition`` came from, and states the ``max_capacitance`` rule.
+The merge writes the cells of a corner's per-cell files, sorted by name, under
+the corner's header. It stops if a file's header differs from that header, if two
+templates of the same name differ, or if a cell appears twice. After the merge,
+the written temperature, each cell deck's ``.temp`` and the locked corner
+temperature must agree within 1e-6 C.
+
+A corner whose temperature lies outside -40 C to 125 C (both ends inside) gets an
+``extrapolation`` line in the comment that names the corner, its temperature and
+the range. None of the four sky130_fd_sc_hd corners lies outside it.
