@@ -98,3 +98,19 @@ def test_either_side_of_max_capacitance(tmp_path, share, reported):
                              tmp_path)
     assert {v.check for v in found} == reported
     assert all(v.pin == "u1/Y" for v in found)
+
+
+def test_max_capacitance_against_ngspice(tmp_path):
+    """A second simulation at the written limit: inv_1 driven by a 1.5 ns input into its
+    max_capacitance gives a slowest output transition of 1.5 ns within the held-out bound
+    (5 %), and the slowest is the rising output (the weaker pull-up)."""
+    from dolem import measure
+    from dolem.cell import cell_kit, corner_kit
+
+    transition, max_cap, _ = sample_limits()
+    inv = cell_kit(corner_kit("sky130_fd_sc_hd", "plain", "tt_025C_1v80"), "inv_1")
+    planned = [measure.point(inv, arc, transition * 1000.0, max_cap * 1000.0, "fit") for arc in inv.arcs]
+    results, _ = measure.run_deck(inv, planned, tmp_path)
+    slowest = max(results, key=lambda r: r.transition_ps)
+    assert slowest.out_edge == "rise" and all(measure.settled(r, 1.8) for r in results)
+    assert slowest.transition_ps == pytest.approx(1500.0, rel=0.05)
