@@ -45,10 +45,6 @@ def merged_path(kit: CornerKit) -> Path:
     return BUILD / "liberty" / f"dolem_{kit.lib.name}_{kit.variant}__{kit.corner.name}.lib"
 
 
-def report_path(kit: CornerKit) -> Path:
-    return BUILD / "reports" / kit.lib.name / kit.variant / f"{kit.corner.name}.md"
-
-
 RUN_FILES = ("measure.csv", "caps.csv", "plan.json")
 
 

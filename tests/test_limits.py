@@ -71,8 +71,9 @@ def test_slew_term_read_at_the_limit_slew():
 
 def sample_limits():
     header = read_header(INV_1, require_voltage_map=True)
-    out = next(p for p in liberty.read_cell(INV_1, "sky130_fd_sc_hd__inv_1").pins if p.direction == "output")
-    cap = next(p for p in liberty.read_cell(INV_1, "sky130_fd_sc_hd__inv_1").pins if p.direction == "input")
+    pins = liberty.read_cell(INV_1, "sky130_fd_sc_hd__inv_1").pins
+    out = next(p for p in pins if p.direction == "output")
+    cap = next(p for p in pins if p.direction == "input")
     return header.default_max_transition, out.max_capacitance, cap.capacitance
 
 
