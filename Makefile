@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 LIB := sky130_fd_sc_hd
 VARIANT := plain
 CORNER := tt_025C_1v80
-CELLS := inv_1 nand3_1 a21oi_2 inv_8
+CELLS := inv_1 nand3_1 a21oi_2 inv_8 o211ai_1 mux2i_1 xnor2_1
 CONFIG := signoff/sky130hd.toml
 
 RUNS := build/runs/$(LIB)/$(VARIANT)/$(CORNER)

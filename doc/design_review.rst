@@ -45,16 +45,24 @@ key given.
    * - R5 g absorbed by M_f
      - high
      - g, M_f, p and q are reported figures held to hand calculations from the widths, and every
-       delay is evaluated through the card's g and M_f.
-     - ``tests/test_netlist.py`` (g of a21oi_2 per arc, edge and state) and
-       ``tests/test_handcalc.py`` (tau, alpha, M_f and p of inv_1; g, p, M_f and q of a21oi_2 B1
-       on both edges). The g-swap fault is not built (``dolem:build:fault:g-swap``).
+       delay is evaluated through the card's g and M_f. The report gives each M_f with a
+       tolerance of two standard errors of its fitted slope.
+     - ``tests/test_handcalc.py::test_a21oi_2_card_g_by_hand`` holds the g of all ten a21oi_2
+       arc, edge and state models, as ``card.model_card`` writes them, to the hand values;
+       ``tests/test_netlist.py`` does the same for the widths, xnor2_1 and mux2i_1 included.
+       The ``g_swap`` fault (``tests/faults/g_swap.patch``) fails ``make gates`` on B1 and that
+       test; the ``mf_one`` fault fails ``make gates`` (signoff's faults check runs both).
    * - R6 slowest side state flips along the slew axis
      - high
      - Every sensitising state is its own model. Tables are the pointwise maximum, and held-out
-       points are judged against the slowest state there.
-     - ``tests/test_flow.py`` (two states that cross, both orders), ``tests/test_gates.py``.
-       mux2i_1 is not built (``dolem:build:cells:sky130_fd_sc_hd:brief``).
+       points are judged against the slowest state there. A ``non_unate`` pin's table takes
+       the states of both input edges.
+     - ``tests/test_states.py`` runs mux2i_1 S to Y rise in both states at (10 ps, 0.5 fF) and
+       (1.5 ns, 0.5 fF): 84.6 ps through the inner inverter against 69.0 ps direct, then 111.0
+       against 397.2 ps, and holds the committed ``cell_rise`` of S within 5 % or 2 ps of the
+       slower at each. ``tests/test_gates.py`` and ``tests/test_report.py`` test the maximum and
+       the setting state where two states cross, in both orders. The tt report's Side states
+       section lists each table whose setting state changes across the index.
    * - R7 one alpha against the largest drive strengths
      - medium
      - The 0.5 fF and 0.6 fF bounds hold at every pin, and the worst pin is named.

@@ -120,7 +120,7 @@ Figure     Unit   Definition
 ========== ====== ====================================================================
 ``C_in``   fF     ``alpha * W_pin``
 ``g``      1      ``W_pin / W_ref``, from the netlist's widths, not fitted
-``M_f``    1      ``C_in * K / (g * tau)``
+``M_f``    1      ``C_in * K / (g * tau)``, with a tolerance of two standard errors of ``K``
 ``p``      tau    ``p_inv * W_drain,out / W_ref``
 ``q``      tau    ``D_0 / (tau * M_f) - p``
 ``q(h)``   tau    ``q + d_1 C / (C + c_p) / (tau * M_f)``, with the step line's bend
@@ -145,12 +145,22 @@ multipliers included, and ``W_drain,out`` that of the devices whose drain or
 source is on the output. ``W_eq`` is the width of the network that pulls the
 output for the edge. It is made of the n devices between the output and ground for a
 falling output and of the p devices between the output and the supply for a
-rising one. The switching pin's devices are on, and a side input turns an n
-device on at 1 and a p device on at 0. Each on device is a conductance equal to
-its width, and ``W_eq`` is the conductance between the output and the rail, found
-by node elimination on the network's Laplacian. Series and parallel widths
-follow from it. A device gated by an internal node marks an inner stage, which
-DOLEM does not model, and stops the run.
+rising one, in the state the arc ends in. The switching pin sits at its final
+value and the side inputs at their state. An internal node that gates a device
+(the output of an inner stage) takes the value that a switch-level evaluation of
+the netlist gives it there. An n device is on at 1 and a p device at 0. Each on
+device is a conductance equal to its width, and ``W_eq`` is the conductance
+between the output and the rail, found by node elimination on the network's
+Laplacian. Series and parallel widths follow from it. An internal node that no
+device drives, or that is pulled both ways, stops the run.
+
+Where the arc passes through an inner stage, the devices that conduct are those
+gated by the inner node, and ``g = W_pin / W_ref`` is the output stage's effort
+referred to the pin, ``g_out * W_pin / W_out,in`` with ``g_out = W_out,in / W_ref``.
+The inner stage's own delay falls into ``q``. For example, xnor2_1's A (3.3 um over
+the inner NAND and the output stage) has ``g = 2`` for a rising output with B = 1,
+where Y rises through the p device on the inner node (W_eq 1.0 um, W_ref 1.65 um),
+and ``g = 4`` on the three other state and edge pairs.
 
 ``W_ref`` is the input width of an inverter of ratio gamma whose pull network is
 as wide as the arc's:
@@ -250,6 +260,15 @@ Each table of a pin and output edge (``cell_rise``, ``rise_transition``,
 ``cell_fall``, ``fall_transition``) is the pointwise maximum over the states and
 input edges that give that edge. The timing group has no ``when``, and the
 slowest state can change from one table entry to the next.
+
+A ``non_unate`` arc has states of both senses, so one output edge comes from a
+rising input in some states and from a falling input in others. mux2i_1's S is
+such a pin. With A0 = 1 and A1 = 0, Y rises as S rises, through the inner
+inverter on S. With A0 = 0 and A1 = 1, Y rises as S falls, directly. The inner path
+is the slower at a 10 ps input and the direct one at 1.5 ns, so the ``cell_rise``
+table of S follows one state at fast slews and the other at slow ones. The corner
+report's Side states section names, for each such table, the state that sets it
+at each index corner and how many index points each state sets.
 
 Measurement
 -----------
@@ -381,6 +400,11 @@ identify the form. The Jacobian of the normalised residual is taken by central
 differences with each column scaled to unit length, and a singular value below
 1e-7 of the largest counts as zero. A failed fit is never replaced by a default.
 
+The tolerance of ``M_f`` in the model card and the report is two standard errors
+of the fitted slope ``K``, from the covariance ``s^2 (J^T J)^-1`` of the delay fit
+at its optimum (``s^2`` the residual sum of squares over the degrees of freedom,
+tau and alpha taken as exact).
+
 Gates
 -----
 
@@ -428,6 +452,31 @@ carry the measured miss exactly as ``make gates`` prints it (for example
 ``make check`` fails if a missed cell has no row, a passing cell still has one,
 or the sign-off configuration's cell list differs from the passing cells. A
 pending row may not name an accuracy gate.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Two deliberate test bugs under ``tests/faults/`` show that the gates read the
+model as the card stores it. Sign-off's faults check applies each patch to a copy
+of the project and runs the command that its ``[[fault]]`` entry in
+``signoff/sky130hd.toml`` names. The command must pass on a clean copy and fail on
+the patched one with the text that the entry gives.
+
+================ ======================================= ==================================
+Patch            Bug                                     Caught by
+================ ======================================= ==================================
+``mf_one``       ``M_f`` set to 1 in ``mle.delay``        ``make gates``: the held-out gate
+``g_swap``       rise and fall ``g`` exchanged per pin    ``make gates``: the held-out gate
+                 and state on a21oi_2's model card        on B1, and the hand calculation of
+                                                          the card's ``g``
+                                                          (``tests/test_handcalc.py``)
+================ ======================================= ==================================
+
+The ``M_f`` fault bites because no fitted ``M_f`` is near 1. Falling outputs sit
+near 0.5 to 0.6 and rising ones near 1.4, each with a tolerance of well under
+5 %, so with ``M_f = 1`` the load slope of every arc is off by 40 % or more. The
+``g`` fault leaves A1 and A2 unchanged (``g = 2`` on both edges) and moves B1's
+load term by a factor of 1.5 to 2.
 
 Liberty output
 --------------

@@ -90,8 +90,8 @@ def cell_kit(kit: CornerKit, short: str) -> CellKit:
     conducting, reference = {}, {}
     for arc in arcs:
         state = dict(arc.state)
-        conducting[arc.key] = conducting_width(sub, out, arc.out_edge, arc.pin, state)
-        reference[arc.key] = reference_width(sub, out, arc.out_edge, arc.pin, state, kit.gamma)
+        conducting[arc.key] = conducting_width(sub, out, arc.out_edge, arc.pin, state, arc.in_edge)
+        reference[arc.key] = reference_width(sub, out, arc.out_edge, arc.pin, state, kit.gamma, arc.in_edge)
     pins = {pin: pin_width(sub, pin) for pin in logic.inputs}
     kit_cell = read_kit_cell(lib.shipped_liberty(kit.corner.name), name)
     widest = points.widest_per_edge((arc.out_edge, conducting[arc.key]) for arc in arcs)

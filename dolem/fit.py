@@ -123,6 +123,39 @@ def fit_delay(s, c, d, pct, ps, what="delay"):
     return vals["D0"], vals["K"], {k: vals[k] for k in mle.DELAY.params}, worst
 
 
+def standard_errors(fun, x, names, what: str) -> dict:
+    """One standard error of each parameter at the fit x of the normalised residual `fun`:
+    sqrt of the diagonal of s2 (J^T J)^-1, s2 = r.r / (points - parameters)."""
+    x = np.asarray(x, float)
+    r = fun(x)
+    dof = r.size - x.size
+    if dof <= 0:
+        raise FitError(f"{what}: {r.size} points leave no degree of freedom for {x.size} parameters")
+    J = _jacobian(fun, x)
+    try:
+        cov = np.linalg.inv(J.T @ J) * float(r @ r) / dof
+    except np.linalg.LinAlgError:
+        raise FitError(f"{what}: singular Jacobian; no standard error") from None
+    var = np.diag(cov)
+    if not np.all(np.isfinite(var)) or np.any(var < 0):
+        raise FitError(f"{what}: standard errors not finite")
+    return dict(zip(names, np.sqrt(var)))
+
+
+def slope_error(s, c, d, D0, K, shape, pct, ps, what="delay") -> float:
+    """One standard error (ps/fF) of the step-delay slope K of a delay fit (fit_delay's
+    D0, K and shape), from the fit's residuals in units of the bound."""
+    s, c, d = points(s, c, d, what)
+    names = ("D0", "K") + mle.DELAY.params
+    scale = allowance(d, pct, ps)
+
+    def resid(v):
+        return (mle.physical_delay(v[0], v[1], dict(zip(mle.DELAY.params, v[2:])), s, c) - d) / scale
+
+    x = [D0, K] + [shape[n] for n in mle.DELAY.params]
+    return float(standard_errors(resid, x, names, what)["K"])
+
+
 def fit_transition(s, c, t, pct, ps, what="transition"):
     """(S0, S1, shape dict, worst normalised fit residual) for points (s ps, c fF, t ps).
 

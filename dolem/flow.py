@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import card as cards
 from . import fit, gates, kits, liberty, measure, mle, points
 from .cell import CellKit, CornerKit, cell_kit
 from .header import check_corner_temperature
@@ -153,14 +154,6 @@ def pin_capacitances(rows, pin_widths: dict, vdd: float, where) -> dict:
     return out
 
 
-def check_load_top(cell: str, cin_fF: dict, load_top_fF: float) -> None:
-    """The index reaches CIN_TIMES times the largest measured input capacitance."""
-    largest = max(cin_fF.values())
-    if points.CIN_TIMES * largest > load_top_fF * (1 + 1e-9):
-        raise FlowError(f"{cell}: index tops at {load_top_fF:.4g} fF, short of {points.CIN_TIMES:g} times "
-                        f"its measured input capacitance {largest:.4g} fF; raise CIN_ESTIMATE_FF_PER_UM")
-
-
 def fit_corner(kit: CornerKit, cells: list[str]) -> dict:
     """Fit, gate and write every cell of the corner; returns the corner summary."""
     lib, corner = kit.lib, kit.corner
@@ -188,11 +181,11 @@ def fit_corner(kit: CornerKit, cells: list[str]) -> dict:
     for c in cells:
         say(f"fit {lib.name} {kit.variant} {corner.name} {c}")
         cell = records[c]
-        card = model_card(cell, fits[c], tau, alpha, p_inv, caps, plans[c])
+        card = cards.model_card(cell, fits[c], tau, alpha, p_inv, caps, plans[c])
         path = card_path(kit, c)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(card, indent=1))
-        card = read_card(path)  # the gates and the Liberty read the card as written
+        card = cards.read_card(path)  # the gates and the Liberty read the card as written
         tables = corner_tables(card)
         result = gates.judge_cell(card, tables, rows[c], corner.vdd, pct, ps)
         misses = [p for p in cap_gate["pins"] if p["cell"] == c and not p["pass"]]
@@ -237,98 +230,17 @@ def fit_cell_arcs(rows, cell: str, pct: float, ps: float) -> list:
             raise FlowError(f"{cell}: arc {key} has no fit points")
         s = [r.slew_ps for r in chosen]
         c = [r.load_fF for r in chosen]
-        D0, K, ramp, delay_worst = fit.fit_delay(s, c, [r.delay_ps for r in chosen], pct, ps, f"{cell} {key} delay")
+        d = [r.delay_ps for r in chosen]
+        D0, K, ramp, delay_worst = fit.fit_delay(s, c, d, pct, ps, f"{cell} {key} delay")
+        K_se = fit.slope_error(s, c, d, D0, K, ramp, pct, ps, f"{cell} {key} delay")
         S0, S1, slew, transition_worst = fit.fit_transition(s, c, [r.transition_ps for r in chosen], pct, ps,
                                                              f"{cell} {key} transition")
         first = chosen[0]
         out.append(dict(key=key, pin=first.pin, out=first.out, out_edge=first.out_edge, in_edge=first.in_edge,
-                        state=first.state, D0=D0, K=K, r=ramp, S0=S0, S1=S1, s_r=slew, fit_points=len(chosen),
-                        fit_worst_delay=delay_worst, fit_worst_transition=transition_worst))
+                        state=first.state, D0=D0, K=K, K_se=K_se, r=ramp, S0=S0, S1=S1, s_r=slew,
+                        fit_points=len(chosen), fit_worst_delay=delay_worst,
+                        fit_worst_transition=transition_worst))
     return out
-
-
-def arc_figures(fitted: dict, w_pin: float, w_ref: float, w_drain: float, tau: float, alpha: float,
-                p_inv: float) -> dict:
-    """g, C_in, M_f, p, q, s_1 and s_0 of one arc, edge and state from its physical fit and widths."""
-    g = w_pin / w_ref
-    cin = alpha * w_pin
-    effort = cin * fitted["K"] / (g * tau)
-    p = p_inv * w_drain / w_ref
-    return dict(g=g, C_in_fF=cin, M_f=effort, p=p, q=fitted["D0"] / (tau * effort) - p,
-                s_1=fitted["S1"] * cin / (g * tau), s_0=fitted["S0"] / tau)
-
-
-def model_card(cell: CellKit, fitted: list, tau: float, alpha: float, p_inv: float, caps: dict,
-               plan: dict) -> dict:
-    """The model card: MLE figures per arc, edge and state, from the physical fits and widths."""
-    kit = cell.kit
-    arcs = []
-    for a in fitted:
-        if a["key"] not in cell.reference_widths:
-            raise FlowError(f"{cell.short}: measured arc {a['key']} is not an arc of the cell")
-        w_pin, w_ref = cell.pin_widths[a["pin"]], cell.reference_widths[a["key"]]
-        arcs.append(dict(
-            key=a["key"], pin=a["pin"], out=a["out"], out_edge=a["out_edge"], in_edge=a["in_edge"],
-            state=a["state"], sense=cell.logic.sense(cell.out, a["pin"]),
-            W_pin_um=w_pin, W_ref_um=w_ref, W_drain_um=cell.drain_width,
-            **arc_figures(a, w_pin, w_ref, cell.drain_width, tau, alpha, p_inv),
-            r=a["r"], s_r=a["s_r"], fit_points=a["fit_points"], fit_worst_delay=a["fit_worst_delay"],
-            fit_worst_transition=a["fit_worst_transition"],
-        ))
-    check_load_top(cell.short, {a["pin"]: a["C_in_fF"] for a in arcs}, plan["load_top_fF"])
-    card = dict(library=kit.lib.name, variant=kit.variant, corner=kit.corner.name, cell=cell.short,
-                cell_name=cell.name, out=cell.out, function=cell.logic.function(cell.out),
-                inputs=list(cell.logic.inputs), area_um2=cell.area_um2, tau_ps=tau, alpha_fF_per_um=alpha,
-                p_inv=p_inv, gamma=kit.gamma, index=plan["index"], load_top_fF=plan["load_top_fF"],
-                deck=plan["deck"], deck_temp=plan["deck_temp"],
-                pin_capacitance_fF={p: caps[(cell.short, p)][1] for p in cell.logic.inputs},
-                forms=dict(delay=mle.DELAY.name, slew=mle.SLEW.name, chosen_by=mle.FORMS_CHOSEN_BY),
-                arcs=arcs)
-    card["max_transition_ps"] = kit.header.max_transition_ps()
-    card["max_capacitance_fF"] = mle.max_capacitance(card, card["max_transition_ps"])
-    return card
-
-
-CARD_FIELDS = ("library", "variant", "corner", "cell", "cell_name", "out", "function", "inputs", "area_um2",
-               "tau_ps", "alpha_fF_per_um", "index", "load_top_fF", "max_transition_ps", "max_capacitance_fF",
-               "arcs")
-ARC_FIELDS = ("key", "pin", "out", "out_edge", "in_edge", "state", "sense", "C_in_fF", "g", "M_f", "p", "q",
-              "r", "s_1", "s_0", "s_r")
-
-
-def read_card(path: Path) -> dict:
-    """A model card, every field the evaluation reads present and every number finite."""
-    try:
-        card = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise FlowError(f"{path}: no model card") from None
-    except json.JSONDecodeError as e:
-        raise FlowError(f"{path}: not a model card: {e}") from None
-    if not isinstance(card, dict):
-        raise FlowError(f"{path}: not a model card")
-    missing = [f for f in CARD_FIELDS if f not in card]
-    if missing or not card["arcs"]:
-        raise FlowError(f"{path}: model card lacks {', '.join(missing) or 'arcs'}")
-    for a in card["arcs"]:
-        lack = [f for f in ARC_FIELDS if f not in a]
-        if lack:
-            raise FlowError(f"{path}: arc {a.get('key', '?')} lacks {', '.join(lack)}")
-        numbers = [a[f] for f in ("C_in_fF", "g", "M_f", "p", "q", "s_1", "s_0")]
-        numbers += list(a["r"].values()) + list(a["s_r"].values())
-        if set(a["r"]) != set(mle.DELAY.params) or set(a["s_r"]) != set(mle.SLEW.params):
-            raise FlowError(f"{path}: arc {a['key']}: shape parameters are not the forms' "
-                            f"({sorted(a['r'])}, {sorted(a['s_r'])})")
-        if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in numbers):
-            raise FlowError(f"{path}: arc {a['key']}: a figure is not a finite number")
-        if a["C_in_fF"] <= 0 or a["g"] <= 0 or a["M_f"] <= 0:
-            raise FlowError(f"{path}: arc {a['key']}: C_in, g and M_f must be positive")
-    for key in ("tau_ps", "max_transition_ps", "max_capacitance_fF"):
-        if not (isinstance(card[key], (int, float)) and card[key] > 0):
-            raise FlowError(f"{path}: {key} must be a positive number")
-    if card["max_capacitance_fF"] > card["load_top_fF"] * (1 + 1e-12):
-        raise FlowError(f"{path}: max_capacitance_fF {card['max_capacitance_fF']} is past the index's "
-                        f"{card['load_top_fF']} fF")
-    return card
 
 
 def corner_tables(card: dict) -> dict:

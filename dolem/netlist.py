@@ -157,59 +157,72 @@ def inverter_gamma(sub: Subckt) -> float:
     return wp / wn
 
 
-def conducting_width(sub: Subckt, out: str, edge: str, pin: str, state: dict) -> float:
+def node_values(sub: Subckt, inputs: dict) -> dict:
+    """0/1 of every inner gate node (a gate node that is no port) with the ports in `inputs`
+    (pin -> 0/1) set: switch-level, stage by stage. A node is 0 when its on n devices reach
+    the ground, 1 when its on p devices reach the supply; reaching both, or neither once
+    nothing more resolves, fails."""
+    supply, ground, _ = rails(sub)
+    for pin, value in inputs.items():
+        if value not in (0, 1):
+            raise NetlistError(f"{sub.name}: state {pin}={value!r} is not 0 or 1")
+    known = {**inputs, supply: 1, ground: 0}
+    inner = sorted({dev.g for dev in sub.devices} - set(sub.ports))
+    left = list(inner)
+    while left:
+        still = []
+        for node in left:
+            on = [dev for dev in sub.devices if dev.g in known and known[dev.g] == (1 if dev.kind == "n" else 0)]
+            low = _conductance([d for d in on if d.kind == "n"], node, ground) > 0
+            high = _conductance([d for d in on if d.kind == "p"], node, supply) > 0
+            if low and high:
+                raise NetlistError(f"{sub.name}: inner node {node} is driven both ways with {inputs}")
+            if low or high:
+                known[node] = 1 if high else 0
+            else:
+                still.append(node)
+        if len(still) == len(left):
+            raise NetlistError(f"{sub.name}: inner node(s) {', '.join(still)} not driven with {inputs}")
+        left = still
+    return {node: known[node] for node in inner}
+
+
+def conducting_width(sub: Subckt, out: str, edge: str, pin: str, state: dict, in_edge: str | None = None) -> float:
     """W_eq (um) of the network that pulls `out` for the output edge.
 
     fall: the n devices between out and ground, rise: the p devices between
-    out and supply. Devices gated by `pin` are on (the pin at its final
-    value); a side input in `state` (pin -> 0/1) turns an n device on at 1 and
-    a p device on at 0. Each on device is a conductance W; W_eq is the
-    conductance between out and the rail, by node elimination on the
-    network's Laplacian (series and parallel widths follow from it).
+    out and supply, in the state the arc ends in: `pin` at its final value
+    (1 after a rising input; `in_edge` None is an inverting arc, the input
+    edge opposite to the output's), the side inputs at `state` (pin -> 0/1)
+    and every inner gate node at its value there (node_values). An n device
+    is on at 1, a p device at 0. Where an inner node switches (an arc through
+    an inner stage), the output stage's devices that it gates are those that
+    conduct. Each on device is a conductance W; W_eq is the conductance
+    between out and the rail, by node elimination on the network's Laplacian
+    (series and parallel widths follow from it).
     """
     if edge not in ("rise", "fall"):
         raise NetlistError(f"edge {edge!r}: not rise or fall")
+    if in_edge is None:
+        in_edge = "fall" if edge == "rise" else "rise"
+    if in_edge not in ("rise", "fall"):
+        raise NetlistError(f"input edge {in_edge!r}: not rise or fall")
     if pin in state:
         raise NetlistError(f"{sub.name}: state {state} sets the switching pin {pin}")
+    if not any(dev.g == pin for dev in sub.devices):
+        raise NetlistError(f"{sub.source}: {sub.name}: no device is gated by {pin}")
+    for dev in sub.devices:
+        if dev.g in sub.ports and dev.g != pin and dev.g not in state and dev.g not in rails(sub)[:2]:
+            raise NetlistError(f"{sub.name}: {dev.name} is gated by {dev.g}, not in state {state}")
     supply, ground, _ = rails(sub)
     kind, rail = ("n", ground) if edge == "fall" else ("p", supply)
-    ties = {supply: 1, ground: 0}
-    stop = {supply, ground}
-    # devices of this kind whose channel reaches out without crossing a rail
-    reach, todo, network = {out}, [out], set()
-    same = [dev for dev in sub.devices if dev.kind == kind]
-    while todo:
-        node = todo.pop()
-        for i, dev in enumerate(same):
-            if node in (dev.d, dev.s):
-                network.add(i)
-                for other in (dev.d, dev.s):
-                    if other not in reach and other not in stop:
-                        reach.add(other)
-                        todo.append(other)
-    on = []
-    for i in sorted(network):
-        dev = same[i]
-        if dev.g == pin:
-            on.append(dev)
-            continue
-        if dev.g in state:
-            value = state[dev.g]
-        elif dev.g in ties:
-            value = ties[dev.g]
-        elif dev.g in sub.ports:
-            raise NetlistError(f"{sub.name}: {dev.name} is gated by {dev.g}, not in state {state}")
-        else:
-            raise NetlistError(f"{sub.name}: {dev.name} is gated by internal node {dev.g}: "
-                               "inner stage")
-        if value not in (0, 1):
-            raise NetlistError(f"{sub.name}: state {dev.g}={value!r} is not 0 or 1")
-        if value == (1 if kind == "n" else 0):
-            on.append(dev)
+    final = {**state, pin: 1 if in_edge == "rise" else 0}
+    values = {**final, **node_values(sub, final), supply: 1, ground: 0}
+    on = [dev for dev in sub.devices if dev.kind == kind and values[dev.g] == (1 if kind == "n" else 0)]
     width = _conductance(on, out, rail)
     if width == 0:
         raise NetlistError(f"{sub.name}: no conducting {kind} path from {out} to {rail} "
-                           f"with {pin} switching and {state}")
+                           f"with {pin} {in_edge} and {state}")
     return width
 
 
@@ -244,13 +257,16 @@ def _conductance(devices, a: str, b: str) -> float:
     return float(lap[ia] @ v)
 
 
-def reference_width(sub: Subckt, out: str, edge: str, pin: str, state: dict, gamma: float) -> float:
+def reference_width(sub: Subckt, out: str, edge: str, pin: str, state: dict, gamma: float,
+                    in_edge: str | None = None) -> float:
     """W_ref (um): the total input width of an inverter of ratio gamma whose pull network
     for the edge is as wide as the arc's; fall: W_eq,n (1 + gamma), rise: W_eq,p (1 + 1/gamma)."""
-    width = conducting_width(sub, out, edge, pin, state)
+    width = conducting_width(sub, out, edge, pin, state, in_edge)
     return width * (1 + gamma) if edge == "fall" else width * (1 + 1 / gamma)
 
 
-def logical_effort(sub: Subckt, out: str, edge: str, pin: str, state: dict, gamma: float) -> float:
-    """g = W_pin / W_ref."""
-    return pin_width(sub, pin) / reference_width(sub, out, edge, pin, state, gamma)
+def logical_effort(sub: Subckt, out: str, edge: str, pin: str, state: dict, gamma: float,
+                   in_edge: str | None = None) -> float:
+    """g = W_pin / W_ref. Through an inner stage this is the output stage's effort referred to
+    the pin, g_out W_pin / W_out,in with g_out = W_out,in / W_ref."""
+    return pin_width(sub, pin) / reference_width(sub, out, edge, pin, state, gamma, in_edge)

@@ -6,7 +6,10 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import flow, mle
+from .card import read_card
 from .cell import CornerKit, corner_kit
 
 # the stated point for r and theta: the index slew nearest 100 ps, and h = 4
@@ -25,7 +28,7 @@ def _f(x, digits=3):
 def render(kit: CornerKit, cells: list[str]) -> str:
     lib, corner, variant = kit.lib, kit.corner, kit.variant
     summary = json.loads(flow.summary_path(kit).read_text())
-    cards = {c: flow.read_card(flow.card_path(kit, c)) for c in cells}
+    cards = {c: read_card(flow.card_path(kit, c)) for c in cells}
     out = [
         f"# {lib.name} {variant} {corner.name}",
         "",
@@ -77,7 +80,8 @@ def render(kit: CornerKit, cells: list[str]) -> str:
                    f"{_f(p['C_model_fF'])} | {p['error_fF']:+.3f} |")
     out += ["", "## MLE figures per arc, output edge and side state", "",
             f"r, q(h) and theta at t_in = the index slew nearest {R_POINT_SLEW_PS:g} ps and h = {R_POINT_H:g}; "
-            "q is the zero-load q, q(h) adds the step line's bend; units of tau. Held-out: worst "
+            "q is the zero-load q, q(h) adds the step line's bend; units of tau. M_f is given with two "
+            "standard errors of its fitted slope (tau and alpha taken as exact). Held-out: worst "
             "error over the allowance at the five held-out points.", "",
             "| cell | arc | g | M_f | p | q | t_in (ps) | q(h) | r | theta | s_1 | s_0 | fit pts | held-out |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -89,9 +93,11 @@ def render(kit: CornerKit, cells: list[str]) -> str:
             load = R_POINT_H * a["C_in_fF"]
             r = float(mle.r_term(a, card["tau_ps"], slew, load))
             qh = float(mle.q_term(a, card["tau_ps"], load))
-            out.append(f"| {c} | {a['key']} | {_f(a['g'])} | {_f(a['M_f'])} | {_f(a['p'])} | {_f(a['q'])} | "
+            out.append(f"| {c} | {a['key']} | {_f(a['g'])} | {_f(a['M_f'])} ± {_f(a['M_f_tol'])} | {_f(a['p'])} | "
+                       f"{_f(a['q'])} | "
                        f"{slew:.1f} | {_f(qh)} | {_f(r)} | {_f(r + qh + a['p'])} | {_f(a['s_1'])} | "
                        f"{_f(a['s_0'])} | {a['fit_points']} | {held[a['key']]['worst_ratio']:.2f} |")
+    out += states_section(cards)
     out += ["", "## Measurement checks", ""]
     for c in cells:
         r = summary["cells"][c]
@@ -101,6 +107,48 @@ def render(kit: CornerKit, cells: list[str]) -> str:
                    f"({step['arc']}); index interpolation worst {dense['pct']:.2f} % / {dense['ps']:.2f} ps "
                    f"({dense['table']} of {dense['pin']}); unsettled runs: {len(r['unsettled'])}")
     return "\n".join(out) + "\n"
+
+
+def setting_states(card: dict) -> list[dict]:
+    """Per pin and table with more than one side state: the state whose model sets the
+    table (the pointwise maximum) at each corner of the index, and how many index points
+    each state sets."""
+    tau = card["tau_ps"]
+    slews, loads = card["index"]["slews_ps"], card["index"]["loads_fF"]
+    s, c = np.meshgrid(slews, loads, indexing="ij")
+    out = []
+    for pin in card["inputs"]:
+        for edge in ("rise", "fall"):
+            arcs = [a for a in card["arcs"] if a["pin"] == pin and a["out_edge"] == edge]
+            if len(arcs) < 2:
+                continue
+            for kind, evaluate in ((f"cell_{edge}", mle.delay), (f"{edge}_transition", mle.transition)):
+                values = np.array([evaluate(a, tau, s, c) for a in arcs])
+                top = np.argmax(values, axis=0)
+                corners = {f"({slews[i]:g} ps, {loads[j]:g} fF)": arcs[top[i, j]]["key"]
+                           for i in (0, -1) for j in (0, -1)}
+                counts = {a["key"]: int(np.sum(top == k)) for k, a in enumerate(arcs)}
+                out.append(dict(pin=pin, table=kind, sense=arcs[0]["sense"], corners=corners, counts=counts))
+    return out
+
+
+def states_section(cards: dict) -> list[str]:
+    out = ["", "## Side states", "",
+           "Where an arc has more than one side state, its table is the pointwise maximum of the "
+           "states' models. The tables below are those where the state that sets the table changes "
+           "across the index. Each row names the setting state at the four index corners (slew, load) "
+           "and counts the index points each state sets. In every other table of a multi-state arc, "
+           "one state sets every index point.", "",
+           "| cell | pin | sense | table | state at each corner | index points per state |",
+           "|---|---|---|---|---|---|"]
+    for c, card in cards.items():
+        for row in setting_states(card):
+            if sum(1 for n in row["counts"].values() if n) < 2:
+                continue
+            corners = "; ".join(f"{k} {v}" for k, v in row["corners"].items())
+            counts = "; ".join(f"{k} {v}" for k, v in row["counts"].items())
+            out.append(f"| {c} | {row['pin']} | {row['sense']} | {row['table']} | {corners} | {counts} |")
+    return out
 
 
 # committed against built

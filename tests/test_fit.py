@@ -69,3 +69,45 @@ def test_nan_in_measured_values_fails():
         fit.fit_delay(S, C, y, 5.0, 2.0, "inv_1 A-Y-fall delay")
     with pytest.raises(FitError, match="inv_1 A-Y-fall transition"):
         fit.fit_transition(S, C, y, 5.0, 2.0, "inv_1 A-Y-fall transition")
+
+
+def test_standard_error_of_a_line_by_hand():
+    # y = a + b x on 6 points: se(b) = sqrt(s2 / Sxx), s2 = SSR / (n - 2)
+    x = np.array([1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+    y = np.array([2.1, 3.9, 6.2, 7.8, 10.1, 12.2])
+    b, a = np.polyfit(x, y, 1)
+    ssr = float(np.sum((a + b * x - y) ** 2))
+    hand = np.sqrt(ssr / 4 / np.sum((x - x.mean()) ** 2))  # 0.0636
+    got = fit.standard_errors(lambda v: v[0] + v[1] * x - y, [a, b], ("a", "b"), "line")
+    assert got["b"] == pytest.approx(hand, rel=1e-4)
+
+
+def test_standard_error_needs_a_degree_of_freedom():
+    x = np.array([1.0, 2.0])
+    with pytest.raises(FitError, match="no degree of freedom"):
+        fit.standard_errors(lambda v: v[0] + v[1] * x - x, [0.0, 1.0], ("a", "b"), "line")
+
+
+def test_slope_error_against_lmfit():
+    """The slope's standard error of a noisy delay fit against lmfit's own, at the same fit."""
+    import lmfit
+
+    shape = dict(zip(mle.DELAY.params, (0.45, 0.3, 1.2, 0.6, 0.3, 1.5)))
+    noise = np.random.default_rng(1).normal(0.0, 0.01, S.size)
+    d = mle.physical_delay(10.0, 3.0, shape, S, C) * (1 + noise)
+    D0, K, got, _ = fit.fit_delay(S, C, d, 5.0, 2.0)
+    se = fit.slope_error(S, C, d, D0, K, got, 5.0, 2.0)
+    names = ("D0", "K") + mle.DELAY.params
+    params = lmfit.Parameters()
+    for name, value in zip(names, [D0, K] + [got[n] for n in mle.DELAY.params]):
+        params.add(name, value=value)
+    scale = fit.allowance(d, 5.0, 2.0)
+
+    def resid(p):
+        v = [p[n].value for n in names]
+        return (mle.physical_delay(v[0], v[1], dict(zip(mle.DELAY.params, v[2:])), S, C) - d) / scale
+
+    res = lmfit.minimize(resid, params, method="leastsq")
+    assert res.params["K"].value == pytest.approx(K, rel=1e-4)
+    assert se == pytest.approx(res.params["K"].stderr, rel=0.05)
+    assert 0 < se < 0.05 * K

@@ -6,13 +6,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from dolem import card as cards
 from dolem import flow, measure, mle, spice
 
 CARD = Path(__file__).parent / "fixtures" / "card_inv_1.json"
 
 
 def test_card_reads():
-    card = flow.read_card(CARD)
+    card = cards.read_card(CARD)
     assert card["cell"] == "inv_1" and len(card["arcs"]) == 2
 
 
@@ -26,8 +27,8 @@ def test_card_missing_empty_garbled(tmp_path, text, says):
     p = tmp_path / "card.json"
     if text is not None:
         p.write_text(text)
-    with pytest.raises(flow.FlowError, match=says):
-        flow.read_card(p)
+    with pytest.raises(cards.CardError, match=says):
+        cards.read_card(p)
 
 
 @pytest.mark.parametrize("change, says", [
@@ -37,6 +38,8 @@ def test_card_missing_empty_garbled(tmp_path, text, says):
     (lambda c: c["arcs"][0].__setitem__("g", float("nan")), "not a finite number"),
     (lambda c: c["arcs"][0].__setitem__("g", "2"), "not a finite number"),
     (lambda c: c["arcs"][0].__setitem__("M_f", -0.5), "must be positive"),
+    (lambda c: c["arcs"][0].__setitem__("M_f_tol", -0.01), "M_f_tol not negative"),
+    (lambda c: c["arcs"][0].pop("M_f_tol"), "lacks M_f_tol"),
     (lambda c: c.__setitem__("tau_ps", 0), "tau_ps must be"),
 ])
 def test_card_garbled_fields(tmp_path, change, says):
@@ -44,8 +47,8 @@ def test_card_garbled_fields(tmp_path, change, says):
     change(card)
     p = tmp_path / "card.json"
     p.write_text(json.dumps(card))
-    with pytest.raises(flow.FlowError, match=says):
-        flow.read_card(p)
+    with pytest.raises(cards.CardError, match=says):
+        cards.read_card(p)
 
 
 def arcs(k_fall, k_rise):
@@ -69,7 +72,7 @@ def test_reference_figures_need_both_edges():
 
 
 def test_tables_are_the_pointwise_maximum_where_states_cross():
-    card = flow.read_card(CARD)
+    card = cards.read_card(CARD)
     fall = next(a for a in card["arcs"] if a["out_edge"] == "fall")
     slow_at_small = copy.deepcopy(fall)  # a second state: slower at small loads, faster at large
     slow_at_small["key"] = "A-Y-fall-other"
@@ -101,7 +104,7 @@ def test_judge_cell_names_the_worst_arc_in_either_order():
     from dolem import gates
 
     rows = measure.read_csv(Path(__file__).parent / "fixtures" / "handcalc_inv_1_measure.csv")
-    card = flow.read_card(CARD)
+    card = cards.read_card(CARD)
     first = gates.judge_cell(card, flow.corner_tables(card), rows, 1.8, 5.0, 2.0)
     card["arcs"].reverse()
     second = gates.judge_cell(card, flow.corner_tables(card), rows, 1.8, 5.0, 2.0)
@@ -140,14 +143,16 @@ def test_pin_capacitance_refuses():
 def test_load_top_holds_the_largest_pin(cin):
     """60 times the largest pin: 300 fF passes at a top of 300 fF, 5.0 fF one step past it fails,
     whichever pin is the larger."""
-    flow.check_load_top("x", {k: min(v, 4.99) for k, v in cin.items()}, 300.0)
-    with pytest.raises(flow.FlowError, match="short of 60 times its measured input capacitance 5.01 fF"):
-        flow.check_load_top("x", {k: v + 0.01 for k, v in cin.items()}, 300.0)
+    cards.check_load_top("x", {k: min(v, 4.99) for k, v in cin.items()}, 300.0)
+    with pytest.raises(cards.CardError, match="short of 60 times its measured input capacitance 5.01 fF"):
+        cards.check_load_top("x", {k: v + 0.01 for k, v in cin.items()}, 300.0)
 
 
 def test_arc_figures_are_the_formulas():
-    """g = W_pin/W_ref, C_in = alpha W_pin, M_f = C_in K/(g tau), p = p_inv W_drain/W_ref,
-    q = D0/(tau M_f) - p, s_1 = S1 C_in/(g tau), s_0 = S0/tau, on round numbers."""
-    got = flow.arc_figures(dict(K=2.0, D0=30.0, S1=4.0, S0=20.0), w_pin=3.0, w_ref=1.5, w_drain=6.0,
-                           tau=10.0, alpha=1.0, p_inv=0.5)
-    assert got == pytest.approx(dict(g=2.0, C_in_fF=3.0, M_f=0.3, p=2.0, q=8.0, s_1=0.6, s_0=2.0))
+    """g = W_pin/W_ref, C_in = alpha W_pin, M_f = C_in K/(g tau) with a tolerance of two
+    standard errors of K (2 x 3 x 0.1 / 20), p = p_inv W_drain/W_ref, q = D0/(tau M_f) - p,
+    s_1 = S1 C_in/(g tau), s_0 = S0/tau, on round numbers."""
+    got = cards.arc_figures(dict(K=2.0, K_se=0.1, D0=30.0, S1=4.0, S0=20.0), w_pin=3.0, w_ref=1.5,
+                            w_drain=6.0, tau=10.0, alpha=1.0, p_inv=0.5)
+    assert got == pytest.approx(dict(g=2.0, C_in_fF=3.0, M_f=0.3, M_f_tol=0.03, p=2.0, q=8.0, s_1=0.6,
+                                     s_0=2.0))

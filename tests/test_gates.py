@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from dolem import card as cards
 from dolem import gates, mle
 from dolem.gates import GateError
 from dolem.measure import Result
@@ -65,7 +66,7 @@ def test_half_step():
 
 def arc(key, D0, a, S0, S1):
     """tau = g = M_f = C_in = 1: delay = D0 + c + a*s, transition = S0 + S1*c (ps, fF)."""
-    return dict(key=key, pin="A", out_edge="rise", g=1.0, M_f=1.0, C_in_fF=1.0, p=D0 / 2, q=D0 / 2,
+    return dict(key=key, pin="A", out_edge="rise", sense="non_unate", g=1.0, M_f=1.0, C_in_fF=1.0, p=D0 / 2, q=D0 / 2,
                 r=dict(a0=a, b=0.0, ln_k=0.0, m=0.5, ln_cp=0.0, d1=0.0), s_1=S1, s_0=S0,
                 s_r=dict(ln_x0=0.0, m=0.0, m2=0.0, ln_cx=0.0))
 
@@ -148,7 +149,7 @@ FIXTURES = Path(__file__).parent / "fixtures"
 def fixture_cell():
     from dolem import flow, measure
 
-    card = flow.read_card(FIXTURES / "card_inv_1.json")
+    card = cards.read_card(FIXTURES / "card_inv_1.json")
     rows = measure.read_csv(FIXTURES / "handcalc_inv_1_measure.csv")
     return card, flow.corner_tables(card), rows
 
@@ -173,3 +174,16 @@ def test_miss_text_names_each_figure():
     misses = [dict(pin="A", error_fF=-0.612)]
     assert gates.miss_text(result, misses) == ("held-out A-Y-fall-none 1.23 of the bound; "
                                                "input capacitance A -0.612 fF")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_state_maximum_where_the_states_cross(order):
+    """Delays cross at s = 50 ps (B0 10 + c, B1 5 + c + 0.1 s), transitions at c = 10 fF
+    (B0 20 + c, B1 10 + 2 c): the maximum follows B0 before the crossing and B1 after, in
+    either order of the arcs."""
+    card = dict(CARD, arcs=[CARD["arcs"][i] for i in order])
+    f = mle.state_maximum(card)
+    delay, transition = f[("A", "cell_rise")], f[("A", "rise_transition")]
+    assert delay(np.array([40.0, 50.0, 60.0]), 1.0) == pytest.approx([11.0, 11.0, 12.0])
+    assert transition(10.0, np.array([5.0, 10.0, 20.0])) == pytest.approx([25.0, 30.0, 50.0])
+    assert sorted(f) == [("A", "cell_rise"), ("A", "rise_transition")]

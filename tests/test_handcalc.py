@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from dolem import card as cards
 from dolem import fit, flow, gates, kits, measure, mle, netlist
 
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -97,7 +98,7 @@ def a21oi_2_b1():
     cell = cell_kit(corner_kit("sky130_fd_sc_hd", "plain", "tt_025C_1v80"), "a21oi_2")
     out = {}
     for fitted in flow.fit_cell_arcs(rows, "a21oi_2", 5.0, 2.0):
-        out[fitted["out_edge"]] = flow.arc_figures(
+        out[fitted["out_edge"]] = cards.arc_figures(
             fitted, cell.pin_widths["B1"], cell.reference_widths[fitted["key"]], cell.drain_width,
             card["tau_ps"], card["alpha_fF_per_um"], card["p_inv"])
     return out, card, rows
@@ -135,3 +136,38 @@ def test_a21oi_2_b1_g_p_m_f_q_by_hand():
         # the fitted step line bends at small loads, the hand chord does not: p + q within 10 %
         assert figures["p"] + figures["q"] == pytest.approx(intercept / (tau * effort), rel=0.10)
         assert figures["q"] == pytest.approx(intercept / (tau * effort) - p, abs=0.25)
+
+
+# g of every a21oi_2 arc, edge and state by hand (gamma = 1.00/0.65; W_pin = 3.3 um on each pin).
+# A1 (A2 = 1, B1 = 0): fall through A1 and A2's n pairs in series, W_eq,n 0.65, W_ref 1.65; rise
+# through A1's p pair then B1's, W_eq,p 1.0, W_ref 1.65: g = 2 on both edges, and A2 the same.
+# B1 falls through its own n pair (W_eq,n 1.3, W_ref 3.3, g = 1); rises through B1's p pair in series
+# with A1's and A2's: both on, W_eq,p 4/3, W_ref 2.2, g = 1.5; one of them on, W_eq,p 1.0, g = 2.
+A21OI_2_G = {
+    "A1-Y-fall-A21B10": 2.0, "A1-Y-rise-A21B10": 2.0, "A2-Y-fall-A11B10": 2.0, "A2-Y-rise-A11B10": 2.0,
+    "B1-Y-fall-A10A20": 1.0, "B1-Y-rise-A10A20": 1.5, "B1-Y-fall-A10A21": 1.0, "B1-Y-rise-A10A21": 2.0,
+    "B1-Y-fall-A11A20": 1.0, "B1-Y-rise-A11A20": 2.0,
+}
+
+
+def test_a21oi_2_card_g_by_hand():
+    """The model card as cards.model_card writes it (what the Liberty, the gates and every later
+    consumer read) holds the hand g of each arc, edge and state. The card is built from the
+    fixture's B1 fits, relabelled for every arc: g comes from the widths alone."""
+    from dataclasses import asdict
+
+    from dolem.cell import cell_kit, corner_kit
+
+    cell = cell_kit(corner_kit("sky130_fd_sc_hd", "plain", "tt_025C_1v80"), "a21oi_2")
+    rows = measure.read_csv(FIXTURES / "handcalc_a21oi_2_B1_measure.csv")
+    by_edge = {f["out_edge"]: f for f in flow.fit_cell_arcs(rows, "a21oi_2", 5.0, 2.0)}
+    fitted = [dict(by_edge[arc.out_edge], key=arc.key, pin=arc.pin, in_edge=arc.in_edge,
+                   state=measure.state_text(arc.state)) for arc in cell.arcs]
+    inv = json.loads((FIXTURES / "card_inv_1.json").read_text())
+    caps = {("a21oi_2", pin): (3.3, inv["alpha_fF_per_um"] * 3.3) for pin in ("A1", "A2", "B1")}
+    plan = dict(index=asdict(cell.index), load_top_fF=cell.load_top_fF, deck="cell.sp", deck_temp=25.0)
+    card = cards.model_card(cell, fitted, inv["tau_ps"], inv["alpha_fF_per_um"], inv["p_inv"], caps, plan)
+    got = {a["key"]: a["g"] for a in card["arcs"]}
+    assert sorted(got) == sorted(A21OI_2_G)
+    for key, hand in A21OI_2_G.items():
+        assert got[key] == pytest.approx(hand, rel=1e-9), f"a21oi_2 {key}: g {got[key]:.3f} in the card, {hand} by hand"

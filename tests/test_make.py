@@ -12,7 +12,8 @@ MODELS = "build/models/sky130_fd_sc_hd/plain/tt_025C_1v80"
 CORNER_JSON = f"{MODELS}/corner.json"
 MERGED = "build/liberty/dolem_sky130_fd_sc_hd_plain__tt_025C_1v80.lib"
 REPORT = "build/reports/sky130_fd_sc_hd/plain/tt_025C_1v80.md"
-CELLS = ("inv_1", "nand3_1", "a21oi_2", "inv_8")
+CELLS = tuple(next(line for line in (ROOT / "Makefile").read_text().splitlines()
+                   if line.startswith("CELLS := ")).split(":=")[1].split())
 # stands in for Python: writes the files named in STUB_WRITES, with STUB_TEXT
 STUB = """#!/bin/sh
 for f in $STUB_WRITES; do mkdir -p "$(dirname "$f")"; printf '%s' "$STUB_TEXT" > "$f"; done
@@ -79,7 +80,7 @@ def test_fit_missing_one_card_fails(project):
     root, _ = project
     cards = " ".join(f"{root}/{MODELS}/{c}.json" for c in CELLS[:-1])
     run = make(root, CORNER_JSON, writes=f"{root}/{CORNER_JSON} {cards}")
-    assert run.returncode != 0 and f"{MODELS}/inv_8.json was not written" in run.stdout
+    assert run.returncode != 0 and f"{MODELS}/{CELLS[-1]}.json was not written" in run.stdout
 
 
 @pytest.mark.parametrize("target, before", [(MERGED, [CORNER_JSON]), (REPORT, [CORNER_JSON, MERGED])])

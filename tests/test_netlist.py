@@ -5,7 +5,7 @@ import pytest
 
 from dolem import kits
 from dolem.netlist import (NetlistError, conducting_width, drain_width, inverter_gamma,
-                           logical_effort, pin_width, rails, read_subckt, spice_number)
+                           logical_effort, node_values, pin_width, rails, read_subckt, spice_number)
 
 CASES = Path(__file__).parent / "cases"
 SKY = kits.library("sky130_fd_sc_hd")
@@ -116,11 +116,70 @@ def test_no_conducting_path_fails():
         conducting_width(sky("a21oi_2"), "Y", "rise", "A1", {"A2": 1, "B1": 1})
 
 
-def test_inner_stage_fails():
-    with pytest.raises(NetlistError, match="inner stage"):
-        conducting_width(sky("buf_1"), "X", "fall", "A", {})
-    with pytest.raises(NetlistError, match="inner stage"):
-        conducting_width(sg("buf_8"), "X", "rise", "A", {})
+def test_inner_stage_buffer():
+    # sky130 buf_1: inner inverter on A, output inverter on X (n 0.52 um, p 0.79 um). A falling
+    # leaves the inner node high, so X falls through the output n device; A rising, X rises
+    # through the p device. The inverting default (A rising for X falling) finds no path.
+    sub = sky("buf_1")
+    assert conducting_width(sub, "X", "fall", "A", {}, "fall") == pytest.approx(0.52)
+    assert conducting_width(sub, "X", "rise", "A", {}, "rise") == pytest.approx(0.79)
+    with pytest.raises(NetlistError, match="no conducting n path"):
+        conducting_width(sub, "X", "fall", "A", {})
+    with pytest.raises(NetlistError, match="input edge"):
+        conducting_width(sub, "X", "fall", "A", {}, "down")
+
+
+def test_xnor2_1_g_by_hand():
+    # sky130 xnor2_1: inner NAND(A, B) on node a_47_47#; A gates 0.65 + 1.00 in it and
+    # 0.65 + 1.00 in the output stage, so W_pin = 3.3 um.
+    # B = 0, A rising (Y falls, direct): n X9 (inner node stays 1) in series with X8 (A):
+    #   W_eq = 0.325, W_ref = 0.325 (1 + 1/0.65) = 0.825, g = 4.
+    # B = 1, A rising (Y rises through the inner stage): p X2 (inner node falls to 0), W_eq = 1.0,
+    #   W_ref = 1.0 (1 + 0.65) = 1.65, g = 2 (the output stage's g_out = 1.65 / 1.65 = 1 times
+    #   W_pin / W_out,in = 3.3 / 1.65).
+    # B = 1, A falling (Y falls through the inner stage): X9 in series with X4 (B), g = 4.
+    # B = 0, A falling (Y rises, direct): p X0 (A) in series with X1 (B), W_eq = 0.5, g = 4.
+    sub = sky("xnor2_1")
+    assert pin_width(sub, "A") == pytest.approx(3.3)
+    assert conducting_width(sub, "Y", "fall", "A", {"B": 0}, "rise") == pytest.approx(0.325)
+    assert logical_effort(sub, "Y", "fall", "A", {"B": 0}, GAMMA, "rise") == pytest.approx(4.0)
+    assert conducting_width(sub, "Y", "rise", "A", {"B": 1}, "rise") == pytest.approx(1.0)
+    assert logical_effort(sub, "Y", "rise", "A", {"B": 1}, GAMMA, "rise") == pytest.approx(2.0)
+    assert logical_effort(sub, "Y", "fall", "A", {"B": 1}, GAMMA, "fall") == pytest.approx(4.0)
+    assert logical_effort(sub, "Y", "rise", "A", {"B": 0}, GAMMA, "fall") == pytest.approx(4.0)
+
+
+def test_mux2i_1_s_both_states_by_hand():
+    # sky130 mux2i_1: inner inverter S -> a_283_205#. S gates 3.3 um (inner 1.65, output 1.65).
+    # A0 = 0, A1 = 1, S falling: Y rises direct through p X1 (S) and X2 (A0): W_eq 0.5, g = 4.
+    # A0 = 1, A1 = 0, S rising: Y rises through the inner inverter, p X4 (inner node) and X7 (A1):
+    #   W_eq 0.5, g = 4. Falling Y: n pairs of 0.65 in series, W_eq 0.325, g = 4, either way.
+    sub = sky("mux2i_1")
+    for edge, in_edge, state, weq in (("rise", "fall", {"A0": 0, "A1": 1}, 0.5),
+                                      ("rise", "rise", {"A0": 1, "A1": 0}, 0.5),
+                                      ("fall", "rise", {"A0": 0, "A1": 1}, 0.325),
+                                      ("fall", "fall", {"A0": 1, "A1": 0}, 0.325)):
+        assert conducting_width(sub, "Y", edge, "S", state, in_edge) == pytest.approx(weq)
+        assert logical_effort(sub, "Y", edge, "S", state, GAMMA, in_edge) == pytest.approx(4.0)
+    # the state that holds Y: no path
+    with pytest.raises(NetlistError, match="no conducting p path"):
+        conducting_width(sub, "Y", "rise", "S", {"A0": 1, "A1": 1}, "rise")
+
+
+def test_inner_node_values():
+    sub = sky("xnor2_1")
+    assert node_values(sub, {"A": 1, "B": 1}) == {"a_47_47#": 0}
+    assert node_values(sub, {"A": 0, "B": 1}) == {"a_47_47#": 1}
+    with pytest.raises(NetlistError, match="not driven"):
+        node_values(sub, {"A": 1})
+    with pytest.raises(NetlistError, match="not driven"):
+        conducting_width(read_subckt(CASES / "netlist_cont.spice", "floating"), "Y", "fall", "A", {})
+    fight = read_subckt(CASES / "netlist_cont.spice", "fight")
+    with pytest.raises(NetlistError, match="both ways"):
+        node_values(fight, {"A": 1})
+    assert node_values(fight, {"A": 0}) == {"n1": 1}
+    with pytest.raises(NetlistError, match="not 0 or 1"):
+        node_values(sub, {"A": 1, "B": 2})
 
 
 def test_bad_state_fails():

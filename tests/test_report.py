@@ -54,3 +54,19 @@ def test_missing_or_empty_fails(tmp_path):
     (tmp_path / "empty.md").write_text("")
     with pytest.raises(ReportError, match="empty.md: empty report"):
         compare(tmp_path / "empty.md", tmp_path / "built.md")
+
+
+def test_setting_states_where_they_cross():
+    """The crossing card of the gate tests: B0 sets the delay below 50 ps and the transition
+    below 10 fF, B1 the rest; on a 2 x 2 index each state takes its corners."""
+    from dolem.report import setting_states
+    from test_gates import CARD
+
+    for arcs in (CARD["arcs"], CARD["arcs"][::-1]):
+        card = dict(CARD, inputs=["A"], index=dict(slews_ps=[10.0, 200.0], loads_fF=[1.0, 100.0]), arcs=arcs)
+        rows = {r["table"]: r for r in setting_states(card)}
+        delay, transition = rows["cell_rise"], rows["rise_transition"]
+        assert delay["corners"] == {"(10 ps, 1 fF)": "A-Y-rise-B0", "(10 ps, 100 fF)": "A-Y-rise-B0",
+                                    "(200 ps, 1 fF)": "A-Y-rise-B1", "(200 ps, 100 fF)": "A-Y-rise-B1"}
+        assert transition["counts"] == {"A-Y-rise-B0": 2, "A-Y-rise-B1": 2}
+        assert transition["corners"]["(10 ps, 100 fF)"] == "A-Y-rise-B1"

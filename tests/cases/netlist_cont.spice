@@ -17,5 +17,18 @@ XP1 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
 .subckt noground A Y VDD
 XP1 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
 .ends
+* Inner node n1 gated but driven by nothing: no inner stage output.
+.subckt floating A Y VDD VSS
+XN1 Y n1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP1 Y n1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN2 n2 A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends
+* Inner node n1 pulled down by A and up by a device gated low by VSS: a fight at A = 1.
+.subckt fight A Y VDD VSS
+XN0 n1 A VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP0 n1 VSS VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN1 Y n1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP1 Y n1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends
 .subckt noends A Y VDD VSS
 XP1 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u

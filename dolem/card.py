@@ -1,0 +1,111 @@
+"""Model cards: the MLE figures of a cell's arcs."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from . import mle, points
+from .cell import CellKit
+
+
+class CardError(Exception):
+    """A model card that is missing, garbled or inconsistent with its cell."""
+
+
+def check_load_top(cell: str, cin_fF: dict, load_top_fF: float) -> None:
+    """The index reaches CIN_TIMES times the largest measured input capacitance."""
+    largest = max(cin_fF.values())
+    if points.CIN_TIMES * largest > load_top_fF * (1 + 1e-9):
+        raise CardError(f"{cell}: index tops at {load_top_fF:.4g} fF, short of {points.CIN_TIMES:g} times "
+                        f"its measured input capacitance {largest:.4g} fF; raise CIN_ESTIMATE_FF_PER_UM")
+
+
+MF_SIGMAS = 2.0  # M_f tolerance in standard errors of the slope
+
+
+def arc_figures(fitted: dict, w_pin: float, w_ref: float, w_drain: float, tau: float, alpha: float,
+                p_inv: float) -> dict:
+    """g, C_in, M_f (with its tolerance), p, q, s_1 and s_0 of one arc, edge and state from its
+    physical fit and widths. The tolerance of M_f is two standard errors of the fitted slope K,
+    tau and alpha taken as exact."""
+    g = w_pin / w_ref
+    cin = alpha * w_pin
+    effort = cin * fitted["K"] / (g * tau)
+    p = p_inv * w_drain / w_ref
+    return dict(g=g, C_in_fF=cin, M_f=effort, M_f_tol=MF_SIGMAS * cin * fitted["K_se"] / (g * tau), p=p,
+                q=fitted["D0"] / (tau * effort) - p, s_1=fitted["S1"] * cin / (g * tau), s_0=fitted["S0"] / tau)
+
+
+def model_card(cell: CellKit, fitted: list, tau: float, alpha: float, p_inv: float, caps: dict,
+               plan: dict) -> dict:
+    """The model card: MLE figures per arc, edge and state, from the physical fits and widths."""
+    kit = cell.kit
+    arcs = []
+    for a in fitted:
+        if a["key"] not in cell.reference_widths:
+            raise CardError(f"{cell.short}: measured arc {a['key']} is not an arc of the cell")
+        w_pin, w_ref = cell.pin_widths[a["pin"]], cell.reference_widths[a["key"]]
+        arcs.append(dict(
+            key=a["key"], pin=a["pin"], out=a["out"], out_edge=a["out_edge"], in_edge=a["in_edge"],
+            state=a["state"], sense=cell.logic.sense(cell.out, a["pin"]),
+            W_pin_um=w_pin, W_ref_um=w_ref, W_drain_um=cell.drain_width,
+            **arc_figures(a, w_pin, w_ref, cell.drain_width, tau, alpha, p_inv),
+            r=a["r"], s_r=a["s_r"], fit_points=a["fit_points"], fit_worst_delay=a["fit_worst_delay"],
+            fit_worst_transition=a["fit_worst_transition"],
+        ))
+    check_load_top(cell.short, {a["pin"]: a["C_in_fF"] for a in arcs}, plan["load_top_fF"])
+    card = dict(library=kit.lib.name, variant=kit.variant, corner=kit.corner.name, cell=cell.short,
+                cell_name=cell.name, out=cell.out, function=cell.logic.function(cell.out),
+                inputs=list(cell.logic.inputs), area_um2=cell.area_um2, tau_ps=tau, alpha_fF_per_um=alpha,
+                p_inv=p_inv, gamma=kit.gamma, index=plan["index"], load_top_fF=plan["load_top_fF"],
+                deck=plan["deck"], deck_temp=plan["deck_temp"],
+                pin_capacitance_fF={p: caps[(cell.short, p)][1] for p in cell.logic.inputs},
+                forms=dict(delay=mle.DELAY.name, slew=mle.SLEW.name, chosen_by=mle.FORMS_CHOSEN_BY),
+                arcs=arcs)
+    card["max_transition_ps"] = kit.header.max_transition_ps()
+    card["max_capacitance_fF"] = mle.max_capacitance(card, card["max_transition_ps"])
+    return card
+
+
+CARD_FIELDS = ("library", "variant", "corner", "cell", "cell_name", "out", "function", "inputs", "area_um2",
+               "tau_ps", "alpha_fF_per_um", "index", "load_top_fF", "max_transition_ps", "max_capacitance_fF",
+               "arcs")
+ARC_FIELDS = ("key", "pin", "out", "out_edge", "in_edge", "state", "sense", "C_in_fF", "g", "M_f", "M_f_tol", "p",
+              "q", "r", "s_1", "s_0", "s_r")
+
+
+def read_card(path: Path) -> dict:
+    """A model card, every field the evaluation reads present and every number finite."""
+    try:
+        card = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise CardError(f"{path}: no model card") from None
+    except json.JSONDecodeError as e:
+        raise CardError(f"{path}: not a model card: {e}") from None
+    if not isinstance(card, dict):
+        raise CardError(f"{path}: not a model card")
+    missing = [f for f in CARD_FIELDS if f not in card]
+    if missing or not card["arcs"]:
+        raise CardError(f"{path}: model card lacks {', '.join(missing) or 'arcs'}")
+    for a in card["arcs"]:
+        lack = [f for f in ARC_FIELDS if f not in a]
+        if lack:
+            raise CardError(f"{path}: arc {a.get('key', '?')} lacks {', '.join(lack)}")
+        numbers = [a[f] for f in ("C_in_fF", "g", "M_f", "M_f_tol", "p", "q", "s_1", "s_0")]
+        numbers += list(a["r"].values()) + list(a["s_r"].values())
+        if set(a["r"]) != set(mle.DELAY.params) or set(a["s_r"]) != set(mle.SLEW.params):
+            raise CardError(f"{path}: arc {a['key']}: shape parameters are not the forms' "
+                            f"({sorted(a['r'])}, {sorted(a['s_r'])})")
+        if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in numbers):
+            raise CardError(f"{path}: arc {a['key']}: a figure is not a finite number")
+        if a["C_in_fF"] <= 0 or a["g"] <= 0 or a["M_f"] <= 0 or a["M_f_tol"] < 0:
+            raise CardError(f"{path}: arc {a['key']}: C_in, g and M_f must be positive and M_f_tol not negative")
+    for key in ("tau_ps", "max_transition_ps", "max_capacitance_fF"):
+        if not (isinstance(card[key], (int, float)) and card[key] > 0):
+            raise CardError(f"{path}: {key} must be a positive number")
+    if card["max_capacitance_fF"] > card["load_top_fF"] * (1 + 1e-12):
+        raise CardError(f"{path}: max_capacitance_fF {card['max_capacitance_fF']} is past the index's "
+                        f"{card['load_top_fF']} fF")
+    return card

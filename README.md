@@ -8,8 +8,9 @@ OpenSTA. The method is that of "Logical Path Delay Distribution And Transistor S
 applies it.
 
 This release characterises sky130_fd_sc_hd `inv_1` (the reference inverter), `nand3_1`,
-`a21oi_2` and `inv_8` on the kit's plain netlists at tt_025C_1v80. Everything else that is
-planned stands in `signoff/pending`, one row each with its reason.
+`a21oi_2`, `inv_8`, `o211ai_1`, `mux2i_1` and `xnor2_1` on the kit's plain netlists at
+tt_025C_1v80. `xnor2_1` misses the input-capacitance gate and is left out of the library.
+Everything else that is planned stands in `signoff/pending`, one row each with its reason.
 
 ## Two commands
 
