@@ -35,7 +35,7 @@ SOURCES := $(wildcard dolem/*.py) $(wildcard decks/*.j2) spec/acceptance.toml
 fresh = rm -f $(1)
 written = for f in $(1); do test -s "$$f" || { echo "make: $$f was not written"; exit 1; }; done
 
-.PHONY: all check test gates signoff rebuilt pending-check samples reports clean forms
+.PHONY: all check test gates signoff rebuilt pending-check samples reports clean forms bench
 all: $(MERGED) $(REPORT)
 
 $(VENV)/done: pyproject.toml
@@ -119,3 +119,11 @@ $(STUDY)/%/sweep.csv: $(VENV)/done $(SIM_SOURCES) dolem/study.py
 
 forms: $(STUDY_SWEEPS)
 	$(PY) -m dolem.study report
+
+# The bench: transients, ngspice CPU and model load of the corner's cells, .ci/run on a clean clone of
+# HEAD under taskset -c 0,1 and on all cores, and the projection to the release. Not part of `make
+# check`; run it unpinned on an otherwise idle machine, after committing what it should measure.
+bench: $(foreach c,$(CELLS),$(RUNS)/$(c)/measure.csv)
+	mkdir -p reports
+	$(PY) -m dolem.bench run $(LIB) $(VARIANT) $(CORNER) $(CELLS) > reports/bench.md.tmp
+	mv reports/bench.md.tmp reports/bench.md

@@ -450,8 +450,10 @@ and the merge takes only the files that exist. The cell must then be listed in
 carry the measured miss exactly as ``make gates`` prints it (for example
 ``held-out B1-Y-fall-A11A20 1.23 of the bound``).
 ``make check`` fails if a missed cell has no row, a passing cell still has one,
-or the sign-off configuration's cell list differs from the passing cells. A
-pending row may not name an accuracy gate.
+or the sign-off configuration's cell list differs from the corner's cells. The
+configuration lists a missed cell too, so that sign-off finds it absent from the
+library and fails its ``present`` item, which the row then holds open. A pending
+row may not name an accuracy gate.
 
 Planted faults
 ~~~~~~~~~~~~~~

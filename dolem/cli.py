@@ -12,27 +12,20 @@ from .cell import corner_kit
 PENDING = kits.ROOT / "signoff" / "pending"
 
 
-def gates_report(kit, cells, pending_path=PENDING) -> list[str]:
+def cell_problems(lib, config: str, corner: str, cells: list[str], results: dict, in_library: set, rows: dict,
+                  listed: set) -> list[str]:
     """Every cell of the corner either passed every gate and is in the merged library, or
-    missed and stands in the pending list by name with its measured error; a line per cell."""
-    lib, corner = kit.lib, kit.corner
-    summary = json.loads(flow.summary_path(kit).read_text())
-    merged = liberty.read_library(flow.merged_path(kit))
-    in_library = {liberty.text(g.args[0]) for g in merged.groups if g.group_name == "cell"}
-    rows = dict(pending.read(pending_path))
+    missed, is out of it and stands in the pending list by name with its measured error; the
+    sign-off configuration lists every cell of the corner, so that sign-off judges the missing
+    ones missing."""
     problems = []
     for cell in cells:
-        result = summary["cells"].get(cell)
+        result = results.get(cell)
         if result is None:
             problems.append(f"{cell}: not fitted")
             continue
         name = lib.cell(cell)
-        key = pending.cell_key(kit.config, name, corner.name)
-        worst = result["worst_heldout"]
-        flow.say(f"gates: {cell}: {'pass' if result['passed'] else 'MISS ' + result['miss']}; worst held-out "
-                 f"{worst['arc']} {worst['worst_ratio']:.2f} of the bound (delay {worst['delay_pct']:.2f} %, "
-                 f"{worst['delay_ps']:.2f} ps; transition {worst['transition_pct']:.2f} %, "
-                 f"{worst['transition_ps']:.2f} ps)")
+        key = pending.cell_key(config, name, corner)
         if result["passed"]:
             if name not in in_library:
                 problems.append(f"{cell}: passed but is not in the merged library")
@@ -41,18 +34,36 @@ def gates_report(kit, cells, pending_path=PENDING) -> list[str]:
         else:
             if name in in_library:
                 problems.append(f"{cell}: missed a gate but is in the merged library")
-            problems += pending.check_cell_row(rows, kit.config, name, corner.name, result["miss"])
+            problems += pending.check_cell_row(rows, config, name, corner, result["miss"])
+    wanted = {lib.cell(c) for c in cells}
+    if listed != wanted:
+        problems.append(f"signoff/{config}.toml [library] cells {sorted(listed)} are not the corner's cells "
+                        f"{sorted(wanted)}")
+    return problems
+
+
+def gates_report(kit, cells, pending_path=PENDING) -> list[str]:
+    """cell_problems on the built corner, with a line per cell."""
+    summary = json.loads(flow.summary_path(kit).read_text())
+    merged = liberty.read_library(flow.merged_path(kit))
+    in_library = {liberty.text(g.args[0]) for g in merged.groups if g.group_name == "cell"}
     config = tomllib.loads((kits.ROOT / "signoff" / f"{kit.config}.toml").read_text())
     listed = set(config.get("library", {}).get("cells", []))
-    passed = {lib.cell(c) for c in cells if summary["cells"].get(c, {}).get("passed")}
-    if listed != passed:
-        problems.append(f"signoff/{kit.config}.toml [library] cells {sorted(listed)} are not the cells that "
-                        f"passed {sorted(passed)}")
+    for cell in cells:
+        result = summary["cells"].get(cell)
+        if result is None:
+            continue
+        worst = result["worst_heldout"]
+        flow.say(f"gates: {cell}: {'pass' if result['passed'] else 'MISS ' + result['miss']}; worst held-out "
+                 f"{worst['arc']} {worst['worst_ratio']:.2f} of the bound (delay {worst['delay_pct']:.2f} %, "
+                 f"{worst['delay_ps']:.2f} ps; transition {worst['transition_pct']:.2f} %, "
+                 f"{worst['transition_ps']:.2f} ps)")
     cap = summary["capacitance"]
     flow.say(f"gates: input capacitance: alpha {summary['alpha_fF_per_um']:.4f} fF/um, worst pin "
              f"{cap['worst']['cell']} {cap['worst']['pin']} {cap['worst']['error_fF']:+.3f} fF "
              f"(bound {cap['bound_fF']} fF)")
-    return problems
+    return cell_problems(kit.lib, kit.config, kit.corner.name, cells, summary["cells"], in_library,
+                         dict(pending.read(pending_path)), listed)
 
 
 def main(argv=None) -> int:

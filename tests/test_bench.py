@@ -1,0 +1,173 @@
+"""Simulation cost benchmark: counts, CPU and projection."""
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from dolem import bench
+from dolem.bench import BenchError, Counts, count_run, cpu_seconds, model_load_deck
+
+CASES = Path(__file__).parent / "cases"
+
+RC_DECK = """* RC step
+V1 in 0 pwl(0 0 1n 1)
+R1 in out 1k
+C1 out 0 1p
+.control
+tran 1p 20n
+meas tran t50 when v(out)=0.5 rise=1
+echo "DOLEM done"
+.endc
+.end
+"""
+
+
+def run_copy(tmp_path):
+    folder = tmp_path / "inv_1"
+    shutil.copytree(CASES / "bench_run", folder)
+    return folder
+
+
+def test_release_count():
+    # 33 x 4 x 2 + 19 x 3
+    assert bench.release_targets() == 264 + 57 == 321
+
+
+def test_projection_by_hand():
+    deck, load, states = [20.0, 60.0], [8.0, 8.0], [2, 6]
+
+    # mean 40 s per cell-corner, 321 of them: 12840 s, 107.0 min on 2 cores
+    cpu = bench.by_cell_corner(deck, 321)
+    assert cpu == pytest.approx(12840.0)
+    assert bench.wall_min(cpu, 2) == pytest.approx(107.0)
+
+    # (80 - 16) / 8 = 8 s per arc-edge-state; 321 x 8 + 1640 x 8 = 15688 s, 130.73 min on 2 cores
+    cpu = bench.by_arc_edge_state(deck, load, states, 321, 1640)
+    assert cpu == pytest.approx(15688.0)
+    assert bench.wall_min(cpu, 2) == pytest.approx(130.733, abs=1e-3)
+
+
+def test_projection_needs_transient_time():
+    with pytest.raises(BenchError, match="model loads"):
+        bench.transient_s_per_state([8.0], [8.0], [2])
+
+
+def test_counts_of_a_run_folder():
+    assert count_run(CASES / "bench_run", "inv_1") == Counts(
+        cell="inv_1", arc_edge_states=2, fit=(3, 3), heldout=(2, 2), halfstep=4, caps=2, transients=16)
+    assert count_run(CASES / "bench_run", "inv_1").per_state == 8.0
+
+
+def test_uneven_fit_points(tmp_path):
+    folder = run_copy(tmp_path)
+    lines = (folder / "measure.csv").read_text().splitlines(keepends=True)
+    (folder / "measure.csv").write_text("".join(lines[:1] + lines[2:]))
+    (folder / "plan.json").write_text(json.dumps({"cell": "inv_1", "transients": 15}))
+    assert count_run(folder, "inv_1").fit == (2, 3)
+
+
+def test_missing_inputs(tmp_path):
+    with pytest.raises(BenchError, match="no run folder"):
+        count_run(tmp_path / "nothing", "inv_1")
+    folder = run_copy(tmp_path)
+    (folder / "caps.csv").unlink()
+    with pytest.raises(BenchError, match="caps.csv: no measurements"):
+        count_run(folder, "inv_1")
+    (folder / "plan.json").unlink()
+    with pytest.raises(BenchError, match="plan.json: no plan"):
+        count_run(folder, "inv_1")
+
+
+def test_garbled_inputs(tmp_path):
+    folder = run_copy(tmp_path)
+    with pytest.raises(BenchError, match="not the plan of nand3_1"):
+        count_run(folder, "nand3_1")
+
+    # a cut row
+    text = (folder / "measure.csv").read_text()
+    (folder / "measure.csv").write_text(text.replace(",4.49,4.6e-09,0.153,100.03", ",4.49"))
+    with pytest.raises(BenchError, match="measure.csv: line 2"):
+        count_run(folder, "inv_1")
+
+    # a plan that is not JSON, and one whose count the files miss
+    (folder / "measure.csv").write_text(text)
+    (folder / "plan.json").write_text('{"cell": "inv_1", "transients": ')
+    with pytest.raises(BenchError, match="not a plan"):
+        count_run(folder, "inv_1")
+    (folder / "plan.json").write_text(json.dumps({"cell": "inv_1", "transients": 17}))
+    with pytest.raises(BenchError, match="plan.json has 17 transients, measure.csv and caps.csv hold 16"):
+        count_run(folder, "inv_1")
+    (folder / "plan.json").write_text(json.dumps({"cell": "inv_1", "transients": "16"}))
+    with pytest.raises(BenchError, match="not a positive count"):
+        count_run(folder, "inv_1")
+
+
+def test_stray_role(tmp_path):
+    folder = run_copy(tmp_path)
+    text = (folder / "measure.csv").read_text()
+    (folder / "measure.csv").write_text(text.replace(",heldout,415.068,49.379,420.6", ",sweep,415.068,49.379,420.6"))
+    with pytest.raises(BenchError, match="role sweep does not belong"):
+        count_run(folder, "inv_1")
+
+
+def test_cpu_of_a_small_deck(tmp_path):
+    (tmp_path / "rc.sp").write_text(RC_DECK)
+    cpu, text = cpu_seconds(tmp_path / "rc.sp")
+    assert cpu > 0
+    assert "t50" in text and (tmp_path / "rc.out").read_text() == text
+
+
+def test_deck_ngspice_rejects(tmp_path):
+    (tmp_path / "bad.sp").write_text(RC_DECK.replace("R1 in out 1k", "Q9 in out"))
+    with pytest.raises(BenchError, match="ngspice exited 1"):
+        cpu_seconds(tmp_path / "bad.sp")
+
+
+def test_deck_without_done(tmp_path):
+    (tmp_path / "quiet.sp").write_text(RC_DECK.replace('echo "DOLEM done"\n', ""))
+    with pytest.raises(BenchError, match="no 'DOLEM done' line"):
+        cpu_seconds(tmp_path / "quiet.sp")
+
+
+def test_model_load_deck(tmp_path):
+    model = tmp_path / "models.spice"
+    model.write_text("* models\n")
+    deck = RC_DECK.replace("* RC step\n", f'* RC step\n.include "{model}"\n.temp 25\n.option noinit\n')
+    text = model_load_deck(deck, tmp_path / "rc.sp")
+    assert text.splitlines() == [
+        "* RC step", f'.include "{model}"', ".temp 25", ".option noinit", "V1 in 0 pwl(0 0 1n 1)",
+        "R1 in out 1k", "C1 out 0 1p", ".control", "set num_threads=1", "op", 'echo "DOLEM done"', "quit",
+        ".endc", ".end"]
+
+    # it runs
+    (tmp_path / "load.sp").write_text(text)
+    assert cpu_seconds(tmp_path / "load.sp")[0] > 0
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda d: d.replace(".control\n", ""), "no .control line"),
+    (lambda d: d.replace(".temp 25\n", ""), "no .temp line"),
+    (lambda d: d.replace('.include "MODEL"\n', ""), "no .lib or .include line"),
+    (lambda d: d.replace('"MODEL"', '"models.spice"'), "does not name an absolute path"),
+])
+def test_model_load_deck_fails(tmp_path, change, says):
+    model = tmp_path / "models.spice"
+    model.write_text("* models\n")
+    deck = RC_DECK.replace("* RC step\n", '* RC step\n.include "MODEL"\n.temp 25\n')
+    with pytest.raises(BenchError, match=says):
+        model_load_deck(change(deck).replace("MODEL", str(model)), tmp_path / "rc.sp")
+
+
+def test_report_says_whether_it_fits():
+    counts = [count_run(CASES / "bench_run", "inv_1")]
+    ci = [bench.CiRun("2 cores", "0123abc", ("inv_1",), "-c 0,1", "-j2", 2, 20.0, 0, Path("two.log")),
+          bench.CiRun("all cores", "0123abc", ("inv_1",), "none", "unset", 8, 9.0, 2, Path("all.log"))]
+
+    # 321 x 8 s + 1640 x (20 - 8) / 2 s = 12408 s: 103.4 min on 2 cores
+    text = bench.render("run", "sky130_fd_sc_hd", "plain", "tt_025C_1v80", counts,
+                        [bench.Cpu("inv_1", 20.0, 8.0)], "ngspice-45", "0123abc", ci)
+    assert "at commit 0123abc" in text
+    assert "| all cores | none | unset | 8 | 9.0 | 2 | FAILED |" in text
+    assert ("take 103.4 min on 2 cores. That fits within 110 minutes on 2 cores and does not fit within the "
+            "CI limit of 60 minutes.") in text

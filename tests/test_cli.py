@@ -1,0 +1,52 @@
+"""The gates' cross-check of library, pending list and configuration."""
+import pytest
+
+from dolem import kits
+from dolem.cli import cell_problems
+
+LIB = kits.library("sky130_fd_sc_hd")
+CORNER = "tt_025C_1v80"
+KEY = "sky130hd:liberty:sky130_fd_sc_hd__xnor2_1/tt_025C_1v80/present"
+MISS = "input capacitance B +0.607 fF"
+
+
+def full(*cells):
+    return {LIB.cell(c) for c in cells}
+
+
+def problems(results, in_library, rows, listed=None):
+    cells = list(results)
+    return cell_problems(LIB, "sky130hd", CORNER, cells, results, in_library, rows,
+                         full(*cells) if listed is None else listed)
+
+
+GOOD = dict(inv_1=dict(passed=True, miss=""), xnor2_1=dict(passed=False, miss=MISS))
+
+
+def test_pass_in_library_and_miss_listed():
+    assert problems(GOOD, full("inv_1"), {KEY: f"left out: {MISS}"}) == []
+
+
+@pytest.mark.parametrize("in_library, rows, says", [
+    (set(), {KEY: MISS}, "inv_1: passed but is not in the merged library"),
+    (full("inv_1", "xnor2_1"), {KEY: MISS}, "xnor2_1: missed a gate but is in the merged library"),
+    (full("inv_1"), {}, "xnor2_1 missed a gate at tt_025C_1v80 and has no row"),
+    (full("inv_1"), {KEY: "left out"}, "the reason must give the measured error"),
+    (full("inv_1"), {KEY: MISS, "sky130hd:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present": "x"},
+     "the cell passed; remove the row"),
+])
+def test_each_disagreement_fails(in_library, rows, says):
+    found = problems(GOOD, in_library, rows)
+    assert len(found) == 1 and says in found[0]
+
+
+@pytest.mark.parametrize("listed", [full("inv_1"), full("inv_1", "xnor2_1", "inv_8"), set()])
+def test_configuration_lists_every_cell_of_the_corner(listed):
+    found = problems(GOOD, full("inv_1"), {KEY: MISS}, listed)
+    assert len(found) == 1 and "are not the corner's cells" in found[0]
+
+
+def test_cell_not_fitted_fails():
+    found = cell_problems(LIB, "sky130hd", CORNER, ["inv_1", "inv_8"], {"inv_1": GOOD["inv_1"]}, full("inv_1"),
+                          {}, full("inv_1", "inv_8"))
+    assert found == ["inv_8: not fitted"]

@@ -27,8 +27,9 @@ Other targets:
 | `make reports` | copies the built corner report to `reports/` (the committed copy) |
 | `make samples` | copies the built per-cell Liberty files to `liberty/` (the committed samples) |
 | `make forms` | reruns the form study (dense ngspice sweeps) and writes `reports/forms.md` |
+| `make bench` | measures transients, ngspice CPU, model load and `.ci/run` on 2 cores and on all, and writes `reports/bench.md` |
 
-Only `make reports`, `make samples` and `make forms` rewrite committed files. `make check`
+Only `make reports`, `make samples`, `make forms` and `make bench` rewrite committed files. `make check`
 holds the committed report to the build (`make rebuilt`), and signoff holds the samples.
 
 ## Tools the project needs
