@@ -66,8 +66,11 @@ key given.
    * - R7 one alpha against the largest drive strengths
      - medium
      - The 0.5 fF and 0.6 fF bounds hold at every pin, and the worst pin is named.
-     - ``tests/test_gates.py``, ``tests/test_handcalc.py``. tt run: worst pin a21oi_2 A2,
-       +0.135 fF. inv_16 is not built (``dolem:build:cells:sky130_fd_sc_hd:paths``).
+     - ``tests/test_gates.py``, ``tests/test_handcalc.py``. tt run: xnor2_1 B misses at
+       +0.607 fF (its series devices over an off device), so xnor2_1 is left out and listed
+       (``sky130hd:liberty:sky130_fd_sc_hd__xnor2_1/tt_025C_1v80/present``); the worst pin in
+       the library is inv_8 A, -0.214 fF. inv_16 is not built
+       (``dolem:build:cells:sky130_fd_sc_hd:paths``).
    * - R8 a cell dropped at one corner
      - medium
      - A cell that misses leaves that corner's library and stands in the pending list with its
@@ -84,7 +87,9 @@ key given.
      - A 40-point index, chosen by the density check. The held-out gate also reads the written
        table, interpolated.
      - ``tests/test_table.py`` (off the grid in both axes and in the last interval). tt run:
-       density worst 1.01 % and 0.32 ps (inv_8 ``cell_fall``, inside the 0.4 ps floor).
+       density worst in the library 1.01 % and 0.32 ps (inv_8 ``cell_fall``, inside the 0.4 ps
+       floor). xnor2_1's ``fall_transition`` of B misses at 1.14 % and 0.45 ps, at a kink where
+       two states cross, and stands on the list with the cell.
    * - R11 time step tied to the input ramp
      - medium
      - tmax is 1/60 of the expected output transition, the ramp's corners are breakpoints, and
@@ -92,7 +97,7 @@ key given.
        held-out point.
      - ``tests/test_measure.py`` (the ln 4 R C estimate by hand, step and stop) and
        ``tests/test_gates.py`` (an unsettled run fails a cell through ``judge_cell``). tt run:
-       half-step worst 0.23 of its bound. The RC-limit hand calculation is not built
+       half-step worst 0.24 of its bound. The RC-limit hand calculation is not built
        (``dolem:build:measure:rc-limit``).
    * - R12 CI past its budget on 2 cores
      - high

@@ -428,20 +428,29 @@ value. Tables are interpolated as OpenSTA reads them, bilinear inside the index
 and linear from the end interval outside it. The capacitance bound is 0.5 fF for
 sky130_fd_sc_hd and 0.6 fF for sg13g2_stdcell.
 
-========= ==================== ======== ========= ===============
-Cell      Worst held-out model Of bound Half-step Index density
-========= ==================== ======== ========= ===============
-inv_1     A-Y-fall-none        0.25     0.11      0.73 %, 0.23 ps
-nand3_1   C-Y-fall-A1B1        0.27     0.23      0.45 %, 0.17 ps
-a21oi_2   B1-Y-rise-A11A20     0.51     0.14      0.60 %, 0.25 ps
-inv_8     A-Y-fall-none        0.44     0.10      1.01 %, 0.32 ps
-========= ==================== ======== ========= ===============
+========= ==================== ======== ========= =============== ================
+Cell      Worst held-out model Of bound Half-step Index density   Verdict
+========= ==================== ======== ========= =============== ================
+inv_1     A-Y-fall-none        0.25     0.11      0.73 %, 0.23 ps in library
+nand3_1   C-Y-fall-A1B1        0.27     0.23      0.45 %, 0.17 ps in library
+a21oi_2   B1-Y-rise-A11A20     0.51     0.14      0.60 %, 0.25 ps in library
+inv_8     A-Y-fall-none        0.44     0.10      1.01 %, 0.32 ps in library
+o211ai_1  C1-Y-rise-A11A20B11  0.50     0.24      0.47 %, 0.18 ps in library
+mux2i_1   A0-Y-rise-A10S0      0.73     0.20      0.47 %, 0.53 ps in library
+xnor2_1   B-Y-fall-A1          0.76     0.23      1.14 %, 0.45 ps left out
+========= ==================== ======== ========= =============== ================
 
 The table gives the tt_025C_1v80 run of the committed report, with the half-step
 column as a share of its bound. inv_8's ``cell_fall`` passes the density check
-through the 0.4 ps floor. In the same run alpha was 1.2432 fF/um, the largest pin
-error +0.135 fF (a21oi_2 A2), tau 10.837 ps and p_inv 0.553, with no unsettled
-run.
+through the 0.4 ps floor. In the same run alpha was 1.2301 fF/um, tau 10.724 ps
+and p_inv 0.558, with no unsettled run. The largest pin error of a cell in the
+library was -0.214 fF (inv_8 A).
+
+xnor2_1 misses two checks. Its B pin measures 3.453 fF against 4.059 fF from
+``alpha * W`` (+0.607 fF), while A, with the same widths, measures 3.814 fF. In
+either side state one of B's series devices sits on an off device, whose channel
+then takes little charge. Its ``fall_transition`` of B also misses the density
+check (1.14 %, 0.45 ps), at a kink where its two states cross.
 
 A cell that misses is left out of the library. Its Liberty file is not written,
 and the merge takes only the files that exist. The cell must then be listed in
