@@ -102,6 +102,13 @@ def _least_squares(names, model, starts, y, pct, ps, what):
     return dict(zip(names, v)), float(np.max(np.abs((model(v) - y) / scale)))
 
 
+def _delay_model(s, c):
+    """The delay form as a function of (D0, K, shape parameters in mle.DELAY order)."""
+    def model(v):
+        return mle.physical_delay(v[0], v[1], dict(zip(mle.DELAY.params, v[2:])), s, c)
+    return model
+
+
 def fit_delay(s, c, d, pct, ps, what="delay"):
     """(D0, K, shape dict, worst normalised fit residual) for points (s ps, c fF, d ps).
 
@@ -115,11 +122,7 @@ def fit_delay(s, c, d, pct, ps, what="delay"):
     else:
         k0, d00 = np.ptp(d) / np.ptp(c), float(np.min(d))
     starts = [(d00, k0) + st for st in mle.DELAY.starts]
-
-    def model(v):
-        return mle.physical_delay(v[0], v[1], dict(zip(mle.DELAY.params, v[2:])), s, c)
-
-    vals, worst = _least_squares(names, model, starts, d, pct, ps, what)
+    vals, worst = _least_squares(names, _delay_model(s, c), starts, d, pct, ps, what)
     return vals["D0"], vals["K"], {k: vals[k] for k in mle.DELAY.params}, worst
 
 
@@ -148,12 +151,9 @@ def slope_error(s, c, d, D0, K, shape, pct, ps, what="delay") -> float:
     s, c, d = points(s, c, d, what)
     names = ("D0", "K") + mle.DELAY.params
     scale = allowance(d, pct, ps)
-
-    def resid(v):
-        return (mle.physical_delay(v[0], v[1], dict(zip(mle.DELAY.params, v[2:])), s, c) - d) / scale
-
+    model = _delay_model(s, c)
     x = [D0, K] + [shape[n] for n in mle.DELAY.params]
-    return float(standard_errors(resid, x, names, what)["K"])
+    return float(standard_errors(lambda v: (model(v) - d) / scale, x, names, what)["K"])
 
 
 def fit_transition(s, c, t, pct, ps, what="transition"):

@@ -211,10 +211,10 @@ def conducting_width(sub: Subckt, out: str, edge: str, pin: str, state: dict, in
         raise NetlistError(f"{sub.name}: state {state} sets the switching pin {pin}")
     if not any(dev.g == pin for dev in sub.devices):
         raise NetlistError(f"{sub.source}: {sub.name}: no device is gated by {pin}")
-    for dev in sub.devices:
-        if dev.g in sub.ports and dev.g != pin and dev.g not in state and dev.g not in rails(sub)[:2]:
-            raise NetlistError(f"{sub.name}: {dev.name} is gated by {dev.g}, not in state {state}")
     supply, ground, _ = rails(sub)
+    for dev in sub.devices:
+        if dev.g in sub.ports and dev.g not in (pin, supply, ground) and dev.g not in state:
+            raise NetlistError(f"{sub.name}: {dev.name} is gated by {dev.g}, not in state {state}")
     kind, rail = ("n", ground) if edge == "fall" else ("p", supply)
     final = {**state, pin: 1 if in_edge == "rise" else 0}
     values = {**final, **node_values(sub, final), supply: 1, ground: 0}

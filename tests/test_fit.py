@@ -111,3 +111,10 @@ def test_slope_error_against_lmfit():
     assert res.params["K"].value == pytest.approx(K, rel=1e-4)
     assert se == pytest.approx(res.params["K"].stderr, rel=0.05)
     assert 0 < se < 0.05 * K
+
+
+def test_standard_error_of_an_unidentified_fit_fails():
+    # a and b move the residual the same way: J^T J is singular
+    x = np.array([1.0, 2.0, 3.0])
+    with pytest.raises(FitError, match="singular Jacobian|not finite"):
+        fit.standard_errors(lambda v: v[0] + v[1] + 0 * x - x, [0.0, 1.0], ("a", "b"), "line")
