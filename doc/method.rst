@@ -483,9 +483,12 @@ Patch            Bug                                     Caught by
                                                           (``tests/test_handcalc.py``)
 ================ ======================================= ==================================
 
-The ``M_f`` fault bites because no fitted ``M_f`` is near 1. Falling outputs sit
-near 0.5 to 0.6 and rising ones near 1.4, each with a tolerance of well under
-5 %, so with ``M_f = 1`` the load slope of every arc is off by 40 % or more. The
+The ``M_f`` fault bites because no fitted ``M_f`` is near 1. In the tt_025C_1v80
+run of the committed report, falling outputs sit at 0.46 to 0.61 and rising ones at
+1.32 to 1.44. The widest tolerance is 0.068 (mux2i_1 S-Y-fall-A01A10, through the
+inner inverter), so every arc differs from 1 by more than its tolerance and by
+more than 5 %, and with ``M_f = 1`` the load slope of every arc is off by 30 % or
+more. The
 ``g`` fault leaves A1 and A2 unchanged (``g = 2`` on both edges) and moves B1's
 load term by a factor of 1.5 to 2.
 
