@@ -13,30 +13,36 @@ PY ?= $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-# what this release builds (the rest stands in signoff/pending)
+# what this release builds (the rest stands in signoff/pending); `make CORNERS=...` narrows it
 LIB := sky130_fd_sc_hd
 VARIANT := plain
-CORNER := tt_025C_1v80
+CORNERS := tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60 ss_125C_1v60
 CELLS := inv_1 nand3_1 a21oi_2 inv_8 o211ai_1 mux2i_1 xnor2_1
 CONFIG := signoff/sky130hd.toml
+# the Liberty samples are the typical corner's
+SAMPLE_CORNER := tt_025C_1v80
 
-RUNS := build/runs/$(LIB)/$(VARIANT)/$(CORNER)
-MODELS := build/models/$(LIB)/$(VARIANT)/$(CORNER)
-MERGED := build/liberty/dolem_$(LIB)_$(VARIANT)__$(CORNER).lib
-REPORT := build/reports/$(LIB)/$(VARIANT)/$(CORNER).md
-COMMITTED_REPORT := reports/$(LIB)/$(VARIANT)/$(CORNER).md
-SAMPLES := liberty/$(LIB)/$(VARIANT)/$(CORNER)
+RUNS := build/runs/$(LIB)/$(VARIANT)
+MODELS := build/models/$(LIB)/$(VARIANT)
+merged = build/liberty/dolem_$(LIB)_$(VARIANT)__$(1).lib
+MERGED := $(foreach k,$(CORNERS),$(call merged,$(k)))
+REPORT_DIR := build/reports/$(LIB)/$(VARIANT)
+REPORTS := $(foreach k,$(CORNERS),$(REPORT_DIR)/$(k).md)
+COMMITTED_DIR := reports/$(LIB)/$(VARIANT)
+SIGNOFF_OUT := build/signoff-$(notdir $(CONFIG:.toml=)).txt
+SAMPLES := liberty/$(LIB)/$(VARIANT)/$(SAMPLE_CORNER)
 # what a simulation depends on; the fit, gates and Liberty depend on all of dolem/
 SIM_SOURCES := $(addprefix dolem/,kits.py cell.py header.py netlist.py logic.py lef.py decks.py spice.py \
-	measure.py points.py table.py flow.py liberty.py) $(wildcard decks/*.j2) signoff/sky130hd.limits.toml
+	measure.py points.py table.py runs.py liberty.py) $(wildcard decks/*.j2) signoff/sky130hd.limits.toml
 SOURCES := $(wildcard dolem/*.py) $(wildcard decks/*.j2) spec/acceptance.toml
 
+comma := ,
 # Each step removes its outputs first and fails when it wrote none, so a stale file is never judged.
 fresh = rm -f $(1)
 written = for f in $(1); do test -s "$$f" || { echo "make: $$f was not written"; exit 1; }; done
 
-.PHONY: all check test gates signoff rebuilt pending-check samples reports clean forms bench
-all: $(MERGED) $(REPORT)
+.PHONY: all check test gates signoff rebuilt pending-check samples reports histograms clean forms bench
+all: $(REPORTS)
 
 $(VENV)/done: pyproject.toml
 	test -n "$(PYTHON311)" || { echo "make: python3.11 is not installed"; exit 1; }
@@ -44,63 +50,81 @@ $(VENV)/done: pyproject.toml
 	$(PY) -m pip install -q --disable-pip-version-check -e .
 	touch $@
 
-# one ngspice process per cell and corner, each cell its own run folder
+# one ngspice process per cell and corner, each its own run folder (the stem is CORNER/CELL)
 $(RUNS)/%/measure.csv: $(VENV)/done $(SIM_SOURCES)
 	@$(call fresh,$(RUNS)/$*/measure.csv $(RUNS)/$*/caps.csv $(RUNS)/$*/plan.json)
-	$(PY) -m dolem.cli simulate $(LIB) $(VARIANT) $(CORNER) $*
+	$(PY) -m dolem.cli simulate $(LIB) $(VARIANT) $(*D) $(*F)
 	@$(call written,$(RUNS)/$*/measure.csv $(RUNS)/$*/caps.csv $(RUNS)/$*/plan.json)
 
-# alpha, tau and p_inv need every cell of the corner; the fit itself takes seconds
-$(MODELS)/corner.json: $(foreach c,$(CELLS),$(RUNS)/$(c)/measure.csv) $(SOURCES)
-	@$(call fresh,$@ $(foreach c,$(CELLS),$(MODELS)/$(c).json build/lib/$(LIB)/$(VARIANT)/$(CORNER)/$(c).lib))
-	$(PY) -m dolem.cli fit $(LIB) $(VARIANT) $(CORNER) $(CELLS)
-	@$(call written,$@ $(foreach c,$(CELLS),$(MODELS)/$(c).json))
+# keep every built file: the pattern rules' chain would otherwise remove the corner summaries as
+# intermediate files
+.SECONDARY:
 
-$(MERGED): $(MODELS)/corner.json
+# alpha, tau and p_inv need every cell of the corner; the fit itself takes seconds
+.SECONDEXPANSION:
+$(MODELS)/%/corner.json: $$(foreach c,$$(CELLS),$(RUNS)/$$*/$$(c)/measure.csv) $(SOURCES)
+	@$(call fresh,$@ $(foreach c,$(CELLS),$(MODELS)/$*/$(c).json build/lib/$(LIB)/$(VARIANT)/$*/$(c).lib))
+	$(PY) -m dolem.cli fit $(LIB) $(VARIANT) $* $(CELLS)
+	@$(call written,$@ $(foreach c,$(CELLS),$(MODELS)/$*/$(c).json))
+
+$(call merged,%): $(MODELS)/%/corner.json
 	@$(call fresh,$@)
-	$(PY) -m dolem.cli merge $(LIB) $(VARIANT) $(CORNER) $(CELLS)
+	$(PY) -m dolem.cli merge $(LIB) $(VARIANT) $* $(CELLS)
 	@$(call written,$@)
 
-$(REPORT): $(MERGED) dolem/report.py
+# signoff judges every corner of the configuration in one run; the reports quote its kit medians
+$(SIGNOFF_OUT): $(MERGED)
+	@$(call fresh,$@ $@.tmp)
+	signoff run $(CONFIG) | tee $@.tmp
+	tail -n 1 $@.tmp | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+	mv $@.tmp $@
+
+$(REPORT_DIR)/%.md: $(call merged,%) $(SIGNOFF_OUT) dolem/report.py
 	@$(call fresh,$@)
 	mkdir -p $(dir $@)
-	$(PY) -m dolem.report render $(LIB) $(VARIANT) $(CORNER) $(CELLS) > $@.tmp
+	$(PY) -m dolem.report render $(LIB) $(VARIANT) $* $(CELLS) > $@.tmp
 	mv $@.tmp $@
 	@$(call written,$@)
 
-# the committed report and Liberty samples, rewritten by these targets only
-reports: $(REPORT)
-	mkdir -p $(dir $(COMMITTED_REPORT))
-	cp $(REPORT) $(COMMITTED_REPORT)
+signoff: $(SIGNOFF_OUT)
 
-samples: $(MERGED)
+# the committed reports and Liberty samples, rewritten by these targets only
+reports: $(REPORTS)
+	mkdir -p $(COMMITTED_DIR)
+	cp $(REPORTS) $(COMMITTED_DIR)/
+
+# error histograms per corner, against the kit's tables (signoff's comparison) and against ngspice at
+# the held-out points
+histograms: $(SIGNOFF_OUT)
+	mkdir -p $(COMMITTED_DIR)
+	for k in $(CORNERS); do $(PY) -m dolem.histogram plot $(LIB) $(VARIANT) $$k $(COMMITTED_DIR)/$$k.errors.png; done
+
+samples: $(call merged,$(SAMPLE_CORNER))
 	mkdir -p $(SAMPLES)
 	rm -f $(SAMPLES)/*.lib
-	cp build/lib/$(LIB)/$(VARIANT)/$(CORNER)/*.lib $(SAMPLES)/
+	cp build/lib/$(LIB)/$(VARIANT)/$(SAMPLE_CORNER)/*.lib $(SAMPLES)/
 
 test: $(VENV)/done
 	$(PY) -m pytest -q
 
-# the project's own gates: a cell that missed stands in signoff/pending with its error, a cell in
-# the library passed, and no pending row names an accuracy gate
+# the project's own gates at every corner: a cell that missed stands in signoff/pending with its
+# error, a cell in the library passed, and no pending row names an accuracy gate
 gates: $(MERGED)
-	$(PY) -m dolem.cli gates $(LIB) $(VARIANT) $(CORNER) $(CELLS)
+	failed=0; for k in $(CORNERS); do $(PY) -m dolem.cli gates $(LIB) $(VARIANT) $$k $(CELLS) || failed=1; done; \
+	exit $$failed
 
-# the committed report held to the build (signoff's [[rebuilt]] holds the Liberty samples)
-rebuilt: $(REPORT)
-	$(PY) -m dolem.report compare $(COMMITTED_REPORT) $(REPORT)
-
-signoff: $(MERGED)
-	@$(call fresh,build/signoff-$(notdir $(CONFIG:.toml=)).txt)
-	signoff run $(CONFIG) | tee build/signoff-$(notdir $(CONFIG:.toml=)).txt
-	tail -n 1 build/signoff-$(notdir $(CONFIG:.toml=)).txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+# the committed reports held to the build (signoff's [[rebuilt]] holds the Liberty samples)
+rebuilt: $(REPORTS)
+	failed=0; for k in $(CORNERS); do \
+	  $(PY) -m dolem.report compare $(COMMITTED_DIR)/$$k.md $(REPORT_DIR)/$$k.md || failed=1; done; \
+	exit $$failed
 
 pending-check: $(VENV)/done
 	echo "signoff/pending:"
 	cat signoff/pending
 	$(PY) -m dolem.cli pending signoff/pending
 
-check: test all gates rebuilt signoff pending-check
+check: test all gates rebuilt pending-check
 
 clean:
 	rm -rf build
@@ -123,7 +147,7 @@ forms: $(STUDY_SWEEPS)
 # The bench: transients, ngspice CPU and model load of the corner's cells, .ci/run on a clean clone of
 # HEAD under taskset -c 0,1 and on all cores, and the projection to the release. Not part of `make
 # check`; run it unpinned on an otherwise idle machine, after committing what it should measure.
-bench: $(foreach c,$(CELLS),$(RUNS)/$(c)/measure.csv)
+bench: $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(RUNS)/$(k)/$(c)/measure.csv))
 	mkdir -p reports
-	$(PY) -m dolem.bench run $(LIB) $(VARIANT) $(CORNER) $(CELLS) > reports/bench.md.tmp
+	$(PY) -m dolem.bench run $(LIB) $(VARIANT) $(subst $(eval) ,$(comma),$(CORNERS)) $(CELLS) > reports/bench.md.tmp
 	mv reports/bench.md.tmp reports/bench.md

@@ -30,8 +30,9 @@ key given.
      - Process, voltage and temperature come from the locked limits. Only thresholds, units,
        derate, ``voltage_map`` and ``default_max_transition`` are read from ss_100C_1v60.
      - ``tests/test_header.py`` plants 100 C against 125 C in each of header, deck and lock.
-       ``dolem merge`` checks every merged library. The corner is not built
-       (``sky130hd:liberty:ss_125C_1v60/present``).
+       ``dolem merge`` checks every merged library. The corner is built; its Liberty comment and
+       report say in one sentence where its header came from (``tests/test_flow.py``), and the
+       report quotes signoff's note that the kit has no table to compare there.
    * - R3 OpenSTA steps report no path
      - high
      - ``report_checks -unconstrained`` per input edge with ``-digits 4``, and "No paths found."
@@ -84,12 +85,12 @@ key given.
      - ``tests/test_fit.py`` and ``tests/test_points.py`` (a planted 3-level design fails).
    * - R10 interpolation eats the bound
      - high
-     - A 40-point index, chosen by the density check. The held-out gate also reads the written
-       table, interpolated.
-     - ``tests/test_table.py`` (off the grid in both axes and in the last interval). tt run:
-       density worst in the library 1.01 % and 0.32 ps (inv_8 ``cell_fall``, inside the 0.4 ps
-       floor). xnor2_1's ``fall_transition`` of B misses at 1.14 % and 0.45 ps, at a kink where
-       two states cross, and stands on the list with the cell.
+     - The written table's index is the first of 40, 48, 56, 64 and 80 points per axis that
+       meets the density check, apart from the 40-point characterisation index. The held-out
+       gate also reads the written table, interpolated.
+     - ``tests/test_table.py`` (off the grid in both axes and in the last interval) and
+       ``tests/test_flow.py`` (the size picked for tables worked by hand). Runs of every corner:
+       40 points sufficed at tt and ff; at ss_100C_1v60 inv_1 and a21oi_2 took 56 and inv_8 64.
    * - R11 time step tied to the input ramp
      - medium
      - tmax is 1/60 of the expected output transition, the ramp's corners are breakpoints, and
@@ -119,7 +120,7 @@ key given.
        reports 290 fF on the first stage, and 1 % either side of ``max_capacitance``),
        ``tests/test_points.py`` (slew span per kit and corner). The tt report's limits beside
        the kit's: inv_1 140.87 against 181.28 fF, nand3_1 139.13 against 146.49 fF. The ss
-       corners are not built (``sky130hd:liberty:ss_100C_1v60/present``).
+       corners are built, each with its own report and limits.
    * - R14 sg13g2's own convention differs
      - medium
      - The same rule for both kits, with the deviation and its reason in the Liberty comment

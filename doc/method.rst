@@ -53,18 +53,22 @@ Corner report                   ``build/reports/``
 Running the flow
 ----------------
 
-The Makefile names the library, variant, corner and cells to build. The reference
+The Makefile names the library, variant, corners and cells to build. It builds
+every corner of the library (``CORNERS``); ``make CORNERS=tt_025C_1v80`` narrows a
+build to one. Each corner has its own runs, fit, merged Liberty and report, and
+tau, alpha and p_inv are taken from that corner's runs alone. The reference
 inverter must be among the cells because tau and p_inv come from it. The kits are
 found under ``$PDK_ROOT`` (``/opt/pdk`` unless you set it).
 
 ================= ==================================================================
 Command           Result
 ================= ==================================================================
-``make``          simulate, fit, gate, merge, and write the report to ``build/reports/``
-``make check``    unit tests, ``make``, the gates, the report check and ``signoff run``,
-                  then ``signoff/pending``
+``make``          simulate, fit, gate and merge every corner, run ``signoff run`` on them,
+                  and write the corner reports to ``build/reports/``
+``make check``    unit tests, ``make``, the gates and the report check, then
+                  ``signoff/pending``
 ``make reports``  rewrite the committed reports under ``reports/``
-``make samples``  rewrite the committed Liberty samples under ``liberty/``
+``make samples``  rewrite the committed Liberty samples (tt_025C_1v80) under ``liberty/``
 ``make forms``    the form study, which is not part of ``make`` or ``make check``
 ================= ==================================================================
 
@@ -77,7 +81,17 @@ step prints its progress per cell and corner as it runs.
 The corner report names the commit that generated it. It gives tau, alpha, gamma,
 p_inv, the cells' verdicts, the pin capacitances, the measurement checks and each
 model's MLE figures, with ``r``, ``q(h)`` and ``theta`` at ``h = 4`` and the
-index slew nearest 100 ps.
+index slew nearest 100 ps. Its Kit tables section gives the median error against
+the kit's tables per table kind (``|own - kit| / |kit|`` over every entry, read
+from sign-off's ``models/reference.CORNER.csv``) beside the 25 % bound and
+sign-off's own figure, and quotes what sign-off's reference check said about the
+corner. This is why ``make`` runs sign-off before it writes the reports. At
+ss_125C_1v60 the kit has no table, and the section says so.
+
+``make histograms`` draws, per corner, the distribution of those errors against
+the kit and of each model's delay and transition error at its held-out points,
+into ``reports/<library>/<variant>/<corner>.errors.png``. Each figure names the
+commit, the sign-off report and the model cards it was drawn from.
 
 The model
 ---------
@@ -332,18 +346,25 @@ settled stops the corner's fit.
 Table index and fit design
 --------------------------
 
-Both axes are geometric with 40 points. ``index_1`` is the input slew and
-``index_2`` the load. Both are rounded to 1 fs and 1 aF, the resolution of the
-written numbers, so the simulated points, the model's table values and the
-written index are the same numbers.
+The characterisation index has 40 geometric points on each axis. ``index_1`` is
+the input slew and ``index_2`` the load. Both are rounded to 1 fs and 1 aF, the
+resolution of the written numbers. The fit and held-out points are placed on it.
+
+The written table has an index of its own over the same span. Its size is the
+first of 40, 48, 56, 64 and 80 points per axis on which bilinear interpolation
+of every table's model stays within 1 % or 0.4 ps at every cell midpoint (the
+index density check of the gates). At tt_025C_1v80 every cell in the library
+takes 40 points. At ss_100C_1v60, whose slews run to 5 ns, 40 points missed on
+inv_1, a21oi_2 and inv_8 (up to 1.90 of the bound), and inv_8 needed 64. Where no
+size meets the check, the largest is written and the cell fails the gate.
 
 The slew index of each cell and corner runs from the smallest to the largest
 slew of that kit cell's delay and transition tables at that corner, so a
 comparison with the kit tables reads no extrapolated entry. For sky130_fd_sc_hd
 this is 10 ps to 1.5 ns at tt_025C_1v80 and ff_n40C_1v95 for most cells (411 of
 the 414 cells with such tables in the kit's files) and 10 ps to 5 ns at
-ss_100C_1v60 (all 414), which ss_125C_1v60 also uses. inv_1, nand3_1, a21oi_2
-and inv_8 follow these ranges.
+ss_100C_1v60 (all 414), which ss_125C_1v60 also uses. Every cell built here
+follows these ranges.
 
 The load index runs from 0.5 fF to the largest of 300 fF, 60 times the cell's
 largest input capacitance, and 300 fF times the cell's drive over the reference
@@ -561,5 +582,7 @@ the written temperature, each cell deck's ``.temp`` and the locked corner
 temperature must agree within 1e-6 C.
 
 A corner whose temperature lies outside -40 C to 125 C (both ends inside) gets an
-``extrapolation`` line in the comment that names the corner, its temperature and
-the range. None of the four sky130_fd_sc_hd corners lies outside it.
+``extrapolation`` line that names the corner, its temperature and the range, in
+the Liberty comment, at the top of the corner report and on the command line of
+every ``dolem`` step at that corner. None of the four sky130_fd_sc_hd corners
+lies outside it.

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import mle, points
+from dataclasses import asdict
+
+from . import gates, mle, points
 from .cell import CellKit
 
 
@@ -66,11 +68,27 @@ def model_card(cell: CellKit, fitted: list, tau: float, alpha: float, p_inv: flo
                 arcs=arcs)
     card["max_transition_ps"] = kit.header.max_transition_ps()
     card["max_capacitance_fF"] = mle.max_capacitance(card, card["max_transition_ps"])
+    card["table_index"] = table_index(card)
     return card
 
 
+def table_index(card: dict, models: dict | None = None) -> dict:
+    """The written table's index: the first of points.TABLE_SIZES, over the card's slew and load
+    span, on which bilinear interpolation of every table's model meets the density check; the
+    largest where none does (and the gate then fails the cell). `models` defaults to the card's
+    state maxima."""
+    models = models or mle.state_maximum(card)
+    slews, loads = card["index"]["slews_ps"], card["index"]["loads_fF"]
+    for n in points.TABLE_SIZES:
+        index = asdict(points.index(slews[0], slews[-1], loads[-1], n))
+        if all(d["pass"] for d in gates.density(index, models)):
+            return index
+    return index
+
+
 CARD_FIELDS = ("library", "variant", "corner", "cell", "cell_name", "out", "function", "inputs", "area_um2",
-               "tau_ps", "alpha_fF_per_um", "index", "load_top_fF", "max_transition_ps", "max_capacitance_fF",
+               "tau_ps", "alpha_fF_per_um", "index", "table_index", "load_top_fF", "max_transition_ps",
+               "max_capacitance_fF",
                "arcs")
 ARC_FIELDS = ("key", "pin", "out", "out_edge", "in_edge", "state", "sense", "C_in_fF", "g", "M_f", "M_f_tol", "p",
               "q", "r", "s_1", "s_0", "s_r")
@@ -108,4 +126,9 @@ def read_card(path: Path) -> dict:
     if card["max_capacitance_fF"] > card["load_top_fF"] * (1 + 1e-12):
         raise CardError(f"{path}: max_capacitance_fF {card['max_capacitance_fF']} is past the index's "
                         f"{card['load_top_fF']} fF")
+    for axis in ("slews_ps", "loads_fF"):
+        spans = [card[key].get(axis) if isinstance(card[key], dict) else None for key in ("index", "table_index")]
+        if not all(isinstance(v, list) and len(v) >= 2 for v in spans) or \
+                (spans[0][0], spans[0][-1]) != (spans[1][0], spans[1][-1]):
+            raise CardError(f"{path}: table_index {axis} must span the characterised index")
     return card

@@ -6,8 +6,9 @@ import json
 import sys
 import tomllib
 
-from . import flow, kits, liberty, pending
+from . import flow, kits, liberty, pending, runs
 from .cell import corner_kit
+from .liberty import extrapolation_note
 
 PENDING = kits.ROOT / "signoff" / "pending"
 
@@ -66,6 +67,13 @@ def gates_report(kit, cells, pending_path=PENDING) -> list[str]:
                          dict(pending.read(pending_path)), listed)
 
 
+def announce(kit) -> None:
+    """Flag a corner outside the specification's temperature range on the command line."""
+    note = extrapolation_note(kit.corner.name, kit.corner.temp)
+    if note:
+        flow.say(note)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="dolem", description="DOLEM: characterise, fit, gate and merge")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -83,11 +91,12 @@ def main(argv=None) -> int:
             problems = pending.check(pending.read(args.path))
         else:
             kit = corner_kit(args.library, args.variant, args.corner)
+            announce(kit)
             problems = []
             if args.command == "simulate":
                 for cell in args.cells:
                     flow.say(f"simulated {kit.lib.name} {kit.variant} {kit.corner.name} {cell}: "
-                             f"{flow.simulate(kit, cell)}")
+                             f"{runs.simulate(kit, cell)}")
             elif args.command == "fit":
                 s = flow.fit_corner(kit, args.cells)
                 flow.say(f"{kit.corner.name}: tau {s['tau_ps']:.3f} ps, alpha {s['alpha_fF_per_um']:.4f} fF/um, "

@@ -2,21 +2,17 @@
 from __future__ import annotations
 
 import json
-import re
 import subprocess
-from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
 
 from . import card as cards
-from . import fit, gates, kits, liberty, measure, mle, points
-from .cell import CellKit, CornerKit, cell_kit
+from . import fit, gates, kits, liberty, measure, mle
+from .cell import CornerKit, cell_kit
+from .runs import BUILD, clear, deck_temperature, read_plan, run_dir, say
 from .header import check_corner_temperature
 from .kits import ROOT
-
-BUILD = ROOT / "build"
-
 
 class FlowError(Exception):
     pass
@@ -24,10 +20,6 @@ class FlowError(Exception):
 
 def _corner_dir(kind: str, kit: CornerKit) -> Path:
     return BUILD / kind / kit.lib.name / kit.variant / kit.corner.name
-
-
-def run_dir(kit: CornerKit, cell: str) -> Path:
-    return _corner_dir("runs", kit) / cell
 
 
 def card_path(kit: CornerKit, cell: str) -> Path:
@@ -44,95 +36,6 @@ def lib_path(kit: CornerKit, cell: str) -> Path:
 
 def merged_path(kit: CornerKit) -> Path:
     return BUILD / "liberty" / f"dolem_{kit.lib.name}_{kit.variant}__{kit.corner.name}.lib"
-
-
-RUN_FILES = ("measure.csv", "caps.csv", "plan.json")
-
-
-def _clear(paths) -> None:
-    """Remove a step's outputs before it runs, so that a stale file is never read as its own."""
-    for path in paths:
-        Path(path).unlink(missing_ok=True)
-
-
-def say(message: str) -> None:
-    print(f"dolem: {message}", flush=True)
-
-
-def progress(label: str, total: int):
-    """A callback for each finished transient that prints every tenth of `total`."""
-    done = [0]
-
-    def point_done(_):
-        done[0] += 1
-        if done[0] % max(1, total // 10) == 0:
-            say(f"{label}: {done[0]} of {total}")
-
-    return point_done
-
-
-# simulation
-
-def plan_points(cell: CellKit) -> list:
-    """Every transient of a cell: fit, held-out, half-step and capacitance points."""
-    index = cell.index
-    fit_points, held = points.fit_points(index), points.heldout_points(index)
-    points.check_design(fit_points, held)
-    planned, kinds = [], set()
-    for arc in cell.arcs:
-        planned += [measure.point(cell, arc, s, c, "fit") for s, c in fit_points]
-        planned += [measure.point(cell, arc, s, c, "heldout") for s, c in held]
-        # half-step runs once per pin and output edge, at two table corners and every held-out point
-        if (arc.pin, arc.out_edge) not in kinds:
-            kinds.add((arc.pin, arc.out_edge))
-            corners = [(index.slews_ps[-1], index.loads_fF[0]), (index.slews_ps[0], index.loads_fF[-1])]
-            planned += [measure.point(cell, arc, s, c, "halfstep", 0.5) for s, c in corners + held]
-    # pin capacitance: a rising and a falling ramp in each sensitising state
-    planned += [measure.point(cell, arc, index.slews_ps[0], index.loads_fF[0], "cap") for arc in cell.arcs]
-    return planned
-
-
-def simulate(kit: CornerKit, short: str) -> Path:
-    """Run every point of a cell at the corner; write measure.csv, caps.csv and plan.json."""
-    cell = cell_kit(kit, short)
-    where = run_dir(kit, short)
-    where.mkdir(parents=True, exist_ok=True)
-    _clear(where / f for f in RUN_FILES)
-    planned = plan_points(cell)
-    label = f"{kit.lib.name} {kit.variant} {kit.corner.name} {short}"
-    say(f"simulate {label}: {len(planned)} transients, slews {cell.index.slews_ps[0]:g} to "
-        f"{cell.index.slews_ps[-1]:g} ps, loads {cell.index.loads_fF[0]:g} to {cell.index.loads_fF[-1]:g} fF")
-    results, caps = measure.run_deck(cell, planned, where, progress=progress(f"simulate {label}", len(planned)))
-    measure.write_csv(where / "measure.csv", results)
-    measure.write_csv(where / "caps.csv", caps)
-    plan = dict(cell=short, out=cell.out, index=asdict(cell.index), load_top_fF=cell.load_top_fF,
-                drive_ratio=cell.drive_ratio, cin_estimate_fF=cell.cin_estimate_fF,
-                deck=str((where / "cell.sp").relative_to(ROOT)), transients=len(planned),
-                deck_temp=deck_temperature(where / "cell.sp"))
-    (where / "plan.json").write_text(json.dumps(plan, indent=1))
-    return where
-
-
-def deck_temperature(deck: Path) -> float:
-    m = re.search(r"^\.temp\s+(\S+)", deck.read_text(), re.M)
-    if not m:
-        raise FlowError(f"{deck}: no .temp line")
-    return float(m.group(1))
-
-
-def read_plan(kit: CornerKit, cell: CellKit) -> dict:
-    """The run's plan, held to the index the code would simulate now."""
-    path = run_dir(kit, cell.short) / "plan.json"
-    try:
-        plan = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise FlowError(f"{path}: no plan; simulate {cell.short} first") from None
-    except json.JSONDecodeError as e:
-        raise FlowError(f"{path}: {e}") from None
-    if plan.get("index") != json.loads(json.dumps(asdict(cell.index))):
-        raise FlowError(f"{path}: the run's index is not the one {cell.short} is characterised on now; "
-                        "simulate it again")
-    return plan
 
 
 # fit
@@ -159,7 +62,7 @@ def fit_corner(kit: CornerKit, cells: list[str]) -> dict:
     lib, corner = kit.lib, kit.corner
     if lib.reference not in cells:
         raise FlowError(f"{lib.reference} (the reference inverter) must be characterised too")
-    _clear([summary_path(kit)] + [p for c in cells for p in (card_path(kit, c), lib_path(kit, c))])
+    clear([summary_path(kit)] + [p for c in cells for p in (card_path(kit, c), lib_path(kit, c))])
     spec = kits.acceptance()
     pct, ps = spec["arcs"]["heldout_error_pct"], spec["arcs"]["heldout_error_ps"]
     records = {c: cell_kit(kit, c) for c in cells}
@@ -244,10 +147,10 @@ def fit_cell_arcs(rows, cell: str, pct: float, ps: float) -> list:
 
 
 def corner_tables(card: dict) -> dict:
-    """{(pin, 'cell_rise'|...): 2-D array in ps} on the card's index: the pointwise
+    """{(pin, 'cell_rise'|...): 2-D array in ps} on the card's table index: the pointwise
     maximum over the states (and input edges) that give each output edge."""
-    slews = np.array(card["index"]["slews_ps"])[:, None]
-    loads = np.array(card["index"]["loads_fF"])[None, :]
+    slews = np.array(card["table_index"]["slews_ps"])[:, None]
+    loads = np.array(card["table_index"]["loads_fF"])[None, :]
     return {key: f(slews, loads) for key, f in mle.state_maximum(card).items()}
 
 
@@ -256,8 +159,8 @@ def cell_view(kit: CornerKit, card: dict, tables: dict) -> liberty.CellView:
     lib = kit.lib
     time_ps, cap_fF = kit.header.time_scale_ps(), kit.header.cap_scale_fF()
     power, ground = lib.rail("primary_power"), lib.rail("primary_ground")
-    index_1 = [v / time_ps for v in card["index"]["slews_ps"]]
-    index_2 = [v / cap_fF for v in card["index"]["loads_fF"]]
+    index_1 = [v / time_ps for v in card["table_index"]["slews_ps"]]
+    index_2 = [v / cap_fF for v in card["table_index"]["loads_fF"]]
     by_pin = {a["pin"]: a for a in card["arcs"]}
     pins, arcs = [], []
     for pin in card["inputs"]:
@@ -278,6 +181,18 @@ LIMIT_RULE = ("max_capacitance of each output: the load at which its slowest mod
               "slew of default_max_transition, reaches default_max_transition, never above the characterised load")
 
 
+def header_source(kit: CornerKit) -> str:
+    """Where the corner's thresholds, units and limits come from, in one sentence."""
+    lib, corner = kit.lib, kit.corner
+    source = lib.shipped_liberty(corner.name).name
+    if lib.has_shipped_table(corner.name):
+        return (f"thresholds, units, derate, voltage_map and default_max_transition read from the kit header "
+                f"{source}")
+    return (f"the kit ships no {corner.name} Liberty, so thresholds, units, derate, voltage_map and "
+            f"default_max_transition are read from {source} (same library and supply) and process, voltage "
+            f"and temperature from the locked limits")
+
+
 def header_view(kit: CornerKit) -> liberty.HeaderView:
     lib, corner, header = kit.lib, kit.corner, kit.header
     return liberty.HeaderView(
@@ -291,16 +206,14 @@ def header_view(kit: CornerKit) -> liberty.HeaderView:
         default_max_transition=header.default_max_transition,
         comment=(f"Generated by DOLEM (dolem.flow, make) from its own ngspice runs, {lib.name} {kit.variant} "
                  f"at {corner.name}; tables are the fitted MLE model evaluated",
-                 f"thresholds, units, derate, voltage_map and default_max_transition read from the kit header "
-                 f"{lib.shipped_liberty(corner.name).name}",
-                 LIMIT_RULE),
+                 header_source(kit), LIMIT_RULE),
     )
 
 
 def merge(kit: CornerKit, cells: list[str]) -> Path:
     """The corner's library: the per-cell files of the cells that passed, under the corner's header."""
     out = merged_path(kit)
-    _clear([out])
+    clear([out])
     paths = [lib_path(kit, c) for c in cells if lib_path(kit, c).exists()]
     if not paths:
         raise FlowError(f"{kit.lib.name} {kit.variant} {kit.corner.name}: no cell passed; nothing to merge")

@@ -80,9 +80,9 @@ def heldout(card: dict, rows, pct: float, ps: float) -> list:
 
 
 def tables_heldout(card: dict, tables: dict, rows, pct: float, ps: float) -> list:
-    """The written tables (interpolated) and the states' model maximum against the
-    slowest state's ngspice value at each held-out point."""
-    index = card["index"]
+    """The written tables (interpolated on the card's table index) and the states' model maximum
+    against the slowest state's ngspice value at each held-out point."""
+    index = card["table_index"]
     out = []
     for (pin, kind), table in sorted(tables.items()):
         edge = kind.split("_")[1] if kind.startswith("cell_") else kind.split("_")[0]
@@ -132,9 +132,9 @@ def half_step(rows) -> list:
     return out
 
 
-def density(card: dict, models: dict) -> list:
-    """Interpolation of each table's model between index values, at every cell midpoint."""
-    index = card["index"]
+def density(index: dict, models: dict) -> list:
+    """Interpolation of each table's model between index values (slews_ps, loads_fF), at every
+    cell midpoint."""
     out = []
     for (pin, kind), f in models.items():
         e = index_density_error(f, index["slews_ps"], index["loads_fF"], DENSITY_PCT, DENSITY_FLOOR_PS, unit_ps=1.0)
@@ -151,7 +151,7 @@ def judge_cell(card: dict, tables: dict, rows, vdd: float, pct: float, ps: float
     arcs = heldout(card, rows, pct, ps)
     read = tables_heldout(card, tables, rows, pct, ps)
     steps = half_step(rows)
-    dens = density(card, mle.state_maximum(card))
+    dens = density(card["table_index"], mle.state_maximum(card))
     passed = (not unsettled and all(a["worst_ratio"] <= 1 for a in arcs)
               and all(max(t["table_ratio"], t["model_ratio"]) <= 1 for t in read)
               and all(s["pass"] for s in steps) and all(d["pass"] for d in dens))

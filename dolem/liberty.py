@@ -118,11 +118,19 @@ def extrapolated(temperature: float) -> bool:
     return not (lo <= temperature <= hi)
 
 
+def extrapolation_note(corner: str, temperature: float) -> str | None:
+    """The flag of a corner outside the specification's range, None inside it."""
+    if not extrapolated(temperature):
+        return None
+    lo, hi = temperature_range()
+    return f"extrapolation: corner {corner} at {temperature:g} C lies outside {lo:g} C to {hi:g} C"
+
+
 def comment_lines(header: HeaderView) -> list[str]:
     lines = list(header.comment)
-    if extrapolated(header.temperature):
-        lines.append(f"extrapolation: corner {header.corner_name} at {header.temperature:g} C lies "
-                     f"outside {temperature_range()[0]:g} C to {temperature_range()[1]:g} C")
+    note = extrapolation_note(header.corner_name, header.temperature)
+    if note:
+        lines.append(note)
     return lines
 
 

@@ -13,6 +13,10 @@ from .table import geometric_index
 # times its bound, slow slews and small loads, where delays cross zero) and at 32 x 32 on inv_8
 # (1.19); 40 x 40 met it on all four (worst 0.81, inv_8 cell_fall). A point costs no transient.
 N_INDEX = 40
+# Sizes of the written table's index, tried in order: the first whose bilinear interpolation of
+# the model meets the density check is written. At ss_100C_1v60, whose kit slews run to 5 ns,
+# 40 points missed on inv_1, a21oi_2 and inv_8 (up to 1.90 of the bound) and 64 met it.
+TABLE_SIZES = (40, 48, 56, 64, 80)
 LOAD_MIN_FF = 0.5
 LOAD_FLOOR_FF = 300.0
 CIN_TIMES = 60.0

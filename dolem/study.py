@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, flow, kits, measure, mle, points
+from . import fit, flow, kits, measure, mle, points, runs
 from .cell import cell_kit, corner_kit
 from .kits import ROOT
 
@@ -46,7 +46,7 @@ def grid_points(slews, loads) -> list[tuple[float, float]]:
 
 def sweep(library: str, corner_name: str, short: str) -> Path:
     """Run the study grid for every arc, edge and side state of a cell; write sweep.csv.
-    Widths, load top and time steps as dolem.flow.simulate takes them."""
+    Widths, load top and time steps as dolem.runs.simulate takes them."""
     cell = cell_kit(corner_kit(library, "plain", corner_name), short)
     slews, loads = grid(cell)
     planned = [measure.point(cell, arc, s, c, "sweep") for arc in cell.arcs for s, c in grid_points(slews, loads)]
@@ -58,7 +58,7 @@ def sweep(library: str, corner_name: str, short: str) -> Path:
     path.unlink(missing_ok=True)
     label = f"study sweep {library} {corner_name} {short}"
     flow.say(f"{label}: {len(planned)} transients")
-    results, _ = measure.run_deck(cell, planned, path.parent, name="sweep", progress=flow.progress(label, len(planned)))
+    results, _ = measure.run_deck(cell, planned, path.parent, name="sweep", progress=runs.progress(label, len(planned)))
     measure.write_csv(path, results)
     return path
 

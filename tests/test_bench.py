@@ -1,6 +1,7 @@
 """Simulation cost benchmark: counts, CPU and projection."""
 import json
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -160,14 +161,21 @@ def test_model_load_deck_fails(tmp_path, change, says):
 
 
 def test_report_says_whether_it_fits():
-    counts = [count_run(CASES / "bench_run", "inv_1")]
+    counts = [replace(count_run(CASES / "bench_run", "inv_1"), corner="tt_025C_1v80")]
     ci = [bench.CiRun("2 cores", "0123abc", ("inv_1",), "-c 0,1", "-j2", 2, 20.0, 0, Path("two.log")),
           bench.CiRun("all cores", "0123abc", ("inv_1",), "none", "unset", 8, 9.0, 2, Path("all.log"))]
 
     # 321 x 8 s + 1640 x (20 - 8) / 2 s = 12408 s: 103.4 min on 2 cores
-    text = bench.render("run", "sky130_fd_sc_hd", "plain", "tt_025C_1v80", counts,
-                        [bench.Cpu("inv_1", 20.0, 8.0)], "ngspice-45", "0123abc", ci)
+    text = bench.render("run", "sky130_fd_sc_hd", "plain", ["tt_025C_1v80"], counts,
+                        [bench.Cpu("inv_1", 20.0, 8.0, "tt_025C_1v80")], "ngspice-45", "0123abc", ci)
     assert "at commit 0123abc" in text
     assert "| all cores | none | unset | 8 | 9.0 | 2 | FAILED |" in text
     assert ("take 103.4 min on 2 cores. That fits within 110 minutes on 2 cores and does not fit within the "
             "CI limit of 60 minutes.") in text
+
+
+def test_report_needs_every_corner_measured():
+    counts = [replace(count_run(CASES / "bench_run", "inv_1"), corner="tt_025C_1v80")]
+    with pytest.raises(BenchError, match="no CPU measured at ff_n40C_1v95"):
+        bench.render("counts", "sky130_fd_sc_hd", "plain", ["tt_025C_1v80", "ff_n40C_1v95"], counts,
+                     [bench.Cpu("inv_1", 20.0, 8.0, "tt_025C_1v80")], "ngspice-45", "0123abc")

@@ -50,3 +50,24 @@ def test_cell_not_fitted_fails():
     found = cell_problems(LIB, "sky130hd", CORNER, ["inv_1", "inv_8"], {"inv_1": GOOD["inv_1"]}, full("inv_1"),
                           {}, full("inv_1", "inv_8"))
     assert found == ["inv_8: not fitted"]
+
+
+def corner_kit_at(temp):
+    from types import SimpleNamespace
+    corner = SimpleNamespace(name="tt_025C_1v80", process="tt", vdd=1.8, temp=temp)
+    return SimpleNamespace(lib=LIB, corner=corner, variant="plain")
+
+
+@pytest.mark.parametrize("temp, flagged", [(-40.0, False), (-40.01, True), (125.0, False), (125.01, True),
+                                           (27.0, False)])
+def test_extrapolation_on_the_command_line_and_in_the_report(capsys, temp, flagged):
+    from dolem.cli import announce
+    from dolem.report import corner_lines
+
+    announce(corner_kit_at(temp))
+    said = capsys.readouterr().out
+    assert ("extrapolation" in said) is flagged
+    lines = corner_lines(corner_kit_at(temp))
+    assert any("extrapolation" in line for line in lines) is flagged
+    if flagged:
+        assert f"at {temp:g} C lies outside -40 C to 125 C" in said

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from dolem import card as cards
-from dolem import flow, measure, mle, spice
+from dolem import flow, gates, measure, mle, spice
 
 CARD = Path(__file__).parent / "fixtures" / "card_inv_1.json"
 
@@ -79,8 +79,8 @@ def test_tables_are_the_pointwise_maximum_where_states_cross():
     slow_at_small["q"] += 3.0
     slow_at_small["M_f"] *= 0.7
     card["arcs"] = [fall, slow_at_small]
-    s = np.array(card["index"]["slews_ps"])[:, None]
-    c = np.array(card["index"]["loads_fF"])[None, :]
+    s = np.array(card["table_index"]["slews_ps"])[:, None]
+    c = np.array(card["table_index"]["loads_fF"])[None, :]
     one, two = (mle.delay(a, card["tau_ps"], s, c) for a in card["arcs"])
     assert (one > two).any() and (two > one).any()  # they cross on the table
     got = flow.corner_tables(card)[("A", "cell_fall")]
@@ -156,3 +156,29 @@ def test_arc_figures_are_the_formulas():
                             w_drain=6.0, tau=10.0, alpha=1.0, p_inv=0.5)
     assert got == pytest.approx(dict(g=2.0, C_in_fF=3.0, M_f=0.3, M_f_tol=0.03, p=2.0, q=8.0, s_1=0.6,
                                      s_0=2.0))
+
+
+def test_header_source_names_the_borrowed_header():
+    from dolem.cell import corner_kit
+
+    own = flow.header_source(corner_kit("sky130_fd_sc_hd", "plain", "ss_100C_1v60"))
+    assert own.endswith("read from the kit header sky130_fd_sc_hd__ss_100C_1v60.lib")
+    borrowed = flow.header_source(corner_kit("sky130_fd_sc_hd", "plain", "ss_125C_1v60"))
+    assert borrowed.startswith("the kit ships no ss_125C_1v60 Liberty")
+    assert "sky130_fd_sc_hd__ss_100C_1v60.lib (same library and supply)" in borrowed
+    assert "temperature from the locked limits" in borrowed
+
+
+@pytest.mark.parametrize("power, size", [(3, 48), (4, 64), (10, 80)])
+def test_table_index_is_the_first_size_that_meets_the_density_check(power, size):
+    """A table 1000 (s/10)^p ps over 10 to 1500 ps: bilinear interpolation at the geometric
+    midpoint of a step of ratio r = 150^(1/(n-1)) is off by (1 + t (r^p - 1)) / r^(p/2) - 1,
+    t = (sqrt(r) - 1)/(r - 1). By hand: p = 3 gives 1.24 % at 40 points and 0.85 % at 48;
+    p = 4 gives 1.25 % at 56 and 0.95 % at 64; p = 10 is 4.6 % even at 80, the largest, which is
+    then written and fails the gate."""
+    card = dict(index=dict(slews_ps=[10.0, 1500.0], loads_fF=[0.5, 300.0]))
+    models = {("A", "cell_rise"): lambda s, c: 1000.0 * (s / 10.0) ** power + 0.0 * c}
+    got = cards.table_index(card, models)
+    assert len(got["slews_ps"]) == len(got["loads_fF"]) == size
+    assert (got["slews_ps"][0], got["slews_ps"][-1], got["loads_fF"][-1]) == (10.0, 1500.0, 300.0)
+    assert all(d["pass"] for d in gates.density(got, models)) is (power != 10)

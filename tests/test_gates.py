@@ -73,7 +73,8 @@ def arc(key, D0, a, S0, S1):
 
 # state B0: d = 10 + c, t = 20 + c; state B1: d = 5 + c + 0.1 s, t = 10 + 2 c.
 # B0 is the slower delay below 50 ps and the slower transition below 10 fF.
-CARD = dict(cell="x", tau_ps=1.0, index=dict(slews_ps=[10, 20, 40, 60, 100, 200], loads_fF=[1, 10, 100]),
+INDEX = dict(slews_ps=[10, 20, 40, 60, 100, 200], loads_fF=[1, 10, 100])
+CARD = dict(cell="x", tau_ps=1.0, index=INDEX, table_index=INDEX,
             arcs=[arc("A-Y-rise-B0", 10.0, 0.0, 20.0, 1.0), arc("A-Y-rise-B1", 5.0, 0.1, 10.0, 2.0)])
 HELD = [(15.0, 5.0), (30.0, 50.0), (80.0, 5.0), (150.0, 5.0), (150.0, 50.0)]
 
@@ -137,7 +138,7 @@ def test_four_heldout_points():
     (lambda s, c: 0.21 * s * s, False),  # 0.42 ps
 ])
 def test_density(f, ok):
-    (d,) = gates.density(dict(index=dict(slews_ps=[1.0, 4.0], loads_fF=[1.0, 4.0])), {("A", "cell_rise"): f})
+    (d,) = gates.density(dict(slews_ps=[1.0, 4.0], loads_fF=[1.0, 4.0]), {("A", "cell_rise"): f})
     assert d["pass"] is ok and d["at"] == (2.0, 2.0)
 
 

@@ -171,3 +171,30 @@ def test_a21oi_2_card_g_by_hand():
     assert sorted(got) == sorted(A21OI_2_G)
     for key, hand in A21OI_2_G.items():
         assert got[key] == pytest.approx(hand, rel=1e-9), f"a21oi_2 {key}: g {got[key]:.3f} in the card, {hand} by hand"
+
+
+@pytest.mark.parametrize("corner", ["ff_n40C_1v95", "ss_125C_1v60"])
+def test_tau_by_hand_at_the_corner(corner):
+    """tau from that corner's own inv_1 runs: C_in times the mean of the chords at 10 ps from
+    13.294 fF to 300 fF, with the corner's alpha (from its card)."""
+    rows = measure.read_csv(FIXTURES / f"handcalc_inv_1_{corner}_measure.csv")
+    card = json.loads((FIXTURES / f"card_inv_1_{corner}.json").read_text())
+    cin = card["alpha_fF_per_um"] * 1.65
+
+    def at(edge, load):
+        return next(r.delay_ps for r in rows if r.out_edge == edge and r.role == "fit" and r.slew_ps == 10.0
+                    and r.load_fF == load)
+
+    slopes = [(at(edge, 300.0) - at(edge, 13.294)) / (300.0 - 13.294) for edge in ("fall", "rise")]
+    assert card["tau_ps"] == pytest.approx(cin * sum(slopes) / 2, rel=0.02)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss dolem:miss:tau-order: ss_125C_1v60's tau is below "
+                   "ss_100C_1v60's, as the hvt pull-up speeds up with temperature at 1.6 V")
+def test_tau_ordered_by_corner():
+    """The order the specification expects: ff < tt < ss_100C < ss_125C. The runs put ss_125C_1v60
+    below ss_100C_1v60 (the pending row gives the figures), so this case stands as a listed miss."""
+    names = ["card_inv_1_ff_n40C_1v95.json", "card_inv_1.json", "card_inv_1_ss_100C_1v60.json",
+             "card_inv_1_ss_125C_1v60.json"]
+    taus = [json.loads((FIXTURES / n).read_text())["tau_ps"] for n in names]
+    assert taus == sorted(taus) and len(set(taus)) == 4

@@ -7,11 +7,13 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-RUNS = "build/runs/sky130_fd_sc_hd/plain/tt_025C_1v80"
-MODELS = "build/models/sky130_fd_sc_hd/plain/tt_025C_1v80"
+CORNER = "tt_025C_1v80"  # each test narrows the build to this corner with CORNERS=
+RUNS = f"build/runs/sky130_fd_sc_hd/plain/{CORNER}"
+MODELS = f"build/models/sky130_fd_sc_hd/plain/{CORNER}"
 CORNER_JSON = f"{MODELS}/corner.json"
-MERGED = "build/liberty/dolem_sky130_fd_sc_hd_plain__tt_025C_1v80.lib"
-REPORT = "build/reports/sky130_fd_sc_hd/plain/tt_025C_1v80.md"
+MERGED = f"build/liberty/dolem_sky130_fd_sc_hd_plain__{CORNER}.lib"
+REPORT = f"build/reports/sky130_fd_sc_hd/plain/{CORNER}.md"
+SIGNOFF = "build/signoff-sky130hd.txt"
 CELLS = tuple(next(line for line in (ROOT / "Makefile").read_text().splitlines()
                    if line.startswith("CELLS := ")).split(":=")[1].split())
 # stands in for Python: writes the files named in STUB_WRITES, with STUB_TEXT
@@ -54,7 +56,7 @@ def project(tmp_path):
 
 def make(root, target, writes="", text="fresh\n"):
     env = dict(os.environ, STUB_WRITES=writes, STUB_TEXT=text)
-    return subprocess.run(["make", "-C", str(root), f"PY={root / 'stub'}", target], env=env,
+    return subprocess.run(["make", "-C", str(root), f"PY={root / 'stub'}", f"CORNERS={CORNER}", target], env=env,
                           capture_output=True, text=True)
 
 
@@ -83,7 +85,7 @@ def test_fit_missing_one_card_fails(project):
     assert run.returncode != 0 and f"{MODELS}/{CELLS[-1]}.json was not written" in run.stdout
 
 
-@pytest.mark.parametrize("target, before", [(MERGED, [CORNER_JSON]), (REPORT, [CORNER_JSON, MERGED])])
+@pytest.mark.parametrize("target, before", [(MERGED, [CORNER_JSON]), (REPORT, [CORNER_JSON, MERGED, SIGNOFF])])
 def test_merge_and_report_that_write_nothing_fail(project, target, before):
     root, older = project
     older(*[f"{MODELS}/{c}.json" for c in CELLS])
@@ -100,3 +102,24 @@ def test_simulate_that_writes_nothing_fails(project):
     run = make(root, f"{RUNS}/inv_1/measure.csv")
     assert run.returncode != 0 and f"make: {RUNS}/inv_1/measure.csv was not written" in run.stdout
     assert not any((root / RUNS / "inv_1" / f).exists() for f in ("measure.csv", "caps.csv", "plan.json"))
+
+
+@pytest.mark.parametrize("verdict, ok", [("SIGNOFF OPEN sky130hd (not signed off): 6 passed", True),
+                                         ("SIGNOFF PASS sky130hd", True),
+                                         ("SIGNOFF FAIL sky130hd (not signed off): 5 passed; failed: arcs", False),
+                                         ("SIGNOFF PARTIAL sky130hd (not signed off)", False),
+                                         ("SIGNOFF OPENED", False)])
+def test_signoff_verdict(project, verdict, ok):
+    """The signoff step keeps its output only when the last line is PASS or OPEN; a stub stands in
+    for signoff and exits 0 whatever it prints."""
+    root, older = project
+    older(*[f"{MODELS}/{c}.json" for c in CELLS], CORNER_JSON, MERGED)
+    bin_dir = root / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "signoff").write_text(f"#!/bin/sh\necho 'PASS  lock'\necho '{verdict}'\n")
+    (bin_dir / "signoff").chmod(0o755)
+    env = dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}")
+    run = subprocess.run(["make", "-C", str(root), f"PY={root / 'stub'}", f"CORNERS={CORNER}", SIGNOFF], env=env,
+                         capture_output=True, text=True)
+    assert (run.returncode == 0) is ok, run.stdout + run.stderr
+    assert (root / SIGNOFF).exists() is ok

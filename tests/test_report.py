@@ -63,10 +63,31 @@ def test_setting_states_where_they_cross():
     from test_gates import CARD
 
     for arcs in (CARD["arcs"], CARD["arcs"][::-1]):
-        card = dict(CARD, inputs=["A"], index=dict(slews_ps=[10.0, 200.0], loads_fF=[1.0, 100.0]), arcs=arcs)
+        card = dict(CARD, inputs=["A"], table_index=dict(slews_ps=[10.0, 200.0], loads_fF=[1.0, 100.0]), arcs=arcs)
         rows = {r["table"]: r for r in setting_states(card)}
         delay, transition = rows["cell_rise"], rows["rise_transition"]
         assert delay["corners"] == {"(10 ps, 1 fF)": "A-Y-rise-B0", "(10 ps, 100 fF)": "A-Y-rise-B0",
                                     "(200 ps, 1 fF)": "A-Y-rise-B1", "(200 ps, 100 fF)": "A-Y-rise-B1"}
         assert transition["counts"] == {"A-Y-rise-B0": 2, "A-Y-rise-B1": 2}
         assert transition["corners"]["(10 ps, 100 fF)"] == "A-Y-rise-B1"
+
+
+def test_signoff_reference_item_note_or_failure(tmp_path):
+    import json
+
+    from dolem.report import signoff_reference
+
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {"reference": {
+        "items": [{"name": "tt_025C_1v80/plain", "status": "pass", "text": "8.9 % (at most 25)"},
+                  {"name": "ff_n40C_1v95/plain", "status": "pass", "text": "12.0 % (at most 25)"}],
+        "notes": ["corner ss_125C_1v60 was not compared: the kit ships none of its cells at ss, 1.6 V, 125 C"]}}}))
+    assert signoff_reference(report, "tt_025C_1v80", "plain") == ["pass: 8.9 % (at most 25)"]
+    assert signoff_reference(report, "ss_125C_1v60", "plain")[0].startswith("corner ss_125C_1v60 was not compared")
+    with pytest.raises(ReportError, match="says nothing about ss_100C_1v60"):
+        signoff_reference(report, "ss_100C_1v60", "plain")
+    with pytest.raises(ReportError, match="no signoff report"):
+        signoff_reference(tmp_path / "absent.json", "tt_025C_1v80", "plain")
+    report.write_text("{}")
+    with pytest.raises(ReportError, match="no reference check"):
+        signoff_reference(report, "tt_025C_1v80", "plain")

@@ -1,0 +1,109 @@
+"""Run folders: each cell's transients at a corner."""
+from __future__ import annotations
+
+import json
+import re
+from dataclasses import asdict
+from pathlib import Path
+
+from . import measure, points
+from .cell import CellKit, CornerKit, cell_kit
+from .kits import ROOT
+
+BUILD = ROOT / "build"
+
+
+class RunError(Exception):
+    """A run folder that is missing, stale or garbled."""
+
+
+def run_dir(kit: CornerKit, cell: str) -> Path:
+    return BUILD / "runs" / kit.lib.name / kit.variant / kit.corner.name / cell
+
+
+RUN_FILES = ("measure.csv", "caps.csv", "plan.json")
+
+
+def clear(paths) -> None:
+    """Remove a step's outputs before it runs, so that a stale file is never read as its own."""
+    for path in paths:
+        Path(path).unlink(missing_ok=True)
+
+
+def say(message: str) -> None:
+    print(f"dolem: {message}", flush=True)
+
+
+def progress(label: str, total: int):
+    """A callback for each finished transient that prints every tenth of `total`."""
+    done = [0]
+
+    def point_done(_):
+        done[0] += 1
+        if done[0] % max(1, total // 10) == 0:
+            say(f"{label}: {done[0]} of {total}")
+
+    return point_done
+
+
+
+def plan_points(cell: CellKit) -> list:
+    """Every transient of a cell: fit, held-out, half-step and capacitance points."""
+    index = cell.index
+    fit_points, held = points.fit_points(index), points.heldout_points(index)
+    points.check_design(fit_points, held)
+    planned, kinds = [], set()
+    for arc in cell.arcs:
+        planned += [measure.point(cell, arc, s, c, "fit") for s, c in fit_points]
+        planned += [measure.point(cell, arc, s, c, "heldout") for s, c in held]
+        # half-step runs once per pin and output edge, at two table corners and every held-out point
+        if (arc.pin, arc.out_edge) not in kinds:
+            kinds.add((arc.pin, arc.out_edge))
+            corners = [(index.slews_ps[-1], index.loads_fF[0]), (index.slews_ps[0], index.loads_fF[-1])]
+            planned += [measure.point(cell, arc, s, c, "halfstep", 0.5) for s, c in corners + held]
+    # pin capacitance: a rising and a falling ramp in each sensitising state
+    planned += [measure.point(cell, arc, index.slews_ps[0], index.loads_fF[0], "cap") for arc in cell.arcs]
+    return planned
+
+
+def simulate(kit: CornerKit, short: str) -> Path:
+    """Run every point of a cell at the corner; write measure.csv, caps.csv and plan.json."""
+    cell = cell_kit(kit, short)
+    where = run_dir(kit, short)
+    where.mkdir(parents=True, exist_ok=True)
+    clear(where / f for f in RUN_FILES)
+    planned = plan_points(cell)
+    label = f"{kit.lib.name} {kit.variant} {kit.corner.name} {short}"
+    say(f"simulate {label}: {len(planned)} transients, slews {cell.index.slews_ps[0]:g} to "
+        f"{cell.index.slews_ps[-1]:g} ps, loads {cell.index.loads_fF[0]:g} to {cell.index.loads_fF[-1]:g} fF")
+    results, caps = measure.run_deck(cell, planned, where, progress=progress(f"simulate {label}", len(planned)))
+    measure.write_csv(where / "measure.csv", results)
+    measure.write_csv(where / "caps.csv", caps)
+    plan = dict(cell=short, out=cell.out, index=asdict(cell.index), load_top_fF=cell.load_top_fF,
+                drive_ratio=cell.drive_ratio, cin_estimate_fF=cell.cin_estimate_fF,
+                deck=str((where / "cell.sp").relative_to(ROOT)), transients=len(planned),
+                deck_temp=deck_temperature(where / "cell.sp"))
+    (where / "plan.json").write_text(json.dumps(plan, indent=1))
+    return where
+
+
+def deck_temperature(deck: Path) -> float:
+    m = re.search(r"^\.temp\s+(\S+)", deck.read_text(), re.M)
+    if not m:
+        raise RunError(f"{deck}: no .temp line")
+    return float(m.group(1))
+
+
+def read_plan(kit: CornerKit, cell: CellKit) -> dict:
+    """The run's plan, held to the index the code would simulate now."""
+    path = run_dir(kit, cell.short) / "plan.json"
+    try:
+        plan = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise RunError(f"{path}: no plan; simulate {cell.short} first") from None
+    except json.JSONDecodeError as e:
+        raise RunError(f"{path}: {e}") from None
+    if plan.get("index") != json.loads(json.dumps(asdict(cell.index))):
+        raise RunError(f"{path}: the run's index is not the one {cell.short} is characterised on now; "
+                        "simulate it again")
+    return plan

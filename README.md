@@ -8,14 +8,16 @@ OpenSTA. The method is that of "Logical Path Delay Distribution And Transistor S
 applies it.
 
 This release characterises sky130_fd_sc_hd `inv_1` (the reference inverter), `nand3_1`,
-`a21oi_2`, `inv_8`, `o211ai_1`, `mux2i_1` and `xnor2_1` on the kit's plain netlists at
-tt_025C_1v80. `xnor2_1` misses the input-capacitance gate and is left out of the library.
-Everything else that is planned stands in `signoff/pending`, one row each with its reason.
+`a21oi_2`, `inv_8`, `o211ai_1`, `mux2i_1` and `xnor2_1` on the kit's plain netlists at its
+four locked corners: tt_025C_1v80, ff_n40C_1v95 (-40 C), ss_100C_1v60 and ss_125C_1v60
+(125 C, which the kit ships no Liberty for). A cell that misses a gate at a corner is left
+out of that corner's library. Everything else that is planned stands in `signoff/pending`,
+one row each with its reason.
 
 ## Two commands
 
-    make          # characterise (ngspice), fit, gate, write and merge Liberty, write the report under build/
-    make check    # unit tests, `make`, the project's gates and report check, signoff; prints signoff/pending
+    make          # characterise (ngspice), fit, gate, write and merge Liberty per corner, signoff, reports under build/
+    make check    # unit tests, `make`, the project's gates and report check; prints signoff/pending
 
 Both make their own virtual environment (`.venv`, Python 3.11, the pinned packages of
 `pyproject.toml`). `.ci/run` installs what they use and runs `make check`.
@@ -24,13 +26,14 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make reports` | copies the built corner report to `reports/` (the committed copy) |
-| `make samples` | copies the built per-cell Liberty files to `liberty/` (the committed samples) |
+| `make reports` | copies the built corner reports to `reports/` (the committed copies) |
+| `make histograms` | writes each corner's error histograms (against the kit's tables and at the held-out points) to `reports/` |
+| `make samples` | copies the built per-cell Liberty files of tt_025C_1v80 to `liberty/` (the committed samples) |
 | `make forms` | reruns the form study (dense ngspice sweeps) and writes `reports/forms.md` |
 | `make bench` | measures transients, ngspice CPU, model load and `.ci/run` on 2 cores and on all, and writes `reports/bench.md` |
 
-Only `make reports`, `make samples`, `make forms` and `make bench` rewrite committed files. `make check`
-holds the committed report to the build (`make rebuilt`), and signoff holds the samples.
+Only `make reports`, `make histograms`, `make samples`, `make forms` and `make bench` rewrite committed files. `make check`
+holds the committed reports to the build (`make rebuilt`), and signoff holds the samples.
 
 ## Tools the project needs
 
@@ -44,7 +47,7 @@ holds the committed report to the build (`make rebuilt`), and signoff holds the 
 
 | folder | contents |
 |---|---|
-| `dolem/` | the package: kits, cell, header, netlist, logic, lef, decks, spice, measure, points, mle, fit, gates, table, liberty, flow, report, study, sta, pending, cli |
+| `dolem/` | the package: kits, cell, header, netlist, logic, lef, decks, spice, measure, points, runs, mle, fit, card, gates, table, liberty, flow, report, histogram, study, sta, bench, pending, cli |
 | `decks/` | ngspice deck templates (Jinja2) |
 | `sta/` | OpenSTA Tcl: the slew and load limit check |
 | `spec/` | acceptance.toml, the specification's bounds (locked) |
