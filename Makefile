@@ -41,7 +41,7 @@ comma := ,
 fresh = rm -f $(1)
 written = for f in $(1); do test -s "$$f" || { echo "make: $$f was not written"; exit 1; }; done
 
-.PHONY: all check test gates signoff rebuilt pending-check samples reports histograms clean forms bench
+.PHONY: all check test gates signoff rebuilt pending-check samples reports histograms clean forms bench sample-compare freeze
 all: $(REPORTS)
 
 $(VENV)/done: pyproject.toml
@@ -55,6 +55,20 @@ $(RUNS)/%/measure.csv: $(VENV)/done $(SIM_SOURCES)
 	@$(call fresh,$(RUNS)/$*/measure.csv $(RUNS)/$*/caps.csv $(RUNS)/$*/plan.json)
 	$(PY) -m dolem.cli simulate $(LIB) $(VARIANT) $(*D) $(*F)
 	@$(call written,$(RUNS)/$*/measure.csv $(RUNS)/$*/caps.csv $(RUNS)/$*/plan.json)
+
+# `make check` (CI) simulates a fixed sample afresh and compares it with the committed measurement
+# files, and takes every other cell and corner from those files once their stamps match the code,
+# kit and ngspice of now; `make` simulates everything. `make freeze` rewrites the committed files.
+FROZEN := measurements/$(LIB)/$(VARIANT)
+CI_SAMPLE := tt_025C_1v80/inv_1 ff_n40C_1v95/mux2i_1 ss_100C_1v60/xnor2_1 ss_125C_1v60/a21oi_2
+STEMS := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(k)/$(c)))
+THAWED := $(filter-out $(CI_SAMPLE),$(STEMS))
+ifneq ($(filter check,$(MAKECMDGOALS)),)
+$(foreach s,$(THAWED),$(RUNS)/$(s)/measure.csv): $(RUNS)/%/measure.csv: $(VENV)/done $(SIM_SOURCES) $(FROZEN)/%/stamp.json
+	@$(call fresh,$(RUNS)/$*/measure.csv $(RUNS)/$*/caps.csv $(RUNS)/$*/plan.json)
+	$(PY) -m dolem.stamp thaw $(LIB) $(VARIANT) $(*D) $(*F)
+	@$(call written,$(RUNS)/$*/measure.csv $(RUNS)/$*/caps.csv $(RUNS)/$*/plan.json)
+endif
 
 # keep every built file: the pattern rules' chain would otherwise remove the corner summaries as
 # intermediate files
@@ -124,7 +138,16 @@ pending-check: $(VENV)/done
 	cat signoff/pending
 	$(PY) -m dolem.cli pending signoff/pending
 
-check: test all gates rebuilt pending-check
+# the sample's fresh runs against the committed files
+sample-compare: $(foreach s,$(filter $(STEMS),$(CI_SAMPLE)),$(RUNS)/$(s)/measure.csv)
+	failed=0; for s in $(filter $(STEMS),$(CI_SAMPLE)); do \
+	  $(PY) -m dolem.stamp compare $(LIB) $(VARIANT) $${s%/*} $${s#*/} || failed=1; done; exit $$failed
+
+freeze: $(foreach s,$(STEMS),$(RUNS)/$(s)/measure.csv)
+	failed=0; for k in $(CORNERS); do $(PY) -m dolem.stamp freeze $(LIB) $(VARIANT) $$k $(CELLS) || failed=1; done; \
+	exit $$failed
+
+check: test all gates rebuilt sample-compare pending-check
 
 clean:
 	rm -rf build

@@ -135,12 +135,19 @@ key given.
        sizing are not built (``dolem:build:paths``, ``dolem:build:sizing``).
    * - R16 a stamp that misses what moves results
      - medium
-     - Committed measurement files would carry a hash of every content that decides them.
-     - Not built (``dolem:build:sample-mode``).
+     - Each committed measurement set carries a sha256 per part: the deck as written with the
+       kit root replaced by a token, the subcircuit text, every model file the deck loads
+       (followed through all sections' includes, 194 files for sky130), the ``.spiceinit`` and
+       its binaries, ``ngspice -v``, the files of ``SIM_SOURCES`` and the set's own rows.
+     - ``tests/test_stamp.py``: each input changed in a copy moves only its own part, and a kit
+       tree moved to another root moves none. ``make check`` thaws every set but the sample
+       only after its stamp matches.
    * - R17 the budget trigger measures the wrong run
      - medium
-     - Sample mode as the normal CI, sized by the bench's projection of that run.
-     - Not built (``dolem:build:bench``, ``dolem:build:sample-mode``).
+     - Sample mode as the normal CI (``make check``), with a fixed sample of one cell per
+       corner simulated afresh and compared with its committed set. The bench times that run and
+       scales it to the release.
+     - ``make bench`` (the simulation cost report, its Sample mode section).
    * - Case 1 paths timed in one side state, Liberty in the slowest
      - medium
      - The calculator, sizer and path deck take, per stage, the slowest sensitising side state.

@@ -88,6 +88,33 @@ sign-off's own figure, and quotes what sign-off's reference check said about the
 corner. This is why ``make`` runs sign-off before it writes the reports. At
 ss_125C_1v60 the kit has no table, and the section says so.
 
+CI runs ``make check``, which does not simulate every cell. It simulates a fixed
+sample afresh (tt_025C_1v80 inv_1, ff_n40C_1v95 mux2i_1, ss_100C_1v60 xnor2_1 and
+ss_125C_1v60 a21oi_2) and compares each fresh run with the committed measurement
+files under ``measurements/``, which must agree to the last printed digit. Every
+other cell and corner is taken from those files, and the fit, gates, Liberty,
+sign-off and reports then run in full. Each committed set (``measure.csv``,
+``caps.csv``, ``plan.json``) carries a ``stamp.json`` with a sha256 of each input
+that decides it:
+
+=========== ================================================================
+Part        Contents hashed
+=========== ================================================================
+deck        the deck the code writes now for the cell, kit root replaced by a token
+subckt      the cell's subcircuit text in the kit netlist
+models      every model file the deck loads, followed through all its includes
+spiceinit   the ``.spiceinit`` and every binary it loads
+ngspice     the full output of ``ngspice -v``
+code        the files the Makefile's ``SIM_SOURCES`` names
+rows        the set's own three files
+=========== ================================================================
+
+A part that differs from what the code, kit and ngspice give now fails
+``make check`` with the cell, corner and part, so a stale set is never refitted.
+A kit installed under another root gives the same stamps. After a change that
+moves a stamp, run ``make`` and then ``make freeze``, which rewrites the sets
+from the build, and commit them. ``make`` itself always simulates every cell.
+
 ``make histograms`` draws, per corner, the distribution of those errors against
 the kit and of each model's delay and transition error at its held-out points,
 into ``reports/<library>/<variant>/<corner>.errors.png``. Each figure names the

@@ -432,7 +432,7 @@ def render(command: str, lib: str, variant: str, corners: list[str], counts: lis
         out.append(f"| {corner} | {len(loads)} | {sum(loads) / len(loads):.2f} | {min(loads):.2f} | "
                    f"{max(loads):.2f} |")
     if ci is not None:
-        out += render_ci(ci) + render_projection(corners, counts, cpus)
+        out += render_ci(ci) + render_projection(corners, counts, cpus) + render_sample_mode(ci, counts)
     return "\n".join(out) + "\n"
 
 
@@ -485,6 +485,29 @@ def render_projection(corners: list[str], counts: list[Counts], cpus: list[Cpu])
             f"That {_fits(wall <= LIMIT_2_CORES_MIN)} {LIMIT_2_CORES_MIN:g} minutes on {CORES} cores and "
             f"{_fits(wall <= LIMIT_CI_MIN)} the CI limit of {LIMIT_CI_MIN:g} minutes."]
     return out
+
+
+def sample_mode_min(ci_2_cores_min: float, measured_targets: int, targets: int) -> float:
+    """The release's .ci/run on 2 cores, the measured one scaled by cell-corner targets whole:
+    installation and tests are scaled too, so it errs high."""
+    if measured_targets <= 0:
+        raise BenchError("no cell-corner target measured")
+    return ci_2_cores_min * targets / measured_targets
+
+
+def render_sample_mode(ci: list[CiRun], counts: list[Counts]) -> list[str]:
+    two = [r for r in ci if r.nproc == CORES and r.exit_code == 0]
+    if not two:
+        return ["", f"No passing .ci/run on {CORES} cores, so the sample-mode run is not projected."]
+    measured = len(counts)
+    wall = sample_mode_min(two[0].wall_min, measured, release_targets())
+    return ["", "## Sample mode", "",
+            f"`make check` simulates its fixed sample afresh and refits every other cell and corner from the "
+            f"committed measurement files, so the .ci/run above is the sample-mode run for {measured} cell-corner "
+            f"targets. Scaled whole to the release's {release_targets()} targets it takes {wall:.1f} min on "
+            f"{CORES} cores, which {_fits(wall <= LIMIT_CI_MIN)} the CI limit of {LIMIT_CI_MIN:g} minutes. The scale "
+            "takes installation, tests and the fixed sample as growing with the targets, so it errs high; path "
+            "decks are not built yet and are not in it."]
 
 
 # command line

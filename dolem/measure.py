@@ -177,11 +177,11 @@ def cap_meas(p: Point) -> list[str]:
             f"vend find v({p.arc.out}) at={p.tstop_ps - p.tmax_ps:.9g}p"]
 
 
-def run_deck(cell, points: list[Point], run_dir: Path, name: str = "cell", progress=None):
-    """Write one deck for every point of a cell (dolem.cell.CellKit), run it, read it.
+def write_deck(cell, points: list[Point], run_dir: Path, name: str = "cell") -> Path:
+    """Write one deck for every point of a cell (dolem.cell.CellKit) as <run_dir>/<name>.sp.
 
     Points whose role is 'cap' measure the pin's charge; the others the arc's delay and
-    transition. Returns (arc Results, CapResults) in the order of `points`."""
+    transition."""
     kit = cell.kit
     header, vdd = kit.header, kit.corner.vdd
     outs = {p.arc.out for p in points}
@@ -196,7 +196,7 @@ def run_deck(cell, points: list[Point], run_dir: Path, name: str = "cell", progr
     for row, p in zip(deck_rows, points):
         if p.role == "cap":
             row["meas"] = cap_meas(p)
-    deck = decks.write(
+    return decks.write(
         run_dir / f"{name}.sp", "arc.sp.j2",
         cell=cell.name, corner=kit.corner, library=kit.lib.name, variant=kit.variant,
         model_lines=kit.lib.model_lines(kit.corner), netlist=str(kit.lib.spice()),
@@ -204,7 +204,22 @@ def run_deck(cell, points: list[Point], run_dir: Path, name: str = "cell", progr
         ports=[bodies.get(port, port) for port in cell.sub.ports],
         subckt=cell.sub.name, out=out, points=deck_rows,
     )
-    init = decks.render("spiceinit.j2", lines=kit.lib.spiceinit_lines())
+
+
+def spiceinit(kit) -> str:
+    """The .spiceinit text a deck of the corner (dolem.cell.CornerKit) runs with."""
+    return decks.render("spiceinit.j2", lines=kit.lib.spiceinit_lines())
+
+
+def run_deck(cell, points: list[Point], run_dir: Path, name: str = "cell", progress=None):
+    """Write one deck for every point of a cell (dolem.cell.CellKit), run it, read it.
+
+    Points whose role is 'cap' measure the pin's charge; the others the arc's delay and
+    transition. Returns (arc Results, CapResults) in the order of `points`."""
+    kit = cell.kit
+    header, vdd = kit.header, kit.corner.vdd
+    deck = write_deck(cell, points, run_dir, name)
+    init = spiceinit(kit)
     output = spice.run(deck, init, progress=progress)
     got = spice.parse(output, deck, {p.id: CAP_MEASURES if p.role == "cap" else ARC_MEASURES for p in points})
     arcs, caps = [], []

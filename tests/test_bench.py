@@ -179,3 +179,10 @@ def test_report_needs_every_corner_measured():
     with pytest.raises(BenchError, match="no CPU measured at ff_n40C_1v95"):
         bench.render("counts", "sky130_fd_sc_hd", "plain", ["tt_025C_1v80", "ff_n40C_1v95"], counts,
                      [bench.Cpu("inv_1", 20.0, 8.0, "tt_025C_1v80")], "ngspice-45", "0123abc")
+
+
+def test_sample_mode_by_hand():
+    # 10.0 min for 28 cell-corners, scaled to 321: 114.6 min
+    assert bench.sample_mode_min(10.0, 28, 321) == pytest.approx(114.643, abs=1e-3)
+    with pytest.raises(BenchError, match="no cell-corner target"):
+        bench.sample_mode_min(10.0, 0, 321)

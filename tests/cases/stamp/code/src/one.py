@@ -1,0 +1,2 @@
+"""Fake time step."""
+STEPS = 60

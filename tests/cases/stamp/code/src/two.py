@@ -1,0 +1,2 @@
+"""Fake stop time."""
+STOP = 8.0

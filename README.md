@@ -17,7 +17,7 @@ one row each with its reason.
 ## Two commands
 
     make          # characterise (ngspice), fit, gate, write and merge Liberty per corner, signoff, reports under build/
-    make check    # unit tests, `make`, the project's gates and report check; prints signoff/pending
+    make check    # unit tests, the build from a fresh sample and the committed measurements, gates, report check; prints signoff/pending
 
 Both make their own virtual environment (`.venv`, Python 3.11, the pinned packages of
 `pyproject.toml`). `.ci/run` installs what they use and runs `make check`.
@@ -28,11 +28,12 @@ Other targets:
 |---|---|
 | `make reports` | copies the built corner reports to `reports/` (the committed copies) |
 | `make histograms` | writes each corner's error histograms (against the kit's tables and at the held-out points) to `reports/` |
+| `make freeze` | rewrites the committed measurement files under `measurements/`, with their stamps, from the build |
 | `make samples` | copies the built per-cell Liberty files of tt_025C_1v80 to `liberty/` (the committed samples) |
 | `make forms` | reruns the form study (dense ngspice sweeps) and writes `reports/forms.md` |
 | `make bench` | measures transients, ngspice CPU, model load and `.ci/run` on 2 cores and on all, and writes `reports/bench.md` |
 
-Only `make reports`, `make histograms`, `make samples`, `make forms` and `make bench` rewrite committed files. `make check`
+Only `make reports`, `make histograms`, `make freeze`, `make samples`, `make forms` and `make bench` rewrite committed files. `make check`
 holds the committed reports to the build (`make rebuilt`), and signoff holds the samples.
 
 ## Tools the project needs
@@ -53,6 +54,7 @@ holds the committed reports to the build (`make rebuilt`), and signoff holds the
 | `spec/` | acceptance.toml, the specification's bounds (locked) |
 | `signoff/` | configurations, locked limits, the pending list |
 | `liberty/` | committed Liberty samples (written by `make samples`) |
+| `measurements/` | committed measured points of every cell and corner with their stamps (written by `make freeze`), which `make check` refits |
 | `reports/` | committed reports (written by `make reports` and `make forms`) |
 | `doc/` | method.rst, the user guide; design_review.rst, the design review's findings and what became of each |
 | `tests/` | pytest; `cases/` holds inputs the project writes, `fixtures/` copies of its runs with the script that makes them, `faults/` deliberate test bugs |
