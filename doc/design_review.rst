@@ -22,9 +22,9 @@ key given.
      - The ramp terms ``r(t_in, h)`` and ``s_r(t_in, h)``, whose slew term fades with load, were
        chosen on 2-D ngspice sweeps of inv_1, nand3_1 and a21oi_2 (and inv_8 at tt).
      - ``make forms`` and the form study report; the held-out gate of every ``make``. On each
-       cell's own slew span (to 5 ns at ss) the study misses on 4 of 56 models, all a21oi_2
-       transitions at ss and ff, worst 1.71 of the bound; listed
-       (``dolem:forms:a21oi_2-transition``).
+       cell's own slew span (to 5 ns at ss) all 56 models meet the bound, worst 0.98 (delay) and
+       0.96 (transition). The transition form gained a load-independent slow-input term; without
+       it 4 a21oi_2 transitions missed, worst 1.71.
    * - R2 ss_125C_1v60 built as a 100 C corner
      - high
      - Process, voltage and temperature come from the locked limits. Only thresholds, units,

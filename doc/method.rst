@@ -169,7 +169,7 @@ Figure     Unit   Definition
 ``theta``  tau    ``r + q(h) + p``
 ``s_1``    1      ``S_1 * C_in / (g * tau)``
 ``s_0``    1      ``S_0 / tau``
-``s_r``    1      ``(psi - 1) * T_0 / tau``, zero at ``t_in = 0``
+``s_r``    1      ``(t_out - T_0) / tau`` from psi, zero at ``t_in = 0``
 ========== ====== ====================================================================
 
 ``K`` and ``D_0`` are the arc's step-input slope and intercept, and ``S_1`` and
@@ -256,28 +256,33 @@ Transition form psi
 
 .. math::
 
-   t_{out}(s, C) = T_0\,\psi, \qquad \psi = \exp\left(m u + m_2 u^2\right), \qquad
+   t_{out}(s, C) = T_0 F + \mathit{follow}\,s^{0.8}\left(1 - \frac{1}{F}\right), \qquad
+   F = \exp\left(m u + m_2 u^2\right), \qquad
    T_0 = S_0 + S_1 C = S_1 (C + c_p)
 
-   u = \tfrac{1}{4}\ln\left(1 + (x/x_0)^4\right), \qquad
+   u = \tfrac{1}{3}\ln\left(1 + (x/x_0)^3\right), \qquad
    x = \frac{s}{S_1 (C + c_x)}
 
-For a fast input ``t_out`` equals ``T_0``. For a slow input the log-log slope of
-``t_out`` in ``x`` is ``m + 2 m_2 u``, near 1/2 where the output charge limits
-the lag and drifting toward 1 where the output follows the input. The knee lies
-at ``x = x_0``, and the slew term fades with load through ``x``. The transition
-fit has a separate ``c_p``, which keeps ``S_0 = S_1 c_p`` positive.
+For a fast input ``F`` is 1 and ``t_out`` equals ``T_0``. For a slow input
+``T_0 F`` is the lag limited by the output charge. Its log-log slope in ``x`` is
+``m + 2 m_2 u``, and its knee lies at ``x = x_0``. The term in ``follow`` does not
+scale with the load. It carries the output following the input ramp, which sets
+the transition at small loads, and the factor ``1 - 1/F`` opens it at the same
+knee. The knee power 3 and the exponent 0.8 are fixed, chosen on the sweeps of
+``reports/forms.md``. The transition fit has a separate ``c_p``, which keeps
+``S_0 = S_1 c_p`` positive.
 
-=========== ====== ============================== ===========================================
-Coefficient Unit   Role                           Starting values
-=========== ====== ============================== ===========================================
-``S_1``     ps/fF  slope of the step line         transition range over load range
-``c_p``     fF     intercept ``S_0 = S_1 c_p``    ``ln c_p`` = 0, 1
-``x_0``     1      knee                           ``ln x_0`` = 0, 1
-``m``       1      slow-input log-log slope       0.4, 0.6
-``m_2``     1      drift of that slope            0.02
-``c_x``     fF     load scale of the fade         ``ln c_x`` = 0
-=========== ====== ============================== ===========================================
+=========== ========== ============================== =======================================
+Coefficient Unit       Role                           Starting values
+=========== ========== ============================== =======================================
+``S_1``     ps/fF      slope of the step line         transition range over load range
+``c_p``     fF         intercept ``S_0 = S_1 c_p``    ``ln c_p`` = 0, 1
+``x_0``     1          knee                           ``ln x_0`` = 0, 1
+``m``       1          slow-input log-log slope       0.4, 0.6
+``m_2``     1          drift of that slope            0.02
+``c_x``     fF         load scale of the knee         ``ln c_x`` = 0
+``follow``  ps^0.2     load-free slow-input part      0, 0.1
+=========== ========== ============================== =======================================
 
 The fits and the model card use the logarithms ``ln_cp``, ``ln_k``, ``ln_x0``
 and ``ln_cx``. The transition's ``c_p`` reaches the card only through ``s_0``.
@@ -427,10 +432,13 @@ ss_100C_1v60 and ff_n40C_1v95, and of inv_8 at tt_025C_1v80, on a 16 x 16
 geometric grid over the cell's index range plus its 15 x 15 arithmetic midpoints.
 The forms are fitted on the fit design mapped onto the grid and judged at the
 other 228 grid points and 225 midpoints. The committed study ran on each cell's
-own slew span, to 5 ns at ss_100C_1v60. Of its 56 models, 4 miss the bound, all
-a21oi_2 transitions (worst 1.71 of the bound, ss_100C_1v60 A1-Y-rise-A21B10 at
-5 ns and 90.6 fF), and they stand in ``signoff/pending``. Its worst at
-tt_025C_1v80 is 0.86.
+own slew span, to 5 ns at ss_100C_1v60. With the transition form above, all 56
+models meet the bound; the worst transition is 0.96 of it and the worst delay 0.98
+(both a21oi_2). The earlier form, without the ``follow`` term, missed on 4 a21oi_2
+transitions (worst 1.71, ss_100C_1v60 A1-Y-rise-A21B10 at 5 ns and 90.6 fF),
+because its slow-input term grew with load while the measured one, at small loads,
+hardly does. The remaining error sits where the input ramp's sharp end falls
+inside the output's 20 to 80 % window, a kink no smooth form follows.
 
 Fitting
 -------

@@ -68,9 +68,10 @@ def points(s, c, y, what: str):
 
 
 def _least_squares(names, model, starts, y, pct, ps, what):
-    """lmfit over each start in order; returns (best values, worst normalised residual)."""
+    """lmfit over each start in order; returns (the lowest-cost optimum that passes the rank check,
+    its worst normalised residual)."""
     scale = allowance(y, pct, ps)
-    best = None
+    results = []
     for start in starts:
         params = lmfit.Parameters()
         for n, v in zip(names, start):
@@ -92,14 +93,21 @@ def _least_squares(names, model, starts, y, pct, ps, what):
         r = (model(v) - y) / scale
         if not np.all(np.isfinite(r)):
             continue
-        cost = float(r @ r)
-        if best is None or cost < best[0]:
-            best = (cost, v)
-    if best is None:
+        results.append((float(r @ r), v))
+    if not results:
         raise FitError(f"{what}: no start converged ({len(starts)} tried)")
-    v = best[1]
-    rank_check(lambda x: (model(x) - y) / scale, v, names, what)
-    return dict(zip(names, v)), float(np.max(np.abs((model(v) - y) / scale)))
+
+    # Keep the lowest cost among the optima that the points identify. A start can settle where a
+    # term has no effect at all (a knee past every point), which the rank check refuses.
+    refused = None
+    for _, v in sorted(results, key=lambda item: item[0]):
+        try:
+            rank_check(lambda x: (model(x) - y) / scale, v, names, what)
+        except FitError as e:
+            refused = refused or e
+            continue
+        return dict(zip(names, v)), float(np.max(np.abs((model(v) - y) / scale)))
+    raise refused
 
 
 def _delay_model(s, c):

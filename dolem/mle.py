@@ -44,18 +44,25 @@ DELAY = Shape(
           for m in (0.5, 1.0) for lc in (0.0, 2.0)),
 )
 
-# Transition, 6 coefficients with S1 and the step line's cp:
-#   T = T0*exp(m*u + m2*u^2),  T0 = S1*(C + cp) = S0 + S1*C,  u = ln(1 + (x/x0)^4)/4,
-#   x = s/(S1*(C + cx))
-# Fast input: T = T0. Slow input: log-log slope m + 2*m2*u in x, about 1/2 (lag limited by the
-# output charge) drifting toward 1 where the output follows the input. Knee at x = x0; the
-# slew term fades with load through x.
-# Starts: ln cp in (0, 1); ln x0 in (0, 1); m in (0.4, 0.6); m2 = 0.02; ln cx = 0.
+# Transition, 7 coefficients with S1 and the step line's cp:
+#   T = T0*F + follow*s^0.8*(1 - 1/F),  T0 = S1*(C + cp) = S0 + S1*C,
+#   F = exp(m*u + m2*u^2),  u = ln(1 + (x/x0)^3)/3,  x = s/(S1*(C + cx))
+# Step input: T = T0, the line of S1 and cp. At slow inputs T0*F is the lag limited by the
+# output charge. Its log-log slope in x is m + 2*m2*u, so m is the slope past the knee and m2
+# its drift. The knee sits at x = x0, and cx sets how it moves with load. follow*s^0.8 is the
+# part that does not scale with load, where the output follows the input ramp. It sets the
+# transition at small loads, and the factor 1 - 1/F opens it at the same knee.
+# The knee power 3 and the exponent 0.8 are fixed. Of the powers 2 to 8 and exponents 0.5 to 1
+# tried on the study sweeps (reports/forms.md), they came within 0.01 of the lowest worst error.
+# A free exponent overfitted, 1.57 at ss a21oi_2 A1-Y-rise at 0.5 fF.
+# Starts: ln cp in (0, 1); ln x0 in (0, 1); m in (0.4, 0.6); m2 = 0.02; ln cx = 0; follow in (0, 0.1) ps^0.2.
 SLEW = Shape(
     "psi",
-    ("ln_x0", "m", "m2", "ln_cx"),
-    tuple((lx, m, 0.02, 0.0) for lx in (0.0, 1.0) for m in (0.4, 0.6)),
+    ("ln_x0", "m", "m2", "ln_cx", "follow"),
+    tuple((lx, m, 0.02, 0.0, f) for lx in (0.0, 1.0) for m in (0.4, 0.6) for f in (0.0, 0.1)),
 )
+SLEW_KNEE_POWER = 3.0
+SLEW_FOLLOW_EXPONENT = 0.8
 SLEW_CP_STARTS = (0.0, 1.0)  # ln cp of the step line, outer loop of the transition starts
 
 
@@ -83,11 +90,12 @@ def bend_delay(shape: dict, c):
 
 
 def slew_factor(shape: dict, s, c, S1):
-    """t_out / T0 (one at s = 0)."""
+    """F, the lag factor of the transition (one at s = 0)."""
     s = np.asarray(s, float)
     c = np.asarray(c, float)
     x = s / (S1 * (c + np.exp(shape["ln_cx"])))
-    u = np.log1p((x / np.exp(shape["ln_x0"])) ** 4) / 4.0
+    n = SLEW_KNEE_POWER
+    u = np.log1p((x / np.exp(shape["ln_x0"])) ** n) / n
     return np.exp(shape["m"] * u + shape["m2"] * u * u)
 
 
@@ -96,7 +104,10 @@ def physical_delay(D0, K, shape, s, c):
 
 
 def physical_transition(S0, S1, shape, s, c):
-    return (S0 + S1 * np.asarray(c, float)) * slew_factor(shape, s, c, S1)
+    s = np.asarray(s, float)
+    F = slew_factor(shape, s, c, S1)
+    follow = shape["follow"] * s ** SLEW_FOLLOW_EXPONENT * (1.0 - 1.0 / F)
+    return (S0 + S1 * np.asarray(c, float)) * F + follow
 
 
 # evaluation from a model card

@@ -53,8 +53,8 @@ def test_fit_delay_recovers_its_own_form():
 
 
 def test_fit_transition_recovers_its_own_form():
-    # the first starting shape (0.0, 0.4, 0.02, 0.0), perturbed
-    shape = dict(zip(mle.SLEW.params, (0.2, 0.5, 0.03, 0.3)))
+    # the first starting shape (0.0, 0.4, 0.02, 0.0, 0.0), perturbed
+    shape = dict(zip(mle.SLEW.params, (0.2, 0.5, 0.03, 0.3, 0.05)))
     t = mle.physical_transition(8.0, 2.0, shape, S, C)
     S0, S1, got, worst = fit.fit_transition(S, C, t, 5.0, 2.0)
     assert (S0, S1) == pytest.approx((8.0, 2.0), rel=1e-6)
@@ -63,7 +63,7 @@ def test_fit_transition_recovers_its_own_form():
 
 
 def test_nan_in_measured_values_fails():
-    y = mle.physical_transition(8.0, 2.0, dict(zip(mle.SLEW.params, (0.2, 0.5, 0.03, 0.3))), S, C)
+    y = mle.physical_transition(8.0, 2.0, dict(zip(mle.SLEW.params, (0.2, 0.5, 0.03, 0.3, 0.05))), S, C)
     y[3] = np.nan
     with pytest.raises(FitError, match="inv_1 A-Y-fall delay"):
         fit.fit_delay(S, C, y, 5.0, 2.0, "inv_1 A-Y-fall delay")
@@ -118,3 +118,24 @@ def test_standard_error_of_an_unidentified_fit_fails():
     x = np.array([1.0, 2.0, 3.0])
     with pytest.raises(FitError, match="singular Jacobian|not finite"):
         fit.standard_errors(lambda v: v[0] + v[1] + 0 * x - x, [0.0, 1.0], ("a", "b"), "line")
+
+
+def test_lowest_cost_optimum_that_the_rank_check_accepts(monkeypatch):
+    """y = v^2 x has two optima, v = +2 and v = -2. With the positive one refused by the rank check,
+    the fit returns the negative one; with both refused, it raises the first refusal."""
+    x = np.array([1.0, 2.0, 3.0])
+    y = 4.0 * x
+
+    def refuse(sign):
+        def check(fun, v, names, what):
+            if sign * v[0] > 0 or sign == 0:
+                raise FitError(f"{what}: refused at {v[0]:+.3f}")
+            return 1
+        return check
+
+    monkeypatch.setattr(fit, "rank_check", refuse(+1))
+    got, worst = fit._least_squares(("v",), lambda v: v[0] ** 2 * x, [(1.0,), (-1.0,)], y, 5.0, 2.0, "two optima")
+    assert got["v"] == pytest.approx(-2.0, rel=1e-6) and worst < 1e-6
+    monkeypatch.setattr(fit, "rank_check", refuse(0))
+    with pytest.raises(FitError, match=r"two optima: refused at \+2.000"):
+        fit._least_squares(("v",), lambda v: v[0] ** 2 * x, [(1.0,), (-1.0,)], y, 5.0, 2.0, "two optima")

@@ -68,7 +68,7 @@ def arc(key, D0, a, S0, S1):
     """tau = g = M_f = C_in = 1: delay = D0 + c + a*s, transition = S0 + S1*c (ps, fF)."""
     return dict(key=key, pin="A", out_edge="rise", sense="non_unate", g=1.0, M_f=1.0, C_in_fF=1.0, p=D0 / 2, q=D0 / 2,
                 r=dict(a0=a, b=0.0, ln_k=0.0, m=0.5, ln_cp=0.0, d1=0.0), s_1=S1, s_0=S0,
-                s_r=dict(ln_x0=0.0, m=0.0, m2=0.0, ln_cx=0.0))
+                s_r=dict(ln_x0=0.0, m=0.0, m2=0.0, ln_cx=0.0, follow=0.0))
 
 
 # state B0: d = 10 + c, t = 20 + c; state B1: d = 5 + c + 0.1 s, t = 10 + 2 c.

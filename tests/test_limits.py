@@ -15,7 +15,7 @@ def arc(key, edge, S0, S1):
     """A transition with no slew term: t = S0 + S1*c ps (tau = g = C_in = 1)."""
     return dict(key=key, pin="A", out_edge=edge, g=1.0, M_f=1.0, C_in_fF=1.0, p=1.0, q=1.0,
                 r=dict(a0=0.0, b=0.0, ln_k=0.0, m=0.5, ln_cp=0.0, d1=0.0), s_1=S1, s_0=S0,
-                s_r=dict(ln_x0=0.0, m=0.0, m2=0.0, ln_cx=0.0))
+                s_r=dict(ln_x0=0.0, m=0.0, m2=0.0, ln_cx=0.0, follow=0.0))
 
 
 def card(*arcs, top=300.0):
@@ -61,7 +61,7 @@ def test_slew_term_read_at_the_limit_slew():
     """With a slew term the limit is read at an input slew of max_transition: the factor
     exp(m u) at x >> x0 grows the transition, so the crossing comes at a smaller load."""
     slow = arc("A-Y-rise", "rise", 100.0, 10.0)
-    slow["s_r"] = dict(ln_x0=0.0, m=0.1, m2=0.0, ln_cx=0.0)
+    slow["s_r"] = dict(ln_x0=0.0, m=0.1, m2=0.0, ln_cx=0.0, follow=0.0)
     at_limit = mle.max_capacitance(card(slow), 1500.0)
     assert at_limit < 140.0
     assert float(mle.transition(slow, 1.0, 1500.0, at_limit)) == pytest.approx(1500.0, abs=1e-6)

@@ -102,7 +102,7 @@ def test_split_grid():
 def test_evaluate_on_the_forms_own_values():
     """Data made by the forms themselves: the fit on 28 design points meets every other point."""
     dshape = dict(a0=0.4, b=0.2, ln_k=2.0, m=0.7, ln_cp=1.0, d1=2.0)
-    tshape = dict(ln_x0=0.5, m=0.5, m2=0.02, ln_cx=0.3)
+    tshape = dict(ln_x0=0.5, m=0.5, m2=0.02, ln_cx=0.3, follow=0.05)
     rows = _rows(lambda s, c: mle.physical_delay(8.0, 3.0, dshape, s, c),
                  lambda s, c: mle.physical_transition(4.0, 2.5, tshape, s, c))
     ev = study.evaluate(rows, 5.0, 2.0, "synthetic")
