@@ -484,29 +484,43 @@ value. Tables are interpolated as OpenSTA reads them, bilinear inside the index
 and linear from the end interval outside it. The capacitance bound is 0.5 fF for
 sky130_fd_sc_hd and 0.6 fF for sg13g2_stdcell.
 
-========= ==================== ======== ========= =============== ================
-Cell      Worst held-out model Of bound Half-step Index density   Verdict
-========= ==================== ======== ========= =============== ================
-inv_1     A-Y-fall-none        0.25     0.11      0.73 %, 0.23 ps in library
-nand3_1   C-Y-fall-A1B1        0.27     0.23      0.45 %, 0.17 ps in library
-a21oi_2   B1-Y-rise-A11A20     0.51     0.14      0.60 %, 0.25 ps in library
-inv_8     A-Y-fall-none        0.44     0.10      1.01 %, 0.32 ps in library
-o211ai_1  C1-Y-rise-A11A20B11  0.50     0.24      0.47 %, 0.18 ps in library
-mux2i_1   A0-Y-rise-A10S0      0.73     0.20      0.47 %, 0.53 ps in library
-xnor2_1   B-Y-fall-A1          0.76     0.23      1.14 %, 0.45 ps left out
-========= ==================== ======== ========= =============== ================
+Worst held-out model error per cell and corner, as a share of the bound, in the
+runs of the committed reports (a star marks a cell left out of that corner's
+library):
 
-The table gives the tt_025C_1v80 run of the committed report, with the half-step
-column as a share of its bound. inv_8's ``cell_fall`` passes the density check
-through the 0.4 ps floor. In the same run alpha was 1.2301 fF/um, tau 10.724 ps
-and p_inv 0.558, with no unsettled run. The largest pin error of a cell in the
-library was -0.214 fF (inv_8 A).
+========= ============ ============ ============ ============
+Cell      tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60 ss_125C_1v60
+========= ============ ============ ============ ============
+inv_1     0.24         0.35         0.39         0.42
+nand3_1   0.40         0.35         0.57         0.58
+a21oi_2   0.57         0.61         0.64         0.64
+inv_8     0.39         0.41         0.45         0.47
+o211ai_1  0.43         0.45         0.56         0.55
+mux2i_1   0.73         0.58         0.85         0.82
+xnor2_1   0.69 *       1.16 *       1.21 *       1.16 *
+========= ============ ============ ============ ============
 
-xnor2_1 misses two checks. Its B pin measures 3.453 fF against 4.059 fF from
-``alpha * W`` (+0.607 fF), while A, with the same widths, measures 3.814 fF. In
+=============== ======== ============ ======== ======================== ==========
+Corner          tau (ps) alpha       p_inv    worst pin in the library half-step
+                         (fF/um)
+=============== ======== ============ ======== ======================== ==========
+tt_025C_1v80    10.724   1.2301       0.558    inv_8 A, -0.214 fF        0.24
+ff_n40C_1v95    9.183    1.2535       0.593    inv_8 A, -0.225 fF        0.11
+ss_100C_1v60    14.900   1.1999       0.581    inv_8 A, -0.203 fF        0.40
+ss_125C_1v60    14.774   1.2143       0.575    inv_8 A, -0.200 fF        0.33
+=============== ======== ============ ======== ======================== ==========
+
+The half-step column is the worst share of its bound, and no run was left
+unsettled. tau is lower at ss_125C_1v60 than at ss_100C_1v60: at 1.6 V the hvt
+pull-up of inv_1 speeds up with temperature (its rising delay into 300 fF drops
+from 3076 ps to 2942 ps) while the pull-down slows.
+
+xnor2_1 misses at every corner. Its B pin measures 3.45 fF at tt against 4.06 fF
+from ``alpha * W`` (+0.607 fF), while A, with the same widths, measures 3.81 fF. In
 either side state one of B's series devices sits on an off device, whose channel
-then takes little charge. Its ``fall_transition`` of B also misses the density
-check (1.14 %, 0.45 ps), at a kink where its two states cross.
+then takes little charge. At ff and ss its B-Y-fall-A1 transition, which falls
+through the inner NAND, also misses the held-out bound (up to 1.21 of it at
+ss_100C_1v60, slow inputs into small loads).
 
 A cell that misses is left out of the library. Its Liberty file is not written,
 and the merge takes only the files that exist. The cell must then be listed in
