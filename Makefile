@@ -93,7 +93,7 @@ $(SIGNOFF_OUT): $(MERGED)
 	tail -n 1 $@.tmp | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 	mv $@.tmp $@
 
-$(REPORT_DIR)/%.md: $(call merged,%) $(SIGNOFF_OUT) dolem/report.py
+$(REPORT_DIR)/%.md: $(call merged,%) $(SIGNOFF_OUT) dolem/report.py dolem/histogram.py
 	@$(call fresh,$@)
 	mkdir -p $(dir $@)
 	$(PY) -m dolem.report render $(LIB) $(VARIANT) $* $(CELLS) > $@.tmp

@@ -105,12 +105,11 @@ key given.
      - The step rule above, ``make -j``, and ``make bench``, which runs ``.ci/run`` on a clean
        clone under ``taskset -c 0,1`` and on all cores and projects the release from the
        measured ngspice CPU.
-     - ``make bench`` at 069a7fd (the simulation cost report): ``.ci/run`` took 7.3 min on
-       2 cores and 4.2 min on 8. ngspice CPU is 34.8 s per cell-corner at tt, of which 10.0 s is
-       the model load. For 321 cell-corner targets that projects to 93.0 min on 2 cores by the
-       mean cell, or 69.1 min when scaled by arc-edge-states, inside 110 min but past the 60 min
-       CI limit before tests and signoff. Sample mode stays listed
-       (``dolem:build:sample-mode``).
+     - ``make bench`` at f5b457e (the simulation cost report), all four corners: the
+       sample-mode ``.ci/run`` took 11.3 min on 2 cores and 7.2 min on 8. ngspice CPU is 25.7 s
+       per cell-corner, of which 6.9 s is the model load. For 321 cell-corner targets the full
+       rebuild's ngspice projects to 50.5 to 68.6 min on 2 cores; the sample-mode run, scaled
+       whole, to 129.1 min, an upper bound that is listed (``dolem:budget:ci-release``).
    * - R13 limits looser than the kit at ss
      - high
      - ``default_max_transition`` is the kit header's, apart from the index top.
