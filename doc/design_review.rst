@@ -137,7 +137,8 @@ key given.
      - Each committed measurement set carries a sha256 per part: the deck as written with the
        kit root replaced by a token, the subcircuit text, every model file the deck loads
        (followed through all sections' includes, 194 files for sky130), the ``.spiceinit`` and
-       its binaries, ``ngspice -v``, the files of ``SIM_SOURCES`` and the set's own rows.
+       its binaries, ``ngspice -v`` with the binary, its ``spinit`` and code models, the files of
+       ``SIM_SOURCES`` and the set's own rows.
      - ``tests/test_stamp.py``: each input changed in a copy moves only its own part, and a kit
        tree moved to another root moves none. ``make check`` thaws every set but the sample
        only after its stamp matches.

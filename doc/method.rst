@@ -104,7 +104,7 @@ deck        the deck the code writes now for the cell, kit root replaced by a to
 subckt      the cell's subcircuit text in the kit netlist
 models      every model file the deck loads, followed through all its includes
 spiceinit   the ``.spiceinit`` and every binary it loads
-ngspice     the full output of ``ngspice -v``
+ngspice     ``ngspice -v``, the binary, its ``spinit`` and the code models it loads
 code        the files the Makefile's ``SIM_SOURCES`` names
 rows        the set's own three files
 =========== ================================================================

@@ -226,7 +226,9 @@ def spiceinit_files(text: str) -> list[Path]:
 # ngspice and the measurement code
 
 def ngspice_version(ngspice: str = "ngspice") -> str:
-    """The full output of `ngspice -v`."""
+    """The full output of `ngspice -v`, then the sha256 of the binary, of the spinit script it
+    reads at start-up and of each code model that script loads. The version line alone does not
+    pin a build (this one prints a 1970 build date)."""
     try:
         done = subprocess.run([ngspice, "-v"], capture_output=True, text=True, timeout=60)
     except (OSError, subprocess.TimeoutExpired) as e:
@@ -234,7 +236,22 @@ def ngspice_version(ngspice: str = "ngspice") -> str:
     text = done.stdout + done.stderr
     if done.returncode != 0 or not text.strip():
         raise StampError(f"{ngspice} -v exited {done.returncode} with {text.strip()[:200]!r}")
-    return text
+
+    # hash the binary and what it loads at start-up
+    found = shutil.which(ngspice)
+    if not found:
+        raise StampError(f"{ngspice}: not on PATH")
+    binary = Path(found).resolve()
+    spinit = binary.parent.parent / "share" / "ngspice" / "scripts" / "spinit"
+    if not spinit.is_file():
+        raise StampError(f"{spinit}: no spinit beside {binary}")
+    lines = [f"binary {sha(binary.read_bytes())}", f"spinit {sha(spinit.read_bytes())}"]
+    for name in re.findall(r"^\s*codemodel\s+(\S+)", spinit.read_text(), re.M):
+        model = Path(name)
+        if not model.is_file():
+            raise StampError(f"{spinit}: code model {model}: no such file")
+        lines.append(f"codemodel {model.name} {sha(model.read_bytes())}")
+    return text + "".join(line + "\n" for line in lines)
 
 
 def sim_sources(makefile: Path = MAKEFILE, root: Path = ROOT) -> dict[str, Path]:

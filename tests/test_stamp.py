@@ -1,6 +1,7 @@
 """Committed measurement stamps."""
 import dataclasses
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -184,6 +185,42 @@ def test_ngspice_version():
     assert "ngspice" in stamp.ngspice_version()
     with pytest.raises(StampError, match="can't run no-such-ngspice -v"):
         stamp.ngspice_version("no-such-ngspice")
+    said = stamp.ngspice_version()
+    assert re.search(r"^binary [0-9a-f]{64}$", said, re.M) and re.search(r"^spinit [0-9a-f]{64}$", said, re.M)
+    assert re.search(r"^codemodel analog\.cm [0-9a-f]{64}$", said, re.M)
+
+
+def fake_ngspice(root, codemodel):
+    """An install tree with a script for ngspice and a spinit naming `codemodel`."""
+    (root / "bin").mkdir(parents=True)
+    (root / "share" / "ngspice" / "scripts").mkdir(parents=True)
+    binary = root / "bin" / "ngspice"
+    binary.write_text("#!/bin/sh\necho 'ngspice-45 : fake'\n")
+    binary.chmod(0o755)
+    (root / "share" / "ngspice" / "scripts" / "spinit").write_text(f"if $?xspice_enabled\n codemodel {codemodel}\nend\n")
+    return binary
+
+
+def test_ngspice_binary_and_code_models_pinned(tmp_path):
+    model = tmp_path / "analog.cm"
+    model.write_bytes(b"model one")
+    binary = fake_ngspice(tmp_path / "install", model)
+    first = stamp.ngspice_version(str(binary))
+    model.write_bytes(b"model two")
+    second = stamp.ngspice_version(str(binary))
+    binary.write_text(binary.read_text() + "# rebuilt\n")
+    third = stamp.ngspice_version(str(binary))
+    assert len({first, second, third}) == 3
+    assert first.splitlines()[0] == "ngspice-45 : fake"
+
+
+def test_ngspice_without_spinit_or_code_model_fails(tmp_path):
+    binary = fake_ngspice(tmp_path / "install", tmp_path / "absent.cm")
+    with pytest.raises(StampError, match="code model .*absent.cm: no such file"):
+        stamp.ngspice_version(str(binary))
+    (tmp_path / "install" / "share" / "ngspice" / "scripts" / "spinit").unlink()
+    with pytest.raises(StampError, match="no spinit beside"):
+        stamp.ngspice_version(str(binary))
 
 
 TT = corner_kit("sky130_fd_sc_hd", "plain", "tt_025C_1v80")
