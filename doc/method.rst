@@ -555,10 +555,10 @@ Patch            Bug                                     Caught by
 
 The ``M_f`` fault bites because no fitted ``M_f`` is near 1. In the tt_025C_1v80
 run of the committed report, falling outputs sit at 0.46 to 0.61 and rising ones at
-1.32 to 1.44. The widest tolerance is 0.068 (mux2i_1 S-Y-fall-A01A10, through the
-inner inverter), so every arc differs from 1 by more than its tolerance and by
-more than 5 %, and with ``M_f = 1`` the load slope of every arc is off by 24 % or
-more. The
+1.32 to 1.44. The widest tolerance is 0.079 (xnor2_1 B-Y-rise-A1, through the
+inner NAND; 0.068 on mux2i_1 S-Y-fall-A01A10 among the cells in the library), so
+every arc differs from 1 by more than its tolerance and by more than 5 %, and with
+``M_f = 1`` the load slope of every arc is off by 24 % or more. The
 ``g`` fault leaves A1 and A2 unchanged (``g = 2`` on both edges) and moves B1's
 load term by a factor of 1.5 to 2.
 
