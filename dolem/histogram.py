@@ -119,16 +119,23 @@ def medians_of(rows) -> dict:
     return out
 
 
-def signoff_figure(report: Path, corner: str, variant: str) -> float:
-    """signoff's kit median of a corner and variant (%), from its report.json."""
-    key = f"kit_median_error_{corner}_{variant}_pct"
+def signoff_section(report: Path, section: str) -> dict:
+    """One top-level section of signoff's report.json."""
     try:
-        figures = json.loads(Path(report).read_text())["figures"]
+        found = json.loads(Path(report).read_text())[section]
     except FileNotFoundError:
         raise HistogramError(f"{report}: no signoff report") from None
     except (json.JSONDecodeError, KeyError, TypeError) as e:
-        raise HistogramError(f"{report}: not a signoff report with figures ({e})") from None
-    value = figures.get(key)
+        raise HistogramError(f"{report}: not a signoff report with {section} ({e})") from None
+    if not isinstance(found, dict):
+        raise HistogramError(f"{report}: not a signoff report with {section} (not a table)")
+    return found
+
+
+def signoff_figure(report: Path, corner: str, variant: str) -> float:
+    """signoff's kit median of a corner and variant (%), from its report.json."""
+    key = f"kit_median_error_{corner}_{variant}_pct"
+    value = signoff_section(report, "figures").get(key)
     if not isinstance(value, (int, float)) or not math.isfinite(value):
         raise HistogramError(f"{report}: no figure {key}")
     return float(value)
@@ -136,12 +143,7 @@ def signoff_figure(report: Path, corner: str, variant: str) -> float:
 
 def judged_library(report: Path, merged: Path) -> None:
     """Fail unless the signoff run of the report read the merged Liberty as it is now."""
-    try:
-        inputs = json.loads(Path(report).read_text())["inputs"]
-    except FileNotFoundError:
-        raise HistogramError(f"{report}: no signoff report") from None
-    except (json.JSONDecodeError, KeyError, TypeError) as e:
-        raise HistogramError(f"{report}: not a signoff report with inputs ({e})") from None
+    inputs = signoff_section(report, "inputs")
     key = _relative(merged)
     try:
         now = hashlib.sha256(Path(merged).read_bytes()).hexdigest()
