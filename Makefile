@@ -1,26 +1,86 @@
 # DOLEM
-# `make` characterises, fits, gates, writes and merges under build/; `make check` runs the tests,
-# `make`, signoff and the project's own checks, and prints signoff/pending.
+# `make` characterises, fits, gates, writes and merges under build/, for every library; `make check`
+# runs the tests, `make`, signoff and the project's own checks, and prints signoff/pending.
+# `make LIB=sg13g2_stdcell CORNERS=typ_1p20V_25C gates` narrows a step to one library and corner.
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
+.DEFAULT_GOAL := all
 
-# one ngspice thread per run, as many runs as cores
+# one ngspice thread per run, as many runs as cores; a library's own make shares its caller's slots
+ifeq ($(MAKELEVEL),0)
 MAKEFLAGS += -j$(shell nproc)
+endif
 PYTHON311 ?= $(shell command -v python3.11 2>/dev/null)
 VENV := .venv
 PY ?= $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-# what this release builds (the rest stands in signoff/pending); `make CORNERS=...` narrows it
-LIB := sky130_fd_sc_hd
+# what this release builds, per library (the rest stands in signoff/pending)
+LIBS := sky130_fd_sc_hd sg13g2_stdcell
 VARIANT := plain
-CORNERS := tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60 ss_125C_1v60
-CELLS := inv_1 nand3_1 a21oi_2 inv_8 o211ai_1 mux2i_1 xnor2_1
-CONFIG := signoff/sky130hd.toml
-# the Liberty samples are the typical corner's
-SAMPLE_CORNER := tt_025C_1v80
+CORNERS_sky130_fd_sc_hd := tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60 ss_125C_1v60
+CELLS_sky130_fd_sc_hd := inv_1 nand3_1 a21oi_2 inv_8 o211ai_1 mux2i_1 xnor2_1
+CONFIG_sky130_fd_sc_hd := signoff/sky130hd.toml
+SAMPLE_CORNER_sky130_fd_sc_hd := tt_025C_1v80
+CI_SAMPLE_sky130_fd_sc_hd := tt_025C_1v80/inv_1 ff_n40C_1v95/mux2i_1 ss_100C_1v60/xnor2_1 ss_125C_1v60/a21oi_2
+CORNERS_sg13g2_stdcell := typ_1p20V_25C fast_1p32V_m40C slow_1p08V_125C
+CELLS_sg13g2_stdcell := inv_1 a21oi_1 nor3_1 mux2_1 xnor2_1 buf_8
+CONFIG_sg13g2_stdcell := signoff/sg13g2.toml
+SAMPLE_CORNER_sg13g2_stdcell := typ_1p20V_25C
+CI_SAMPLE_sg13g2_stdcell := typ_1p20V_25C/buf_8 fast_1p32V_m40C/mux2_1 slow_1p08V_125C/a21oi_1
+
+# what a simulation depends on; the fit, gates and Liberty depend on all of dolem/
+SIM_SOURCES := $(addprefix dolem/,kits.py cell.py header.py netlist.py logic.py lef.py decks.py spice.py \
+	measure.py points.py table.py runs.py liberty.py) $(wildcard decks/*.j2) $(wildcard signoff/*.limits.toml)
+SOURCES := $(wildcard dolem/*.py) $(wildcard decks/*.j2) spec/acceptance.toml
+
+$(VENV)/done: pyproject.toml
+	test -n "$(PYTHON311)" || { echo "make: python3.11 is not installed"; exit 1; }
+	$(PYTHON311) -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check -e .
+	touch $@
+
+test: $(VENV)/done
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build
+
+.PHONY: all check test gates signoff rebuilt pending-check samples reports histograms clean forms bench \
+	sample-compare freeze lib-check
+
+ifeq ($(LIB),)
+# Every library: each goal runs a make of its own per library (LIB=...), side by side.
+ifneq ($(CORNERS)$(CELLS),)
+$(error CORNERS and CELLS name one library's corners and cells; give LIB= too)
+endif
+LIB_GOALS := all gates signoff rebuilt sample-compare samples reports histograms freeze lib-check
+define per_library
+$(1): $(foreach l,$(LIBS),$(1)@$(l))
+$(foreach l,$(LIBS),$(1)@$(l)): $(1)@%: $(VENV)/done
+	+$$(MAKE) --no-print-directory LIB=$$* $(1)
+endef
+$(foreach g,$(LIB_GOALS),$(eval $(call per_library,$(g))))
+
+check: test lib-check
+	+$(MAKE) --no-print-directory pending-check
+
+# the form study and the bench are sky130_fd_sc_hd's
+forms bench: $(VENV)/done
+	+$(MAKE) --no-print-directory LIB=sky130_fd_sc_hd $@
+
+else
+# One library.
+ifeq ($(filter $(LIB),$(LIBS)),)
+$(error LIB=$(LIB) is not one of $(LIBS))
+endif
+CORNERS := $(CORNERS_$(LIB))
+CELLS := $(CELLS_$(LIB))
+CONFIG := $(CONFIG_$(LIB))
+SAMPLE_CORNER := $(SAMPLE_CORNER_$(LIB))
+CI_SAMPLE := $(CI_SAMPLE_$(LIB))
 
 RUNS := build/runs/$(LIB)/$(VARIANT)
 MODELS := build/models/$(LIB)/$(VARIANT)
@@ -31,24 +91,13 @@ REPORTS := $(foreach k,$(CORNERS),$(REPORT_DIR)/$(k).md)
 COMMITTED_DIR := reports/$(LIB)/$(VARIANT)
 SIGNOFF_OUT := build/signoff-$(notdir $(CONFIG:.toml=)).txt
 SAMPLES := liberty/$(LIB)/$(VARIANT)/$(SAMPLE_CORNER)
-# what a simulation depends on; the fit, gates and Liberty depend on all of dolem/
-SIM_SOURCES := $(addprefix dolem/,kits.py cell.py header.py netlist.py logic.py lef.py decks.py spice.py \
-	measure.py points.py table.py runs.py liberty.py) $(wildcard decks/*.j2) signoff/sky130hd.limits.toml
-SOURCES := $(wildcard dolem/*.py) $(wildcard decks/*.j2) spec/acceptance.toml
 
 comma := ,
 # Each step removes its outputs first and fails when it wrote none, so a stale file is never judged.
 fresh = rm -f $(1)
 written = for f in $(1); do test -s "$$f" || { echo "make: $$f was not written"; exit 1; }; done
 
-.PHONY: all check test gates signoff rebuilt pending-check samples reports histograms clean forms bench sample-compare freeze
 all: $(REPORTS)
-
-$(VENV)/done: pyproject.toml
-	test -n "$(PYTHON311)" || { echo "make: python3.11 is not installed"; exit 1; }
-	$(PYTHON311) -m venv $(VENV)
-	$(PY) -m pip install -q --disable-pip-version-check -e .
-	touch $@
 
 # one ngspice process per cell and corner, each its own run folder (the stem is CORNER/CELL)
 $(RUNS)/%/measure.csv: $(VENV)/done $(SIM_SOURCES)
@@ -60,10 +109,9 @@ $(RUNS)/%/measure.csv: $(VENV)/done $(SIM_SOURCES)
 # files, and takes every other cell and corner from those files once their stamps match the code,
 # kit and ngspice of now; `make` simulates everything. `make freeze` rewrites the committed files.
 FROZEN := measurements/$(LIB)/$(VARIANT)
-CI_SAMPLE := tt_025C_1v80/inv_1 ff_n40C_1v95/mux2i_1 ss_100C_1v60/xnor2_1 ss_125C_1v60/a21oi_2
 STEMS := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(k)/$(c)))
 THAWED := $(filter-out $(CI_SAMPLE),$(STEMS))
-ifneq ($(filter check,$(MAKECMDGOALS)),)
+ifneq ($(filter lib-check,$(MAKECMDGOALS)),)
 $(foreach s,$(THAWED),$(RUNS)/$(s)/measure.csv): $(RUNS)/%/measure.csv: $(VENV)/done $(SIM_SOURCES) $(FROZEN)/%/stamp.json
 	@$(call fresh,$(RUNS)/$*/measure.csv $(RUNS)/$*/caps.csv $(RUNS)/$*/plan.json)
 	$(PY) -m dolem.stamp thaw $(LIB) $(VARIANT) $(*D) $(*F)
@@ -118,9 +166,6 @@ samples: $(call merged,$(SAMPLE_CORNER))
 	rm -f $(SAMPLES)/*.lib
 	cp build/lib/$(LIB)/$(VARIANT)/$(SAMPLE_CORNER)/*.lib $(SAMPLES)/
 
-test: $(VENV)/done
-	$(PY) -m pytest -q
-
 # the project's own gates at every corner: a cell that missed stands in signoff/pending with its
 # error, a cell in the library passed, and no pending row names an accuracy gate
 gates: $(MERGED)
@@ -133,11 +178,6 @@ rebuilt: $(REPORTS)
 	  $(PY) -m dolem.report compare $(COMMITTED_DIR)/$$k.md $(REPORT_DIR)/$$k.md || failed=1; done; \
 	exit $$failed
 
-pending-check: $(VENV)/done
-	echo "signoff/pending:"
-	cat signoff/pending
-	$(PY) -m dolem.cli pending signoff/pending
-
 # the sample's fresh runs against the committed files
 sample-compare: $(foreach s,$(filter $(STEMS),$(CI_SAMPLE)),$(RUNS)/$(s)/measure.csv)
 	failed=0; for s in $(filter $(STEMS),$(CI_SAMPLE)); do \
@@ -147,10 +187,7 @@ freeze: $(foreach s,$(STEMS),$(RUNS)/$(s)/measure.csv)
 	failed=0; for k in $(CORNERS); do $(PY) -m dolem.stamp freeze $(LIB) $(VARIANT) $$k $(CELLS) || failed=1; done; \
 	exit $$failed
 
-check: test all gates rebuilt sample-compare pending-check
-
-clean:
-	rm -rf build
+lib-check: all gates rebuilt sample-compare
 
 # The form study: dense sweeps of the cells and corners the forms in dolem/mle.py and the fit
 # design in dolem/points.py were chosen on, then reports/forms.md. Not part of `make` or
@@ -174,3 +211,4 @@ bench: $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(RUNS)/$(k)/$(c)/measure.csv
 	mkdir -p reports
 	$(PY) -m dolem.bench run $(LIB) $(VARIANT) $(subst $(eval) ,$(comma),$(CORNERS)) $(CELLS) > reports/bench.md.tmp
 	mv reports/bench.md.tmp reports/bench.md
+endif

@@ -13,7 +13,7 @@ import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import flow, measure
+from . import flow, kits, measure
 from .kits import ROOT
 
 RUN_ROLES = ("fit", "heldout", "halfstep")
@@ -126,14 +126,14 @@ def count_run(folder: Path, cell: str) -> Counts:
 
 # ngspice CPU time
 
-def cpu_seconds(deck: Path) -> tuple[float, str]:
-    """User plus system CPU (s) of one ngspice run of `deck` in its folder, and its output,
-    which is also written to <deck>.out."""
+def cpu_seconds(deck: Path, kit_env: dict | None = None) -> tuple[float, str]:
+    """User plus system CPU (s) of one ngspice run of `deck` in its folder, with the kit's
+    variables `kit_env` set, and its output, which is also written to <deck>.out."""
     deck = Path(deck).resolve()
     if not deck.is_file():
         raise BenchError(f"{deck}: no such deck")
     out_path = deck.with_suffix(".out")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    env = dict(os.environ, **(kit_env or {}), OMP_NUM_THREADS="1")
     with open(out_path, "w") as out:
         try:
             proc = subprocess.Popen([tool("ngspice"), "-b", deck.name], cwd=deck.parent, stdout=out,
@@ -215,7 +215,8 @@ def measure_cpu(lib: str, variant: str, corner: str, counts: Counts) -> Cpu:
 
     # run the cell's deck
     say(f"{cell}: ngspice {deck.relative_to(ROOT)} ({counts.transients} transients)")
-    deck_s, text = cpu_seconds(deck)
+    kit_env = kits.library(lib).env()
+    deck_s, text = cpu_seconds(deck, kit_env)
     ends = sum(1 for line in text.splitlines() if line.startswith("DOLEM end "))
     if ends != counts.transients:
         raise BenchError(f"{deck}: ngspice ended {ends} points, the run folder holds {counts.transients}")
@@ -223,7 +224,7 @@ def measure_cpu(lib: str, variant: str, corner: str, counts: Counts) -> Cpu:
     # run its model-load deck
     load = deck.with_name("load.sp")
     load.write_text(model_load_deck(deck.read_text(), deck))
-    load_s, _ = cpu_seconds(load)
+    load_s, _ = cpu_seconds(load, kit_env)
     say(f"{cell}: {deck_s:.2f} s CPU, model load {load_s:.2f} s")
     return Cpu(cell, deck_s, load_s, corner)
 

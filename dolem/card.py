@@ -21,7 +21,7 @@ def check_load_top(cell: str, cin_fF: dict, load_top_fF: float) -> None:
     largest = max(cin_fF.values())
     if points.CIN_TIMES * largest > load_top_fF * (1 + 1e-9):
         raise CardError(f"{cell}: index tops at {load_top_fF:.4g} fF, short of {points.CIN_TIMES:g} times "
-                        f"its measured input capacitance {largest:.4g} fF; raise CIN_ESTIMATE_FF_PER_UM")
+                        f"its measured input capacitance {largest:.4g} fF; raise the library's cin_estimate_fF_per_um")
 
 
 MF_SIGMAS = 2.0  # M_f tolerance in standard errors of the slope

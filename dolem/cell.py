@@ -8,8 +8,8 @@ from .header import Header, KitCell, corner_header, read_kit_cell
 from .kits import Corner, Library
 from .lef import cell_area
 from .logic import Logic, read_logic
-from .netlist import (Subckt, conducting_width, drain_width, inverter_gamma, pin_width, rails, read_subckt,
-                      reference_width)
+from .netlist import (Subckt, conducting_width, drain_width, inner_stages, inverter_gamma, pin_width, rails,
+                      read_subckt, reference_width)
 
 
 class CellError(Exception):
@@ -45,6 +45,7 @@ class CellKit:
     arcs: tuple
     conducting_widths: dict  # arc key -> W_eq of its conducting network, um
     reference_widths: dict  # arc key -> W_ref, um
+    inner_stages: dict  # arc key -> netlist.inner_stages of the arc (empty for one stage)
     drain_width: float  # devices on the output, um
     pin_widths: dict  # input -> summed gate width, um
     area_um2: float
@@ -87,17 +88,18 @@ def cell_kit(kit: CornerKit, short: str) -> CellKit:
         raise CellError(f"{name}: {len(logic.outputs)} outputs; one per cell in this release")
     out = logic.outputs[0]
     arcs = tuple(points.arcs(logic, out))
-    conducting, reference = {}, {}
+    conducting, reference, inner = {}, {}, {}
     for arc in arcs:
         state = dict(arc.state)
         conducting[arc.key] = conducting_width(sub, out, arc.out_edge, arc.pin, state, arc.in_edge)
+        inner[arc.key] = inner_stages(sub, arc.pin, state, arc.in_edge)
         reference[arc.key] = reference_width(sub, out, arc.out_edge, arc.pin, state, kit.gamma, arc.in_edge)
     pins = {pin: pin_width(sub, pin) for pin in logic.inputs}
     kit_cell = read_kit_cell(lib.shipped_liberty(kit.corner.name), name)
     widest = points.widest_per_edge((arc.out_edge, conducting[arc.key]) for arc in arcs)
     ratio = points.drive_ratio(widest, kit.reference_widths)
-    cin_estimate = points.CIN_ESTIMATE_FF_PER_UM * max(pins.values())
+    cin_estimate = lib.cin_estimate_fF_per_um * max(pins.values())
     top = points.load_top_fF(cin_estimate, ratio)
     index = points.index(kit_cell.slew_min_ps, kit_cell.slew_max_ps, top)
-    return CellKit(kit, short, name, sub, logic, out, arcs, conducting, reference, drain_width(sub, out), pins,
+    return CellKit(kit, short, name, sub, logic, out, arcs, conducting, reference, inner, drain_width(sub, out), pins,
                    cell_area(lib.lef(), name), kit_cell, ratio, cin_estimate, top, index)

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -38,10 +39,15 @@ class Library:
     verilog_defines: tuple
     primitives: str  # UDP file beside the kit's Verilog
     cut_module: bool  # Yosys needs the cell's module cut out of the file
+    port_order_as_verilog: bool  # the kit's subcircuits list the Verilog ports in its order, pg pins after
     model_file: str  # device models, relative to the kit root
     model_sections: dict  # process -> section of model_file
     spiceinit: tuple  # .spiceinit lines; {root} is the kit root
+    spiceinit_file: str  # the kit's own .spiceinit, relative to the kit root, copied as it is ('' for none)
     capacitance_key: str  # key of [input_capacitance] in spec/acceptance.toml
+    # input capacitance per um of gate width (fF/um), an estimate before the measure that sets the
+    # load index's top; the card is then held to the measured figure (card.check_load_top)
+    cin_estimate_fF_per_um: float
     # on-resistance times width (kohm um) per process and device kind; sizes time steps only
     on_resistance: dict = field(default_factory=dict)
 
@@ -94,20 +100,55 @@ class Library:
         if corner.process not in self.model_sections:
             raise KitError(f"{self.name}: no model section for process {corner.process}")
         path = _exists(self.root() / self.model_file)
-        return [f'.lib "{path}" {self.model_sections[corner.process]}']
+        section = self.model_sections[corner.process]
+        if section.lower() not in lib_sections(path):
+            raise KitError(f"{path}: no section {section} for process {corner.process}")
+        return [f'.lib "{path}" {section}']
 
     def spiceinit_lines(self) -> list[str]:
+        """The run folder's .spiceinit: the kit's own file as it is, or the project's lines.
+        Every OSDI file it loads exists once $PDK_ROOT and $PDK are set as env() sets them."""
         root = self.root()
-        lines = [line.format(root=root) for line in self.spiceinit]
+        if self.spiceinit_file:
+            path = root / self.spiceinit_file
+            if not path.is_file():
+                raise KitError(f"{path}: the kit's .spiceinit is missing")
+            lines = path.read_text().splitlines()
+        else:
+            lines = [line.format(root=root) for line in self.spiceinit]
         for line in lines:
-            if line.startswith("osdi "):
-                _exists(Path(line.split(None, 1)[1].strip("'\"")))
+            words = line.split(None, 1)
+            if words and words[0] == "osdi":
+                _exists(Path(expand(words[1].strip().strip("'\""), self.env())))
         return lines
+
+    def env(self) -> dict:
+        """Environment of an ngspice run: the kit's .spiceinit names $PDK_ROOT/$PDK."""
+        return {"PDK_ROOT": str(self.root().parent), "PDK": self.pdk}
 
     def resistance(self, process: str) -> dict:
         if process not in self.on_resistance:
             raise KitError(f"{self.name} {process}: no on-resistance figure to size the time step")
         return self.on_resistance[process]
+
+
+SECTION = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.I)
+VARIABLE = re.compile(r"\$(\w+)|\$\{(\w+)\}")
+
+
+def lib_sections(path: Path) -> set[str]:
+    """Names of the sections (.lib NAME ... .endl) a model library defines, lower case."""
+    return {m.group(1).lower() for line in Path(path).read_text().splitlines() if (m := SECTION.match(line))}
+
+
+def expand(text: str, env: dict) -> str:
+    """$NAME and ${NAME} replaced from env; a name env lacks fails."""
+    def one(m):
+        name = m.group(1) or m.group(2)
+        if name not in env:
+            raise KitError(f"{text}: ${name} is not set for the run")
+        return env[name]
+    return VARIABLE.sub(one, text)
 
 
 def _exists(path: Path) -> Path:
@@ -116,8 +157,8 @@ def _exists(path: Path) -> Path:
     return path
 
 
-# On-resistance figures: read off the first inv_1 runs at tt (10 ps, 300 fF), other processes
-# scaled from them. They set the time step and stop time only; a wrong figure shows in the
+# On-resistance figures: sky130's read off the first inv_1 runs at tt (10 ps, 300 fF), other
+# processes scaled from them; sg13g2's off inv_1's 50 % delay into 300 fF at each corner. They set the time step and stop time only; a wrong figure shows in the
 # half-step and settling checks, never in a value.
 LIBRARIES = {
     "sky130_fd_sc_hd": Library(
@@ -135,11 +176,14 @@ LIBRARIES = {
         verilog_defines=("FUNCTIONAL", "UNIT_DELAY="),
         primitives="primitives.v",
         cut_module=False,
+        port_order_as_verilog=False,
         model_file="libs.tech/combined/sky130.lib.spice",
         model_sections={"tt": "tt", "ff": "ff", "ss": "ss"},
         spiceinit=("set ngbehavior=hsa", "set ng_nomodcheck"),
+        spiceinit_file="",
         capacitance_key="sky130_fd_sc_hd_fF",
         on_resistance={"tt": {"n": 2.0, "p": 7.5}, "ff": {"n": 1.4, "p": 5.0}, "ss": {"n": 3.2, "p": 12.0}},
+        cin_estimate_fF_per_um=1.6,
     ),
     "sg13g2_stdcell": Library(
         name="sg13g2_stdcell",
@@ -155,11 +199,15 @@ LIBRARIES = {
         primitives="sg13g2_udp.v",
         # Yosys can't parse the file's specify blocks or its unnamed UDP instances
         cut_module=True,
+        port_order_as_verilog=True,
         model_file="libs.tech/ngspice/models/cornerMOSlv.lib",
         model_sections={"tt": "mos_tt", "ff": "mos_ff", "ss": "mos_ss"},
-        spiceinit=("osdi '{root}/libs.tech/ngspice/osdi/psp103.osdi'",
-                   "osdi '{root}/libs.tech/ngspice/osdi/psp103_nqs.osdi'"),
+        spiceinit=(),
+        spiceinit_file="libs.tech/ngspice/.spiceinit",
         capacitance_key="sg13g2_stdcell_fF",
+        on_resistance={"tt": {"n": 2.4, "p": 4.6}, "ff": {"n": 1.6, "p": 2.9}, "ss": {"n": 4.0, "p": 7.1}},
+        # the first mux2_1 runs measured 1.83 fF/um on S at typ (5.73 fF on 3.13 um)
+        cin_estimate_fF_per_um=2.2,
     ),
 }
 

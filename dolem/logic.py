@@ -317,4 +317,8 @@ def read_logic(lib: Library, cell: str, sub, verilog: Path | None = None) -> Log
     if set(sub.ports) - set(pg) != set(inputs) | set(outputs):
         raise LogicError(f"{cell}: subcircuit ports {sub.ports} are not Verilog ports "
                          f"{inputs + outputs} plus pg pins {sorted(names)}")
+    # a kit whose netlists follow the Verilog's port order: a netlist that does not is not this cell's
+    signals = tuple(p for p in sub.ports if p not in pg)
+    if lib.port_order_as_verilog and signals != tuple(ports):
+        raise LogicError(f"{cell}: subcircuit ports {signals} are not in the Verilog's order {tuple(ports)}")
     return Logic(cell, inputs, outputs, pg, {o: tuple(v) for o, v in tables.items()})

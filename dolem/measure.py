@@ -83,15 +83,24 @@ def expected_transition_ps(resistance: dict, w_eq_um: float, w_drain_um: float, 
     return max(step, 0.1 * slew_ps, 1.0)
 
 
+def inner_delay_ps(resistance: dict, cin_per_um: float, stages) -> float:
+    """Order-of-magnitude time of an arc's inner stages (netlist.inner_stages), each driving
+    the gates on its node at cin_per_um (fF/um)."""
+    return sum(expected_transition_ps(resistance, w_eq, w_drain, edge, cin_per_um * w_gate, 0.0)
+               for _, edge, w_eq, w_gate, w_drain in stages)
+
+
 def point(cell, arc: Arc, slew_ps, load_fF, role, step_scale=1.0) -> Point:
     """A transient of a cell (dolem.cell.CellKit) at (slew, load): tmax 1/60 of the expected
     output transition (times step_scale, 0.5 for the half-step check), stop a margin after
-    the ramp."""
+    the ramp, the output's transition and any inner stages' times."""
     kit = cell.kit
-    expected = expected_transition_ps(kit.lib.resistance(kit.corner.process), cell.conducting_widths[arc.key],
+    resistance = kit.lib.resistance(kit.corner.process)
+    expected = expected_transition_ps(resistance, cell.conducting_widths[arc.key],
                                       cell.drain_width, arc.out_edge, load_fF, slew_ps)
+    inner = inner_delay_ps(resistance, kit.lib.cin_estimate_fF_per_um, cell.inner_stages[arc.key])
     tmax = expected / STEPS_PER_TRANSITION * step_scale
-    tstop = T0_PS + ramp_ps(slew_ps, kit.header, arc.in_edge) + STOP_TRANSITIONS * expected
+    tstop = T0_PS + ramp_ps(slew_ps, kit.header, arc.in_edge) + STOP_TRANSITIONS * (expected + inner)
     return Point(arc, float(slew_ps), float(load_fF), role, tmax, tstop)
 
 
@@ -220,7 +229,7 @@ def run_deck(cell, points: list[Point], run_dir: Path, name: str = "cell", progr
     header, vdd = kit.header, kit.corner.vdd
     deck = write_deck(cell, points, run_dir, name)
     init = spiceinit(kit)
-    output = spice.run(deck, init, progress=progress)
+    output = spice.run(deck, init, progress=progress, env=kit.lib.env())
     got = spice.parse(output, deck, {p.id: CAP_MEASURES if p.role == "cap" else ARC_MEASURES for p in points})
     arcs, caps = [], []
     for p in points:

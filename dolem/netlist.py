@@ -226,6 +226,28 @@ def conducting_width(sub: Subckt, out: str, edge: str, pin: str, state: dict, in
     return width
 
 
+def inner_stages(sub: Subckt, pin: str, state: dict, in_edge: str) -> tuple:
+    """The inner nodes that switch when `pin` has its `in_edge` with the side inputs at `state`:
+    per node, (node, its edge, W_eq of the network that pulls it, the gate width it drives,
+    the width of the devices on it), all um, in node order. Empty for a single-stage arc."""
+    if in_edge not in ("rise", "fall"):
+        raise NetlistError(f"input edge {in_edge!r}: not rise or fall")
+    supply, ground, _ = rails(sub)
+    start = {**state, pin: 0 if in_edge == "rise" else 1}
+    final = {**state, pin: 1 - start[pin]}
+    before, after = node_values(sub, start), node_values(sub, final)
+    values = {**final, **after, supply: 1, ground: 0}
+    stages = []
+    for node in sorted(after):
+        if after[node] == before[node]:
+            continue
+        kind, rail = ("p", supply) if after[node] == 1 else ("n", ground)
+        on = [dev for dev in sub.devices if dev.kind == kind and values[dev.g] == (1 if kind == "n" else 0)]
+        stages.append((node, "rise" if after[node] == 1 else "fall", _conductance(on, node, rail),
+                       sum(dev.w_um for dev in sub.devices if dev.g == node), drain_width(sub, node)))
+    return tuple(stages)
+
+
 def _conductance(devices, a: str, b: str) -> float:
     """Conductance between nodes a and b of a network of conductances W."""
     nodes = {a}

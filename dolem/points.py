@@ -20,7 +20,6 @@ TABLE_SIZES = (40, 48, 56, 64, 80)
 LOAD_MIN_FF = 0.5
 LOAD_FLOOR_FF = 300.0
 CIN_TIMES = 60.0
-CIN_ESTIMATE_FF_PER_UM = 1.6  # estimate only, before the measure; the index is then held to it
 
 # Fit design: three Latin squares on FIT_LEVELS levels per axis (positions in the
 # N_INDEX-point index), permutations i -> (a*i + b) mod 9, plus the four corners: 28 points

@@ -25,6 +25,10 @@ KNOWN = [
         r"^No\. of Data Rows : \d+$",
         r"^Note: Simulation executed from \.control section$",
         r"^DOLEM done$",
+        # the transient's own convergence aid at a hard time step (sg13g2 fast_1p32V_m40C); the
+        # half-step check holds the point to a run at half the step
+        r"^Note: Starting dynamic gmin stepping$",
+        r"^Note: Dynamic gmin stepping completed$",
     )
 ]
 
@@ -33,8 +37,9 @@ class SpiceError(Exception):
     """An ngspice run that failed or printed something this reader does not know."""
 
 
-def run(deck: Path, spiceinit: str, ngspice: str = "ngspice", progress=None) -> str:
-    """Run `deck` in its own folder with `spiceinit` as that folder's .spiceinit.
+def run(deck: Path, spiceinit: str, ngspice: str = "ngspice", progress=None, env: dict | None = None) -> str:
+    """Run `deck` in its own folder with `spiceinit` as that folder's .spiceinit, and `env`
+    (the kit's variables) added to the environment.
 
     One thread (the deck sets num_threads=1); no time limit. Returns stdout and stderr
     together, as ngspice wrote them, and writes them to <deck>.out. `progress`, if given,
@@ -43,7 +48,7 @@ def run(deck: Path, spiceinit: str, ngspice: str = "ngspice", progress=None) -> 
     if not deck.is_file():
         raise SpiceError(f"{deck}: no such deck")
     (deck.parent / ".spiceinit").write_text(spiceinit)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    env = dict(os.environ, **(env or {}), OMP_NUM_THREADS="1")
     lines = []
     try:
         with subprocess.Popen([ngspice, "-b", deck.name], cwd=deck.parent, stdout=subprocess.PIPE,

@@ -17,7 +17,7 @@ from pathlib import Path
 
 from . import measure, runs
 from .cell import CornerKit, cell_kit, corner_kit
-from .kits import ROOT
+from .kits import ROOT, KitError, expand
 
 MEASUREMENTS = ROOT / "measurements"
 MAKEFILE = ROOT / "Makefile"
@@ -196,8 +196,9 @@ def subckt_block(netlist: Path, name: str) -> str:
     return blocks[0]
 
 
-def spiceinit_files(text: str) -> list[Path]:
-    """The files a .spiceinit loads (OSDI and code-model binaries)."""
+def spiceinit_files(text: str, env: dict | None = None) -> list[Path]:
+    """The files a .spiceinit loads (OSDI and code-model binaries), its $NAME taken from `env`
+    (the run's kit variables); a name `env` lacks fails."""
     files = []
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -214,9 +215,13 @@ def spiceinit_files(text: str) -> list[Path]:
         # Fail on any other command, since it may load a file the stamp would not see.
         if command not in LOADERS:
             raise StampError(f".spiceinit line {number}: can't tell what {words[0]!r} loads")
-        if len(words) != 2 or "$" in words[1] or not Path(words[1]).is_absolute():
+        try:
+            named = expand(words[1], env or {}) if len(words) == 2 else ""
+        except KitError as e:
+            raise StampError(f".spiceinit line {number}: {e}") from None
+        if len(words) != 2 or not Path(named).is_absolute():
             raise StampError(f".spiceinit line {number}: {line!r} names no absolute path")
-        path = Path(words[1])
+        path = Path(named)
         if not path.is_file():
             raise StampError(f".spiceinit line {number}: {path}: no such file")
         files.append(path)
@@ -307,6 +312,7 @@ class Inputs:
     netlist: Path
     subckt: str
     spiceinit: str
+    env: dict  # the run's kit variables ($PDK_ROOT, $PDK)
     ngspice: str
     code: dict  # name -> path
     rows: Path  # folder of measure.csv, caps.csv and plan.json
@@ -323,7 +329,7 @@ def take(inputs: Inputs, reader: Reader | None = None) -> dict:
     files["models"] = {normalise(str(path), roots): reader.digest(path) for path in models}
     files["spiceinit"] = {".spiceinit": sha(normalise(inputs.spiceinit, roots))}
     files["spiceinit"].update((normalise(str(path), roots), reader.digest(path))
-                              for path in spiceinit_files(inputs.spiceinit))
+                              for path in spiceinit_files(inputs.spiceinit, inputs.env))
     files["code"] = {name: reader.digest(path) for name, path in inputs.code.items()}
     files["rows"] = {}
     for name in runs.RUN_FILES:
@@ -437,7 +443,7 @@ def current(shared: Shared, short: str, rows: Path, folder: Path) -> Inputs:
     cell = cell_kit(kit, short)
     deck = measure.write_deck(cell, runs.plan_points(cell), Path(folder))
     return Inputs(deck=deck.read_text(), deck_dir=deck.parent, netlist=kit.lib.spice(), subckt=cell.sub.name,
-                  spiceinit=measure.spiceinit(kit), ngspice=shared.ngspice, code=shared.code, rows=rows)
+                  spiceinit=measure.spiceinit(kit), env=kit.lib.env(), ngspice=shared.ngspice, code=shared.code, rows=rows)
 
 
 def write_stamp(path: Path, kit: CornerKit, cell: str, stamp: dict) -> None:

@@ -23,7 +23,7 @@ def test_unknown_corner_and_process_fail():
     with pytest.raises(KitError, match="nokit_025C_1v80: not a locked corner"):
         kits.corner(sky, "nokit_025C_1v80")
     with pytest.raises(KitError, match="no on-resistance figure"):
-        kits.library("sg13g2_stdcell").resistance("tt")
+        kits.library("sg13g2_stdcell").resistance("fs")
     with pytest.raises(KitError, match="no model section for process fs"):
         sky.model_lines(kits.Corner("x", "fs", 1.8, 25.0))
 
@@ -32,7 +32,9 @@ def test_kit_files():
     sg = kits.library("sg13g2_stdcell")
     assert sg.shipped_liberty("slow_1p08V_125C").name == "sg13g2_stdcell_slow_1p08V_125C.lib"
     assert kits.library("sky130_fd_sc_hd").shipped_liberty("ss_125C_1v60").name == "sky130_fd_sc_hd__ss_100C_1v60.lib"
-    assert [line.split("/")[-1] for line in sg.spiceinit_lines()] == ["psp103.osdi'", "psp103_nqs.osdi'"]
+    # the kit's own .spiceinit, as it is
+    assert sg.spiceinit_lines() == (sg.root() / "libs.tech/ngspice/.spiceinit").read_text().splitlines()
+    assert sg.env() == {"PDK_ROOT": str(sg.root().parent), "PDK": "ihp-sg13g2"}
     with pytest.raises(KitError, match="no such kit file"):
         sg.shipped_liberty("nokit_1p20V_25C")
 
@@ -57,3 +59,50 @@ def test_garbled_limits_fail(tmp_path):
     (tmp_path / "short.toml").write_text("[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\n")
     with pytest.raises(KitError, match="corner tt lacks 'temp'"):
         kits.corners(sky, path=tmp_path / "short.toml")
+
+
+def fake_sg13g2(tmp_path, monkeypatch, spiceinit=None, drop_section=None):
+    """A kit root under tmp_path with the kit's cornerMOSlv.lib (less one section) and a .spiceinit."""
+    sg = kits.library("sg13g2_stdcell")
+    real = sg.root()
+    models = tmp_path / sg.pdk / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    text = (real / sg.model_file).read_text()
+    if drop_section:
+        text = text.replace(f".LIB {drop_section}", ".LIB nokit_section").replace(
+            f".lib {drop_section}", ".lib nokit_section")
+    (models / "cornerMOSlv.lib").write_text(text)
+    if spiceinit is not None:
+        (models.parent / ".spiceinit").write_text(spiceinit)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return sg
+
+
+def test_missing_spiceinit_fails(tmp_path, monkeypatch):
+    sg = fake_sg13g2(tmp_path, monkeypatch)
+    with pytest.raises(KitError, match=r"ihp-sg13g2/libs.tech/ngspice/.spiceinit: the kit's .spiceinit is missing"):
+        sg.spiceinit_lines()
+
+
+def test_spiceinit_osdi_paths(tmp_path, monkeypatch):
+    """Each OSDI file the kit's .spiceinit loads must exist with $PDK_ROOT and $PDK set; an unset
+    variable fails."""
+    sg = fake_sg13g2(tmp_path, monkeypatch, "osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'\n")
+    with pytest.raises(KitError, match=rf"{tmp_path}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi: no such kit file"):
+        sg.spiceinit_lines()
+    (tmp_path / "ihp-sg13g2/libs.tech/ngspice/osdi").mkdir()
+    (tmp_path / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi").write_bytes(b"")
+    assert sg.spiceinit_lines() == ["osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'"]
+    (tmp_path / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").write_text("osdi '$NOKIT_ROOT/psp103.osdi'\n")
+    with pytest.raises(KitError, match=r"\$NOKIT_ROOT is not set"):
+        sg.spiceinit_lines()
+
+
+def test_model_section_must_exist(tmp_path, monkeypatch):
+    sg = kits.library("sg13g2_stdcell")
+    slow = kits.corner(sg, "slow_1p08V_125C")
+    assert sg.model_lines(slow) == [f'.lib "{sg.root() / sg.model_file}" mos_ss']
+    fake = fake_sg13g2(tmp_path, monkeypatch, drop_section="mos_ss")
+    with pytest.raises(KitError, match="cornerMOSlv.lib: no section mos_ss for process ss"):
+        fake.model_lines(slow)
+    assert fake.model_lines(kits.corner(sg, "typ_1p20V_25C"))[0].endswith(" mos_tt")

@@ -167,3 +167,16 @@ def test_module_without_inputs_or_outputs_fails(case):
     path = CASES / case
     with pytest.raises(LogicError, match=rf"{path}: sky130_fd_sc_hd__inv_1: needs inputs and outputs"):
         read_logic(SKY, SKY.cell("inv_1"), subckt(SKY, "inv_1"), verilog=path)
+
+
+def test_port_order_against_verilog():
+    """sg13g2's netlists list the Verilog's ports in its order; one that does not fails. sky130's
+    list them in an order of their own (a21oi_2: A1 A2 B1 VGND VNB VPB VPWR Y), which is read."""
+    swapped = read_subckt(CASES / "netlist_sg13g2_a21oi_1_swapped.spice", SG.cell("a21oi_1"))
+    with pytest.raises(LogicError, match=r"\('Y', 'A2', 'A1', 'B1'\) are not in the Verilog's order "
+                                         r"\('Y', 'A1', 'A2', 'B1'\)"):
+        read_logic(SG, SG.cell("a21oi_1"), swapped)
+    assert logic(SG, "a21oi_1").inputs == ("A1", "A2", "B1")
+    sky = subckt(SKY, "a21oi_2")
+    assert sky.ports == ("A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y")
+    assert read_logic(SKY, SKY.cell("a21oi_2"), sky).inputs == ("A1", "A2", "B1")

@@ -15,7 +15,7 @@ MERGED = f"build/liberty/dolem_sky130_fd_sc_hd_plain__{CORNER}.lib"
 REPORT = f"build/reports/sky130_fd_sc_hd/plain/{CORNER}.md"
 SIGNOFF = "build/signoff-sky130hd.txt"
 CELLS = tuple(next(line for line in (ROOT / "Makefile").read_text().splitlines()
-                   if line.startswith("CELLS := ")).split(":=")[1].split())
+                   if line.startswith("CELLS_sky130_fd_sc_hd := ")).split(":=")[1].split())
 # stands in for Python: writes the files named in STUB_WRITES, with STUB_TEXT
 STUB = """#!/bin/sh
 for f in $STUB_WRITES; do mkdir -p "$(dirname "$f")"; printf '%s' "$STUB_TEXT" > "$f"; done
@@ -56,7 +56,8 @@ def project(tmp_path):
 
 def make(root, target, writes="", text="fresh\n"):
     env = dict(os.environ, STUB_WRITES=writes, STUB_TEXT=text)
-    return subprocess.run(["make", "-C", str(root), f"PY={root / 'stub'}", f"CORNERS={CORNER}", target], env=env,
+    return subprocess.run(["make", "-C", str(root), f"PY={root / 'stub'}", "LIB=sky130_fd_sc_hd", f"CORNERS={CORNER}",
+                           target], env=env,
                           capture_output=True, text=True)
 
 
@@ -119,7 +120,8 @@ def test_signoff_verdict(project, verdict, ok):
     (bin_dir / "signoff").write_text(f"#!/bin/sh\necho 'PASS  lock'\necho '{verdict}'\n")
     (bin_dir / "signoff").chmod(0o755)
     env = dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}")
-    run = subprocess.run(["make", "-C", str(root), f"PY={root / 'stub'}", f"CORNERS={CORNER}", SIGNOFF], env=env,
+    run = subprocess.run(["make", "-C", str(root), f"PY={root / 'stub'}", "LIB=sky130_fd_sc_hd", f"CORNERS={CORNER}",
+                          SIGNOFF], env=env,
                          capture_output=True, text=True)
     assert (run.returncode == 0) is ok, run.stdout + run.stderr
     assert (root / SIGNOFF).exists() is ok

@@ -87,7 +87,7 @@ def test_run_deck_delay_and_transition(tmp_path, monkeypatch, derate):
         pts[0].id: dict(tin=20 * ps, tout=50 * ps, thi=100 * ps, tlo=140 * ps, vend=0.001),
         pts[1].id: dict(tin=50 * ps, tout=40 * ps, tlo=100 * ps, thi=130 * ps, vend=1.799),
         pts[2].id: dict(q=-3.6e-15, vend=0.002)})
-    monkeypatch.setattr(measure.spice, "run", lambda deck, init, progress=None: text)
+    monkeypatch.setattr(measure.spice, "run", lambda deck, init, progress=None, env=None: text)
     arcs, caps = measure.run_deck(with_header(INV_1, header(derate)), pts, tmp_path)
     # falling output: tlo - thi = 40 ps, over the derate; delay tout - tin = 30 ps
     assert arcs[0].transition_ps == pytest.approx(40.0 / derate)

@@ -29,7 +29,7 @@ def inputs(where: Path) -> stamp.Inputs:
     return stamp.Inputs(
         deck=(where / "deck.sp").read_text().replace("{root}", root), deck_dir=where,
         netlist=where / KIT / "cells" / "cells.spice", subckt="fake_inv",
-        spiceinit=(where / "spiceinit").read_text().replace("{root}", root),
+        spiceinit=(where / "spiceinit").read_text().replace("{root}", root), env={},
         ngspice=(where / "ngspice.txt").read_text(),
         code=stamp.sim_sources(where / "code" / "Makefile", where / "code"), rows=where / "rows")
 
@@ -134,6 +134,18 @@ def test_missing_binary_and_unknown_command_fail(tmp_path, monkeypatch):
         stamp.spiceinit_files("source /somewhere/init.sp\n")
 
 
+def test_spiceinit_variables_from_the_run(tmp_path):
+    """A .spiceinit that names $PDK_ROOT and $PDK (sg13g2's) is read with the run's variables;
+    a variable the run does not set fails."""
+    osdi = tmp_path / "kit" / "osdi" / "fake.osdi"
+    osdi.parent.mkdir(parents=True)
+    osdi.write_bytes(OSDI)
+    text = "setcs sourcepath = ( $sourcepath $PDK_ROOT/$PDK )\nosdi '$PDK_ROOT/$PDK/osdi/fake.osdi'\n"
+    assert stamp.spiceinit_files(text, {"PDK_ROOT": str(tmp_path), "PDK": "kit"}) == [osdi]
+    with pytest.raises(StampError, match=r"line 2: .*\$PDK is not set"):
+        stamp.spiceinit_files(text, {"PDK_ROOT": str(tmp_path)})
+
+
 def test_kit_root_must_be_set(tmp_path, monkeypatch):
     where = tree(tmp_path / "kit")
     monkeypatch.delenv("PDK_ROOT")
@@ -168,7 +180,7 @@ def test_garbled_stamp_fails(base, tmp_path):
 def test_sim_sources_from_the_makefile(tmp_path):
     names = list(stamp.sim_sources())
     assert names[0] == "dolem/kits.py" and "dolem/measure.py" in names and "dolem/liberty.py" in names
-    assert "decks/arc.sp.j2" in names and names[-1] == "signoff/sky130hd.limits.toml"
+    assert "decks/arc.sp.j2" in names and "signoff/sky130hd.limits.toml" in names and "signoff/sg13g2.limits.toml" in names
     makefile = tmp_path / "Makefile"
     makefile.write_text("SOURCES := $(wildcard dolem/*.py)\n")
     with pytest.raises(StampError, match="0 SIM_SOURCES assignments"):
