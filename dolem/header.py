@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import dataclasses
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -211,6 +211,8 @@ class KitCell:
     slew_max_ps: float
     max_capacitance_fF: dict  # output pin -> fF
     source: str
+    # output pin -> (the largest transition of its tables at their last slew and load, ps; that load, fF)
+    top_transition: dict = field(default_factory=dict)
 
 
 def read_kit_cell(path, cell: str) -> KitCell:
@@ -227,20 +229,44 @@ def read_kit_cell(path, cell: str) -> KitCell:
         except (IndexError, LibertyError):
             raise HeaderError(f"{path}: lu_table_template without a name") from None
     body = _parse(f"library (kit) {{\n{_cell_text(source, path, cell)}\n}}\n", path, f"cell {cell}")
-    slews, limits = [], {}
+    slews, limits, tops = [], {}, {}
+    scale, cap_scale = header.time_scale_ps(), header.cap_scale_fF()
     for pin in body.get_groups("cell")[0].get_groups("pin"):
         name = text(pin.args[0])
         caps = pin.get_attributes("max_capacitance")
         if caps:
-            limits[name] = _number(caps[0]) * header.cap_scale_fF()
+            limits[name] = _number(caps[0]) * cap_scale
         for timing in pin.get_groups("timing"):
             for kind in TABLES:
                 for table in timing.get_groups(kind):
-                    slews += _slew_index(table, templates, path, f"{cell} {name} {kind}")
+                    what = f"{cell} {name} {kind}"
+                    slews += _slew_index(table, templates, path, what)
+                    if kind.endswith("_transition"):
+                        value, load = _top_value(table, templates, path, what)
+                        if value * scale > tops.get(name, (-1.0, 0.0))[0]:
+                            tops[name] = (value * scale, load * cap_scale)
     if not slews:
         raise HeaderError(f"{path}: cell {cell} has no delay or transition table")
-    scale = header.time_scale_ps()
-    return KitCell(min(slews) * scale, max(slews) * scale, limits, str(path))
+    return KitCell(min(slews) * scale, max(slews) * scale, limits, str(path), tops)
+
+
+def _top_value(table, templates: dict, path, what: str) -> tuple[float, float]:
+    """A table's value at its last index_1 and index_2 entries, and that index_2 entry."""
+    own = {}
+    for axis in ("index_1", "index_2"):
+        source = table if table.get_attributes(axis) else templates.get(text(table.args[0]) if table.args else "")
+        try:
+            own[axis] = [float(v) for v in source.get_array(axis).ravel()]
+        except Exception as e:  # a missing template or a bad array
+            raise HeaderError(f"{path}: {what}: {axis} does not read: {e}") from None
+    try:
+        values = table.get_array("values")
+    except Exception as e:
+        raise HeaderError(f"{path}: {what}: values do not read: {e}") from None
+    if values.shape != (len(own["index_1"]), len(own["index_2"])):
+        raise HeaderError(f"{path}: {what}: values are {values.shape}, the index "
+                          f"{len(own['index_1'])} x {len(own['index_2'])}")
+    return float(values[-1, -1]), own["index_2"][-1]
 
 
 def _slew_index(table, templates: dict, path, what: str) -> list[float]:

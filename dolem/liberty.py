@@ -342,9 +342,14 @@ def text(value) -> str:
 def merge(paths, header: HeaderView, out_path) -> Path:
     """Cells of the per-cell files under `header`, sorted by name, into out_path.
 
-    Each file's header (everything but templates and cells) must be the one
-    `header` writes, so a cell from another corner or unit can't slip in."""
-    want = str(_header_group(header, []))
+    Each file's header (everything but templates, cells and the comment, which names the
+    file's own limit notes) must be the one `header` writes, so a cell from another corner
+    or unit can't slip in."""
+    def bare(group):
+        return str(Group(group.group_name, group.args, [a for a in group.attributes if a.name != "comment"],
+                         group.groups))
+
+    want = bare(_header_group(header, []))
     cells: dict[str, tuple[Group, Path]] = {}
     templates: dict[str, Group] = {}
     paths = [Path(p) for p in paths]
@@ -356,7 +361,7 @@ def merge(paths, header: HeaderView, out_path) -> Path:
         if not own:
             raise LibertyError(f"{path}: no cell")
         rest = [g for g in lib.groups if g.group_name not in ("cell", "lu_table_template")]
-        if str(Group(lib.group_name, lib.args, lib.attributes, rest)) != want:
+        if bare(Group(lib.group_name, lib.args, lib.attributes, rest)) != want:
             raise LibertyError(f"{path}: header differs from {header.library_name} at {header.corner_name}")
         for t in lib.get_groups("lu_table_template"):
             name = text(t.args[0])

@@ -83,6 +83,12 @@ def render(kit: CornerKit, cells: list[str]) -> str:
         ratio = f"{r['max_capacitance_fF'] / kit_figure:.3f}" if kit_figure else "-"
         out.append(f"| {c} | {card['out']} | {r['max_capacitance_fF']:.2f} | "
                    f"{_f(kit_figure, 2) if kit_figure else 'none'} | {ratio} | {card['index']['loads_fF'][-1]:g} |")
+    below = flow.limit_deviations(kit, {c: summary["cells"][c] for c in cells})
+    if below:
+        out += ["", "Where max_capacitance sits below the kit's own figure, the slowest modelled transition at an "
+                "input slew of default_max_transition passes default_max_transition before the kit's load, so "
+                "the project's rule gives the lower figure. The kit's own tables pass it too:", ""]
+        out += [f"- {text}" for text in below]
     out += ["", "## Input capacitance", "",
             f"alpha*W against the ngspice charge over swing (the larger of a rising and a falling ramp, "
             f"over sensitising states); bound {summary['capacitance']['bound_fF']} fF.", "",

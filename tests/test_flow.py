@@ -182,3 +182,23 @@ def test_table_index_is_the_first_size_that_meets_the_density_check(power, size)
     assert len(got["slews_ps"]) == len(got["loads_fF"]) == size
     assert (got["slews_ps"][0], got["slews_ps"][-1], got["loads_fF"][-1]) == (10.0, 1500.0, 300.0)
     assert all(d["pass"] for d in gates.density(got, models)) is (power != 10)
+
+
+def test_limit_deviations_either_side_of_the_kit():
+    """A cell whose max_capacitance sits just under the kit's figure is named with both figures and
+    the kit's own top transition; one at or just over it, or with no kit figure, is not."""
+    from dolem.cell import corner_kit
+
+    kit = corner_kit("sg13g2_stdcell", "plain", "slow_1p08V_125C")
+    results = {
+        "a21oi_1": dict(max_capacitance_fF=299.9, kit_max_capacitance_fF=300.0, kit_top_transition=[3926.75, 300.0]),
+        "nor3_1": dict(max_capacitance_fF=300.0, kit_max_capacitance_fF=300.0, kit_top_transition=[5721.15, 300.0]),
+        "inv_1": dict(max_capacitance_fF=300.1, kit_max_capacitance_fF=300.0, kit_top_transition=None),
+        "buf_8": dict(max_capacitance_fF=100.0, kit_max_capacitance_fF=None, kit_top_transition=None),
+    }
+    assert flow.limit_deviations(kit, results) == [
+        "sg13g2_a21oi_1 299.9 fF against the kit's 300 fF (the kit's own transition at 2507.4 ps and 300 fF "
+        "is 3926.8 ps)"]
+    note, = flow.limit_notes(kit, results)
+    assert note.startswith("max_capacitance below the kit's own figure, because") and "sg13g2_a21oi_1" in note
+    assert flow.limit_notes(kit, {"nor3_1": results["nor3_1"]}) == ()

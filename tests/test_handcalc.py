@@ -198,3 +198,87 @@ def test_tau_ordered_by_corner():
              "card_inv_1_ss_125C_1v60.json"]
     taus = [json.loads((FIXTURES / n).read_text())["tau_ps"] for n in names]
     assert taus == sorted(taus) and len(set(taus)) == 4
+
+
+# sg13g2_stdcell at typ_1p20V_25C: gamma = 1.12/0.74; every a21oi_1 pin gates 0.74 um n and 1.12 um p.
+SG = kits.library("sg13g2_stdcell")
+SG_GAMMA = 1.12 / 0.74
+
+
+def sg13g2_cell(short):
+    from dolem.cell import cell_kit, corner_kit
+
+    return cell_kit(corner_kit("sg13g2_stdcell", "plain", "typ_1p20V_25C"), short)
+
+
+# g of every sg13g2_a21oi_1 arc, edge and state by hand (W_pin = 1.86 um on each pin).
+# A1 (A2 = 1, B1 = 0): fall through the A1 and A2 n devices in series, W_eq,n 0.37, W_ref
+# 0.37 (1 + gamma) = 0.930; rise through A1's p then B1's, W_eq,p 0.56, W_ref 0.56 (1 + 1/gamma)
+# = 0.930: g = 2 on both edges, and A2 the same. B1 falls through its own n device (W_eq,n 0.74,
+# W_ref 1.86, g = 1); rises through B1's p in series with A1's and A2's: both on, W_eq,p 2.24 x 1.12
+# / 3.36 = 0.747, W_ref 1.240, g = 1.5; one of them on, W_eq,p 0.56, g = 2.
+A21OI_1_G = {
+    "A1-Y-fall-A21B10": 2.0, "A1-Y-rise-A21B10": 2.0, "A2-Y-fall-A11B10": 2.0, "A2-Y-rise-A11B10": 2.0,
+    "B1-Y-fall-A10A20": 1.0, "B1-Y-rise-A10A20": 1.5, "B1-Y-fall-A10A21": 1.0, "B1-Y-rise-A10A21": 2.0,
+    "B1-Y-fall-A11A20": 1.0, "B1-Y-rise-A11A20": 2.0,
+}
+
+
+def test_sg13g2_a21oi_1_card_g_by_hand():
+    """The card of sg13g2_a21oi_1 as cards.model_card writes it holds the hand g of each arc, edge
+    and state. It is built from the fixture's B1 fits at typ, relabelled for every arc."""
+    from dataclasses import asdict
+
+    cell = sg13g2_cell("a21oi_1")
+    assert cell.kit.gamma == pytest.approx(SG_GAMMA)
+    rows = measure.read_csv(FIXTURES / "handcalc_sg13g2_a21oi_1_B1_measure.csv")
+    by_edge = {f["out_edge"]: f for f in flow.fit_cell_arcs(rows, "a21oi_1", 5.0, 2.0)}
+    fitted = [dict(by_edge[arc.out_edge], key=arc.key, pin=arc.pin, in_edge=arc.in_edge,
+                   state=measure.state_text(arc.state)) for arc in cell.arcs]
+    inv = json.loads((FIXTURES / "card_sg13g2_inv_1.json").read_text())
+    caps = {("a21oi_1", pin): (1.86, inv["alpha_fF_per_um"] * 1.86) for pin in ("A1", "A2", "B1")}
+    plan = dict(index=asdict(cell.index), load_top_fF=cell.load_top_fF, deck="cell.sp", deck_temp=25.0)
+    card = cards.model_card(cell, fitted, inv["tau_ps"], inv["alpha_fF_per_um"], inv["p_inv"], caps, plan)
+    got = {a["key"]: a["g"] for a in card["arcs"]}
+    assert sorted(got) == sorted(A21OI_1_G)
+    for key, hand in A21OI_1_G.items():
+        assert got[key] == pytest.approx(hand, rel=1e-9), f"a21oi_1 {key}: g {got[key]:.3f} in the card, {hand} by hand"
+    # p by hand: on Y sit B1's n and p, A1's n (0.74 + 1.12 + 0.74 = 2.60 um); falling B1 arcs W_ref 1.86
+    b1_fall = next(a for a in card["arcs"] if a["key"] == "B1-Y-fall-A11A20")
+    assert b1_fall["p"] == pytest.approx(inv["p_inv"] * 2.60 / 1.86, rel=1e-9)
+
+
+def test_sg13g2_buf_8_g_from_two_stages():
+    """buf_8: A gates 2.22 um n and 3.36 um p (W_pin 5.58 um) of the inner inverter, whose node
+    drives the output inverter, 5.92 um n and 8.96 um p (W_out,in 14.88 um). The output stage's
+    ratio is gamma, so g_out = W_out,in / W_ref = 1 on both edges, W_ref = 5.92 (1 + gamma) =
+    8.96 (1 + 1/gamma) = 14.88 um, and g = g_out W_pin / W_out,in = 5.58 / 14.88 = 0.375."""
+    cell = sg13g2_cell("buf_8")
+    assert cell.pin_widths["A"] == pytest.approx(5.58)
+    for arc in cell.arcs:
+        w_ref = cell.reference_widths[arc.key]
+        assert w_ref == pytest.approx(14.88, rel=1e-9)
+        g = cards.arc_figures(dict(K=1.0, K_se=0.0, D0=1.0, S1=1.0, S0=1.0), cell.pin_widths["A"], w_ref,
+                              cell.drain_width, 1.0, 1.0, 1.0)["g"]
+        assert g == pytest.approx(1.0 * 5.58 / 14.88, rel=1e-9)  # 0.375, not 1/0.375 or 1
+        # the inner stage: A rising pulls net1 down through 2.22 um, into the output's 14.88 um of gates
+        (node, edge, w_eq, w_gate, w_drain), = cell.inner_stages[arc.key]
+        assert (node, edge) == ("net1", "fall" if arc.in_edge == "rise" else "rise")
+        assert w_eq == pytest.approx(2.22 if arc.in_edge == "rise" else 3.36)
+        assert (w_gate, w_drain) == (pytest.approx(14.88), pytest.approx(5.58))
+
+
+def test_sg13g2_tau_by_hand_at_typ():
+    """tau at typ_1p20V_25C from inv_1's runs: C_in = alpha 1.86 um times the mean of the chords at
+    the smallest slew, 18.6 ps, from 13.294 fF to 300 fF (fall 2.19, rise 2.75 ps/fF): 8.41 ps."""
+    rows = measure.read_csv(FIXTURES / "handcalc_sg13g2_inv_1_measure.csv")
+    card = json.loads((FIXTURES / "card_sg13g2_inv_1.json").read_text())
+    cin = card["alpha_fF_per_um"] * 1.86
+
+    def at(edge, load):
+        return next(r.delay_ps for r in rows if r.out_edge == edge and r.role == "fit" and r.slew_ps == 18.6
+                    and r.load_fF == load)
+
+    slopes = {edge: (at(edge, 300.0) - at(edge, 13.294)) / (300.0 - 13.294) for edge in ("fall", "rise")}
+    assert slopes["fall"] < slopes["rise"]  # the p device is the weaker: edges not swapped
+    assert card["tau_ps"] == pytest.approx(cin * (slopes["fall"] + slopes["rise"]) / 2, rel=0.02)

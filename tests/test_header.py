@@ -153,7 +153,15 @@ def test_kit_cell_template_index():
     assert cell.max_capacitance_fF == {}
 
 
+@pytest.mark.parametrize("cell, top", [("rise_slowest", (900.0, 300.0)), ("fall_slowest", (900.0, 250.0))])
+def test_kit_cell_top_transition(cell, top):
+    """The largest transition at the tables' last slew and load (0.9 ns against 0.7 ns, in either
+    order), with that table's last load: the template's 0.3 pF or the table's own 0.25 pF."""
+    assert read_kit_cell(KIT_CELLS, cell).top_transition == {"Y": pytest.approx(top)}
+
+
 @pytest.mark.parametrize("cell, says", [
+    ("short_values", r"values are \(2, 2\), the index 3 x 2"),
     ("load_first_cell", "index_1 is not input_net_transition"),
     ("no_timing", "no delay or transition table"),
     ("nokit_inv_1", "0 cells named nokit_inv_1"),

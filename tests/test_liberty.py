@@ -156,6 +156,15 @@ def test_merge_file_without_cell_or_missing_fails(tmp_path):
         merge([], h, tmp_path / "m.lib")
 
 
+def test_merge_keeps_the_corner_comment(tmp_path):
+    """Per-cell files whose comments differ (a cell's own limit note) merge under the header's comment."""
+    noted = dataclasses.replace(header(), comment=header().comment + ("max_capacitance below the kit's",))
+    a = write_library(tmp_path / "a21oi_1.lib", noted, [A21OI])
+    b = write_library(tmp_path / "inv_1.lib", header(), [INV])
+    out = merge([a, b], header(), tmp_path / "merged.lib")
+    assert parse_liberty(out.read_text())["comment"].value == "generator: dolem tests; run: test_liberty"
+
+
 def test_merge_other_corner_fails(tmp_path):
     other = write_library(tmp_path / "inv_ss.lib", header(100.0, "ss_100C_1v60"), [INV])
     with pytest.raises(LibertyError, match="inv_ss.lib: header differs"):

@@ -191,3 +191,20 @@ def test_parse_state_garbled(bad):
 
     with pytest.raises(MeasureError):
         parse_state(bad)
+
+
+def test_stop_time_counts_inner_stages():
+    """buf_8 at typ: the stop time adds 8 times the inner stage's time to the output's. By hand,
+    A rising pulls net1 down through 2.22 um at 2.4 kohm um (1.081 kohm) into 2.2 fF/um x 14.88 um
+    of gates plus 5.58 fF of drains: ln 4 x 1.081 x 38.32 = 57.4 ps."""
+    kit = corner_kit("sg13g2_stdcell", "plain", "typ_1p20V_25C")
+    buf = cell_kit(kit, "buf_8")
+    arc = next(a for a in buf.arcs if a.in_edge == "rise")
+    inner = measure.inner_delay_ps(kit.lib.resistance("tt"), kit.lib.cin_estimate_fF_per_um, buf.inner_stages[arc.key])
+    assert inner == pytest.approx(1.3863 * (2.4 / 2.22) * (2.2 * 14.88 + 5.58), rel=1e-3)
+    p = measure.point(buf, arc, 18.6, 0.5, "fit")
+    output = measure.expected_transition_ps(kit.lib.resistance("tt"), buf.conducting_widths[arc.key],
+                                            buf.drain_width, arc.out_edge, 0.5, 18.6)
+    ramp = measure.ramp_ps(18.6, kit.header, "rise")
+    assert p.tstop_ps == pytest.approx(measure.T0_PS + ramp + measure.STOP_TRANSITIONS * (output + inner))
+    assert p.tmax_ps == pytest.approx(output / measure.STEPS_PER_TRANSITION)

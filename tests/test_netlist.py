@@ -227,3 +227,25 @@ def test_reader_errors_name_file_and_line(tmp_path):
         read_subckt(tmp_path / "absent.spice", "inv")
     with pytest.raises(NetlistError, match=f"no subcircuit {SKY.cell('nokit_1')}"):
         sky("nokit_1")
+
+
+def test_inner_stages_by_hand():
+    """sg13g2_mux2_1, S rising with A0 = 0, A1 = 1: the inner inverter's node Sb falls through its
+    0.55 um n device into 1.0 + 0.74 um of gates (0.84 + 0.55 um on it), and net6 falls through
+    the A1 and S n devices in series (0.74 um each, W_eq 0.37 um) into the output inverter's
+    1.12 + 0.74 um (1.0 + 1.0 + 0.74 + 0.74 um on it). S falling takes both back up."""
+    from dolem.netlist import inner_stages
+
+    sg = kits.library("sg13g2_stdcell")
+    mux = read_subckt(sg.spice(), sg.cell("mux2_1"))
+    got = inner_stages(mux, "S", {"A0": 0, "A1": 1}, "rise")
+    assert [(n, e) for n, e, *_ in got] == [("Sb", "fall"), ("net6", "fall")]
+    assert [w for _, _, *w in got] == [pytest.approx([0.55, 1.74, 1.39]), pytest.approx([0.37, 1.86, 3.48])]
+    up = inner_stages(mux, "S", {"A0": 0, "A1": 1}, "fall")
+    assert [(n, e) for n, e, *_ in up] == [("Sb", "rise"), ("net6", "rise")]
+    assert up[0][2] == pytest.approx(0.84)
+    # a single stage has none; a bad edge fails
+    inv = read_subckt(sg.spice(), sg.cell("inv_1"))
+    assert inner_stages(inv, "A", {}, "rise") == ()
+    with pytest.raises(NetlistError, match="input edge 'up'"):
+        inner_stages(inv, "A", {}, "up")

@@ -74,6 +74,56 @@ library (kit_cells) {
       }
     }
   }
+  cell (rise_slowest) {
+    pin (A) { direction : input; capacitance : 0.002; }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "A";
+        rise_transition (del_3x2) {
+          values ("0.01, 0.2", "0.02, 0.3", "0.1, 0.9");
+        }
+        fall_transition (del_3x2) {
+          index_1 ("0.02, 0.4, 2.5");
+          index_2 ("0.001, 0.25");
+          values ("0.01, 0.2", "0.02, 0.3", "0.1, 0.7");
+        }
+      }
+    }
+  }
+  cell (fall_slowest) {
+    pin (A) { direction : input; capacitance : 0.002; }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        rise_transition (del_3x2) {
+          values ("0.01, 0.2", "0.02, 0.3", "0.1, 0.7");
+        }
+        fall_transition (del_3x2) {
+          index_1 ("0.02, 0.4, 2.5");
+          index_2 ("0.001, 0.25");
+          values ("0.01, 0.2", "0.02, 0.3", "0.1, 0.9");
+        }
+      }
+    }
+  }
+  cell (short_values) {
+    pin (A) { direction : input; capacitance : 0.002; }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        rise_transition (del_3x2) {
+          values ("0.01, 0.2", "0.02, 0.3");
+        }
+      }
+    }
+  }
   cell (no_timing) {
     pin (A) { direction : input; capacitance : 0.002; }
   }
