@@ -9,7 +9,7 @@ import pytest
 from dolem import card as cards
 from dolem import flow, gates, measure, mle, spice
 
-CARD = Path(__file__).parent / "fixtures" / "card_inv_1.json"
+CARD = Path(__file__).parent / "cases" / "runs" / "card_inv_1.json"
 
 
 def test_card_reads():
@@ -103,7 +103,7 @@ def test_judge_cell_names_the_worst_arc_in_either_order():
     order the card lists its arcs in, and its ratio is the largest."""
     from dolem import gates
 
-    rows = measure.read_csv(Path(__file__).parent / "fixtures" / "handcalc_inv_1_measure.csv")
+    rows = measure.read_csv(Path(__file__).parent / "cases" / "runs" / "handcalc_inv_1_measure.csv")
     card = cards.read_card(CARD)
     first = gates.judge_cell(card, flow.corner_tables(card), rows, 1.8, 5.0, 2.0)
     card["arcs"].reverse()

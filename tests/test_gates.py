@@ -144,14 +144,14 @@ def test_density(f, ok):
 
 # the wiring of judge_cell and the miss text a pending row carries
 
-FIXTURES = Path(__file__).parent / "fixtures"
+RUN_COPIES = Path(__file__).parent / "cases" / "runs"
 
 
 def fixture_cell():
     from dolem import flow, measure
 
-    card = cards.read_card(FIXTURES / "card_inv_1.json")
-    rows = measure.read_csv(FIXTURES / "handcalc_inv_1_measure.csv")
+    card = cards.read_card(RUN_COPIES / "card_inv_1.json")
+    rows = measure.read_csv(RUN_COPIES / "handcalc_inv_1_measure.csv")
     return card, flow.corner_tables(card), rows
 
 

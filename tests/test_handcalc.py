@@ -9,14 +9,14 @@ import pytest
 from dolem import card as cards
 from dolem import fit, flow, gates, kits, measure, mle, netlist
 
-FIXTURES = Path(__file__).parent / "fixtures"
-MEASURE = measure.read_csv(FIXTURES / "handcalc_inv_1_measure.csv")
+RUN_COPIES = Path(__file__).parent / "cases" / "runs"
+MEASURE = measure.read_csv(RUN_COPIES / "handcalc_inv_1_measure.csv")
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 LIB = kits.library("sky130_fd_sc_hd")
 
 
 def caps():
-    with open(FIXTURES / "handcalc_caps.csv") as f:
+    with open(RUN_COPIES / "handcalc_caps.csv") as f:
         rows = list(csv.DictReader(f))
     out = {}
     for r in rows:
@@ -93,8 +93,8 @@ def a21oi_2_b1():
     the netlist's widths and the tt run's tau, alpha and p_inv (card_inv_1.json)."""
     from dolem.cell import cell_kit, corner_kit
 
-    rows = measure.read_csv(FIXTURES / "handcalc_a21oi_2_B1_measure.csv")
-    card = json.loads((FIXTURES / "card_inv_1.json").read_text())
+    rows = measure.read_csv(RUN_COPIES / "handcalc_a21oi_2_B1_measure.csv")
+    card = json.loads((RUN_COPIES / "card_inv_1.json").read_text())
     cell = cell_kit(corner_kit("sky130_fd_sc_hd", "plain", "tt_025C_1v80"), "a21oi_2")
     out = {}
     for fitted in flow.fit_cell_arcs(rows, "a21oi_2", 5.0, 2.0):
@@ -159,11 +159,11 @@ def test_a21oi_2_card_g_by_hand():
     from dolem.cell import cell_kit, corner_kit
 
     cell = cell_kit(corner_kit("sky130_fd_sc_hd", "plain", "tt_025C_1v80"), "a21oi_2")
-    rows = measure.read_csv(FIXTURES / "handcalc_a21oi_2_B1_measure.csv")
+    rows = measure.read_csv(RUN_COPIES / "handcalc_a21oi_2_B1_measure.csv")
     by_edge = {f["out_edge"]: f for f in flow.fit_cell_arcs(rows, "a21oi_2", 5.0, 2.0)}
     fitted = [dict(by_edge[arc.out_edge], key=arc.key, pin=arc.pin, in_edge=arc.in_edge,
                    state=measure.state_text(arc.state)) for arc in cell.arcs]
-    inv = json.loads((FIXTURES / "card_inv_1.json").read_text())
+    inv = json.loads((RUN_COPIES / "card_inv_1.json").read_text())
     caps = {("a21oi_2", pin): (3.3, inv["alpha_fF_per_um"] * 3.3) for pin in ("A1", "A2", "B1")}
     plan = dict(index=asdict(cell.index), load_top_fF=cell.load_top_fF, deck="cell.sp", deck_temp=25.0)
     card = cards.model_card(cell, fitted, inv["tau_ps"], inv["alpha_fF_per_um"], inv["p_inv"], caps, plan)
@@ -177,8 +177,8 @@ def test_a21oi_2_card_g_by_hand():
 def test_tau_by_hand_at_the_corner(corner):
     """tau from that corner's own inv_1 runs: C_in times the mean of the chords at 10 ps from
     13.294 fF to 300 fF, with the corner's alpha (from its card)."""
-    rows = measure.read_csv(FIXTURES / f"handcalc_inv_1_{corner}_measure.csv")
-    card = json.loads((FIXTURES / f"card_inv_1_{corner}.json").read_text())
+    rows = measure.read_csv(RUN_COPIES / f"handcalc_inv_1_{corner}_measure.csv")
+    card = json.loads((RUN_COPIES / f"card_inv_1_{corner}.json").read_text())
     cin = card["alpha_fF_per_um"] * 1.65
 
     def at(edge, load):
@@ -196,7 +196,7 @@ def test_tau_ordered_by_corner():
     below ss_100C_1v60 (the pending row gives the figures), so this case stands as a listed miss."""
     names = ["card_inv_1_ff_n40C_1v95.json", "card_inv_1.json", "card_inv_1_ss_100C_1v60.json",
              "card_inv_1_ss_125C_1v60.json"]
-    taus = [json.loads((FIXTURES / n).read_text())["tau_ps"] for n in names]
+    taus = [json.loads((RUN_COPIES / n).read_text())["tau_ps"] for n in names]
     assert taus == sorted(taus) and len(set(taus)) == 4
 
 
@@ -231,11 +231,11 @@ def test_sg13g2_a21oi_1_card_g_by_hand():
 
     cell = sg13g2_cell("a21oi_1")
     assert cell.kit.gamma == pytest.approx(SG_GAMMA)
-    rows = measure.read_csv(FIXTURES / "handcalc_sg13g2_a21oi_1_B1_measure.csv")
+    rows = measure.read_csv(RUN_COPIES / "handcalc_sg13g2_a21oi_1_B1_measure.csv")
     by_edge = {f["out_edge"]: f for f in flow.fit_cell_arcs(rows, "a21oi_1", 5.0, 2.0)}
     fitted = [dict(by_edge[arc.out_edge], key=arc.key, pin=arc.pin, in_edge=arc.in_edge,
                    state=measure.state_text(arc.state)) for arc in cell.arcs]
-    inv = json.loads((FIXTURES / "card_sg13g2_inv_1.json").read_text())
+    inv = json.loads((RUN_COPIES / "card_sg13g2_inv_1.json").read_text())
     caps = {("a21oi_1", pin): (1.86, inv["alpha_fF_per_um"] * 1.86) for pin in ("A1", "A2", "B1")}
     plan = dict(index=asdict(cell.index), load_top_fF=cell.load_top_fF, deck="cell.sp", deck_temp=25.0)
     card = cards.model_card(cell, fitted, inv["tau_ps"], inv["alpha_fF_per_um"], inv["p_inv"], caps, plan)
@@ -271,8 +271,8 @@ def test_sg13g2_buf_8_g_from_two_stages():
 def test_sg13g2_tau_by_hand_at_typ():
     """tau at typ_1p20V_25C from inv_1's runs: C_in = alpha 1.86 um times the mean of the chords at
     the smallest slew, 18.6 ps, from 13.294 fF to 300 fF (fall 2.19, rise 2.75 ps/fF): 8.41 ps."""
-    rows = measure.read_csv(FIXTURES / "handcalc_sg13g2_inv_1_measure.csv")
-    card = json.loads((FIXTURES / "card_sg13g2_inv_1.json").read_text())
+    rows = measure.read_csv(RUN_COPIES / "handcalc_sg13g2_inv_1_measure.csv")
+    card = json.loads((RUN_COPIES / "card_sg13g2_inv_1.json").read_text())
     cin = card["alpha_fF_per_um"] * 1.86
 
     def at(edge, load):

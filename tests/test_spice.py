@@ -5,8 +5,8 @@ import pytest
 
 from dolem.spice import SpiceError, parse, run
 
-# ngspice 45's own output of two inv_1 decks (tests/fixtures/refresh.py)
-FIXTURES = Path(__file__).parent / "fixtures"
+# ngspice 45's own output of two inv_1 decks (tests/cases/runs/refresh.py)
+RUN_COPIES = Path(__file__).parent / "cases" / "runs"
 DECK = Path("/runs/inv_1/cell.sp")
 FIT = "A-Y-fall-none_fit_10_0p5"
 CAP = "A-Y-rise-none_cap_10_0p5"
@@ -14,7 +14,7 @@ EXPECTED = {FIT: ("tin", "tout", "tlo", "thi", "vend"), CAP: ("q", "vend")}
 
 
 def good():
-    return (FIXTURES / "spice_good.out").read_text()
+    return (RUN_COPIES / "spice_good.out").read_text()
 
 
 def fails(text, says, expected=EXPECTED):
@@ -38,7 +38,7 @@ def test_no_compatibility_mode():
 
 
 def test_failed_meas():
-    fails((FIXTURES / "spice_meas_failed.out").read_text(), r"line 19: unparsed .*Error: measure  tout")
+    fails((RUN_COPIES / "spice_meas_failed.out").read_text(), r"line 19: unparsed .*Error: measure  tout")
 
 
 def test_failed_meas_without_its_error_lines():
@@ -102,7 +102,7 @@ def fake(tmp_path, body):
 
 
 def test_run_writes_output_and_spiceinit(tmp_path):
-    exe, deck = fake(tmp_path, f'cat "{FIXTURES / "spice_good.out"}"\necho "$@" > args\n')
+    exe, deck = fake(tmp_path, f'cat "{RUN_COPIES / "spice_good.out"}"\necho "$@" > args\n')
     text = run(deck, "set ngbehavior=hsa\n", ngspice=exe)
     assert parse(text, deck, EXPECTED)[CAP]["q"] == 3.70148e-15
     assert deck.with_suffix(".out").read_text() == text

@@ -65,6 +65,6 @@ holds the committed reports to the build (`make rebuilt`), and signoff holds the
 | `measurements/` | committed measured points of every cell and corner with their stamps (written by `make freeze`), which `make check` refits |
 | `reports/` | committed reports (written by `make reports` and `make forms`) |
 | `doc/` | method.rst, the user guide; design_review.rst, the design review's findings and what became of each |
-| `tests/` | pytest; `cases/` holds inputs the project writes, `fixtures/` copies of its runs with the script that makes them, `faults/` deliberate test bugs |
+| `tests/` | pytest; `cases/` holds inputs the project writes (`cases/runs/` copies of its own runs, with the script that makes them), `faults/` deliberate test bugs |
 
 Build products go under `build/` (runs, model cards, per-cell and merged Liberty, reports).
