@@ -15,7 +15,29 @@ Design
 You run DOLEM on one library, variant and corner at a time. The plain variant
 simulates the kit's SPICE netlists. The corner's process, supply and temperature
 come from the locked corner list of the sign-off configuration (tt_025C_1v80 is
-tt, 1.80 V and 25 C).
+tt, 1.80 V and 25 C; typ_1p20V_25C is tt, 1.20 V and 25 C).
+
+================= ============================= ===============================================
+Library           Corners                       Device models
+================= ============================= ===============================================
+sky130_fd_sc_hd   tt_025C_1v80, ff_n40C_1v95,   ``libs.tech/combined/sky130.lib.spice``,
+                  ss_100C_1v60, ss_125C_1v60    sections tt, ff, ss
+sg13g2_stdcell    typ_1p20V_25C,                ``libs.tech/ngspice/models/cornerMOSlv.lib``,
+                  fast_1p32V_m40C,              sections mos_tt, mos_ff, mos_ss, with the
+                  slow_1p08V_125C               kit's ``.spiceinit`` (PSP OSDI models)
+================= ============================= ===============================================
+
+Each run folder gets a ``.spiceinit``. For sky130_fd_sc_hd it holds DOLEM's two
+lines (``ngbehavior=hsa``, ``ng_nomodcheck``). For sg13g2_stdcell it is the kit's
+own ``libs.tech/ngspice/.spiceinit`` as the kit ships it, and ngspice runs with
+``PDK_ROOT`` and ``PDK=ihp-sg13g2`` set, because that file loads its OSDI models
+from ``$PDK_ROOT/$PDK``. A kit without that file, a ``.spiceinit`` whose OSDI
+files are missing, and a model library without the corner's section stop the
+run before a deck is written. The sg13g2_stdcell netlists list the Verilog's
+ports in the Verilog's order, with VDD and VSS after them, and a netlist that
+does not is refused. The sky130_fd_sc_hd netlists use an order of their own
+(``A1 A2 B1 VGND VNB VPB VPWR Y`` for a21oi_2), which DOLEM reads. Either way
+the deck connects the cell by the subcircuit's own port list.
 
 =============== ===================================== ===================================
 Input           Source                                Used for
@@ -32,7 +54,9 @@ Bounds          the specification's acceptance bounds fit weighting and gates
 
 DOLEM takes no table value, capacitance or area from the kit Liberty. The
 ss_125C_1v60 corner, which sky130_fd_sc_hd does not ship, reads the ss_100C_1v60
-file.
+file. Each sg13g2_stdcell corner reads its own file
+(``sg13g2_stdcell_typ_1p20V_25C.lib`` and its fast and slow siblings), and each
+corner report names the file its header came from.
 
 All points of a cell go into one deck, run by one ngspice process with one
 thread. The fit then takes alpha from all pins of the corner, tau and p_inv from
@@ -53,9 +77,11 @@ Corner report                   ``build/reports/``
 Running the flow
 ----------------
 
-The Makefile names the library, variant, corners and cells to build. It builds
-every corner of the library (``CORNERS``); ``make CORNERS=tt_025C_1v80`` narrows a
-build to one. Each corner has its own runs, fit, merged Liberty and report, and
+The Makefile names the libraries, and per library its corners, cells, sign-off
+configuration and CI sample. ``make`` runs one ``make LIB=<library>`` per library,
+side by side on the same job slots. ``make LIB=sg13g2_stdcell CORNERS=typ_1p20V_25C``
+narrows a build to one library and corner, and ``CORNERS`` or ``CELLS`` without
+``LIB`` is refused. Each corner has its own runs, fit, merged Liberty and report, and
 tau, alpha and p_inv are taken from that corner's runs alone. The reference
 inverter must be among the cells because tau and p_inv come from it. The kits are
 found under ``$PDK_ROOT`` (``/opt/pdk`` unless you set it).
@@ -89,8 +115,9 @@ corner. This is why ``make`` runs sign-off before it writes the reports. At
 ss_125C_1v60 the kit has no table, and the section says so.
 
 CI runs ``make check``, which does not simulate every cell. It simulates a fixed
-sample afresh (tt_025C_1v80 inv_1, ff_n40C_1v95 mux2i_1, ss_100C_1v60 xnor2_1 and
-ss_125C_1v60 a21oi_2) and compares each fresh run with the committed measurement
+sample afresh (sky130_fd_sc_hd tt_025C_1v80 inv_1, ff_n40C_1v95 mux2i_1,
+ss_100C_1v60 xnor2_1 and ss_125C_1v60 a21oi_2; sg13g2_stdcell typ_1p20V_25C buf_8,
+fast_1p32V_m40C mux2_1 and slow_1p08V_125C a21oi_1) and compares each fresh run with the committed measurement
 files under ``measurements/``, which must agree to the last printed digit. Every
 other cell and corner is taken from those files, and the fit, gates, Liberty,
 sign-off and reports then run in full. Each committed set (``measure.csv``,
@@ -103,7 +130,7 @@ Part        Contents hashed
 deck        the deck the code writes now for the cell, kit root replaced by a token
 subckt      the cell's subcircuit text in the kit netlist
 models      every model file the deck loads, followed through all its includes
-spiceinit   the ``.spiceinit`` and every binary it loads
+spiceinit   the ``.spiceinit`` and every binary it loads, ``$PDK_ROOT`` and ``$PDK`` as the run sets them
 ngspice     ``ngspice -v``, the binary, its ``spinit`` and the code models it loads
 code        the files the Makefile's ``SIM_SOURCES`` names
 rows        the set's own three files
@@ -140,7 +167,8 @@ alpha (fF/um) is the least-squares fit of ``C = alpha * W`` through the origin
 over all characterised pins of the corner, ``alpha = sum(W*C) / sum(W^2)``, with
 ``W`` the summed gate width on the pin and ``C`` its measured capacitance.
 ``C_in,inv`` is alpha times the reference inverter's input width. gamma is the
-reference inverter's ``W_p / W_n`` (1.00/0.65 for sky130_fd_sc_hd inv_1).
+reference inverter's ``W_p / W_n`` (1.00/0.65 for sky130_fd_sc_hd inv_1, 1.12/0.74
+for sg13g2_stdcell inv_1).
 
 Arc figures
 ~~~~~~~~~~~
@@ -201,7 +229,10 @@ referred to the pin, ``g_out * W_pin / W_out,in`` with ``g_out = W_out,in / W_re
 The inner stage's own delay falls into ``q``. For example, xnor2_1's A (3.3 um over
 the inner NAND and the output stage) has ``g = 2`` for a rising output with B = 1,
 where Y rises through the p device on the inner node (W_eq 1.0 um, W_ref 1.65 um),
-and ``g = 4`` on the three other state and edge pairs.
+and ``g = 4`` on the three other state and edge pairs. sg13g2_stdcell buf_8's A
+gates 5.58 um of the inner inverter, whose node drives an output inverter of
+14.88 um at the reference ratio, so ``g_out = 1`` and ``g = 5.58 / 14.88 = 0.375``
+on both edges.
 
 ``W_ref`` is the input width of an inverter of ratio gamma whose pull network is
 as wide as the arc's:
@@ -345,7 +376,12 @@ expected output transition instead of the input ramp:
    0.1\,t_{in},\; 1\,\mathrm{ps}\right)
 
 ``R_on`` is in kohm*um, and kohm times fF gives ps. ``tmax`` is 1/60 of
-``t_est``, and the run stops ``8 * t_est`` after the ramp ends. The ``R_on``
+``t_est``, and the run stops ``8 * (t_est + t_inner)`` after the ramp ends.
+``t_inner`` is the sum of the same estimate over the inner nodes that switch in
+the arc, each pulled by its own conducting network into the gates it drives (at
+the library's input-capacitance estimate below) and the drains on it, with a step
+input. It is zero for a single stage. Without it, sg13g2_stdcell mux2_1's falling
+output at 18.6 ps and 0.5 fF had not reached its 20 % threshold at the stop time. The ``R_on``
 figures are order-of-magnitude values that size the step and the stop time only.
 A wrong figure shows in the half-step check or in a failed measure, not in a
 value. A library or process without a figure stops before its deck is written.
@@ -356,7 +392,12 @@ Process     R_on n (kohm*um)     R_on p (kohm*um)
 sky130 tt   2.0                  7.5
 sky130 ff   1.4                  5.0
 sky130 ss   3.2                  12.0
+sg13g2 tt   2.4                  4.6
+sg13g2 ff   1.6                  2.9
+sg13g2 ss   4.0                  7.1
 =========== ==================== ====================
+
+The sg13g2_stdcell figures come from inv_1's 50 % delay into 300 fF at each corner.
 
 Each run reads the output one step before its stop time, and the run has settled
 when that value lies within 1 % of the supply from its final rail. For each pin
@@ -395,16 +436,18 @@ slew of that kit cell's delay and transition tables at that corner, so a
 comparison with the kit tables reads no extrapolated entry. For sky130_fd_sc_hd
 this is 10 ps to 1.5 ns at tt_025C_1v80 and ff_n40C_1v95 for most cells (411 of
 the 414 cells with such tables in the kit's files) and 10 ps to 5 ns at
-ss_100C_1v60 (all 414), which ss_125C_1v60 also uses. Every cell built here
-follows these ranges.
+ss_100C_1v60 (all 414), which ss_125C_1v60 also uses. For sg13g2_stdcell it is 18.6 ps to
+2.507 ns at all three corners. Every cell built here follows these ranges.
 
 The load index runs from 0.5 fF to the largest of 300 fF, 60 times the cell's
 largest input capacitance, and 300 fF times the cell's drive over the reference
 inverter's. The drive is the widest conducting network of each output edge, and
 the ratio is the larger over the two edges. The load top is set before the
-capacitance is measured, from an estimate of 1.6 fF/um of pin width, and the fit
-stops if 60 times the measured value exceeds it. The load tops are 300 fF for
-inv_1 and nand3_1, 600 fF for a21oi_2 and 2400 fF for inv_8.
+capacitance is measured, from an estimate of pin width times 1.6 fF/um
+(sky130_fd_sc_hd) or 2.2 fF/um (sg13g2_stdcell, whose mux2_1 S measured 1.83 fF/um),
+and the fit stops if 60 times the measured value exceeds it. The sky130_fd_sc_hd
+load tops are 300 fF for inv_1 and nand3_1, 600 fF for a21oi_2 and 2400 fF for
+inv_8. buf_8's follows its output stage, 8 times inv_1's drive, to 2400 fF.
 
 Fit and held-out points
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -606,13 +649,20 @@ Limits
 ~~~~~~
 
 ``default_max_transition`` is the kit header's figure for the corner (1.5 ns at
-each sky130_fd_sc_hd corner). It is kept apart from the top of the slew index,
-which reaches 5 ns at ss_100C_1v60.
+each sky130_fd_sc_hd corner, 2.5074 ns at each sg13g2_stdcell corner). It is kept
+apart from the top of the slew index, which reaches 5 ns at ss_100C_1v60.
 
 Each output's ``max_capacitance`` is the load at which its slowest modelled
 transition, over all arcs, states and edges, reaches ``default_max_transition``
 at an input slew equal to ``default_max_transition``. It is capped at the
-characterised load, and the tables still run to the characterised load. When you
+characterised load, and the tables still run to the characterised load.
+
+This rule can give less than the kit's own ``max_capacitance``. The kit's own
+tables pass ``default_max_transition`` too before its figure: at slow_1p08V_125C
+the kit's a21oi_1 and nor3_1 transitions at 2.507 ns and 300 fF are 3.93 ns and
+5.72 ns. Where the project's figure is lower, the library's ``comment`` and the
+corner report's Limits section name the cell, both figures and the kit's own
+transition at its last slew and load. When you
 time a design with the written library, OpenSTA's
 ``report_check_types -max_slew -max_capacitance -violators`` reports each stage
 that would be timed past these limits.
@@ -623,7 +673,10 @@ Comment, merge and temperature
 The library's ``comment`` attribute names DOLEM and the library, variant and
 corner, says that the tables are the fitted MLE model evaluated, names the kit
 header that the thresholds, units, derate, ``voltage_map`` and
-``default_max_transition`` came from, and states the ``max_capacitance`` rule.
+``default_max_transition`` came from, states the ``max_capacitance`` rule, and
+names each cell whose ``max_capacitance`` sits below the kit's own figure. A
+per-cell file names only its own cell, so the merge compares headers without
+their comments.
 The merge writes the cells of a corner's per-cell files, sorted by name, under
 the corner's header. It stops if a file's header differs from that header, if two
 templates of the same name differ, or if a cell appears twice. After the merge,

@@ -115,3 +115,35 @@ def test_max_capacitance_against_ngspice(tmp_path):
     slowest = max(results, key=lambda r: r.transition_ps)
     assert slowest.out_edge == "rise" and all(measure.settled(r, 1.8) for r in results)
     assert slowest.transition_ps == pytest.approx(1500.0, rel=0.05)
+
+
+def test_sg13g2_a21oi_1_at_slow_below_the_kit(tmp_path):
+    """sg13g2_a21oi_1 at slow_1p08V_125C: the written max_capacitance sits below the kit's 300 fF,
+    because its slowest modelled transition at a 2.5074 ns input passes 2.5074 ns first; the library
+    comment names the cell, both figures and the kit's own 3.93 ns at 2.507 ns and 300 fF."""
+    import json
+
+    from dolem import flow
+    from dolem.cell import corner_kit
+
+    card = json.loads((Path(__file__).parent / "cases" / "runs" /
+                       "card_sg13g2_a21oi_1_slow_1p08V_125C.json").read_text())
+    kit = corner_kit("sg13g2_stdcell", "plain", "slow_1p08V_125C")
+    limit = card["max_capacitance_fF"]
+    assert limit < 300.0 and kit.header.max_transition_ps() == pytest.approx(2507.4)
+
+    # the rule by the card's own models, 1 % either side of the limit
+    slowest = [f for (_, kind), f in mle.state_maximum(card).items() if kind.endswith("_transition")]
+    at = lambda load: max(float(f(2507.4, load)) for f in slowest)
+    assert at(0.99 * limit) < 2507.4 < at(1.01 * limit)
+
+    # the written file
+    result = dict(max_capacitance_fF=limit, kit_max_capacitance_fF=300.0, kit_top_transition=[3926.75, 300.0])
+    notes = flow.limit_notes(kit, {"a21oi_1": result})
+    path = liberty.write_library(tmp_path / "a21oi_1.lib", flow.header_view(kit, notes),
+                                 [flow.cell_view(kit, card, flow.corner_tables(card))])
+    text = path.read_text()
+    assert f"max_capacitance : {round(limit / 1000, 6):g};" in text  # pF
+    assert (f"sg13g2_a21oi_1 {limit:.1f} fF against the kit's 300 fF (the kit's own transition at 2507.4 ps "
+            "and 300 fF is 3926.8 ps)") in text
+    assert "because the slowest transition at an input slew of default_max_transition passes" in text
