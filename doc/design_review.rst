@@ -125,7 +125,10 @@ key given.
      - The same rule for both kits, with the deviation and its reason in the Liberty comment
        and the report.
      - ``tests/test_points.py`` and ``tests/test_header.py`` read sg13g2's 18.6 ps to 2.507 ns
-       span and 2.5074 ns limit. sg13g2 is not built (``dolem:build:sg13g2``).
+       span and 2.5074 ns limit, and ``tests/test_header.py`` the kit's own transition at its
+       last slew and load. ``tests/test_limits.py`` writes a21oi_1 at slow_1p08V_125C from its
+       card: 191.5 fF against the kit's 300 fF, the kit's own 3926.8 ps named in the comment.
+       The slow report lists a21oi_1, nor3_1 (125.3 fF) and xnor2_1 (191.0 fF) below the kit.
    * - R15 acceptance paths past max_capacitance
      - medium
      - Every path run prints ``report_check_types -max_slew -max_capacitance -violators``, and

@@ -87,7 +87,8 @@ def render(kit: CornerKit, cells: list[str]) -> str:
     if below:
         out += ["", "Where max_capacitance sits below the kit's own figure, the slowest modelled transition at an "
                 "input slew of default_max_transition passes default_max_transition before the kit's load, so "
-                "the project's rule gives the lower figure. The kit's own tables pass it too:", ""]
+                "the project's rule gives the lower figure. Beside each, the kit's own transition at its tables' "
+                "last slew and load:", ""]
         out += [f"- {text}" for text in below]
     out += ["", "## Input capacitance", "",
             f"alpha*W against the ngspice charge over swing (the larger of a rising and a falling ramp, "
