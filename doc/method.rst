@@ -513,6 +513,7 @@ A cell enters the library only if it passes all of these checks.
 Check             Compared at                                             Bound
 ================= ======================================================= ===============
 Held-out models   each model against its own runs, the 5 held-out points  5 % or 2 ps
+Fit points        each model against its own runs, its 28 fit points      5 % or 2 ps
 Held-out tables   tables and model maximum against the slowest state      5 % or 2 ps
 Input capacitance ``alpha * W_pin`` against the measured value, each pin  0.5 or 0.6 fF
 Settling          each delay and transition run, at the stop time         1 % of supply
@@ -521,7 +522,12 @@ Index density     each table against the model, geometric cell midpoints  1 % or
 ================= ======================================================= ===============
 
 A bound such as "5 % or 2 ps" is the larger of 5 % of the ngspice value and
-2 ps, and the held-out checks read delay and transition. The table check compares
+2 ps, and the held-out and fit-point checks read delay and transition. The
+fit-point check reads the model from the card, as the held-out check does. It
+exists because five held-out points can miss a region where the form does not
+follow the runs: sg13g2_stdcell buf_8 passes its held-out points (0.94 of the
+bound at typ_1p20V_25C) while its delay at the slowest slew, 2507.4 ps, into
+92.1 fF is 6.8 % low at a fit point. The table check compares
 each written table and the states' model maximum with the slowest state's ngspice
 value. Tables are interpolated as OpenSTA reads them, bilinear inside the index
 and linear from the end interval outside it. The capacitance bound is 0.5 fF for

@@ -104,7 +104,7 @@ def fit_corner(kit: CornerKit, cells: list[str]) -> dict:
             liberty.write_library(lib_path(kit, c), header_view(kit, notes), [cell_view(kit, card, tables)])
         say(f"fit {lib.name} {kit.variant} {corner.name} {c}: {'pass' if result['passed'] else 'MISS'}; "
             f"worst held-out {result['worst_heldout']['arc']} {result['worst_heldout']['worst_ratio']:.2f} "
-            f"of the bound")
+            f"of the bound, at fit points {result['worst_fit']['arc']} {result['worst_fit']['worst_ratio']:.2f}")
     summary_path(kit).write_text(json.dumps(summary, indent=1))
     return summary
 

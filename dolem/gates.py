@@ -55,14 +55,17 @@ def _pct(model, truth):
     return float(np.max(100 * np.abs(model - truth) / np.maximum(np.abs(truth), 1e-9)))
 
 
-def heldout(card: dict, rows, pct: float, ps: float) -> list:
-    """Held-out errors of each arc, edge and state's model against its own ngspice runs."""
+def heldout(card: dict, rows, pct: float, ps: float, role: str = "heldout") -> list:
+    """Errors of each arc, edge and state's model, read from the card, against its own ngspice
+    runs of a role: the five held-out points, or the fit points (as many as the card says)."""
     tau = card["tau_ps"]
     per_arc = []
     for a in card["arcs"]:
-        hr = _by(rows, arc=a["key"], role="heldout")
-        if len(hr) != 5:
-            raise GateError(f"{card['cell']} {a['key']}: {len(hr)} held-out points, not 5")
+        hr = _by(rows, arc=a["key"], role=role)
+        want = 5 if role == "heldout" else a.get("fit_points")
+        if role not in ("heldout", "fit") or len(hr) != want:
+            raise GateError(f"{card['cell']} {a['key']}: {len(hr)} {'held-out' if role == 'heldout' else role} "
+                            f"points, not {want}")
         s = np.array([r.slew_ps for r in hr])
         c = np.array([r.load_fF for r in hr])
         d, t = np.array([r.delay_ps for r in hr]), np.array([r.transition_ps for r in hr])
@@ -149,15 +152,17 @@ def judge_cell(card: dict, tables: dict, rows, vdd: float, pct: float, ps: float
     unsettled = [f"{r.arc} ({r.slew_ps:.4g} ps, {r.load_fF:.4g} fF): {r.v_end:.4g} V" for r in rows
                  if not settled(r, vdd)]
     arcs = heldout(card, rows, pct, ps)
+    fitted = heldout(card, rows, pct, ps, "fit")
     read = tables_heldout(card, tables, rows, pct, ps)
     steps = half_step(rows)
     dens = density(card["table_index"], mle.state_maximum(card))
-    passed = (not unsettled and all(a["worst_ratio"] <= 1 for a in arcs)
+    passed = (not unsettled and all(a["worst_ratio"] <= 1 for a in arcs + fitted)
               and all(max(t["table_ratio"], t["model_ratio"]) <= 1 for t in read)
               and all(s["pass"] for s in steps) and all(d["pass"] for d in dens))
     worst = max(arcs, key=lambda a: a["worst_ratio"])
     return dict(cell=card["cell"], passed=passed, heldout_arcs=arcs, heldout_tables=read, half_step=steps,
-                density=dens, unsettled=unsettled, worst_heldout=worst)
+                density=dens, unsettled=unsettled, worst_heldout=worst,
+                worst_fit=max(fitted, key=lambda a: a["worst_ratio"]))
 
 
 def miss_text(result: dict, capacitance_misses: list) -> str:
@@ -167,6 +172,9 @@ def miss_text(result: dict, capacitance_misses: list) -> str:
     worst = result["worst_heldout"]
     if worst["worst_ratio"] > 1:
         said.append(f"held-out {worst['arc']} {worst['worst_ratio']:.2f} of the bound")
+    fit = result["worst_fit"]
+    if fit["worst_ratio"] > 1:
+        said.append(f"fit points {fit['arc']} {fit['worst_ratio']:.2f} of the bound")
     for t in result["heldout_tables"]:
         ratio = max(t["table_ratio"], t["model_ratio"])
         if ratio > 1:

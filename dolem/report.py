@@ -59,17 +59,19 @@ def render(kit: CornerKit, cells: list[str]) -> str:
         "## Cells",
         "",
         "| cell | verdict | worst held-out arc | of bound | delay: largest % / largest ps | "
-        "transition: largest % / largest ps |",
-        "|---|---|---|---|---|---|",
+        "transition: largest % / largest ps | worst fit-point arc | of bound |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for c in cells:
         r = summary["cells"][c]
-        w = r["worst_heldout"]
+        w, f = r["worst_heldout"], r["worst_fit"]
         verdict = "in library" if r["passed"] else f"left out ({r['miss']})"
         out.append(f"| {c} | {verdict} | {w['arc']} | {w['worst_ratio']:.2f} | {w['delay_pct']:.2f} % / "
-                   f"{w['delay_ps']:.2f} ps | {w['transition_pct']:.2f} % / {w['transition_ps']:.2f} ps |")
+                   f"{w['delay_ps']:.2f} ps | {w['transition_pct']:.2f} % / {w['transition_ps']:.2f} ps | "
+                   f"{f['arc']} | {f['worst_ratio']:.2f} |")
     out += ["", "Bound: 5 % or 2 ps, whichever is larger (spec/acceptance.toml); 'of bound' is the worst "
-            "error over its allowance at the five held-out points (1.00 = at the bound).", ""]
+            "error over its allowance at the five held-out points, and at the model's own fit points "
+            "(1.00 = at the bound). Both gate the cell.", ""]
     out += ["## Limits", "",
             f"default_max_transition is {summary['max_transition_ps'] / 1000:g} ns, the kit header's. Each output's "
             "max_capacitance is the load at which its slowest modelled transition, at an input slew of "

@@ -167,6 +167,32 @@ def test_judge_cell_fails_an_unsettled_run():
     assert gates.miss_text(result, []) == "1 runs unsettled"
 
 
+@pytest.mark.parametrize("share, ok", [(0.99, True), (1.01, False)])
+def test_fit_point_just_inside_and_past_the_bound(share, ok):
+    """One fit run of inv_1's rising output moved so that the card's model sits `share` of the
+    bound from it (5 % of the run, the run being above 40 ps): the cell passes at 0.99, and at
+    1.01 it fails with the fit points named; the held-out points are untouched."""
+    from dolem import mle
+
+    card, tables, rows = fixture_cell()
+    arc = next(a for a in card["arcs"] if a["out_edge"] == "rise")
+    k = next(i for i, r in enumerate(rows) if r.role == "fit" and r.arc == arc["key"] and r.delay_ps > 100)
+    model = float(mle.delay(arc, card["tau_ps"], rows[k].slew_ps, rows[k].load_fF))
+    rows[k] = dataclasses.replace(rows[k], delay_ps=model / (1 + 0.05 * share))
+    result = gates.judge_cell(card, tables, rows, 1.8, 5.0, 2.0)
+    assert result["worst_fit"]["arc"] == arc["key"]
+    assert result["worst_fit"]["worst_ratio"] == pytest.approx(share, abs=1e-6)
+    assert result["passed"] is ok and result["worst_heldout"]["worst_ratio"] < 1
+    assert gates.miss_text(result, []) == ("" if ok else f"fit points {arc['key']} 1.01 of the bound")
+
+
+def test_fit_points_missing_fails():
+    card, tables, rows = fixture_cell()
+    fit = [r for r in rows if r.role == "fit"]
+    with pytest.raises(gates.GateError, match=r"inv_1 A-Y-\w+-none: 27 fit points, not 28"):
+        gates.judge_cell(card, tables, [r for r in rows if r is not fit[0]], 1.8, 5.0, 2.0)
+
+
 def test_miss_text_names_each_figure():
     card, tables, rows = fixture_cell()
     result = gates.judge_cell(card, tables, rows, 1.8, 5.0, 2.0)
