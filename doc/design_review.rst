@@ -70,7 +70,7 @@ key given.
      - ``tests/test_gates.py``, ``tests/test_handcalc.py``. tt run: xnor2_1 B misses at
        +0.607 fF (its series devices over an off device), so xnor2_1 is left out and listed
        (``sky130hd:liberty:sky130_fd_sc_hd__xnor2_1/tt_025C_1v80/present``); the worst pin in
-       the library is inv_8 A, -0.214 fF. inv_16 is not built
+       the library is inv_8 A, -0.213 fF. inv_16 is not built
        (``dolem:build:cells:sky130_fd_sc_hd:paths``).
    * - R8 a cell dropped at one corner
      - medium

@@ -553,8 +553,8 @@ xnor2_1   0.69 *       1.16 *       1.21 *       1.16 *
 Corner          tau (ps) alpha       p_inv    worst pin in the library half-step
                          (fF/um)
 =============== ======== ============ ======== ======================== ==========
-tt_025C_1v80    10.724   1.2301       0.558    inv_8 A, -0.214 fF        0.24
-ff_n40C_1v95    9.183    1.2535       0.593    inv_8 A, -0.225 fF        0.11
+tt_025C_1v80    10.724   1.2302       0.558    inv_8 A, -0.213 fF        0.24
+ff_n40C_1v95    9.184    1.2536       0.593    inv_8 A, -0.224 fF        0.09
 ss_100C_1v60    14.900   1.1999       0.581    inv_8 A, -0.203 fF        0.40
 ss_125C_1v60    14.774   1.2143       0.575    inv_8 A, -0.200 fF        0.33
 =============== ======== ============ ======== ======================== ==========
@@ -569,7 +569,40 @@ from ``alpha * W`` (+0.607 fF), while A, with the same widths, measures 3.81 fF.
 either side state one of B's series devices sits on an off device, whose channel
 then takes little charge. At ff and ss its B-Y-fall-A1 transition, which falls
 through the inner NAND, also misses the held-out bound (up to 1.21 of it at
-ss_100C_1v60, slow inputs into small loads).
+ss_100C_1v60, slow inputs into small loads), and at every corner an arc through
+the inner NAND misses at its fit points (1.08 at tt_025C_1v80, 2.64 at
+ff_n40C_1v95).
+
+The same for sg13g2_stdcell, held-out and then fit points:
+
+========= ============== ================ ================
+Cell      typ_1p20V_25C  fast_1p32V_m40C  slow_1p08V_125C
+========= ============== ================ ================
+inv_1     0.43 / 0.54    0.43 / 0.47      0.47 / 0.41
+a21oi_1   0.73 / 0.74    0.73 / 0.62      0.50 / 0.90
+nor3_1    0.69 / 0.74    0.94 / 0.83      0.51 / 0.57
+mux2_1    1.58 / 1.59 *  1.40 / 1.45 *    1.68 / 1.73 *
+xnor2_1   0.87 / 1.11 *  0.87 / 1.26 *    0.70 / 0.96
+buf_8     0.94 / 1.36 *  0.69 / 1.37 *    0.76 / 1.28 *
+========= ============== ================ ================
+
+================ ======== ============ ======== ======================== =================
+Corner           tau (ps) alpha        p_inv    worst pin in the library median against
+                          (fF/um)                                        the kit's tables
+================ ======== ============ ======== ======================== =================
+typ_1p20V_25C    8.412    1.8309       0.956    nor3_1 C, -0.356 fF      3.85 %
+fast_1p32V_m40C  5.778    1.9399       0.968    nor3_1 C, -0.359 fF      4.36 %
+slow_1p08V_125C  12.792   1.7289       0.965    xnor2_1 B, +0.590 fF     2.53 %
+================ ======== ============ ======== ======================== =================
+
+mux2_1 and buf_8 drive their output from an inner stage. mux2_1's inner node
+net6 is pulled through stacked devices, so the output inverter sees a slow edge
+at every input slew. Its delay's step line bends (6.5, 3.5 and 2.2 ps/fF over
+0.5 to 413 fF at 18.6 ps) and its transition grows with slew like ``s^0.5`` at
+small loads, which the forms, chosen on direct stages, do not follow. buf_8's
+delay at the slowest slew into 92.1 fF is 6.4 to 6.8 % low. xnor2_1's B pin
+misses the capacitance bound at typ and fast for the same reason as on
+sky130_fd_sc_hd, by +0.653 and +0.722 fF.
 
 A cell that misses is left out of the library. Its Liberty file is not written,
 and the merge takes only the files that exist. The cell must then be listed in
