@@ -17,19 +17,24 @@ PY ?= $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-# what this release builds, per library (the rest stands in signoff/pending)
+# what this release builds, per library and variant (the rest stands in signoff/pending)
 LIBS := sky130_fd_sc_hd sg13g2_stdcell
+BUILDS := sky130_fd_sc_hd.plain sky130_fd_sc_hd.extracted sg13g2_stdcell.plain
 VARIANT := plain
+PREFIX_sky130_fd_sc_hd := sky130_fd_sc_hd__
 CORNERS_sky130_fd_sc_hd := tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60 ss_125C_1v60
 CELLS_sky130_fd_sc_hd := inv_1 nand3_1 a21oi_2 inv_8 o211ai_1 mux2i_1 xnor2_1
-CONFIG_sky130_fd_sc_hd := signoff/sky130hd.toml
 SAMPLE_CORNER_sky130_fd_sc_hd := tt_025C_1v80
-CI_SAMPLE_sky130_fd_sc_hd := tt_025C_1v80/inv_1 ff_n40C_1v95/mux2i_1 ss_100C_1v60/xnor2_1 ss_125C_1v60/a21oi_2
+CONFIG_sky130_fd_sc_hd.plain := signoff/sky130hd.toml
+CI_SAMPLE_sky130_fd_sc_hd.plain := tt_025C_1v80/inv_1 ff_n40C_1v95/mux2i_1 ss_100C_1v60/xnor2_1 ss_125C_1v60/a21oi_2
+CONFIG_sky130_fd_sc_hd.extracted := signoff/sky130hd_extracted.toml
+CI_SAMPLE_sky130_fd_sc_hd.extracted := tt_025C_1v80/a21oi_2 ff_n40C_1v95/xnor2_1 ss_100C_1v60/inv_1 ss_125C_1v60/mux2i_1
+PREFIX_sg13g2_stdcell := sg13g2_
 CORNERS_sg13g2_stdcell := typ_1p20V_25C fast_1p32V_m40C slow_1p08V_125C
 CELLS_sg13g2_stdcell := inv_1 a21oi_1 nor3_1 mux2_1 xnor2_1 buf_8
-CONFIG_sg13g2_stdcell := signoff/sg13g2.toml
 SAMPLE_CORNER_sg13g2_stdcell := typ_1p20V_25C
-CI_SAMPLE_sg13g2_stdcell := typ_1p20V_25C/buf_8 fast_1p32V_m40C/mux2_1 slow_1p08V_125C/a21oi_1
+CONFIG_sg13g2_stdcell.plain := signoff/sg13g2.toml
+CI_SAMPLE_sg13g2_stdcell.plain := typ_1p20V_25C/buf_8 fast_1p32V_m40C/mux2_1 slow_1p08V_125C/a21oi_1
 
 # what a simulation depends on; the fit, gates and Liberty depend on all of dolem/
 SIM_SOURCES := $(addprefix dolem/,kits.py cell.py header.py netlist.py logic.py lef.py decks.py spice.py \
@@ -52,35 +57,39 @@ clean:
 	sample-compare freeze lib-check
 
 ifeq ($(LIB),)
-# Every library: each goal runs a make of its own per library (LIB=...), side by side.
+# Every library and variant: each goal runs a make of its own per build (LIB=... VARIANT=...), side
+# by side. The extracted variant's reports set its figures beside the plain ones, so its report
+# goals wait for the plain build's.
 ifneq ($(CORNERS)$(CELLS),)
 $(error CORNERS and CELLS name one library's corners and cells; give LIB= too)
 endif
 LIB_GOALS := all gates signoff rebuilt sample-compare samples reports histograms freeze lib-check
-define per_library
-$(1): $(foreach l,$(LIBS),$(1)@$(l))
-$(foreach l,$(LIBS),$(1)@$(l)): $(1)@%: $(VENV)/done
-	+$$(MAKE) --no-print-directory LIB=$$* $(1)
+define per_build
+$(1): $(foreach b,$(BUILDS),$(1)@$(b))
+$(foreach b,$(BUILDS),$(1)@$(b)): $(1)@%: $(VENV)/done
+	+$$(MAKE) --no-print-directory LIB=$$(basename $$*) VARIANT=$$(subst .,,$$(suffix $$*)) $(1)
 endef
-$(foreach g,$(LIB_GOALS),$(eval $(call per_library,$(g))))
+$(foreach g,$(LIB_GOALS),$(eval $(call per_build,$(g))))
+$(foreach g,all reports rebuilt lib-check,$(eval $(g)@sky130_fd_sc_hd.extracted: $(g)@sky130_fd_sc_hd.plain))
 
 check: test lib-check
 	+$(MAKE) --no-print-directory pending-check
 
 # the form study and the bench are sky130_fd_sc_hd's
 forms bench: $(VENV)/done
-	+$(MAKE) --no-print-directory LIB=sky130_fd_sc_hd $@
+	+$(MAKE) --no-print-directory LIB=sky130_fd_sc_hd VARIANT=plain $@
 
 else
-# One library.
-ifeq ($(filter $(LIB),$(LIBS)),)
-$(error LIB=$(LIB) is not one of $(LIBS))
+# One library and variant.
+ifeq ($(filter $(LIB).$(VARIANT),$(BUILDS)),)
+$(error LIB=$(LIB) VARIANT=$(VARIANT) is not one of the builds $(BUILDS))
 endif
 CORNERS := $(CORNERS_$(LIB))
 CELLS := $(CELLS_$(LIB))
-CONFIG := $(CONFIG_$(LIB))
+CONFIG := $(CONFIG_$(LIB).$(VARIANT))
 SAMPLE_CORNER := $(SAMPLE_CORNER_$(LIB))
-CI_SAMPLE := $(CI_SAMPLE_$(LIB))
+CI_SAMPLE := $(CI_SAMPLE_$(LIB).$(VARIANT))
+PREFIX := $(PREFIX_$(LIB))
 
 RUNS := build/runs/$(LIB)/$(VARIANT)
 MODELS := build/models/$(LIB)/$(VARIANT)
@@ -99,8 +108,22 @@ written = for f in $(1); do test -s "$$f" || { echo "make: $$f was not written";
 
 all: $(REPORTS)
 
+# The extracted variant's netlists: signoff extract writes each cell's flat Magic extraction (C only),
+# the netlist signoff itself simulates, under build/. Every run of the variant reads the reference
+# inverter's too, so each depends on all of them.
+ifeq ($(VARIANT),extracted)
+EXTRACTED := build/extracted/$(LIB)
+NETLISTS := $(foreach c,$(CELLS),$(EXTRACTED)/$(PREFIX)$(c).spice)
+$(EXTRACTED)/%.spice: $(CONFIG) $(CONFIG:.toml=.limits.toml)
+	@$(call fresh,$@)
+	signoff extract $(CONFIG) $* --to $(EXTRACTED) --out build/extract/$*
+	@$(call written,$@)
+else
+NETLISTS :=
+endif
+
 # one ngspice process per cell and corner, each its own run folder (the stem is CORNER/CELL)
-$(RUNS)/%/measure.csv: $(VENV)/done $(SIM_SOURCES)
+$(RUNS)/%/measure.csv: $(VENV)/done $(SIM_SOURCES) $(NETLISTS)
 	@$(call fresh,$(RUNS)/$*/measure.csv $(RUNS)/$*/caps.csv $(RUNS)/$*/plan.json)
 	$(PY) -m dolem.cli simulate $(LIB) $(VARIANT) $(*D) $(*F)
 	@$(call written,$(RUNS)/$*/measure.csv $(RUNS)/$*/caps.csv $(RUNS)/$*/plan.json)
@@ -112,7 +135,8 @@ FROZEN := measurements/$(LIB)/$(VARIANT)
 STEMS := $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(k)/$(c)))
 THAWED := $(filter-out $(CI_SAMPLE),$(STEMS))
 ifneq ($(filter lib-check,$(MAKECMDGOALS)),)
-$(foreach s,$(THAWED),$(RUNS)/$(s)/measure.csv): $(RUNS)/%/measure.csv: $(VENV)/done $(SIM_SOURCES) $(FROZEN)/%/stamp.json
+$(foreach s,$(THAWED),$(RUNS)/$(s)/measure.csv): $(RUNS)/%/measure.csv: $(VENV)/done $(SIM_SOURCES) $(NETLISTS) \
+		$(FROZEN)/%/stamp.json
 	@$(call fresh,$(RUNS)/$*/measure.csv $(RUNS)/$*/caps.csv $(RUNS)/$*/plan.json)
 	$(PY) -m dolem.stamp thaw $(LIB) $(VARIANT) $(*D) $(*F)
 	@$(call written,$(RUNS)/$*/measure.csv $(RUNS)/$*/caps.csv $(RUNS)/$*/plan.json)
@@ -141,7 +165,9 @@ $(SIGNOFF_OUT): $(MERGED)
 	tail -n 1 $@.tmp | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 	mv $@.tmp $@
 
-$(REPORT_DIR)/%.md: $(call merged,%) $(SIGNOFF_OUT) dolem/report.py dolem/histogram.py
+# an extracted report sets its figures beside the plain build's, which must be built first
+PLAIN_SIGNOFF := $(if $(filter extracted,$(VARIANT)),build/signoff-$(notdir $(CONFIG_$(LIB).plain:.toml=)).txt)
+$(REPORT_DIR)/%.md: $(call merged,%) $(SIGNOFF_OUT) $(PLAIN_SIGNOFF) dolem/report.py dolem/histogram.py
 	@$(call fresh,$@)
 	mkdir -p $(dir $@)
 	$(PY) -m dolem.report render $(LIB) $(VARIANT) $* $(CELLS) > $@.tmp

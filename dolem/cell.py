@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import kits, points
 from .header import Header, KitCell, corner_header, read_kit_cell
@@ -40,6 +41,7 @@ class CellKit:
     short: str  # inv_1
     name: str  # sky130_fd_sc_hd__inv_1
     sub: Subckt
+    netlist: Path  # the SPICE file the deck includes
     logic: Logic
     out: str
     arcs: tuple
@@ -67,7 +69,7 @@ def corner_kit(library: str, variant: str, corner_name: str) -> CornerKit:
     lib = kits.library(library)
     kits.config_name(lib, variant)
     corner = kits.corner(lib, corner_name, variant)
-    reference = read_subckt(lib.spice(), lib.cell(lib.reference))
+    reference = read_subckt(kits.netlist_path(lib, variant, lib.cell(lib.reference)), lib.cell(lib.reference))
     gamma = inverter_gamma(reference)
     gate = reference.devices[0].g
     supply, ground, _ = rails(reference)
@@ -82,7 +84,8 @@ def corner_kit(library: str, variant: str, corner_name: str) -> CornerKit:
 def cell_kit(kit: CornerKit, short: str) -> CellKit:
     lib = kit.lib
     name = lib.cell(short)
-    sub = read_subckt(lib.spice(), name)
+    netlist = kits.netlist_path(lib, kit.variant, name)
+    sub = read_subckt(netlist, name)
     logic = read_logic(lib, name, sub)
     if len(logic.outputs) != 1:
         raise CellError(f"{name}: {len(logic.outputs)} outputs; one per cell in this release")
@@ -101,5 +104,5 @@ def cell_kit(kit: CornerKit, short: str) -> CellKit:
     cin_estimate = lib.cin_estimate_fF_per_um * max(pins.values())
     top = points.load_top_fF(cin_estimate, ratio)
     index = points.index(kit_cell.slew_min_ps, kit_cell.slew_max_ps, top)
-    return CellKit(kit, short, name, sub, logic, out, arcs, conducting, reference, inner, drain_width(sub, out), pins,
+    return CellKit(kit, short, name, sub, netlist, logic, out, arcs, conducting, reference, inner, drain_width(sub, out), pins,
                    cell_area(lib.lef(), name), kit_cell, ratio, cin_estimate, top, index)

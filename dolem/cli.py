@@ -10,7 +10,7 @@ from . import flow, kits, liberty, pending, runs
 from .cell import corner_kit
 from .liberty import extrapolation_note
 
-PENDING = kits.ROOT / "signoff" / "pending"
+PENDING = pending.PENDING
 
 
 def cell_problems(lib, config: str, corner: str, cells: list[str], results: dict, in_library: set, rows: dict,
@@ -63,8 +63,10 @@ def gates_report(kit, cells, pending_path=PENDING) -> list[str]:
     flow.say(f"gates: input capacitance: alpha {summary['alpha_fF_per_um']:.4f} fF/um, worst pin "
              f"{cap['worst']['cell']} {cap['worst']['pin']} {cap['worst']['error_fF']:+.3f} fF "
              f"(bound {cap['bound_fF']} fF)")
-    return cell_problems(kit.lib, kit.config, kit.corner.name, cells, summary["cells"], in_library,
-                         dict(pending.read(pending_path)), listed)
+    rows = dict(pending.read(pending_path))
+    judged = kits.judged_corners(kit.lib, kit.variant)[kit.corner.name]
+    return (pending.check_corner_row(rows, kit.config, kit.corner.name, judged)
+            + cell_problems(kit.lib, kit.config, kit.corner.name, cells, summary["cells"], in_library, rows, listed))
 
 
 def announce(kit) -> None:

@@ -225,6 +225,7 @@ class Sources:
     corner: str
     temperature_C: float
     kit_ships_corner: bool
+    judged: bool  # the configuration hands signoff the corner's library
     prefix: str  # full cell name = prefix + short name
     reference: Path  # signoff's comparison with the kit's tables
     report: Path  # signoff's report.json
@@ -254,10 +255,16 @@ def sources(library: str, variant: str, corner: str) -> Sources:
     return Sources(
         library=library, variant=variant, corner=corner, temperature_C=kit.corner.temp,
         kit_ships_corner=kit.lib.has_shipped_table(corner), prefix=kit.lib.prefix,
+        judged=kits.judged_corners(kit.lib, variant)[corner],
         reference=signoff / "models" / f"reference.{corner}.csv", report=signoff / "report.json",
         merged=flow.merged_path(kit), models=flow.summary_path(kit).parent, passed=passed,
         cards={c: flow.card_path(kit, c) for c in passed},
         measurements={c: runs.run_dir(kit, c) / "measure.csv" for c in passed})
+
+
+def left_out_key(src: Sources) -> str:
+    """signoff's key of a corner left out of a configuration."""
+    return f"{kits.config_name(kits.library(src.library), src.variant)}:liberty:{src.corner}/present"
 
 
 def library_cells(src: Sources) -> list[str]:
@@ -278,7 +285,10 @@ def library_cells(src: Sources) -> list[str]:
 
 
 def kit_figures(src: Sources, cells: list[str]):
-    """Rows of signoff's comparison at the corner, None where the kit ships no table there."""
+    """Rows of signoff's comparison at the corner, None where the kit ships no table there or the
+    corner is left out of sign-off."""
+    if not src.judged:
+        return None
     if not src.reference.exists():
         if not src.kit_ships_corner:
             return None
@@ -381,7 +391,9 @@ def plot(src: Sources, out: Path, kit_bound_pct: float, heldout_bound: tuple[flo
     for col, (name, kinds) in enumerate(groups):
         ax = axes[0][col]
         ax.set_title(f"{name} against the kit's tables")
-        if rows is None:
+        if rows is None and not src.judged:
+            _empty_panel(ax, f"left out of sign-off\n(signoff/pending {left_out_key(src)})")
+        elif rows is None:
             _empty_panel(ax, f"no kit table at this corner\n(the kit ships no Liberty for {src.corner})")
         else:
             _kit_panel(ax, kit_errors(rows), kinds, medians_of(rows), kit_bound_pct)
@@ -393,7 +405,10 @@ def plot(src: Sources, out: Path, kit_bound_pct: float, heldout_bound: tuple[flo
     fig.suptitle(f"{src.library} {src.variant} {src.corner}, {src.temperature_C:g} C: errors of the fitted "
                  f"models of {len(cells)} cell{'' if len(cells) == 1 else 's'} in the library", fontsize=13)
     note = f"Made by python -m dolem.histogram at commit {commit}. "
-    if rows is None:
+    if rows is None and not src.judged:
+        note += (f"The {src.corner} library is left out of sign-off (signoff/pending {left_out_key(src)}), so "
+                 "signoff compared none of it with the kit. ")
+    elif rows is None:
         note += (f"The kit ships no table at {src.corner}, so signoff (report {_relative(src.report)}) has no "
                  "comparison with it. ")
     else:
@@ -417,6 +432,9 @@ def plot(src: Sources, out: Path, kit_bound_pct: float, heldout_bound: tuple[flo
 def medians_table(src: Sources, bound: tuple[float, str]) -> tuple[str, list[str]]:
     """The Markdown table of the corner's kit medians beside signoff's figure, and the
     problems found (the CSV's median off signoff's by more than AGREEMENT_PCT)."""
+    if not src.judged:
+        return (f"The {src.corner} library is left out of sign-off (signoff/pending row "
+                f"{left_out_key(src)}), so signoff compared none of it with the kit here.\n"), []
     if not src.reference.exists() and not src.kit_ships_corner:
         return (f"signoff has no kit table at {src.corner} (the kit ships no Liberty for that corner), "
                 "so there is no median against the kit.\n"), []

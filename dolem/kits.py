@@ -212,6 +212,21 @@ LIBRARIES = {
 }
 
 VARIANTS = {"plain": "", "extracted": "_extracted"}
+EXTRACTED = ROOT / "build" / "extracted"  # signoff extract writes the extracted netlists here
+
+
+def netlist_path(lib: Library, variant: str, cell: str) -> Path:
+    """The SPICE file whose subcircuit `cell` (full name) is characterised: the kit's netlist for
+    the plain variant, the cell's own Magic extraction (C only) for the extracted one."""
+    config_name(lib, variant)
+    if not limits_path(lib, variant).is_file():
+        raise KitError(f"{lib.name} has no locked limits for the {variant} variant ({limits_path(lib, variant)})")
+    if variant == "plain":
+        return lib.spice()
+    path = EXTRACTED / lib.name / f"{cell}.spice"
+    if not path.is_file():
+        raise KitError(f"{cell}: no extracted netlist {path}; make writes it with signoff extract")
+    return path
 
 
 def library(name: str) -> Library:
@@ -229,6 +244,21 @@ def config_name(lib: Library, variant: str) -> str:
 
 def limits_path(lib: Library, variant: str = "plain") -> Path:
     return ROOT / "signoff" / f"{config_name(lib, variant)}.limits.toml"
+
+
+def judged_corners(lib: Library, variant: str = "plain", path: Path | None = None) -> dict[str, bool]:
+    """Per locked corner, whether the project's sign-off configuration hands signoff its library
+    (a [[corner]] with `lib`). A corner without one is left out of sign-off and stands in
+    signoff/pending as NAME:liberty:CORNER/present."""
+    path = path or ROOT / "signoff" / f"{config_name(lib, variant)}.toml"
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise KitError(f"{path}: no sign-off configuration") from None
+    except tomllib.TOMLDecodeError as e:
+        raise KitError(f"{path}: {e}") from None
+    given = {c.get("name"): bool(c.get("lib")) for c in data.get("corner", [])}
+    return {name: given.get(name, False) for name in corners(lib, variant)}
 
 
 def corners(lib: Library, variant: str = "plain", path: Path | None = None) -> dict[str, Corner]:

@@ -208,7 +208,7 @@ def write_deck(cell, points: list[Point], run_dir: Path, name: str = "cell") -> 
     return decks.write(
         run_dir / f"{name}.sp", "arc.sp.j2",
         cell=cell.name, corner=kit.corner, library=kit.lib.name, variant=kit.variant,
-        model_lines=kit.lib.model_lines(kit.corner), netlist=str(kit.lib.spice()),
+        model_lines=kit.lib.model_lines(kit.corner), netlist=str(cell.netlist),
         supply=supply, ground=ground, vdd=vdd, inputs=inputs,
         ports=[bodies.get(port, port) for port in cell.sub.ports],
         subckt=cell.sub.name, out=out, points=deck_rows,

@@ -40,11 +40,33 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    name: str
+    a: str
+    b: str
+    fF: float
+
+
+@dataclass(frozen=True)
 class Subckt:
     name: str
     ports: tuple
     devices: tuple
     source: str = ""  # file it was read from
+    capacitors: tuple = ()  # an extraction's wiring capacitance
+
+
+def _capacitor(path, num, line) -> Capacitor:
+    fields = line.split()
+    if len(fields) != 4:
+        raise NetlistError(f"{path}:{num}: not a two-terminal capacitor: {line}")
+    try:
+        value = spice_number(fields[3]) * 1e15
+    except ValueError as e:
+        raise NetlistError(f"{path}:{num}: {e}") from None
+    if value < 0:
+        raise NetlistError(f"{path}:{num}: negative capacitance: {line}")
+    return Capacitor(fields[0], fields[1], fields[2], value)
 
 
 def spice_number(text: str) -> float:
@@ -100,7 +122,7 @@ def read_subckt(path, name: str) -> Subckt:
         lines = _lines(path)
     except OSError as e:
         raise NetlistError(f"{path}: can't read: {e.strerror}") from None
-    ports, devices, start = None, [], None
+    ports, devices, capacitors, start = None, [], [], None
     for num, line in lines:
         word = line.split()[0].lower()
         if ports is None:
@@ -109,6 +131,9 @@ def read_subckt(path, name: str) -> Subckt:
             continue
         if word == ".ends":
             break
+        if word.startswith("c"):
+            capacitors.append(_capacitor(path, num, line))
+            continue
         if not word.startswith(("x", "m")):
             raise NetlistError(f"{path}:{num}: unparsed line in {name}: {line}")
         devices.append(_device(path, num, line))
@@ -118,7 +143,7 @@ def read_subckt(path, name: str) -> Subckt:
         raise NetlistError(f"{path}:{start}: {name} has no .ends")
     if not devices:
         raise NetlistError(f"{path}:{start}: {name} has no devices")
-    return Subckt(name, ports, tuple(devices), str(path))
+    return Subckt(name, ports, tuple(devices), str(path), tuple(capacitors))
 
 
 def rails(sub: Subckt) -> tuple[str, str, tuple]:

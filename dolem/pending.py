@@ -4,6 +4,8 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+
 # keys that would put an accuracy gate on the list
 GATE_KEYS = (
     re.compile(r"^[^:\s]+:(arcs|reference)(:|$)"),  # signoff's arcs and reference checks
@@ -49,6 +51,24 @@ def check(rows) -> list[str]:
 def cell_key(config: str, cell: str, corner: str) -> str:
     """signoff's key for a cell left out of a corner's library."""
     return f"{config}:liberty:{cell}/{corner}/present"
+
+
+def corner_key(config: str, corner: str) -> str:
+    """signoff's key for a corner left out of a configuration (its `lib` dropped)."""
+    return f"{config}:liberty:{corner}/present"
+
+
+def check_corner_row(rows: dict, config: str, corner: str, judged: bool) -> list[str]:
+    """A corner whose library the configuration does not hand to signoff stands in the list,
+    with its measured figure in the reason; one it does hand over does not."""
+    key = corner_key(config, corner)
+    if not judged and key not in rows:
+        return [f"signoff/{config}.toml gives {corner} no lib, and signoff/pending has no row {key}"]
+    if judged and key in rows:
+        return [f"{key}: signoff/{config}.toml gives the corner its lib; remove the row"]
+    if not judged and not re.search(r"\d %", rows[key]):
+        return [f"{key}: the reason must give the measured median (a figure in %)"]
+    return []
 
 
 def check_cell_row(rows: dict, config: str, cell: str, corner: str, miss: str) -> list[str]:

@@ -8,10 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import flow, histogram, kits, mle
+from . import flow, histogram, kits, mle, pending
 from .card import read_card
 from .liberty import extrapolation_note
-from .cell import CornerKit, corner_kit
+from .cell import CornerKit, cell_kit, corner_kit
 
 # the stated point for r and theta: the index slew nearest 100 ps, and h = 4
 R_POINT_SLEW_PS = 100.0
@@ -119,6 +119,8 @@ def render(kit: CornerKit, cells: list[str]) -> str:
                        f"{slew:.1f} | {_f(qh)} | {_f(r)} | {_f(r + qh + a['p'])} | {_f(a['s_1'])} | "
                        f"{_f(a['s_0'])} | {a['fit_points']} | {held[a['key']]['worst_ratio']:.2f} |")
     out += kit_section(kit)
+    if kit.variant == "extracted":
+        out += extraction_section(kit, cells)
     out += states_section(cards)
     out += ["", "## Measurement checks", ""]
     for c in cells:
@@ -149,6 +151,14 @@ def signoff_reference(report: Path, corner: str, variant: str) -> list[str]:
     return said
 
 
+def pending_reason(key: str) -> str:
+    """The reason of a signoff/pending row, which must stand."""
+    rows = dict(pending.read(pending.PENDING))
+    if key not in rows:
+        raise ReportError(f"{key}: the corner is left out of sign-off but has no row in signoff/pending")
+    return rows[key]
+
+
 def kit_section(kit: CornerKit) -> list[str]:
     """The corner's medians against the kit's tables (signoff's reference check), per table kind."""
     src = histogram.sources(kit.lib.name, kit.variant, kit.corner.name)
@@ -156,9 +166,77 @@ def kit_section(kit: CornerKit) -> list[str]:
         kit.lib, kit.variant)))
     if problems:
         raise ReportError("; ".join(problems))
+    if not src.judged:
+        return ["", "## Kit tables", "", table.rstrip("\n"), "", "signoff/pending: " + pending_reason(
+            histogram.left_out_key(src))]
     said = signoff_reference(src.report, kit.corner.name, kit.variant)
     return ["", "## Kit tables", "", table.rstrip("\n"), "",
             "signoff's reference check on this corner: " + " ".join(f"\"{line}\"" for line in said)]
+
+
+def wiring_fF(sub, node: str) -> float:
+    """Extracted capacitance (fF) from a node to every other node of the cell."""
+    return sum(c.fF for c in sub.capacitors if node in (c.a, c.b) and c.a != c.b)
+
+
+def extraction_section(kit: CornerKit, cells: list[str]) -> list[str]:
+    """The extracted build against the plain one at the same corner: device widths that the
+    extraction changed, the wiring capacitance it added, the kit median of both, and p, q and
+    M_f of each arc, edge and state."""
+    plain = corner_kit(kit.lib.name, "plain", kit.corner.name)
+    out = ["", "## Extraction against the plain netlists", "",
+           f"The plain figures are those of the plain build at {kit.corner.name} "
+           f"(build/models/{kit.lib.name}/plain/{kit.corner.name}), from the same code.", ""]
+
+    # widths and wiring
+    changed, wiring = [], []
+    for c in cells:
+        before, after = cell_kit(plain, c), cell_kit(kit, c)
+        pairs = [(f"W_pin {p}", before.pin_widths[p], after.pin_widths.get(p)) for p in before.pin_widths]
+        pairs.append(("W_drain,out", before.drain_width, after.drain_width))
+        changed += [f"| {c} | {name} | {a:.3f} | {b:.3f} |" for name, a, b in pairs
+                    if b is None or abs(a - b) > 1e-9]
+        nodes = list(before.logic.inputs) + [before.out]
+        wiring.append(f"| {c} | {len(after.sub.capacitors)} | "
+                      + ", ".join(f"{n} {wiring_fF(after.sub, n):.3f}" for n in nodes) + " |")
+    if changed:
+        out += ["Device widths that differ (um):", "", "| cell | width | plain | extracted |", "|---|---|---|---|",
+                *changed, ""]
+    else:
+        out += ["Every device width on which g, p and alpha rest (W_pin of each input, W_drain,out) is the same "
+                "in the extraction as in the plain netlist.", ""]
+    out += ["Wiring capacitance that the extraction adds, from each pin to every other node (fF):", "",
+            "| cell | capacitors | per pin |", "|---|---|---|", *wiring, ""]
+
+    # kit medians
+    medians = {}
+    for variant in ("plain", "extracted"):
+        src = histogram.sources(kit.lib.name, variant, kit.corner.name)
+        if not src.kit_ships_corner or not src.judged:
+            medians = None
+            break
+        medians[variant] = histogram.signoff_figure(src.report, kit.corner.name, variant)
+    if medians is None and not src.kit_ships_corner:
+        out += [f"The kit ships no table at {kit.corner.name}, so neither build has a median against it.", ""]
+    elif medians is None:
+        out += [f"The {variant} library at {kit.corner.name} is left out of sign-off (signoff/pending "
+                f"{histogram.left_out_key(src)}), which gives its median.", ""]
+    else:
+        out += [f"Median error against the kit's tables (signoff's figure): plain {medians['plain']:.2f} %, "
+                f"extracted {medians['extracted']:.2f} %.", ""]
+
+    # model figures
+    out += ["| cell | arc | p plain | p extracted | q plain | q extracted | M_f plain | M_f extracted |",
+            "|---|---|---|---|---|---|---|---|"]
+    for c in cells:
+        before = {a["key"]: a for a in read_card(flow.card_path(plain, c))["arcs"]}
+        for a in read_card(flow.card_path(kit, c))["arcs"]:
+            b = before.get(a["key"])
+            if b is None:
+                raise ReportError(f"{c}: arc {a['key']} of the extracted card is not in the plain card")
+            out.append(f"| {c} | {a['key']} | {_f(b['p'])} | {_f(a['p'])} | {_f(b['q'])} | {_f(a['q'])} | "
+                       f"{_f(b['M_f'])} | {_f(a['M_f'])} |")
+    return out
 
 
 def setting_states(card: dict) -> list[dict]:

@@ -24,6 +24,7 @@ MAKEFILE = ROOT / "Makefile"
 STAMP_FILE = "stamp.json"
 STAMP_FORMAT = 1
 ROOT_TOKEN = "${PDK_ROOT}"
+PROJECT_TOKEN = "${DOLEM_ROOT}"  # an extracted netlist lies under the project's build/
 PARTS = ("deck", "subckt", "models", "spiceinit", "ngspice", "code", "rows")
 HEX = re.compile(r"[0-9a-f]{64}")
 SHORT = 16  # hex digits of each file's hash in the lists that name what moved
@@ -54,21 +55,24 @@ def combine(parts: dict) -> str:
 
 # kit root
 
-def kit_roots() -> list[str]:
-    """$PDK_ROOT as given and as resolved, longest first."""
+def kit_roots() -> list[tuple[str, str]]:
+    """$PDK_ROOT as given and as resolved, and the project's root, each with the token that
+    replaces it, longest first."""
     given = os.environ.get("PDK_ROOT")
     if not given:
         raise StampError("PDK_ROOT is not set; the stamp replaces the kit root by a token")
     path = Path(os.path.abspath(given))
     if path == Path(path.anchor):
         raise StampError(f"PDK_ROOT={given}: a file system root can't be told from the paths under it")
-    return sorted({str(path), str(path.resolve())}, key=len, reverse=True)
+    found = {(str(path), ROOT_TOKEN), (str(path.resolve()), ROOT_TOKEN),
+             (str(ROOT), PROJECT_TOKEN), (str(ROOT.resolve()), PROJECT_TOKEN)}
+    return sorted(found, key=lambda pair: len(pair[0]), reverse=True)
 
 
-def normalise(text: str, roots: list[str]) -> str:
-    """`text` with every occurrence of the kit root replaced by ROOT_TOKEN."""
-    for root in roots:
-        text = re.sub(re.escape(root) + r"(?=[/'\"\s]|$)", lambda _: ROOT_TOKEN, text, flags=re.M)
+def normalise(text: str, roots: list[tuple[str, str]]) -> str:
+    """`text` with every occurrence of each root replaced by its token."""
+    for root, token in roots:
+        text = re.sub(re.escape(root) + r"(?=[/'\"\s]|$)", lambda _: token, text, flags=re.M)
     return text
 
 
@@ -442,7 +446,7 @@ def current(shared: Shared, short: str, rows: Path, folder: Path) -> Inputs:
     kit = shared.kit
     cell = cell_kit(kit, short)
     deck = measure.write_deck(cell, runs.plan_points(cell), Path(folder))
-    return Inputs(deck=deck.read_text(), deck_dir=deck.parent, netlist=kit.lib.spice(), subckt=cell.sub.name,
+    return Inputs(deck=deck.read_text(), deck_dir=deck.parent, netlist=cell.netlist, subckt=cell.sub.name,
                   spiceinit=measure.spiceinit(kit), env=kit.lib.env(), ngspice=shared.ngspice, code=shared.code, rows=rows)
 
 

@@ -91,7 +91,7 @@ def corner(tmp_path, **changes) -> Sources:
     """A corner of one cell in the library (inv_1, read from card_hand.json) and one left out."""
     src = Sources(
         library="sky130_fd_sc_hd", variant="plain", corner="tt_025C_1v80", temperature_C=25.0,
-        kit_ships_corner=True, prefix="sky130_fd_sc_hd__", reference=CASES / "reference_inv_1.csv",
+        kit_ships_corner=True, judged=True, prefix="sky130_fd_sc_hd__", reference=CASES / "reference_inv_1.csv",
         report=tmp_path / "report.json", merged=CASES / "merged_inv_1.lib", models=CASES,
         passed={"inv_1": True, "xnor2_1": False}, cards={"inv_1": CASES / "card_hand.json"},
         measurements={"inv_1": CASES / "measure_made_up.csv"})
@@ -127,6 +127,17 @@ def test_png_without_kit_table(tmp_path):
     drawn = plot(src, out, 25.0, (5.0, 2.0), "0123abc")
     assert written_png(out)
     assert drawn["kit_entries"] is None and drawn["heldout_points"] == 3
+
+
+def test_png_and_medians_of_a_corner_left_out_of_signoff(tmp_path):
+    """A corner whose library the configuration does not hand to signoff draws no kit panel and
+    its medians table names the pending row; no reference file is read."""
+    src = corner(tmp_path, judged=False, reference=tmp_path / "absent.csv")
+    drawn = plot(src, tmp_path / "tt.png", 25.0, (5.0, 2.0), "0123abc")
+    assert written_png(tmp_path / "tt.png") and drawn["kit_entries"] is None
+    table, problems = medians_table(src, (25.0, "limits"))
+    assert problems == [] and "left out of sign-off (signoff/pending row " \
+        "sky130hd:liberty:tt_025C_1v80/present)" in table
 
 
 def test_signoff_of_another_library_fails(tmp_path):

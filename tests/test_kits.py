@@ -1,4 +1,6 @@
 """Libraries, variants and corners."""
+from pathlib import Path
+
 import pytest
 
 from dolem import kits
@@ -106,3 +108,33 @@ def test_model_section_must_exist(tmp_path, monkeypatch):
     with pytest.raises(KitError, match="cornerMOSlv.lib: no section mos_ss for process ss"):
         fake.model_lines(slow)
     assert fake.model_lines(kits.corner(sg, "typ_1p20V_25C"))[0].endswith(" mos_tt")
+
+
+def test_netlist_of_each_variant(tmp_path, monkeypatch):
+    """The plain variant reads the kit's netlist, the extracted one the cell's own extraction under
+    build/extracted; a missing extraction fails with the cell's name, and a variant the lock does
+    not know, or one without locked limits for the library, fails."""
+    from dolem.cell import cell_kit, corner_kit
+    from dolem.netlist import NetlistError
+
+    sky = kits.library("sky130_fd_sc_hd")
+    assert kits.netlist_path(sky, "plain", "sky130_fd_sc_hd__inv_1") == sky.spice()
+    monkeypatch.setattr(kits, "EXTRACTED", tmp_path)
+    with pytest.raises(KitError, match="sky130_fd_sc_hd__inv_1: no extracted netlist"):
+        kits.netlist_path(sky, "extracted", "sky130_fd_sc_hd__inv_1")
+    with pytest.raises(KitError, match="nokit: not a variant"):
+        kits.netlist_path(sky, "nokit", "sky130_fd_sc_hd__inv_1")
+    with pytest.raises(KitError, match="sg13g2_stdcell has no locked limits for the extracted variant"):
+        kits.netlist_path(kits.library("sg13g2_stdcell"), "extracted", "sg13g2_inv_1")
+
+    # the extraction read and used, then garbled
+    folder = tmp_path / "sky130_fd_sc_hd"
+    folder.mkdir()
+    fixture = Path(__file__).parent / "fixtures" / "extracted_sky130_fd_sc_hd__inv_1.spice"
+    (folder / "sky130_fd_sc_hd__inv_1.spice").write_text(fixture.read_text())
+    kit = corner_kit("sky130_fd_sc_hd", "extracted", "tt_025C_1v80")
+    inv = cell_kit(kit, "inv_1")
+    assert inv.netlist == folder / "sky130_fd_sc_hd__inv_1.spice" and len(inv.sub.capacitors) == 15
+    (folder / "sky130_fd_sc_hd__inv_1.spice").write_text(fixture.read_text().replace("w=0.65", "w=wide"))
+    with pytest.raises(NetlistError, match="sky130_fd_sc_hd__inv_1"):
+        corner_kit("sky130_fd_sc_hd", "extracted", "tt_025C_1v80")

@@ -249,3 +249,29 @@ def test_inner_stages_by_hand():
     assert inner_stages(inv, "A", {}, "rise") == ()
     with pytest.raises(NetlistError, match="input edge 'up'"):
         inner_stages(inv, "A", {}, "up")
+
+
+FIXTURES = Path(__file__).parent / "fixtures"
+
+
+def test_extracted_netlist_with_wiring_capacitance():
+    """signoff extract's inv_1: the kit's devices (w in um under the models' scale) and 15
+    capacitors, A's to the other nodes summing to 0.318 fF."""
+    sub = read_subckt(FIXTURES / "extracted_sky130_fd_sc_hd__inv_1.spice", "sky130_fd_sc_hd__inv_1")
+    plain = read_subckt(SKY.spice(), SKY.cell("inv_1"))
+    assert sub.ports == ("A", "VGND", "VNB", "VPB", "VPWR", "Y") == plain.ports
+    assert sorted((d.kind, d.w_um) for d in sub.devices) == sorted((d.kind, d.w_um) for d in plain.devices)
+    assert len(sub.capacitors) == 15 and plain.capacitors == ()
+    on_a = sum(c.fF for c in sub.capacitors if "A" in (c.a, c.b))
+    assert on_a == pytest.approx(0.04768 + 0.13301 + 0.04506 + 0.04571 + 0.0476)
+
+
+@pytest.mark.parametrize("line, says", [("Cw0 A VGND", "not a two-terminal capacitor"),
+                                        ("Cw0 A VGND fast", "not a SPICE number"),
+                                        ("Cw0 A VGND -1e-15", "negative capacitance")])
+def test_garbled_capacitor_fails(tmp_path, line, says):
+    text = (FIXTURES / "extracted_sky130_fd_sc_hd__inv_1.spice").read_text().replace("Cw0 A VGND 4.768e-17", line)
+    path = tmp_path / "sky130_fd_sc_hd__inv_1.spice"
+    path.write_text(text)
+    with pytest.raises(NetlistError, match=f"sky130_fd_sc_hd__inv_1.spice:.*{says}"):
+        read_subckt(path, "sky130_fd_sc_hd__inv_1")

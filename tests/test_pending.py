@@ -77,3 +77,36 @@ def test_missed_cell_without_row_or_error_fails():
     assert pending.check_cell_row(other, "sky130hd", "sky130_fd_sc_hd__a21oi_2", "tt_025C_1v80", MISS)
     assert pending.check_cell_row({KEY: "x"}, "sky130hd", "sky130_fd_sc_hd__a21oi_2", "tt_025C_1v80", "") == [
         f"{KEY}: the cell missed but no measured error was given"]
+
+
+@pytest.mark.parametrize("judged, rows, says", [
+    (True, {}, None),
+    (False, {"sky130hd_extracted:liberty:ff_n40C_1v95/present": "left out: median 19.843 % (at most 10)"}, None),
+    (False, {}, "gives ff_n40C_1v95 no lib, and signoff/pending has no row"),
+    (True, {"sky130hd_extracted:liberty:ff_n40C_1v95/present": "left out: median 19.843 %"}, "remove the row"),
+    (False, {"sky130hd_extracted:liberty:ff_n40C_1v95/present": "left out: the median missed"},
+     "must give the measured median"),
+])
+def test_corner_row(judged, rows, says):
+    from dolem.pending import check_corner_row
+
+    problems = check_corner_row(rows, "sky130hd_extracted", "ff_n40C_1v95", judged)
+    assert (problems == []) if says is None else (len(problems) == 1 and says in problems[0])
+
+
+def test_judged_corners(tmp_path):
+    """A locked corner with a lib in the configuration is judged; one without, or missing from it,
+    is not; a missing or garbled configuration fails."""
+    from dolem import kits
+
+    sky = kits.library("sky130_fd_sc_hd")
+    path = tmp_path / "c.toml"
+    path.write_text('[[corner]]\nname = "tt_025C_1v80"\nlib = ["x.lib"]\n[[corner]]\nname = "ff_n40C_1v95"\n')
+    assert kits.judged_corners(sky, "plain", path) == {"tt_025C_1v80": True, "ff_n40C_1v95": False,
+                                                       "ss_100C_1v60": False, "ss_125C_1v60": False}
+    assert all(kits.judged_corners(sky, "plain").values())
+    with pytest.raises(kits.KitError, match="no sign-off configuration"):
+        kits.judged_corners(sky, "plain", tmp_path / "absent.toml")
+    path.write_text("[[corner]\n")
+    with pytest.raises(kits.KitError, match="c.toml"):
+        kits.judged_corners(sky, "plain", path)

@@ -294,3 +294,15 @@ def test_freeze_thaw_compare(tmp_path, monkeypatch, capsys):
         shutil.copyfile(CASES / "rows" / name, built / name)
     assert stamp.main(["freeze", *args]) == 1
     assert "cell.sp: not the deck the code writes now; the build is stale" in capsys.readouterr().err
+
+
+def test_project_root_replaced_by_its_token(tmp_path, monkeypatch):
+    """A deck that includes an extracted netlist names a file under the project's build/; its
+    stamp is taken with the project root replaced, so a clone elsewhere gives the same hash."""
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    deck = f'.include "{stamp.ROOT}/build/extracted/sky130_fd_sc_hd/sky130_fd_sc_hd__inv_1.spice"\n'
+    assert stamp.normalise(deck, stamp.kit_roots()) == (
+        '.include "${DOLEM_ROOT}/build/extracted/sky130_fd_sc_hd/sky130_fd_sc_hd__inv_1.spice"\n')
+    assert stamp.normalise(f"{tmp_path}/pdk/sky130A/x.lib", stamp.kit_roots()) == "${PDK_ROOT}/sky130A/x.lib"
+    # a path that merely starts with the root's text is left alone
+    assert stamp.normalise(f"{stamp.ROOT}2/x", stamp.kit_roots()) == f"{stamp.ROOT}2/x"
