@@ -14,11 +14,12 @@ PENDING = pending.PENDING
 
 
 def cell_problems(lib, config: str, corner: str, cells: list[str], results: dict, in_library: set, rows: dict,
-                  listed: set) -> list[str]:
+                  listed: set, judged: bool = True) -> list[str]:
     """Every cell of the corner either passed every gate and is in the merged library, or
     missed, is out of it and stands in the pending list by name with its measured error; the
     sign-off configuration lists every cell of the corner, so that sign-off judges the missing
-    ones missing."""
+    ones missing. At a corner left out of sign-off the corner's row names each missed cell with
+    its error, since signoff judges no cell there and a cell's own row would hold nothing open."""
     problems = []
     for cell in cells:
         result = results.get(cell)
@@ -35,7 +36,14 @@ def cell_problems(lib, config: str, corner: str, cells: list[str], results: dict
         else:
             if name in in_library:
                 problems.append(f"{cell}: missed a gate but is in the merged library")
-            problems += pending.check_cell_row(rows, config, name, corner, result["miss"])
+            if judged:
+                problems += pending.check_cell_row(rows, config, name, corner, result["miss"])
+                continue
+            corner_key = pending.corner_key(config, corner)
+            if key in rows:
+                problems.append(f"{key}: {corner} is left out of sign-off; name the cell in {corner_key}")
+            if f"{cell}: {result['miss']}" not in rows.get(corner_key, ""):
+                problems.append(f"{corner_key}: the reason must give '{cell}: {result['miss']}'")
     wanted = {lib.cell(c) for c in cells}
     if listed != wanted:
         problems.append(f"signoff/{config}.toml [library] cells {sorted(listed)} are not the corner's cells "
@@ -66,7 +74,8 @@ def gates_report(kit, cells, pending_path=PENDING) -> list[str]:
     rows = dict(pending.read(pending_path))
     judged = kits.judged_corners(kit.lib, kit.variant)[kit.corner.name]
     return (pending.check_corner_row(rows, kit.config, kit.corner.name, judged)
-            + cell_problems(kit.lib, kit.config, kit.corner.name, cells, summary["cells"], in_library, rows, listed))
+            + cell_problems(kit.lib, kit.config, kit.corner.name, cells, summary["cells"], in_library, rows, listed,
+                            judged))
 
 
 def announce(kit) -> None:

@@ -46,6 +46,21 @@ def test_configuration_lists_every_cell_of_the_corner(listed):
     assert len(found) == 1 and "are not the corner's cells" in found[0]
 
 
+CORNER_KEY = "sky130hd:liberty:tt_025C_1v80/present"
+
+
+@pytest.mark.parametrize("rows, says", [
+    ({CORNER_KEY: f"left out: median 19.8 %; xnor2_1: {MISS}"}, None),
+    ({CORNER_KEY: "left out: median 19.8 %"}, f"the reason must give 'xnor2_1: {MISS}'"),
+    ({CORNER_KEY: f"left out: median 19.8 %; xnor2_1: {MISS}", KEY: MISS}, "name the cell in"),
+])
+def test_corner_left_out_names_its_missed_cells(rows, says):
+    """At a corner left out of sign-off, the corner's row carries each missed cell's error and no
+    cell row stands."""
+    found = cell_problems(LIB, "sky130hd", CORNER, list(GOOD), GOOD, full("inv_1"), rows, full(*GOOD), judged=False)
+    assert (found == []) if says is None else (len(found) == 1 and says in found[0])
+
+
 def test_cell_not_fitted_fails():
     found = cell_problems(LIB, "sky130hd", CORNER, ["inv_1", "inv_8"], {"inv_1": GOOD["inv_1"]}, full("inv_1"),
                           {}, full("inv_1", "inv_8"))
