@@ -13,7 +13,10 @@ Design
 ------
 
 You run DOLEM on one library, variant and corner at a time. The plain variant
-simulates the kit's SPICE netlists. The corner's process, supply and temperature
+simulates the kit's SPICE netlists. The extracted variant (sky130_fd_sc_hd only)
+simulates each cell's flat Magic extraction of the kit layout with its wiring
+capacitance (C only), the netlist that ``signoff extract`` writes and that
+sign-off itself simulates for ``parasitics = "c"``. The corner's process, supply and temperature
 come from the locked corner list of the sign-off configuration (tt_025C_1v80 is
 tt, 1.80 V and 25 C; typ_1p20V_25C is tt, 1.20 V and 25 C).
 
@@ -38,6 +41,16 @@ ports in the Verilog's order, with VDD and VSS after them, and a netlist that
 does not is refused. The sky130_fd_sc_hd netlists use an order of their own
 (``A1 A2 B1 VGND VNB VPB VPWR Y`` for a21oi_2), which DOLEM reads. Either way
 the deck connects the cell by the subcircuit's own port list.
+
+The extracted netlists are written under ``build/extracted/<library>/`` by
+``signoff extract signoff/sky130hd_extracted.toml <cell>`` and never committed.
+Their devices carry the widths in um under the models' scale, followed by one
+capacitor per pair of nodes. DOLEM reads both, takes ``g``, ``p`` and alpha from
+the extracted widths, and stamps each run with the cell's block of its extracted
+file, as it does with the kit's netlist for the plain variant. A cell whose
+extraction is missing or garbled stops the run with the cell's name. A variant
+other than plain and extracted, or one without locked limits for the library
+(sg13g2_stdcell has none for extracted), is refused.
 
 =============== ===================================== ===================================
 Input           Source                                Used for
@@ -78,8 +91,10 @@ Running the flow
 ----------------
 
 The Makefile names the libraries, and per library its corners, cells, sign-off
-configuration and CI sample. ``make`` runs one ``make LIB=<library>`` per library,
-side by side on the same job slots. ``make LIB=sg13g2_stdcell CORNERS=typ_1p20V_25C``
+configuration and CI sample. ``make`` runs one ``make LIB=<library> VARIANT=<variant>``
+per build (sky130_fd_sc_hd plain and extracted, sg13g2_stdcell plain), side by
+side on the same job slots. The extracted reports wait for the plain build,
+because they set their figures beside it. ``make LIB=sg13g2_stdcell CORNERS=typ_1p20V_25C``
 narrows a build to one library and corner, and ``CORNERS`` or ``CELLS`` without
 ``LIB`` is refused. Each corner has its own runs, fit, merged Liberty and report, and
 tau, alpha and p_inv are taken from that corner's runs alone. The reference
@@ -111,13 +126,17 @@ index slew nearest 100 ps. Its Kit tables section gives the median error against
 the kit's tables per table kind (``|own - kit| / |kit|`` over every entry, read
 from sign-off's ``models/reference.CORNER.csv``) beside the 25 % bound and
 sign-off's own figure, and quotes what sign-off's reference check said about the
-corner. This is why ``make`` runs sign-off before it writes the reports. At
+corner. An extracted report adds a section that sets the extraction beside the
+plain build of the same corner: device widths that differ, the wiring capacitance
+on each pin, both kit medians, and ``p``, ``q`` and ``M_f`` of every arc, edge
+and state. This is why ``make`` runs sign-off before it writes the reports. At
 ss_125C_1v60 the kit has no table, and the section says so.
 
 CI runs ``make check``, which does not simulate every cell. It simulates a fixed
 sample afresh (sky130_fd_sc_hd tt_025C_1v80 inv_1, ff_n40C_1v95 mux2i_1,
-ss_100C_1v60 xnor2_1 and ss_125C_1v60 a21oi_2; sg13g2_stdcell typ_1p20V_25C buf_8,
-fast_1p32V_m40C mux2_1 and slow_1p08V_125C a21oi_1) and compares each fresh run with the committed measurement
+ss_100C_1v60 xnor2_1 and ss_125C_1v60 a21oi_2; the extracted tt_025C_1v80 a21oi_2,
+ff_n40C_1v95 xnor2_1, ss_100C_1v60 inv_1 and ss_125C_1v60 mux2i_1; sg13g2_stdcell
+typ_1p20V_25C buf_8, fast_1p32V_m40C mux2_1 and slow_1p08V_125C a21oi_1) and compares each fresh run with the committed measurement
 files under ``measurements/``, which must agree to the last printed digit. Every
 other cell and corner is taken from those files, and the fit, gates, Liberty,
 sign-off and reports then run in full. Each committed set (``measure.csv``,
@@ -127,7 +146,7 @@ that decides it:
 =========== ================================================================
 Part        Contents hashed
 =========== ================================================================
-deck        the deck the code writes now for the cell, kit root replaced by a token
+deck        the deck the code writes now for the cell, kit and project roots replaced by tokens
 subckt      the cell's subcircuit text in the kit netlist
 models      every model file the deck loads, followed through all its includes
 spiceinit   the ``.spiceinit`` and every binary it loads, ``$PDK_ROOT`` and ``$PDK`` as the run sets them
@@ -615,6 +634,21 @@ or the sign-off configuration's cell list differs from the corner's cells. The
 configuration lists a missed cell too, so that sign-off finds it absent from the
 library and fails its ``present`` item, which the row then holds open. A pending
 row may not name an accuracy gate.
+
+A corner whose library misses sign-off's median against the kit's tables is left
+out of sign-off the same way. Its ``[[corner]]`` in the configuration gets no
+``lib``, and it stands in ``signoff/pending`` as
+``<configuration>:liberty:<corner>/present`` with the median that sign-off
+measured when it was given the library, and with each cell that missed a gate
+there and its error (signoff judges no cell at such a corner, so a cell row would
+hold nothing open). ``make gates`` fails if the configuration and the list
+disagree. The extracted sky130_fd_sc_hd libraries at ff_n40C_1v95 (19.843 %) and
+ss_100C_1v60 (14.198 %) are left out this way, against the 10 % bound. The
+distance is one-sided at both: above the kit's ff tables in 92 % of the entries
+and below its ss tables in 85 %. Sign-off's arcs check held the same libraries to
+fresh ngspice runs within 5 % or 2 ps on every item, and the extraction adds about
+12 % of delay at every corner, which takes tt_025C_1v80 from -7.4 % to +4.1 %
+(5.649 %, inside the bound).
 
 Planted faults
 ~~~~~~~~~~~~~~

@@ -274,7 +274,7 @@ def wall_min(cpu_s: float, cores: int) -> float:
 class CiRun:
     label: str
     head: str
-    cells: tuple[str, ...]
+    builds: dict  # library.variant -> cell-corner targets
     taskset: str
     makeflags: str
     nproc: int
@@ -303,11 +303,22 @@ def clone_head() -> tuple[Path, str]:
     return clone, head
 
 
-def makefile_cells(makefile: Path) -> list[str]:
-    m = re.search(r"^CELLS\s*:?=\s*(.+)$", makefile.read_text(), re.M)
-    if not m:
-        raise BenchError(f"{makefile}: no CELLS line")
-    return m.group(1).split()
+def makefile_builds(makefile: Path) -> dict[str, int]:
+    """Cell-corner targets of each build (library.variant) that the Makefile's BUILDS names, from
+    its CELLS_<library> and CORNERS_<library> lines."""
+    text = makefile.read_text()
+
+    def words(name: str) -> list[str]:
+        m = re.search(rf"^{re.escape(name)}\s*:?=\s*(.+)$", text, re.M)
+        if not m:
+            raise BenchError(f"{makefile}: no {name} line")
+        return m.group(1).split()
+
+    out = {}
+    for build in words("BUILDS"):
+        library = build.split(".")[0]
+        out[build] = len(words(f"CELLS_{library}")) * len(words(f"CORNERS_{library}"))
+    return out
 
 
 def nproc(prefix: list[str]) -> int:
@@ -340,7 +351,7 @@ def ci_run(label: str, pinned: bool, log: Path) -> CiRun:
     prefix, cores = pin(pinned)
     makeflags = f"-j{cores}" if pinned else ""
     clone, head = clone_head()
-    cells = tuple(makefile_cells(clone / "Makefile"))
+    builds = makefile_builds(clone / "Makefile")
     command = [*prefix, tool("env"), "-i", "HOME=", f"PATH={CI_PATH}", "TERM=dumb",
                *([f"MAKEFLAGS={makeflags}"] if makeflags else []), "bash", ".ci/run"]
     log.parent.mkdir(parents=True, exist_ok=True)
@@ -362,7 +373,7 @@ def ci_run(label: str, pinned: bool, log: Path) -> CiRun:
         shutil.rmtree(clone.parent)
     else:
         say(f".ci/run {label}: clone kept at {clone}")
-    return CiRun(label, head, cells, f"-c {CI_CORES}" if pinned else "none", makeflags or "unset", cores, minutes,
+    return CiRun(label, head, builds, f"-c {CI_CORES}" if pinned else "none", makeflags or "unset", cores, minutes,
                  code, log)
 
 
@@ -439,7 +450,7 @@ def render(command: str, lib: str, variant: str, corners: list[str], counts: lis
 
 def render_ci(runs: list[CiRun]) -> list[str]:
     heads = sorted({r.head for r in runs})
-    builds = sorted({" ".join(r.cells) for r in runs})
+    builds = sorted({", ".join(f"{b} ({n} cell-corners)" for b, n in r.builds.items()) for r in runs})
     out = ["", "## .ci/run", "",
            f"Each run is `env -i HOME= PATH={CI_PATH} TERM=dumb bash .ci/run` on its own clean clone of commit "
            f"{' and '.join(heads)} under /tmp, one after the other. The clone's Makefile builds "
@@ -500,7 +511,7 @@ def render_sample_mode(ci: list[CiRun], counts: list[Counts]) -> list[str]:
     two = [r for r in ci if r.nproc == CORES and r.exit_code == 0]
     if not two:
         return ["", f"No passing .ci/run on {CORES} cores, so the sample-mode run is not projected."]
-    measured = len(counts)
+    measured = sum(two[0].builds.values())
     wall = sample_mode_min(two[0].wall_min, measured, release_targets())
     return ["", "## Sample mode", "",
             f"`make check` simulates its fixed sample afresh and refits every other cell and corner from the "

@@ -162,8 +162,9 @@ def test_model_load_deck_fails(tmp_path, change, says):
 
 def test_report_says_whether_it_fits():
     counts = [replace(count_run(CASES / "bench_run", "inv_1"), corner="tt_025C_1v80")]
-    ci = [bench.CiRun("2 cores", "0123abc", ("inv_1",), "-c 0,1", "-j2", 2, 20.0, 0, Path("two.log")),
-          bench.CiRun("all cores", "0123abc", ("inv_1",), "none", "unset", 8, 9.0, 2, Path("all.log"))]
+    builds = {"sky130_fd_sc_hd.plain": 1, "sg13g2_stdcell.plain": 3}
+    ci = [bench.CiRun("2 cores", "0123abc", builds, "-c 0,1", "-j2", 2, 20.0, 0, Path("two.log")),
+          bench.CiRun("all cores", "0123abc", builds, "none", "unset", 8, 9.0, 2, Path("all.log"))]
 
     # 321 x 8 s + 1640 x (20 - 8) / 2 s = 12408 s: 103.4 min on 2 cores
     text = bench.render("run", "sky130_fd_sc_hd", "plain", ["tt_025C_1v80"], counts,
@@ -172,6 +173,9 @@ def test_report_says_whether_it_fits():
     assert "| all cores | none | unset | 8 | 9.0 | 2 | FAILED |" in text
     assert ("take 103.4 min on 2 cores. That fits within 110 minutes on 2 cores and does not fit within the "
             "CI limit of 60 minutes.") in text
+    # the sample-mode run: 20 min for the Makefile's 4 cell-corners, scaled to 321: 1605 min
+    assert "sky130_fd_sc_hd.plain (1 cell-corners), sg13g2_stdcell.plain (3 cell-corners)" in text
+    assert "run for 4 cell-corner targets. Scaled whole to the release's 321 targets it takes 1605.0 min" in text
 
 
 def test_report_needs_every_corner_measured():
@@ -186,3 +190,14 @@ def test_sample_mode_by_hand():
     assert bench.sample_mode_min(10.0, 28, 321) == pytest.approx(114.643, abs=1e-3)
     with pytest.raises(BenchError, match="no cell-corner target"):
         bench.sample_mode_min(10.0, 0, 321)
+
+
+def test_builds_of_the_makefile(tmp_path):
+    """Cell-corner targets per build from BUILDS, CELLS_<library> and CORNERS_<library>; the project's
+    own Makefile gives 28, 28 and 18; a Makefile without one of the lines fails."""
+    got = bench.makefile_builds(Path(__file__).resolve().parents[1] / "Makefile")
+    assert got == {"sky130_fd_sc_hd.plain": 28, "sky130_fd_sc_hd.extracted": 28, "sg13g2_stdcell.plain": 18}
+    made = tmp_path / "Makefile"
+    made.write_text("BUILDS := a.plain\nCELLS_a := x y\n")
+    with pytest.raises(BenchError, match="no CORNERS_a line"):
+        bench.makefile_builds(made)

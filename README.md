@@ -7,14 +7,17 @@ OpenSTA. The method is that of "Logical Path Delay Distribution And Transistor S
 (Kabbani, Al-Khalili, Al-Khalili); the user guide, doc/method.rst, describes how DOLEM
 applies it.
 
-This release characterises two libraries on their kits' plain netlists:
+This release characterises two libraries:
 
 | library | cells | corners |
 |---|---|---|
 | sky130_fd_sc_hd | `inv_1` (the reference inverter), `nand3_1`, `a21oi_2`, `inv_8`, `o211ai_1`, `mux2i_1`, `xnor2_1` | tt_025C_1v80, ff_n40C_1v95 (-40 C), ss_100C_1v60, ss_125C_1v60 (125 C, which the kit ships no Liberty for) |
 | sg13g2_stdcell | `inv_1` (the reference inverter), `a21oi_1`, `nor3_1`, `mux2_1`, `xnor2_1`, `buf_8` | typ_1p20V_25C, fast_1p32V_m40C (-40 C), slow_1p08V_125C (125 C) |
 
-A cell that misses a gate at a corner is left out of that corner's library. Everything
+sky130_fd_sc_hd is built twice: on the kit's plain netlists, and on each cell's Magic
+extraction of the kit layout (C only) that `signoff extract` writes under `build/`. A cell
+that misses a gate at a corner is left out of that corner's library, and a corner whose
+library misses the median against the kit's tables is left out of sign-off. Everything
 else that is planned stands in `signoff/pending`, one row each with its reason.
 
 ## Two commands
@@ -22,8 +25,9 @@ else that is planned stands in `signoff/pending`, one row each with its reason.
     make          # characterise (ngspice), fit, gate, write and merge Liberty per corner, signoff, reports under build/
     make check    # unit tests, the build from a fresh sample and the committed measurements, gates, report check; prints signoff/pending
 
-Each builds both libraries side by side, one `make LIB=...` per library. To work on one
-library or corner, name it: `make LIB=sg13g2_stdcell CORNERS=typ_1p20V_25C gates`.
+Each builds every library and variant side by side, one `make LIB=... VARIANT=...` per
+build. To work on one, name it: `make LIB=sg13g2_stdcell CORNERS=typ_1p20V_25C gates` or
+`make LIB=sky130_fd_sc_hd VARIANT=extracted`.
 
 Both make their own virtual environment (`.venv`, Python 3.11, the pinned packages of
 `pyproject.toml`). `.ci/run` installs what they use and runs `make check`.
@@ -35,7 +39,7 @@ Other targets:
 | `make reports` | copies the built corner reports to `reports/` (the committed copies) |
 | `make histograms` | writes each corner's error histograms (against the kit's tables and at the held-out points) to `reports/` |
 | `make freeze` | rewrites the committed measurement files under `measurements/`, with their stamps, from the build |
-| `make samples` | copies the built per-cell Liberty files of tt_025C_1v80 and typ_1p20V_25C to `liberty/` (the committed samples) |
+| `make samples` | copies the built per-cell Liberty files of tt_025C_1v80 (plain and extracted) and typ_1p20V_25C to `liberty/` (the committed samples) |
 | `make forms` | reruns the form study (dense ngspice sweeps) and writes `reports/forms.md` |
 | `make bench` | measures transients, ngspice CPU and model load of the sky130_fd_sc_hd cells, and `.ci/run` on 2 cores and on all, and writes `reports/bench.md` |
 
@@ -45,8 +49,9 @@ holds the committed reports to the build (`make rebuilt`), and signoff holds the
 ## Tools the project needs
 
 - ngspice 45 (one thread per run), Yosys (reads the kits' Verilog), OpenSTA (`sta`)
-- `signoff`, the machine's sign-off command: `signoff run signoff/sky130hd.toml` and
-  `signoff run signoff/sg13g2.toml`. Its last line is the verdict, and only `SIGNOFF PASS`
+- `signoff`, the machine's sign-off command: `signoff run signoff/sky130hd.toml`,
+  `signoff run signoff/sky130hd_extracted.toml` and `signoff run signoff/sg13g2.toml`
+  (and `signoff extract`, which writes the extracted netlists). Its last line is the verdict, and only `SIGNOFF PASS`
   is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 - the kits under `$PDK_ROOT` (default `/opt/pdk`): sky130A and ihp-sg13g2. ngspice runs
   sg13g2 with the kit's own `.spiceinit` (its PSP OSDI models), with `PDK_ROOT` and
@@ -65,6 +70,6 @@ holds the committed reports to the build (`make rebuilt`), and signoff holds the
 | `measurements/` | committed measured points of every cell and corner with their stamps (written by `make freeze`), which `make check` refits |
 | `reports/` | committed reports (written by `make reports` and `make forms`) |
 | `doc/` | method.rst, the user guide; design_review.rst, the design review's findings and what became of each |
-| `tests/` | pytest; `cases/` holds inputs the project writes (`cases/runs/` copies of its own runs, with the script that makes them), `faults/` deliberate test bugs |
+| `tests/` | pytest; `cases/` holds inputs the project writes (`cases/runs/` copies of its own runs, with the script that makes them), `fixtures/` files taken from elsewhere (a netlist written by `signoff extract`), `faults/` deliberate test bugs |
 
 Build products go under `build/` (runs, model cards, per-cell and merged Liberty, reports).
