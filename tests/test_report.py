@@ -91,3 +91,19 @@ def test_signoff_reference_item_note_or_failure(tmp_path):
     report.write_text("{}")
     with pytest.raises(ReportError, match="no reference check"):
         signoff_reference(report, "tt_025C_1v80", "plain")
+
+
+def test_wiring_capacitance_by_hand():
+    """The extraction section's per-pin wiring: inv_1 A's five capacitors by hand, 0.04768 +
+    0.13301 + 0.04506 + 0.04571 + 0.0476 = 0.31906 fF; Y's, 0.0476 + 0.09986 + 0.0961 + 0.01774 +
+    0.12759 = 0.38889 fF (A to Y counted on both)."""
+    from pathlib import Path
+
+    from dolem.netlist import read_subckt
+    from dolem.report import wiring_fF
+
+    sub = read_subckt(Path(__file__).parent / "fixtures" / "extracted_sky130_fd_sc_hd__inv_1.spice",
+                      "sky130_fd_sc_hd__inv_1")
+    assert wiring_fF(sub, "A") == pytest.approx(0.31906, abs=1e-9)
+    assert wiring_fF(sub, "Y") == pytest.approx(0.38889, abs=1e-9)
+    assert wiring_fF(sub, "nokit") == 0.0
