@@ -150,23 +150,29 @@ A21OI_2_G = {
 }
 
 
+def relabelled_card(cell, rows_name: str, inv_name: str, width_um: float):
+    """The card cards.model_card writes for `cell` from one pin's fits in `rows_name`, relabelled
+    for every arc (g comes from the widths alone), with the reference inverter's card `inv_name`."""
+    from dataclasses import asdict
+
+    rows = measure.read_csv(RUN_COPIES / rows_name)
+    by_edge = {f["out_edge"]: f for f in flow.fit_cell_arcs(rows, cell.short, 5.0, 2.0)}
+    fitted = [dict(by_edge[arc.out_edge], key=arc.key, pin=arc.pin, in_edge=arc.in_edge,
+                   state=measure.state_text(arc.state)) for arc in cell.arcs]
+    inv = json.loads((RUN_COPIES / inv_name).read_text())
+    caps = {(cell.short, pin): (width_um, inv["alpha_fF_per_um"] * width_um) for pin in cell.logic.inputs}
+    plan = dict(index=asdict(cell.index), load_top_fF=cell.load_top_fF, deck="cell.sp", deck_temp=25.0)
+    return cards.model_card(cell, fitted, inv["tau_ps"], inv["alpha_fF_per_um"], inv["p_inv"], caps, plan), inv
+
+
 def test_a21oi_2_card_g_by_hand():
     """The model card as cards.model_card writes it (what the Liberty, the gates and every later
     consumer read) holds the hand g of each arc, edge and state. The card is built from the
     fixture's B1 fits, relabelled for every arc: g comes from the widths alone."""
-    from dataclasses import asdict
-
     from dolem.cell import cell_kit, corner_kit
 
     cell = cell_kit(corner_kit("sky130_fd_sc_hd", "plain", "tt_025C_1v80"), "a21oi_2")
-    rows = measure.read_csv(RUN_COPIES / "handcalc_a21oi_2_B1_measure.csv")
-    by_edge = {f["out_edge"]: f for f in flow.fit_cell_arcs(rows, "a21oi_2", 5.0, 2.0)}
-    fitted = [dict(by_edge[arc.out_edge], key=arc.key, pin=arc.pin, in_edge=arc.in_edge,
-                   state=measure.state_text(arc.state)) for arc in cell.arcs]
-    inv = json.loads((RUN_COPIES / "card_inv_1.json").read_text())
-    caps = {("a21oi_2", pin): (3.3, inv["alpha_fF_per_um"] * 3.3) for pin in ("A1", "A2", "B1")}
-    plan = dict(index=asdict(cell.index), load_top_fF=cell.load_top_fF, deck="cell.sp", deck_temp=25.0)
-    card = cards.model_card(cell, fitted, inv["tau_ps"], inv["alpha_fF_per_um"], inv["p_inv"], caps, plan)
+    card, _ = relabelled_card(cell, "handcalc_a21oi_2_B1_measure.csv", "card_inv_1.json", 3.3)
     got = {a["key"]: a["g"] for a in card["arcs"]}
     assert sorted(got) == sorted(A21OI_2_G)
     for key, hand in A21OI_2_G.items():
@@ -227,18 +233,9 @@ A21OI_1_G = {
 def test_sg13g2_a21oi_1_card_g_by_hand():
     """The card of sg13g2_a21oi_1 as cards.model_card writes it holds the hand g of each arc, edge
     and state. It is built from the fixture's B1 fits at typ, relabelled for every arc."""
-    from dataclasses import asdict
-
     cell = sg13g2_cell("a21oi_1")
     assert cell.kit.gamma == pytest.approx(SG_GAMMA)
-    rows = measure.read_csv(RUN_COPIES / "handcalc_sg13g2_a21oi_1_B1_measure.csv")
-    by_edge = {f["out_edge"]: f for f in flow.fit_cell_arcs(rows, "a21oi_1", 5.0, 2.0)}
-    fitted = [dict(by_edge[arc.out_edge], key=arc.key, pin=arc.pin, in_edge=arc.in_edge,
-                   state=measure.state_text(arc.state)) for arc in cell.arcs]
-    inv = json.loads((RUN_COPIES / "card_sg13g2_inv_1.json").read_text())
-    caps = {("a21oi_1", pin): (1.86, inv["alpha_fF_per_um"] * 1.86) for pin in ("A1", "A2", "B1")}
-    plan = dict(index=asdict(cell.index), load_top_fF=cell.load_top_fF, deck="cell.sp", deck_temp=25.0)
-    card = cards.model_card(cell, fitted, inv["tau_ps"], inv["alpha_fF_per_um"], inv["p_inv"], caps, plan)
+    card, inv = relabelled_card(cell, "handcalc_sg13g2_a21oi_1_B1_measure.csv", "card_sg13g2_inv_1.json", 1.86)
     got = {a["key"]: a["g"] for a in card["arcs"]}
     assert sorted(got) == sorted(A21OI_1_G)
     for key, hand in A21OI_1_G.items():
