@@ -592,6 +592,39 @@ ss_100C_1v60, slow inputs into small loads), and at every corner an arc through
 the inner NAND misses at its fit points (1.08 at tt_025C_1v80, 2.64 at
 ff_n40C_1v95).
 
+The same for the extracted sky130_fd_sc_hd netlists, held-out and then fit points
+(ff_n40C_1v95 and ss_100C_1v60 are built, but their libraries are left out of
+sign-off, see below):
+
+========= ============ ============ ============ ============
+Cell      tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60 ss_125C_1v60
+========= ============ ============ ============ ============
+inv_1     0.28 / 0.26  0.41 / 0.42  0.33 / 0.35  0.31 / 0.35
+nand3_1   0.34 / 0.39  0.33 / 0.33  0.53 / 0.47  0.57 / 0.49
+a21oi_2   0.71 / 0.60  0.64 / 0.58  0.73 / 0.62  0.73 / 0.61
+inv_8     0.35 / 0.41  0.39 / 0.57  0.37 / 0.59  0.43 / 0.59
+o211ai_1  0.71 / 0.47  0.42 / 0.38  0.56 / 0.57  0.54 / 0.55
+mux2i_1   0.76 / 0.71  0.62 / 0.59  0.83 / 0.73  0.81 / 0.70
+xnor2_1   0.51 / 0.64  0.93 / 1.74 * 0.99 / 1.03 * 1.01 / 1.09 *
+========= ============ ============ ============ ============
+
+=============== ======== ============ ======== ========================== =================
+Corner          tau (ps) alpha        p_inv    worst pin in the library   median against
+                         (fF/um)                                          the kit's tables
+=============== ======== ============ ======== ========================== =================
+tt_025C_1v80    12.699   1.4572       0.958    xnor2_1 A, +0.320 fF       5.65 % (plain 8.92 %)
+ff_n40C_1v95    10.836   1.4803       0.907    mux2i_1 A1, -0.290 fF      19.84 % (plain 12.07 %)
+ss_100C_1v60    17.711   1.4266       1.034    mux2i_1 A1, -0.291 fF      14.20 % (plain 20.45 %)
+ss_125C_1v60    17.521   1.4407       1.032    mux2i_1 A1, -0.291 fF      no kit table
+=============== ======== ============ ======== ========================== =================
+
+The extraction leaves every device width as it is and adds wiring capacitance,
+0.32 fF on inv_1's A and up to 0.96 fF on xnor2_1's B at tt_025C_1v80. It goes
+into alpha (1.2302 to 1.4572 fF/um at tt_025C_1v80) and into ``p`` through p_inv
+(0.558 to 0.958), while ``M_f`` stays within 0.052 of its plain figure on every
+arc (the most on mux2i_1 S-Y-rise-A01A10, 1.392 to 1.340 at tt_025C_1v80). xnor2_1 enters the tt_025C_1v80 library on the extraction: B's wiring
+(+0.96 fF) outweighs the charge its series devices miss, so B sits at +0.216 fF.
+
 The same for sg13g2_stdcell, held-out and then fit points:
 
 ========= ============== ================ ================
