@@ -105,11 +105,12 @@ key given.
      - The step rule above, ``make -j``, and ``make bench``, which runs ``.ci/run`` on a clean
        clone under ``taskset -c 0,1`` and on all cores and projects the release from the
        measured ngspice CPU.
-     - ``make bench`` at f5b457e (the simulation cost report), all four corners: the
-       sample-mode ``.ci/run`` took 11.3 min on 2 cores and 7.2 min on 8. ngspice CPU is 25.7 s
-       per cell-corner, of which 6.9 s is the model load. For 321 cell-corner targets the full
-       rebuild's ngspice projects to 50.5 to 68.6 min on 2 cores; the sample-mode run, scaled
-       whole, to 129.1 min, an upper bound that is listed (``dolem:budget:ci-release``).
+     - ``make bench`` at 4a088ac (the simulation cost report), all four sky130_fd_sc_hd plain
+       corners: the sample-mode ``.ci/run`` of the three builds (74 cell-corners) took 16.9 min
+       on 2 cores and 7.9 min on 8. ngspice CPU is 23.6 s per cell-corner, of which 6.1 s is the
+       model load. For 321 cell-corner targets the full rebuild's ngspice projects to 46.2 to
+       63.1 min on 2 cores; the sample-mode run, scaled whole, to 73.4 min, an upper bound that
+       is listed (``dolem:budget:ci-release``).
    * - R13 limits looser than the kit at ss
      - high
      - ``default_max_transition`` is the kit header's, apart from the index top.
