@@ -18,7 +18,6 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
 # what this release builds, per library and variant (the rest stands in signoff/pending)
-LIBS := sky130_fd_sc_hd sg13g2_stdcell
 BUILDS := sky130_fd_sc_hd.plain sky130_fd_sc_hd.extracted sg13g2_stdcell.plain
 VARIANT := plain
 PREFIX_sky130_fd_sc_hd := sky130_fd_sc_hd__
