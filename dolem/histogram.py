@@ -17,7 +17,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
-from . import flow, kits, mle, runs
+from . import flow, kits, mle, pending, runs
 from .card import read_card
 from .cell import corner_kit
 from .kits import ROOT
@@ -264,7 +264,7 @@ def sources(library: str, variant: str, corner: str) -> Sources:
 
 def left_out_key(src: Sources) -> str:
     """signoff's key of a corner left out of a configuration."""
-    return f"{kits.config_name(kits.library(src.library), src.variant)}:liberty:{src.corner}/present"
+    return pending.corner_key(kits.config_name(kits.library(src.library), src.variant), src.corner)
 
 
 def library_cells(src: Sources) -> list[str]:
