@@ -16,6 +16,10 @@ VENV := .venv
 PY ?= $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
+# one BLAS and OpenMP thread per Python step, because make runs several side by side
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+export MKL_NUM_THREADS := 1
 
 # what this release builds, per library and variant (the rest stands in signoff/pending)
 BUILDS := sky130_fd_sc_hd.plain sky130_fd_sc_hd.extracted sg13g2_stdcell.plain

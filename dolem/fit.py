@@ -9,6 +9,13 @@ import numpy as np
 from . import mle
 
 RANK_TOL = 1e-7  # singular values below this share of the largest count as zero
+# A start has converged when a step changes the cost and every parameter by less than CONVERGED
+# (relative), within EVALUATIONS model evaluations per parameter. Optima whose costs (squared
+# residuals in units of the bound) differ by less than TIED times the larger of the lowest cost and
+# one are tied, far below anything a gate reads, and the first start's is kept.
+CONVERGED = 1e-12
+EVALUATIONS = 500
+TIED = 1e-6
 
 
 class FitError(Exception):
@@ -68,46 +75,62 @@ def points(s, c, y, what: str):
 
 
 def _least_squares(names, model, starts, y, pct, ps, what):
-    """lmfit over each start in order; returns (the lowest-cost optimum that passes the rank check,
-    its worst normalised residual)."""
+    """lmfit over each start in order; returns (the optimum kept, its worst normalised residual).
+
+    Kept is the first start's optimum among those that converged, pass the rank check and lie
+    within TIED of the lowest such cost."""
     scale = allowance(y, pct, ps)
-    results = []
+
+    def normalised(v):
+        return (model(v) - y) / scale
+
+    results, moving = [], 0
     for start in starts:
         params = lmfit.Parameters()
-        for n, v in zip(names, start):
-            params.add(n, value=float(v))
+        for name, value in zip(names, start):
+            params.add(name, value=float(value))
 
         def resid(p):
-            v = np.array([p[n].value for n in names])
-            return (model(v) - y) / scale
+            return normalised(np.array([p[name].value for name in names]))
 
         with warnings.catch_warnings():
             warnings.simplefilter("ignore", RuntimeWarning)
             try:
-                res = lmfit.minimize(resid, params, method="leastsq", max_nfev=3000 * len(names))
+                res = lmfit.minimize(resid, params, method="leastsq", max_nfev=EVALUATIONS * len(names),
+                                     ftol=CONVERGED, xtol=CONVERGED)
             except (ValueError, FloatingPointError):
                 continue
+
+        # A start that is still moving has not reached an optimum of the form. On some arcs the
+        # cost keeps falling toward a limit outside it (the transition's m -> 0 with follow -> inf and
+        # cx -> 0), where the stopping point, and whether the rank check sees it, rests on last bits.
         if not res.success:
+            moving += 1
             continue
-        v = np.array([res.params[n].value for n in names])
-        r = (model(v) - y) / scale
+        v = np.array([res.params[name].value for name in names])
+        r = normalised(v)
         if not np.all(np.isfinite(r)):
             continue
         results.append((float(r @ r), v))
     if not results:
-        raise FitError(f"{what}: no start converged ({len(starts)} tried)")
+        raise FitError(f"{what}: no start converged ({len(starts)} tried, {moving} still moving)")
 
-    # Keep the lowest cost among the optima that the points identify. A start can settle where a
-    # term has no effect at all (a knee past every point), which the rank check refuses.
-    refused = None
-    for _, v in sorted(results, key=lambda item: item[0]):
+    # Refuse optima that the points do not identify, such as a knee past every point.
+    accepted, refused = [], None
+    for cost, v in results:
         try:
-            rank_check(lambda x: (model(x) - y) / scale, v, names, what)
+            rank_check(normalised, v, names, what)
         except FitError as e:
             refused = refused or e
             continue
-        return dict(zip(names, v)), float(np.max(np.abs((model(v) - y) / scale)))
-    raise refused
+        accepted.append((cost, v))
+    if not accepted:
+        raise refused
+
+    # Keep the first start's optimum among those tied with the lowest cost.
+    lowest = min(cost for cost, _ in accepted)
+    v = next(v for cost, v in accepted if cost - lowest <= TIED * max(lowest, 1.0))
+    return dict(zip(names, v)), float(np.max(np.abs(normalised(v))))
 
 
 def _delay_model(s, c):
@@ -126,10 +149,10 @@ def fit_delay(s, c, d, pct, ps, what="delay"):
     names = ("D0", "K") + mle.DELAY.params
     fast = s <= s.min() * (1 + 1e-9)
     if fast.sum() >= 2 and np.ptp(c[fast]) > 0:
-        k0, d00 = np.polyfit(c[fast], d[fast], 1)
+        slope, intercept = np.polyfit(c[fast], d[fast], 1)
     else:
-        k0, d00 = np.ptp(d) / np.ptp(c), float(np.min(d))
-    starts = [(d00, k0) + st for st in mle.DELAY.starts]
+        slope, intercept = np.ptp(d) / np.ptp(c), float(np.min(d))
+    starts = [(intercept, slope) + shape for shape in mle.DELAY.starts]
     vals, worst = _least_squares(names, _delay_model(s, c), starts, d, pct, ps, what)
     return vals["D0"], vals["K"], {k: vals[k] for k in mle.DELAY.params}, worst
 

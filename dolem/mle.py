@@ -124,12 +124,13 @@ def delay(arc: dict, tau: float, s, c):
 def state_maximum(card: dict) -> dict:
     """{(pin, 'cell_rise'|'rise_transition'|...): f(slew ps, load fF) -> ps}: per pin and
     output edge, the pointwise maximum over the states (and input edges) that give it."""
-    fns = {}
+    givers = {}
     for a in card["arcs"]:
-        for kind, ev in ((f"cell_{a['out_edge']}", delay), (f"{a['out_edge']}_transition", transition)):
-            fns.setdefault((a["pin"], kind), []).append((ev, a))
+        for kind, evaluate in ((f"cell_{a['out_edge']}", delay), (f"{a['out_edge']}_transition", transition)):
+            givers.setdefault((a["pin"], kind), []).append((evaluate, a))
     tau = card["tau_ps"]
-    return {k: (lambda s, c, v=v: np.max([ev(a, tau, s, c) for ev, a in v], axis=0)) for k, v in fns.items()}
+    return {key: (lambda s, c, arcs=arcs: np.max([evaluate(a, tau, s, c) for evaluate, a in arcs], axis=0))
+            for key, arcs in givers.items()}
 
 
 def q_term(arc: dict, tau: float, c):

@@ -1,8 +1,10 @@
 """Fitting the forms."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from dolem import fit, mle, points
+from dolem import fit, measure, mle, points
 from dolem.fit import FitError
 
 S, C = points.as_array(points.fit_points(points.index(10.0, 1500.0, 300.0)))
@@ -139,3 +141,112 @@ def test_lowest_cost_optimum_that_the_rank_check_accepts(monkeypatch):
     monkeypatch.setattr(fit, "rank_check", refuse(0))
     with pytest.raises(FitError, match=r"two optima: refused at \+2.000"):
         fit._least_squares(("v",), lambda v: v[0] ** 2 * x, [(1.0,), (-1.0,)], y, 5.0, 2.0, "two optima")
+
+
+# one optimum whatever the last bits
+
+MEASUREMENTS = Path(__file__).resolve().parents[1] / "measurements"
+ARCS = (
+    # transition fit with a limit outside the form (m -> 0, follow -> inf, cx -> 0) that some starts run to
+    ("sky130_fd_sc_hd/plain/ff_n40C_1v95/xnor2_1", "B-Y-rise-A1"),
+    # a well-conditioned arc
+    ("sky130_fd_sc_hd/plain/tt_025C_1v80/inv_1", "A-Y-fall-none"),
+)
+
+
+def refit(rows, order, move):
+    s = np.array([r.slew_ps for r in rows])[order]
+    c = np.array([r.load_fF for r in rows])[order]
+    d = np.array([r.delay_ps for r in rows])[order] * (1 + move)
+    t = np.array([r.transition_ps for r in rows])[order] * (1 + move)
+    D0, K, ramp, _ = fit.fit_delay(s, c, d, 5.0, 2.0)
+    S0, S1, slew, _ = fit.fit_transition(s, c, t, 5.0, 2.0)
+    return dict(D0=D0, K=K, S0=S0, S1=S1, **{f"r.{k}": v for k, v in ramp.items()},
+                **{f"s_r.{k}": v for k, v in slew.items()}), (D0, K, ramp, S0, S1, slew)
+
+
+def tables(fitted, rows):
+    """Delay and transition over a 40 x 40 grid spanning the arc's fit points (what Liberty prints)."""
+    D0, K, ramp, S0, S1, slew = fitted
+    s = np.geomspace(min(r.slew_ps for r in rows), max(r.slew_ps for r in rows), 40)[:, None]
+    c = np.geomspace(min(r.load_fF for r in rows), max(r.load_fF for r in rows), 40)[None, :]
+    return np.concatenate([mle.physical_delay(D0, K, ramp, s, c).ravel(),
+                           mle.physical_transition(S0, S1, slew, s, c).ravel()])
+
+
+@pytest.mark.parametrize("folder, arc", ARCS)
+def test_refit_lands_on_one_optimum(folder, arc):
+    rows = [r for r in measure.read_csv(MEASUREMENTS / folder / "measure.csv") if r.arc == arc and r.role == "fit"]
+    assert len(rows) == 28
+    forward = np.arange(len(rows))
+    first, model = refit(rows, forward, 0.0)
+    print(f"{folder} {arc}: " + ", ".join(f"{k} {v:.6g}" for k, v in first.items()))
+    for order, move in ((forward[::-1], 0.0), (forward, 1e-12), (forward[::-1], -1e-12)):
+        again, again_model = refit(rows, order, move)
+        # A shape parameter moves along its valley floor by up to 1e-6 (delay ln_k, transition follow
+        # near zero), the model's values by 3e-8.
+        lines = ("D0", "K", "S0", "S1")
+        assert [again[k] for k in lines] == pytest.approx([first[k] for k in lines], rel=1e-7)
+        assert [f"{again[k]:.4g}" for k in lines] == [f"{first[k]:.4g}" for k in lines]
+        assert again == pytest.approx(first, rel=1e-5, abs=1e-8)
+        assert tables(again_model, rows) == pytest.approx(tables(model, rows), rel=1e-7)
+
+
+def test_xnor2_1_transition_keeps_the_optimum_inside_the_form():
+    rows = [r for r in measure.read_csv(MEASUREMENTS / ARCS[0][0] / "measure.csv")
+            if r.arc == ARCS[0][1] and r.role == "fit"]
+    got, _ = refit(rows, np.arange(len(rows)), 0.0)
+    # the limit outside the form gives S0 8.981 ps with follow near 10^3
+    assert got["S0"] == pytest.approx(9.3448, abs=2e-4)
+    assert abs(got["s_r.follow"]) < 1.0 and got["s_r.ln_cx"] > -5
+
+
+def test_a_start_still_moving_is_refused():
+    """1/sqrt(1 + v^2) against zero: the cost falls for ever as |v| grows, so no start converges."""
+    y = np.zeros(3)
+    with pytest.raises(FitError, match=r"runaway: no start converged \(2 tried, 2 still moving\)"):
+        fit._least_squares(("v",), lambda v: np.ones(3) / np.sqrt(1 + v[0] ** 2), [(1.0,), (-1.0,)], y, 5.0, 2.0,
+                           "runaway")
+
+
+def two_optima(a):
+    """Normalised residuals (v^2 - 4, a (1 + v/2)): optima near v = +2 (cost 4 a^2) and v = -2 (cost 0)."""
+    def model(v):
+        return 2.0 * np.array([v[0] ** 2 - 4.0, a * (1.0 + v[0] / 2.0)])  # the allowance is 2 ps at y = 0
+    return model
+
+
+@pytest.mark.parametrize("difference, starts, kept", [
+    (0.9e-6, [(1.0,), (-1.0,)], +2.0),   # tied: the first start's
+    (1.1e-6, [(1.0,), (-1.0,)], -2.0),   # just past: the lower cost
+    (0.9e-6, [(-1.0,), (1.0,)], -2.0),
+    (1.1e-6, [(-1.0,), (1.0,)], -2.0),
+])
+def test_tied_optima_keep_the_first_start(difference, starts, kept):
+    a = np.sqrt(difference / 4.0)
+    got, _ = fit._least_squares(("v",), two_optima(a), starts, np.zeros(2), 5.0, 2.0, "tie")
+    assert got["v"] == pytest.approx(kept, abs=1e-3)
+
+
+def test_unmoved_parameter_named_alone():
+    # b moves nothing; a moves the points a little (column norm 0.5)
+    x = np.array([1.0, 2.0])
+    with pytest.raises(FitError, match=r"do not move parameter\(s\) b$"):
+        fit.rank_check(lambda v: 0.5 / np.sqrt(5.0) * v[0] * x + 0.0 * v[1], [1.0, 1.0], ("a", "b"), "planted")
+
+
+@pytest.mark.parametrize("ratio, passes", [(2e-7, True), (0.5e-7, False)])
+def test_rank_tolerance_either_side(ratio, passes):
+    """Two unit columns at an angle theta have singular values sqrt(2)cos(theta/2) and
+    sqrt(2)sin(theta/2); their ratio is tan(theta/2)."""
+    theta = 2 * np.arctan(ratio)
+    x = np.array([1.0, 0.0])
+
+    def resid(v):
+        return v[0] * x + v[1] * np.array([np.cos(theta), np.sin(theta)])
+
+    if passes:
+        assert fit.rank_check(resid, [1.0, 1.0], ("a", "b"), "angle") == 2
+    else:
+        with pytest.raises(FitError, match="rank 1 < 2"):
+            fit.rank_check(resid, [1.0, 1.0], ("a", "b"), "angle")
