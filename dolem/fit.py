@@ -14,7 +14,7 @@ RANK_TOL = 1e-7  # singular values below this share of the largest count as zero
 # residuals in units of the bound) differ by less than TIED times the larger of the lowest cost and
 # one are tied, far below anything a gate reads, and the first start's is kept.
 CONVERGED = 1e-12
-EVALUATIONS = 500
+EVALUATIONS = 1000
 TIED = 1e-6
 
 
@@ -74,7 +74,7 @@ def points(s, c, y, what: str):
     return s, c, y
 
 
-def _least_squares(names, model, starts, y, pct, ps, what):
+def _least_squares(names, model, starts, y, pct, ps, what, bounds=None):
     """lmfit over each start in order; returns (the optimum kept, its worst normalised residual).
 
     Kept is the first start's optimum among those that converged, pass the rank check and lie
@@ -87,8 +87,8 @@ def _least_squares(names, model, starts, y, pct, ps, what):
     results, moving = [], 0
     for start in starts:
         params = lmfit.Parameters()
-        for name, value in zip(names, start):
-            params.add(name, value=float(value))
+        for name, value, (lower, upper) in zip(names, start, bounds or [(-np.inf, np.inf)] * len(names)):
+            params.add(name, value=float(value), min=lower, max=upper)
 
         def resid(p):
             return normalised(np.array([p[name].value for name in names]))
@@ -153,7 +153,8 @@ def fit_delay(s, c, d, pct, ps, what="delay"):
     else:
         slope, intercept = np.ptp(d) / np.ptp(c), float(np.min(d))
     starts = [(intercept, slope) + shape for shape in mle.DELAY.starts]
-    vals, worst = _least_squares(names, _delay_model(s, c), starts, d, pct, ps, what)
+    bounds = ((-np.inf, np.inf),) * 2 + mle.DELAY.bounds
+    vals, worst = _least_squares(names, _delay_model(s, c), starts, d, pct, ps, what, bounds)
     return vals["D0"], vals["K"], {k: vals[k] for k in mle.DELAY.params}, worst
 
 
@@ -200,6 +201,7 @@ def fit_transition(s, c, t, pct, ps, what="transition"):
     def model(v):
         return mle.physical_transition(v[0] * np.exp(v[1]), v[0], dict(zip(mle.SLEW.params, v[2:])), s, c)
 
-    vals, worst = _least_squares(names, model, starts, t, pct, ps, what)
+    bounds = ((-np.inf, np.inf), mle.SLEW_CP_BOUNDS) + mle.SLEW.bounds
+    vals, worst = _least_squares(names, model, starts, t, pct, ps, what, bounds)
     S1 = vals["S1"]
     return S1 * np.exp(vals["ln_cp"]), S1, {k: vals[k] for k in mle.SLEW.params}, worst

@@ -19,10 +19,12 @@ class ModelError(Exception):
 
 @dataclass(frozen=True)
 class Shape:
-    """A form's shape: parameter names and a fixed, ordered list of starting values."""
+    """A form's shape: parameter names, their domain (lower, upper) and a fixed, ordered list of
+    starting values inside it."""
 
     name: str
     params: tuple[str, ...]
+    bounds: tuple[tuple[float, float], ...]
     starts: tuple[tuple[float, ...], ...]
 
 
@@ -37,9 +39,14 @@ class Shape:
 # like sqrt(s*C) at m = 1/2. Knee at x = k. The ramp term s*phi vanishes at s = 0.
 # Starts: a0 = 0.4; a_inf in (-0.1, 0.2); ln k in (1, 3); m in (0.5, 1); ln cp in (0, 2);
 # b = (a0 - a_inf)*m; d1 = 1 ps.
+# Domain: every fit of the committed sets that converged inside it sat well inside it (a0 0.2 to 0.52,
+# ln k -3.6 to 9.5, ln cp -0.9 to 8.5). The bounds stop two runaways: m and b growing without end
+# (a knee of zero width), and d1 and cp growing together, where d1*C/(C + cp) turns into a slope
+# and a curvature of the step line.
 DELAY = Shape(
     "phi",
     ("a0", "b", "ln_k", "m", "ln_cp", "d1"),
+    ((-1.0, 2.0), (-5.0, 5.0), (-8.0, 12.0), (-1.0, 5.0), (-6.0, 10.0), (-1e4, 1e4)),
     tuple((a0, (a0 - ai) * m, lk, m, lc, 1.0) for a0 in (0.4,) for ai in (-0.1, 0.2) for lk in (1.0, 3.0)
           for m in (0.5, 1.0) for lc in (0.0, 2.0)),
 )
@@ -56,14 +63,22 @@ DELAY = Shape(
 # tried on the study sweeps (reports/forms.md), they came within 0.01 of the lowest worst error.
 # A free exponent overfitted, 1.57 at ss a21oi_2 A1-Y-rise at 0.5 fF.
 # Starts: ln cp in (0, 1); ln x0 in (0, 1); m in (0.4, 0.6); m2 = 0.02; ln cx = 0; follow in (0, 0.1) ps^0.2.
+# Domain: follow within 20 ps^0.2, about four times the value at which the output follows a 5 ns
+# ramp one to one (5000^0.2 = 5.5), and cx above e^-8 fF (a thousandth of the smallest load). On some
+# arcs the cost falls for ever as m, m2 -> 0 with follow*m fixed and cx -> 0, a limit outside the
+# form; unbounded, the fit crawls along it and stops where the arithmetic's last bits say. The bounds
+# turn that limit into one optimum on the domain's edge. The other fits sat inside (ln x0 -5.3 to
+# 4.5, m -0.2 to 2.4, m2 -1.4 to 0.53, follow -13.3 to 1.1).
 SLEW = Shape(
     "psi",
     ("ln_x0", "m", "m2", "ln_cx", "follow"),
+    ((-10.0, 10.0), (-3.0, 3.0), (-3.0, 3.0), (-8.0, 10.0), (-20.0, 20.0)),
     tuple((lx, m, 0.02, 0.0, f) for lx in (0.0, 1.0) for m in (0.4, 0.6) for f in (0.0, 0.1)),
 )
 SLEW_KNEE_POWER = 3.0
 SLEW_FOLLOW_EXPONENT = 0.8
 SLEW_CP_STARTS = (0.0, 1.0)  # ln cp of the step line, outer loop of the transition starts
+SLEW_CP_BOUNDS = (-6.0, 10.0)
 
 
 def _fade(L, m):
