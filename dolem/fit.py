@@ -101,9 +101,8 @@ def _least_squares(names, model, starts, y, pct, ps, what, bounds=None):
             except (ValueError, FloatingPointError):
                 continue
 
-        # A start that is still moving has not reached an optimum of the form. On some arcs the
-        # cost keeps falling toward a limit outside it (the transition's m -> 0 with follow -> inf and
-        # cx -> 0), where the stopping point, and whether the rank check sees it, rests on last bits.
+        # Refuse a start that is still moving: where it stopped would rest on the arithmetic's last
+        # bits, not on the points.
         if not res.success:
             moving += 1
             continue

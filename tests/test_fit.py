@@ -192,13 +192,24 @@ def test_refit_lands_on_one_optimum(folder, arc):
         assert tables(again_model, rows) == pytest.approx(tables(model, rows), rel=1e-7)
 
 
-def test_xnor2_1_transition_keeps_the_optimum_inside_the_form():
+def test_xnor2_1_transition_lands_on_the_domain_edge():
+    """Unbounded, most starts crawl toward m -> 0, follow -> inf, cx -> 0 (cost 0.367) and stop where
+    the last bits say; one start finds the inside optimum (S0 9.345 ps, cost 1.63, worst 0.84).
+    On the domain, the crawl ends at follow = 20 ps^0.2 and ln cx = -8: S0 8.980 ps, worst 0.31."""
     rows = [r for r in measure.read_csv(MEASUREMENTS / ARCS[0][0] / "measure.csv")
             if r.arc == ARCS[0][1] and r.role == "fit"]
-    got, _ = refit(rows, np.arange(len(rows)), 0.0)
-    # the limit outside the form gives S0 8.981 ps with follow near 10^3
-    assert got["S0"] == pytest.approx(9.3448, abs=2e-4)
-    assert abs(got["s_r.follow"]) < 1.0 and got["s_r.ln_cx"] > -5
+    s, c, t = ([getattr(r, k) for r in rows] for k in ("slew_ps", "load_fF", "transition_ps"))
+    S0, S1, slew, worst = fit.fit_transition(s, c, t, 5.0, 2.0)
+    assert S0 == pytest.approx(8.9802, abs=1e-4) and S1 == pytest.approx(9.3853, abs=1e-4)
+    assert slew["follow"] == pytest.approx(20.0, abs=1e-6) and slew["ln_cx"] == pytest.approx(-8.0, abs=1e-6)
+    assert worst == pytest.approx(0.3076, abs=1e-4)
+
+
+def test_every_start_inside_its_domain():
+    for shape in (mle.DELAY, mle.SLEW):
+        for start in shape.starts:
+            assert all(lower < v < upper for v, (lower, upper) in zip(start, shape.bounds)), (shape.name, start)
+    assert all(mle.SLEW_CP_BOUNDS[0] < v < mle.SLEW_CP_BOUNDS[1] for v in mle.SLEW_CP_STARTS)
 
 
 def test_a_start_still_moving_is_refused():
