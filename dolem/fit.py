@@ -9,7 +9,7 @@ import numpy as np
 from . import mle
 
 RANK_TOL = 1e-7  # singular values below this share of the largest count as zero
-# A start has converged when a step changes the cost and every parameter by less than CONVERGED
+# A start has converged when a step changes the cost, or the parameters, by less than CONVERGED
 # (relative), within EVALUATIONS model evaluations per parameter. Optima whose costs (squared
 # residuals in units of the bound) differ by less than TIED times the larger of the lowest cost and
 # one are tied, far below anything a gate reads, and the first start's is kept.
