@@ -1,12 +1,13 @@
 """Simulation cost benchmark: counts, CPU and projection."""
 import json
+import resource
 import shutil
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from dolem import bench
+from dolem import bench, measure
 from dolem.bench import BenchError, Counts, count_run, cpu_seconds, model_load_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -201,3 +202,66 @@ def test_builds_of_the_makefile(tmp_path):
     made.write_text("BUILDS := a.plain\nCELLS_a := x y\n")
     with pytest.raises(BenchError, match="no CORNERS_a line"):
         bench.makefile_builds(made)
+
+
+def children_cpu() -> float:
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def test_cpu_of_a_cell_deck_against_the_kernels_count(tmp_path, monkeypatch):
+    """measure_cpu on a real two-transient deck of sg13g2 inv_1: each figure equals the CPU that
+    the kernel adds to this process's reaped children over that ngspice run, to 10 us (each count
+    truncates user and system time to 1 us, so the two can differ by a few us)."""
+    from dolem.cell import cell_kit, corner_kit
+
+    monkeypatch.setattr(bench.flow, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+
+    # write the run folder as the flow does
+    kit = corner_kit("sg13g2_stdcell", "plain", "typ_1p20V_25C")
+    cell = cell_kit(kit, "inv_1")
+    folder = bench.run_folder("sg13g2_stdcell", "plain", "typ_1p20V_25C", "inv_1")
+    measure.write_deck(cell, [measure.point(cell, arc, 20.0, 5.0, "fit") for arc in cell.arcs], folder)
+    (folder / ".spiceinit").write_text(measure.spiceinit(kit))
+    counts = Counts(cell="inv_1", arc_edge_states=2, fit=(1, 1), heldout=(0, 0), halfstep=0, caps=0, transients=2)
+
+    # count each ngspice run's CPU apart from the bench
+    runs = []
+    measured = bench.cpu_seconds
+
+    def counted(deck, kit_env=None):
+        before = children_cpu()
+        got = measured(deck, kit_env)
+        runs.append((Path(deck).name, children_cpu() - before))
+        return got
+
+    monkeypatch.setattr(bench, "cpu_seconds", counted)
+    cpu = bench.measure_cpu("sg13g2_stdcell", "plain", "typ_1p20V_25C", counts)
+    assert [name for name, _ in runs] == ["cell.sp", "load.sp"]
+    assert cpu.deck_s == pytest.approx(runs[0][1], abs=1e-5)
+    assert cpu.load_s == pytest.approx(runs[1][1], abs=1e-5)
+    assert 0 < cpu.load_s < cpu.deck_s
+    bench_copy = bench.bench_folder("sg13g2_stdcell", "plain", "typ_1p20V_25C", "inv_1")
+    assert (bench_copy / "cell.sp").read_text() == (folder / "cell.sp").read_text()
+
+    # a count the deck does not end fails
+    with pytest.raises(BenchError, match="ngspice ended 2 points, the run folder holds 3"):
+        bench.measure_cpu("sg13g2_stdcell", "plain", "typ_1p20V_25C", replace(counts, transients=3))
+
+
+def test_copy_deck_needs_both_files(tmp_path):
+    model = tmp_path / "models.spice"
+    model.write_text("* models\n")
+    source = tmp_path / "run"
+    source.mkdir()
+    (source / "cell.sp").write_text(f'* deck\n.include "{model}"\n.end\n')
+    with pytest.raises(BenchError, match="run/.spiceinit: missing"):
+        bench.copy_deck(source, tmp_path / "bench")
+    (source / ".spiceinit").write_text("set ngbehavior=hsa\n")
+
+    # a stale bench folder is replaced
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "stale.out").write_text("old")
+    assert bench.copy_deck(source, tmp_path / "bench") == tmp_path / "bench" / "cell.sp"
+    assert sorted(p.name for p in (tmp_path / "bench").iterdir()) == [".spiceinit", "cell.sp"]

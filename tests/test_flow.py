@@ -202,3 +202,19 @@ def test_limit_deviations_either_side_of_the_kit():
     note, = flow.limit_notes(kit, results)
     assert note.startswith("max_capacitance below the kit's own figure, because") and "sg13g2_a21oi_1" in note
     assert flow.limit_notes(kit, {"nor3_1": results["nor3_1"]}) == ()
+
+
+@pytest.mark.parametrize("library, corner, cells", [
+    ("sky130_fd_sc_hd", "tt_025C_1v80", ["nand3_1"]),
+    ("sg13g2_stdcell", "typ_1p20V_25C", ["a21oi_1", "nor3_1"]),
+])
+def test_fit_corner_needs_the_reference_inverter(tmp_path, monkeypatch, library, corner, cells):
+    from dolem import runs
+    from dolem.cell import corner_kit
+
+    # keep the build's files out of reach
+    monkeypatch.setattr(flow, "BUILD", tmp_path)
+    monkeypatch.setattr(runs, "BUILD", tmp_path)
+    kit = corner_kit(library, "plain", corner)
+    with pytest.raises(flow.FlowError, match="inv_1 \\(the reference inverter\\) must be characterised too"):
+        flow.fit_corner(kit, cells)

@@ -215,3 +215,17 @@ def test_reference_bound(tmp_path):
 
 def test_usage():
     assert histogram.main(["plot"]) == 2
+
+
+def test_kit_panel_counts_entries_past_the_range():
+    """Entries beyond ±50 % are drawn in the end bins and counted in the note: -50 and 50 sit on
+    the range and are not counted, -50.01, 50.5 and -60 are."""
+    from matplotlib.figure import Figure
+
+    ax = Figure().subplots()
+    errors = {"cell_rise": np.array([-50.0, 50.0, 50.5, -60.0, 10.0]), "cell_fall": np.array([49.9, -50.01])}
+    histogram._kit_panel(ax, errors, ("cell_rise", "cell_fall"), {"cell_rise": 50.0, "cell_fall": 25.0}, 10.0)
+    note = ax.texts[0].get_text().splitlines()
+    assert note == ["median |error| of cell_rise 50.00 %", "median |error| of cell_fall 25.00 %",
+                    "bound on the median of all entries 10 %",
+                    "entries beyond ±50 % (drawn in the end bins): 3"]

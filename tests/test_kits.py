@@ -138,3 +138,12 @@ def test_netlist_of_each_variant(tmp_path, monkeypatch):
     (folder / "sky130_fd_sc_hd__inv_1.spice").write_text(fixture.read_text().replace("w=0.65", "w=wide"))
     with pytest.raises(NetlistError, match="sky130_fd_sc_hd__inv_1"):
         corner_kit("sky130_fd_sc_hd", "extracted", "tt_025C_1v80")
+
+
+def test_acceptance_missing_or_garbled_fails(tmp_path):
+    assert kits.acceptance()["arcs"]["heldout_error_pct"] > 0
+    with pytest.raises(KitError, match="nokit.toml: specification missing"):
+        kits.acceptance(tmp_path / "nokit.toml")
+    (tmp_path / "garbled.toml").write_text("[arcs]\nheldout_error_pct = \n")
+    with pytest.raises(KitError, match="garbled.toml: Invalid value"):
+        kits.acceptance(tmp_path / "garbled.toml")

@@ -180,3 +180,22 @@ def test_port_order_against_verilog():
     sky = subckt(SKY, "a21oi_2")
     assert sky.ports == ("A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y")
     assert read_logic(SKY, SKY.cell("a21oi_2"), sky).inputs == ("A1", "A2", "B1")
+
+
+def test_udp_row_of_the_wrong_length_fails(tmp_path):
+    """A row short of one input would be kept and cut further by zip, so mux(1, 0, 1) would read
+    both 1 and 0; it fails instead, as does a row with two outputs."""
+    short = CASES / "logic_udp_short_row.v"
+    with pytest.raises(LogicError, match="primitive dolem_udp_mux: can't read table row '1   \\?      :  1'"):
+        read_udps(short)
+
+    # the same table whole, then with two outputs on a row
+    path = tmp_path / "udp.v"
+    full = short.read_text().replace("1   ?      :  1", "1   ?   0  :  1")
+    path.write_text(full)
+    mux = read_udps(path)["dolem_udp_mux"]
+    assert [udp_value("mux", mux, [a0, a1, s]) for a0, a1, s in
+            itertools.product((0, 1), repeat=3)] == [0, 0, 0, 1, 1, 0, 1, 1]
+    path.write_text(full.replace("0   0   ?  :  0   ;", "0   0   ?  :  0 1 ;"))
+    with pytest.raises(LogicError, match="can't read table row '0   0   \\?  :  0 1'"):
+        read_udps(path)

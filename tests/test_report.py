@@ -107,3 +107,64 @@ def test_wiring_capacitance_by_hand():
     assert wiring_fF(sub, "A") == pytest.approx(0.31906, abs=1e-9)
     assert wiring_fF(sub, "Y") == pytest.approx(0.38889, abs=1e-9)
     assert wiring_fF(sub, "nokit") == 0.0
+
+
+def test_extraction_section_by_hand(tmp_path, monkeypatch):
+    """The extracted inv_1 of tests/fixtures against the kit's plain netlist at tt_025C_1v80, with
+    hand-made cards and signoff figures. The widths agree (n 0.65 um and p 1 um in both); the wiring
+    is A 0.04768 + 0.13301 + 0.04506 + 0.04571 + 0.0476 = 0.31906 fF and Y 0.0476 + 0.09986 + 0.0961
+    + 0.01774 + 0.12759 = 0.38889 fF over 15 capacitors; a 0.70 um n device moves W_pin A and
+    W_drain,out from 1.65 to 1.70 um."""
+    import json
+    from pathlib import Path
+    from types import SimpleNamespace
+
+    from dolem import flow, histogram, kits
+    from dolem.cell import corner_kit
+    from dolem.report import extraction_section
+
+    here = Path(__file__).parent
+    netlist = tmp_path / "extracted" / "sky130_fd_sc_hd" / "sky130_fd_sc_hd__inv_1.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text((here / "fixtures" / "extracted_sky130_fd_sc_hd__inv_1.spice").read_text())
+    monkeypatch.setattr(kits, "EXTRACTED", tmp_path / "extracted")
+    monkeypatch.setattr(flow, "BUILD", tmp_path / "build")
+    kit = corner_kit("sky130_fd_sc_hd", "extracted", "tt_025C_1v80")
+    plain = corner_kit("sky130_fd_sc_hd", "plain", "tt_025C_1v80")
+
+    # signoff's kit medians of both builds
+    figures = {"plain": 4.25, "extracted": 5.5}
+    for variant, value in figures.items():
+        (tmp_path / f"{variant}.json").write_text(json.dumps(
+            {"figures": {f"kit_median_error_tt_025C_1v80_{variant}_pct": value}}))
+    monkeypatch.setattr(histogram, "sources", lambda library, variant, corner: SimpleNamespace(
+        kit_ships_corner=True, judged=True, report=tmp_path / f"{variant}.json"))
+
+    # the plain card as the runs gave it, the extracted one with p, q and M_f of the fall arc moved
+    card = json.loads((here / "cases" / "runs" / "card_inv_1.json").read_text())
+    flow.card_path(plain, "inv_1").parent.mkdir(parents=True)
+    flow.card_path(plain, "inv_1").write_text(json.dumps(card))
+    card["variant"] = "extracted"
+    card["arcs"][0].update(p=0.6, q=0.125, M_f=0.62)
+    flow.card_path(kit, "inv_1").parent.mkdir(parents=True)
+    flow.card_path(kit, "inv_1").write_text(json.dumps(card))
+
+    lines = extraction_section(kit, ["inv_1"])
+    assert any(line.startswith("Every device width on which g, p and alpha rest") for line in lines)
+    assert "| cell | width | plain | extracted |" not in lines
+    assert "| inv_1 | 15 | A 0.319, Y 0.389 |" in lines
+    assert "Median error against the kit's tables (signoff's figure): plain 4.25 %, extracted 5.50 %." in lines
+    assert "| inv_1 | A-Y-fall-none | 0.558 | 0.600 | 0.116 | 0.125 | 0.605 | 0.620 |" in lines
+    assert "| inv_1 | A-Y-rise-none | 0.558 | 0.558 | -0.116 | -0.116 | 1.395 | 1.395 |" in lines
+
+    # a wider n device
+    netlist.write_text(netlist.read_text().replace("w=0.65", "w=0.7"))
+    lines = extraction_section(kit, ["inv_1"])
+    assert lines[lines.index("| cell | width | plain | extracted |") + 2:][:2] == [
+        "| inv_1 | W_pin A | 1.650 | 1.700 |", "| inv_1 | W_drain,out | 1.650 | 1.700 |"]
+
+    # an arc the plain card lacks
+    card["arcs"][1]["key"] = "A-Y-rise-nokit"
+    flow.card_path(kit, "inv_1").write_text(json.dumps(card))
+    with pytest.raises(ReportError, match="inv_1: arc A-Y-rise-nokit of the extracted card is not in the plain card"):
+        extraction_section(kit, ["inv_1"])

@@ -306,3 +306,10 @@ def test_project_root_replaced_by_its_token(tmp_path, monkeypatch):
     assert stamp.normalise(f"{tmp_path}/pdk/sky130A/x.lib", stamp.kit_roots()) == "${PDK_ROOT}/sky130A/x.lib"
     # a path that merely starts with the root's text is left alone
     assert stamp.normalise(f"{stamp.ROOT}2/x", stamp.kit_roots()) == f"{stamp.ROOT}2/x"
+
+
+def test_section_inside_a_section_fails():
+    calls, defined = stamp.load_lines(".lib tt\n.include \"tt.spice\"\n.endl\n.lib ff\n.endl ff\n", "models.lib")
+    assert calls == [("tt", "tt.spice", None)] and defined == {"tt", "ff"}
+    with pytest.raises(StampError, match="models.lib:2: section ff opens inside section tt"):
+        stamp.load_lines(".lib tt\n.lib ff\n.endl\n", "models.lib")

@@ -149,3 +149,51 @@ def test_form_comments():
         study.form_comments("x = 1\nDELAY = Shape(\nSLEW = Shape(\n")
     with pytest.raises(StudyError, match="not one 'SLEW = Shape\\(' line but 0"):
         study.form_comments("# d\nDELAY = Shape(\n")
+
+
+def test_sweep_runs_the_grid_and_its_midpoints(tmp_path, monkeypatch):
+    """A real ngspice sweep of sg13g2 inv_1 on a 2 x 2 grid (slews 20 and 40 ps, loads 2 and 8 fF):
+    the four grid points and the midpoint (30 ps, 5 fF) of each of its two arcs, ten transients;
+    a second sweep that fails leaves no sweep.csv of the first behind."""
+    monkeypatch.setattr(study, "STUDY", tmp_path / "study")
+    monkeypatch.setattr(study, "grid", lambda cell: ((20.0, 40.0), (2.0, 8.0)))
+
+    # run into a folder that holds no sweep yet
+    path = study.sweep("sg13g2_stdcell", "typ_1p20V_25C", "inv_1")
+    assert path == tmp_path / "study" / "sg13g2_stdcell" / "typ_1p20V_25C" / "inv_1" / "sweep.csv"
+    rows = study.read_sweep(path)
+    expected = {(arc, s, c) for arc in ("A-Y-fall-none", "A-Y-rise-none")
+                for s, c in [(20.0, 2.0), (20.0, 8.0), (40.0, 2.0), (40.0, 8.0), (30.0, 5.0)]}
+    assert len(rows) == 10 and {(r.arc, r.slew_ps, r.load_fF) for r in rows} == expected
+
+    # the larger load is the slower on each arc and slew
+    delay = {(r.arc, r.slew_ps, r.load_fF): r.delay_ps for r in rows}
+    for arc in ("A-Y-fall-none", "A-Y-rise-none"):
+        for s in (20.0, 40.0):
+            assert 0 < delay[arc, s, 2.0] < delay[arc, s, 8.0]
+
+    # a failed sweep leaves nothing to read
+    def fails(*args, **kwargs):
+        raise measure.MeasureError("stand-in ngspice failure")
+
+    monkeypatch.setattr(measure, "run_deck", fails)
+    with pytest.raises(measure.MeasureError, match="stand-in ngspice failure"):
+        study.sweep("sg13g2_stdcell", "typ_1p20V_25C", "inv_1")
+    assert not path.exists()
+
+
+def _moved_midpoint(rows, slews, factor):
+    """The rows with the last slew midpoint moved by `factor`."""
+    last = points.midpoint(slews, len(slews) - 2)
+    return [dataclasses.replace(r, slew_ps=r.slew_ps * factor) if r.slew_ps == last else r for r in rows]
+
+
+def test_split_grid_midpoint_either_side_of_the_tolerance():
+    """A midpoint 2e-9 off (relative) is named as no midpoint; one 0.5e-9 off passes that check
+    and still fails, as a point off the grid, because the point set is compared exactly."""
+    rows = _rows()
+    slews, _ = study.grid(CELL)
+    with pytest.raises(StudyError, match="slew .* is not the midpoint of"):
+        study.split_grid(_moved_midpoint(rows, slews, 1 + 2e-9), "t")
+    with pytest.raises(StudyError, match="t: 481 rows \\(481 distinct\\) are not the 481 grid points"):
+        study.split_grid(_moved_midpoint(rows, slews, 1 + 0.5e-9), "t")
