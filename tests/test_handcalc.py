@@ -1,9 +1,11 @@
 """Reported figures against hand calculations."""
 import csv
 import json
+import math
 import os
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from dolem import card as cards
@@ -26,19 +28,52 @@ def caps():
     return out
 
 
-def inv_arcs():
+def inv_arcs(measured=MEASURE):
     arcs = []
     for key in ("A-Y-fall-none", "A-Y-rise-none"):
-        rows = [r for r in MEASURE if r.arc == key and r.role == "fit"]
+        rows = [r for r in measured if r.arc == key and r.role == "fit"]
         D0, K, shape, _ = fit.fit_delay([r.slew_ps for r in rows], [r.load_fF for r in rows],
                                         [r.delay_ps for r in rows], 5.0, 2.0)
         arcs.append(dict(out_edge=rows[0].out_edge, K=K, D0=D0))
     return arcs
 
 
-def delay(edge, slew, load):
-    return next(r.delay_ps for r in MEASURE if r.out_edge == edge and r.role == "fit"
+def measured_delay(rows, edge, slew, load):
+    return next(r.delay_ps for r in rows if r.out_edge == edge and r.role == "fit"
                 and r.slew_ps == slew and r.load_fF == load)
+
+
+def delay(edge, slew, load):
+    return measured_delay(MEASURE, edge, slew, load)
+
+
+def curved_terms(r, slew, load):
+    """The delay form's bend and ramp terms in ps, d1 C/(C + cp) + s phi(x), written out from the
+    user guide with a card's coefficients r."""
+    cp = math.exp(r["ln_cp"])
+    x = slew / (load + cp)
+    spread = math.log1p((x / math.exp(r["ln_k"])) ** 2)
+    phi = r["a0"] - r["b"] * (1.0 - math.exp(-r["m"] * spread / 2.0)) / r["m"]
+    return r["d1"] * load / (load + cp) + slew * phi
+
+
+def fastest_slew(rows, edge):
+    return min(r.slew_ps for r in rows if r.out_edge == edge and r.role == "fit")
+
+
+def step_intercept(rows, edge, r):
+    """D0 by hand: the delays at the fastest slew and the two smallest loads, less the form's bend
+    and ramp terms there, on a straight line to 0 fF."""
+    slew = fastest_slew(rows, edge)
+    loads = sorted(x.load_fF for x in rows if x.out_edge == edge and x.role == "fit" and x.slew_ps == slew)[:2]
+    step = [measured_delay(rows, edge, slew, c) - curved_terms(r, slew, c) for c in loads]
+    return float(np.polyfit(loads, step, 1)[1])
+
+
+def large_load_slope(rows, edge, low, high):
+    """K by hand: the chord at the fastest slew between two large loads (ps/fF)."""
+    slew = fastest_slew(rows, edge)
+    return (measured_delay(rows, edge, slew, high) - measured_delay(rows, edge, slew, low)) / (high - low)
 
 
 def test_alpha_by_hand():
@@ -50,33 +85,122 @@ def test_alpha_by_hand():
     assert gates.alpha(caps()) == pytest.approx(scw / sw2, rel=1e-3)  # 1.244 fF/um
 
 
-def test_tau_mf_p_q_by_hand():
+def test_tau_mf_step_by_hand():
     alpha = gates.alpha(caps())
     cin = alpha * 1.65  # inv_1 A: 0.65 + 1.00 um
-    tau, mf, p_inv = flow.reference_figures(inv_arcs(), cin)
+    tau, mf, _ = flow.reference_figures(inv_arcs(), cin)
     # step-delay slopes by hand: the chord at the smallest slew (10 ps) from 13.294 fF to 300 fF
-    k_fall = (delay("fall", 10.0, 300.0) - delay("fall", 10.0, 13.294)) / (300.0 - 13.294)  # 3.211 ps/fF
-    k_rise = (delay("rise", 10.0, 300.0) - delay("rise", 10.0, 13.294)) / (300.0 - 13.294)  # 7.363 ps/fF
-    tau_hand = cin * (k_fall + k_rise) / 2  # 10.85 ps
+    k_fall = (delay("fall", 10.0, 300.0) - delay("fall", 10.0, 13.294)) / (300.0 - 13.294)  # 3.210 ps/fF
+    k_rise = (delay("rise", 10.0, 300.0) - delay("rise", 10.0, 13.294)) / (300.0 - 13.294)  # 7.359 ps/fF
+    tau_hand = cin * (k_fall + k_rise) / 2  # 10.84 ps
     assert tau == pytest.approx(tau_hand, rel=0.02)
     # M_f by hand: C_in * slope / (g * tau), g = 1; the edges are not swapped (fall < 1 < rise)
     assert mf["fall"] == pytest.approx(cin * k_fall / tau_hand, rel=0.02)  # 0.61
     assert mf["rise"] == pytest.approx(cin * k_rise / tau_hand, rel=0.02)  # 1.39
-    # p_inv and q by hand from the fitted step intercepts D0 (p_inv = mean of D0/(tau*M_f) over
-    # edges; q = D0/(tau*M_f) - p_inv, so q_fall = -q_rise for the inverter, whose p = p_inv)
-    arcs = {a["out_edge"]: a for a in inv_arcs()}
-    per_edge = {e: arcs[e]["D0"] / (tau * mf[e]) for e in ("fall", "rise")}
-    assert p_inv == pytest.approx((per_edge["fall"] + per_edge["rise"]) / 2, rel=1e-9)
-    # and D0 held to the raw runs: the step delay at 0.5 fF, extrapolated by hand to slew 0 along
-    # the chord of the two smallest slews there (10 and 19.01 ps), against the fitted step line
+    # hold the fitted step line to the raw runs alone (fall 6.62 against 7.25 ps, rise 12.53
+    # against 12.91 ps)
+    steps = step_at_half_femtofarad()
+    for e in ("fall", "rise"):
+        assert_step(*steps[e])
+
+
+def step_at_half_femtofarad():
+    """{edge: (the fitted step delay at 0.5 fF, the hand one)} of inv_1 at tt_025C_1v80. By hand, the
+    delay at 0.5 fF is taken to slew 0 along the chord of the two smallest slews there (10 and
+    19.01 ps)."""
+    out = {}
     for e in ("fall", "rise"):
         d10, d19 = delay(e, 10.0, 0.5), delay(e, 19.01, 0.5)
-        step_hand = d10 - 10.0 * (d19 - d10) / 9.01  # fall 7.25 ps
+        step_hand = d10 - 10.0 * (d19 - d10) / 9.01
         rows = [r for r in MEASURE if r.out_edge == e and r.role == "fit"]
         D0, K, shape, _ = fit.fit_delay([r.slew_ps for r in rows], [r.load_fF for r in rows],
                                         [r.delay_ps for r in rows], 5.0, 2.0)
-        step_fit = float(mle.physical_delay(D0, K, shape, 0.0, 0.5))
-        assert step_fit == pytest.approx(step_hand, rel=0.15)
+        out[e] = (float(mle.physical_delay(D0, K, shape, 0.0, 0.5)), step_hand)
+    return out
+
+
+def assert_step(step_fit, step_hand):
+    # The chord carries the 10 to 19 ps slope down to a step, the form bends below 10 ps: fall 8.6 %
+    assert step_fit == pytest.approx(step_hand, rel=0.09)
+
+
+def test_step_swapped_edge_or_doubled_fails():
+    """The comparison above must reject the other edge's step delay (rise 12.53 ps against the
+    falling 7.25 ps by hand, and fall 6.62 against 12.91) and a step delay doubled or halved."""
+    steps = step_at_half_femtofarad()
+    for fitted, hand in [(steps["rise"][0], steps["fall"][1]), (steps["fall"][0], steps["rise"][1])]:
+        with pytest.raises(AssertionError):
+            assert_step(fitted, hand)
+    for e in ("fall", "rise"):
+        for factor in (2.0, 0.5):
+            with pytest.raises(AssertionError):
+                assert_step(factor * steps[e][0], steps[e][1])
+
+
+# inv_1's runs and model card per corner, with its input width (um)
+INVERTERS = {
+    "sky130_fd_sc_hd tt_025C_1v80": ("handcalc_inv_1_measure.csv", "card_inv_1.json", 1.65),
+    "sky130_fd_sc_hd ff_n40C_1v95": ("handcalc_inv_1_ff_n40C_1v95_measure.csv", "card_inv_1_ff_n40C_1v95.json", 1.65),
+    "sky130_fd_sc_hd ss_100C_1v60": ("handcalc_inv_1_ss_100C_1v60_measure.csv", "card_inv_1_ss_100C_1v60.json", 1.65),
+    "sky130_fd_sc_hd ss_125C_1v60": ("handcalc_inv_1_ss_125C_1v60_measure.csv", "card_inv_1_ss_125C_1v60.json", 1.65),
+    "sg13g2_stdcell typ_1p20V_25C": ("handcalc_sg13g2_inv_1_measure.csv", "card_sg13g2_inv_1.json", 1.86),
+}
+
+
+def p_inv_by_hand(rows, card, cin):
+    """tau, M_f and p_inv by hand from inv_1's fit rows: K per edge the chord at the fastest slew
+    from 13.294 to 300 fF, D0 per edge the hand step intercept (with the card's bend and ramp
+    terms), p_inv the mean over edges of D0/(tau M_f)."""
+    r = {a["out_edge"]: a["r"] for a in card["arcs"]}
+    slope = {e: large_load_slope(rows, e, 13.294, 300.0) for e in ("fall", "rise")}
+    tau = cin * (slope["fall"] + slope["rise"]) / 2
+    effort = {e: cin * slope[e] / tau for e in slope}
+    per_edge = [step_intercept(rows, e, r[e]) / (tau * effort[e]) for e in slope]
+    return tau, effort, sum(per_edge) / 2
+
+
+def inverter(name):
+    rows_name, card_name, width = INVERTERS[name]
+    rows = measure.read_csv(RUN_COPIES / rows_name)
+    card = json.loads((RUN_COPIES / card_name).read_text())
+    return rows, card, card["alpha_fF_per_um"] * width
+
+
+def assert_p_inv(p_inv, hand):
+    # The hand line takes the measured delays as exact, the fit misses them by up to 0.35 ps (1.9 %)
+    assert p_inv == pytest.approx(hand, rel=0.025)
+
+
+@pytest.mark.parametrize("name", list(INVERTERS))
+def test_p_inv_by_hand(name):
+    """p_inv as the flow takes it from inv_1's fits, against the hand figure from the same rows.
+    D0 is the fitted form's step line at 0 fF, below every run (0.5 fF and 10 or 18.6 ps), so
+    the hand figure takes the form's bend and ramp terms from the card. Straight lines alone, in
+    slew at 0.5 fF and in load at the fastest slew, come out 18 to 34 % above the fitted p_inv
+    on these runs."""
+    rows, card, cin = inverter(name)
+    tau, mf, p_inv = flow.reference_figures(inv_arcs(rows), cin)
+    tau_hand, mf_hand, p_inv_hand = p_inv_by_hand(rows, card, cin)
+    assert tau == pytest.approx(tau_hand, rel=0.02)
+    for e in ("fall", "rise"):
+        assert mf[e] == pytest.approx(mf_hand[e], rel=0.02)
+    assert_p_inv(p_inv, p_inv_hand)
+
+
+@pytest.mark.parametrize("name", list(INVERTERS))
+def test_p_inv_swapped_edge_or_doubled_fails(name):
+    """The p_inv comparison must reject the flow's figure from swapped edges (each edge's D0 over
+    the other edge's M_f: +10 % at ss_125C_1v60, +2.8 % at typ_1p20V_25C) and a figure doubled or
+    halved."""
+    rows, card, cin = inverter(name)
+    fall, rise = inv_arcs(rows)
+    swapped = [dict(fall, D0=rise["D0"]), dict(rise, D0=fall["D0"])]
+    p_inv_swapped = flow.reference_figures(swapped, cin)[2]
+    p_inv = flow.reference_figures([fall, rise], cin)[2]
+    p_inv_hand = p_inv_by_hand(rows, card, cin)[2]
+    for wrong in (p_inv_swapped, 2.0 * p_inv, 0.5 * p_inv):
+        with pytest.raises(AssertionError):
+            assert_p_inv(wrong, p_inv_hand)
 
 
 def test_p_of_a21oi_2_from_widths():
@@ -104,38 +228,66 @@ def a21oi_2_b1():
     return out, card, rows
 
 
+def a21oi_2_b1_by_hand(rows, card):
+    """{edge: M_f, p, p + q and q} of a21oi_2 B1 with A1 = 1, A2 = 0 by hand, with tau, alpha and
+    p_inv of the tt run (card_inv_1.json) and the bend and ramp terms of a21oi_2's own card."""
+    tau, alpha, p_inv = card["tau_ps"], card["alpha_fF_per_um"], card["p_inv"]
+    cin = alpha * 3.3  # 4.10 fF
+    g = {"fall": 1.0, "rise": 2.0}
+    w_ref = {"fall": 3.3, "rise": 1.65}
+    own = json.loads((RUN_COPIES / "card_a21oi_2.json").read_text())
+    r = {a["out_edge"]: a["r"] for a in own["arcs"] if a["pin"] == "B1" and a["state"] == "A1=1,A2=0"}
+    out = {}
+    for edge in ("fall", "rise"):
+        # slope by hand: the chord at 10 ps from 18.969 fF to 600 fF (fall 1.607, rise 7.564 ps/fF)
+        effort = cin * large_load_slope(rows, edge, 18.969, 600.0) / (g[edge] * tau)  # fall 0.608, rise 1.432
+        p = p_inv * 4.6 / w_ref[edge]  # fall 0.770, rise 1.541
+        # step intercept by hand: 10 ps at 0.5 and 3.08 fF less the form's terms (fall 5.93, rise 40.37 ps)
+        theta = step_intercept(rows, edge, r[edge]) / (tau * effort)
+        out[edge] = dict(M_f=effort, p=p, p_plus_q=theta, q=theta - p)
+    return out
+
+
+def assert_theta(figures, hand):
+    # The hand line takes the measured delays as exact, the fit misses them by up to 1.05 ps (3.0 %)
+    assert figures["p"] + figures["q"] == pytest.approx(hand["p_plus_q"], rel=0.035)
+
+
+def assert_q(figures, hand):
+    # The same residuals move q by 0.028 falling and 0.061 rising (hand q 0.130 and 1.072)
+    assert figures["q"] == pytest.approx(hand["q"], abs=0.07)
+
+
 def test_a21oi_2_b1_g_p_m_f_q_by_hand():
     """B1 gates 2 x 0.65 um n and 2 x 1.0 um p: W_pin = 3.3 um; on Y sit 4.6 um of devices.
     Falling Y: the two B1 n devices, W_eq,n = 1.3 um, W_ref = 1.3 (1 + 1/0.65) = 3.3 um, g = 1.
     Rising Y: B1's p (2.0 um) in series with A2's (2.0 um; A1's is off), W_eq,p = 1.0 um,
     W_ref = 1.0 (1 + 0.65) = 1.65 um, g = 2. So p = p_inv 4.6/3.3 and p_inv 4.6/1.65."""
     got, card, rows = a21oi_2_b1()
-    tau, alpha, p_inv = card["tau_ps"], card["alpha_fF_per_um"], card["p_inv"]
-    cin = alpha * 3.3  # 4.10 fF
+    hand = a21oi_2_b1_by_hand(rows, card)
     g = {"fall": 1.0, "rise": 2.0}
-    w_ref = {"fall": 3.3, "rise": 1.65}
-
-    def delay(edge, slew, load):
-        return next(r.delay_ps for r in rows if r.out_edge == edge and r.role == "fit"
-                    and r.slew_ps == slew and r.load_fF == load)
-
     for edge in ("fall", "rise"):
-        # slope by hand: the chord at 10 ps from 18.969 fF to 600 fF (fall 1.607, rise 7.564 ps/fF)
-        slope = (delay(edge, 10.0, 600.0) - delay(edge, 10.0, 18.969)) / (600.0 - 18.969)
-        effort = cin * slope / (g[edge] * tau)  # fall 0.608, rise 1.432
-        p = p_inv * 4.6 / w_ref[edge]  # fall 0.770, rise 1.541
-        # step intercept by hand: 0.5 fF taken to slew 0 along the chord of 10 and 19.01 ps, then to
-        # 0 fF along the chord of 0.5 and 3.08 fF at 10 ps (fall 6.54 ps, rise 42.15 ps)
-        at_half = delay(edge, 10.0, 0.5) - 10.0 * (delay(edge, 19.01, 0.5) - delay(edge, 10.0, 0.5)) / 9.01
-        intercept = at_half - 0.5 * (delay(edge, 10.0, 3.08) - delay(edge, 10.0, 0.5)) / 2.58
         figures = got[edge]
         assert figures["g"] == pytest.approx(g[edge], rel=1e-9)
-        assert figures["C_in_fF"] == pytest.approx(cin, rel=1e-9)
-        assert figures["p"] == pytest.approx(p, rel=1e-9)
-        assert figures["M_f"] == pytest.approx(effort, rel=0.02)
-        # the fitted step line bends at small loads, the hand chord does not: p + q within 10 %
-        assert figures["p"] + figures["q"] == pytest.approx(intercept / (tau * effort), rel=0.10)
-        assert figures["q"] == pytest.approx(intercept / (tau * effort) - p, abs=0.25)
+        assert figures["C_in_fF"] == pytest.approx(card["alpha_fF_per_um"] * 3.3, rel=1e-9)
+        assert figures["p"] == pytest.approx(hand[edge]["p"], rel=1e-9)
+        assert figures["M_f"] == pytest.approx(hand[edge]["M_f"], rel=0.02)
+        assert_theta(figures, hand[edge])
+        assert_q(figures, hand[edge])
+
+
+def test_a21oi_2_b1_swapped_edge_or_doubled_q_fails():
+    """Each of the p + q and q comparisons must reject the other edge's figures (fitted q fall 0.158
+    and rise 1.011) and a doubled q."""
+    got, card, rows = a21oi_2_b1()
+    hand = a21oi_2_b1_by_hand(rows, card)
+    for check in (assert_theta, assert_q):
+        for fitted, other in [("rise", "fall"), ("fall", "rise")]:
+            with pytest.raises(AssertionError):
+                check(got[fitted], hand[other])
+        for edge in ("fall", "rise"):
+            with pytest.raises(AssertionError):
+                check(dict(got[edge], q=2.0 * got[edge]["q"]), hand[edge])
 
 
 # g of every a21oi_2 arc, edge and state by hand (gamma = 1.00/0.65; W_pin = 3.3 um on each pin).
