@@ -118,8 +118,9 @@ key given.
        slew, reaches it. The slew index is each kit cell's own table span (5 ns at ss).
      - ``tests/test_limits.py`` (the rule on cards worked by hand; OpenSTA on the written inv_1
        reports 290 fF on the first stage, and 1 % either side of ``max_capacitance``),
-       ``tests/test_points.py`` (slew span per kit and corner). The tt report's limits beside
-       the kit's: inv_1 140.87 against 181.28 fF, nand3_1 139.13 against 146.49 fF. The ss
+       ``tests/test_points.py`` (slew span per kit and corner). The sky130_fd_sc_hd plain
+       tt_025C_1v80 corner report at 7506d8c, Limits section, gives inv_1 139.58 against the
+       kit's 181.28 fF and nand3_1 137.76 against 146.49 fF. The ss
        corners are built, each with its own report and limits.
    * - R14 sg13g2's own convention differs
      - medium

@@ -1,13 +1,13 @@
-Characterisation method
-=======================
+Characterising cells with DOLEM
+===============================
 
-DOLEM characterises standard cells with the Modified Logical Effort (MLE) model
-of "Logical Path Delay Distribution And Transistor Sizing" (Kabbani, Al-Khalili,
+DOLEM characterises standard cells with the Modified Logical Effort (MLE) model of
+"Logical Path Delay Distribution And Transistor Sizing" (Kabbani, Al-Khalili,
 Al-Khalili). For each timing arc of a cell it runs ngspice transients, fits the
 arc's MLE figures to them and writes Liberty tables that are the fitted model
-evaluated on an index. Before a cell enters the library, its models are compared
-with ngspice runs at points that the fit did not use. Units inside DOLEM are ps,
-fF, um and V, and the Liberty files use the units of the kit header.
+evaluated on an index. A cell enters a library only after its models have been
+compared with ngspice runs at points that the fit did not use. DOLEM works in ps,
+fF, um and V, and its Liberty files use the units of the kit header.
 
 Design
 ------
@@ -15,10 +15,11 @@ Design
 You run DOLEM on one library, variant and corner at a time. The plain variant
 simulates the kit's SPICE netlists. The extracted variant (sky130_fd_sc_hd only)
 simulates each cell's flat Magic extraction of the kit layout with its wiring
-capacitance (C only), the netlist that ``signoff extract`` writes and that
-sign-off itself simulates for ``parasitics = "c"``. The corner's process, supply and temperature
-come from the locked corner list of the sign-off configuration (tt_025C_1v80 is
-tt, 1.80 V and 25 C; typ_1p20V_25C is tt, 1.20 V and 25 C).
+capacitance (C only). This is the netlist that ``signoff extract`` writes and that
+sign-off itself simulates for ``parasitics = "c"``. The process, supply and
+temperature of a corner come from the locked corner list of the sign-off
+configuration (tt_025C_1v80 is tt, 1.80 V and 25 C, and typ_1p20V_25C is tt,
+1.20 V and 25 C).
 
 ================= ============================= ===============================================
 Library           Corners                       Device models
@@ -29,28 +30,6 @@ sg13g2_stdcell    typ_1p20V_25C,                ``libs.tech/ngspice/models/corne
                   fast_1p32V_m40C,              sections mos_tt, mos_ff, mos_ss, with the
                   slow_1p08V_125C               kit's ``.spiceinit`` (PSP OSDI models)
 ================= ============================= ===============================================
-
-Each run folder gets a ``.spiceinit``. For sky130_fd_sc_hd it holds DOLEM's two
-lines (``ngbehavior=hsa``, ``ng_nomodcheck``). For sg13g2_stdcell it is the kit's
-own ``libs.tech/ngspice/.spiceinit`` as the kit ships it, and ngspice runs with
-``PDK_ROOT`` and ``PDK=ihp-sg13g2`` set, because that file loads its OSDI models
-from ``$PDK_ROOT/$PDK``. A kit without that file, a ``.spiceinit`` whose OSDI
-files are missing, and a model library without the corner's section stop the
-run before a deck is written. The sg13g2_stdcell netlists list the Verilog's
-ports in the Verilog's order, with VDD and VSS after them, and a netlist that
-does not is refused. The sky130_fd_sc_hd netlists use an order of their own
-(``A1 A2 B1 VGND VNB VPB VPWR Y`` for a21oi_2), which DOLEM reads. Either way
-the deck connects the cell by the subcircuit's own port list.
-
-The extracted netlists are written under ``build/extracted/<library>/`` by
-``signoff extract signoff/sky130hd_extracted.toml <cell>`` and never committed.
-Their devices carry the widths in um under the models' scale, followed by one
-capacitor per pair of nodes. DOLEM reads both, takes ``g``, ``p`` and alpha from
-the extracted widths, and stamps each run with the cell's block of its extracted
-file, as it does with the kit's netlist for the plain variant. A cell whose
-extraction is missing or garbled stops the run with the cell's name. A variant
-other than plain and extracted, or one without locked limits for the library
-(sg13g2_stdcell has none for extracted), is refused.
 
 =============== ===================================== ===================================
 Input           Source                                Used for
@@ -65,15 +44,14 @@ Device models   kit model library, corner section     ngspice
 Bounds          the specification's acceptance bounds fit weighting and gates
 =============== ===================================== ===================================
 
-DOLEM takes no table value, capacitance or area from the kit Liberty. The
+No table value, capacitance or area is taken from the kit Liberty. The
 ss_125C_1v60 corner, which sky130_fd_sc_hd does not ship, reads the ss_100C_1v60
-file. Each sg13g2_stdcell corner reads its own file
-(``sg13g2_stdcell_typ_1p20V_25C.lib`` and its fast and slow siblings), and each
-corner report names the file its header came from.
+file. Each sg13g2_stdcell corner reads its own, and each corner report names the
+file its header came from.
 
-All points of a cell go into one deck, run by one ngspice process with one
+All points of a cell go into one deck, which one ngspice process runs with one
 thread. The fit then takes alpha from all pins of the corner, tau and p_inv from
-the reference inverter (inv_1) and each model from its fit points, and writes a
+the reference inverter (inv_1) and each model from its fit points, and it writes a
 model card per cell. A Liberty file is written only for a cell that passes the
 gates, and the passing cells are merged under the corner's header.
 
@@ -84,69 +62,111 @@ Deck, measurements, run plan    ``build/runs/<library>/<variant>/<corner>/<cell>
 Model cards, corner summary     ``build/models/<library>/<variant>/<corner>/``
 Liberty per passing cell        ``build/lib/<library>/<variant>/<corner>/<cell>.lib``
 Merged Liberty                  ``build/liberty/dolem_<library>_<variant>__<corner>.lib``
-Corner report                   ``build/reports/``
+Corner report                   ``build/reports/<library>/<variant>/<corner>.md``
 =============================== ===================================================
 
-Running the flow
-----------------
+Each run folder gets a ``.spiceinit``. For sky130_fd_sc_hd it holds two lines
+(``ngbehavior=hsa``, ``ng_nomodcheck``). For sg13g2_stdcell it is the kit's
+``libs.tech/ngspice/.spiceinit`` as the kit ships it, and ngspice runs with
+``PDK_ROOT`` and ``PDK=ihp-sg13g2`` set, because that file loads its OSDI models
+from ``$PDK_ROOT/$PDK``. You give the kit root in ``$PDK_ROOT`` (default
+``/opt/pdk``). A kit without that file, a ``.spiceinit`` whose OSDI files are
+missing, and a model library without the corner's section stop the run before a
+deck is written.
 
-The Makefile names the libraries, and per library its corners, cells, sign-off
-configuration and CI sample. ``make`` runs one ``make LIB=<library> VARIANT=<variant>``
-per build (sky130_fd_sc_hd plain and extracted, sg13g2_stdcell plain), side by
-side on the same job slots. The extracted reports wait for the plain build,
-because they set their figures beside it. ``make LIB=sg13g2_stdcell CORNERS=typ_1p20V_25C``
-narrows a build to one library and corner, and ``CORNERS`` or ``CELLS`` without
-``LIB`` is refused. Each corner has its own runs, fit, merged Liberty and report, and
-tau, alpha and p_inv are taken from that corner's runs alone. The reference
-inverter must be among the cells because tau and p_inv come from it. The kits are
-found under ``$PDK_ROOT`` (``/opt/pdk`` unless you set it).
+The sg13g2_stdcell netlists list the Verilog's ports in the Verilog's order, with
+VDD and VSS after them, and a netlist that does not is refused. The
+sky130_fd_sc_hd netlists use an order of their own
+(``A1 A2 B1 VGND VNB VPB VPWR Y`` for a21oi_2), which DOLEM reads. In both cases
+the deck connects the cell by the subcircuit's port list.
 
-================= ==================================================================
+``signoff extract signoff/sky130hd_extracted.toml <cell>`` writes the extracted
+netlists under ``build/extracted/<library>/``, which is not committed. Their
+devices carry the widths in um under the models' scale, followed by one capacitor
+per pair of nodes. DOLEM takes ``g``, ``p`` and alpha from the extracted widths
+and stamps each run with the cell's block of that file. A missing or garbled
+extraction stops the run with the cell's name. A variant other than plain and
+extracted, or one without locked limits for the library (sg13g2_stdcell has none
+for extracted), is refused.
+
+Running DOLEM
+-------------
+
+The Makefile names the builds (sky130_fd_sc_hd plain and extracted, sg13g2_stdcell
+plain), each with its corners, cells, configuration and CI sample. ``make`` runs
+one ``make LIB=<library> VARIANT=<variant>`` per build, side by side, and the
+extracted reports wait for the plain build they are set beside.
+
+================= ================================================================
 Command           Result
-================= ==================================================================
-``make``          simulate, fit, gate and merge every corner, run ``signoff run`` on them,
-                  and write the corner reports to ``build/reports/``
-``make check``    unit tests, ``make``, the gates and the report check, then
-                  ``signoff/pending``
-``make reports``  rewrite the committed reports under ``reports/``
-``make samples``  rewrite the committed Liberty samples (tt_025C_1v80) under ``liberty/``
-``make forms``    the form study, which is not part of ``make`` or ``make check``
-================= ==================================================================
+================= ================================================================
+``make``          simulate, fit, gate and merge every corner of every build, run
+                  ``signoff run`` on them and write the corner reports to
+                  ``build/reports/``
+``make check``    unit tests, the build from a fresh CI sample and the committed
+                  measurements, the gates and the report check, then the pending list
+``make gates``    the gates of every corner, held against the pending list
+================= ================================================================
 
-Only ``make reports`` and ``make samples`` rewrite the committed copies, and a
-check holds those copies to the build. Rerun them after you change the code.
-Each step of ``make`` removes its outputs before it runs and fails when it
-writes none, so a file left over from an earlier build is never judged. Each
-step prints its progress per cell and corner as it runs.
+You narrow a build with ``make LIB=sg13g2_stdcell CORNERS=typ_1p20V_25C``, and
+``CORNERS`` or ``CELLS`` without ``LIB`` is refused. The reference inverter must
+be among the cells. Each corner has its own runs, fit, merged Liberty and report,
+and takes tau, alpha and p_inv from its runs alone. Each step of ``make`` removes
+its outputs before it runs, fails when it writes none and prints its progress per
+cell and corner.
+
+Six targets rewrite committed files. ``make check`` holds the committed reports to
+the build (``make rebuilt``), and sign-off holds the Liberty samples, so after a
+change to the code you rerun the targets whose files it moves and commit what they
+write.
+
+==================== ====================================================================
+Target               Committed files it rewrites
+==================== ====================================================================
+``make reports``     the corner reports under ``reports/<library>/<variant>/``
+``make histograms``  the error histograms ``reports/<library>/<variant>/<corner>.errors.png``
+``make freeze``      the measurement sets under ``measurements/``, with their stamps
+``make samples``     the Liberty samples under ``liberty/``: tt_025C_1v80 (plain and
+                     extracted) and typ_1p20V_25C
+``make forms``       the form study report, ``reports/forms.md`` (not run by ``make``)
+``make bench``       the simulation cost report, ``reports/bench.md``
+==================== ====================================================================
 
 The corner report names the commit that generated it. It gives tau, alpha, gamma,
 p_inv, the cells' verdicts, the pin capacitances, the measurement checks and each
-model's MLE figures, with ``r``, ``q(h)`` and ``theta`` at ``h = 4`` and the
-index slew nearest 100 ps. Its Kit tables section gives the median error against
-the kit's tables per table kind (``|own - kit| / |kit|`` over every entry, read
-from sign-off's ``models/reference.CORNER.csv``) beside the 25 % bound and
-sign-off's own figure, and quotes what sign-off's reference check said about the
-corner. An extracted report adds a section that sets the extraction beside the
-plain build of the same corner: device widths that differ, the wiring capacitance
-on each pin, both kit medians, and ``p``, ``q`` and ``M_f`` of every arc, edge
-and state. This is why ``make`` runs sign-off before it writes the reports. At
-ss_125C_1v60 the kit has no table, and the section says so.
+model's MLE figures, with ``r``, ``q(h)`` and ``theta`` at ``h = 4`` and the index
+slew nearest 100 ps. Its Kit tables section gives the median error against the
+kit's tables per table kind (``|own - kit| / |kit|`` over all entries of
+sign-off's ``models/reference.<corner>.csv``) beside its bound (25 % plain, 10 %
+extracted) and sign-off's figure, and quotes sign-off's reference check on the
+corner, so ``make`` runs sign-off before it writes the reports. At ss_125C_1v60
+the kit has no table. An extracted report also sets the extraction beside the
+plain build of the same corner (device widths that differ, wiring capacitance per
+pin, both kit medians, and ``p``, ``q`` and ``M_f`` of each arc, edge and state).
+The histograms show, per corner, the errors against the kit and each model's
+errors at its held-out points, and name the commit, sign-off report and model
+cards they were drawn from.
+
+CI sample and measurement stamps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 CI runs ``make check``, which does not simulate every cell. It simulates a fixed
-sample afresh (sky130_fd_sc_hd tt_025C_1v80 inv_1, ff_n40C_1v95 mux2i_1,
-ss_100C_1v60 xnor2_1 and ss_125C_1v60 a21oi_2; the extracted tt_025C_1v80 a21oi_2,
-ff_n40C_1v95 xnor2_1, ss_100C_1v60 inv_1 and ss_125C_1v60 mux2i_1; sg13g2_stdcell
-typ_1p20V_25C buf_8, fast_1p32V_m40C mux2_1 and slow_1p08V_125C a21oi_1) and compares each fresh run with the committed measurement
-files under ``measurements/``, which must agree to the last printed digit. Every
-other cell and corner is taken from those files, and the fit, gates, Liberty,
-sign-off and reports then run in full. Each committed set (``measure.csv``,
-``caps.csv``, ``plan.json``) carries a ``stamp.json`` with a sha256 of each input
-that decides it:
+sample afresh and compares each fresh run with the committed measurement files
+under ``measurements/``, which must agree to the last printed digit. Every other
+cell and corner is taken from those files, and the fit, gates, Liberty, sign-off
+and reports then run in full. The sample is sky130_fd_sc_hd tt_025C_1v80 inv_1,
+ff_n40C_1v95 mux2i_1, ss_100C_1v60 xnor2_1 and ss_125C_1v60 a21oi_2, the extracted
+tt_025C_1v80 a21oi_2, ff_n40C_1v95 xnor2_1, ss_100C_1v60 inv_1 and ss_125C_1v60
+mux2i_1, and sg13g2_stdcell typ_1p20V_25C buf_8, fast_1p32V_m40C mux2_1 and
+slow_1p08V_125C a21oi_1.
+
+Each committed set (``measure.csv``, ``caps.csv``, ``plan.json``) carries a
+``stamp.json`` with a sha256 of each input that decides it.
 
 =========== ================================================================
 Part        Contents hashed
 =========== ================================================================
-deck        the deck the code writes now for the cell, kit and project roots replaced by tokens
+deck        the deck the code writes now, kit and project roots replaced by tokens
 subckt      the cell's subcircuit text in the kit netlist
 models      every model file the deck loads, followed through all its includes
 spiceinit   the ``.spiceinit`` and every binary it loads, ``$PDK_ROOT`` and ``$PDK`` as the run sets them
@@ -156,15 +176,9 @@ rows        the set's own three files
 =========== ================================================================
 
 A part that differs from what the code, kit and ngspice give now fails
-``make check`` with the cell, corner and part, so a stale set is never refitted.
-A kit installed under another root gives the same stamps. After a change that
-moves a stamp, run ``make`` and then ``make freeze``, which rewrites the sets
-from the build, and commit them. ``make`` itself always simulates every cell.
-
-``make histograms`` draws, per corner, the distribution of those errors against
-the kit and of each model's delay and transition error at its held-out points,
-into ``reports/<library>/<variant>/<corner>.errors.png``. Each figure names the
-commit, the sign-off report and the model cards it was drawn from.
+``make check`` with the cell, corner and part, so you never refit a stale set. A
+kit installed under another root gives the same stamps. After a change that moves
+a stamp, you run ``make`` (which simulates all cells) and then ``make freeze``.
 
 The model
 ---------
@@ -221,9 +235,9 @@ Figure     Unit   Definition
 
 ``K`` and ``D_0`` are the arc's step-input slope and intercept, and ``S_1`` and
 ``S_0`` those of its step-input transition line. Because the bend is zero at
-``h = 0``, ``q`` alone is the paper's zero-load figure. Delays and transitions
-are always evaluated through ``g`` and ``M_f`` as the model card stores them, so
-an error in a card shows in each delay read from it.
+``h = 0``, ``q`` alone is the paper's zero-load figure. Delays and transitions are
+always evaluated through ``g`` and ``M_f`` as the model card stores them, so an
+error in a card shows in each delay read from it.
 
 Logical effort from widths
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -231,27 +245,13 @@ Logical effort from widths
 ``W_pin`` is the summed width of the devices gated by the pin, fingers and
 multipliers included, and ``W_drain,out`` that of the devices whose drain or
 source is on the output. ``W_eq`` is the width of the network that pulls the
-output for the edge. It is made of the n devices between the output and ground for a
-falling output and of the p devices between the output and the supply for a
-rising one, in the state the arc ends in. The switching pin sits at its final
-value and the side inputs at their state. An internal node that gates a device
-(the output of an inner stage) takes the value that a switch-level evaluation of
-the netlist gives it there. An n device is on at 1 and a p device at 0. Each on
-device is a conductance equal to its width, and ``W_eq`` is the conductance
-between the output and the rail, found by node elimination on the network's
-Laplacian. Series and parallel widths follow from it. An internal node that no
-device drives, or that is pulled both ways, stops the run.
-
-Where the arc passes through an inner stage, the devices that conduct are those
-gated by the inner node, and ``g = W_pin / W_ref`` is the output stage's effort
-referred to the pin, ``g_out * W_pin / W_out,in`` with ``g_out = W_out,in / W_ref``.
-The inner stage's own delay falls into ``q``. For example, xnor2_1's A (3.3 um over
-the inner NAND and the output stage) has ``g = 2`` for a rising output with B = 1,
-where Y rises through the p device on the inner node (W_eq 1.0 um, W_ref 1.65 um),
-and ``g = 4`` on the three other state and edge pairs. sg13g2_stdcell buf_8's A
-gates 5.58 um of the inner inverter, whose node drives an output inverter of
-14.88 um at the reference ratio, so ``g_out = 1`` and ``g = 5.58 / 14.88 = 0.375``
-on both edges.
+output for the edge (n devices to ground for a falling output, p devices to the
+supply for a rising one) in the state the arc ends in, with the switching pin at
+its final value. An internal node that gates a device takes the value that a
+switch-level evaluation of the netlist gives it there. Each on device is a
+conductance equal to its width, and ``W_eq`` is the conductance between the output
+and the rail, found by node elimination on the network's Laplacian. An internal
+node that no device drives, or that is pulled both ways, stops the run.
 
 ``W_ref`` is the input width of an inverter of ratio gamma whose pull network is
 as wide as the arc's:
@@ -261,10 +261,21 @@ as wide as the arc's:
    W_{ref} = W_{eq,n}\,(1 + \gamma) \;\text{(fall)}, \qquad
    W_{ref} = W_{eq,p}\,(1 + 1/\gamma) \;\text{(rise)}
 
-An inverter of the reference ratio has ``g = 1``. In the tt_025C_1v80 run of the
-committed report, a21oi_2's B1 arc has ``g = 1.5`` for a rising output with
-A1 = A2 = 0, ``g = 2.0`` with one of A1 and A2 at 1, and ``g = 1.0`` for a falling
-output in all three states.
+An inverter of the reference ratio has ``g = 1``. In the plain tt_025C_1v80 corner
+report, a21oi_2's B1 arc has ``g = 1.5`` for a rising output with A1 = A2 = 0,
+``g = 2.0`` with one of A1 and A2 at 1, and ``g = 1.0`` for a falling output in
+all three states.
+
+Where the arc passes through an inner stage, the devices that conduct are those
+gated by the inner node, and ``g = W_pin / W_ref`` is the output stage's effort
+referred to the pin, ``g_out * W_pin / W_out,in`` with
+``g_out = W_out,in / W_ref``. The inner stage's delay falls into ``q``. For
+example, xnor2_1's A (3.3 um over the inner NAND and the output stage) has
+``g = 2`` for a rising output with B = 1, where Y rises through the p device on
+the inner node (W_eq 1.0 um, W_ref 1.65 um), and ``g = 4`` on the three other
+state and edge pairs. sg13g2_stdcell buf_8's A gates 5.58 um of the inner
+inverter, whose node drives an output inverter of 14.88 um at the reference ratio,
+so ``g_out = 1`` and ``g = 5.58 / 14.88 = 0.375`` on both edges.
 
 Delay form phi
 ~~~~~~~~~~~~~~
@@ -284,9 +295,9 @@ For a step input the delay is ``D_0 + K C`` plus the bend, which is zero at
 ``C = 0``. For a fast input (``x << k``) ``phi`` equals ``a_0``. For a slow input
 (``x >> k``) ``phi`` tends to ``a_inf + (a_0 - a_inf)(k/x)^m`` with
 ``a_inf = a_0 - b/m``. The output then follows the input with the offset
-``a_inf * s`` of the switching threshold, plus a lag that grows like
-``sqrt(s*C)`` at ``m = 1/2``. The knee lies at ``x = k``. Delays go negative at
-slow inputs and small loads, and the model and the tables keep the sign.
+``a_inf * s`` of the switching threshold, plus a lag that grows like ``sqrt(s*C)``
+at ``m = 1/2``. The knee lies at ``x = k``. Delays go negative at slow inputs and
+small loads, and the model and the tables keep the sign.
 
 =========== ====== ============================== ===========================================
 Coefficient Unit   Role                           Starting values
@@ -318,8 +329,8 @@ For a fast input ``F`` is 1 and ``t_out`` equals ``T_0``. For a slow input
 ``m + 2 m_2 u``, and its knee lies at ``x = x_0``. The term in ``follow`` does not
 scale with the load. It carries the output following the input ramp, which sets
 the transition at small loads, and the factor ``1 - 1/F`` opens it at the same
-knee. The knee power 3 and the exponent 0.8 are fixed, chosen on the sweeps of
-``reports/forms.md``. The transition fit has a separate ``c_p``, which keeps
+knee. The knee power 3 and the exponent 0.8 are fixed, chosen on the sweeps of the
+form study (below). The transition fit has a separate ``c_p``, which keeps
 ``S_0 = S_1 c_p`` positive.
 
 =========== ========== ============================== =======================================
@@ -334,8 +345,8 @@ Coefficient Unit       Role                           Starting values
 ``follow``  ps^0.2     load-free slow-input part      0, 0.1
 =========== ========== ============================== =======================================
 
-The fits and the model card use the logarithms ``ln_cp``, ``ln_k``, ``ln_x0``
-and ``ln_cx``. The transition's ``c_p`` reaches the card only through ``s_0``.
+The fits and the model card use the logarithms ``ln_cp``, ``ln_k``, ``ln_x0`` and
+``ln_cx``. The transition's ``c_p`` reaches the card only through ``s_0``.
 
 Arcs and side states
 --------------------
@@ -343,28 +354,27 @@ Arcs and side states
 An arc runs from an input pin to the output. From the cell's truth table DOLEM
 takes each side-input state in which the output follows the pin, in binary order
 of the side inputs. Each sensitising state is driven by a rising and a falling
-input, and each state and output edge is a separate model with its
-conducting network, ``g``, ``p``, ``q``, ``r`` and transition figures. A model is
-named ``PIN-OUT-EDGE-STATE`` after its output edge, so ``B1-Y-rise-A10A21`` is B1
-to Y, rising output, with A1 = 0 and A2 = 1.
+input, and each state and output edge is a separate model with its conducting
+network, ``g``, ``p``, ``q``, ``r`` and transition figures. A model is named
+``PIN-OUT-EDGE-STATE`` after its output edge, so ``B1-Y-rise-A10A21`` is B1 to Y,
+rising output, with A1 = 0 and A2 = 1.
 
-``timing_sense`` comes from the function. It is ``positive_unate`` when the
-output rises with the pin in all sensitising states, ``negative_unate`` when it
-falls in all of them, and ``non_unate`` otherwise.
-
-Each table of a pin and output edge (``cell_rise``, ``rise_transition``,
-``cell_fall``, ``fall_transition``) is the pointwise maximum over the states and
-input edges that give that edge. The timing group has no ``when``, and the
-slowest state can change from one table entry to the next.
+``timing_sense`` comes from the function. It is ``positive_unate`` when the output
+rises with the pin in all sensitising states, ``negative_unate`` when it falls in
+all of them, and ``non_unate`` otherwise. Each table of a pin and output edge
+(``cell_rise``, ``rise_transition``, ``cell_fall``, ``fall_transition``) is the
+pointwise maximum over the states and input edges that give that edge. The timing
+group has no ``when``, and the slowest state can change from one table entry to
+the next.
 
 A ``non_unate`` arc has states of both senses, so one output edge comes from a
-rising input in some states and from a falling input in others. mux2i_1's S is
-such a pin. With A0 = 1 and A1 = 0, Y rises as S rises, through the inner
-inverter on S. With A0 = 0 and A1 = 1, Y rises as S falls, directly. The inner path
-is the slower at a 10 ps input and the direct one at 1.5 ns, so the ``cell_rise``
-table of S follows one state at fast slews and the other at slow ones. The corner
-report's Side states section names, for each such table, the state that sets it
-at each index corner and how many index points each state sets.
+rising input in some states and from a falling input in others. On mux2i_1's S,
+with A0 = 1 and A1 = 0, Y rises as S rises, through the inner inverter on S. With
+A0 = 0 and A1 = 1, Y rises as S falls, directly. The inner path is the slower at a
+10 ps input and the direct one at 1.5 ns, so the ``cell_rise`` table of S follows
+one state at fast slews and the other at slow ones. The corner report's Side
+states section shows you the state that sets each such table at each index corner,
+and how many index points each state sets.
 
 Measurement
 -----------
@@ -373,20 +383,18 @@ The switching input is a straight ramp that starts at 10 ps. Its time between th
 header's ``slew_lower_threshold_pct_*`` and ``slew_upper_threshold_pct_*``, times
 ``slew_derate_from_library``, equals the index slew. The full swing takes
 ``t_in * derate / ((upper - lower) / 100)``. The side inputs sit at their state
-from time zero, and the body pins are tied to their rails.
-
-The delay runs from the input's ``input_threshold_pct_*`` crossing to the
-output's ``output_threshold_pct_*`` crossing, negative where the output crosses
-first. The transition runs between the output's slew thresholds and is divided by
-the derate. The sky130_fd_sc_hd headers of tt_025C_1v80, ff_n40C_1v95 and
-ss_100C_1v60 give 50 % for the delay thresholds, 20 % and 80 % for the slew
-thresholds and a derate of 1.0.
+from time zero, and the body pins are tied to their rails. The delay runs from the
+input's ``input_threshold_pct_*`` crossing to the output's
+``output_threshold_pct_*`` crossing, negative where the output crosses first. The
+transition runs between the output's slew thresholds and is divided by the derate.
+Every kit header used here gives 50 % for the delay thresholds, 20 % and 80 % for
+the slew thresholds and a derate of 1.0.
 
 Time step and stop time
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The ramp's corners are ``pwl`` breakpoints, and the time step follows the
-expected output transition instead of the input ramp:
+The ramp's corners are ``pwl`` breakpoints, and the time step follows the expected
+output transition instead of the input ramp:
 
 .. math::
 
@@ -394,46 +402,42 @@ expected output transition instead of the input ramp:
    \left(C_L + 1.0\,\mathrm{fF/\mu m} \cdot W_{drain,out}\right),\;
    0.1\,t_{in},\; 1\,\mathrm{ps}\right)
 
-``R_on`` is in kohm*um, and kohm times fF gives ps. ``tmax`` is 1/60 of
-``t_est``, and the run stops ``8 * (t_est + t_inner)`` after the ramp ends.
-``t_inner`` is the sum of the same estimate over the inner nodes that switch in
-the arc, each pulled by its own conducting network into the gates it drives (at
-the library's input-capacitance estimate below) and the drains on it, with a step
-input. It is zero for a single stage. Without it, sg13g2_stdcell mux2_1's falling
-output at 18.6 ps and 0.5 fF had not reached its 20 % threshold at the stop time. The ``R_on``
-figures are order-of-magnitude values that size the step and the stop time only.
-A wrong figure shows in the half-step check or in a failed measure, not in a
-value. A library or process without a figure stops before its deck is written.
+``R_on`` is in kohm*um. ``tmax`` is 1/60 of ``t_est``, and the run stops
+``8 * (t_est + t_inner)`` after the ramp ends. ``t_inner`` is the sum of the same
+estimate over the inner nodes that switch in the arc, each pulled by its
+conducting network into the gates it drives (at the library's input-capacitance
+estimate below) and the drains on it, with a step input. It is zero for a single
+stage. Without it, sg13g2_stdcell mux2_1's falling output at 18.6 ps and 0.5 fF
+had not reached its 20 % threshold at the stop time.
 
-=========== ==================== ====================
-Process     R_on n (kohm*um)     R_on p (kohm*um)
-=========== ==================== ====================
-sky130 tt   2.0                  7.5
-sky130 ff   1.4                  5.0
-sky130 ss   3.2                  12.0
-sg13g2 tt   2.4                  4.6
-sg13g2 ff   1.6                  2.9
-sg13g2 ss   4.0                  7.1
-=========== ==================== ====================
+The ``R_on`` figures below size the step and the stop time only, so a wrong figure
+shows in the half-step check or in a failed measure, not in a value. They were
+read off early inv_1 runs into 300 fF (sky130_fd_sc_hd's at tt only, scaled to ff
+and ss). A library or process without a figure stops before its deck is written.
 
-The sg13g2_stdcell figures come from inv_1's 50 % delay into 300 fF at each corner.
+================= ================ ================ ================
+R_on n / p        tt (kohm*um)     ff (kohm*um)     ss (kohm*um)
+================= ================ ================ ================
+sky130_fd_sc_hd   2.0 / 7.5        1.4 / 5.0        3.2 / 12.0
+sg13g2_stdcell    2.4 / 4.6        1.6 / 2.9        4.0 / 7.1
+================= ================ ================ ================
 
 Each run reads the output one step before its stop time, and the run has settled
 when that value lies within 1 % of the supply from its final rail. For each pin
-and output edge, the first state is run again at half the step at seven points:
-the slowest slew with the smallest load, the fastest slew with the largest load,
-and the five held-out points. A failed ``.meas``, a non-zero ngspice exit or an
-unknown output line fails the cell with the deck's path in the message.
+and output edge, the first state is run again at half the step at seven points.
+These are the slowest slew with the smallest load, the fastest slew with the
+largest load, and the five held-out points. A failed ``.meas``, a non-zero ngspice
+exit or an unknown output line fails the cell with the deck's path in the message.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~
 
-Each sensitising state and input edge of an arc also gets a capacitance run at
-the smallest index slew and load. DOLEM integrates the current of the pin's
-source from the start of the ramp to the output reading, and the capacitance is
-the charge over the swing, ``C = |Q| / V_DD``. A pin keeps the larger of its
-rising and falling values over its states. A capacitance run that has not
-settled stops the corner's fit.
+Each sensitising state and input edge of an arc also gets a capacitance run at the
+smallest index slew and load. DOLEM integrates the current of the pin's source
+from the start of the ramp to the output reading, and the capacitance is the
+charge over the swing, ``C = |Q| / V_DD``. A pin keeps the larger of its rising
+and falling values over its states. A capacitance run that has not settled stops
+the corner's fit.
 
 Table index and fit design
 --------------------------
@@ -442,49 +446,50 @@ The characterisation index has 40 geometric points on each axis. ``index_1`` is
 the input slew and ``index_2`` the load. Both are rounded to 1 fs and 1 aF, the
 resolution of the written numbers. The fit and held-out points are placed on it.
 
-The written table has an index of its own over the same span. Its size is the
-first of 40, 48, 56, 64 and 80 points per axis on which bilinear interpolation
-of every table's model stays within 1 % or 0.4 ps at every cell midpoint (the
-index density check of the gates). At tt_025C_1v80 every cell in the library
-takes 40 points. At ss_100C_1v60, whose slews run to 5 ns, 40 points missed on
-inv_1, a21oi_2 and inv_8 (up to 1.90 of the bound), and inv_8 needed 64. Where no
-size meets the check, the largest is written and the cell fails the gate.
-
-The slew index of each cell and corner runs from the smallest to the largest
-slew of that kit cell's delay and transition tables at that corner, so a
-comparison with the kit tables reads no extrapolated entry. For sky130_fd_sc_hd
-this is 10 ps to 1.5 ns at tt_025C_1v80 and ff_n40C_1v95 for most cells (411 of
-the 414 cells with such tables in the kit's files) and 10 ps to 5 ns at
-ss_100C_1v60 (all 414), which ss_125C_1v60 also uses. For sg13g2_stdcell it is 18.6 ps to
-2.507 ns at all three corners. Every cell built here follows these ranges.
+The slew index of each cell and corner runs from the smallest to the largest slew
+of that kit cell's delay and transition tables at that corner, so that a
+comparison with the kit tables reads no extrapolated entry. In the kit's
+sky130_fd_sc_hd Liberty files, 411 of the 414 cells with such tables run from
+10 ps to 1.5 ns at tt_025C_1v80 and ff_n40C_1v95, and all 414 run from 10 ps to
+5 ns at ss_100C_1v60, which ss_125C_1v60 also uses. For sg13g2_stdcell the span is
+18.6 ps to 2.507 ns at all three corners.
 
 The load index runs from 0.5 fF to the largest of 300 fF, 60 times the cell's
 largest input capacitance, and 300 fF times the cell's drive over the reference
 inverter's. The drive is the widest conducting network of each output edge, and
 the ratio is the larger over the two edges. The load top is set before the
-capacitance is measured, from an estimate of pin width times 1.6 fF/um
-(sky130_fd_sc_hd) or 2.2 fF/um (sg13g2_stdcell, whose mux2_1 S measured 1.83 fF/um),
-and the fit stops if 60 times the measured value exceeds it. The sky130_fd_sc_hd
-load tops are 300 fF for inv_1 and nand3_1, 600 fF for a21oi_2 and 2400 fF for
-inv_8. buf_8's follows its output stage, 8 times inv_1's drive, to 2400 fF.
+capacitance is measured, from pin width times 1.6 fF/um (sky130_fd_sc_hd) or
+2.2 fF/um (sg13g2_stdcell), and the fit stops if 60 times the measured value
+exceeds it. The committed corner reports measure up to 1.66 fF/um (mux2i_1 A1,
+extracted ff_n40C_1v95) and 2.14 fF/um (sg13g2_stdcell mux2_1 A0,
+fast_1p32V_m40C). The sky130_fd_sc_hd load tops are 300 fF (inv_1, nand3_1,
+o211ai_1), 316.8 fF (mux2i_1, xnor2_1), 600 fF (a21oi_2) and 2400 fF (inv_8).
+buf_8's follows its output stage, 8 times inv_1's drive, to 2400 fF.
+
+The written table has a separate index over the same span. Its size is the first
+of 40, 48, 56, 64 and 80 points per axis on which bilinear interpolation of each
+table's model stays within 1 % or 0.4 ps at all cell midpoints (the gates' index
+density check). At tt_025C_1v80 all library cells take 40 points. At ss_100C_1v60,
+whose slews run to 5 ns, the plain corner report's Measurement checks give 56
+points for inv_1 and a21oi_2 and 64 for inv_8. Where no size meets the check, the
+largest is written and the cell fails the gate.
 
 Fit and held-out points
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The fit points lie on nine levels of the index per axis, at positions 0, 5, 10,
 15, 20, 24, 29, 34 and 39. Three Latin squares pair slew level ``i`` with load
-level ``(a*i + b) mod 9`` for ``(a, b)`` = (4, 0), (2, 4) and (7, 2), and the
-four corners of the index are added, which gives 28 points on 9 slew and 9 load
-levels. The flow refuses a design with fewer than 11 points or fewer than 5
-levels per axis.
+level ``(a*i + b) mod 9`` for ``(a, b)`` = (4, 0), (2, 4) and (7, 2), and the four
+corners of the index are added, which gives 28 points on 9 slew and 9 load levels.
+The flow refuses a design with fewer than 11 points or fewer than 5 levels per
+axis.
 
 The five held-out points lie at the arithmetic midpoints of adjacent index values
 in both axes, and none lies on a fit level. Counting intervals from 0, they sit in
 the slew and load intervals (3, 23), (13, 3), (23, 31), (31, 11) and (38, 38).
 Four lie inside the table, and the last lies in the last interval of both axes.
-
-Each model costs 33 transients (28 fit and 5 held-out) plus its capacitance
-runs, and each pin and output edge seven half-step runs. Table values cost none.
+Each model costs 33 transients (28 fit and 5 held-out) plus its capacitance runs,
+and each pin and output edge seven half-step runs.
 
 Form study
 ~~~~~~~~~~
@@ -494,29 +499,36 @@ ss_100C_1v60 and ff_n40C_1v95, and of inv_8 at tt_025C_1v80, on a 16 x 16
 geometric grid over the cell's index range plus its 15 x 15 arithmetic midpoints.
 The forms are fitted on the fit design mapped onto the grid and judged at the
 other 228 grid points and 225 midpoints. The committed study ran on each cell's
-own slew span, to 5 ns at ss_100C_1v60. With the transition form above, all 56
-models meet the bound; the worst transition is 0.96 of it and the worst delay 0.98
-(both a21oi_2). The earlier form, without the ``follow`` term, missed on 4 a21oi_2
-transitions (worst 1.71, ss_100C_1v60 A1-Y-rise-A21B10 at 5 ns and 90.6 fF),
-because its slow-input term grew with load while the measured one, at small loads,
-hardly does. The remaining error sits where the input ramp's sharp end falls
-inside the output's 20 to 80 % window, a kink no smooth form follows.
+slew span, to 5 ns at ss_100C_1v60. With the transition form above, all 56 models
+meet the bound, the worst delay at 0.98 of it and the worst transition at 0.96
+(both a21oi_2, in the Summary of "Delay and transition forms, and the fit design:
+the study"). The earlier transition form, without the ``follow`` term, missed on 4
+a21oi_2 transitions (worst 1.71, ss_100C_1v60 A1-Y-rise-A21B10 at 5 ns and
+90.6 fF, in that report as committed at 202de57), because its slow-input term grew
+with load while the measured one hardly does at small loads. The remaining error
+sits where the input ramp's sharp end falls inside the output's 20 to 80 % window,
+a kink no smooth form follows.
 
 Fitting
 -------
 
-Each model's delay and transition are fitted separately on its 28 fit points
-with lmfit (``leastsq``). The residual is the error divided by the
-specification's allowance, ``max(5 % of |y|, 2 ps)``, the bound of the held-out
-gate. The fit runs from each of the fixed, ordered starting values above (16 for
-the delay, 8 for the transition), with no random draw, and keeps the lowest cost
-among the starts that converge.
+Each model's delay and transition are fitted separately on its 28 fit points with
+lmfit (``leastsq``). The residual is the error divided by the specification's
+allowance, ``max(5 % of |y|, 2 ps)``, which is the bound of the held-out gate. The
+fit runs from each of the fixed, ordered starting values in the coefficient tables
+above, with no random draw. These give 16 starts for the delay and 16 for the
+transition (8 shape starts for each of the two ``ln c_p`` starts). Of the optima
+that converge, the fit keeps the lowest-cost one among those that pass the rank
+check.
+SELECTION-RULE
 
-A fit with no converged start is an error, and so is a fit whose Jacobian at the
-optimum has lower rank than its parameter count, because its points do not
-identify the form. The Jacobian of the normalised residual is taken by central
-differences with each column scaled to unit length, and a singular value below
-1e-7 of the largest counts as zero. A failed fit is never replaced by a default.
+An optimum fails the rank check when the Jacobian there has lower rank than the
+parameter count, because the points do not identify the form (a start can settle
+with a knee past all points, where that term has no effect). The Jacobian of the
+normalised residual is taken by central differences with each column scaled to
+unit length, and a singular value below 1e-7 of the largest counts as zero. A fit
+fails when no start converges or when no converged optimum passes the rank check,
+and a failed fit is not replaced by a default.
 
 The tolerance of ``M_f`` in the model card and the report is two standard errors
 of the fitted slope ``K``, from the covariance ``s^2 (J^T J)^-1`` of the delay fit
@@ -540,157 +552,148 @@ Half-step         the half-step runs against the normal step              0.5 % 
 Index density     each table against the model, geometric cell midpoints  1 % or 0.4 ps
 ================= ======================================================= ===============
 
-A bound such as "5 % or 2 ps" is the larger of 5 % of the ngspice value and
-2 ps, and the held-out and fit-point checks read delay and transition. The
-fit-point check reads the model from the card, as the held-out check does. It
-exists because five held-out points can miss a region where the form does not
-follow the runs: sg13g2_stdcell buf_8 passes its held-out points (0.94 of the
-bound at typ_1p20V_25C) while its delay at the slowest slew, 2507.4 ps, into
-92.1 fF is 6.8 % low at a fit point. The table check compares
-each written table and the states' model maximum with the slowest state's ngspice
-value. Tables are interpolated as OpenSTA reads them, bilinear inside the index
-and linear from the end interval outside it. The capacitance bound is 0.5 fF for
-sky130_fd_sc_hd and 0.6 fF for sg13g2_stdcell.
+A bound such as "5 % or 2 ps" is the larger of 5 % of the ngspice value and 2 ps.
+The capacitance bound is 0.5 fF for sky130_fd_sc_hd and 0.6 fF for sg13g2_stdcell.
+The held-out and fit-point checks read delay and transition from the card. The
+fit-point check is there because five held-out points can miss a region where the
+form does not follow the runs. The table check interpolates the tables as OpenSTA
+reads them, bilinear inside the index and linear from the end interval outside it.
 
-Worst held-out model error per cell and corner, as a share of the bound, in the
-runs of the committed reports (a star marks a cell left out of that corner's
-library):
+Results
+~~~~~~~
 
-========= ============ ============ ============ ============
-Cell      tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60 ss_125C_1v60
-========= ============ ============ ============ ============
-inv_1     0.24         0.35         0.39         0.42
-nand3_1   0.40         0.35         0.57         0.58
-a21oi_2   0.57         0.61         0.64         0.64
-inv_8     0.39         0.41         0.45         0.47
-o211ai_1  0.43         0.45         0.56         0.55
-mux2i_1   0.73         0.58         0.85         0.82
-xnor2_1   0.69 *       1.16 *       1.21 *       1.16 *
-========= ============ ============ ============ ============
+The tables give the worst held-out and then fit-point model error per cell and
+corner, as a share of the bound, from the Cells section of each committed corner
+report (at 7506d8c), for sky130_fd_sc_hd on the plain (p) and extracted (x)
+netlists and for sg13g2_stdcell. A star marks a cell left out of that corner's
+library.
 
-=============== ======== ============ ======== ======================== ==========
-Corner          tau (ps) alpha       p_inv    worst pin in the library half-step
-                         (fF/um)
-=============== ======== ============ ======== ======================== ==========
-tt_025C_1v80    10.724   1.2302       0.558    inv_8 A, -0.213 fF        0.24
-ff_n40C_1v95    9.184    1.2536       0.593    inv_8 A, -0.224 fF        0.09
-ss_100C_1v60    14.900   1.1999       0.581    inv_8 A, -0.203 fF        0.40
-ss_125C_1v60    14.774   1.2143       0.575    inv_8 A, -0.200 fF        0.33
-=============== ======== ============ ======== ======================== ==========
+============ ============= ============= ============= =============
+Cell         tt_025C_1v80  ff_n40C_1v95  ss_100C_1v60  ss_125C_1v60
+============ ============= ============= ============= =============
+inv_1 p      0.24 / 0.24   0.35 / 0.53   0.39 / 0.45   0.42 / 0.47
+inv_1 x      0.28 / 0.26   0.41 / 0.42   0.33 / 0.35   0.31 / 0.35
+nand3_1 p    0.40 / 0.41   0.35 / 0.51   0.57 / 0.52   0.58 / 0.49
+nand3_1 x    0.34 / 0.39   0.33 / 0.33   0.53 / 0.47   0.57 / 0.49
+a21oi_2 p    0.57 / 0.59   0.61 / 0.51   0.64 / 0.58   0.64 / 0.60
+a21oi_2 x    0.71 / 0.60   0.64 / 0.58   0.73 / 0.62   0.73 / 0.61
+inv_8 p      0.39 / 0.52   0.41 / 0.70   0.45 / 0.92   0.47 / 0.90
+inv_8 x      0.35 / 0.41   0.39 / 0.57   0.37 / 0.59   0.43 / 0.59
+o211ai_1 p   0.43 / 0.55   0.45 / 0.49   0.56 / 0.67   0.55 / 0.76
+o211ai_1 x   0.71 / 0.47   0.42 / 0.38   0.56 / 0.57   0.54 / 0.55
+mux2i_1 p    0.73 / 0.67   0.58 / 0.56   0.85 / 0.69   0.82 / 0.66
+mux2i_1 x    0.76 / 0.71   0.62 / 0.59   0.83 / 0.73   0.81 / 0.70
+xnor2_1 p    0.69 / 1.08 * 1.16 / 2.64 * 1.21 / 1.62 * 1.16 / 1.64 *
+xnor2_1 x    0.51 / 0.64   0.93 / 1.74 * 0.99 / 1.03 * 1.01 / 1.09 *
+============ ============= ============= ============= =============
 
-The half-step column is the worst share of its bound, and no run was left
-unsettled. tau is lower at ss_125C_1v60 than at ss_100C_1v60: at 1.6 V the hvt
-pull-up of inv_1 speeds up with temperature (its rising delay into 300 fF drops
-from 3076 ps to 2942 ps) while the pull-down slows.
+============ ============== ================ ================
+sg13g2 cell  typ_1p20V_25C  fast_1p32V_m40C  slow_1p08V_125C
+============ ============== ================ ================
+inv_1        0.43 / 0.54    0.43 / 0.47      0.47 / 0.41
+a21oi_1      0.73 / 0.74    0.73 / 0.62      0.50 / 0.90
+nor3_1       0.69 / 0.74    0.94 / 0.83      0.51 / 0.57
+mux2_1       1.58 / 1.59 *  1.40 / 1.45 *    1.68 / 1.73 *
+xnor2_1      0.87 / 1.11 *  0.87 / 1.26 *    0.70 / 0.96
+buf_8        0.94 / 1.36 *  0.69 / 1.37 *    0.76 / 1.28 *
+============ ============== ================ ================
 
-xnor2_1 misses at every corner. Its B pin measures 3.45 fF at tt against 4.06 fF
-from ``alpha * W`` (+0.607 fF), while A, with the same widths, measures 3.81 fF. In
-either side state one of B's series devices sits on an off device, whose channel
-then takes little charge. At ff and ss its B-Y-fall-A1 transition, which falls
-through the inner NAND, also misses the held-out bound (up to 1.21 of it at
-ss_100C_1v60, slow inputs into small loads), and at every corner an arc through
-the inner NAND misses at its fit points (1.08 at tt_025C_1v80, 2.64 at
-ff_n40C_1v95).
+Corner figures are from the same reports. Half-step is the worst share of its
+bound among the cells in the library, and the median is sign-off's.
 
-The same for the extracted sky130_fd_sc_hd netlists, held-out and then fit points
-(ff_n40C_1v95 and ss_100C_1v60 are built, but their libraries are left out of
-sign-off, see below):
+=============== =============== ======== ============ ======== ========================= ========= ==========
+Library         Corner          tau (ps) alpha        p_inv    worst pin in the library  half-step median
+                                         (fF/um)
+=============== =============== ======== ============ ======== ========================= ========= ==========
+sky130 plain    tt_025C_1v80    10.724   1.2302       0.558    inv_8 A, -0.213 fF        0.24      8.92 %
+sky130 plain    ff_n40C_1v95    9.184    1.2536       0.593    inv_8 A, -0.224 fF        0.09      12.07 %
+sky130 plain    ss_100C_1v60    14.900   1.1999       0.581    inv_8 A, -0.203 fF        0.40      20.45 %
+sky130 plain    ss_125C_1v60    14.774   1.2143       0.575    inv_8 A, -0.200 fF        0.33      no table
+sky130 extr.    tt_025C_1v80    12.699   1.4572       0.958    xnor2_1 A, +0.320 fF      0.27      5.65 %
+sky130 extr.    ff_n40C_1v95    10.836   1.4803       0.907    mux2i_1 A1, -0.290 fF     0.42      left out
+sky130 extr.    ss_100C_1v60    17.711   1.4266       1.034    mux2i_1 A1, -0.291 fF     0.65      left out
+sky130 extr.    ss_125C_1v60    17.521   1.4407       1.032    mux2i_1 A1, -0.291 fF     0.59      no table
+sg13g2          typ_1p20V_25C   8.412    1.8309       0.956    nor3_1 C, -0.356 fF       0.09      3.85 %
+sg13g2          fast_1p32V_m40C 5.778    1.9399       0.968    nor3_1 C, -0.359 fF       0.15      4.36 %
+sg13g2          slow_1p08V_125C 12.792   1.7289       0.965    xnor2_1 B, +0.590 fF      0.17      2.53 %
+=============== =============== ======== ============ ======== ========================= ========= ==========
 
-========= ============ ============ ============ ============
-Cell      tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60 ss_125C_1v60
-========= ============ ============ ============ ============
-inv_1     0.28 / 0.26  0.41 / 0.42  0.33 / 0.35  0.31 / 0.35
-nand3_1   0.34 / 0.39  0.33 / 0.33  0.53 / 0.47  0.57 / 0.49
-a21oi_2   0.71 / 0.60  0.64 / 0.58  0.73 / 0.62  0.73 / 0.61
-inv_8     0.35 / 0.41  0.39 / 0.57  0.37 / 0.59  0.43 / 0.59
-o211ai_1  0.71 / 0.47  0.42 / 0.38  0.56 / 0.57  0.54 / 0.55
-mux2i_1   0.76 / 0.71  0.62 / 0.59  0.83 / 0.73  0.81 / 0.70
-xnor2_1   0.51 / 0.64  0.93 / 1.74 * 0.99 / 1.03 * 1.01 / 1.09 *
-========= ============ ============ ============ ============
+No run in these reports was left unsettled. tau is lower at ss_125C_1v60 than at
+ss_100C_1v60, because at 1.6 V the hvt pull-up of inv_1 speeds up with temperature
+while the pull-down slows. In inv_1's committed measurements at 10 ps and 300 fF,
+the rising delay drops from 3076.4 ps (ss_100C_1v60) to 2941.8 ps (ss_125C_1v60),
+and the falling delay grows from 1477.8 ps to 1520.5 ps.
 
-=============== ======== ============ ======== ========================== =================
-Corner          tau (ps) alpha        p_inv    worst pin in the library   median against
-                         (fF/um)                                          the kit's tables
-=============== ======== ============ ======== ========================== =================
-tt_025C_1v80    12.699   1.4572       0.958    xnor2_1 A, +0.320 fF       5.65 % (plain 8.92 %)
-ff_n40C_1v95    10.836   1.4803       0.907    mux2i_1 A1, -0.290 fF      19.84 % (plain 12.07 %)
-ss_100C_1v60    17.711   1.4266       1.034    mux2i_1 A1, -0.291 fF      14.20 % (plain 20.45 %)
-ss_125C_1v60    17.521   1.4407       1.032    mux2i_1 A1, -0.291 fF      no kit table
-=============== ======== ============ ======== ========================== =================
+The extraction leaves all device widths as they are and adds wiring capacitance,
+0.32 fF on inv_1's A and up to 0.96 fF on xnor2_1's B. It goes into alpha (1.2302
+to 1.4572 fF/um at tt_025C_1v80) and into ``p`` through p_inv (0.558 to 0.958),
+while ``M_f`` stays within 0.052 of its plain figure on all arcs (the most on
+mux2i_1 S-Y-rise-A01A10, 1.392 to 1.340 at tt_025C_1v80).
 
-The extraction leaves every device width as it is and adds wiring capacitance,
-0.32 fF on inv_1's A and up to 0.96 fF on xnor2_1's B at tt_025C_1v80. It goes
-into alpha (1.2302 to 1.4572 fF/um at tt_025C_1v80) and into ``p`` through p_inv
-(0.558 to 0.958), while ``M_f`` stays within 0.052 of its plain figure on every
-arc (the most on mux2i_1 S-Y-rise-A01A10, 1.392 to 1.340 at tt_025C_1v80). xnor2_1 enters the tt_025C_1v80 library on the extraction: B's wiring
-(+0.96 fF) outweighs the charge its series devices miss, so B sits at +0.216 fF.
+Cells that miss
+~~~~~~~~~~~~~~~
 
-The same for sg13g2_stdcell, held-out and then fit points:
+xnor2_1 misses at every plain sky130_fd_sc_hd corner. Its B pin measures 3.45 fF
+at tt_025C_1v80 against 4.06 fF from ``alpha * W`` (+0.607 fF), while A, with the
+same widths, measures 3.82 fF, because in either side state one of B's series
+devices sits on an off device, whose channel then takes little charge. At ff and
+ss its B-Y-fall-A1 transition, which falls through the inner NAND, also misses the
+held-out bound (up to 1.21 of it at ss_100C_1v60, slow inputs into small loads),
+and at each corner an arc through the inner NAND misses at its fit points (1.08 at
+tt_025C_1v80, 2.64 at ff_n40C_1v95). xnor2_1 enters the extracted tt_025C_1v80
+library, because B's wiring (+0.96 fF) outweighs the charge its series devices
+miss, and B sits at +0.216 fF. On sg13g2_stdcell, xnor2_1's B pin misses the
+capacitance bound at typ and fast for the same reason, by +0.653 and +0.722 fF.
 
-========= ============== ================ ================
-Cell      typ_1p20V_25C  fast_1p32V_m40C  slow_1p08V_125C
-========= ============== ================ ================
-inv_1     0.43 / 0.54    0.43 / 0.47      0.47 / 0.41
-a21oi_1   0.73 / 0.74    0.73 / 0.62      0.50 / 0.90
-nor3_1    0.69 / 0.74    0.94 / 0.83      0.51 / 0.57
-mux2_1    1.58 / 1.59 *  1.40 / 1.45 *    1.68 / 1.73 *
-xnor2_1   0.87 / 1.11 *  0.87 / 1.26 *    0.70 / 0.96
-buf_8     0.94 / 1.36 *  0.69 / 1.37 *    0.76 / 1.28 *
-========= ============== ================ ================
+mux2_1 and buf_8 of sg13g2_stdcell drive their output from an inner stage.
+mux2_1's inner node net6 is pulled through stacked devices, so the output inverter
+sees a slow edge at all input slews. In its committed typ_1p20V_25C measurements,
+the A0 and A1 transitions at 0.5 fF grow like ``s^0.5`` from 1.3 to 2.5 ns, and
+the delay's step line bends (A0-X-fall-A10S0 at 18.6 ps rises by 6.5, 3.5 and
+2.2 ps/fF between 0.5, 2.8, 15.7 and 413 fF). The forms, chosen on direct stages,
+follow neither. buf_8's delay at the slowest slew, 2507.4 ps, into 92.1 fF is 6.8
+% low at typ_1p20V_25C and fast_1p32V_m40C and 6.4 % low at slow_1p08V_125C (a fit
+of the committed measurements at af17ce2, against the fit point there). buf_8
+passes its held-out points (0.94 of the bound at typ_1p20V_25C), because no
+held-out point lies at that slew, and the fit-point check catches it.
 
-================ ======== ============ ======== ======================== =================
-Corner           tau (ps) alpha        p_inv    worst pin in the library median against
-                          (fF/um)                                        the kit's tables
-================ ======== ============ ======== ======================== =================
-typ_1p20V_25C    8.412    1.8309       0.956    nor3_1 C, -0.356 fF      3.85 %
-fast_1p32V_m40C  5.778    1.9399       0.968    nor3_1 C, -0.359 fF      4.36 %
-slow_1p08V_125C  12.792   1.7289       0.965    xnor2_1 B, +0.590 fF     2.53 %
-================ ======== ============ ======== ======================== =================
+Cells and corners left out
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-mux2_1 and buf_8 drive their output from an inner stage. mux2_1's inner node
-net6 is pulled through stacked devices, so the output inverter sees a slow edge
-at every input slew. Its delay's step line bends (6.5, 3.5 and 2.2 ps/fF over
-0.5 to 413 fF at 18.6 ps) and its transition grows with slew like ``s^0.5`` at
-small loads, which the forms, chosen on direct stages, do not follow. buf_8's
-delay at the slowest slew into 92.1 fF is 6.4 to 6.8 % low. xnor2_1's B pin
-misses the capacitance bound at typ and fast for the same reason as on
-sky130_fd_sc_hd, by +0.653 and +0.722 fF.
-
-A cell that misses is left out of the library. Its Liberty file is not written,
-and the merge takes only the files that exist. The cell must then be listed in
-``signoff/pending`` under sign-off's key
-``<configuration>:liberty:<cell>/<corner>/present``, and the row's reason must
-carry the measured miss exactly as ``make gates`` prints it (for example
-``held-out B1-Y-fall-A11A20 1.23 of the bound``).
-``make check`` fails if a missed cell has no row, a passing cell still has one,
-or the sign-off configuration's cell list differs from the corner's cells. The
-configuration lists a missed cell too, so that sign-off finds it absent from the
-library and fails its ``present`` item, which the row then holds open. A pending
-row may not name an accuracy gate.
+A cell that misses is left out of the library, and the merge takes only the
+Liberty files that exist. You must then list the cell in the pending list
+(``signoff/pending``) under sign-off's key
+``<configuration>:liberty:<cell>/<corner>/present``, with the measured miss in the
+reason as ``make gates`` prints it (for example
+``held-out B1-Y-fall-A11A20 1.23 of the bound``). ``make check`` fails if a missed
+cell has no row, a passing cell still has one, or the configuration's cell list
+differs from the corner's cells. The configuration lists a missed cell too, so
+that sign-off fails its ``present`` item, which the row holds open. A pending row
+may not name an accuracy gate.
 
 A corner whose library misses sign-off's median against the kit's tables is left
 out of sign-off the same way. Its ``[[corner]]`` in the configuration gets no
-``lib``, and it stands in ``signoff/pending`` as
+``lib``, and it stands in the pending list as
 ``<configuration>:liberty:<corner>/present`` with the median that sign-off
-measured when it was given the library, and with each cell that missed a gate
-there and its error (signoff judges no cell at such a corner, so a cell row would
-hold nothing open). ``make gates`` fails if the configuration and the list
-disagree. The extracted sky130_fd_sc_hd libraries at ff_n40C_1v95 (19.843 %) and
-ss_100C_1v60 (14.198 %) are left out this way, against the 10 % bound. The
-distance is one-sided at both: above the kit's ff tables in 92 % of the entries
-and below its ss tables in 85 %. Sign-off's arcs check held the same libraries to
-fresh ngspice runs within 5 % or 2 ps on every item, and the extraction adds about
-12 % of delay at every corner, which takes tt_025C_1v80 from -7.4 % to +4.1 %
-(5.649 %, inside the bound).
+measured when it was given the library. The row also names each cell that missed a
+gate there and its error, because sign-off judges no cell at such a corner and a
+cell row would hold nothing open. ``make gates`` fails if the configuration and
+the list disagree.
+
+The extracted sky130_fd_sc_hd libraries at ff_n40C_1v95 (19.843 %) and
+ss_100C_1v60 (14.198 %) are left out this way, against the 10 % bound. Both
+medians were measured by ``signoff run signoff/sky130hd_extracted.toml`` at
+7b8f609 with each corner's library given, and in the same run sign-off's arcs
+check held both libraries to fresh ngspice runs within 5 % or 2 ps on every item.
 
 Planted faults
 ~~~~~~~~~~~~~~
 
 Two deliberate test bugs under ``tests/faults/`` show that the gates read the
 model as the card stores it. Sign-off's faults check applies each patch to a copy
-of the project and runs the command that its ``[[fault]]`` entry in
-``signoff/sky130hd.toml`` names. The command must pass on a clean copy and fail on
-the patched one with the text that the entry gives.
+of the project and runs the command of its ``[[fault]]`` entry in
+``signoff/sky130hd.toml``, which must pass on a clean copy and fail on the patched
+one with the entry's text.
 
 ================ ======================================= ==================================
 Patch            Bug                                     Caught by
@@ -702,14 +705,13 @@ Patch            Bug                                     Caught by
                                                           (``tests/test_handcalc.py``)
 ================ ======================================= ==================================
 
-The ``M_f`` fault bites because no fitted ``M_f`` is near 1. In the tt_025C_1v80
-run of the committed report, falling outputs sit at 0.46 to 0.61 and rising ones at
-1.32 to 1.44. The widest tolerance is 0.079 (xnor2_1 B-Y-rise-A1, through the
-inner NAND; 0.068 on mux2i_1 S-Y-fall-A01A10 among the cells in the library), so
-every arc differs from 1 by more than its tolerance and by more than 5 %, and with
-``M_f = 1`` the load slope of every arc is off by 24 % or more. The
-``g`` fault leaves A1 and A2 unchanged (``g = 2`` on both edges) and moves B1's
-load term by a factor of 1.5 to 2.
+The ``M_f`` fault bites because no fitted ``M_f`` is near 1. In the plain
+tt_025C_1v80 corner report, falling outputs sit at 0.46 to 0.61 and rising ones at
+1.32 to 1.44, and the widest tolerance is 0.079 (xnor2_1 B-Y-rise-A1, and 0.068 on
+mux2i_1 S-Y-fall-A01A10 among the cells in the library). Each arc is more than its
+tolerance and 5 % away from 1, and with ``M_f = 1`` its load slope is off by 24 %
+or more. The ``g`` fault leaves A1 and A2 unchanged (``g = 2`` on both edges) and
+moves B1's load term by a factor of 1.5 to 2.
 
 Liberty output
 --------------
@@ -745,8 +747,8 @@ DOLEM builds one from the pg pins and the corner's supply. The sky130_fd_sc_hd p
 pins are VPWR, VGND, VPB (``nwell``) and VNB (``pwell``), and each signal pin's
 ``related_power_pin`` and ``related_ground_pin`` are VPWR and VGND.
 
-Table values are the model evaluated at the index points, written in the time
-unit with 6 decimals (1 fs), and they keep their sign. A template is named
+Table values are the model evaluated at the index points, written in the time unit
+with 6 decimals (1 fs), and they keep their sign. A template is named
 ``dolem_<n1>x<n2>_<hash>``, where the hash is the first 8 hex digits of the SHA-1
 of the written index. ``function`` is the minimal sum of products of the Verilog
 model.
@@ -756,22 +758,20 @@ Limits
 
 ``default_max_transition`` is the kit header's figure for the corner (1.5 ns at
 each sky130_fd_sc_hd corner, 2.5074 ns at each sg13g2_stdcell corner). It is kept
-apart from the top of the slew index, which reaches 5 ns at ss_100C_1v60.
+apart from the top of the slew index, which reaches 5 ns at ss_100C_1v60. Each
+output's ``max_capacitance`` is the load at which its slowest modelled transition,
+over all arcs, states and edges, reaches ``default_max_transition`` at an input
+slew equal to ``default_max_transition``. It is capped at the characterised load,
+and the tables still run to the characterised load.
 
-Each output's ``max_capacitance`` is the load at which its slowest modelled
-transition, over all arcs, states and edges, reaches ``default_max_transition``
-at an input slew equal to ``default_max_transition``. It is capped at the
-characterised load, and the tables still run to the characterised load.
-
-This rule can give less than the kit's own ``max_capacitance``. The kit's own
-tables pass ``default_max_transition`` too before its figure: at slow_1p08V_125C
-the kit's a21oi_1 and nor3_1 transitions at 2.507 ns and 300 fF are 3.93 ns and
-5.72 ns. Where the project's figure is lower, the library's ``comment`` and the
-corner report's Limits section name the cell, both figures and the kit's own
-transition at its last slew and load. When you
-time a design with the written library, OpenSTA's
-``report_check_types -max_slew -max_capacitance -violators`` reports each stage
-that would be timed past these limits.
+This rule can give less than the kit's own ``max_capacitance``, whose tables also
+pass ``default_max_transition`` before its figure (at slow_1p08V_125C the kit's
+a21oi_1 and nor3_1 transitions at 2.507 ns and 300 fF are 3.93 ns and 5.72 ns, in
+the corner report's Limits section). Where the project's figure is lower, the
+library's ``comment`` and that section name the cell, both figures and the kit's
+transition at its last slew and load. When you time a design with the written
+library, OpenSTA's ``report_check_types -max_slew -max_capacitance -violators``
+reports each stage that would be timed past these limits.
 
 Comment, merge and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -780,17 +780,16 @@ The library's ``comment`` attribute names DOLEM and the library, variant and
 corner, says that the tables are the fitted MLE model evaluated, names the kit
 header that the thresholds, units, derate, ``voltage_map`` and
 ``default_max_transition`` came from, states the ``max_capacitance`` rule, and
-names each cell whose ``max_capacitance`` sits below the kit's own figure. A
-per-cell file names only its own cell, so the merge compares headers without
-their comments.
-The merge writes the cells of a corner's per-cell files, sorted by name, under
-the corner's header. It stops if a file's header differs from that header, if two
-templates of the same name differ, or if a cell appears twice. After the merge,
-the written temperature, each cell deck's ``.temp`` and the locked corner
+names each cell whose ``max_capacitance`` sits below the kit's figure. A per-cell
+file names only its own cell, so the merge compares headers without their
+comments. The merge writes the cells of a corner's per-cell files, sorted by name,
+under the corner's header. It stops if a file's header differs from that header,
+if two templates of the same name differ, or if a cell appears twice. After the
+merge, the written temperature, each cell deck's ``.temp`` and the locked corner
 temperature must agree within 1e-6 C.
 
 A corner whose temperature lies outside -40 C to 125 C (both ends inside) gets an
 ``extrapolation`` line that names the corner, its temperature and the range, in
 the Liberty comment, at the top of the corner report and on the command line of
-every ``dolem`` step at that corner. None of the four sky130_fd_sc_hd corners
-lies outside it.
+every ``dolem`` step at that corner. None of the corners built here lies outside
+it.

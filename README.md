@@ -4,8 +4,8 @@ DOLEM fits Modified Logical Effort (MLE) models (g, p, q, r, theta = r + q + p, 
 C = alpha * W) to standard cells from its own ngspice runs, writes Liberty from the fitted
 models, and holds every figure to fresh transistor-level runs, the kits' shipped tables and
 OpenSTA. The method is that of "Logical Path Delay Distribution And Transistor Sizing"
-(Kabbani, Al-Khalili, Al-Khalili); the user guide, doc/method.rst, describes how DOLEM
-applies it.
+(Kabbani, Al-Khalili, Al-Khalili). The user guide, "Characterising cells with DOLEM"
+(under `doc/`), describes how DOLEM applies it.
 
 This release characterises two libraries:
 
@@ -68,7 +68,7 @@ holds the committed reports to the build (`make rebuilt`), and signoff holds the
 | `signoff/` | configurations, locked limits, the pending list |
 | `liberty/` | committed Liberty samples (written by `make samples`) |
 | `measurements/` | committed measured points of every cell and corner with their stamps (written by `make freeze`), which `make check` refits |
-| `reports/` | committed reports (written by `make reports` and `make forms`) |
+| `reports/` | committed reports (written by `make reports`, `make histograms`, `make forms` and `make bench`) |
 | `doc/` | method.rst, the user guide; design_review.rst, the design review's findings and what became of each |
 | `tests/` | pytest; `cases/` holds inputs the project writes (`cases/runs/` copies of its own runs, with the script that makes them), `fixtures/` files taken from elsewhere (a netlist written by `signoff extract`), `faults/` deliberate test bugs |
 
