@@ -13,6 +13,7 @@ from .cell import CornerKit, cell_kit
 from .runs import BUILD, clear, deck_temperature, read_plan, run_dir, say
 from .header import check_corner_temperature
 from .kits import ROOT
+from .netlist import read_subckt
 
 class FlowError(Exception):
     pass
@@ -157,10 +158,14 @@ def corner_tables(card: dict) -> dict:
 
 
 def cell_view(kit: CornerKit, card: dict, tables: dict) -> liberty.CellView:
-    """The cell's Liberty view from its card and its tables (ps), in the header's units."""
+    """The cell's Liberty view from its card and its tables (ps), in the header's units; its pg pins
+    from the ports and device bodies of the netlist it was characterised on."""
     lib = kit.lib
     time_ps, cap_fF = kit.header.time_scale_ps(), kit.header.cap_scale_fF()
     power, ground = lib.rail("primary_power"), lib.rail("primary_ground")
+    sub = read_subckt(kits.netlist_path(lib, kit.variant, card["cell_name"]), card["cell_name"])
+    bodies = {kind: {device.b for device in sub.devices if device.kind == kind} for kind in ("n", "p")}
+    pg_pins = tuple(liberty.PgPin(*entry) for entry in lib.cell_pg_pins(sub.ports, bodies))
     index_1 = [v / time_ps for v in card["table_index"]["slews_ps"]]
     index_2 = [v / cap_fF for v in card["table_index"]["loads_fF"]]
     by_pin = {a["pin"]: a for a in card["arcs"]}
@@ -173,10 +178,9 @@ def cell_view(kit: CornerKit, card: dict, tables: dict) -> liberty.CellView:
                  for kind in liberty.TABLES if (pin, kind) in tables}
         arcs.append(liberty.Arc(related_pin=pin, timing_sense=by_pin[pin]["sense"], **found))
     pins.append(liberty.Pin(card["out"], "output", function=card["function"],
-                            max_capacitance=round(card["max_capacitance_fF"] / cap_fF, 6), arcs=tuple(arcs),
+                            max_capacitance=card["max_capacitance_fF"] / cap_fF, arcs=tuple(arcs),
                             related_power_pin=power, related_ground_pin=ground))
-    return liberty.CellView(card["cell_name"], card["area_um2"],
-                            tuple(liberty.PgPin(n, v, k) for n, v, k in lib.pg_pins), tuple(pins))
+    return liberty.CellView(card["cell_name"], card["area_um2"], pg_pins, tuple(pins))
 
 
 LIMIT_RULE = ("max_capacitance of each output: the load at which its slowest modelled transition, at an input "

@@ -95,6 +95,35 @@ class Library:
             raise KitError(f"{self.name}: {len(found)} pg pins of type {pg_type}")
         return found[0]
 
+    def cell_pg_pins(self, ports, bodies: dict) -> tuple:
+        """The library's pg pins among a cell's subcircuit ports, in the library's order, as
+        (pin, voltage_name, pg_type, related_bias_pin).
+
+        `bodies` holds the body nets of the cell's devices by kind ('p', 'n'). The primary_power
+        pin's related_bias_pin is the nwell pin that every p device's body sits on, the
+        primary_ground pin's the pwell pin under every n device; None where the bodies sit on the
+        rail itself, as in a kit without well pins."""
+        ports = tuple(ports)
+        if len(set(ports)) != len(ports):
+            raise KitError(f"{self.name}: ports {ports} name a pin twice")
+        present = [entry for entry in self.pg_pins if entry[0] in ports]
+        kinds = {pin: pg_type for pin, _, pg_type in present}
+        bias = {}
+        for rail_type, device, well in (("primary_power", "p", "nwell"), ("primary_ground", "n", "pwell")):
+            rail = self.rail(rail_type)
+            if rail not in ports:
+                raise KitError(f"{self.name}: ports {ports} lack the {rail_type} pin {rail}")
+            nets = sorted(bodies.get(device, ()))
+            if len(nets) > 1:
+                raise KitError(f"{self.name}: {device} device bodies on {len(nets)} nets {nets}, not one")
+            if not nets or nets[0] == rail:
+                continue
+            if kinds.get(nets[0]) != well:
+                raise KitError(f"{self.name}: {device} device bodies on {nets[0]}, which is neither {rail} "
+                               f"nor a {well} pin among the ports {ports}")
+            bias[rail] = nets[0]
+        return tuple((pin, voltage_name, pg_type, bias.get(pin)) for pin, voltage_name, pg_type in present)
+
     def model_lines(self, corner: Corner) -> list[str]:
         """Deck lines that load the device models for the corner's process."""
         if corner.process not in self.model_sections:

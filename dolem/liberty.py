@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
-from liberty.types import Attribute, EscapedString, Group, WithUnit, array_to_strings
+from liberty.types import Attribute, EscapedString, Group, WithUnit
 
 from dolem.kits import acceptance
 from dolem.table import TableError, check
@@ -18,6 +18,16 @@ THRESHOLDS = tuple(f"{kind}_pct_{edge}" for kind in (
     for edge in ("rise", "fall"))  # in this order in every header
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
+PG_TYPES = ("primary_power", "primary_ground", "nwell", "pwell")
+BIAS_OF = {"primary_power": "nwell", "primary_ground": "pwell"}  # the well type a rail's related_bias_pin names
+
+# Written resolution: times to 1 fs and capacitances to 1 aF, the rounding of the simulated index
+# (dolem.points), and voltages to 1 mV, each in the header's own unit; the rest in fixed decimals
+RESOLUTION_EXPONENT = {"time": ("s", -15), "capacitance": ("f", -18), "voltage": ("v", -3)}
+DECIMALS = {"area": 4, "percent": 2, "temperature": 2, "factor": 4}  # um^2, %, C, process and derate
+PRECISION_NOTE = ("numbers written to 1 fs (times), 1 aF (capacitances), 1 mV (voltages), 0.01 C, "
+                  "0.01 % (thresholds), 0.0001 (process, derate, load unit) and 0.0001 um2 (area)")
+PREFIX_EXPONENT = {"": 0, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 
 
 class LibertyError(Exception):
@@ -61,6 +71,7 @@ class PgPin:
     name: str
     voltage_name: str
     pg_type: str  # primary_power, primary_ground, nwell, pwell
+    related_bias_pin: str | None = None  # a primary rail's well pin
 
 
 @dataclass
@@ -90,7 +101,7 @@ class HeaderView:
     current_unit: str | None = None  # "1mA"
 
 
-def _q(s: str) -> EscapedString:
+def _quoted(s: str) -> EscapedString:
     if '"' in s or "\n" in s:
         raise LibertyError(f"string {s!r} holds a quote or newline")
     return EscapedString(s)
@@ -104,6 +115,62 @@ def _num(x, what: str) -> float:
     if not np.isfinite(v):
         raise LibertyError(f"{what}: {v} is not finite")
     return v
+
+
+@dataclass(frozen=True)
+class Precision:
+    """Decimals of each kind of number, in the header's units."""
+
+    time: int
+    capacitance: int
+    voltage: int
+    area: int = DECIMALS["area"]
+    percent: int = DECIMALS["percent"]
+    temperature: int = DECIMALS["temperature"]
+    factor: int = DECIMALS["factor"]
+
+
+def _decimals(value: float, unit: str, kind: str, what: str) -> int:
+    """Decimals that resolve the kind's step in `value unit` (6 for times in 1ns)."""
+    base, resolution = RESOLUTION_EXPONENT[kind]
+    m = re.fullmatch(rf"([munpf]?){base}", unit.strip().lower())
+    power = np.log10(value) if value > 0 else np.nan
+    if not m or not np.isfinite(power) or abs(power - round(power)) > 1e-9:
+        raise LibertyError(f"{what}: can't write to a fixed step in {value:g} {unit!r}")
+    decimals = PREFIX_EXPONENT[m.group(1)] + round(power) - resolution
+    if decimals < 0:
+        raise LibertyError(f"{what}: {value:g} {unit} is smaller than the written step")
+    return decimals
+
+
+def _unit(words: str, what: str) -> tuple[float, str]:
+    m = re.fullmatch(r"\s*([0-9.]+(?:[eE][-+]?\d+)?)\s*([A-Za-z]+)\s*", words)
+    if not m:
+        raise LibertyError(f"{what}: can't read {words!r}")
+    return float(m.group(1)), m.group(2)
+
+
+def precision(h: HeaderView) -> Precision:
+    value, unit = h.capacitive_load_unit
+    return Precision(time=_decimals(*_unit(h.time_unit, "time_unit"), "time", "time_unit"),
+                     capacitance=_decimals(_num(value, "capacitive_load_unit"), unit, "capacitance",
+                                           "capacitive_load_unit"),
+                     voltage=_decimals(*_unit(h.voltage_unit, "voltage_unit"), "voltage", "voltage_unit"))
+
+
+def fixed(value, decimals: int, what: str) -> str:
+    """The number at `decimals` decimals, rounded, with no negative zero."""
+    written = f"{_num(value, what):.{decimals}f}"
+    return f"{0.0:.{decimals}f}" if float(written) == 0.0 else written
+
+
+def exact(value, decimals: int, what: str) -> str:
+    """The number at `decimals` decimals, which must hold it: a kit or corner figure is written as
+    read, never rounded."""
+    written = fixed(value, decimals, what)
+    if abs(float(written) - float(value)) > 1e-6 * 10.0 ** -decimals:
+        raise LibertyError(f"{what}: {float(value)!r} needs more than {decimals} decimals")
+    return written
 
 
 def temperature_range() -> tuple[float, float]:
@@ -131,27 +198,35 @@ def comment_lines(header: HeaderView) -> list[str]:
     note = extrapolation_note(header.corner_name, header.temperature)
     if note:
         lines.append(note)
+    lines.append(PRECISION_NOTE)
     return lines
 
 
-def _table_strings(t: Table, what: str):
+def _table_strings(t: Table, digits: Precision, what: str):
+    """One string per index and per row of values. The index must hold at 1 fs and 1 aF, so that
+    it stays the simulated points; the values are rounded there."""
     try:
         i1, i2, v = check(t.index_1, t.index_2, t.values)
     except TableError as e:
         raise LibertyError(f"{what}: {e}") from None
-    return array_to_strings(i1), array_to_strings(i2), array_to_strings(v)
+
+    def row(values, write, decimals, name):
+        return ", ".join(write(x, decimals, f"{what} {name}") for x in values)
+
+    return ([row(i1, exact, digits.time, "index_1")], [row(i2, exact, digits.capacitance, "index_2")],
+            [row(r, fixed, digits.time, "values") for r in v])
 
 
-def template_name(t: Table) -> str:
+def template_name(t: Table, digits: Precision) -> str:
     """lu_table_template name from the index sizes and a hash of the written index."""
-    s1, s2, _ = _table_strings(t, "template")
+    s1, s2, _ = _table_strings(t, digits, "template")
     h = hashlib.sha1(("|".join(s1) + "/" + "|".join(s2)).encode()).hexdigest()[:8]
     return f"dolem_{len(t.index_1)}x{len(t.index_2)}_{h}"
 
 
-def _template_group(t: Table) -> Group:
-    s1, s2, _ = _table_strings(t, "template")
-    return Group("lu_table_template", [template_name(t)], attributes=[
+def _template_group(t: Table, digits: Precision) -> Group:
+    s1, s2, _ = _table_strings(t, digits, "template")
+    return Group("lu_table_template", [template_name(t, digits)], attributes=[
         Attribute("variable_1", "input_net_transition"),
         Attribute("variable_2", "total_output_net_capacitance"),
         Attribute("index_1", [EscapedString(s) for s in s1]),
@@ -159,33 +234,33 @@ def _template_group(t: Table) -> Group:
     ])
 
 
-def _table_group(kind: str, t: Table, what: str) -> Group:
-    s1, s2, sv = _table_strings(t, what)
-    return Group(kind, [template_name(t)], attributes=[
+def _table_group(kind: str, t: Table, digits: Precision, what: str) -> Group:
+    s1, s2, sv = _table_strings(t, digits, what)
+    return Group(kind, [template_name(t, digits)], attributes=[
         Attribute("index_1", [EscapedString(s) for s in s1]),
         Attribute("index_2", [EscapedString(s) for s in s2]),
         Attribute("values", [EscapedString(s) for s in sv]),
     ])
 
 
-def _timing_group(cell: str, pin: str, arc: Arc) -> Group:
+def _timing_group(cell: str, pin: str, arc: Arc, digits: Precision) -> Group:
     what = f"{cell} {pin} from {arc.related_pin}"
     if arc.timing_sense not in SENSES:
         raise LibertyError(f"{what}: timing_sense {arc.timing_sense!r} is not one of {SENSES}")
     if arc.timing_type != "combinational":
         raise LibertyError(f"{what}: timing_type {arc.timing_type!r}; only combinational is written")
-    tables = [_table_group(k, getattr(arc, k), f"{what} {k}") for k in TABLES
+    tables = [_table_group(k, getattr(arc, k), digits, f"{what} {k}") for k in TABLES
               if getattr(arc, k) is not None]
     if not tables:
         raise LibertyError(f"{what}: arc has no table")
     return Group("timing", [], attributes=[
-        Attribute("related_pin", _q(arc.related_pin)),
+        Attribute("related_pin", _quoted(arc.related_pin)),
         Attribute("timing_sense", arc.timing_sense),
         Attribute("timing_type", arc.timing_type),
     ], groups=tables)
 
 
-def _pin_group(cell: str, p: Pin) -> Group:
+def _pin_group(cell: str, p: Pin, digits: Precision) -> Group:
     what = f"{cell} pin {p.name}"
     attrs = [Attribute("direction", p.direction)]
     if p.direction == "input":
@@ -195,48 +270,59 @@ def _pin_group(cell: str, p: Pin) -> Group:
             raise LibertyError(f"{what}: input pin with a function or timing arcs")
         for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
             if getattr(p, k) is not None:
-                attrs.append(Attribute(k, _num(getattr(p, k), f"{what} {k}")))
+                attrs.append(Attribute(k, fixed(getattr(p, k), digits.capacitance, f"{what} {k}")))
     elif p.direction == "output":
         if not p.function:
             raise LibertyError(f"{what}: output pin without function")
-        attrs.append(Attribute("function", _q(p.function)))
+        attrs.append(Attribute("function", _quoted(p.function)))
         if p.max_capacitance is not None:
-            attrs.append(Attribute("max_capacitance", _num(p.max_capacitance, f"{what} max_capacitance")))
+            attrs.append(Attribute("max_capacitance", fixed(p.max_capacitance, digits.capacitance,
+                                                            f"{what} max_capacitance")))
     else:
         raise LibertyError(f"{what}: direction {p.direction!r}; only input and output are written")
     for k in ("related_power_pin", "related_ground_pin"):
         if getattr(p, k) is None:
             raise LibertyError(f"{what}: no {k}")
-        attrs.append(Attribute(k, _q(getattr(p, k))))
+        attrs.append(Attribute(k, _quoted(getattr(p, k))))
     related = [a.related_pin for a in p.arcs]
     if len(set(related)) != len(related):
         raise LibertyError(f"{what}: two arcs from the same related_pin")
-    return Group("pin", [_q(p.name)], attributes=attrs,
-                 groups=[_timing_group(cell, p.name, a) for a in p.arcs])
+    return Group("pin", [_quoted(p.name)], attributes=attrs,
+                 groups=[_timing_group(cell, p.name, a, digits) for a in p.arcs])
 
 
-def cell_group(c: CellView, voltage_map: dict[str, float] | None = None) -> Group:
-    groups = []
+def _pg_pin_group(cell: str, g: PgPin, kinds: dict, voltage_map: dict) -> Group:
+    what = f"{cell} pg_pin {g.name}"
+    if g.pg_type not in PG_TYPES:
+        raise LibertyError(f"{what}: pg_type {g.pg_type!r} is not one of {PG_TYPES}")
+    if g.voltage_name not in voltage_map:
+        raise LibertyError(f"{what}: voltage_name {g.voltage_name} is not in the header's voltage_map")
+    attrs = [Attribute("voltage_name", _quoted(g.voltage_name)), Attribute("pg_type", g.pg_type)]
+    if g.related_bias_pin is not None:
+        want = BIAS_OF.get(g.pg_type)
+        if want is None or kinds.get(g.related_bias_pin) != want:
+            raise LibertyError(f"{what}: related_bias_pin {g.related_bias_pin} of a {g.pg_type} pin is not "
+                               f"{'a ' + want if want else 'allowed'} pg_pin of the cell")
+        attrs.append(Attribute("related_bias_pin", _quoted(g.related_bias_pin)))
+    return Group("pg_pin", [_quoted(g.name)], attributes=attrs)
+
+
+def cell_group(c: CellView, header: HeaderView) -> Group:
+    digits = precision(header)
     names = [g.name for g in c.pg_pins] + [p.name for p in c.pins]
     if len(set(names)) != len(names):
         raise LibertyError(f"{c.name}: a pin name appears twice: {names}")
     if not c.pins:
         raise LibertyError(f"{c.name}: cell without pins")
-    for g in c.pg_pins:
-        if voltage_map is not None and g.voltage_name not in voltage_map:
-            raise LibertyError(f"{c.name} pg_pin {g.name}: voltage_name {g.voltage_name} "
-                               f"is not in the header's voltage_map")
-        groups.append(Group("pg_pin", [_q(g.name)], attributes=[
-            Attribute("voltage_name", _q(g.voltage_name)),
-            Attribute("pg_type", g.pg_type)]))
-    pg = {g.name for g in c.pg_pins}
+    kinds = {g.name: g.pg_type for g in c.pg_pins}
+    groups = [_pg_pin_group(c.name, g, kinds, header.voltage_map) for g in c.pg_pins]
     for p in c.pins:
         for k in ("related_power_pin", "related_ground_pin"):
-            if getattr(p, k) is not None and getattr(p, k) not in pg:
+            if getattr(p, k) is not None and getattr(p, k) not in kinds:
                 raise LibertyError(f"{c.name} pin {p.name}: {k} {getattr(p, k)} is not a pg_pin")
-        groups.append(_pin_group(c.name, p))
-    return Group("cell", [_q(c.name)], attributes=[Attribute("area", _num(c.area, f"{c.name} area"))],
-                 groups=groups)
+        groups.append(_pin_group(c.name, p, digits))
+    area = Attribute("area", fixed(c.area, digits.area, f"{c.name} area"))
+    return Group("cell", [_quoted(c.name)], attributes=[area], groups=groups)
 
 
 def _header_group(h: HeaderView, templates: list[Group]) -> Group:
@@ -246,40 +332,45 @@ def _header_group(h: HeaderView, templates: list[Group]) -> Group:
         raise LibertyError(f"{h.library_name}: thresholds missing {missing}, unknown {extra}")
     if not h.voltage_map:
         raise LibertyError(f"{h.library_name}: empty voltage_map")
+    digits = precision(h)
     attrs = []
     lines = comment_lines(h)
     if lines:
-        attrs.append(Attribute("comment", _q("; ".join(lines))))
+        attrs.append(Attribute("comment", _quoted("; ".join(lines))))
     attrs += [
         Attribute("delay_model", "table_lookup"),
-        Attribute("time_unit", _q(h.time_unit)),
-        Attribute("voltage_unit", _q(h.voltage_unit)),
+        Attribute("time_unit", _quoted(h.time_unit)),
+        Attribute("voltage_unit", _quoted(h.voltage_unit)),
     ]
     if h.current_unit is not None:
-        attrs.append(Attribute("current_unit", _q(h.current_unit)))
+        attrs.append(Attribute("current_unit", _quoted(h.current_unit)))
     value, unit = h.capacitive_load_unit
-    attrs.append(Attribute("capacitive_load_unit", [_num(value, "capacitive_load_unit"), unit]))
-    attrs += [Attribute(k, _num(h.thresholds[k], k)) for k in THRESHOLDS]
+    attrs.append(Attribute("capacitive_load_unit", [exact(value, digits.factor, "capacitive_load_unit"), unit]))
+    attrs += [Attribute(k, exact(h.thresholds[k], digits.percent, k)) for k in THRESHOLDS]
     attrs.append(Attribute("slew_derate_from_library",
-                           _num(h.slew_derate_from_library, "slew_derate_from_library")))
+                           exact(h.slew_derate_from_library, digits.factor, "slew_derate_from_library")))
     if _num(h.default_max_transition, "default_max_transition") <= 0:
         raise LibertyError(f"{h.library_name}: default_max_transition must be positive")
-    attrs.append(Attribute("default_max_transition", float(h.default_max_transition)))
+    attrs.append(Attribute("default_max_transition",
+                           exact(h.default_max_transition, digits.time, "default_max_transition")))
+    process = exact(h.process, digits.factor, "process")
+    voltage = exact(h.voltage, digits.voltage, "voltage")
+    temperature = exact(h.temperature, digits.temperature, "temperature")
     attrs += [
-        Attribute("nom_process", _num(h.process, "process")),
-        Attribute("nom_voltage", _num(h.voltage, "voltage")),
-        Attribute("nom_temperature", _num(h.temperature, "temperature")),
-        Attribute("default_operating_conditions", _q(h.corner_name)),
+        Attribute("nom_process", process),
+        Attribute("nom_voltage", voltage),
+        Attribute("nom_temperature", temperature),
+        Attribute("default_operating_conditions", _quoted(h.corner_name)),
     ]
     for k, v in h.voltage_map.items():
         if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", k):
             raise LibertyError(f"{h.library_name}: voltage_map name {k!r} is not a plain name")
-        attrs.append(Attribute("voltage_map", [k, _num(v, f"voltage_map {k}")]))
-    oc = Group("operating_conditions", [_q(h.corner_name)], attributes=[
-        Attribute("process", _num(h.process, "process")),
-        Attribute("voltage", _num(h.voltage, "voltage")),
-        Attribute("temperature", _num(h.temperature, "temperature"))])
-    return Group("library", [_q(h.library_name)], attributes=attrs, groups=[oc] + templates)
+        attrs.append(Attribute("voltage_map", [k, exact(v, digits.voltage, f"voltage_map {k}")]))
+    oc = Group("operating_conditions", [_quoted(h.corner_name)], attributes=[
+        Attribute("process", process),
+        Attribute("voltage", voltage),
+        Attribute("temperature", temperature)])
+    return Group("library", [_quoted(h.library_name)], attributes=attrs, groups=[oc] + templates)
 
 
 def _tables_of(cells: list[CellView]):
@@ -295,11 +386,12 @@ def library_group(header: HeaderView, cells: list[CellView]) -> Group:
     names = [c.name for c in cells]
     if len(set(names)) != len(names):
         raise LibertyError(f"{header.library_name}: a cell appears twice: {names}")
+    digits = precision(header)
     templates = {}
-    cell_groups = [cell_group(c, header.voltage_map) for c in cells]  # checks tables first
+    cell_groups = [cell_group(c, header) for c in cells]  # checks tables first
     for t in _tables_of(cells):
-        templates.setdefault(template_name(t), t)
-    lib = _header_group(header, [_template_group(templates[k]) for k in sorted(templates)])
+        templates.setdefault(template_name(t, digits), t)
+    lib = _header_group(header, [_template_group(templates[k], digits) for k in sorted(templates)])
     lib.groups += cell_groups
     return lib
 
@@ -344,14 +436,15 @@ def merge(paths, header: HeaderView, out_path) -> Path:
 
     Each file's header (everything but templates, cells and the comment, which names the
     file's own limit notes) must be the one `header` writes, so a cell from another corner
-    or unit can't slip in."""
+    or unit can't slip in. The cells are read back and written again, so that the merged
+    file holds every number at the same precision as the per-cell files."""
     def bare(group):
         return str(Group(group.group_name, group.args, [a for a in group.attributes if a.name != "comment"],
-                         group.groups))
+                         [g for g in group.groups if g.group_name not in ("cell", "lu_table_template")]))
 
-    want = bare(_header_group(header, []))
-    cells: dict[str, tuple[Group, Path]] = {}
-    templates: dict[str, Group] = {}
+    # compare parsed with parsed, because the parser reads "1.800" back as 1.8
+    want = bare(parse_liberty(str(_header_group(header, []))))
+    cells: dict[str, tuple[CellView, Path]] = {}
     paths = [Path(p) for p in paths]
     if not paths:
         raise LibertyError(f"{out_path}: nothing to merge")
@@ -360,25 +453,14 @@ def merge(paths, header: HeaderView, out_path) -> Path:
         own = lib.get_groups("cell")
         if not own:
             raise LibertyError(f"{path}: no cell")
-        rest = [g for g in lib.groups if g.group_name not in ("cell", "lu_table_template")]
-        if bare(Group(lib.group_name, lib.args, lib.attributes, rest)) != want:
+        if bare(lib) != want:
             raise LibertyError(f"{path}: header differs from {header.library_name} at {header.corner_name}")
-        for t in lib.get_groups("lu_table_template"):
-            name = text(t.args[0])
-            if name in templates and str(templates[name]) != str(t):
-                raise LibertyError(f"{path}: lu_table_template {name} differs from an earlier file's")
-            templates[name] = t
         for c in own:
             name = text(c.args[0])
             if name in cells:
                 raise LibertyError(f"{path}: cell {name} already in {cells[name][1]}")
-            cells[name] = (c, path)
-    lib = _header_group(header, [templates[k] for k in sorted(templates)])
-    lib.groups += [cells[k][0] for k in sorted(cells)]
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(str(lib) + "\n")
-    return out_path
+            cells[name] = (_cell_view(c, path), path)
+    return write_library(out_path, header, [cells[k][0] for k in sorted(cells)])
 
 
 def _cell(lib: Group, path, cell: str) -> Group:
@@ -412,15 +494,15 @@ def _read_table(g: Group, path, what: str) -> Table:
 
 
 def _read_arc(t: Group, path, what: str) -> Arc:
-    rp = text(_one(t, "related_pin", path, what))
-    what = f"{what} from {rp}"
+    related_pin = text(_one(t, "related_pin", path, what))
+    what = f"{what} from {related_pin}"
     tables = {}
     for k in TABLES:
         gs = t.get_groups(k)
         if len(gs) > 1:
             raise LibertyError(f"{path}: {what}: {len(gs)} {k} tables")
         tables[k] = _read_table(gs[0], path, f"{what} {k}") if gs else None
-    return Arc(rp, text(_one(t, "timing_sense", path, what)), **tables,
+    return Arc(related_pin, text(_one(t, "timing_sense", path, what)), **tables,
                timing_type=text(_one(t, "timing_type", path, what)))
 
 
@@ -436,9 +518,14 @@ def _opt_text(g, key, path, what):
 
 def read_cell(path, cell: str) -> CellView:
     """The cell as written: area, pg_pins, pins with their arcs and tables."""
-    c = _cell(read_library(path), path, cell)
+    return _cell_view(_cell(read_library(path), path, cell), path)
+
+
+def _cell_view(c: Group, path) -> CellView:
+    cell = text(c.args[0])
     pg = tuple(PgPin(text(g.args[0]), text(_one(g, "voltage_name", path, cell)),
-                     text(_one(g, "pg_type", path, cell))) for g in c.get_groups("pg_pin"))
+                     text(_one(g, "pg_type", path, cell)), _opt_text(g, "related_bias_pin", path, cell))
+               for g in c.get_groups("pg_pin"))
     pins = []
     for g in c.get_groups("pin"):
         name = text(g.args[0])

@@ -147,3 +147,62 @@ def test_acceptance_missing_or_garbled_fails(tmp_path):
     (tmp_path / "garbled.toml").write_text("[arcs]\nheldout_error_pct = \n")
     with pytest.raises(KitError, match="garbled.toml: Invalid value"):
         kits.acceptance(tmp_path / "garbled.toml")
+
+
+# pg pins of a cell from its netlist
+
+SKY_BODIES = {"p": {"VPB"}, "n": {"VNB"}}
+
+
+def test_cell_pg_pins_with_and_without_wells():
+    sky, sg = kits.library("sky130_fd_sc_hd"), kits.library("sg13g2_stdcell")
+    assert sky.cell_pg_pins(("A", "VGND", "VNB", "VPB", "VPWR", "Y"), SKY_BODIES) == (
+        ("VPWR", "VPWR", "primary_power", "VPB"), ("VGND", "VGND", "primary_ground", "VNB"),
+        ("VPB", "VPB", "nwell", None), ("VNB", "VNB", "pwell", None))
+    assert sg.cell_pg_pins(("Y", "A", "VDD", "VSS"), {"p": {"VDD"}, "n": {"VSS"}}) == (
+        ("VDD", "VDD", "primary_power", None), ("VSS", "VSS", "primary_ground", None))
+    # bodies on the rails of a kit that has well pins: the wells are pg pins with no bias relation
+    assert sky.cell_pg_pins(("A", "VGND", "VNB", "VPB", "VPWR", "Y"), {"p": {"VPWR"}, "n": {"VGND"}})[:2] == (
+        ("VPWR", "VPWR", "primary_power", None), ("VGND", "VGND", "primary_ground", None))
+
+
+@pytest.mark.parametrize("ports, bodies, says", [
+    (("A", "VGND", "VNB", "VPB", "Y"), SKY_BODIES, "lack the primary_power pin VPWR"),
+    (("A", "VNB", "VPB", "VPWR", "Y"), SKY_BODIES, "lack the primary_ground pin VGND"),
+    (("A", "VGND", "VNB", "VPB", "VPWR", "VPWR", "Y"), SKY_BODIES, "name a pin twice"),
+    (("A", "VGND", "VNB", "VPWR", "Y"), SKY_BODIES, "p device bodies on VPB, which is neither VPWR nor a nwell pin"),
+    (("A", "VGND", "VNB", "VPB", "VPWR", "Y"), {"p": {"VNB"}, "n": {"VNB"}}, "p device bodies on VNB"),
+    (("A", "VGND", "VNB", "VPB", "VPWR", "Y"), {"p": {"VPB"}, "n": {"VNB", "VGND"}}, "n device bodies on 2 nets"),
+    (("A", "VGND", "VNB", "VPB", "VPWR", "Y"), {"p": {"Y"}, "n": {"VNB"}}, "p device bodies on Y"),
+])
+def test_cell_pg_pins_garbled_fail(ports, bodies, says):
+    with pytest.raises(KitError, match=says):
+        kits.library("sky130_fd_sc_hd").cell_pg_pins(ports, bodies)
+
+
+@pytest.mark.parametrize("library, cell", [("sky130_fd_sc_hd", "inv_1"), ("sky130_fd_sc_hd", "a21oi_2"),
+                                           ("sky130_fd_sc_hd", "mux2i_1"), ("sg13g2_stdcell", "inv_1"),
+                                           ("sg13g2_stdcell", "mux2_1")])
+def test_cell_pg_pins_as_the_kit_writes_them(library, cell):
+    """The pg pins read from the kit's netlist carry the pg_type and related_bias_pin of the kit's
+    own Liberty cell (sg13g2's cells have no pg_pin group, so there it is the rails alone)."""
+    from liberty.parser import parse_liberty
+
+    from dolem.header import _cell_text
+    from dolem.liberty import text
+    from dolem.netlist import read_subckt
+
+    lib = kits.library(library)
+    name = lib.cell(cell)
+    sub = read_subckt(lib.spice(), name)
+    bodies = {kind: {d.b for d in sub.devices if d.kind == kind} for kind in ("n", "p")}
+    ours = {pin: (pg_type, bias) for pin, _, pg_type, bias in lib.cell_pg_pins(sub.ports, bodies)}
+    path = lib.shipped_liberty(next(iter(kits.corners(lib))))
+    group = parse_liberty(f"library (kit) {{\n{_cell_text(path.read_text(), path, name)}\n}}\n").get_groups("cell")[0]
+    kit = {text(g.args[0]): (text(g["pg_type"]), text(g["related_bias_pin"]) if g.get_attributes("related_bias_pin")
+                             else None) for g in group.get_groups("pg_pin")}
+    print(f"{name}: ours {ours}, the kit's {kit or 'none'}")
+    if library == "sg13g2_stdcell":
+        assert kit == {} and ours == {"VDD": ("primary_power", None), "VSS": ("primary_ground", None)}
+    else:
+        assert ours == kit

@@ -1,13 +1,14 @@
 """Liberty writing, reading and merging."""
 import dataclasses
+import re
 import shutil
 import subprocess
 
 import pytest
 from liberty.parser import parse_liberty
 
-from dolem.liberty import (THRESHOLDS, Arc, CellView, HeaderView, LibertyError, PgPin, Pin, Table,
-                           library_group, merge, read_cell, read_tables, template_name,
+from dolem.liberty import (PRECISION_NOTE, THRESHOLDS, Arc, CellView, HeaderView, LibertyError, PgPin, Pin,
+                           Table, library_group, merge, precision, read_cell, read_tables, template_name,
                            write_library)
 from dolem.table import interpolate
 
@@ -35,13 +36,15 @@ def header(temperature=25.0, corner="tt_025C_1v80"):
         comment=("generator: dolem tests", "run: test_liberty"), current_unit="1mA")
 
 
-PG = (PgPin("VGND", "VGND", "primary_ground"), PgPin("VNB", "VNB", "pwell"),
-      PgPin("VPB", "VPB", "nwell"), PgPin("VPWR", "VPWR", "primary_power"))
+PG = (PgPin("VGND", "VGND", "primary_ground", "VNB"), PgPin("VNB", "VNB", "pwell"),
+      PgPin("VPB", "VPB", "nwell"), PgPin("VPWR", "VPWR", "primary_power", "VPB"))
+DIGITS = precision(header())
 
 
 def inp(name, c):
-    return Pin(name, "input", capacitance=c, rise_capacitance=c + 0.0001, fall_capacitance=c - 0.0001,
-               related_power_pin="VPWR", related_ground_pin="VGND")
+    """Made-up capacitances at the written 1 aF."""
+    return Pin(name, "input", capacitance=c, rise_capacitance=round(c + 0.0001, 6),
+               fall_capacitance=round(c - 0.0001, 6), related_power_pin="VPWR", related_ground_pin="VGND")
 
 
 def arc(rp, k, sense="negative_unate", **kw):
@@ -74,7 +77,7 @@ def test_round_trip_every_number(tmp_path):
     assert lib["default_operating_conditions"].value == "tt_025C_1v80"
     assert lib["default_max_transition"] == 1.5
     names = [g.args[0] for g in lib.get_groups("lu_table_template")]
-    assert sorted(names) == sorted({template_name(table(0)), template_name(table(0, index_1=S5))})
+    assert sorted(names) == sorted({template_name(table(0), DIGITS), template_name(table(0, index_1=S5), DIGITS)})
     assert len(names) == 2
 
 
@@ -120,7 +123,7 @@ def test_merge_two_files(tmp_path):
     assert [g.args[0].value for g in lib.get_groups("cell")] == [A21OI.name, INV.name]
     assert len(lib.get_groups("lu_table_template")) == 2
     assert read_cell(out, INV.name) == INV and read_cell(out, A21OI.name) == A21OI
-    assert lib["comment"].value == "generator: dolem tests; run: test_liberty"
+    assert lib["comment"].value == f"generator: dolem tests; run: test_liberty; {PRECISION_NOTE}"
 
 
 def test_merge_duplicate_cell_fails(tmp_path):
@@ -162,7 +165,7 @@ def test_merge_keeps_the_corner_comment(tmp_path):
     a = write_library(tmp_path / "a21oi_1.lib", noted, [A21OI])
     b = write_library(tmp_path / "inv_1.lib", header(), [INV])
     out = merge([a, b], header(), tmp_path / "merged.lib")
-    assert parse_liberty(out.read_text())["comment"].value == "generator: dolem tests; run: test_liberty"
+    assert parse_liberty(out.read_text())["comment"].value == f"generator: dolem tests; run: test_liberty; {PRECISION_NOTE}"
 
 
 def test_merge_other_corner_fails(tmp_path):
@@ -213,9 +216,9 @@ def test_bad_cell_fails(change, says):
 
 
 def test_template_names_stable_and_distinct():
-    assert template_name(table(0)) == template_name(table(0.5))  # same index, other values
-    assert template_name(table(0)).startswith("dolem_4x4_")
-    assert template_name(table(0)) != template_name(table(0, index_2=[0.0005, 0.004, 0.03, 0.31]))
+    assert template_name(table(0), DIGITS) == template_name(table(0.5), DIGITS)  # same index, other values
+    assert template_name(table(0), DIGITS).startswith("dolem_4x4_")
+    assert template_name(table(0), DIGITS) != template_name(table(0, index_2=[0.0005, 0.004, 0.03, 0.31]), DIGITS)
 
 
 def _tool(name):
@@ -291,3 +294,242 @@ def test_opensta_interpolates_as_table_py(tmp_path, edge, slew, load):
     assert cap == pytest.approx(load)
     assert delay == pytest.approx(interpolate(d.index_1, d.index_2, d.values, slew, load), abs=1e-6)
     assert out_slew == pytest.approx(interpolate(t.index_1, t.index_2, t.values, slew, load), abs=1e-6)
+
+
+# numbers at a fixed precision
+
+def kinds_of_numbers(text):
+    """{attribute: set of decimal counts} of every number the file holds."""
+    found = {}
+    for name, value in re.findall(r"^\s*(\w+) : (-?[0-9.]+);$", text, re.M):
+        found.setdefault(name, set()).add(len(value.partition(".")[2]))
+    for name, values in re.findall(r"^\s*(voltage_map|capacitive_load_unit) \((?:\w+, )?(-?[0-9.]+)", text, re.M):
+        found.setdefault(name, set()).add(len(values.partition(".")[2]))
+    for name, body in re.findall(r"^\s*(index_1|index_2|values) \( \\\n(.*?)\);", text, re.M | re.S):
+        for value in re.findall(r"-?[0-9.]+", body):
+            found.setdefault(name, set()).add(len(value.partition(".")[2]))
+    return found
+
+
+def test_precision_of_each_kind(tmp_path):
+    print("every number of a written library at its kind's decimals (ns, pF, V, C, %, um2)")
+    text = write_library(tmp_path / "two.lib", header(), [INV, A21OI]).read_text()
+    want = {"area": 4, "capacitance": 6, "rise_capacitance": 6, "fall_capacitance": 6, "max_capacitance": 6,
+            "index_1": 6, "index_2": 6, "values": 6, "default_max_transition": 6,
+            "nom_voltage": 3, "voltage": 3, "voltage_map": 3, "nom_temperature": 2, "temperature": 2,
+            "nom_process": 4, "process": 4, "slew_derate_from_library": 4, "capacitive_load_unit": 4,
+            **{k: 2 for k in THRESHOLDS}}
+    assert kinds_of_numbers(text) == {k: {v} for k, v in want.items()}
+    assert PRECISION_NOTE in text
+
+
+@pytest.mark.parametrize("time_unit, load_unit, voltage_unit, digits", [
+    ("1ns", "pf", "1V", (6, 6, 3)),
+    ("1ps", "ff", "1mV", (3, 3, 0)),
+    ("10ns", "pf", "1V", (7, 6, 3)),
+    ("1ns", "nf", "1V", (6, 9, 3)),
+])
+def test_precision_follows_the_units(time_unit, load_unit, voltage_unit, digits):
+    h = dataclasses.replace(header(), time_unit=time_unit, capacitive_load_unit=(1.0, load_unit),
+                            voltage_unit=voltage_unit)
+    got = precision(h)
+    assert (got.time, got.capacitance, got.voltage) == digits
+
+
+@pytest.mark.parametrize("change, says", [
+    (dict(time_unit="2ns"), "time_unit: can't write to a fixed step in 2 'ns'"),
+    (dict(time_unit="1ks"), "time_unit: can't write to a fixed step"),
+    (dict(time_unit="ns"), "time_unit: can't read 'ns'"),
+    (dict(time_unit="0.1fs"), "time_unit: 0.1 fs is smaller than the written step"),
+    (dict(capacitive_load_unit=(1.0, "pF ")), None),
+    (dict(capacitive_load_unit=(0.0, "pf")), "capacitive_load_unit: can't write"),
+    (dict(capacitive_load_unit=(1.0, "pfarad")), "capacitive_load_unit: can't write"),
+    (dict(voltage_unit="1kV"), "voltage_unit: can't write"),
+])
+def test_garbled_unit_fails(change, says):
+    h = dataclasses.replace(header(), **change)
+    if says is None:
+        assert precision(h).capacitance == 6
+        return
+    with pytest.raises(LibertyError, match=says):
+        precision(h)
+
+
+def test_value_that_needs_rounding_round_trip(tmp_path):
+    """Figures with float noise or below the step are written rounded and read back so."""
+    print("area, capacitance, max_capacitance and table values rounded to their step")
+    cap = 0.0020297178004535154  # pF, inv_1 A at tt
+    odd = table(0.0)
+    odd.values[0][0] = 0.0123456789  # ns, below 1 fs
+    odd.values[0][1] = -4e-7  # ns, rounds to zero
+    cell = CellView("sky130_fd_sc_hd__a21oi_2", 8.758400000000002, PG, (
+        Pin("A", "input", capacitance=cap, related_power_pin="VPWR", related_ground_pin="VGND"),
+        Pin("Y", "output", function="(!A)", max_capacitance=0.13957751035893074,
+            arcs=(Arc("A", "negative_unate", odd),), related_power_pin="VPWR", related_ground_pin="VGND")))
+    path = write_library(tmp_path / "odd.lib", header(), [cell])
+    text = path.read_text()
+    for line in ("area : 8.7584;", "capacitance : 0.002030;", "max_capacitance : 0.139578;"):
+        assert line in text
+    assert '"0.012346, 0.000000, ' in text and "-0.000000" not in text
+    got = read_cell(path, cell.name)
+    assert got.area == 8.7584 and got.pins[0].capacitance == 0.00203
+    assert got.pins[1].max_capacitance == 0.139578
+    assert got.pins[1].arcs[0].cell_rise.values[0][:2] == [0.012346, 0.0]
+    # written again, the numbers read back are written the same
+    assert write_library(tmp_path / "again.lib", header(), [got]).read_text() == text
+
+
+def test_merged_file_holds_the_same_precision(tmp_path):
+    cell = dataclasses.replace(INV, area=8.758400000000002)
+    a = write_library(tmp_path / "inv_1.lib", header(), [cell])
+    out = merge([a], header(), tmp_path / "merged.lib")
+    assert "area : 8.7584;" in out.read_text()
+    assert kinds_of_numbers(out.read_text()) == kinds_of_numbers(a.read_text())
+
+
+def with_index(index_1):
+    t = table(0.0, index_1=index_1)
+    return dataclasses.replace(INV, pins=(INV.pins[0], dataclasses.replace(
+        INV.pins[1], arcs=(Arc("A", "negative_unate", t),))))
+
+
+# A figure read from the kit or the locked corner, or the simulated index, is written exactly:
+# one step past its decimals fails, the last one inside passes
+@pytest.mark.parametrize("header_change, cell, says", [
+    (dict(thresholds={**header().thresholds, "input_threshold_pct_rise": 33.333}), INV,
+     "input_threshold_pct_rise: 33.333 needs more than 2 decimals"),
+    (dict(thresholds={**header().thresholds, "input_threshold_pct_rise": 33.33}), INV, None),
+    (dict(temperature=25.001), INV, "temperature: 25.001 needs more than 2 decimals"),
+    (dict(temperature=-39.99), INV, None),
+    (dict(voltage=1.8004), INV, "voltage: 1.8004 needs more than 3 decimals"),
+    (dict(voltage=1.801), INV, None),
+    (dict(voltage_map={**header().voltage_map, "VPB": 1.7995}), INV, "voltage_map VPB: 1.7995 needs"),
+    (dict(default_max_transition=1.5000004), INV, "default_max_transition: 1.5000004 needs more than 6"),
+    (dict(default_max_transition=1.500001), INV, None),
+    (dict(slew_derate_from_library=0.62505), INV, "slew_derate_from_library: 0.62505 needs more than 4"),
+    (dict(slew_derate_from_library=0.625), INV, None),
+    ({}, with_index([0.01, 0.05, 0.3, 1.5000004]), "Y from A cell_rise index_1: 1.5000004 needs more than 6"),
+    ({}, with_index([0.01, 0.05, 0.3, 1.500001]), None),
+])
+def test_kit_figure_and_index_written_exactly(tmp_path, header_change, cell, says):
+    h = dataclasses.replace(header(), **header_change)
+    if says is None:
+        write_library(tmp_path / "ok.lib", h, [cell])
+        return
+    with pytest.raises(LibertyError, match=says):
+        write_library(tmp_path / "bad.lib", h, [cell])
+
+
+def test_index_stays_the_simulated_points(tmp_path):
+    """The index of dolem.points (ps and fF rounded to 1 fs and 1 aF), written in ns and pF and
+    read back, is the simulated points again."""
+    from dolem import points
+
+    print("index of 40 x 40 points, 10 ps to 1.5 ns and 0.5 fF to 139.578 fF, written and read back")
+    index = points.index(10.0, 1500.0, 139.578)
+    slews = [v / 1000.0 for v in index.slews_ps]
+    loads = [v / 1000.0 for v in index.loads_fF]
+    values = [[0.01 + s + 3.0 * c for c in loads] for s in slews]
+    cell = dataclasses.replace(INV, pins=(INV.pins[0], dataclasses.replace(
+        INV.pins[1], arcs=(Arc("A", "negative_unate", Table(slews, loads, values)),))))
+    got = read_tables(write_library(tmp_path / "index.lib", header(), [cell]), INV.name, "Y", "A")["cell_rise"]
+    assert [round(v * 1000.0, 9) for v in got.index_1] == list(index.slews_ps)
+    assert [round(v * 1000.0, 9) for v in got.index_2] == list(index.loads_fF)
+
+
+# pg pins and their bias pins
+
+SG_PG = (PgPin("VDD", "VDD", "primary_power"), PgPin("VSS", "VSS", "primary_ground"))
+
+
+def test_cell_without_well_pins(tmp_path):
+    """A cell whose pg pins are its rails alone: no well pin and no related_bias_pin is written."""
+    h = dataclasses.replace(header(), voltage_map={"VDD": 1.2, "VSS": 0.0})
+    inv = CellView("sg13g2_inv_1", 5.443199999999999, SG_PG, (
+        Pin("A", "input", capacitance=0.0028, related_power_pin="VDD", related_ground_pin="VSS"),
+        Pin("Y", "output", function="(!A)", max_capacitance=0.3, arcs=(arc("A", 0.0),),
+            related_power_pin="VDD", related_ground_pin="VSS")))
+    path = write_library(tmp_path / "sg.lib", h, [inv])
+    text = path.read_text()
+    assert "related_bias_pin" not in text and "well" not in text
+    assert read_cell(path, inv.name) == dataclasses.replace(inv, area=5.4432)
+
+
+def test_cell_with_well_pins(tmp_path):
+    path = write_library(tmp_path / "inv.lib", header(), [INV])
+    got = read_cell(path, INV.name).pg_pins
+    assert {g.name: g.related_bias_pin for g in got} == {"VGND": "VNB", "VNB": None, "VPB": None, "VPWR": "VPB"}
+    assert {g.name: g.pg_type for g in got} == {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell",
+                                                "VPWR": "primary_power"}
+
+
+def with_pg(*pg):
+    return lambda c: dataclasses.replace(c, pg_pins=pg)
+
+
+@pytest.mark.parametrize("change, says", [
+    (with_pg(PG[0], PG[1], PG[2], PgPin("VPWR", "VPWR", "primary_power", "VNB")),
+     "VPWR: related_bias_pin VNB of a primary_power pin is not a nwell pg_pin"),
+    (with_pg(PgPin("VGND", "VGND", "primary_ground", "VPB"), PG[1], PG[2], PG[3]),
+     "VGND: related_bias_pin VPB of a primary_ground pin is not a pwell pg_pin"),
+    (with_pg(PG[0], PG[1], PgPin("VPB", "VPB", "nwell", "VPB"), PG[3]),
+     "VPB: related_bias_pin VPB of a nwell pin is not allowed"),
+    (with_pg(PgPin("VGND", "VGND", "primary_ground", "VNB"), PG[2], PG[3]),
+     "VGND: related_bias_pin VNB of a primary_ground pin is not a pwell"),
+    (with_pg(PG[0], PG[1], PgPin("VPB", "VPB", "nwel"), PG[3]), "VPB: pg_type 'nwel' is not one of"),
+])
+def test_bad_pg_pin_fails(change, says):
+    with pytest.raises(LibertyError, match=says):
+        library_group(header(), [change(INV)])
+
+
+def test_flow_views_of_both_kits(tmp_path):
+    """flow.cell_view of the committed run copies' inv_1 cards: sky130's with its well pins and
+    related_bias_pin, sg13g2's with its rails alone; the written, rounded file keeps the card's
+    index and the flow's tables within half a femtosecond."""
+    import json
+    from pathlib import Path
+
+    import numpy as np
+
+    from dolem import flow
+    from dolem.cell import corner_kit
+
+    runs = Path(__file__).parent / "cases" / "runs"
+    want = {
+        "card_inv_1.json": ("sky130_fd_sc_hd", {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"),
+                                                "VPB": ("nwell", None), "VNB": ("pwell", None)}),
+        "card_sg13g2_inv_1.json": ("sg13g2_stdcell", {"VDD": ("primary_power", None),
+                                                      "VSS": ("primary_ground", None)}),
+    }
+    for name, (library, pg) in want.items():
+        print(f"{name}: {library}, pg pins {sorted(pg)}")
+        card = json.loads((runs / name).read_text())
+        kit = corner_kit(library, "plain", card["corner"])
+        tables = flow.corner_tables(card)
+        path = write_library(tmp_path / f"{card['cell']}.lib", flow.header_view(kit),
+                             [flow.cell_view(kit, card, tables)])
+        got = read_cell(path, card["cell_name"])
+        assert {g.name: (g.pg_type, g.related_bias_pin) for g in got.pg_pins} == pg
+        assert got.area == round(card["area_um2"], 4)
+        assert got.pins[1].max_capacitance == round(card["max_capacitance_fF"] / 1000.0, 6)
+        for arc in got.pins[1].arcs:
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                written = getattr(arc, kind)
+                assert [round(v * 1000.0, 9) for v in written.index_1] == card["table_index"]["slews_ps"]
+                assert [round(v * 1000.0, 9) for v in written.index_2] == card["table_index"]["loads_fF"]
+                error = np.abs(np.array(written.values) * 1000.0 - tables[(arc.related_pin, kind)])
+                assert error.max() <= 0.0005 + 1e-9, (name, kind, error.max())
+
+
+def test_table_that_does_not_read_fails(tmp_path):
+    """A table group without its values: read_tables and read_cell name the table."""
+    path = write_library(tmp_path / "inv.lib", header(), [INV])
+    text = path.read_text()
+    start = text.index("values ( \\")
+    path.write_text(text[:start] + text[text.index(");", start) + 2:])
+    with pytest.raises(LibertyError, match=r"inv.lib: sky130_fd_sc_hd__inv_1 pin Y from A cell_rise: "
+                                           r"table does not read"):
+        read_tables(path, INV.name, "Y", "A")
+    with pytest.raises(LibertyError, match="cell_rise: table does not read"):
+        read_cell(path, INV.name)
