@@ -158,8 +158,8 @@ def corner_tables(card: dict) -> dict:
 
 
 def cell_view(kit: CornerKit, card: dict, tables: dict) -> liberty.CellView:
-    """The cell's Liberty view from its card and its tables (ps), in the header's units; its pg pins
-    from the ports and device bodies of the netlist it was characterised on."""
+    """The cell's Liberty view from its card and its tables (ps), in the header's units. Its pg pins
+    come from the ports and device bodies of the netlist it was characterised on."""
     lib = kit.lib
     time_ps, cap_fF = kit.header.time_scale_ps(), kit.header.cap_scale_fF()
     power, ground = lib.rail("primary_power"), lib.rail("primary_ground")

@@ -21,8 +21,8 @@ SENSES = ("positive_unate", "negative_unate", "non_unate")
 PG_TYPES = ("primary_power", "primary_ground", "nwell", "pwell")
 BIAS_OF = {"primary_power": "nwell", "primary_ground": "pwell"}  # the well type a rail's related_bias_pin names
 
-# Written resolution: times to 1 fs and capacitances to 1 aF, the rounding of the simulated index
-# (dolem.points), and voltages to 1 mV, each in the header's own unit; the rest in fixed decimals
+# Times are written to 1 fs and capacitances to 1 aF, as the simulated index is rounded in dolem.points,
+# and voltages to 1 mV, each in the header's own unit. Other kinds have fixed decimals.
 RESOLUTION_EXPONENT = {"time": ("s", -15), "capacitance": ("f", -18), "voltage": ("v", -3)}
 DECIMALS = {"area": 4, "percent": 2, "temperature": 2, "factor": 4}  # um^2, %, C, process and derate
 PRECISION_NOTE = ("numbers written to 1 fs (times), 1 aF (capacitances), 1 mV (voltages), 0.01 C, "

@@ -328,6 +328,7 @@ def test_precision_of_each_kind(tmp_path):
     ("1ps", "ff", "1mV", (3, 3, 0)),
     ("10ns", "pf", "1V", (7, 6, 3)),
     ("1ns", "nf", "1V", (6, 9, 3)),
+    ("1ns", "pF ", "1V", (6, 6, 3)),
 ])
 def test_precision_follows_the_units(time_unit, load_unit, voltage_unit, digits):
     h = dataclasses.replace(header(), time_unit=time_unit, capacitive_load_unit=(1.0, load_unit),
@@ -341,18 +342,13 @@ def test_precision_follows_the_units(time_unit, load_unit, voltage_unit, digits)
     (dict(time_unit="1ks"), "time_unit: can't write to a fixed step"),
     (dict(time_unit="ns"), "time_unit: can't read 'ns'"),
     (dict(time_unit="0.1fs"), "time_unit: 0.1 fs is smaller than the written step"),
-    (dict(capacitive_load_unit=(1.0, "pF ")), None),
     (dict(capacitive_load_unit=(0.0, "pf")), "capacitive_load_unit: can't write"),
     (dict(capacitive_load_unit=(1.0, "pfarad")), "capacitive_load_unit: can't write"),
     (dict(voltage_unit="1kV"), "voltage_unit: can't write"),
 ])
 def test_garbled_unit_fails(change, says):
-    h = dataclasses.replace(header(), **change)
-    if says is None:
-        assert precision(h).capacitance == 6
-        return
     with pytest.raises(LibertyError, match=says):
-        precision(h)
+        precision(dataclasses.replace(header(), **change))
 
 
 def test_value_that_needs_rounding_round_trip(tmp_path):
@@ -533,3 +529,30 @@ def test_table_that_does_not_read_fails(tmp_path):
         read_tables(path, INV.name, "Y", "A")
     with pytest.raises(LibertyError, match="cell_rise: table does not read"):
         read_cell(path, INV.name)
+
+
+def test_flow_view_of_the_extracted_netlist(tmp_path, monkeypatch):
+    """The extracted variant's pg pins come from the cell's own extraction (the fixture that
+    signoff extract wrote for inv_1), whose bodies sit on VPB and VNB as in the kit's netlist."""
+    import json
+    from pathlib import Path
+
+    from dolem import flow, kits
+    from dolem.cell import corner_kit
+
+    here = Path(__file__).parent
+    folder = tmp_path / "sky130_fd_sc_hd"
+    folder.mkdir()
+    fixture = (here / "fixtures" / "extracted_sky130_fd_sc_hd__inv_1.spice").read_text()
+    (folder / "sky130_fd_sc_hd__inv_1.spice").write_text(fixture)
+    monkeypatch.setattr(kits, "EXTRACTED", tmp_path)
+    card = json.loads((here / "cases" / "runs" / "card_inv_1.json").read_text())
+    kit = corner_kit("sky130_fd_sc_hd", "extracted", "tt_025C_1v80")
+    view = flow.cell_view(kit, card, flow.corner_tables(card))
+    assert [(g.name, g.related_bias_pin) for g in view.pg_pins] == [
+        ("VPWR", "VPB"), ("VGND", "VNB"), ("VPB", None), ("VNB", None)]
+
+    # a body moved off its well fails
+    (folder / "sky130_fd_sc_hd__inv_1.spice").write_text(fixture.replace("Y A VPWR VPB", "Y A VPWR VNB"))
+    with pytest.raises(kits.KitError, match="p device bodies on VNB, which is neither VPWR nor a nwell pin"):
+        flow.cell_view(kit, card, flow.corner_tables(card))
