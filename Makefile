@@ -92,7 +92,8 @@ PREFIX := $(PREFIX_$(LIB))
 
 RUNS := build/runs/$(LIB)/$(VARIANT)
 MODELS := build/models/$(LIB)/$(VARIANT)
-merged = build/liberty/dolem_$(LIB)_$(VARIANT)__$(1).lib
+# each corner's merge: its library, or at a corner left out of sign-off a note that none was written
+merged = $(MODELS)/$(1)/merged.txt
 MERGED := $(foreach k,$(CORNERS),$(call merged,$(k)))
 REPORT_DIR := build/reports/$(LIB)/$(VARIANT)
 REPORTS := $(foreach k,$(CORNERS),$(REPORT_DIR)/$(k).md)
@@ -153,7 +154,7 @@ $(MODELS)/%/corner.json: $$(foreach c,$$(CELLS),$(RUNS)/$$*/$$(c)/measure.csv) $
 	@$(call written,$@ $(foreach c,$(CELLS),$(MODELS)/$*/$(c).json))
 
 $(call merged,%): $(MODELS)/%/corner.json
-	@$(call fresh,$@)
+	@$(call fresh,$@ build/liberty/dolem_$(LIB)_$(VARIANT)__$*.lib)
 	$(PY) -m dolem.cli merge $(LIB) $(VARIANT) $* $(CELLS)
 	@$(call written,$@)
 

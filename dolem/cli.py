@@ -54,8 +54,7 @@ def cell_problems(lib, config: str, corner: str, cells: list[str], results: dict
 def gates_report(kit, cells, pending_path=PENDING) -> list[str]:
     """cell_problems on the built corner, with a line per cell."""
     summary = json.loads(flow.summary_path(kit).read_text())
-    merged = liberty.read_library(flow.merged_path(kit))
-    in_library = {liberty.text(g.args[0]) for g in merged.groups if g.group_name == "cell"}
+    in_library = flow.library_cells(kit, cells)
     config = tomllib.loads((kits.ROOT / "signoff" / f"{kit.config}.toml").read_text())
     listed = set(config.get("library", {}).get("cells", []))
     for cell in cells:
@@ -113,7 +112,12 @@ def main(argv=None) -> int:
                 flow.say(f"{kit.corner.name}: tau {s['tau_ps']:.3f} ps, alpha {s['alpha_fF_per_um']:.4f} fF/um, "
                          f"p_inv {s['p_inv']:.3f}")
             elif args.command == "merge":
-                flow.say(f"wrote {flow.merge(kit, args.cells)}")
+                out = flow.merge(kit, args.cells)
+                if out is None:
+                    flow.say(f"{kit.corner.name} is left out of sign-off "
+                             f"({pending.corner_key(kit.config, kit.corner.name)}): no merged library written")
+                else:
+                    flow.say(f"wrote {out}")
             else:
                 problems = gates_report(kit, args.cells)
         for line in problems:

@@ -38,6 +38,11 @@ def merged_path(kit: CornerKit) -> Path:
     return BUILD / "liberty" / f"dolem_{kit.lib.name}_{kit.variant}__{kit.corner.name}.lib"
 
 
+def merge_note_path(kit: CornerKit) -> Path:
+    """What the corner's merge did: the library it wrote, or that the corner is left out."""
+    return _corner_dir("models", kit) / "merged.txt"
+
+
 # fit
 
 def pin_capacitances(rows, pin_widths: dict, vdd: float, where) -> dict:
@@ -238,10 +243,16 @@ def header_view(kit: CornerKit, notes: tuple = ()) -> liberty.HeaderView:
     )
 
 
-def merge(kit: CornerKit, cells: list[str]) -> Path:
-    """The corner's library: the per-cell files of the cells that passed, under the corner's header."""
-    out = merged_path(kit)
-    clear([out])
+def merge(kit: CornerKit, cells: list[str]) -> Path | None:
+    """The corner's library: the per-cell files of the cells that passed, under the corner's header.
+    A corner left out of sign-off gets none, so that nobody picks up a library that missed; its
+    cards, per-cell files and report stay."""
+    out, note = merged_path(kit), merge_note_path(kit)
+    clear([out, note])
+    if not kits.judged_corners(kit.lib, kit.variant)[kit.corner.name]:
+        note.parent.mkdir(parents=True, exist_ok=True)
+        note.write_text(f"{kit.corner.name} is left out of sign-off: no merged library\n")
+        return None
     merged = [c for c in cells if lib_path(kit, c).exists()]
     if not merged:
         raise FlowError(f"{kit.lib.name} {kit.variant} {kit.corner.name}: no cell passed; nothing to merge")
@@ -254,7 +265,24 @@ def merge(kit: CornerKit, cells: list[str]) -> Path:
     temperature = written_temperature(liberty.read_library(out), out)
     for c in cells:
         check_corner_temperature(temperature, deck_temperature(run_dir(kit, c) / "cell.sp"), kit.corner.temp)
+    note.write_text(f"{out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}\n")
     return out
+
+
+def library_cells(kit: CornerKit, cells: list[str]) -> set[str]:
+    """Full names of the cells the corner's library holds: the merged file's, or at a corner left
+    out of sign-off (which has none) the per-cell files'."""
+    out = merged_path(kit)
+    if kits.judged_corners(kit.lib, kit.variant)[kit.corner.name]:
+        return {liberty.text(g.args[0]) for g in liberty.read_library(out).groups if g.group_name == "cell"}
+    if out.exists():
+        raise FlowError(f"{out}: {kit.corner.name} is left out of sign-off, but its merged library was written")
+    found = set()
+    for c in cells:
+        if lib_path(kit, c).exists():
+            found |= {liberty.text(g.args[0]) for g in liberty.read_library(lib_path(kit, c)).groups
+                      if g.group_name == "cell"}
+    return found
 
 
 def written_temperature(group, path) -> float:

@@ -230,6 +230,7 @@ class Sources:
     reference: Path  # signoff's comparison with the kit's tables
     report: Path  # signoff's report.json
     merged: Path  # the corner's merged Liberty
+    cell_libraries: dict  # short name -> per-cell Liberty (written for the cells that passed)
     models: Path  # model card folder
     passed: dict  # short name -> passed every gate (corner summary)
     cards: dict  # short name -> model card
@@ -257,7 +258,8 @@ def sources(library: str, variant: str, corner: str) -> Sources:
         kit_ships_corner=kit.lib.has_shipped_table(corner), prefix=kit.lib.prefix,
         judged=kits.judged_corners(kit.lib, variant)[corner],
         reference=signoff / "models" / f"reference.{corner}.csv", report=signoff / "report.json",
-        merged=flow.merged_path(kit), models=flow.summary_path(kit).parent, passed=passed,
+        merged=flow.merged_path(kit), cell_libraries={c: flow.lib_path(kit, c) for c in passed},
+        models=flow.summary_path(kit).parent, passed=passed,
         cards={c: flow.card_path(kit, c) for c in passed},
         measurements={c: runs.run_dir(kit, c) / "measure.csv" for c in passed})
 
@@ -268,8 +270,15 @@ def left_out_key(src: Sources) -> str:
 
 
 def library_cells(src: Sources) -> list[str]:
-    """Short names of the cells in the merged Liberty, held to the corner summary's verdicts."""
-    names = {text(g.args[0]) for g in read_library(src.merged).get_groups("cell")}
+    """Short names of the cells in the corner's library, held to the corner summary's verdicts: the
+    merged Liberty's, or the per-cell files' at a corner left out of sign-off, which has none."""
+    if src.judged:
+        names = {text(g.args[0]) for g in read_library(src.merged).get_groups("cell")}
+    elif src.merged.exists():
+        raise HistogramError(f"{src.merged}: {src.corner} is left out of sign-off, but its merged library was written")
+    else:
+        names = {text(g.args[0]) for path in src.cell_libraries.values() if Path(path).exists()
+                 for g in read_library(path).get_groups("cell")}
 
     # check the library against the summary's verdicts
     strange = sorted(n for n in names if not n.startswith(src.prefix) or n[len(src.prefix):] not in src.passed)

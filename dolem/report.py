@@ -167,8 +167,10 @@ def kit_section(kit: CornerKit) -> list[str]:
     if problems:
         raise ReportError("; ".join(problems))
     if not src.judged:
-        return ["", "## Kit tables", "", table.rstrip("\n"), "", "signoff/pending: " + pending_reason(
-            histogram.left_out_key(src))]
+        return ["", "## Kit tables", "", table.rstrip("\n"), "",
+                "The corner is left out of sign-off, so no merged library is written for it; its cards, per-cell "
+                "Liberty and this report stay under build/.", "",
+                "signoff/pending: " + pending_reason(histogram.left_out_key(src))]
     said = signoff_reference(src.report, kit.corner.name, kit.variant)
     return ["", "## Kit tables", "", table.rstrip("\n"), "",
             "signoff's reference check on this corner: " + " ".join(f"\"{line}\"" for line in said)]

@@ -218,3 +218,30 @@ def test_fit_corner_needs_the_reference_inverter(tmp_path, monkeypatch, library,
     kit = corner_kit(library, "plain", corner)
     with pytest.raises(flow.FlowError, match="inv_1 \\(the reference inverter\\) must be characterised too"):
         flow.fit_corner(kit, cells)
+
+
+@pytest.mark.parametrize("judged", [True, False])
+def test_merge_writes_no_library_at_a_corner_left_out(tmp_path, monkeypatch, judged):
+    from dolem.cell import corner_kit
+
+    # the corner stands judged or left out as the sign-off configuration would say
+    monkeypatch.setattr(flow, "BUILD", tmp_path)
+    monkeypatch.setattr(flow.kits, "judged_corners", lambda lib, variant: {"tt_025C_1v80": judged})
+    kit = corner_kit("sky130_fd_sc_hd", "plain", "tt_025C_1v80")
+    out = flow.merged_path(kit)
+    out.parent.mkdir(parents=True)
+    out.write_text("stale")
+    lib = flow.lib_path(kit, "inv_1")
+    lib.parent.mkdir(parents=True)
+    lib.write_text((Path(__file__).parent / "cases" / "histogram" / "merged_inv_1.lib").read_text())
+    if judged:
+        with pytest.raises(flow.FlowError, match="can't read the corner summary"):
+            flow.merge(kit, ["inv_1"])
+        assert not out.exists()
+        return
+    assert flow.merge(kit, ["inv_1"]) is None and not out.exists()
+    assert flow.merge_note_path(kit).read_text() == "tt_025C_1v80 is left out of sign-off: no merged library\n"
+    assert flow.library_cells(kit, ["inv_1", "xnor2_1"]) == {"sky130_fd_sc_hd__inv_1"}
+    out.write_text("written by mistake")
+    with pytest.raises(flow.FlowError, match="left out of sign-off, but its merged library was written"):
+        flow.library_cells(kit, ["inv_1"])

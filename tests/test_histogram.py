@@ -92,7 +92,8 @@ def corner(tmp_path, **changes) -> Sources:
     src = Sources(
         library="sky130_fd_sc_hd", variant="plain", corner="tt_025C_1v80", temperature_C=25.0,
         kit_ships_corner=True, judged=True, prefix="sky130_fd_sc_hd__", reference=CASES / "reference_inv_1.csv",
-        report=tmp_path / "report.json", merged=CASES / "merged_inv_1.lib", models=CASES,
+        report=tmp_path / "report.json", merged=CASES / "merged_inv_1.lib",
+        cell_libraries={"inv_1": CASES / "merged_inv_1.lib", "xnor2_1": tmp_path / "xnor2_1.lib"}, models=CASES,
         passed={"inv_1": True, "xnor2_1": False}, cards={"inv_1": CASES / "card_hand.json"},
         measurements={"inv_1": CASES / "measure_made_up.csv"})
     return replace(src, **changes)
@@ -132,7 +133,7 @@ def test_png_without_kit_table(tmp_path):
 def test_png_and_medians_of_a_corner_left_out_of_signoff(tmp_path):
     """A corner whose library the configuration does not hand to signoff draws no kit panel and
     its medians table names the pending row; no reference file is read."""
-    src = corner(tmp_path, judged=False, reference=tmp_path / "absent.csv")
+    src = corner(tmp_path, judged=False, reference=tmp_path / "absent.csv", merged=tmp_path / "none.lib")
     drawn = plot(src, tmp_path / "tt.png", 25.0, (5.0, 2.0), "0123abc")
     assert written_png(tmp_path / "tt.png") and drawn["kit_entries"] is None
     table, problems = medians_table(src, (25.0, "limits"))
@@ -229,3 +230,15 @@ def test_kit_panel_counts_entries_past_the_range():
     assert note == ["median |error| of cell_rise 50.00 %", "median |error| of cell_fall 25.00 %",
                     "bound on the median of all entries 10 %",
                     "entries beyond ±50 % (drawn in the end bins): 3"]
+
+
+def test_left_out_corner_reads_the_cell_libraries(tmp_path):
+    """A corner left out of sign-off has no merged library: the cells come from the per-cell files,
+    and a merged file written there fails."""
+    from dolem.histogram import library_cells
+
+    src = corner(tmp_path, judged=False, merged=tmp_path / "merged.lib")
+    assert library_cells(src) == ["inv_1"]
+    src.merged.write_text((CASES / "merged_inv_1.lib").read_text())
+    with pytest.raises(HistogramError, match="left out of sign-off, but its merged library was written"):
+        library_cells(src)
