@@ -520,7 +520,23 @@ above, with no random draw. These give 16 starts for the delay and 16 for the
 transition (8 shape starts for each of the two ``ln c_p`` starts). Of the optima
 that converge, the fit keeps the lowest-cost one among those that pass the rank
 check.
-SELECTION-RULE
+
+The fit lands on the same optimum on every host, whatever the arithmetic's last
+bits. Each start runs until a step changes the cost, or the parameters, by less
+than 1e-12 (relative), and a start that is still moving after 1000 evaluations
+per parameter is refused, because where it stopped would say more about the
+arithmetic than about the points. Every shape coefficient has a domain (its
+bounds stand beside the form in ``dolem/mle.py``). On some arcs the transition's
+cost keeps falling as ``m`` and ``m2`` go to zero with ``follow * m`` fixed and
+``c_x`` goes to zero, a limit outside the form. Unbounded, the fit crawled along
+it and stopped at a point that moved from host to host (xnor2_1 B-Y-rise-A1 at
+ff_n40C_1v95 gave ``s_0`` 0.978 on one host and 1.018 on another from the same
+rows). With the domain, that limit becomes one optimum on its edge (``follow`` at
+20 ps^0.2, ``ln c_x`` at -8). Optima whose costs differ by less than 1e-6 times
+the larger of the lowest cost and one are tied, far below anything a gate reads,
+and the first start's is kept. The unit tests refit xnor2_1 B-Y-rise-A1 at
+ff_n40C_1v95 and inv_1 A-Y-fall at tt_025C_1v80 from the committed rows with the
+points reversed and every value moved by one part in 10^12, and hold the figures.
 
 An optimum fails the rank check when the Jacobian there has lower rank than the
 parameter count, because the points do not identify the form (a start can settle
@@ -678,7 +694,10 @@ out of sign-off the same way. Its ``[[corner]]`` in the configuration gets no
 measured when it was given the library. The row also names each cell that missed a
 gate there and its error, because sign-off judges no cell at such a corner and a
 cell row would hold nothing open. ``make gates`` fails if the configuration and
-the list disagree.
+the list disagree. No merged library is written for such a corner, so that you
+never pick up a library that missed. Its merge writes
+``build/models/<library>/<variant>/<corner>/merged.txt`` saying so, and its
+cards, per-cell Liberty files, gates and report are built as at any other corner.
 
 The extracted sky130_fd_sc_hd libraries at ff_n40C_1v95 (19.843 %) and
 ss_100C_1v60 (14.198 %) are left out this way, against the 10 % bound. Both
@@ -731,7 +750,8 @@ Group                     Attributes
 ``operating_conditions``  ``process`` (1), ``voltage``, ``temperature``
 ``lu_table_template``     ``variable_1 : input_net_transition``,
                           ``variable_2 : total_output_net_capacitance``, the index
-``cell``                  ``area``, ``pg_pin`` with ``voltage_name`` and ``pg_type``
+``cell``                  ``area``, ``pg_pin`` with ``voltage_name``, ``pg_type`` and, on
+                          the primary rails, ``related_bias_pin``
 input ``pin``             ``direction``, ``capacitance``, ``rise_capacitance`` and
                           ``fall_capacitance`` (each ``alpha * W_pin``), related pg pins
 output ``pin``            ``direction``, ``function``, ``max_capacitance``, related pg pins
@@ -745,10 +765,17 @@ kit's ``nom_voltage`` match the corner's supply (power and nwell) or 0 V (ground
 and pwell) within 1 mV. The sg13g2_stdcell headers carry no ``voltage_map``, so
 DOLEM builds one from the pg pins and the corner's supply. The sky130_fd_sc_hd pg
 pins are VPWR, VGND, VPB (``nwell``) and VNB (``pwell``), and each signal pin's
-``related_power_pin`` and ``related_ground_pin`` are VPWR and VGND.
+``related_power_pin`` and ``related_ground_pin`` are VPWR and VGND. As in the
+kit's own Liberty, VPWR carries ``related_bias_pin : VPB`` and VGND
+``related_bias_pin : VNB``, read from the wells that the netlist's p and n device
+bodies sit on. The sg13g2_stdcell cells have no well pins, so they get none.
 
-Table values are the model evaluated at the index points, written in the time unit
-with 6 decimals (1 fs), and they keep their sign. A template is named
+Every number is written at a fixed step that the header comment lists: times
+(index and table values) to 1 fs, capacitances to 1 aF, voltages to 1 mV,
+temperature to 0.01 C, thresholds to 0.01 %, and area to 4 decimals of um^2. The
+index and the kit's figures are written exactly, and a figure that would need
+more decimals than its step fails the write. Table values are the model evaluated
+at the index points, and they keep their sign. A template is named
 ``dolem_<n1>x<n2>_<hash>``, where the hash is the first 8 hex digits of the SHA-1
 of the written index. ``function`` is the minimal sum of products of the Verilog
 model.

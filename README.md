@@ -17,7 +17,8 @@ This release characterises two libraries:
 sky130_fd_sc_hd is built twice: on the kit's plain netlists, and on each cell's Magic
 extraction of the kit layout (C only) that `signoff extract` writes under `build/`. A cell
 that misses a gate at a corner is left out of that corner's library, and a corner whose
-library misses the median against the kit's tables is left out of sign-off. Everything
+library misses the median against the kit's tables is left out of sign-off and gets no merged
+library (its cards, per-cell Liberty and report are still built). Everything
 else that is planned stands in `signoff/pending`, one row each with its reason.
 
 ## Two commands
