@@ -235,7 +235,11 @@ Figure     Unit   Definition
 
 ``K`` and ``D_0`` are the arc's step-input slope and intercept, and ``S_1`` and
 ``S_0`` those of its step-input transition line. Because the bend is zero at
-``h = 0``, ``q`` alone is the paper's zero-load figure. Delays and transitions are
+``h = 0``, ``q`` alone is the paper's zero-load figure. Note that ``D_0`` is the
+fitted form's step line read at zero load, below every run (the smallest load is
+0.5 fF and the fastest slew 10 ps or 18.6 ps), so p_inv, ``p`` and ``q`` are the
+form's extrapolation there and not a measured step-input, zero-load delay. Their
+sum ``p + q`` fixes every delay, so a shift between them moves none. Delays and transitions are
 always evaluated through ``g`` and ``M_f`` as the model card stores them, so an
 error in a card shows in each delay read from it.
 
