@@ -16,7 +16,7 @@ from pathlib import Path
 from . import flow, kits, measure
 from .kits import ROOT
 
-RUN_ROLES = ("fit", "heldout", "halfstep")
+RUN_ROLES = ("fit", "heldout", "halfstep", "probe")
 
 # the release's count
 SKY130_CELLS, SKY130_CORNERS, SKY130_VARIANTS = 33, 4, 2
@@ -59,6 +59,7 @@ class Counts:
     caps: int
     transients: int
     corner: str = ""
+    probe: tuple[int, int] = (0, 0)  # fewest and most per arc-edge-state
 
     @property
     def per_state(self) -> float:
@@ -107,7 +108,7 @@ def count_run(folder: Path, cell: str) -> Counts:
         raise BenchError(f"{folder / 'measure.csv'}: role {', '.join(stray)} does not belong in a cell's run")
     arcs = list(dict.fromkeys(r.arc for r in rows))
     per_arc = {role: [sum(1 for r in rows if r.arc == a and r.role == role) for a in arcs]
-               for role in ("fit", "heldout")}
+               for role in ("fit", "heldout", "probe")}
     for role, counts in per_arc.items():
         empty = [a for a, n in zip(arcs, counts) if n == 0]
         if empty:
@@ -121,7 +122,8 @@ def count_run(folder: Path, cell: str) -> Counts:
     return Counts(cell=cell, arc_edge_states=len(arcs),
                   fit=(min(per_arc["fit"]), max(per_arc["fit"])),
                   heldout=(min(per_arc["heldout"]), max(per_arc["heldout"])),
-                  halfstep=sum(1 for r in rows if r.role == "halfstep"), caps=len(caps), transients=total)
+                  halfstep=sum(1 for r in rows if r.role == "halfstep"), caps=len(caps), transients=total,
+                  probe=(min(per_arc["probe"]), max(per_arc["probe"])))
 
 
 # ngspice CPU time
@@ -185,19 +187,21 @@ def model_load_deck(text: str, where: Path) -> str:
     return "\n".join(head + list(LOAD_CONTROL)) + "\n"
 
 
-def copy_deck(source: Path, target: Path) -> Path:
-    """The run folder's cell.sp and .spiceinit in a fresh bench folder."""
-    deck, init = source / "cell.sp", source / ".spiceinit"
-    for path in (deck, init):
+def copy_deck(source: Path, target: Path) -> list[Path]:
+    """The run folder's cell.sp, probe.sp and .spiceinit in a fresh bench folder."""
+    decks, init = [source / "cell.sp", source / "probe.sp"], source / ".spiceinit"
+    for path in decks + [init]:
         if not path.is_file():
             raise BenchError(f"{path}: missing; build the run folder with make first")
-    check_includes(deck.read_text(), deck)
+    for deck in decks:
+        check_includes(deck.read_text(), deck)
     if target.exists():
         shutil.rmtree(target)
     target.mkdir(parents=True)
-    shutil.copyfile(deck, target / "cell.sp")
+    for deck in decks:
+        shutil.copyfile(deck, target / deck.name)
     shutil.copyfile(init, target / ".spiceinit")
-    return target / "cell.sp"
+    return [target / deck.name for deck in decks]
 
 
 @dataclass(frozen=True)
@@ -211,15 +215,20 @@ class Cpu:
 def measure_cpu(lib: str, variant: str, corner: str, counts: Counts) -> Cpu:
     """CPU (s) of the cell's deck and of its model-load deck, rerun in build/bench/."""
     cell = counts.cell
-    deck = copy_deck(run_folder(lib, variant, corner, cell), bench_folder(lib, variant, corner, cell))
+    decks = copy_deck(run_folder(lib, variant, corner, cell), bench_folder(lib, variant, corner, cell))
+    deck = decks[0]
 
-    # run the cell's deck
-    say(f"{cell}: ngspice {deck.relative_to(ROOT)} ({counts.transients} transients)")
+    # run the cell's deck and its probe deck
     kit_env = kits.library(lib).env()
-    deck_s, text = cpu_seconds(deck, kit_env)
-    ends = sum(1 for line in text.splitlines() if line.startswith("DOLEM end "))
+    deck_s, ends = 0.0, 0
+    for one in decks:
+        say(f"{cell}: ngspice {one.relative_to(ROOT)}")
+        seconds, text = cpu_seconds(one, kit_env)
+        deck_s += seconds
+        ends += sum(1 for line in text.splitlines() if line.startswith("DOLEM end "))
     if ends != counts.transients:
-        raise BenchError(f"{deck}: ngspice ended {ends} points, the run folder holds {counts.transients}")
+        raise BenchError(f"{deck}: ngspice ended {ends} points in its two decks, the run folder holds "
+                         f"{counts.transients}")
 
     # run its model-load deck
     load = deck.with_name("load.sp")
@@ -406,15 +415,16 @@ def render(command: str, lib: str, variant: str, corners: list[str], counts: lis
         "## Transients per arc, edge and side state",
         "",
         "| corner | cell | arc-edge-states | fit points per arc-edge-state | held-out points per arc-edge-state | "
-        "half-step runs | capacitance runs | transients | transients per arc-edge-state |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "probe points per arc-edge-state | half-step runs | capacitance runs | transients | "
+        "transients per arc-edge-state |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for c in counts:
         out.append(f"| {c.corner} | {c.cell} | {c.arc_edge_states} | {_range(c.fit)} | {_range(c.heldout)} | "
-                   f"{c.halfstep} | {c.caps} | {c.transients} | {c.per_state:.1f} |")
+                   f"{_range(c.probe)} | {c.halfstep} | {c.caps} | {c.transients} | {c.per_state:.1f} |")
     states = sum(c.arc_edge_states for c in counts)
     transients = sum(c.transients for c in counts)
-    out.append(f"| all | | {states} | | | {sum(c.halfstep for c in counts)} | {sum(c.caps for c in counts)} | "
+    out.append(f"| all | | {states} | | | | {sum(c.halfstep for c in counts)} | {sum(c.caps for c in counts)} | "
                f"{transients} | {transients / states:.1f} |")
 
     # ngspice CPU

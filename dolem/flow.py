@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import card as cards
-from . import fit, gates, kits, liberty, measure, mle
+from . import gates, kits, liberty, measure, mle, points
 from .cell import CornerKit, cell_kit
 from .runs import BUILD, clear, deck_temperature, read_plan, run_dir, say
 from .header import check_corner_temperature
@@ -90,7 +90,7 @@ def fit_corner(kit: CornerKit, cells: list[str]) -> dict:
         path.write_text(json.dumps(card, indent=1))
         card = cards.read_card(path)  # the gates and the Liberty read the card as written
         tables = corner_tables(card)
-        result = gates.judge_cell(card, tables, rows[c], corner.vdd, pct, ps)
+        result = gates.judge_cell(card, tables, rows[c], corner.vdd, pct, ps, plan_probes(plans[c], c))
         misses = [p for p in cap_gate["pins"] if p["cell"] == c and not p["pass"]]
         result["capacitance_pass"] = not misses
         result["passed"] = result["passed"] and not misses
@@ -104,9 +104,18 @@ def fit_corner(kit: CornerKit, cells: list[str]) -> dict:
             liberty.write_library(lib_path(kit, c), header_view(kit, notes), [cell_view(kit, card, tables)])
         say(f"fit {lib.name} {kit.variant} {corner.name} {c}: {'pass' if result['passed'] else 'MISS'}; "
             f"worst held-out {result['worst_heldout']['arc']} {result['worst_heldout']['worst_ratio']:.2f} "
-            f"of the bound, at fit points {result['worst_fit']['arc']} {result['worst_fit']['worst_ratio']:.2f}")
+            f"of the bound, at probes {result['worst_probe']['arc']} {result['worst_probe']['worst_ratio']:.2f}, "
+            f"at fit points {result['worst_fit']['arc']} {result['worst_fit']['worst_ratio']:.2f}")
     summary_path(kit).write_text(json.dumps(summary, indent=1))
     return summary
+
+
+def plan_probes(plan: dict, cell: str) -> dict:
+    """{arc key: [(slew, load), ...]}: the probe points the cell's run planned."""
+    probes = plan.get("probes")
+    if not isinstance(probes, dict) or not probes:
+        raise FlowError(f"{cell}: the run's plan names no probe points; simulate {cell} again")
+    return {key: [tuple(p) for p in found] for key, found in probes.items()}
 
 
 def reference_figures(reference_arcs: list, cin_inv_fF: float):
@@ -127,25 +136,12 @@ def reference_figures(reference_arcs: list, cin_inv_fF: float):
 
 
 def fit_cell_arcs(rows, cell: str, pct: float, ps: float) -> list:
-    """Physical fits (D0, K, shapes) of every arc, edge and state of a cell, on its fit points."""
-    out = []
-    for key in dict.fromkeys(r.arc for r in rows):
-        chosen = [r for r in rows if r.arc == key and r.role == "fit"]
-        if not chosen:
-            raise FlowError(f"{cell}: arc {key} has no fit points")
-        s = [r.slew_ps for r in chosen]
-        c = [r.load_fF for r in chosen]
-        d = [r.delay_ps for r in chosen]
-        D0, K, ramp, delay_worst = fit.fit_delay(s, c, d, pct, ps, f"{cell} {key} delay")
-        K_se = fit.slope_error(s, c, d, D0, K, ramp, pct, ps, f"{cell} {key} delay")
-        S0, S1, slew, transition_worst = fit.fit_transition(s, c, [r.transition_ps for r in chosen], pct, ps,
-                                                             f"{cell} {key} transition")
-        first = chosen[0]
-        out.append(dict(key=key, pin=first.pin, out=first.out, out_edge=first.out_edge, in_edge=first.in_edge,
-                        state=first.state, D0=D0, K=K, K_se=K_se, r=ramp, S0=S0, S1=S1, s_r=slew,
-                        fit_points=len(chosen), fit_worst_delay=delay_worst,
-                        fit_worst_transition=transition_worst))
-    return out
+    """Physical fits (D0, K, shapes) of every arc, edge and state of a cell, on its fit points
+    (dolem.points.fit_arcs, the fit the run's probe choice made)."""
+    try:
+        return points.fit_arcs(rows, cell, pct, ps)
+    except points.PointsError as e:
+        raise FlowError(str(e)) from None
 
 
 def corner_tables(card: dict) -> dict:

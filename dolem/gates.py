@@ -55,15 +55,34 @@ def _pct(model, truth):
     return float(np.max(100 * np.abs(model - truth) / np.maximum(np.abs(truth), 1e-9)))
 
 
-def heldout(card: dict, rows, pct: float, ps: float, role: str = "heldout") -> list:
+def _planned(card: dict, key: str, role: str, probes: dict | None) -> list | None:
+    """The points a role must hold for an arc: the probes the run planned, or None for a count."""
+    if role != "probe":
+        return None
+    if probes is None or not probes.get(key):
+        raise GateError(f"{card['cell']} {key}: no probe point planned")
+    return sorted((float(s), float(c)) for s, c in probes[key])
+
+
+def heldout(card: dict, rows, pct: float, ps: float, role: str = "heldout", probes: dict | None = None) -> list:
     """Errors of each arc, edge and state's model, read from the card, against its own ngspice
-    runs of a role: the five held-out points, or the fit points (as many as the card says)."""
+    runs of a role: the five held-out points, the fit points (as many as the card says), or the
+    probe points the run planned ({arc key: [(slew, load), ...]})."""
     tau = card["tau_ps"]
     per_arc = []
     for a in card["arcs"]:
         hr = _by(rows, arc=a["key"], role=role)
-        want = 5 if role == "heldout" else a.get("fit_points")
-        if role not in ("heldout", "fit") or len(hr) != want:
+        want = {"heldout": 5, "fit": a.get("fit_points")}.get(role)
+        planned = _planned(card, a["key"], role, probes)
+        if role not in ("heldout", "fit", "probe"):
+            raise GateError(f"{card['cell']} {a['key']}: no gate reads role {role!r}")
+        if planned is not None:
+            got = sorted((r.slew_ps, r.load_fF) for r in hr)
+            if got != planned:
+                missing = [p for p in planned if p not in got]
+                raise GateError(f"{card['cell']} {a['key']}: {len(hr)} probe points, not the {len(planned)} "
+                                f"planned" + (f" (missing {missing[0]})" if missing else ""))
+        elif len(hr) != want:
             raise GateError(f"{card['cell']} {a['key']}: {len(hr)} {'held-out' if role == 'heldout' else role} "
                             f"points, not {want}")
         s = np.array([r.slew_ps for r in hr])
@@ -82,9 +101,11 @@ def heldout(card: dict, rows, pct: float, ps: float, role: str = "heldout") -> l
     return per_arc
 
 
-def tables_heldout(card: dict, tables: dict, rows, pct: float, ps: float) -> list:
+def tables_heldout(card: dict, tables: dict, rows, pct: float, ps: float, role: str = "heldout",
+                   probes: dict | None = None) -> list:
     """The written tables (interpolated on the card's table index) and the states' model maximum
-    against the slowest state's ngspice value at each held-out point."""
+    against the slowest state's ngspice value at each held-out point, or at each probe point
+    (every state of a table is run at every probe point of the table's arcs)."""
     index = card["table_index"]
     out = []
     for (pin, kind), table in sorted(tables.items()):
@@ -92,15 +113,22 @@ def tables_heldout(card: dict, tables: dict, rows, pct: float, ps: float) -> lis
         arcs = [a for a in card["arcs"] if a["pin"] == pin and a["out_edge"] == edge]
         col = "delay_ps" if kind.startswith("cell_") else "transition_ps"
         evaluate = mle.delay if kind.startswith("cell_") else mle.transition
-        points = {}
+        points, runs = {}, {}
         for a in arcs:
-            for r in _by(rows, arc=a["key"], role="heldout"):
+            for r in _by(rows, arc=a["key"], role=role):
                 p = (r.slew_ps, r.load_fF)
+                runs[p] = runs.get(p, 0) + 1
                 slowest = max(points.get(p, (-np.inf, None))[0], getattr(r, col))
                 model = max(points.get(p, (None, -np.inf))[1],
                             float(evaluate(a, card["tau_ps"], r.slew_ps, r.load_fF)))
                 points[p] = (slowest, model)
-        if len(points) != 5:
+        if role == "probe":
+            planned = sorted({p for a in arcs for p in _planned(card, a["key"], role, probes)})
+            short = [p for p in planned if runs.get(p, 0) != len(arcs)]
+            if sorted(points) != planned or short:
+                raise GateError(f"{card['cell']} {pin} {kind}: probe points {len(points)} of {len(planned)} "
+                                f"planned, {len(short)} not run in all {len(arcs)} states")
+        elif len(points) != 5:
             raise GateError(f"{card['cell']} {pin} {kind}: {len(points)} held-out points, not 5")
         worst = None
         for (s, c), (truth, model) in points.items():
@@ -146,23 +174,27 @@ def density(index: dict, models: dict) -> list:
     return out
 
 
-def judge_cell(card: dict, tables: dict, rows, vdd: float, pct: float, ps: float) -> dict:
+def judge_cell(card: dict, tables: dict, rows, vdd: float, pct: float, ps: float, probes: dict) -> dict:
     """Every gate and measurement check of one cell, its written tables (flow.corner_tables)
-    among them; 'passed' only if all pass."""
+    among them, at its held-out points, fit points and the probe points its run planned
+    ({arc key: [(slew, load), ...]}); 'passed' only if all pass."""
     unsettled = [f"{r.arc} ({r.slew_ps:.4g} ps, {r.load_fF:.4g} fF): {r.v_end:.4g} V" for r in rows
                  if not settled(r, vdd)]
     arcs = heldout(card, rows, pct, ps)
     fitted = heldout(card, rows, pct, ps, "fit")
+    probed = heldout(card, rows, pct, ps, "probe", probes)
     read = tables_heldout(card, tables, rows, pct, ps)
+    probe_read = tables_heldout(card, tables, rows, pct, ps, "probe", probes)
     steps = half_step(rows)
     dens = density(card["table_index"], mle.state_maximum(card))
-    passed = (not unsettled and all(a["worst_ratio"] <= 1 for a in arcs + fitted)
-              and all(max(t["table_ratio"], t["model_ratio"]) <= 1 for t in read)
+    passed = (not unsettled and all(a["worst_ratio"] <= 1 for a in arcs + fitted + probed)
+              and all(max(t["table_ratio"], t["model_ratio"]) <= 1 for t in read + probe_read)
               and all(s["pass"] for s in steps) and all(d["pass"] for d in dens))
     worst = max(arcs, key=lambda a: a["worst_ratio"])
     return dict(cell=card["cell"], passed=passed, heldout_arcs=arcs, heldout_tables=read, half_step=steps,
                 density=dens, unsettled=unsettled, worst_heldout=worst,
-                worst_fit=max(fitted, key=lambda a: a["worst_ratio"]))
+                worst_fit=max(fitted, key=lambda a: a["worst_ratio"]), probe_arcs=probed, probe_tables=probe_read,
+                worst_probe=max(probed, key=lambda a: a["worst_ratio"]))
 
 
 def miss_text(result: dict, capacitance_misses: list) -> str:
@@ -175,10 +207,19 @@ def miss_text(result: dict, capacitance_misses: list) -> str:
     fit = result["worst_fit"]
     if fit["worst_ratio"] > 1:
         said.append(f"fit points {fit['arc']} {fit['worst_ratio']:.2f} of the bound")
+    probe = result["worst_probe"]
+    if probe["worst_ratio"] > 1:
+        said.append(f"probe {probe['arc']} {probe['worst_ratio']:.2f} of the bound at ({probe['worst_at'][0]:.4g} ps, "
+                    f"{probe['worst_at'][1]:.4g} fF)")
     for t in result["heldout_tables"]:
         ratio = max(t["table_ratio"], t["model_ratio"])
         if ratio > 1:
             said.append(f"table {t['pin']} {t['table']} {ratio:.2f} of the bound")
+    for t in result["probe_tables"]:
+        ratio = max(t["table_ratio"], t["model_ratio"])
+        if ratio > 1:
+            said.append(f"table {t['pin']} {t['table']} at probe ({t['at'][0]:.4g} ps, {t['at'][1]:.4g} fF) "
+                        f"{ratio:.2f} of the bound")
     said += [f"input capacitance {p['pin']} {p['error_fF']:+.3f} fF" for p in capacitance_misses]
     if result["unsettled"]:
         said.append(f"{len(result['unsettled'])} runs unsettled")

@@ -19,7 +19,7 @@ STEPS_PER_TRANSITION = 60
 STOP_TRANSITIONS = 8.0  # stop = ramp end + this many expected output transitions
 C_DRAIN_FF_PER_UM = 1.0  # drain capacitance per um of width on the output, estimate only
 
-ROLES = ("fit", "heldout", "halfstep", "sweep", "cap")
+ROLES = ("fit", "heldout", "halfstep", "probe", "sweep", "cap")
 
 
 class MeasureError(Exception):
@@ -47,7 +47,7 @@ class Point:
     arc: Arc
     slew_ps: float
     load_fF: float
-    role: str  # fit | heldout | sweep | halfstep
+    role: str  # fit | heldout | halfstep | probe | sweep | cap
     tmax_ps: float
     tstop_ps: float
 

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import fit, mle
 from .measure import Arc
 from .table import geometric_index
 
@@ -70,15 +71,20 @@ def index(slew_min_ps: float, slew_max_ps: float, load_top: float, n: int = N_IN
     return Index(tuple(float(v) for v in slews), tuple(float(v) for v in loads))
 
 
-def fit_points(index: Index) -> list[tuple[float, float]]:
-    """(slew ps, load fF) of the fit design: Latin square plus corners, on index values."""
+def fit_cells(index: Index) -> list[tuple[int, int]]:
+    """(slew position, load position) in the index of the fit design: Latin square plus corners."""
     if len(index.slews_ps) != N_INDEX or len(index.loads_fF) != N_INDEX:
         raise PointsError(f"index has {len(index.slews_ps)} x {len(index.loads_fF)} points, not {N_INDEX}")
     n = len(FIT_LEVELS)
     cells = {(FIT_LEVELS[i], FIT_LEVELS[(a * i + b) % n]) for a, b in FIT_LATIN for i in range(n)}
     lo, hi = FIT_LEVELS[0], FIT_LEVELS[-1]
     cells |= {(lo, lo), (lo, hi), (hi, lo), (hi, hi)}
-    return [(index.slews_ps[i], index.loads_fF[j]) for i, j in sorted(cells)]
+    return sorted(cells)
+
+
+def fit_points(index: Index) -> list[tuple[float, float]]:
+    """(slew ps, load fF) of the fit design on index values."""
+    return [(index.slews_ps[i], index.loads_fF[j]) for i, j in fit_cells(index)]
 
 
 def midpoint(axis, i: int) -> float:
@@ -128,3 +134,191 @@ def drive_ratio(widths: dict, reference_widths: dict) -> float:
 def as_array(points):
     a = np.asarray(points, float)
     return a[:, 0], a[:, 1]
+
+
+# fits of a cell's arcs
+
+def fit_arcs(rows, cell: str, pct: float, ps: float) -> list:
+    """Physical fits (D0, K, shapes) of every arc, edge and state of a cell, on its fit points."""
+    out = []
+    for key in dict.fromkeys(r.arc for r in rows):
+        chosen = [r for r in rows if r.arc == key and r.role == "fit"]
+        if not chosen:
+            raise PointsError(f"{cell}: arc {key} has no fit points")
+        s = [r.slew_ps for r in chosen]
+        c = [r.load_fF for r in chosen]
+        d = [r.delay_ps for r in chosen]
+        D0, K, ramp, delay_worst = fit.fit_delay(s, c, d, pct, ps, f"{cell} {key} delay")
+        K_se = fit.slope_error(s, c, d, D0, K, ramp, pct, ps, f"{cell} {key} delay")
+        S0, S1, slew, transition_worst = fit.fit_transition(s, c, [r.transition_ps for r in chosen], pct, ps,
+                                                             f"{cell} {key} transition")
+        first = chosen[0]
+        out.append(dict(key=key, pin=first.pin, out=first.out, out_edge=first.out_edge, in_edge=first.in_edge,
+                        state=first.state, D0=D0, K=K, K_se=K_se, r=ramp, S0=S0, S1=S1, s_r=slew,
+                        fit_points=len(chosen), fit_worst_delay=delay_worst,
+                        fit_worst_transition=transition_worst))
+    return out
+
+
+# Probe design: after the first pass, each arc, edge and state gets PROBES more runs at index-cell
+# midpoints (never on a fit level) where its fitted forms are least supported. A midpoint scores,
+# for the delay and for the transition, the |normalised residual| of its nearest fit point plus
+# the prediction's standard error over the allowance there, and takes the larger of the two. The
+# highest scores are taken in order, skipping a midpoint closer than one fit-level step to one
+# already taken. On the study sweeps of reports/forms.md this rule's 4 probes found 0.85 of each
+# arc's worst midpoint error on average, against 0.54 for the five held-out positions, 0.69 for
+# the spread alone and 0.77 for the neighbours of the worst fit point.
+PROBES = 4
+SCORE_DIGITS = 3  # significant digits of the scores ranked, so that last bits never choose
+
+
+@dataclass(frozen=True)
+class Probe:
+    cell: tuple  # (slew interval, load interval) of the index, 0-based
+    score: float  # as ranked, rounded to SCORE_DIGITS
+    form: str  # delay | transition: the one that gave the score
+
+
+def rounded(value: float) -> float:
+    return float(f"{value:.{SCORE_DIGITS - 1}e}")
+
+
+def step(n_index: int) -> int:
+    """Least distance in positions (the larger of the slew and load offsets) between two probes:
+    one fit-level step of an n_index-point index."""
+    return max(1, round((n_index - 1) / (len(FIT_LEVELS) - 1)))
+
+
+def rank(scored, count: int, spacing: int) -> list:
+    """The `count` best of [(score, (i, j), form)]: by score rounded to SCORE_DIGITS, highest first,
+    ties by position (slew, then load); a cell closer than `spacing` positions (the larger of its
+    slew and load offsets) to one already taken is skipped."""
+    out = []
+    for score, cell, form in sorted(scored, key=lambda item: (-rounded(item[0]), tuple(item[1]))):
+        if len(out) == count:
+            break
+        if any(max(abs(cell[0] - p.cell[0]), abs(cell[1] - p.cell[1])) < spacing for p in out):
+            continue
+        out.append(Probe(tuple(cell), rounded(score), form))
+    return out
+
+
+def jacobian(fun, x, h=1e-6):
+    """Central differences of a vector function, one column per parameter."""
+    x = np.asarray(x, float)
+    columns = []
+    for i in range(x.size):
+        delta = h * max(1.0, abs(x[i]))
+        up, down = x.copy(), x.copy()
+        up[i] += delta
+        down[i] -= delta
+        columns.append((np.asarray(fun(up), float) - np.asarray(fun(down), float)) / (2 * delta))
+    return np.column_stack(columns)
+
+
+def forms(fitted: dict):
+    """The arc's fitted delay and transition (points.fit_arcs) as (form, column, parameters,
+    model(parameters, slew, load))."""
+    def delay(v, s, c):
+        return mle.physical_delay(v[0], v[1], dict(zip(mle.DELAY.params, v[2:])), s, c)
+
+    def transition(v, s, c):
+        return mle.physical_transition(v[0], v[1], dict(zip(mle.SLEW.params, v[2:])), s, c)
+
+    return (("delay", "delay_ps", [fitted["D0"], fitted["K"]] + [fitted["r"][n] for n in mle.DELAY.params], delay),
+            ("transition", "transition_ps",
+             [fitted["S0"], fitted["S1"]] + [fitted["s_r"][n] for n in mle.SLEW.params], transition))
+
+
+def spread(model, x, s, c, y, at_s, at_c, pct: float, ps: float, what: str):
+    """(normalised residuals at the fit points, one standard error of the prediction at
+    (at_s, at_c) over the allowance there): sqrt(r.r / (points - parameters)) times the norm of
+    the prediction's gradient through (J^T J)^-1, J the residuals' Jacobian."""
+    x = np.asarray(x, float)
+    scale = fit.allowance(y, pct, ps)
+
+    def residual(v):
+        return (model(v, s, c) - y) / scale
+
+    r = residual(x)
+    dof = r.size - x.size
+    if dof <= 0:
+        raise PointsError(f"{what}: {r.size} fit points leave no degree of freedom for {x.size} parameters")
+    allow = fit.allowance(model(x, at_s, at_c), pct, ps)
+    J = jacobian(residual, x)
+    G = jacobian(lambda v: model(v, at_s, at_c) / allow, x)
+    _, R = np.linalg.qr(J)
+    try:
+        through = np.linalg.solve(R.T, G.T).T
+    except np.linalg.LinAlgError:
+        raise PointsError(f"{what}: singular Jacobian at the fit; no prediction error") from None
+    se = np.sqrt(float(r @ r) / dof) * np.linalg.norm(through, axis=1)
+    if not (np.all(np.isfinite(r)) and np.all(np.isfinite(se))):
+        raise PointsError(f"{what}: residuals or prediction errors not finite")
+    return r, se
+
+
+def nearest(cells, fit_cells) -> np.ndarray:
+    """Per index cell (i, j), the position in fit_cells of the fit point nearest its midpoint
+    (i + 1/2, j + 1/2), by the larger of the slew and load offsets; the first on a tie."""
+    fit_at = np.asarray(fit_cells, float)
+    mid = np.asarray(cells, float) + 0.5
+    distance = np.max(np.abs(mid[:, None, :] - fit_at[None, :, :]), axis=2)
+    return np.argmin(distance, axis=1)
+
+
+def probe_scores(fitted: dict, fit_rows, slews, loads, skip, pct: float, ps: float, what: str) -> list:
+    """[(score, (i, j), form)] of every index cell but those in `skip`: per form, the |normalised
+    residual| of the nearest fit point plus the prediction's standard error over its allowance at
+    the cell's midpoint, and the larger over the forms."""
+    position = ({v: i for i, v in enumerate(slews)}, {v: j for j, v in enumerate(loads)})
+    try:
+        placed = sorted((((position[0][r.slew_ps], position[1][r.load_fF]), r) for r in fit_rows),
+                        key=lambda item: item[0])
+    except KeyError:
+        raise PointsError(f"{what}: a fit point is not on the index") from None
+    if len({cell for cell, _ in placed}) != len(placed):
+        raise PointsError(f"{what}: two fit runs at one point")
+    at = [cell for cell, _ in placed]
+    fit_rows = [r for _, r in placed]
+    skip = set(skip)
+    cells = [(i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1) if (i, j) not in skip]
+    at_s = np.array([midpoint(slews, i) for i, _ in cells])
+    at_c = np.array([midpoint(loads, j) for _, j in cells])
+    s = np.array([r.slew_ps for r in fit_rows])
+    c = np.array([r.load_fF for r in fit_rows])
+    near = nearest(cells, at)
+    best = None
+    for form, column, x, model in forms(fitted):
+        y = np.array([getattr(r, column) for r in fit_rows])
+        r, se = spread(model, x, s, c, y, at_s, at_c, pct, ps, f"{what} {form}")
+        score = np.abs(r)[near] + se
+        best = [(float(v), form) for v in score] if best is None else \
+            [(float(v), form) if v > b[0] else b for v, b in zip(score, best)]
+    return [(score, cell, form) for (score, form), cell in zip(best, cells)]
+
+
+def choose_probes(index: Index, fitted: list, rows, pct: float, ps: float, what: str) -> dict:
+    """{arc key: [Probe, ...]}: PROBES per arc, edge and state (fit_arcs' fits), off the fit levels
+    and the held-out cells."""
+    out = {}
+    for arc_fit in fitted:
+        key = arc_fit["key"]
+        chosen = [r for r in rows if r.arc == key and r.role == "fit"]
+        scored = probe_scores(arc_fit, chosen, index.slews_ps, index.loads_fF, HELDOUT_INTERVALS, pct, ps,
+                              f"{what} {key}")
+        out[key] = rank(scored, PROBES, step(len(index.slews_ps)))
+        if len(out[key]) != PROBES:
+            raise PointsError(f"{what} {key}: {len(out[key])} probe cells, not {PROBES}")
+    return out
+
+
+def probe_plan(index: Index, arcs: list, chosen: dict) -> dict:
+    """{arc key: [(slew ps, load fF), ...]}: every probe chosen for any state of an arc's pin and
+    output edge, so that each table is read against its slowest state at each probe."""
+    plan = {}
+    for arc in arcs:
+        group = [a.key for a in arcs if (a.pin, a.out_edge) == (arc.pin, arc.out_edge)]
+        cells = sorted({p.cell for key in group for p in chosen[key]})
+        plan[arc.key] = [(midpoint(index.slews_ps, i), midpoint(index.loads_fF, j)) for i, j in cells]
+    return plan

@@ -59,19 +59,22 @@ def render(kit: CornerKit, cells: list[str]) -> str:
         "## Cells",
         "",
         "| cell | verdict | worst held-out arc | of bound | delay: largest % / largest ps | "
-        "transition: largest % / largest ps | worst fit-point arc | of bound |",
-        "|---|---|---|---|---|---|---|---|",
+        "transition: largest % / largest ps | worst probe arc | of bound | at (ps, fF) | worst fit-point arc | "
+        "of bound |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for c in cells:
         r = summary["cells"][c]
-        w, f = r["worst_heldout"], r["worst_fit"]
+        w, f, p = r["worst_heldout"], r["worst_fit"], r["worst_probe"]
         verdict = "in library" if r["passed"] else f"left out ({r['miss']})"
         out.append(f"| {c} | {verdict} | {w['arc']} | {w['worst_ratio']:.2f} | {w['delay_pct']:.2f} % / "
                    f"{w['delay_ps']:.2f} ps | {w['transition_pct']:.2f} % / {w['transition_ps']:.2f} ps | "
+                   f"{p['arc']} | {p['worst_ratio']:.2f} | {p['worst_at'][0]:.4g}, {p['worst_at'][1]:.4g} | "
                    f"{f['arc']} | {f['worst_ratio']:.2f} |")
     out += ["", "Bound: 5 % or 2 ps, whichever is larger (spec/acceptance.toml); 'of bound' is the worst "
-            "error over its allowance at the five held-out points, and at the model's own fit points "
-            "(1.00 = at the bound). Both gate the cell.", ""]
+            "error over its allowance at the five held-out points, at the probe points the run chose where "
+            "the fitted forms are least supported, and at the model's own fit points (1.00 = at the bound). "
+            "All three gate the cell, as do the written tables read at the held-out and probe points.", ""]
     out += ["## Limits", "",
             f"default_max_transition is {summary['max_transition_ps'] / 1000:g} ns, the kit header's. Each output's "
             "max_capacitance is the load at which its slowest modelled transition, at an input slew of "
@@ -102,13 +105,15 @@ def render(kit: CornerKit, cells: list[str]) -> str:
     out += ["", "## MLE figures per arc, output edge and side state", "",
             f"r, q(h) and theta at t_in = the index slew nearest {R_POINT_SLEW_PS:g} ps and h = {R_POINT_H:g}; "
             "q is the zero-load q, q(h) adds the step line's bend; units of tau. M_f is given with two "
-            "standard errors of its fitted slope (tau and alpha taken as exact). Held-out: worst "
-            "error over the allowance at the five held-out points.", "",
-            "| cell | arc | g | M_f | p | q | t_in (ps) | q(h) | r | theta | s_1 | s_0 | fit pts | held-out |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            "standard errors of its fitted slope (tau and alpha taken as exact). Held-out and probe: worst "
+            "error over the allowance at the five held-out points and at the arc's probe points.", "",
+            "| cell | arc | g | M_f | p | q | t_in (ps) | q(h) | r | theta | s_1 | s_0 | fit pts | held-out | "
+            "probe |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells:
         card = cards[c]
         held = {a["arc"]: a for a in summary["cells"][c]["heldout_arcs"]}
+        probed = {a["arc"]: a for a in summary["cells"][c]["probe_arcs"]}
         slew = min(card["index"]["slews_ps"], key=lambda v: abs(v - R_POINT_SLEW_PS))
         for a in card["arcs"]:
             load = R_POINT_H * a["C_in_fF"]
@@ -117,7 +122,8 @@ def render(kit: CornerKit, cells: list[str]) -> str:
             out.append(f"| {c} | {a['key']} | {_f(a['g'])} | {_f(a['M_f'])} ± {_f(a['M_f_tol'])} | {_f(a['p'])} | "
                        f"{_f(a['q'])} | "
                        f"{slew:.1f} | {_f(qh)} | {_f(r)} | {_f(r + qh + a['p'])} | {_f(a['s_1'])} | "
-                       f"{_f(a['s_0'])} | {a['fit_points']} | {held[a['key']]['worst_ratio']:.2f} |")
+                       f"{_f(a['s_0'])} | {a['fit_points']} | {held[a['key']]['worst_ratio']:.2f} | "
+                       f"{probed[a['key']]['worst_ratio']:.2f} |")
     out += kit_section(kit)
     if kit.variant == "extracted":
         out += extraction_section(kit, cells)

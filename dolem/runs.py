@@ -6,7 +6,7 @@ import re
 from dataclasses import asdict
 from pathlib import Path
 
-from . import measure, points
+from . import kits, measure, points
 from .cell import CellKit, CornerKit, cell_kit
 from .kits import ROOT
 
@@ -66,8 +66,19 @@ def plan_points(cell: CellKit) -> list:
     return planned
 
 
+def plan_probes(cell: CellKit, rows) -> tuple[dict, dict]:
+    """The probe pass of a cell from its first pass's rows: ({arc key: [Probe, ...]} chosen on the
+    fit the flow makes later, {arc key: [(slew ps, load fF), ...]} to run)."""
+    spec = kits.acceptance()["arcs"]
+    pct, ps = spec["heldout_error_pct"], spec["heldout_error_ps"]
+    fitted = points.fit_arcs(rows, cell.short, pct, ps)
+    chosen = points.choose_probes(cell.index, fitted, rows, pct, ps, cell.short)
+    return chosen, points.probe_plan(cell.index, cell.arcs, chosen)
+
+
 def simulate(kit: CornerKit, short: str) -> Path:
-    """Run every point of a cell at the corner; write measure.csv, caps.csv and plan.json."""
+    """Run every point of a cell at the corner, then its probes; write measure.csv, caps.csv and
+    plan.json."""
     cell = cell_kit(kit, short)
     where = run_dir(kit, short)
     where.mkdir(parents=True, exist_ok=True)
@@ -77,12 +88,23 @@ def simulate(kit: CornerKit, short: str) -> Path:
     say(f"simulate {label}: {len(planned)} transients, slews {cell.index.slews_ps[0]:g} to "
         f"{cell.index.slews_ps[-1]:g} ps, loads {cell.index.loads_fF[0]:g} to {cell.index.loads_fF[-1]:g} fF")
     results, caps = measure.run_deck(cell, planned, where, progress=progress(f"simulate {label}", len(planned)))
-    measure.write_csv(where / "measure.csv", results)
+
+    # choose and run the probes
+    chosen, probes = plan_probes(cell, results)
+    probed = [measure.point(cell, arc, s, c, "probe") for arc in cell.arcs for s, c in probes[arc.key]]
+    say(f"simulate {label}: {len(probed)} probe transients")
+    found, _ = measure.run_deck(cell, probed, where, name="probe", progress=progress(f"probe {label}", len(probed)))
+
+    measure.write_csv(where / "measure.csv", results + found)
     measure.write_csv(where / "caps.csv", caps)
     plan = dict(cell=short, out=cell.out, index=asdict(cell.index), load_top_fF=cell.load_top_fF,
                 drive_ratio=cell.drive_ratio, cin_estimate_fF=cell.cin_estimate_fF,
-                deck=str((where / "cell.sp").relative_to(ROOT)), transients=len(planned),
-                deck_temp=deck_temperature(where / "cell.sp"))
+                deck=str((where / "cell.sp").relative_to(ROOT)), transients=len(planned) + len(probed),
+                deck_temp=deck_temperature(where / "cell.sp"),
+                probe_deck=str((where / "probe.sp").relative_to(ROOT)),
+                probes={key: [list(p) for p in found_points] for key, found_points in probes.items()},
+                probe_choice={key: [dict(cell=list(p.cell), score=p.score, form=p.form) for p in chosen[key]]
+                              for key in chosen})
     (where / "plan.json").write_text(json.dumps(plan, indent=1))
     return where
 
