@@ -57,16 +57,27 @@ def test_projection_needs_transient_time():
 
 def test_counts_of_a_run_folder():
     assert count_run(CASES / "bench_run", "inv_1") == Counts(
-        cell="inv_1", arc_edge_states=2, fit=(3, 3), heldout=(2, 2), halfstep=4, caps=2, transients=16)
-    assert count_run(CASES / "bench_run", "inv_1").per_state == 8.0
+        cell="inv_1", arc_edge_states=2, fit=(3, 3), heldout=(2, 2), halfstep=4, caps=2, transients=18,
+        probe=(1, 1))
+    assert count_run(CASES / "bench_run", "inv_1").per_state == 9.0
 
 
 def test_uneven_fit_points(tmp_path):
     folder = run_copy(tmp_path)
     lines = (folder / "measure.csv").read_text().splitlines(keepends=True)
     (folder / "measure.csv").write_text("".join(lines[:1] + lines[2:]))
-    (folder / "plan.json").write_text(json.dumps({"cell": "inv_1", "transients": 15}))
+    (folder / "plan.json").write_text(json.dumps({"cell": "inv_1", "transients": 17}))
     assert count_run(folder, "inv_1").fit == (2, 3)
+
+
+def test_an_arc_without_probes_fails(tmp_path):
+    folder = run_copy(tmp_path)
+    text = (folder / "measure.csv").read_text()
+    (folder / "measure.csv").write_text("".join(line for line in text.splitlines(keepends=True)
+                                                if not line.startswith("A-Y-rise-none,A,Y,rise,fall,,probe")))
+    (folder / "plan.json").write_text(json.dumps({"cell": "inv_1", "transients": 17}))
+    with pytest.raises(BenchError, match="arc A-Y-rise-none has no probe points"):
+        count_run(folder, "inv_1")
 
 
 def test_missing_inputs(tmp_path):
@@ -97,10 +108,10 @@ def test_garbled_inputs(tmp_path):
     (folder / "plan.json").write_text('{"cell": "inv_1", "transients": ')
     with pytest.raises(BenchError, match="not a plan"):
         count_run(folder, "inv_1")
-    (folder / "plan.json").write_text(json.dumps({"cell": "inv_1", "transients": 17}))
-    with pytest.raises(BenchError, match="plan.json has 17 transients, measure.csv and caps.csv hold 16"):
+    (folder / "plan.json").write_text(json.dumps({"cell": "inv_1", "transients": 19}))
+    with pytest.raises(BenchError, match="plan.json has 19 transients, measure.csv and caps.csv hold 18"):
         count_run(folder, "inv_1")
-    (folder / "plan.json").write_text(json.dumps({"cell": "inv_1", "transients": "16"}))
+    (folder / "plan.json").write_text(json.dumps({"cell": "inv_1", "transients": "18"}))
     with pytest.raises(BenchError, match="not a positive count"):
         count_run(folder, "inv_1")
 
@@ -223,8 +234,10 @@ def test_cpu_of_a_cell_deck_against_the_kernels_count(tmp_path, monkeypatch):
     cell = cell_kit(kit, "inv_1")
     folder = bench.run_folder("sg13g2_stdcell", "plain", "typ_1p20V_25C", "inv_1")
     measure.write_deck(cell, [measure.point(cell, arc, 20.0, 5.0, "fit") for arc in cell.arcs], folder)
+    measure.write_deck(cell, [measure.point(cell, arc, 25.0, 6.0, "probe") for arc in cell.arcs], folder, "probe")
     (folder / ".spiceinit").write_text(measure.spiceinit(kit))
-    counts = Counts(cell="inv_1", arc_edge_states=2, fit=(1, 1), heldout=(0, 0), halfstep=0, caps=0, transients=2)
+    counts = Counts(cell="inv_1", arc_edge_states=2, fit=(1, 1), heldout=(0, 0), halfstep=0, caps=0, transients=4,
+                    probe=(1, 1))
 
     # count each ngspice run's CPU apart from the bench
     runs = []
@@ -238,24 +251,27 @@ def test_cpu_of_a_cell_deck_against_the_kernels_count(tmp_path, monkeypatch):
 
     monkeypatch.setattr(bench, "cpu_seconds", counted)
     cpu = bench.measure_cpu("sg13g2_stdcell", "plain", "typ_1p20V_25C", counts)
-    assert [name for name, _ in runs] == ["cell.sp", "load.sp"]
-    assert cpu.deck_s == pytest.approx(runs[0][1], abs=1e-5)
-    assert cpu.load_s == pytest.approx(runs[1][1], abs=1e-5)
+    assert [name for name, _ in runs] == ["cell.sp", "probe.sp", "load.sp"]
+    assert cpu.deck_s == pytest.approx(runs[0][1] + runs[1][1], abs=2e-5)
+    assert cpu.load_s == pytest.approx(runs[2][1], abs=1e-5)
     assert 0 < cpu.load_s < cpu.deck_s
     bench_copy = bench.bench_folder("sg13g2_stdcell", "plain", "typ_1p20V_25C", "inv_1")
     assert (bench_copy / "cell.sp").read_text() == (folder / "cell.sp").read_text()
 
     # a count the deck does not end fails
-    with pytest.raises(BenchError, match="ngspice ended 2 points, the run folder holds 3"):
-        bench.measure_cpu("sg13g2_stdcell", "plain", "typ_1p20V_25C", replace(counts, transients=3))
+    with pytest.raises(BenchError, match="ngspice ended 4 points in its two decks, the run folder holds 5"):
+        bench.measure_cpu("sg13g2_stdcell", "plain", "typ_1p20V_25C", replace(counts, transients=5))
 
 
-def test_copy_deck_needs_both_files(tmp_path):
+def test_copy_deck_needs_every_file(tmp_path):
     model = tmp_path / "models.spice"
     model.write_text("* models\n")
     source = tmp_path / "run"
     source.mkdir()
     (source / "cell.sp").write_text(f'* deck\n.include "{model}"\n.end\n')
+    with pytest.raises(BenchError, match="run/probe.sp: missing"):
+        bench.copy_deck(source, tmp_path / "bench")
+    (source / "probe.sp").write_text(f'* probes\n.include "{model}"\n.end\n')
     with pytest.raises(BenchError, match="run/.spiceinit: missing"):
         bench.copy_deck(source, tmp_path / "bench")
     (source / ".spiceinit").write_text("set ngbehavior=hsa\n")
@@ -263,5 +279,6 @@ def test_copy_deck_needs_both_files(tmp_path):
     # a stale bench folder is replaced
     (tmp_path / "bench").mkdir()
     (tmp_path / "bench" / "stale.out").write_text("old")
-    assert bench.copy_deck(source, tmp_path / "bench") == tmp_path / "bench" / "cell.sp"
-    assert sorted(p.name for p in (tmp_path / "bench").iterdir()) == [".spiceinit", "cell.sp"]
+    assert bench.copy_deck(source, tmp_path / "bench") == [tmp_path / "bench" / "cell.sp",
+                                                          tmp_path / "bench" / "probe.sp"]
+    assert sorted(p.name for p in (tmp_path / "bench").iterdir()) == [".spiceinit", "cell.sp", "probe.sp"]

@@ -103,11 +103,15 @@ def test_judge_cell_names_the_worst_arc_in_either_order():
     order the card lists its arcs in, and its ratio is the largest."""
     from dolem import gates
 
+    from test_gates import probe_rows
+
     rows = measure.read_csv(Path(__file__).parent / "cases" / "runs" / "handcalc_inv_1_measure.csv")
     card = cards.read_card(CARD)
-    first = gates.judge_cell(card, flow.corner_tables(card), rows, 1.8, 5.0, 2.0)
+    planned, probed = probe_rows(card)
+    rows += probed
+    first = gates.judge_cell(card, flow.corner_tables(card), rows, 1.8, 5.0, 2.0, planned)
     card["arcs"].reverse()
-    second = gates.judge_cell(card, flow.corner_tables(card), rows, 1.8, 5.0, 2.0)
+    second = gates.judge_cell(card, flow.corner_tables(card), rows, 1.8, 5.0, 2.0, planned)
     assert first["worst_heldout"]["arc"] == second["worst_heldout"]["arc"]
     ratios = [a["worst_ratio"] for a in first["heldout_arcs"]]
     assert ratios[0] != ratios[1] and first["worst_heldout"]["worst_ratio"] == max(ratios)
@@ -218,3 +222,11 @@ def test_fit_corner_needs_the_reference_inverter(tmp_path, monkeypatch, library,
     kit = corner_kit(library, "plain", corner)
     with pytest.raises(flow.FlowError, match="inv_1 \\(the reference inverter\\) must be characterised too"):
         flow.fit_corner(kit, cells)
+
+
+def test_plan_probes_reads_the_plan():
+    plan = {"probes": {"A-Y-rise-none": [[10.5, 0.6], [20.5, 1.5]]}}
+    assert flow.plan_probes(plan, "inv_1") == {"A-Y-rise-none": [(10.5, 0.6), (20.5, 1.5)]}
+    for bad in ({}, {"probes": {}}, {"probes": [[10.5, 0.6]]}):
+        with pytest.raises(flow.FlowError, match="names no probe points"):
+            flow.plan_probes(bad, "inv_1")

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from dolem import card as cards
-from dolem import gates, mle
+from dolem import gates, mle, points
 from dolem.gates import GateError
 from dolem.measure import Result
 
@@ -147,22 +147,45 @@ def test_density(f, ok):
 RUN_COPIES = Path(__file__).parent / "cases" / "runs"
 
 
+# index cells (slew interval, load interval) of the probe rows written for the run copies below
+PROBE_CELLS = ((3, 7), (20, 30))
+
+
+def probe_rows(card, cells=PROBE_CELLS):
+    """({arc key: [(slew, load), ...]}, probe rows at those index-cell midpoints equal to the card's
+    model of each arc there): the probe pass of a run whose probes all sit on its model."""
+    index = card["index"]
+    at = [(points.midpoint(index["slews_ps"], i), points.midpoint(index["loads_fF"], j)) for i, j in cells]
+    planned, rows = {}, []
+    for a in card["arcs"]:
+        planned[a["key"]] = at
+        for s, c in at:
+            rows.append(Result(arc=a["key"], pin=a["pin"], out=a["out"], out_edge=a["out_edge"],
+                               in_edge=a["in_edge"], state=a["state"], role="probe", slew_ps=s, load_fF=c,
+                               delay_ps=float(mle.delay(a, card["tau_ps"], s, c)),
+                               transition_ps=float(mle.transition(a, card["tau_ps"], s, c)),
+                               v_end=1.8 if a["out_edge"] == "rise" else 0.0, tmax_ps=1.0, tstop_ps=100.0))
+    return planned, rows
+
+
 def fixture_cell():
+    """The inv_1 run copy's card, tables, rows and planned probes, its probe rows written by probe_rows."""
     from dolem import flow, measure
 
     card = cards.read_card(RUN_COPIES / "card_inv_1.json")
-    rows = measure.read_csv(RUN_COPIES / "handcalc_inv_1_measure.csv")
-    return card, flow.corner_tables(card), rows
+    planned, probed = probe_rows(card)
+    rows = measure.read_csv(RUN_COPIES / "handcalc_inv_1_measure.csv") + probed
+    return card, flow.corner_tables(card), rows, planned
 
 
 def test_judge_cell_fails_an_unsettled_run():
     """One fit run whose output stopped 2 % short of its rail fails the cell through judge_cell,
     whose other checks all pass on the same rows."""
-    card, tables, rows = fixture_cell()
-    assert gates.judge_cell(card, tables, rows, 1.8, 5.0, 2.0)["passed"]
+    card, tables, rows, planned = fixture_cell()
+    assert gates.judge_cell(card, tables, rows, 1.8, 5.0, 2.0, planned)["passed"]
     k = next(i for i, r in enumerate(rows) if r.role == "fit" and r.out_edge == "rise")
     rows[k] = dataclasses.replace(rows[k], v_end=1.8 * 0.98)
-    result = gates.judge_cell(card, tables, rows, 1.8, 5.0, 2.0)
+    result = gates.judge_cell(card, tables, rows, 1.8, 5.0, 2.0, planned)
     assert not result["passed"] and len(result["unsettled"]) == 1
     assert gates.miss_text(result, []) == "1 runs unsettled"
 
@@ -174,12 +197,12 @@ def test_fit_point_just_inside_and_past_the_bound(share, ok):
     1.01 it fails with the fit points named; the held-out points are untouched."""
     from dolem import mle
 
-    card, tables, rows = fixture_cell()
+    card, tables, rows, planned = fixture_cell()
     arc = next(a for a in card["arcs"] if a["out_edge"] == "rise")
     k = next(i for i, r in enumerate(rows) if r.role == "fit" and r.arc == arc["key"] and r.delay_ps > 100)
     model = float(mle.delay(arc, card["tau_ps"], rows[k].slew_ps, rows[k].load_fF))
     rows[k] = dataclasses.replace(rows[k], delay_ps=model / (1 + 0.05 * share))
-    result = gates.judge_cell(card, tables, rows, 1.8, 5.0, 2.0)
+    result = gates.judge_cell(card, tables, rows, 1.8, 5.0, 2.0, planned)
     assert result["worst_fit"]["arc"] == arc["key"]
     assert result["worst_fit"]["worst_ratio"] == pytest.approx(share, abs=1e-6)
     assert result["passed"] is ok and result["worst_heldout"]["worst_ratio"] < 1
@@ -187,15 +210,15 @@ def test_fit_point_just_inside_and_past_the_bound(share, ok):
 
 
 def test_fit_points_missing_fails():
-    card, tables, rows = fixture_cell()
+    card, tables, rows, planned = fixture_cell()
     fit = [r for r in rows if r.role == "fit"]
     with pytest.raises(gates.GateError, match=r"inv_1 A-Y-\w+-none: 27 fit points, not 28"):
-        gates.judge_cell(card, tables, [r for r in rows if r is not fit[0]], 1.8, 5.0, 2.0)
+        gates.judge_cell(card, tables, [r for r in rows if r is not fit[0]], 1.8, 5.0, 2.0, planned)
 
 
 def test_miss_text_names_each_figure():
-    card, tables, rows = fixture_cell()
-    result = gates.judge_cell(card, tables, rows, 1.8, 5.0, 2.0)
+    card, tables, rows, planned = fixture_cell()
+    result = gates.judge_cell(card, tables, rows, 1.8, 5.0, 2.0, planned)
     assert gates.miss_text(result, []) == ""
     result["worst_heldout"] = dict(result["worst_heldout"], arc="A-Y-fall-none", worst_ratio=1.234)
     misses = [dict(pin="A", error_fF=-0.612)]
@@ -214,3 +237,95 @@ def test_state_maximum_where_the_states_cross(order):
     assert delay(np.array([40.0, 50.0, 60.0]), 1.0) == pytest.approx([11.0, 11.0, 12.0])
     assert transition(10.0, np.array([5.0, 10.0, 20.0])) == pytest.approx([25.0, 30.0, 50.0])
     assert sorted(f) == [("A", "cell_rise"), ("A", "rise_transition")]
+
+
+# probe points
+
+@pytest.mark.parametrize("share, ok", [(0.99, True), (1.01, False)])
+def test_probe_just_inside_and_past_the_bound(share, ok):
+    """One probe run of inv_1's rising output moved so that the card's model sits `share` of the
+    bound from it: 0.99 passes; 1.01 fails with the probe and the table read there named."""
+    card, tables, rows, planned = fixture_cell()
+    arc = next(a for a in card["arcs"] if a["out_edge"] == "rise")
+    k = next(i for i, r in enumerate(rows) if r.role == "probe" and r.arc == arc["key"] and r.delay_ps > 40)
+    model = rows[k].delay_ps
+    rows[k] = dataclasses.replace(rows[k], delay_ps=model / (1 + 0.05 * share))
+    result = gates.judge_cell(card, tables, rows, 1.8, 5.0, 2.0, planned)
+    assert result["worst_probe"]["arc"] == arc["key"]
+    assert result["worst_probe"]["worst_ratio"] == pytest.approx(share, abs=1e-6)
+    assert result["worst_probe"]["worst_at"] == (rows[k].slew_ps, rows[k].load_fF)
+    assert result["passed"] is ok and result["worst_heldout"]["worst_ratio"] < 1
+    s, c = rows[k].slew_ps, rows[k].load_fF
+    text = gates.miss_text(result, [])
+    assert text == ("" if ok else f"probe {arc['key']} 1.01 of the bound at ({s:.4g} ps, {c:.4g} fF); "
+                                  f"table A cell_rise at probe ({s:.4g} ps, {c:.4g} fF) 1.01 of the bound")
+
+
+def test_probe_row_missing_or_unplanned_fails():
+    card, tables, rows, planned = fixture_cell()
+    probe = [r for r in rows if r.role == "probe"]
+    with pytest.raises(GateError, match=r"inv_1 A-Y-\w+-none: 1 probe points, not the 2 planned \(missing"):
+        gates.judge_cell(card, tables, [r for r in rows if r is not probe[0]], 1.8, 5.0, 2.0, planned)
+    stray = dataclasses.replace(probe[0], load_fF=probe[0].load_fF * 1.5)
+    with pytest.raises(GateError, match="3 probe points, not the 2 planned"):
+        gates.judge_cell(card, tables, rows + [stray], 1.8, 5.0, 2.0, planned)
+    for none in ({}, {probe[0].arc: []}, None):
+        with pytest.raises(GateError, match="no probe point planned"):
+            gates.heldout(card, rows, 5.0, 2.0, "probe", none)
+
+
+def probe_card_rows(off):
+    """Rows of CARD's two states (gates' own case above) at its held-out points, taken as probes."""
+    return [dataclasses.replace(r, role="probe") for r in rows(off)]
+
+
+PLANNED = {"A-Y-rise-B0": HELD, "A-Y-rise-B1": HELD}
+
+
+def test_probes_are_judged_as_held_out_points():
+    off = {("B1", "d", (150.0, 5.0)): 3.0, ("B1", "t", (15.0, 5.0)): 1.0}
+    held = gates.heldout(CARD, rows(off), 5.0, 2.0)
+    probed = gates.heldout(CARD, probe_card_rows(off), 5.0, 2.0, "probe", PLANNED)
+    assert probed == held
+    read = gates.tables_heldout(CARD, tables(), probe_card_rows(off), 5.0, 2.0, "probe", PLANNED)
+    assert read == gates.tables_heldout(CARD, tables(), rows(off), 5.0, 2.0)
+
+
+def test_probe_table_needs_every_state():
+    one_state = [r for r in probe_card_rows({}) if not (r.arc == "A-Y-rise-B1" and (r.slew_ps, r.load_fF) == HELD[1])]
+    planned = dict(PLANNED, **{"A-Y-rise-B1": [p for p in HELD if p != HELD[1]]})
+    with pytest.raises(GateError, match=r"cell_rise: probe points 5 of 5 planned, 1 not run in all 2 states"):
+        gates.tables_heldout(CARD, tables(), one_state, 5.0, 2.0, "probe", planned)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("worse", ["B0", "B1"])
+def test_worst_probe_in_either_order(order, worse):
+    """The worse of two arcs at the probes (3 ps against 2.5 ps off, 1.5 and 1.25 of the 2 ps floor at
+    (15 ps, 5 fF)) is named, whichever state is the worse and whichever order the card lists them in."""
+    other = "B1" if worse == "B0" else "B0"
+    off = {(worse, "d", (15.0, 5.0)): 3.0, (other, "d", (15.0, 5.0)): 2.5}
+    card = dict(CARD, arcs=[CARD["arcs"][i] for i in order])
+    card_rows = [dataclasses.replace(r, role="probe") for r in rows(off)]
+    probed = gates.heldout(card, card_rows, 5.0, 2.0, "probe", PLANNED)
+    worst = max(probed, key=lambda a: a["worst_ratio"])
+    assert worst["arc"] == f"A-Y-rise-{worse}" and worst["worst_ratio"] == pytest.approx(1.5)
+    assert sorted(a["worst_ratio"] for a in probed) == pytest.approx([1.25, 1.5])
+
+
+@pytest.mark.parametrize("shares", [(0.6, 0.8), (0.8, 0.6)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_judge_cell_names_the_worst_probe(shares, reverse):
+    """inv_1's rise and fall probes moved to `shares` of the bound: judge_cell names the arc with
+    the larger share, in either order of the card's arcs."""
+    card, tables, rows, planned = fixture_cell()
+    if reverse:
+        card["arcs"].reverse()
+    keys = sorted(a["key"] for a in card["arcs"])  # A-Y-fall-none, A-Y-rise-none
+    for key, share in zip(keys, shares):
+        k = next(i for i, r in enumerate(rows) if r.role == "probe" and r.arc == key and r.delay_ps > 40)
+        rows[k] = dataclasses.replace(rows[k], delay_ps=rows[k].delay_ps / (1 + 0.05 * share))
+    result = gates.judge_cell(card, tables, rows, 1.8, 5.0, 2.0, planned)
+    want = keys[shares.index(max(shares))]
+    assert result["worst_probe"]["arc"] == want and result["passed"]
+    assert result["worst_probe"]["worst_ratio"] == pytest.approx(max(shares), abs=1e-6)

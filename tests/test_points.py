@@ -1,11 +1,18 @@
-"""Arcs, index, fit and held-out points of a cell."""
+"""Arcs, index, fit, held-out and probe points of a cell."""
+import dataclasses
+import json
+from pathlib import Path
+
 import pytest
 
-from dolem import kits, points
+from dolem import kits, measure, mle, points
 from dolem.cell import cell_kit, corner_kit
 from dolem.logic import read_logic
 from dolem.netlist import read_subckt
+from dolem.measure import Arc, Result
 from dolem.points import PointsError, check_design, fit_points, heldout_points, load_top_fF
+
+RUNS = Path(__file__).parent / "cases" / "runs"
 
 IX = points.index(10.0, 1500.0, 300.0)
 TT = corner_kit("sky130_fd_sc_hd", "plain", "tt_025C_1v80")
@@ -132,3 +139,161 @@ def test_slew_index_is_the_kit_cells_own(library, corner, cell, low, high):
     record = cell_kit(corner_kit(library, "plain", corner), cell)
     assert (record.kit_cell.slew_min_ps, record.kit_cell.slew_max_ps) == pytest.approx((low, high))
     assert (record.index.slews_ps[0], record.index.slews_ps[-1]) == (low, high)
+
+
+# probe choice
+
+def test_rounded_to_three_digits():
+    assert points.rounded(1.2345) == 1.23 and points.rounded(0.0098765) == 0.00988
+    assert points.rounded(123.45) == 123.0 and points.rounded(0.0) == 0.0
+
+
+def test_step_is_one_fit_level():
+    # 39 intervals over 8 level steps: 4.875, taken as 5; the study's 16-point grid: 1.875, taken as 2
+    assert points.step(40) == 5 and points.step(16) == 2
+
+
+def cells(scored, count=2, spacing=5):
+    return [p.cell for p in points.rank(scored, count, spacing)]
+
+
+def test_rank_unequal_scores_in_both_orders():
+    scored = [(0.9, (20, 20), "delay"), (0.8, (10, 10), "transition")]
+    assert cells(scored) == cells(scored[::-1]) == [(20, 20), (10, 10)]
+    assert [p.form for p in points.rank(scored, 2, 5)] == ["delay", "transition"]
+
+
+def test_rank_tie_goes_to_the_lower_position():
+    # 0.8124 and 0.8116 both round to 0.812: the lower slew position first, then the lower load
+    tie = [(0.8124, (20, 20), "delay"), (0.8116, (10, 30), "delay")]
+    assert cells(tie) == cells(tie[::-1]) == [(10, 30), (20, 20)]
+    same_slew = [(0.5, (10, 30), "delay"), (0.5, (10, 20), "delay")]
+    assert cells(same_slew) == cells(same_slew[::-1]) == [(10, 20), (10, 30)]
+    # just past the rounding: 0.8126 rounds to 0.813 and goes first from the higher position
+    past = [(0.8126, (20, 20), "delay"), (0.8124, (10, 30), "delay")]
+    assert cells(past) == cells(past[::-1]) == [(20, 20), (10, 30)]
+    assert [p.score for p in points.rank(past, 2, 5)] == [0.813, 0.812]
+
+
+def test_rank_spacing_either_side_in_both_axes():
+    # 4 positions away (in slew or load, the larger) is skipped, 5 is taken
+    scored = [(0.9, (10, 10), "d"), (0.8, (14, 12), "d"), (0.7, (10, 15), "d"), (0.6, (15, 10), "d"),
+              (0.5, (13, 14), "d"), (0.4, (6, 19), "d")]
+    assert cells(scored, 6) == [(10, 10), (10, 15), (15, 10)]
+    assert cells(scored, 6, 4) == [(10, 10), (14, 12), (10, 15), (6, 19)]
+
+
+def test_rank_stops_at_the_count():
+    scored = [(1.0 - k / 10, (5 * k, 0), "d") for k in range(6)]
+    assert cells(scored, 4) == [(0, 0), (5, 0), (10, 0), (15, 0)]
+    assert cells(scored, 8) == [(5 * k, 0) for k in range(6)]
+
+
+def test_nearest_fit_point_first_on_a_tie():
+    # the midpoint (0.5, 0.5) of cell (0, 0) is 0.5 from both (0, 1) and (1, 0)
+    assert points.nearest([(0, 0), (3, 3)], [(0, 1), (1, 0), (4, 4)]).tolist() == [0, 2]
+    assert points.nearest([(0, 0), (3, 3)], [(1, 0), (0, 1), (4, 4)]).tolist() == [0, 2]
+    assert points.nearest([(2, 0)], [(0, 0), (4, 0)]).tolist() == [1]  # 2.5 against 1.5
+
+
+# a known arc: D = 10 + 2 C + ramp, T = (5 + 3 C) F + follow, the forms of dolem.mle
+KNOWN = dict(key="A-Y-rise-B0", D0=10.0, K=2.0, r=dict(a0=0.4, b=0.3, ln_k=1.0, m=0.5, ln_cp=0.5, d1=1.0),
+             S0=5.0, S1=3.0, s_r=dict(ln_x0=0.5, m=0.5, m2=0.02, ln_cx=0.0, follow=0.05))
+
+
+def known_rows(moved=None):
+    """Fit rows of KNOWN on IX's fit design, exact, but the delay at fit cell `moved` 10 % high."""
+    out = []
+    for (i, j), (s, c) in zip(points.fit_cells(IX), fit_points(IX)):
+        d = float(mle.physical_delay(KNOWN["D0"], KNOWN["K"], KNOWN["r"], s, c))
+        t = float(mle.physical_transition(KNOWN["S0"], KNOWN["S1"], KNOWN["s_r"], s, c))
+        out.append(Result(arc=KNOWN["key"], pin="A", out="Y", out_edge="rise", in_edge="fall", state="B=0",
+                          role="fit", slew_ps=s, load_fF=c, delay_ps=d * (1.1 if (i, j) == moved else 1.0),
+                          transition_ps=t, v_end=1.8, tmax_ps=1.0, tstop_ps=100.0))
+    return out
+
+
+def test_probes_of_an_exact_fit_go_by_position():
+    """No residual leaves every score 0: the probes are the first cells by position, one fit-level
+    step apart."""
+    chosen = points.choose_probes(IX, [KNOWN], known_rows(), 5.0, 2.0, "known")[KNOWN["key"]]
+    assert [p.cell for p in chosen] == [(0, 0), (0, 5), (0, 10), (0, 15)]
+    assert [p.score for p in chosen] == [0.0] * 4
+
+
+def test_probes_go_next_to_the_worst_fit_residual():
+    """The delay at fit cell (20, 15) 10 % high is the one residual: the first probe is a cell
+    whose nearest fit point that is, scored that residual plus the prediction's error."""
+    moved = (20, 15)
+    assert moved in points.fit_cells(IX)
+    rows = known_rows(moved)
+    high = next(r for r in rows if (r.slew_ps, r.load_fF) == (S[20], C[15]))
+    residual = (high.delay_ps / 1.1 * 0.1) / max(0.05 * high.delay_ps, 2.0)
+    scored = points.probe_scores(KNOWN, [r for r in rows if r.role == "fit"], S, C, points.HELDOUT_INTERVALS,
+                                 5.0, 2.0, "known")
+    first = points.choose_probes(IX, [KNOWN], rows, 5.0, 2.0, "known")[KNOWN["key"]][0]
+    fit_at = points.fit_cells(IX)
+    assert fit_at[int(points.nearest([first.cell], fit_at)[0])] == moved
+    assert first.form == "delay" and residual < first.score < residual + 1.0
+    assert first.score == points.rounded(max(score for score, _, _ in scored))
+    assert not {cell for _, cell, _ in scored} & set(points.HELDOUT_INTERVALS)
+    assert len(scored) == 39 * 39 - len(points.HELDOUT_INTERVALS)
+
+
+def test_probe_scores_refuse():
+    rows = known_rows()
+    off = [dataclasses.replace(rows[0], slew_ps=rows[0].slew_ps * 1.01)] + rows[1:]
+    with pytest.raises(PointsError, match="a fit point is not on the index"):
+        points.probe_scores(KNOWN, off, S, C, (), 5.0, 2.0, "known")
+    with pytest.raises(PointsError, match="two fit runs at one point"):
+        points.probe_scores(KNOWN, rows + rows[:1], S, C, (), 5.0, 2.0, "known")
+    with pytest.raises(PointsError, match="8 fit points leave no degree of freedom for 8 parameters"):
+        points.probe_scores(KNOWN, rows[:8], S, C, (), 5.0, 2.0, "known")
+
+
+def test_choose_probes_needs_four(monkeypatch):
+    monkeypatch.setattr(points, "probe_scores", lambda *a: [(1.0, (0, 0), "d"), (0.9, (10, 0), "d"),
+                                                           (0.8, (20, 0), "d"), (0.7, (21, 1), "d")])
+    with pytest.raises(PointsError, match="3 probe cells, not 4"):
+        points.choose_probes(IX, [KNOWN], known_rows(), 5.0, 2.0, "known")
+
+
+def review_arc():
+    """The fit rows and index of sg13g2 a21oi_1 B1-Y-fall-A11A20 at slow_1p08V_125C (a copy of the
+    project's own run)."""
+    card = json.loads((RUNS / "card_sg13g2_a21oi_1_slow_1p08V_125C.json").read_text())
+    index = points.Index(tuple(card["index"]["slews_ps"]), tuple(card["index"]["loads_fF"]))
+    rows = [r for r in measure.read_csv(RUNS / "handcalc_sg13g2_a21oi_1_B1_measure.csv")
+            if r.arc == "B1-Y-fall-A11A20" and r.role == "fit"]
+    return index, rows
+
+
+def test_probe_choice_holds_under_order_and_last_bits():
+    """The review arc's probes from its fit rows, from the rows in reversed order, and from every
+    measured value moved by one part in 10^12: the same four cells."""
+    index, rows = review_arc()
+
+    def choose(chosen_rows):
+        fitted = points.fit_arcs(chosen_rows, "a21oi_1", 5.0, 2.0)
+        return [(p.cell, p.score, p.form) for p in
+                points.choose_probes(index, fitted, chosen_rows, 5.0, 2.0, "a21oi_1")["B1-Y-fall-A11A20"]]
+
+    first = choose(rows)
+    moved = [dataclasses.replace(r, delay_ps=r.delay_ps * (1 + 1e-12), transition_ps=r.transition_ps * (1 - 1e-12))
+             for r in rows]
+    assert choose(rows[::-1]) == first and choose(moved) == first
+    assert len(first) == points.PROBES and not {c for c, _, _ in first} & set(points.HELDOUT_INTERVALS)
+    assert all(max(abs(a[0] - b[0]), abs(a[1] - b[1])) >= 5 for k, (a, _, _) in enumerate(first)
+               for b, _, _ in first[:k])
+
+
+def test_probe_plan_runs_every_state_of_a_table():
+    """Two states of A's rising output share their probes; B's own are its alone."""
+    arcs = [Arc("A", "Y", "rise", "fall", (("B", 0),)), Arc("A", "Y", "rise", "fall", (("B", 1),)),
+            Arc("B", "Y", "rise", "fall", (("A", 0),))]
+    chosen = {arcs[0].key: [points.Probe((0, 0), 1.0, "delay")], arcs[1].key: [points.Probe((5, 5), 1.0, "delay")],
+              arcs[2].key: [points.Probe((0, 0), 1.0, "delay")]}
+    plan = points.probe_plan(IX, arcs, chosen)
+    both = [(points.midpoint(S, 0), points.midpoint(C, 0)), (points.midpoint(S, 5), points.midpoint(C, 5))]
+    assert plan[arcs[0].key] == plan[arcs[1].key] == both
+    assert plan[arcs[2].key] == both[:1]

@@ -181,6 +181,8 @@ def test_sim_sources_from_the_makefile(tmp_path):
     names = list(stamp.sim_sources())
     assert names[0] == "dolem/kits.py" and "dolem/measure.py" in names and "dolem/liberty.py" in names
     assert "decks/arc.sp.j2" in names and "signoff/sky130hd.limits.toml" in names and "signoff/sg13g2.limits.toml" in names
+    # the probe pass chooses its points from the fit of the first pass's rows against the specification's bound
+    assert {"dolem/points.py", "dolem/fit.py", "dolem/mle.py", "spec/acceptance.toml"} <= set(names)
     makefile = tmp_path / "Makefile"
     makefile.write_text("SOURCES := $(wildcard dolem/*.py)\n")
     with pytest.raises(StampError, match="0 SIM_SOURCES assignments"):
