@@ -165,9 +165,8 @@ def fit_arcs(rows, cell: str, pct: float, ps: float) -> list:
 # for the delay and for the transition, the |normalised residual| of its nearest fit point plus
 # the prediction's standard error over the allowance there, and takes the larger of the two. The
 # highest scores are taken in order, skipping a midpoint closer than one fit-level step to one
-# already taken. On the study sweeps of reports/forms.md this rule's 4 probes found 0.85 of each
-# arc's worst midpoint error on average, against 0.54 for the five held-out positions, 0.69 for
-# the spread alone and 0.77 for the neighbours of the worst fit point.
+# already taken. On the study sweeps (reports/forms.md, Probes) 4 probes found 0.85 of each arc's
+# worst midpoint error on average and the five held-out cells 0.58; 8 probes found 0.90.
 PROBES = 4
 SCORE_DIGITS = 3  # significant digits of the scores ranked, so that last bits never choose
 

@@ -149,7 +149,46 @@ def evaluate(rows, pct: float, ps: float, what: str) -> dict:
             continue
         err = (model(a0, a1, shape, s, c) - y) / fit.allowance(y, pct, ps)
         out[kind] = dict(raised=None, other=worst(err[other], s[other], c[other]),
-                         mid=worst(err[mid], s[mid], c[mid]), fit_max=float(np.max(np.abs(err[on_fit]))))
+                         mid=worst(err[mid], s[mid], c[mid]), fit_max=float(np.max(np.abs(err[on_fit]))),
+                         fitted=(a0, a1, shape), err=err)
+    if not out["delay"]["raised"] and not out["transition"]["raised"]:
+        (D0, K, ramp), (S0, S1, slew) = out["delay"]["fitted"], out["transition"]["fitted"]
+        fitted = dict(key=what, D0=D0, K=K, r=ramp, S0=S0, S1=S1, s_r=slew)
+        err = np.maximum(np.abs(out["delay"]["err"]), np.abs(out["transition"]["err"]))
+        fit_rows = [r for r, on in zip(rows, on_fit) if on]
+        out["probes"] = probe_shares(fitted, fit_rows, rows, err, mid, slews, loads, pct, ps, what)
+    return out
+
+
+# probes
+
+PROBE_COUNTS = (2, 4, 6, 8)
+
+
+def heldout_cells(n: int) -> list[tuple[int, int]]:
+    """dolem.points' held-out cells scaled from its N_INDEX-point index to an n-point grid."""
+    scale = (n - 2) / (points.N_INDEX - 2)
+    return [(round(i * scale), round(j * scale)) for i, j in points.HELDOUT_INTERVALS]
+
+
+def probe_shares(fitted: dict, fit_rows, rows, err, mid, slews, loads, pct: float, ps: float, what: str) -> dict:
+    """{probe count, or 'held-out': the largest |error|/allowance at those midpoints over the largest at
+    any midpoint}: the probes as dolem.points chooses them on this grid (one fit-level step apart),
+    and the held-out cells at their places on it."""
+    at = {(r.slew_ps, r.load_fF): k for k, r in enumerate(rows)}
+    worst_mid = float(np.max(err[mid]))
+    if not worst_mid > 0:
+        raise StudyError(f"{what}: no error at any midpoint")
+
+    def share(cells) -> float:
+        found = [at.get((points.midpoint(slews, i), points.midpoint(loads, j))) for i, j in cells]
+        if None in found:
+            raise StudyError(f"{what}: a probe cell's midpoint is not in the sweep")
+        return float(max(err[k] for k in found)) / worst_mid
+
+    scored = points.probe_scores(fitted, fit_rows, slews, loads, (), pct, ps, what)
+    out = {n: share([p.cell for p in points.rank(scored, n, points.step(len(slews)))]) for n in PROBE_COUNTS}
+    out["held-out"] = share(heldout_cells(len(slews)))
     return out
 
 
@@ -293,6 +332,7 @@ def render(results: list, files: list, pct: float, ps: float, commit: str) -> st
             n_raised = sum(1 for ev in evs if ev[k]["raised"])
             cols.append((f"{max(v):.2f}" if v else "-") + (f" ({n_raised} raised)" if n_raised else ""))
         L.append(f"| {' | '.join(key)} | {cols[0]} | {cols[1]} |")
+    L += probe_section(results)
     L += ["", "## Evidence", "",
           "| corner | cell | arc | fit pts | delay: worst other grid point | delay: worst midpoint | delay fit max "
           "| transition: worst other grid point | transition: worst midpoint | transition fit max | raised |",
@@ -306,6 +346,26 @@ def render(results: list, files: list, pct: float, ps: float, commit: str) -> st
                  f"{_cell(ev, 'transition', 'fit_max')} | {rz}{flag} |")
     L += ["", FIRST_STUDY, ""]
     return "\n".join(L)
+
+
+def probe_section(results: list) -> list[str]:
+    """How much of each arc's worst midpoint error the probes find, against the held-out cells."""
+    shares = [ev["probes"] for *_, ev in results if "probes" in ev]
+    if not shares:
+        return ["", "## Probes", "", "No arc has both forms fitted; no probe was scored."]
+    L = ["", "## Probes", "",
+         "Per arc, edge and state whose two forms fitted: the probe cells dolem.points chooses on the fit above "
+         f"(the study grid's midpoints, one fit-level step of {points.step(N_STUDY)} positions apart), and the "
+         "largest |error|/allowance at their midpoints over the largest at any midpoint of the sweep. The "
+         "held-out row takes dolem.points' five held-out cells at their places on this grid.", "",
+         "| points | per arc | mean share of the worst midpoint error | arcs at 0.9 or more | arcs at 0.8 or more "
+         "| least share |", "|---|---|---|---|---|---|"]
+    for key in ("held-out", *PROBE_COUNTS):
+        values = np.array([s[key] for s in shares])
+        name, count = ("held-out cells", len(points.HELDOUT_INTERVALS)) if key == "held-out" else ("probes", key)
+        L.append(f"| {name} | {count} | {values.mean():.3f} | {int((values >= 0.9).sum())} of {len(values)} | "
+                 f"{int((values >= 0.8).sum())} of {len(values)} | {values.min():.3f} |")
+    return L
 
 
 def report(out: Path = REPORT, root: Path = STUDY) -> str:
