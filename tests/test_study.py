@@ -197,3 +197,19 @@ def test_split_grid_midpoint_either_side_of_the_tolerance():
         study.split_grid(_moved_midpoint(rows, slews, 1 + 2e-9), "t")
     with pytest.raises(StudyError, match="t: 481 rows \\(481 distinct\\) are not the 481 grid points"):
         study.split_grid(_moved_midpoint(rows, slews, 1 + 0.5e-9), "t")
+
+
+def test_heldout_cells_on_the_grid():
+    assert study.heldout_cells(points.N_INDEX) == list(points.HELDOUT_INTERVALS)
+    # (3, 23), (13, 3), (23, 31), (31, 11), (38, 38) times 14/38
+    assert study.heldout_cells(16) == [(1, 8), (5, 1), (8, 11), (11, 4), (14, 14)]
+
+
+def test_probe_section_reads_every_arc():
+    shares = [{"held-out": 0.5, 2: 0.6, 4: 0.95, 6: 0.95, 8: 1.0}, {"held-out": 0.3, 2: 0.9, 4: 0.79, 6: 0.8, 8: 1.0}]
+    for order in (shares, shares[::-1]):
+        text = "\n".join(study.probe_section([("l", "c", "x", "a", dict(probes=s)) for s in order]))
+        assert "| held-out cells | 5 | 0.400 | 0 of 2 | 0 of 2 | 0.300 |" in text
+        assert "| probes | 4 | 0.870 | 1 of 2 | 1 of 2 | 0.790 |" in text
+        assert "| probes | 6 | 0.875 | 1 of 2 | 2 of 2 | 0.800 |" in text
+    assert "no probe was scored" in "\n".join(study.probe_section([("l", "c", "x", "a", {})]))
