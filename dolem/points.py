@@ -269,7 +269,7 @@ def nearest(cells, fit_cells) -> np.ndarray:
 def probe_scores(fitted: dict, fit_rows, slews, loads, skip, pct: float, ps: float, what: str) -> list:
     """[(score, (i, j), form)] of every index cell but those in `skip`: per form, the |normalised
     residual| of the nearest fit point plus the prediction's standard error over its allowance at
-    the cell's midpoint, and the larger over the forms."""
+    the cell's midpoint, and the larger over the forms (the delay's when they round alike)."""
     position = ({v: i for i, v in enumerate(slews)}, {v: j for j, v in enumerate(loads)})
     try:
         placed = sorted((((position[0][r.slew_ps], position[1][r.load_fF]), r) for r in fit_rows),
@@ -293,7 +293,7 @@ def probe_scores(fitted: dict, fit_rows, slews, loads, skip, pct: float, ps: flo
         r, se = spread(model, x, s, c, y, at_s, at_c, pct, ps, f"{what} {form}")
         score = np.abs(r)[near] + se
         best = [(float(v), form) for v in score] if best is None else \
-            [(float(v), form) if v > b[0] else b for v, b in zip(score, best)]
+            [(float(v), form) if rounded(v) > rounded(b[0]) else b for v, b in zip(score, best)]
     return [(score, cell, form) for (score, form), cell in zip(best, cells)]
 
 
