@@ -66,7 +66,8 @@ def gates_report(kit, cells, pending_path=PENDING) -> list[str]:
         flow.say(f"gates: {cell}: {'pass' if result['passed'] else 'MISS ' + result['miss']}; worst held-out "
                  f"{worst['arc']} {worst['worst_ratio']:.2f} of the bound (delay {worst['delay_pct']:.2f} %, "
                  f"{worst['delay_ps']:.2f} ps; transition {worst['transition_pct']:.2f} %, "
-                 f"{worst['transition_ps']:.2f} ps)")
+                 f"{worst['transition_ps']:.2f} ps); worst probe {result['worst_probe']['arc']} "
+                 f"{result['worst_probe']['worst_ratio']:.2f} of the bound")
     cap = summary["capacitance"]
     flow.say(f"gates: input capacitance: alpha {summary['alpha_fF_per_um']:.4f} fF/um, worst pin "
              f"{cap['worst']['cell']} {cap['worst']['pin']} {cap['worst']['error_fF']:+.3f} fF "
