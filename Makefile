@@ -35,7 +35,8 @@ SAMPLE_CORNER_sg13g2_stdcell := typ_1p20V_25C
 CONFIG_sg13g2_stdcell.plain := signoff/sg13g2.toml
 CI_SAMPLE_sg13g2_stdcell.plain := typ_1p20V_25C/buf_8 fast_1p32V_m40C/mux2_1 slow_1p08V_125C/a21oi_1
 
-# what a simulation depends on; the fit, gates and Liberty depend on all of dolem/
+# what a simulation depends on (the probe pass chooses its points from a fit of the first pass's rows
+# against the specification's bound); the fit, gates and Liberty depend on all of dolem/
 SIM_SOURCES := $(addprefix dolem/,kits.py cell.py header.py netlist.py logic.py lef.py decks.py spice.py \
 	measure.py points.py table.py runs.py liberty.py fit.py mle.py) $(wildcard decks/*.j2) $(wildcard signoff/*.limits.toml) \
 	spec/acceptance.toml
@@ -222,7 +223,9 @@ STUDY := build/study/$(LIB)
 STUDY_SWEEPS := $(foreach k,tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95,$(foreach c,inv_1 nand3_1 a21oi_2,$(STUDY)/$(k)/$(c)/sweep.csv)) \
 	$(STUDY)/tt_025C_1v80/inv_8/sweep.csv
 
-$(STUDY)/%/sweep.csv: $(VENV)/done $(SIM_SOURCES) dolem/study.py
+# a sweep's runs do not read the fit, which only the probe pass of a cell's runs does
+$(STUDY)/%/sweep.csv: $(VENV)/done $(filter-out dolem/fit.py dolem/mle.py spec/acceptance.toml,$(SIM_SOURCES)) \
+		dolem/study.py
 	@$(call fresh,$@)
 	$(PY) -m dolem.study sweep $(LIB) $(*D) $(*F)
 	@$(call written,$@)
