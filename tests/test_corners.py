@@ -31,7 +31,8 @@ def rows(share):
 def judge(share):
     arcs = gates.heldout(CARD, rows(share), 5.0, 2.0)
     result = dict(worst_heldout=max(arcs, key=lambda a: a["worst_ratio"]), heldout_tables=[], unsettled=[],
-                  half_step=[], density=[], worst_fit=dict(arc="-", worst_ratio=0.0))
+                  half_step=[], density=[], worst_fit=dict(arc="-", worst_ratio=0.0),
+                  worst_probe=dict(arc="-", worst_ratio=0.0, worst_at=(0.0, 0.0)), probe_tables=[])
     result["passed"] = result["worst_heldout"]["worst_ratio"] <= 1
     result["miss"] = gates.miss_text(result, [])
     return result
