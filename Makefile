@@ -16,6 +16,10 @@ VENV := .venv
 PY ?= $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
+# one BLAS and OpenMP thread per Python step, because make runs several side by side
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+export MKL_NUM_THREADS := 1
 
 # what this release builds, per library and variant (the rest stands in signoff/pending)
 BUILDS := sky130_fd_sc_hd.plain sky130_fd_sc_hd.extracted sg13g2_stdcell.plain
@@ -94,7 +98,8 @@ PREFIX := $(PREFIX_$(LIB))
 
 RUNS := build/runs/$(LIB)/$(VARIANT)
 MODELS := build/models/$(LIB)/$(VARIANT)
-merged = build/liberty/dolem_$(LIB)_$(VARIANT)__$(1).lib
+# each corner's merge: its library, or at a corner left out of sign-off a note that none was written
+merged = $(MODELS)/$(1)/merged.txt
 MERGED := $(foreach k,$(CORNERS),$(call merged,$(k)))
 REPORT_DIR := build/reports/$(LIB)/$(VARIANT)
 REPORTS := $(foreach k,$(CORNERS),$(REPORT_DIR)/$(k).md)
@@ -155,7 +160,7 @@ $(MODELS)/%/corner.json: $$(foreach c,$$(CELLS),$(RUNS)/$$*/$$(c)/measure.csv) $
 	@$(call written,$@ $(foreach c,$(CELLS),$(MODELS)/$*/$(c).json))
 
 $(call merged,%): $(MODELS)/%/corner.json
-	@$(call fresh,$@)
+	@$(call fresh,$@ build/liberty/dolem_$(LIB)_$(VARIANT)__$*.lib)
 	$(PY) -m dolem.cli merge $(LIB) $(VARIANT) $* $(CELLS)
 	@$(call written,$@)
 

@@ -9,6 +9,13 @@ import numpy as np
 from . import mle
 
 RANK_TOL = 1e-7  # singular values below this share of the largest count as zero
+# A start has converged when a step changes the cost, or the parameters, by less than CONVERGED
+# (relative), within EVALUATIONS model evaluations per parameter. Optima whose costs (squared
+# residuals in units of the bound) differ by less than TIED times the larger of the lowest cost and
+# one are tied, far below anything a gate reads, and the first start's is kept.
+CONVERGED = 1e-12
+EVALUATIONS = 1000
+TIED = 1e-6
 
 
 class FitError(Exception):
@@ -67,47 +74,62 @@ def points(s, c, y, what: str):
     return s, c, y
 
 
-def _least_squares(names, model, starts, y, pct, ps, what):
-    """lmfit over each start in order; returns (the lowest-cost optimum that passes the rank check,
-    its worst normalised residual)."""
+def _least_squares(names, model, starts, y, pct, ps, what, bounds=None):
+    """lmfit over each start in order; returns (the optimum kept, its worst normalised residual).
+
+    Kept is the first start's optimum among those that converged, pass the rank check and lie
+    within TIED of the lowest such cost."""
     scale = allowance(y, pct, ps)
-    results = []
+
+    def normalised(v):
+        return (model(v) - y) / scale
+
+    results, moving = [], 0
     for start in starts:
         params = lmfit.Parameters()
-        for n, v in zip(names, start):
-            params.add(n, value=float(v))
+        for name, value, (lower, upper) in zip(names, start, bounds or [(-np.inf, np.inf)] * len(names)):
+            params.add(name, value=float(value), min=lower, max=upper)
 
         def resid(p):
-            v = np.array([p[n].value for n in names])
-            return (model(v) - y) / scale
+            return normalised(np.array([p[name].value for name in names]))
 
         with warnings.catch_warnings():
             warnings.simplefilter("ignore", RuntimeWarning)
             try:
-                res = lmfit.minimize(resid, params, method="leastsq", max_nfev=3000 * len(names))
+                res = lmfit.minimize(resid, params, method="leastsq", max_nfev=EVALUATIONS * len(names),
+                                     ftol=CONVERGED, xtol=CONVERGED)
             except (ValueError, FloatingPointError):
                 continue
+
+        # Refuse a start that is still moving: where it stopped would rest on the arithmetic's last
+        # bits, not on the points.
         if not res.success:
+            moving += 1
             continue
-        v = np.array([res.params[n].value for n in names])
-        r = (model(v) - y) / scale
+        v = np.array([res.params[name].value for name in names])
+        r = normalised(v)
         if not np.all(np.isfinite(r)):
             continue
         results.append((float(r @ r), v))
     if not results:
-        raise FitError(f"{what}: no start converged ({len(starts)} tried)")
+        raise FitError(f"{what}: no start converged ({len(starts)} tried, {moving} still moving)")
 
-    # Keep the lowest cost among the optima that the points identify. A start can settle where a
-    # term has no effect at all (a knee past every point), which the rank check refuses.
-    refused = None
-    for _, v in sorted(results, key=lambda item: item[0]):
+    # Refuse optima that the points do not identify, such as a knee past every point.
+    accepted, refused = [], None
+    for cost, v in results:
         try:
-            rank_check(lambda x: (model(x) - y) / scale, v, names, what)
+            rank_check(normalised, v, names, what)
         except FitError as e:
             refused = refused or e
             continue
-        return dict(zip(names, v)), float(np.max(np.abs((model(v) - y) / scale)))
-    raise refused
+        accepted.append((cost, v))
+    if not accepted:
+        raise refused
+
+    # Keep the first start's optimum among those tied with the lowest cost.
+    lowest = min(cost for cost, _ in accepted)
+    v = next(v for cost, v in accepted if cost - lowest <= TIED * max(lowest, 1.0))
+    return dict(zip(names, v)), float(np.max(np.abs(normalised(v))))
 
 
 def _delay_model(s, c):
@@ -126,11 +148,12 @@ def fit_delay(s, c, d, pct, ps, what="delay"):
     names = ("D0", "K") + mle.DELAY.params
     fast = s <= s.min() * (1 + 1e-9)
     if fast.sum() >= 2 and np.ptp(c[fast]) > 0:
-        k0, d00 = np.polyfit(c[fast], d[fast], 1)
+        slope, intercept = np.polyfit(c[fast], d[fast], 1)
     else:
-        k0, d00 = np.ptp(d) / np.ptp(c), float(np.min(d))
-    starts = [(d00, k0) + st for st in mle.DELAY.starts]
-    vals, worst = _least_squares(names, _delay_model(s, c), starts, d, pct, ps, what)
+        slope, intercept = np.ptp(d) / np.ptp(c), float(np.min(d))
+    starts = [(intercept, slope) + shape for shape in mle.DELAY.starts]
+    bounds = ((-np.inf, np.inf),) * 2 + mle.DELAY.bounds
+    vals, worst = _least_squares(names, _delay_model(s, c), starts, d, pct, ps, what, bounds)
     return vals["D0"], vals["K"], {k: vals[k] for k in mle.DELAY.params}, worst
 
 
@@ -177,6 +200,7 @@ def fit_transition(s, c, t, pct, ps, what="transition"):
     def model(v):
         return mle.physical_transition(v[0] * np.exp(v[1]), v[0], dict(zip(mle.SLEW.params, v[2:])), s, c)
 
-    vals, worst = _least_squares(names, model, starts, t, pct, ps, what)
+    bounds = ((-np.inf, np.inf), mle.SLEW_CP_BOUNDS) + mle.SLEW.bounds
+    vals, worst = _least_squares(names, model, starts, t, pct, ps, what, bounds)
     S1 = vals["S1"]
     return S1 * np.exp(vals["ln_cp"]), S1, {k: vals[k] for k in mle.SLEW.params}, worst

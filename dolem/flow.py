@@ -13,6 +13,7 @@ from .cell import CornerKit, cell_kit
 from .runs import BUILD, clear, deck_temperature, read_plan, run_dir, say
 from .header import check_corner_temperature
 from .kits import ROOT
+from .netlist import read_subckt
 
 class FlowError(Exception):
     pass
@@ -36,6 +37,11 @@ def lib_path(kit: CornerKit, cell: str) -> Path:
 
 def merged_path(kit: CornerKit) -> Path:
     return BUILD / "liberty" / f"dolem_{kit.lib.name}_{kit.variant}__{kit.corner.name}.lib"
+
+
+def merge_note_path(kit: CornerKit) -> Path:
+    """What the corner's merge did: the library it wrote, or that the corner is left out."""
+    return _corner_dir("models", kit) / "merged.txt"
 
 
 # fit
@@ -153,10 +159,14 @@ def corner_tables(card: dict) -> dict:
 
 
 def cell_view(kit: CornerKit, card: dict, tables: dict) -> liberty.CellView:
-    """The cell's Liberty view from its card and its tables (ps), in the header's units."""
+    """The cell's Liberty view from its card and its tables (ps), in the header's units. Its pg pins
+    come from the ports and device bodies of the netlist it was characterised on."""
     lib = kit.lib
     time_ps, cap_fF = kit.header.time_scale_ps(), kit.header.cap_scale_fF()
     power, ground = lib.rail("primary_power"), lib.rail("primary_ground")
+    sub = read_subckt(kits.netlist_path(lib, kit.variant, card["cell_name"]), card["cell_name"])
+    bodies = {kind: {device.b for device in sub.devices if device.kind == kind} for kind in ("n", "p")}
+    pg_pins = tuple(liberty.PgPin(*entry) for entry in lib.cell_pg_pins(sub.ports, bodies))
     index_1 = [v / time_ps for v in card["table_index"]["slews_ps"]]
     index_2 = [v / cap_fF for v in card["table_index"]["loads_fF"]]
     by_pin = {a["pin"]: a for a in card["arcs"]}
@@ -169,10 +179,9 @@ def cell_view(kit: CornerKit, card: dict, tables: dict) -> liberty.CellView:
                  for kind in liberty.TABLES if (pin, kind) in tables}
         arcs.append(liberty.Arc(related_pin=pin, timing_sense=by_pin[pin]["sense"], **found))
     pins.append(liberty.Pin(card["out"], "output", function=card["function"],
-                            max_capacitance=round(card["max_capacitance_fF"] / cap_fF, 6), arcs=tuple(arcs),
+                            max_capacitance=card["max_capacitance_fF"] / cap_fF, arcs=tuple(arcs),
                             related_power_pin=power, related_ground_pin=ground))
-    return liberty.CellView(card["cell_name"], card["area_um2"],
-                            tuple(liberty.PgPin(n, v, k) for n, v, k in lib.pg_pins), tuple(pins))
+    return liberty.CellView(card["cell_name"], card["area_um2"], pg_pins, tuple(pins))
 
 
 LIMIT_RULE = ("max_capacitance of each output: the load at which its slowest modelled transition, at an input "
@@ -234,10 +243,16 @@ def header_view(kit: CornerKit, notes: tuple = ()) -> liberty.HeaderView:
     )
 
 
-def merge(kit: CornerKit, cells: list[str]) -> Path:
-    """The corner's library: the per-cell files of the cells that passed, under the corner's header."""
-    out = merged_path(kit)
-    clear([out])
+def merge(kit: CornerKit, cells: list[str]) -> Path | None:
+    """The corner's library: the per-cell files of the cells that passed, under the corner's header.
+    A corner left out of sign-off gets none, so that nobody picks up a library that missed; its
+    cards, per-cell files and report stay."""
+    out, note = merged_path(kit), merge_note_path(kit)
+    clear([out, note])
+    if not kits.judged_corners(kit.lib, kit.variant)[kit.corner.name]:
+        note.parent.mkdir(parents=True, exist_ok=True)
+        note.write_text(f"{kit.corner.name} is left out of sign-off: no merged library\n")
+        return None
     merged = [c for c in cells if lib_path(kit, c).exists()]
     if not merged:
         raise FlowError(f"{kit.lib.name} {kit.variant} {kit.corner.name}: no cell passed; nothing to merge")
@@ -250,7 +265,24 @@ def merge(kit: CornerKit, cells: list[str]) -> Path:
     temperature = written_temperature(liberty.read_library(out), out)
     for c in cells:
         check_corner_temperature(temperature, deck_temperature(run_dir(kit, c) / "cell.sp"), kit.corner.temp)
+    note.write_text(f"{out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}\n")
     return out
+
+
+def library_cells(kit: CornerKit, cells: list[str]) -> set[str]:
+    """Full names of the cells the corner's library holds: the merged file's, or at a corner left
+    out of sign-off (which has none) the per-cell files'."""
+    out = merged_path(kit)
+    if kits.judged_corners(kit.lib, kit.variant)[kit.corner.name]:
+        return {liberty.text(g.args[0]) for g in liberty.read_library(out).groups if g.group_name == "cell"}
+    if out.exists():
+        raise FlowError(f"{out}: {kit.corner.name} is left out of sign-off, but its merged library was written")
+    found = set()
+    for c in cells:
+        if lib_path(kit, c).exists():
+            found |= {liberty.text(g.args[0]) for g in liberty.read_library(lib_path(kit, c)).groups
+                      if g.group_name == "cell"}
+    return found
 
 
 def written_temperature(group, path) -> float:
