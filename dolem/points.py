@@ -312,12 +312,37 @@ def choose_probes(index: Index, fitted: list, rows, pct: float, ps: float, what:
     return out
 
 
-def probe_plan(index: Index, arcs: list, chosen: dict) -> dict:
-    """{arc key: [(slew ps, load fF), ...]}: every probe chosen for any state of an arc's pin and
-    output edge, so that each table is read against its slowest state at each probe."""
+# Points where independent ngspice runs on 10 x 10 grids of index-cell midpoints found a written
+# table outside the bound that the gates had passed. They run with the probes of their pin and
+# output edge and are judged as probes, so that the gate keeps looking there.
+# {(library, variant, corner, cell): {arc key: ((slew ps, load fF), ...)}}
+CHECK_POINTS = {
+    ("sg13g2_stdcell", "plain", "fast_1p32V_m40C", "nor3_1"): {"A-Y-rise-B0C0": ((93.0, 0.5),)},
+    ("sg13g2_stdcell", "plain", "slow_1p08V_125C", "a21oi_1"): {"B1-Y-fall-A11A20": ((30.0, 8.6),)},
+}
+
+
+def check_points(library: str, variant: str, corner: str, cell: str, arcs: list) -> dict:
+    """{arc key: ((slew ps, load fF), ...)} of CHECK_POINTS for a cell; an arc it names that the
+    cell does not have fails."""
+    found = CHECK_POINTS.get((library, variant, corner, cell), {})
+    unknown = sorted(set(found) - {a.key for a in arcs})
+    if unknown:
+        raise PointsError(f"{library} {variant} {corner} {cell}: check points name arcs it does not have: "
+                          f"{', '.join(unknown)}")
+    return found
+
+
+def probe_plan(index: Index, arcs: list, chosen: dict, checks: dict | None = None) -> dict:
+    """{arc key: [(slew ps, load fF), ...]}: every probe chosen, and every check point given
+    ({arc key: points}), for any state of an arc's pin and output edge, so that each table is read
+    against its slowest state at each of them."""
+    checks = checks or {}
     plan = {}
     for arc in arcs:
         group = [a.key for a in arcs if (a.pin, a.out_edge) == (arc.pin, arc.out_edge)]
         cells = sorted({p.cell for key in group for p in chosen[key]})
-        plan[arc.key] = [(midpoint(index.slews_ps, i), midpoint(index.loads_fF, j)) for i, j in cells]
+        found = {(midpoint(index.slews_ps, i), midpoint(index.loads_fF, j)) for i, j in cells}
+        found |= {(float(s), float(c)) for key in group for s, c in checks.get(key, ())}
+        plan[arc.key] = sorted(found)
     return plan

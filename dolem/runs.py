@@ -73,7 +73,8 @@ def plan_probes(cell: CellKit, rows) -> tuple[dict, dict]:
     pct, ps = spec["heldout_error_pct"], spec["heldout_error_ps"]
     fitted = points.fit_arcs(rows, cell.short, pct, ps)
     chosen = points.choose_probes(cell.index, fitted, rows, pct, ps, cell.short)
-    return chosen, points.probe_plan(cell.index, cell.arcs, chosen)
+    checks = points.check_points(cell.kit.lib.name, cell.kit.variant, cell.kit.corner.name, cell.short, cell.arcs)
+    return chosen, points.probe_plan(cell.index, cell.arcs, chosen, checks)
 
 
 def simulate(kit: CornerKit, short: str) -> Path:

@@ -297,3 +297,25 @@ def test_probe_plan_runs_every_state_of_a_table():
     both = [(points.midpoint(S, 0), points.midpoint(C, 0)), (points.midpoint(S, 5), points.midpoint(C, 5))]
     assert plan[arcs[0].key] == plan[arcs[1].key] == both
     assert plan[arcs[2].key] == both[:1]
+
+
+def test_check_points_join_every_state_of_their_table():
+    """A check point of one state of A's rising output runs in both states; B's plan is its own."""
+    arcs = [Arc("A", "Y", "rise", "fall", (("B", 0),)), Arc("A", "Y", "rise", "fall", (("B", 1),)),
+            Arc("B", "Y", "rise", "fall", (("A", 0),))]
+    chosen = {a.key: [points.Probe((0, 0), 1.0, "delay")] for a in arcs}
+    probe = (points.midpoint(S, 0), points.midpoint(C, 0))
+    plan = points.probe_plan(IX, arcs, chosen, {arcs[1].key: ((93.0, 0.5),)})
+    assert plan[arcs[0].key] == plan[arcs[1].key] == sorted([probe, (93.0, 0.5)])
+    assert plan[arcs[2].key] == [probe]
+
+
+def test_check_points_of_the_review():
+    logic_arcs = [Arc("A", "Y", "rise", "fall", (("B", 0), ("C", 0)))]
+    assert logic_arcs[0].key == "A-Y-rise-B0C0"
+    found = points.check_points("sg13g2_stdcell", "plain", "fast_1p32V_m40C", "nor3_1", logic_arcs)
+    assert found == {"A-Y-rise-B0C0": ((93.0, 0.5),)}
+    assert points.check_points("sg13g2_stdcell", "plain", "typ_1p20V_25C", "nor3_1", logic_arcs) == {}
+    with pytest.raises(points.PointsError, match="check points name arcs it does not have: A-Y-rise-B0C0"):
+        points.check_points("sg13g2_stdcell", "plain", "fast_1p32V_m40C", "nor3_1",
+                            [Arc("A", "Y", "fall", "rise", (("B", 0), ("C", 0)))])
