@@ -495,6 +495,38 @@ Four lie inside the table, and the last lies in the last interval of both axes.
 Each model costs 33 transients (28 fit and 5 held-out) plus its capacitance runs,
 and each pin and output edge seven half-step runs.
 
+Probe points
+~~~~~~~~~~~~
+
+The fixed held-out points can miss where a model is weakest. After the first pass
+of a cell's runs, the simulate step fits every arc, edge and state on its fit
+points, as the fit step does later, and runs four probe points for it where that
+fit is least supported. Each index-cell midpoint that is not a held-out cell
+scores, for the delay and for the transition, the residual over the allowance of
+its nearest fit point plus one standard error of the model's prediction over the
+allowance at the midpoint (from the fit's Jacobian and residuals), and keeps the
+larger of the two. The highest scores are taken, rounded to three significant
+digits, with ties going to the lower slew position and then the lower load
+position. A midpoint closer than one fit-level step (five index positions) to a
+probe already taken is skipped. Every state of a pin and output edge is run at
+every probe of any of them, so that the written table can be read against its
+slowest state. On the form study's sweeps (the form study report, section
+Probes), four probes found 0.85 of each arc's worst midpoint error on average,
+against 0.58 for the five held-out points.
+
+Check points run beside the probes. They are the points where independent ngspice
+runs on 10 x 10 grids found a written table outside the bound that the gates had
+passed (``CHECK_POINTS`` in ``dolem/points.py``). sg13g2_stdcell nor3_1 at
+fast_1p32V_m40C, cell_rise of A at (93 ps, 0.5 fF), is one, which its probes
+also catch. a21oi_1 at slow_1p08V_125C, fall_transition of B1 at (30 ps,
+8.6 fF), is the other, which the probes bracket (0.978 of the bound at 6.4 fF and
+0.851 at 14.5 fF) but do not hit. You will find the probe and check rows in
+``measure.csv`` with the role ``probe``. They are judged as the held-out points
+are, and each report names the worst probe beside the worst held-out point.
+Because the choice depends on the fit, ``dolem/fit.py``, ``dolem/mle.py`` and
+``spec/acceptance.toml`` are simulation sources, and a change to any of them makes
+the committed measurement sets stale.
+
 Form study
 ~~~~~~~~~~
 
@@ -566,6 +598,8 @@ Check             Compared at                                             Bound
 Held-out models   each model against its own runs, the 5 held-out points  5 % or 2 ps
 Fit points        each model against its own runs, its 28 fit points      5 % or 2 ps
 Held-out tables   tables and model maximum against the slowest state      5 % or 2 ps
+Probe models      each model against its own runs, its probe points        5 % or 2 ps
+Probe tables      tables and model maximum against the slowest state      5 % or 2 ps
 Input capacitance ``alpha * W_pin`` against the measured value, each pin  0.5 or 0.6 fF
 Settling          each delay and transition run, at the stop time         1 % of supply
 Half-step         the half-step runs against the normal step              0.5 % or 0.1 ps
