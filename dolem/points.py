@@ -16,7 +16,7 @@ from .table import geometric_index
 N_INDEX = 40
 # Sizes of the written table's index, tried in order: the first whose bilinear interpolation of
 # the model meets the density check is written. At ss_100C_1v60, whose kit slews run to 5 ns,
-# 40 points missed on inv_1, a21oi_2 and inv_8 (up to 1.90 of the bound) and 64 met it.
+# inv_1 and a21oi_2 take 56 and inv_8 64 (the corner report's Measurement checks).
 TABLE_SIZES = (40, 48, 56, 64, 80)
 LOAD_MIN_FF = 0.5
 LOAD_FLOOR_FF = 300.0
@@ -24,9 +24,9 @@ CIN_TIMES = 60.0
 
 # Fit design: three Latin squares on FIT_LEVELS levels per axis (positions in the
 # N_INDEX-point index), permutations i -> (a*i + b) mod 9, plus the four corners: 28 points
-# on 9 levels per axis (chosen on the sweeps of reports/forms.md). With the first candidate
-# forms, 11 points on 7 levels left errors of up to 15 times the bound away from the fit
-# points (a scratch study on 12 x 12 tt sweeps; reports/forms.md quotes the first study's record).
+# on 9 levels per axis (chosen on the sweeps of reports/forms.md). Designs of 10 to 12 points on
+# 7 or 9 levels, fitted with earlier delay forms, reached 1.4 to 11.5 times the bound at tt
+# (reports/forms.md, the first study's record).
 FIT_LEVELS = tuple(int(v) for v in np.round(np.linspace(0, N_INDEX - 1, 9)))
 FIT_LATIN = ((4, 0), (2, 4), (7, 2))
 # Held-out: intervals (slew interval, load interval) of the index, 0-based, spread over the table
