@@ -293,7 +293,9 @@ def render(results: list, files: list, pct: float, ps: float, commit: str) -> st
           comments["SLEW"], "```", "",
           "Fits: dolem.fit (lmfit `leastsq`) on (model - ngspice)/allowance from the forms' fixed, ordered "
           f"starts ({len(mle.DELAY.starts)} delay, {len(mle.SLEW_CP_STARTS) * len(mle.SLEW.starts)} transition); "
-          "lowest cost kept; a fit with no converged start or a rank-deficient Jacobian raises.", "",
+          "each start run to convergence inside the forms' domain, a start still moving refused; the lowest "
+          "cost among the optima that pass the rank check kept, optima tied within 1e-6 going to the first "
+          "start; a fit with no converged start, or none that passes the rank check, raises.", "",
           "## Design", "",
           f"dolem.points: FIT_LEVELS = {len(points.FIT_LEVELS)} levels per axis on its {points.N_INDEX}-point "
           f"index, FIT_LATIN = {points.FIT_LATIN} (Latin squares i -> (a*i + b) mod {len(points.FIT_LEVELS)}), "
