@@ -616,41 +616,43 @@ reads them, bilinear inside the index and linear from the end interval outside i
 Results
 ~~~~~~~
 
-The tables give the worst held-out and then fit-point model error per cell and
-corner, as a share of the bound, from the Cells section of each committed corner
-report (at 7506d8c), for sky130_fd_sc_hd on the plain (p) and extracted (x)
-netlists and for sg13g2_stdcell. A star marks a cell left out of that corner's
-library.
+The tables give the worst held-out, fit-point and probe model error per cell and
+corner, as a share of the bound, from the corner summaries of the build whose
+reports are committed (they name its commit), for sky130_fd_sc_hd on the plain (p)
+and extracted (x) netlists and for sg13g2_stdcell. A star marks a cell left out of
+that corner's library. The probes of sky130_fd_sc_hd inv_8, mux2i_1 and a21oi_2
+at the ss corners, sg13g2_stdcell nor3_1 at fast_1p32V_m40C and the check point
+of a21oi_1 at slow_1p08V_125C found misses that the held-out points had passed.
 
-============ ============= ============= ============= =============
-Cell         tt_025C_1v80  ff_n40C_1v95  ss_100C_1v60  ss_125C_1v60
-============ ============= ============= ============= =============
-inv_1 p      0.24 / 0.24   0.35 / 0.53   0.39 / 0.45   0.42 / 0.47
-inv_1 x      0.28 / 0.26   0.41 / 0.42   0.33 / 0.35   0.31 / 0.35
-nand3_1 p    0.40 / 0.41   0.35 / 0.51   0.57 / 0.52   0.58 / 0.49
-nand3_1 x    0.34 / 0.39   0.33 / 0.33   0.53 / 0.47   0.57 / 0.49
-a21oi_2 p    0.57 / 0.59   0.61 / 0.51   0.64 / 0.58   0.64 / 0.60
-a21oi_2 x    0.71 / 0.60   0.64 / 0.58   0.73 / 0.62   0.73 / 0.61
-inv_8 p      0.39 / 0.52   0.41 / 0.70   0.45 / 0.92   0.47 / 0.90
-inv_8 x      0.35 / 0.41   0.39 / 0.57   0.37 / 0.59   0.43 / 0.59
-o211ai_1 p   0.43 / 0.55   0.45 / 0.49   0.56 / 0.67   0.55 / 0.76
-o211ai_1 x   0.71 / 0.47   0.42 / 0.38   0.56 / 0.57   0.54 / 0.55
-mux2i_1 p    0.73 / 0.67   0.58 / 0.56   0.85 / 0.69   0.82 / 0.66
-mux2i_1 x    0.76 / 0.71   0.62 / 0.59   0.83 / 0.73   0.81 / 0.70
-xnor2_1 p    0.69 / 1.08 * 1.16 / 2.64 * 1.21 / 1.62 * 1.16 / 1.64 *
-xnor2_1 x    0.51 / 0.64   0.93 / 1.74 * 0.99 / 1.03 * 1.01 / 1.09 *
-============ ============= ============= ============= =============
+============ ==================== ==================== ==================== ====================
+Cell         tt_025C_1v80         ff_n40C_1v95         ss_100C_1v60         ss_125C_1v60
+============ ==================== ==================== ==================== ====================
+inv_1 p      0.24 / 0.24 / 0.45   0.35 / 0.53 / 0.74   0.39 / 0.45 / 0.77   0.42 / 0.47 / 0.73
+inv_1 x      0.28 / 0.26 / 0.33   0.41 / 0.42 / 0.43   0.33 / 0.35 / 0.34   0.31 / 0.35 / 0.36
+nand3_1 p    0.40 / 0.41 / 0.43   0.35 / 0.51 / 0.71   0.57 / 0.52 / 0.70   0.58 / 0.49 / 0.92
+nand3_1 x    0.34 / 0.39 / 0.58   0.33 / 0.33 / 0.51   0.53 / 0.47 / 0.55   0.57 / 0.49 / 0.76
+a21oi_2 p    0.57 / 0.59 / 0.78   0.61 / 0.51 / 0.60   0.64 / 0.58 / 0.94   0.64 / 0.60 / 1.20 *
+a21oi_2 x    0.71 / 0.60 / 0.79   0.64 / 0.58 / 0.74   0.73 / 0.62 / 0.89   0.73 / 0.61 / 0.87
+inv_8 p      0.39 / 0.52 / 0.46   0.41 / 0.70 / 0.77   0.45 / 0.92 / 1.08 * 0.47 / 0.90 / 1.07 *
+inv_8 x      0.23 / 0.33 / 0.34   0.39 / 0.57 / 0.45   0.37 / 0.59 / 0.63   0.43 / 0.59 / 0.64
+o211ai_1 p   0.43 / 0.55 / 0.63   0.45 / 0.49 / 0.59   0.56 / 0.67 / 0.81   0.55 / 0.76 / 0.85
+o211ai_1 x   0.71 / 0.47 / 0.56   0.42 / 0.38 / 0.56   0.56 / 0.57 / 0.65   0.54 / 0.55 / 0.65
+mux2i_1 p    0.73 / 0.67 / 0.76   0.58 / 0.56 / 0.74   0.85 / 0.69 / 1.01 * 0.82 / 0.66 / 1.01 *
+mux2i_1 x    0.76 / 0.71 / 0.75   0.62 / 0.59 / 0.76   0.83 / 0.73 / 0.85   0.81 / 0.70 / 0.84
+xnor2_1 p    0.69 / 1.08 / 0.86 * 1.16 / 2.64 / 3.43 * 1.21 / 1.62 / 1.30 * 1.16 / 1.64 / 1.34 *
+xnor2_1 x    0.51 / 0.64 / 0.65   0.93 / 1.74 / 0.86 * 0.99 / 1.03 / 0.80 * 1.01 / 1.09 / 0.86 *
+============ ==================== ==================== ==================== ====================
 
-============ ============== ================ ================
-sg13g2 cell  typ_1p20V_25C  fast_1p32V_m40C  slow_1p08V_125C
-============ ============== ================ ================
-inv_1        0.43 / 0.54    0.43 / 0.47      0.47 / 0.41
-a21oi_1      0.73 / 0.74    0.73 / 0.62      0.50 / 0.90
-nor3_1       0.69 / 0.74    0.94 / 0.83      0.51 / 0.57
-mux2_1       1.58 / 1.59 *  1.40 / 1.45 *    1.68 / 1.73 *
-xnor2_1      0.87 / 1.11 *  0.87 / 1.26 *    0.70 / 0.96
-buf_8        0.94 / 1.36 *  0.69 / 1.37 *    0.76 / 1.28 *
-============ ============== ================ ================
+============ ==================== ==================== ====================
+sg13g2 cell  typ_1p20V_25C        fast_1p32V_m40C      slow_1p08V_125C
+============ ==================== ==================== ====================
+inv_1        0.43 / 0.54 / 0.42   0.43 / 0.47 / 0.53   0.47 / 0.41 / 0.53
+a21oi_1      0.73 / 0.74 / 0.93   0.73 / 0.62 / 0.87   0.50 / 0.90 / 1.01 *
+nor3_1       0.69 / 0.74 / 0.75   0.94 / 0.83 / 1.08 * 0.51 / 0.57 / 0.72
+mux2_1       1.58 / 1.59 / 2.29 * 1.40 / 1.45 / 1.77 * 1.68 / 1.73 / 2.32 *
+xnor2_1      0.87 / 1.11 / 1.21 * 0.87 / 1.26 / 1.31 * 0.69 / 0.96 / 0.95
+buf_8        0.95 / 1.36 / 1.57 * 0.69 / 1.37 / 1.55 * 0.76 / 1.28 / 1.48 *
+============ ==================== ==================== ====================
 
 Corner figures are from the same reports. Half-step is the worst share of its
 bound among the cells in the library, and the median is sign-off's.
@@ -661,15 +663,15 @@ Library         Corner          tau (ps) alpha        p_inv    worst pin in the 
 =============== =============== ======== ============ ======== ========================= ========= ==========
 sky130 plain    tt_025C_1v80    10.724   1.2302       0.558    inv_8 A, -0.213 fF        0.24      8.92 %
 sky130 plain    ff_n40C_1v95    9.184    1.2536       0.593    inv_8 A, -0.224 fF        0.09      12.07 %
-sky130 plain    ss_100C_1v60    14.900   1.1999       0.581    inv_8 A, -0.203 fF        0.40      20.45 %
-sky130 plain    ss_125C_1v60    14.774   1.2143       0.575    inv_8 A, -0.200 fF        0.33      no table
+sky130 plain    ss_100C_1v60    14.900   1.1999       0.581    a21oi_2 A2, +0.086 fF     0.40      20.44 %
+sky130 plain    ss_125C_1v60    14.774   1.2143       0.575    o211ai_1 A1, +0.041 fF    0.33      no table
 sky130 extr.    tt_025C_1v80    12.699   1.4572       0.958    xnor2_1 A, +0.320 fF      0.27      5.65 %
 sky130 extr.    ff_n40C_1v95    10.836   1.4803       0.907    mux2i_1 A1, -0.290 fF     0.42      left out
 sky130 extr.    ss_100C_1v60    17.711   1.4266       1.034    mux2i_1 A1, -0.291 fF     0.65      left out
 sky130 extr.    ss_125C_1v60    17.521   1.4407       1.032    mux2i_1 A1, -0.291 fF     0.59      no table
 sg13g2          typ_1p20V_25C   8.412    1.8309       0.956    nor3_1 C, -0.356 fF       0.09      3.85 %
-sg13g2          fast_1p32V_m40C 5.778    1.9399       0.968    nor3_1 C, -0.359 fF       0.15      4.36 %
-sg13g2          slow_1p08V_125C 12.792   1.7289       0.965    xnor2_1 B, +0.590 fF      0.17      2.53 %
+sg13g2          fast_1p32V_m40C 5.778    1.9399       0.968    inv_1 A, -0.347 fF        0.15      4.55 %
+sg13g2          slow_1p08V_125C 12.792   1.7289       0.965    xnor2_1 B, +0.590 fF      0.17      2.55 %
 =============== =============== ======== ============ ======== ========================= ========= ==========
 
 No run in these reports was left unsettled. tau is lower at ss_125C_1v60 than at
@@ -710,6 +712,16 @@ follow neither. buf_8's delay at the slowest slew, 2507.4 ps, into 92.1 fF is 6.
 of the committed measurements at af17ce2, against the fit point there). buf_8
 passes its held-out points (0.94 of the bound at typ_1p20V_25C), because no
 held-out point lies at that slew, and the fit-point check catches it.
+
+The probes leave out cells whose held-out points passed, each by a small margin at
+the smallest loads, where delays are a few tens of ps. sky130_fd_sc_hd inv_8 misses
+at ss_100C_1v60 and ss_125C_1v60 (cell_fall of A at about 0.56 fF, 1.08 and 1.07
+of the bound), mux2i_1 at the same corners (A0 rising at 53.5 ps and 0.545 fF,
+1.01), and a21oi_2 at ss_125C_1v60 (A1's rise_transition at 263 ps and 0.55 fF,
+1.20). On sg13g2_stdcell, nor3_1 misses at fast_1p32V_m40C (A's cell_rise, 1.08
+at its check point and 1.05 at its own probe) and a21oi_1 at slow_1p08V_125C
+(B1's fall_transition at its check point, 1.01). Each stands in the pending list
+with its measured error.
 
 Cells and corners left out
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
