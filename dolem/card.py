@@ -40,6 +40,27 @@ def arc_figures(fitted: dict, w_pin: float, w_ref: float, w_drain: float, tau: f
                 q=fitted["D0"] / (tau * effort) - p, s_1=fitted["S1"] * cin / (g * tau), s_0=fitted["S0"] / tau)
 
 
+def stage_figures(stage: dict, cell: CellKit, key: str, w_pin: float, cin: float, tau: float, alpha: float, p_inv: float) -> dict:
+    """Stage 1 of a staged arc: g1, h1 (fixed by the cell), M_f1 from the stage runs' slope, p1, q1 from
+    its step intercept, and its ramp and transition shapes; the output stage's own g beside them."""
+    node, edge, w_eq, w_gate, w_drain = cell.stage(key)
+    if node != stage["node"]:
+        raise CardError(f"{cell.short}: arc {key} was measured through {stage['node']}, not {node}")
+    gamma = cell.kit.gamma
+    w_ref = w_eq * (1 + gamma) if edge == "fall" else w_eq * (1 + 1 / gamma)
+    g = w_pin / w_ref
+    own = alpha * w_gate
+    effort = cin * stage["K1"] / (g * tau)
+    p = p_inv * w_drain / w_ref
+    step_zero_load = stage["D_step"] - stage["K1"] * own
+    return dict(node=node, edge=edge, W_ref_um=w_ref, W_drain_um=w_drain, W_gate_um=w_gate, C_node_fF=own,
+                g=g, h=own / cin, M_f=effort, p=p, q=step_zero_load / (tau * effort) - p, r=stage["r"],
+                s_0=stage["T0"] / tau, s_r=stage["s_r"], K1_loads_fF=stage["K1_loads"],
+                K1_delays_ps=stage["K1_delays"], anchor=stage["anchor"],
+                fit_worst_delay=stage["fit_worst_delay"], fit_worst_transition=stage["fit_worst_transition"],
+                g_out=w_gate / cell.reference_widths[key])
+
+
 def model_card(cell: CellKit, fitted: list, tau: float, alpha: float, p_inv: float, caps: dict,
                plan: dict) -> dict:
     """The model card: MLE figures per arc, edge and state, from the physical fits and widths."""
@@ -49,13 +70,19 @@ def model_card(cell: CellKit, fitted: list, tau: float, alpha: float, p_inv: flo
         if a["key"] not in cell.reference_widths:
             raise CardError(f"{cell.short}: measured arc {a['key']} is not an arc of the cell")
         w_pin, w_ref = cell.pin_widths[a["pin"]], cell.reference_widths[a["key"]]
+        staged = {}
+        if "stage1" in a:
+            staged["stage1"] = stage_figures(a["stage1"], cell, a["key"], w_pin, alpha * w_pin, tau, alpha, p_inv)
+        elif cell.stage_nodes[a["key"]] is not None:
+            raise CardError(f"{cell.short}: arc {a['key']} is driven through {cell.stage_nodes[a['key']]}, "
+                            "but its fit has no stage 1")
         arcs.append(dict(
             key=a["key"], pin=a["pin"], out=a["out"], out_edge=a["out_edge"], in_edge=a["in_edge"],
             state=a["state"], sense=cell.logic.sense(cell.out, a["pin"]),
             W_pin_um=w_pin, W_ref_um=w_ref, W_drain_um=cell.drain_width,
             **arc_figures(a, w_pin, w_ref, cell.drain_width, tau, alpha, p_inv),
             r=a["r"], s_r=a["s_r"], fit_points=a["fit_points"], fit_worst_delay=a["fit_worst_delay"],
-            fit_worst_transition=a["fit_worst_transition"],
+            fit_worst_transition=a["fit_worst_transition"], **staged,
         ))
     check_load_top(cell.short, {a["pin"]: a["C_in_fF"] for a in arcs}, plan["load_top_fF"])
     card = dict(library=kit.lib.name, variant=kit.variant, corner=kit.corner.name, cell=cell.short,
@@ -64,7 +91,8 @@ def model_card(cell: CellKit, fitted: list, tau: float, alpha: float, p_inv: flo
                 p_inv=p_inv, gamma=kit.gamma, index=plan["index"], load_top_fF=plan["load_top_fF"],
                 deck=plan["deck"], deck_temp=plan["deck_temp"],
                 pin_capacitance_fF={p: caps[(cell.short, p)][1] for p in cell.logic.inputs},
-                forms=dict(delay=mle.DELAY.name, slew=mle.SLEW.name, chosen_by=mle.FORMS_CHOSEN_BY),
+                forms=dict(delay=mle.DELAY.name, slew=mle.SLEW.name, stage_delay=mle.INNER_DELAY.name,
+                           stage_slew=mle.INNER_SLEW.name, chosen_by=mle.FORMS_CHOSEN_BY),
                 arcs=arcs)
     card["max_transition_ps"] = kit.header.max_transition_ps()
     card["max_capacitance_fF"] = mle.max_capacitance(card, card["max_transition_ps"])
@@ -94,6 +122,26 @@ ARC_FIELDS = ("key", "pin", "out", "out_edge", "in_edge", "state", "sense", "C_i
               "q", "r", "s_1", "s_0", "s_r")
 
 
+STAGE_FIELDS = ("node", "g", "h", "M_f", "p", "q", "r", "s_0", "s_r")
+
+
+def check_stage(path, key: str, stage) -> None:
+    """Stage 1 of an arc on a card: every field the evaluation reads, finite, and g, h, M_f positive."""
+    if not isinstance(stage, dict):
+        raise CardError(f"{path}: arc {key}: stage1 is not a table of figures")
+    lack = [f for f in STAGE_FIELDS if f not in stage]
+    if lack:
+        raise CardError(f"{path}: arc {key}: stage1 lacks {', '.join(lack)}")
+    if set(stage["r"]) != set(mle.INNER_DELAY.params) or set(stage["s_r"]) != set(mle.INNER_SLEW.params):
+        raise CardError(f"{path}: arc {key}: stage1's shape parameters are not the forms'")
+    numbers = [stage[f] for f in ("g", "h", "M_f", "p", "q", "s_0")] + list(stage["r"].values()) + \
+        list(stage["s_r"].values())
+    if not all(isinstance(v, (int, float)) and np.isfinite(v) for v in numbers):
+        raise CardError(f"{path}: arc {key}: a stage1 figure is not a finite number")
+    if min(stage["g"], stage["h"], stage["M_f"], stage["s_0"]) <= 0:
+        raise CardError(f"{path}: arc {key}: stage1's g, h, M_f and s_0 must be positive")
+
+
 def read_card(path: Path) -> dict:
     """A model card, every field the evaluation reads present and every number finite."""
     try:
@@ -120,6 +168,8 @@ def read_card(path: Path) -> dict:
             raise CardError(f"{path}: arc {a['key']}: a figure is not a finite number")
         if a["C_in_fF"] <= 0 or a["g"] <= 0 or a["M_f"] <= 0 or a["M_f_tol"] < 0:
             raise CardError(f"{path}: arc {a['key']}: C_in, g and M_f must be positive and M_f_tol not negative")
+        if "stage1" in a:
+            check_stage(path, a["key"], a["stage1"])
     for key in ("tau_ps", "max_transition_ps", "max_capacitance_fF"):
         if not (isinstance(card[key], (int, float)) and card[key] > 0):
             raise CardError(f"{path}: {key} must be a positive number")

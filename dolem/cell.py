@@ -9,8 +9,8 @@ from .header import Header, KitCell, corner_header, read_kit_cell
 from .kits import Corner, Library
 from .lef import cell_area
 from .logic import Logic, read_logic
-from .netlist import (Subckt, conducting_width, drain_width, inner_stages, inverter_gamma, pin_width, rails,
-                      read_subckt, reference_width)
+from .netlist import (Subckt, conducting_width, drain_width, driving_node, inner_stages, inverter_gamma, pin_width,
+                      rails, read_subckt, reference_width)
 
 
 class CellError(Exception):
@@ -48,6 +48,7 @@ class CellKit:
     conducting_widths: dict  # arc key -> W_eq of its conducting network, um
     reference_widths: dict  # arc key -> W_ref, um
     inner_stages: dict  # arc key -> netlist.inner_stages of the arc (empty for one stage)
+    stage_nodes: dict  # arc key -> the inner node the output is driven through (netlist.driving_node), or None
     drain_width: float  # devices on the output, um
     pin_widths: dict  # input -> summed gate width, um
     area_um2: float
@@ -56,6 +57,12 @@ class CellKit:
     cin_estimate_fF: float
     load_top_fF: float
     index: points.Index
+
+    def stage(self, key: str):
+        """(node, edge, W_eq um, gate width um, drain width um) of the inner node an arc is driven
+        through (netlist.inner_stages), or None for a single-stage arc."""
+        node = self.stage_nodes[key]
+        return None if node is None else next(s for s in self.inner_stages[key] if s[0] == node)
 
     def bodies(self) -> dict:
         """Body ports tied to their rails: nwell to the supply, pwell to the ground."""
@@ -91,11 +98,12 @@ def cell_kit(kit: CornerKit, short: str) -> CellKit:
         raise CellError(f"{name}: {len(logic.outputs)} outputs; one per cell in this release")
     out = logic.outputs[0]
     arcs = tuple(points.arcs(logic, out))
-    conducting, reference, inner = {}, {}, {}
+    conducting, reference, inner, nodes = {}, {}, {}, {}
     for arc in arcs:
         state = dict(arc.state)
         conducting[arc.key] = conducting_width(sub, out, arc.out_edge, arc.pin, state, arc.in_edge)
         inner[arc.key] = inner_stages(sub, arc.pin, state, arc.in_edge)
+        nodes[arc.key] = driving_node(sub, out, arc.out_edge, arc.pin, state, arc.in_edge)
         reference[arc.key] = reference_width(sub, out, arc.out_edge, arc.pin, state, kit.gamma, arc.in_edge)
     pins = {pin: pin_width(sub, pin) for pin in logic.inputs}
     kit_cell = read_kit_cell(lib.shipped_liberty(kit.corner.name), name)
@@ -104,5 +112,6 @@ def cell_kit(kit: CornerKit, short: str) -> CellKit:
     cin_estimate = lib.cin_estimate_fF_per_um * max(pins.values())
     top = points.load_top_fF(cin_estimate, ratio)
     index = points.index(kit_cell.slew_min_ps, kit_cell.slew_max_ps, top)
-    return CellKit(kit, short, name, sub, netlist, logic, out, arcs, conducting, reference, inner, drain_width(sub, out), pins,
+    return CellKit(kit, short, name, sub, netlist, logic, out, arcs, conducting, reference, inner, nodes,
+                   drain_width(sub, out), pins,
                    cell_area(lib.lef(), name), kit_cell, ratio, cin_estimate, top, index)

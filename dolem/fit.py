@@ -139,14 +139,14 @@ def _delay_model(s, c):
     return model
 
 
-def fit_delay(s, c, d, pct, ps, what="delay"):
+def fit_delay(s, c, d, pct, ps, what="delay", fast=None):
     """(D0, K, shape dict, worst normalised fit residual) for points (s ps, c fF, d ps).
 
-    D0 and K start from a line through the fastest-slew points; the shape from
-    mle.DELAY.starts in order."""
+    D0 and K start from a line through the fastest-slew points (or the points `fast` marks); the
+    shape from mle.DELAY.starts in order."""
     s, c, d = points(s, c, d, what)
     names = ("D0", "K") + mle.DELAY.params
-    fast = s <= s.min() * (1 + 1e-9)
+    fast = s <= s.min() * (1 + 1e-9) if fast is None else np.asarray(fast, bool)
     if fast.sum() >= 2 and np.ptp(c[fast]) > 0:
         slope, intercept = np.polyfit(c[fast], d[fast], 1)
     else:
@@ -204,3 +204,38 @@ def fit_transition(s, c, t, pct, ps, what="transition"):
     vals, worst = _least_squares(names, model, starts, t, pct, ps, what, bounds)
     S1 = vals["S1"]
     return S1 * np.exp(vals["ln_cp"]), S1, {k: vals[k] for k in mle.SLEW.params}, worst
+
+
+def fit_stage_delay(s, d, s_anchor: float, d_anchor: float, pct, ps, what="stage 1 delay"):
+    """(the ramp shape in mle.INNER_DELAY order, D1(0) ps, worst normalised fit residual) of stage 1's
+    delay, the line through the anchor (s_anchor ps, d_anchor ps) of the stage runs:
+    D1(s) = d_anchor + r1(s) - r1(s_anchor)."""
+    s, _, d = points(s, np.ones_like(np.asarray(s, float)), d, what)
+    if not (np.isfinite(s_anchor) and np.isfinite(d_anchor) and s_anchor > 0):
+        raise FitError(f"{what}: anchor ({s_anchor} ps, {d_anchor} ps) is not a point")
+    names = mle.INNER_DELAY.params
+
+    def model(v):
+        shape = dict(zip(names, v))
+        return d_anchor + mle.inner_ramp(shape, s) - mle.inner_ramp(shape, s_anchor)
+
+    vals, worst = _least_squares(names, model, mle.INNER_DELAY.starts, d, pct, ps, what, mle.INNER_DELAY.bounds)
+    return vals, d_anchor - float(mle.inner_ramp(vals, s_anchor)), worst
+
+
+def fit_stage_transition(s, t, pct, ps, what="stage 1 transition"):
+    """(T0 ps, the shape in mle.INNER_SLEW order, worst normalised fit residual) of stage 1's
+    transition at input slews s (ps)."""
+    s, _, t = points(s, np.ones_like(np.asarray(s, float)), t, what)
+    names = ("ln_T0",) + mle.INNER_SLEW.params
+    first = float(np.min(t[s <= s.min() * (1 + 1e-9)]))
+    if not first > 0:
+        raise FitError(f"{what}: transition {first} ps at the fastest slew")
+    starts = [(np.log(first),) + st for st in mle.INNER_SLEW.starts]
+
+    def model(v):
+        return mle.inner_transition(np.exp(v[0]), dict(zip(mle.INNER_SLEW.params, v[1:])), s)
+
+    bounds = ((np.log(first) - 5.0, np.log(first) + 5.0),) + mle.INNER_SLEW.bounds
+    vals, worst = _least_squares(names, model, starts, t, pct, ps, what, bounds)
+    return float(np.exp(vals["ln_T0"])), {k: vals[k] for k in mle.INNER_SLEW.params}, worst

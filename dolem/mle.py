@@ -81,6 +81,27 @@ SLEW_CP_STARTS = (0.0, 1.0)  # ln cp of the step line, outer loop of the transit
 SLEW_CP_BOUNDS = (-6.0, 10.0)
 
 
+# Stage 1 of a staged arc drives its inner node's own, fixed load, so its forms are the delay's and
+# transition's at one load, in the input slew alone:
+#   D1 = D1(0) + s*phi(s/k)                      (phi as the delay's, x = s/k in ps/ps)
+#   T1 = T0*F + follow*s^0.8*(1 - 1/F),  F = exp(m*u + m2*u^2),  u = ln(1 + (s/(T0*x0))^3)/3
+# D1(0) comes from the stage runs, so only the ramp term phi and the transition are fitted on the
+# arc's points. Starts and domain are the single-stage forms', the knee k in ps.
+INNER_DELAY = Shape(
+    "phi1",
+    ("a0", "b", "ln_k", "m"),
+    ((-1.0, 2.0), (-5.0, 5.0), (-8.0, 12.0), (-1.0, 5.0)),
+    tuple((a0, (a0 - ai) * m, lk, m) for a0 in (0.4,) for ai in (-0.1, 0.2) for lk in (3.0, 6.0)
+          for m in (0.5, 1.0)),
+)
+INNER_SLEW = Shape(
+    "psi1",
+    ("ln_x0", "m", "m2", "follow"),
+    ((-10.0, 10.0), (-3.0, 3.0), (-3.0, 3.0), (-20.0, 20.0)),
+    tuple((lx, m, 0.02, f) for lx in (0.0, 1.0) for m in (0.4, 0.6) for f in (0.0, 0.1)),
+)
+
+
 def _fade(L, m):
     """(1 - exp(-m*L/2))/m, which is L/2 at m = 0."""
     m = float(m)
@@ -114,6 +135,22 @@ def slew_factor(shape: dict, s, c, S1):
     return np.exp(shape["m"] * u + shape["m2"] * u * u)
 
 
+def inner_ramp(shape: dict, s):
+    """Stage 1's ramp term s*phi(s/k) in ps (zero at s = 0)."""
+    s = np.asarray(s, float)
+    L = np.log1p((s / np.exp(shape["ln_k"])) ** 2)
+    return s * (shape["a0"] - shape["b"] * _fade(L, shape["m"]))
+
+
+def inner_transition(T0, shape: dict, s):
+    """Stage 1's transition in ps at input slew s (ps); T0 its step transition."""
+    s = np.asarray(s, float)
+    n = SLEW_KNEE_POWER
+    u = np.log1p((s / (T0 * np.exp(shape["ln_x0"]))) ** n) / n
+    F = np.exp(shape["m"] * u + shape["m2"] * u * u)
+    return T0 * F + shape["follow"] * s ** SLEW_FOLLOW_EXPONENT * (1.0 - 1.0 / F)
+
+
 def physical_delay(D0, K, shape, s, c):
     return D0 + K * np.asarray(c, float) + bend_delay(shape, c) + ramp_delay(shape, s, c)
 
@@ -127,13 +164,27 @@ def physical_transition(S0, S1, shape, s, c):
 
 # evaluation from a model card
 
+def stage_delay(stage: dict, tau: float, s):
+    """Stage 1's delay in ps at input slew s (ps): tau*M_f1*(g1*h1 + p1 + q1) + tau*M_f1*r1(s)."""
+    return tau * stage["M_f"] * (stage["g"] * stage["h"] + stage["p"] + stage["q"]) + inner_ramp(stage["r"], s)
+
+
+def stage_transition(stage: dict, tau: float, s):
+    """Stage 1's transition (its inner node's) in ps at input slew s (ps)."""
+    return inner_transition(tau * stage["s_0"], stage["s_r"], s)
+
+
 def delay(arc: dict, tau: float, s, c):
     """Delay in ps at input slew s (ps) and load c (fF), read through g and M_f of the card:
-    tau*M_f*(g*h + p + q(h)) + tau*M_f*r(s, h)."""
+    tau*M_f*(g*h + p + q(h)) + tau*M_f*r(s, h). A staged arc is the sum of its stage 1 at s and
+    its output stage at stage 1's transition."""
     g, mf, cin = arc["g"], arc["M_f"], arc["C_in_fF"]
     K = tau * mf * g / cin
     D0 = tau * mf * (arc["p"] + arc["q"])
-    return physical_delay(D0, K, arc["r"], s, c)
+    stage = arc.get("stage1")
+    if stage is None:
+        return physical_delay(D0, K, arc["r"], s, c)
+    return stage_delay(stage, tau, s) + physical_delay(D0, K, arc["r"], stage_transition(stage, tau, s), c)
 
 
 def state_maximum(card: dict) -> dict:
@@ -154,10 +205,14 @@ def q_term(arc: dict, tau: float, c):
 
 
 def transition(arc: dict, tau: float, s, c):
-    """Output transition in ps, read through g of the card."""
+    """Output transition in ps, read through g of the card; a staged arc's output stage at stage
+    1's transition."""
     g, cin = arc["g"], arc["C_in_fF"]
     S1 = tau * arc["s_1"] * g / cin
     S0 = tau * arc["s_0"]
+    stage = arc.get("stage1")
+    if stage is not None:
+        s = stage_transition(stage, tau, s)
     return physical_transition(S0, S1, arc["s_r"], s, c)
 
 

@@ -317,3 +317,69 @@ def logical_effort(sub: Subckt, out: str, edge: str, pin: str, state: dict, gamm
     """g = W_pin / W_ref. Through an inner stage this is the output stage's effort referred to
     the pin, g_out W_pin / W_out,in with g_out = W_out,in / W_ref."""
     return pin_width(sub, pin) / reference_width(sub, out, edge, pin, state, gamma, in_edge)
+
+
+def driving_node(sub: Subckt, out: str, edge: str, pin: str, state: dict, in_edge: str) -> str | None:
+    """The inner node through which the arc drives `out`: the switching inner node (inner_stages)
+    that gates a device of the conducting network that pulls `out` for the edge at the end of the
+    arc. None where the pin gates a device of that network itself (a single-stage arc), as in
+    sky130 mux2i_1 S, whose output is pulled through S while its inverted copy also switches."""
+    stages = {node for node, *_ in inner_stages(sub, pin, state, in_edge)}
+    if not stages:
+        return None
+    supply, ground, _ = rails(sub)
+    kind, rail = ("n", ground) if edge == "fall" else ("p", supply)
+    final = {**state, pin: 1 if in_edge == "rise" else 0}
+    values = {**final, **node_values(sub, final), supply: 1, ground: 0}
+    on = [dev for dev in sub.devices if dev.kind == kind and values[dev.g] == (1 if kind == "n" else 0)]
+    path = [dev for dev in on if _on_path(on, dev, out, rail)]
+    gates = {dev.g for dev in path}
+    if pin in gates:
+        return None
+    found = sorted(gates & stages)
+    if len(found) != 1:
+        raise NetlistError(f"{sub.name}: {pin} {in_edge} with {state} pulls {out} through "
+                           f"{len(found)} switching inner nodes ({', '.join(found) or 'none'})")
+    return found[0]
+
+
+def _on_path(on, dev: Device, a: str, b: str) -> bool:
+    """`dev` carries current between a and b in the network `on`: its two ends lie on a path from
+    a to b that does not pass through it."""
+    rest = [d for d in on if d is not dev]
+    for near, far in ((dev.d, dev.s), (dev.s, dev.d)):
+        if _reaches(rest, a, near) and _reaches(rest, far, b):
+            return True
+    return False
+
+
+def _reaches(devices, a: str, b: str) -> bool:
+    nodes, grew = {a}, True
+    while grew:
+        grew = False
+        for dev in devices:
+            if (dev.d in nodes) != (dev.s in nodes):
+                nodes |= {dev.d, dev.s}
+                grew = True
+    return b in nodes
+
+
+def port_copy(sub: Subckt, node: str, name: str) -> str:
+    """A copy of the subcircuit's text named `name`, with the inner node `node` added as its last
+    port, so that a deck can load it."""
+    if node in sub.ports or not any(node in (d.d, d.g, d.s) for d in sub.devices):
+        raise NetlistError(f"{sub.name}: {node} is not an inner node")
+    lines, inside = [], False
+    for _, line in _lines(Path(sub.source)):
+        fields = line.split()
+        if not inside:
+            if fields[0].lower() == ".subckt" and fields[1:2] == [sub.name]:
+                inside = True
+                lines.append(" ".join([".subckt", name, *sub.ports, node]))
+            continue
+        lines.append(line)
+        if fields[0].lower() == ".ends":
+            break
+    if not inside or not lines[-1].lower().startswith(".ends"):
+        raise NetlistError(f"{sub.source}: {sub.name}: can't copy the subcircuit")
+    return "\n".join(lines) + "\n"

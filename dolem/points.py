@@ -139,25 +139,89 @@ def as_array(points):
 # fits of a cell's arcs
 
 def fit_arcs(rows, cell: str, pct: float, ps: float) -> list:
-    """Physical fits (D0, K, shapes) of every arc, edge and state of a cell, on its fit points."""
+    """Physical fits (D0, K, shapes) of every arc, edge and state of a cell, on its fit points. A
+    staged arc's D0, K and shapes are its output stage's, fitted on the inner node's measured
+    transition and the load, and its 'stage1' holds stage 1's fit (fit_stage)."""
     out = []
-    for key in dict.fromkeys(r.arc for r in rows):
+    for key in dict.fromkeys(r.arc for r in rows if r.role != "stage"):
         chosen = [r for r in rows if r.arc == key and r.role == "fit"]
         if not chosen:
             raise PointsError(f"{cell}: arc {key} has no fit points")
-        s = [r.slew_ps for r in chosen]
+        staged = {r.staged for r in chosen}
+        if len(staged) != 1:
+            raise PointsError(f"{cell}: arc {key}: inner node measured at some fit points only")
+        stage1 = fit_stage(rows, chosen, cell, key, pct, ps) if staged.pop() else None
         c = [r.load_fF for r in chosen]
+        s = [r.slew_ps for r in chosen]
         d = [r.delay_ps for r in chosen]
-        D0, K, ramp, delay_worst = fit.fit_delay(s, c, d, pct, ps, f"{cell} {key} delay")
+        fast = None
+        if stage1 is not None:
+            # the output stage at stage 1's modelled transition, less stage 1's modelled delay
+            s1 = np.array(s)
+            d = list(np.array(d) - stage1["D_step"] - mle.inner_ramp(stage1["r"], s1))
+            s = list(mle.inner_transition(stage1["T0"], stage1["s_r"], s1))
+            fast = [r.slew_ps == min(q.slew_ps for q in chosen) for r in chosen]
+        D0, K, ramp, delay_worst = fit.fit_delay(s, c, d, pct, ps, f"{cell} {key} delay", fast)
         K_se = fit.slope_error(s, c, d, D0, K, ramp, pct, ps, f"{cell} {key} delay")
         S0, S1, slew, transition_worst = fit.fit_transition(s, c, [r.transition_ps for r in chosen], pct, ps,
                                                              f"{cell} {key} transition")
         first = chosen[0]
-        out.append(dict(key=key, pin=first.pin, out=first.out, out_edge=first.out_edge, in_edge=first.in_edge,
-                        state=first.state, D0=D0, K=K, K_se=K_se, r=ramp, S0=S0, S1=S1, s_r=slew,
-                        fit_points=len(chosen), fit_worst_delay=delay_worst,
-                        fit_worst_transition=transition_worst))
+        arc = dict(key=key, pin=first.pin, out=first.out, out_edge=first.out_edge, in_edge=first.in_edge,
+                   state=first.state, D0=D0, K=K, K_se=K_se, r=ramp, S0=S0, S1=S1, s_r=slew,
+                   fit_points=len(chosen), fit_worst_delay=delay_worst,
+                   fit_worst_transition=transition_worst)
+        if stage1 is not None:
+            arc["stage1"] = stage1
+            arc["fit_worst_delay"], arc["fit_worst_transition"] = composed_worst(arc, chosen, pct, ps)
+        out.append(arc)
     return out
+
+
+def fit_stage(rows, chosen, cell: str, key: str, pct: float, ps: float) -> dict:
+    """Stage 1 of a staged arc: its delay's ramp and its transition fitted on the arc's fit points
+    in the input slew alone, its delay anchored, and its slope K1 (ps/fF) taken, on the arc's stage
+    runs (the runs' added loads 0 and two others, at one slew and load)."""
+    runs = sorted((r for r in rows if r.arc == key and r.role == "stage"), key=lambda r: r.inner_load_fF)
+    nodes = {r.inner_node for r in chosen + runs}
+    if len(nodes) != 1:
+        raise PointsError(f"{cell}: arc {key}: inner node {sorted(nodes)} differs between runs")
+    added = [r.inner_load_fF for r in runs]
+    if len(runs) != 3 or added[0] != 0 or not 0 < added[1] < added[2] or \
+            len({(r.slew_ps, r.load_fF) for r in runs}) != 1:
+        raise PointsError(f"{cell}: arc {key}: stage runs at added loads {added} fF, not 0 and two others at "
+                          f"one slew and load")
+    anchor, low, high = runs
+    slope = (high.inner_delay_ps - low.inner_delay_ps) / (high.inner_load_fF - low.inner_load_fF)
+    if not slope > 0:
+        raise PointsError(f"{cell}: arc {key}: stage 1's delay falls with added load ({slope:.4g} ps/fF)")
+    s = [r.slew_ps for r in chosen]
+    shape, step, delay_worst = fit.fit_stage_delay(s, [r.inner_delay_ps for r in chosen], anchor.slew_ps,
+                                                   anchor.inner_delay_ps, pct, ps, f"{cell} {key} stage 1 delay")
+    T0, slew, transition_worst = fit.fit_stage_transition(s, [r.inner_transition_ps for r in chosen], pct, ps,
+                                                          f"{cell} {key} stage 1 transition")
+    return dict(node=anchor.inner_node, D_step=step, K1=slope, K1_loads=[low.inner_load_fF, high.inner_load_fF],
+                K1_delays=[low.inner_delay_ps, high.inner_delay_ps], anchor=[anchor.slew_ps, anchor.inner_delay_ps],
+                r=shape, T0=T0, s_r=slew, fit_worst_delay=delay_worst, fit_worst_transition=transition_worst)
+
+
+def stage_models(fitted: dict):
+    """(delay(s, c), transition(s, c)) in ps of a physical fit (fit_arcs), composed through stage 1
+    where the arc has one."""
+    (_, _, x_delay, delay), (_, _, x_transition, transition) = forms(fitted)
+    return (lambda s, c: delay(np.array(x_delay, float), s, c),
+            lambda s, c: transition(np.array(x_transition, float), s, c))
+
+
+def composed_worst(fitted: dict, chosen, pct: float, ps: float) -> tuple[float, float]:
+    """Worst normalised residual of the composed delay and transition at the arc's fit points."""
+    delay, transition = stage_models(fitted)
+    s = np.array([r.slew_ps for r in chosen])
+    c = np.array([r.load_fF for r in chosen])
+    worst = []
+    for model, column in ((delay, "delay_ps"), (transition, "transition_ps")):
+        y = np.array([getattr(r, column) for r in chosen])
+        worst.append(float(np.max(np.abs(model(s, c) - y) / fit.allowance(y, pct, ps))))
+    return worst[0], worst[1]
 
 
 # Probe design: after the first pass, each arc, edge and state gets PROBES more runs at index-cell
@@ -217,12 +281,19 @@ def jacobian(fun, x, h=1e-6):
 
 def forms(fitted: dict):
     """The arc's fitted delay and transition (points.fit_arcs) as (form, column, parameters,
-    model(parameters, slew, load))."""
+    model(parameters, slew, load)). For a staged arc the parameters are the output stage's, read
+    at stage 1's fitted transition, and stage 1's delay is added."""
+    stage = fitted.get("stage1")
+
+    def slew_in(s):
+        return s if stage is None else mle.inner_transition(stage["T0"], stage["s_r"], s)
+
     def delay(v, s, c):
-        return mle.physical_delay(v[0], v[1], dict(zip(mle.DELAY.params, v[2:])), s, c)
+        out = mle.physical_delay(v[0], v[1], dict(zip(mle.DELAY.params, v[2:])), slew_in(s), c)
+        return out if stage is None else out + stage["D_step"] + mle.inner_ramp(stage["r"], s)
 
     def transition(v, s, c):
-        return mle.physical_transition(v[0], v[1], dict(zip(mle.SLEW.params, v[2:])), s, c)
+        return mle.physical_transition(v[0], v[1], dict(zip(mle.SLEW.params, v[2:])), slew_in(s), c)
 
     return (("delay", "delay_ps", [fitted["D0"], fitted["K"]] + [fitted["r"][n] for n in mle.DELAY.params], delay),
             ("transition", "transition_ps",

@@ -22,6 +22,7 @@ def run_dir(kit: CornerKit, cell: str) -> Path:
 
 
 RUN_FILES = ("measure.csv", "caps.csv", "plan.json")
+DECK_FILES = ("cell.sp", "cell.out", "probe.sp", "probe.out", "stage.sp", "stage.out", "stage_subckt.sp", ".spiceinit")
 
 
 def clear(paths) -> None:
@@ -66,6 +67,31 @@ def plan_points(cell: CellKit) -> list:
     return planned
 
 
+# Stage runs: each staged arc, edge and state once more at the smallest slew and load, in a copy of
+# the cell whose inner node is a port, with STAGE_LOADS times the node's own gate capacitance
+# (estimated at the library's cin_estimate_fF_per_um) added on it: 0 anchors stage 1's delay, and
+# the two others give its slope, so M_f1 and q1.
+STAGE_LOADS = (0.0, 1.0, 2.0)
+
+
+def plan_stages(cell: CellKit) -> tuple[str | None, list]:
+    """(the node the stage deck brings out, its points); (None, []) for a cell with no staged arc."""
+    staged = [arc for arc in cell.arcs if cell.stage_nodes[arc.key] is not None]
+    nodes = sorted({cell.stage_nodes[arc.key] for arc in staged})
+    if len(nodes) > 1:
+        raise RunError(f"{cell.name}: arcs are driven through {len(nodes)} inner nodes ({', '.join(nodes)}); "
+                       "one stage deck per cell in this release")
+    if not staged:
+        return None, []
+    index = cell.index
+    planned = []
+    for arc in staged:
+        own = cell.kit.lib.cin_estimate_fF_per_um * cell.stage(arc.key)[3]
+        planned += [measure.point(cell, arc, index.slews_ps[0], index.loads_fF[0], "stage",
+                                  inner_load_fF=float(f"{times * own:.4g}")) for times in STAGE_LOADS]
+    return nodes[0], planned
+
+
 def plan_probes(cell: CellKit, rows) -> tuple[dict, dict]:
     """The probe pass of a cell from its first pass's rows: ({arc key: [Probe, ...]} chosen on the
     fit the flow makes later, {arc key: [(slew ps, load fF), ...]} to run)."""
@@ -89,6 +115,12 @@ def simulate(kit: CornerKit, short: str) -> Path:
     say(f"simulate {label}: {len(planned)} transients, slews {cell.index.slews_ps[0]:g} to "
         f"{cell.index.slews_ps[-1]:g} ps, loads {cell.index.loads_fF[0]:g} to {cell.index.loads_fF[-1]:g} fF")
     results, caps = measure.run_deck(cell, planned, where, progress=progress(f"simulate {label}", len(planned)))
+    node, staged = plan_stages(cell)
+    if staged:
+        say(f"simulate {label}: {len(staged)} stage transients, {node} brought out")
+        found, _ = measure.run_deck(cell, staged, where, name="stage", stage=node,
+                                    progress=progress(f"stage {label}", len(staged)))
+        results += found
 
     # choose and run the probes
     chosen, probes = plan_probes(cell, results)
@@ -100,7 +132,8 @@ def simulate(kit: CornerKit, short: str) -> Path:
     measure.write_csv(where / "caps.csv", caps)
     plan = dict(cell=short, out=cell.out, index=asdict(cell.index), load_top_fF=cell.load_top_fF,
                 drive_ratio=cell.drive_ratio, cin_estimate_fF=cell.cin_estimate_fF,
-                deck=str((where / "cell.sp").relative_to(ROOT)), transients=len(planned) + len(probed),
+                deck=str((where / "cell.sp").relative_to(ROOT)), transients=len(planned) + len(staged) + len(probed),
+                stage_transients=len(staged),
                 deck_temp=deck_temperature(where / "cell.sp"),
                 probe_deck=str((where / "probe.sp").relative_to(ROOT)),
                 probes={key: [list(p) for p in found_points] for key, found_points in probes.items()},

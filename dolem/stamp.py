@@ -492,8 +492,7 @@ def thaw(shared: Shared, short: str) -> list[str]:
     kit = shared.kit
     source = committed_dir(kit, short)
     where = runs.run_dir(kit, short)
-    runs.clear(where / name for name in (*runs.RUN_FILES, "cell.sp", "cell.out", "probe.sp", "probe.out",
-                                         ".spiceinit"))
+    runs.clear(where / name for name in (*runs.RUN_FILES, *runs.DECK_FILES))
     committed = read_stamp(source / STAMP_FILE, identity(kit, short))
     check_rows(source)
     with tempfile.TemporaryDirectory(prefix="dolem-stamp-") as folder:
