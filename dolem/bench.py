@@ -16,7 +16,7 @@ from pathlib import Path
 from . import flow, kits, measure
 from .kits import ROOT
 
-RUN_ROLES = ("fit", "heldout", "halfstep", "probe")
+RUN_ROLES = ("fit", "heldout", "halfstep", "probe", "stage")
 
 # the release's count
 SKY130_CELLS, SKY130_CORNERS, SKY130_VARIANTS = 33, 4, 2
@@ -60,6 +60,7 @@ class Counts:
     transients: int
     corner: str = ""
     probe: tuple[int, int] = (0, 0)  # fewest and most per arc-edge-state
+    stage: int = 0  # stage runs of the staged arcs
 
     @property
     def per_state(self) -> float:
@@ -123,7 +124,8 @@ def count_run(folder: Path, cell: str) -> Counts:
                   fit=(min(per_arc["fit"]), max(per_arc["fit"])),
                   heldout=(min(per_arc["heldout"]), max(per_arc["heldout"])),
                   halfstep=sum(1 for r in rows if r.role == "halfstep"), caps=len(caps), transients=total,
-                  probe=(min(per_arc["probe"]), max(per_arc["probe"])))
+                  probe=(min(per_arc["probe"]), max(per_arc["probe"])),
+                  stage=sum(1 for r in rows if r.role == "stage"))
 
 
 # ngspice CPU time
@@ -187,9 +189,12 @@ def model_load_deck(text: str, where: Path) -> str:
     return "\n".join(head + list(LOAD_CONTROL)) + "\n"
 
 
-def copy_deck(source: Path, target: Path) -> list[Path]:
-    """The run folder's cell.sp, probe.sp and .spiceinit in a fresh bench folder."""
+def copy_deck(source: Path, target: Path, staged: bool = False) -> list[Path]:
+    """The run folder's cell.sp, probe.sp, stage.sp of a cell with staged arcs, and .spiceinit in a
+    fresh bench folder."""
     decks, init = [source / "cell.sp", source / "probe.sp"], source / ".spiceinit"
+    if staged:
+        decks.append(source / "stage.sp")
     for path in decks + [init]:
         if not path.is_file():
             raise BenchError(f"{path}: missing; build the run folder with make first")
@@ -215,7 +220,8 @@ class Cpu:
 def measure_cpu(lib: str, variant: str, corner: str, counts: Counts) -> Cpu:
     """CPU (s) of the cell's deck and of its model-load deck, rerun in build/bench/."""
     cell = counts.cell
-    decks = copy_deck(run_folder(lib, variant, corner, cell), bench_folder(lib, variant, corner, cell))
+    decks = copy_deck(run_folder(lib, variant, corner, cell), bench_folder(lib, variant, corner, cell),
+                      staged=counts.stage > 0)
     deck = decks[0]
 
     # run the cell's deck and its probe deck
@@ -227,7 +233,7 @@ def measure_cpu(lib: str, variant: str, corner: str, counts: Counts) -> Cpu:
         deck_s += seconds
         ends += sum(1 for line in text.splitlines() if line.startswith("DOLEM end "))
     if ends != counts.transients:
-        raise BenchError(f"{deck}: ngspice ended {ends} points in its two decks, the run folder holds "
+        raise BenchError(f"{deck}: ngspice ended {ends} points in its {len(decks)} decks, the run folder holds "
                          f"{counts.transients}")
 
     # run its model-load deck
@@ -415,17 +421,17 @@ def render(command: str, lib: str, variant: str, corners: list[str], counts: lis
         "## Transients per arc, edge and side state",
         "",
         "| corner | cell | arc-edge-states | fit points per arc-edge-state | held-out points per arc-edge-state | "
-        "probe points per arc-edge-state | half-step runs | capacitance runs | transients | "
+        "probe points per arc-edge-state | half-step runs | capacitance runs | stage runs | transients | "
         "transients per arc-edge-state |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for c in counts:
         out.append(f"| {c.corner} | {c.cell} | {c.arc_edge_states} | {_range(c.fit)} | {_range(c.heldout)} | "
-                   f"{_range(c.probe)} | {c.halfstep} | {c.caps} | {c.transients} | {c.per_state:.1f} |")
+                   f"{_range(c.probe)} | {c.halfstep} | {c.caps} | {c.stage} | {c.transients} | {c.per_state:.1f} |")
     states = sum(c.arc_edge_states for c in counts)
     transients = sum(c.transients for c in counts)
     out.append(f"| all | | {states} | | | | {sum(c.halfstep for c in counts)} | {sum(c.caps for c in counts)} | "
-               f"{transients} | {transients / states:.1f} |")
+               f"{sum(c.stage for c in counts)} | {transients} | {transients / states:.1f} |")
 
     # ngspice CPU
     by_cell = {(c.corner, c.cell): c for c in counts}

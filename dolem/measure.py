@@ -288,7 +288,7 @@ def write_deck(cell, points: list[Point], run_dir: Path, name: str = "cell", sta
         model_lines=kit.lib.model_lines(kit.corner), netlist=str(cell.netlist),
         supply=supply, ground=ground, vdd=vdd, inputs=inputs, ports=ports,
         subckt=stage_subckt(cell) if stage else cell.sub.name, out=out, points=deck_rows,
-        stage=dict(file=copy.name, net=STAGE_NET) if stage else None,
+        stage=dict(file=str(copy.resolve()), net=STAGE_NET) if stage else None,
     )
 
 

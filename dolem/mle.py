@@ -217,7 +217,10 @@ def transition(arc: dict, tau: float, s, c):
 
 
 def r_term(arc: dict, tau: float, s, c):
-    """r(t_in, h) in units of tau, at slew s (ps) and load c (fF); r(0, h) = 0."""
+    """r(t_in, h) in units of tau, at slew s (ps) and load c (fF); r(0, h) = 0. For a staged arc, the
+    output stage's, at stage 1's transition."""
+    if arc.get("stage1") is not None:
+        s = stage_transition(arc["stage1"], tau, s)
     return ramp_delay(arc["r"], s, c) / (tau * arc["M_f"])
 
 

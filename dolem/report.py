@@ -124,6 +124,7 @@ def render(kit: CornerKit, cells: list[str]) -> str:
                        f"{slew:.1f} | {_f(qh)} | {_f(r)} | {_f(r + qh + a['p'])} | {_f(a['s_1'])} | "
                        f"{_f(a['s_0'])} | {a['fit_points']} | {held[a['key']]['worst_ratio']:.2f} | "
                        f"{probed[a['key']]['worst_ratio']:.2f} |")
+    out += stages_section(cards)
     out += kit_section(kit)
     if kit.variant == "extracted":
         out += extraction_section(kit, cells)
@@ -163,6 +164,36 @@ def pending_reason(key: str) -> str:
     if key not in rows:
         raise ReportError(f"{key}: the corner is left out of sign-off but has no row in signoff/pending")
     return rows[key]
+
+
+def stages_section(cards: dict) -> list[str]:
+    """Stage 1 of every staged arc: its figures, its delay and transition at the smallest slew, and
+    its worst fit residuals."""
+    rows = []
+    for c, card in cards.items():
+        tau, slew = card["tau_ps"], card["index"]["slews_ps"][0]
+        for a in card["arcs"]:
+            stage = a.get("stage1")
+            if stage is None:
+                continue
+            rows.append(f"| {c} | {a['key']} | {stage['node']} | {stage['edge']} | {_f(stage['g'])} | "
+                        f"{_f(stage['h'])} | {_f(stage['M_f'])} | {_f(stage['p'])} | {_f(stage['q'])} | "
+                        f"{float(mle.stage_delay(stage, tau, slew)):.2f} | "
+                        f"{float(mle.stage_transition(stage, tau, slew)):.2f} | "
+                        f"{stage['fit_worst_delay']:.2f} / {stage['fit_worst_transition']:.2f} | "
+                        f"{_f(stage['g_out'])} |")
+    if not rows:
+        return ["", "## Inner stages", "", "No arc of these cells is driven through an inner node."]
+    return ["", "## Inner stages", "",
+            "An arc whose output is driven through an inner node is the sum of its stage 1, from the pin to "
+            "that node, and its output stage, read at stage 1's transition; the table above gives the output "
+            "stage's figures referred to the pin. Stage 1's M_f comes from its stage runs' slope (two loads "
+            "added on the node at the smallest slew and load), q from its step intercept at zero load; h is "
+            "fixed by the cell. D1 and T1 are stage 1's delay and transition at the index's smallest slew "
+            f"(ps). Fit worst: stage 1's delay and transition residuals at the arc's fit points, over the "
+            "allowance (not gated; the gates judge the composed arc). g_out is the output stage's own g.", "",
+            "| cell | arc | node | node edge | g1 | h1 | M_f1 | p1 | q1 | D1 (ps) | T1 (ps) | fit worst | g_out |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|", *rows]
 
 
 def kit_section(kit: CornerKit) -> list[str]:
