@@ -2,7 +2,7 @@ Design review
 =============
 
 This table holds what became of each finding of the DOLEM design review (R1 to
-R17) and of the second review's cases 1 and 2, which were found by reading the
+R18, R21) and of the second review's cases 1 and 2, which were found by reading the
 plan and the specification. Severity is high where the finding would let a wrong
 figure pass a gate, and medium where it costs time or leaves a part unguarded. A
 run named here is ``make`` at tt_025C_1v80 as the committed report under
@@ -153,6 +153,15 @@ key given.
        corner simulated afresh and compared with its committed set. The bench times that run and
        scales it to the release.
      - ``make bench`` (the simulation cost report, its Sample mode section).
+   * - R18 an inner stage's M_f and q cannot be fitted
+     - high
+     - Stage runs: a copy of the subcircuit with the inner node as a port, at the smallest slew
+       and load, with 0 and two added loads on the node. The two loaded runs give ``M_f1`` by its
+       definition, the unloaded run anchors stage 1's delay, and ``q_1`` follows from its step
+       intercept. Only stage 1's ramp term and transition are fitted on the arc's points.
+     - ``tests/test_handcalc.py::test_buf_8_stage_1_M_f_by_hand`` (sg13g2_stdcell buf_8 at
+       typ_1p20V_25C, both edges, from the committed stage runs) and
+       ``::test_staged_delay_is_stage_1_plus_stage_2_by_hand``; ``tests/test_stages.py``.
    * - Case 1 paths timed in one side state, Liberty in the slowest
      - medium
      - The calculator, sizer and path deck take, per stage, the slowest sensitising side state.

@@ -273,13 +273,61 @@ all three states.
 Where the arc passes through an inner stage, the devices that conduct are those
 gated by the inner node, and ``g = W_pin / W_ref`` is the output stage's effort
 referred to the pin, ``g_out * W_pin / W_out,in`` with
-``g_out = W_out,in / W_ref``. The inner stage's delay falls into ``q``. For
+``g_out = W_out,in / W_ref``. Such an arc is modelled as two stages (see Staged
+arcs below). For
 example, xnor2_1's A (3.3 um over the inner NAND and the output stage) has
 ``g = 2`` for a rising output with B = 1, where Y rises through the p device on
 the inner node (W_eq 1.0 um, W_ref 1.65 um), and ``g = 4`` on the three other
 state and edge pairs. sg13g2_stdcell buf_8's A gates 5.58 um of the inner
 inverter, whose node drives an output inverter of 14.88 um at the reference ratio,
 so ``g_out = 1`` and ``g = 5.58 / 14.88 = 0.375`` on both edges.
+
+Staged arcs
+~~~~~~~~~~~
+
+An arc whose output is pulled through devices gated by an inner node that
+switches, and by none gated by the pin itself, is a staged arc. The node is
+found in the netlist by the same switch-level evaluation as ``W_eq``. xnor2_1's
+arcs with the other input at 1 run through the inner NAND, every arc of
+sg13g2_stdcell mux2_1 and buf_8 through the node that drives the output inverter,
+and sky130_fd_sc_hd mux2i_1's S arcs with A0 = 1 and A1 = 0 through the inverted
+select. mux2i_1's S arcs with A0 = 0 and A1 = 1 pull the output through S's own
+devices and stay single-stage. The delay and output transition of a staged arc
+are those of its two stages in series:
+
+.. math::
+
+   D = D_1(t_{in}) + D_2(T_1(t_{in}), C_L), \qquad t_{out} = t_2(T_1(t_{in}), C_L)
+
+Stage 1 runs from the pin to the inner node, whose load is fixed by the cell, so
+its delay ``D_1`` and the node's transition ``T_1`` depend on the input slew
+alone. Every run of a staged arc measures the node's crossing and transition as
+well as the output's, with the output's thresholds for the node's edge. Three
+stage runs per arc, edge and state, at the index's smallest slew and load, use a
+copy of the subcircuit with the node brought out as a port (``stage.sp`` in the
+run folder) and add 0, 1 and 2 times the node's own gate capacitance (estimated at
+the library's ``cin_estimate_fF_per_um``) on it. The slope ``K_1`` between the two
+loaded runs gives ``M_f1 = C_in * K_1 / (g_1 * tau)`` with ``g_1 = W_pin / W_ref,1``
+from the network that pulls the node, and the run with nothing added anchors
+``D_1``: only stage 1's ramp term and its transition are fitted on the arc's fit
+points, with the forms below at one load (``mle.INNER_DELAY`` and
+``mle.INNER_SLEW``). ``h_1`` is alpha times the gate width on the node over
+``C_in``, ``p_1 = p_inv * W_drain,1 / W_ref,1`` and ``q_1`` follows from the step
+intercept at zero load, ``D_1(0) - K_1 * alpha * W_gate,1``.
+
+The output stage is fitted with the single-stage forms in ``T_1``, the modelled
+transition of stage 1, and the load. It is not fitted in the node's measured
+transition, because that moves with the output load through the output stage's
+gate-drain capacitance (sg13g2_stdcell buf_8's net1 at typ_1p20V_25C and an 18.6
+ps input: 32.8 ps at 0.5 fF, 22.4 ps at 38.6 fF), while the model can only read
+``T_1`` at the input slew. The form study's sweeps of the staged arcs compare the
+two (Form study, the two-stage section). The arc's figures on the model card
+(``g``, ``M_f``, ``p``, ``q``, ``r``, ``s_1``, ``s_0``) are the output stage's,
+referred to the pin as for any arc, so ``M_f`` is still the arc's slope over the
+slope that logical effort predicts. ``stage1`` on the card holds ``g_1``, ``h_1``,
+``M_f1``, ``p_1``, ``q_1``, its shapes and ``g_out``, and the corner report lists
+them under Inner stages. The gates judge the composed arc at its fit, held-out and
+probe points, as for any arc.
 
 Delay form phi
 ~~~~~~~~~~~~~~

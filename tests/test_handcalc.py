@@ -431,3 +431,64 @@ def test_sg13g2_tau_by_hand_at_typ():
     slopes = {edge: (at(edge, 300.0) - at(edge, 13.294)) / (300.0 - 13.294) for edge in ("fall", "rise")}
     assert slopes["fall"] < slopes["rise"]  # the p device is the weaker: edges not swapped
     assert card["tau_ps"] == pytest.approx(cin * (slopes["fall"] + slopes["rise"]) / 2, rel=0.02)
+
+
+# staged arcs: sg13g2_stdcell buf_8 at typ_1p20V_25C
+
+BUF_CARD = json.loads((RUN_COPIES / "card_sg13g2_buf_8.json").read_text())
+BUF_ROWS = measure.read_csv(RUN_COPIES / "handcalc_sg13g2_buf_8_measure.csv")
+# widths read from the kit netlist: the inner inverter on A (net1) has n 2.22 um and p 3.36 um,
+# 5.58 um on A; the output inverter on net1 has 14.88 um of gate. gamma of sg13g2 inv_1 is 1.12/0.74.
+BUF_GAMMA = 1.12 / 0.74
+BUF_W_PIN = 5.58
+BUF_STAGE_1 = {"fall": 2.22 * (1 + BUF_GAMMA), "rise": 3.36 * (1 + 1 / BUF_GAMMA)}  # W_ref,1 by node edge
+
+
+@pytest.mark.parametrize("key, node_edge", [("A-X-rise-none", "fall"), ("A-X-fall-none", "rise")])
+def test_buf_8_stage_1_M_f_by_hand(key, node_edge):
+    """M_f1: the two loaded stage runs' slope over the slope logical effort predicts, tau g1 / C_in."""
+    runs_ = sorted((r for r in BUF_ROWS if r.arc == key and r.role == "stage"), key=lambda r: r.inner_load_fF)
+    assert [r.inner_load_fF for r in runs_][0] == 0.0 and len(runs_) == 3
+    low, high = runs_[1], runs_[2]
+    slope = (high.inner_delay_ps - low.inner_delay_ps) / (high.inner_load_fF - low.inner_load_fF)
+    tau, alpha = BUF_CARD["tau_ps"], BUF_CARD["alpha_fF_per_um"]
+    arc = next(a for a in BUF_CARD["arcs"] if a["key"] == key)
+    c_in = arc["C_in_fF"]
+    assert c_in == pytest.approx(alpha * BUF_W_PIN, rel=1e-9)
+    g1 = BUF_W_PIN / BUF_STAGE_1[node_edge]
+    stage = arc["stage1"]
+    assert stage["edge"] == node_edge and stage["g"] == pytest.approx(g1, rel=1e-9)
+    assert stage["M_f"] == pytest.approx(c_in * slope / (g1 * tau), rel=1e-9)
+    # the other edge's slope, or the stages swapped, is off by far more than a rounding
+    other = next(a for a in BUF_CARD["arcs"] if a["key"] != key)["stage1"]
+    assert abs(other["M_f"] / stage["M_f"] - 1) > 0.05
+    assert abs(arc["M_f"] / stage["M_f"] - 1) > 0.05
+    # h1: the output inverter's gate on net1 over the pin's capacitance
+    assert stage["h"] == pytest.approx(alpha * 14.88 / c_in, rel=1e-9)
+
+
+def test_staged_delay_is_stage_1_plus_stage_2_by_hand():
+    """At 500 ps and 40 fF: stage 1's delay and transition written out from the user guide, the
+    output stage's delay read at that transition, added, against the card's arc delay."""
+    tau = BUF_CARD["tau_ps"]
+    arc = next(a for a in BUF_CARD["arcs"] if a["key"] == "A-X-rise-none")
+    st, slew, load = arc["stage1"], 500.0, 40.0
+
+    # stage 1: tau M_f1 (g1 h1 + p1 + q1) + s phi(s/k), and T0 F + follow s^0.8 (1 - 1/F)
+    r1 = st["r"]
+    spread = math.log1p((slew / math.exp(r1["ln_k"])) ** 2)
+    ramp1 = slew * (r1["a0"] - r1["b"] * (1.0 - math.exp(-r1["m"] * spread / 2.0)) / r1["m"])
+    d1 = tau * st["M_f"] * (st["g"] * st["h"] + st["p"] + st["q"]) + ramp1
+    T0, sr = tau * st["s_0"], st["s_r"]
+    u = math.log1p((slew / (T0 * math.exp(sr["ln_x0"]))) ** 3) / 3
+    F = math.exp(sr["m"] * u + sr["m2"] * u * u)
+    t1 = T0 * F + sr["follow"] * slew ** 0.8 * (1 - 1 / F)
+
+    # output stage at t1: tau M_f (g h + p + q) + bend + ramp
+    d2 = tau * arc["M_f"] * (arc["g"] * load / arc["C_in_fF"] + arc["p"] + arc["q"]) + curved_terms(arc["r"], t1, load)
+    assert float(mle.delay(arc, tau, slew, load)) == pytest.approx(d1 + d2, rel=1e-9)
+    assert 0.1 * d2 < d1 < 10 * d2  # both stages carry weight here
+
+    # the same point read as a single stage, at the input slew, is far from it
+    single = {k: v for k, v in arc.items() if k != "stage1"}
+    assert abs(float(mle.delay(single, tau, slew, load)) - (d1 + d2)) > 0.1 * (d1 + d2)
