@@ -41,29 +41,41 @@ def arc_figures(fitted: dict, w_pin: float, w_ref: float, w_drain: float, tau: f
 
 
 def model_card(cell: CellKit, fitted: list, tau: float, alpha: float, p_inv: float, caps: dict,
-               plan: dict) -> dict:
-    """The model card: MLE figures per arc, edge and state, from the physical fits and widths."""
+               plan: dict, alpha_iso: float | None) -> dict:
+    """The model card: MLE figures per arc, edge and state, from the physical fits and widths.
+    `caps` holds {(cell, pin, state): (W um, W_iso um, C fF)}; each arc's C_in is the modelled
+    capacitance of its pin in its own side state."""
     kit = cell.kit
+    modelled = {}
+    for (short, pin, state), (w, w_iso, c) in caps.items():
+        if short == cell.short:
+            modelled[(pin, state)] = (w_iso, c, gates.modelled_capacitance(w, w_iso, alpha, alpha_iso))
     arcs = []
     for a in fitted:
         if a["key"] not in cell.reference_widths:
             raise CardError(f"{cell.short}: measured arc {a['key']} is not an arc of the cell")
+        if (a["pin"], a["state"]) not in modelled:
+            raise CardError(f"{cell.short}: no capacitance of {a['pin']} with {a['state'] or 'no side state'}")
         w_pin, w_ref = cell.pin_widths[a["pin"]], cell.reference_widths[a["key"]]
+        w_iso, _, cin = modelled[(a["pin"], a["state"])]
         arcs.append(dict(
             key=a["key"], pin=a["pin"], out=a["out"], out_edge=a["out_edge"], in_edge=a["in_edge"],
             state=a["state"], sense=cell.logic.sense(cell.out, a["pin"]),
-            W_pin_um=w_pin, W_ref_um=w_ref, W_drain_um=cell.drain_width,
-            **arc_figures(a, w_pin, w_ref, cell.drain_width, tau, alpha, p_inv),
+            W_pin_um=w_pin, W_iso_um=w_iso, W_ref_um=w_ref, W_drain_um=cell.drain_width,
+            # pass the state's modelled capacitance per um of the pin, so that C_in is that state's
+            **arc_figures(a, w_pin, w_ref, cell.drain_width, tau, cin / w_pin, p_inv),
             r=a["r"], s_r=a["s_r"], fit_points=a["fit_points"], fit_worst_delay=a["fit_worst_delay"],
             fit_worst_transition=a["fit_worst_transition"],
         ))
-    check_load_top(cell.short, {a["pin"]: a["C_in_fF"] for a in arcs}, plan["load_top_fF"])
+    check_load_top(cell.short, {a["key"]: a["C_in_fF"] for a in arcs}, plan["load_top_fF"])
     card = dict(library=kit.lib.name, variant=kit.variant, corner=kit.corner.name, cell=cell.short,
                 cell_name=cell.name, out=cell.out, function=cell.logic.function(cell.out),
                 inputs=list(cell.logic.inputs), area_um2=cell.area_um2, tau_ps=tau, alpha_fF_per_um=alpha,
-                p_inv=p_inv, gamma=kit.gamma, index=plan["index"], load_top_fF=plan["load_top_fF"],
-                deck=plan["deck"], deck_temp=plan["deck_temp"],
-                pin_capacitance_fF={p: caps[(cell.short, p)][1] for p in cell.logic.inputs},
+                alpha_iso_fF_per_um=alpha_iso, p_inv=p_inv, gamma=kit.gamma, index=plan["index"],
+                load_top_fF=plan["load_top_fF"], deck=plan["deck"], deck_temp=plan["deck_temp"],
+                pin_capacitance_fF={p: [dict(state=state, W_iso_um=w_iso, ngspice=c, model=cin)
+                                        for (pin, state), (w_iso, c, cin) in sorted(modelled.items()) if pin == p]
+                                    for p in cell.logic.inputs},
                 forms=dict(delay=mle.DELAY.name, slew=mle.SLEW.name, chosen_by=mle.FORMS_CHOSEN_BY),
                 arcs=arcs)
     card["max_transition_ps"] = kit.header.max_transition_ps()

@@ -9,11 +9,11 @@ import numpy as np
 
 from . import card as cards
 from . import gates, kits, liberty, measure, mle, points
-from .cell import CornerKit, cell_kit
+from .cell import CellKit, CornerKit, cell_kit
 from .runs import BUILD, clear, deck_temperature, read_plan, run_dir, say
 from .header import check_corner_temperature
 from .kits import ROOT
-from .netlist import read_subckt
+from .netlist import isolated_devices, read_subckt
 
 class FlowError(Exception):
     pass
@@ -46,21 +46,40 @@ def merge_note_path(kit: CornerKit) -> Path:
 
 # fit
 
-def pin_capacitances(rows, pin_widths: dict, vdd: float, where) -> dict:
-    """{pin: (W um, C fF)}, C the larger of the rising and falling ramp over states; every
-    run settled."""
+def state_widths(cell: CellKit) -> dict:
+    """{(pin, state): (W um, W_iso um)} of every sensitising side state of the cell's inputs,
+    W_iso the summed width of the pin's devices that the state isolates (netlist.isolated_devices)."""
     out = {}
+    for arc in cell.arcs:
+        key = (arc.pin, measure.state_text(arc.state))
+        if key not in out:
+            isolated = isolated_devices(cell.sub, arc.pin, dict(arc.state))
+            out[key] = (cell.pin_widths[arc.pin], sum((dev.w_um for dev in isolated), 0.0))
+    return out
+
+
+def pin_capacitances(rows, widths: dict, vdd: float, where) -> dict:
+    """{(pin, state): (W um, W_iso um, C fF)}, C the larger of the rising and falling ramp in that
+    side state; `widths` {(pin, state): (W, W_iso)} names the states (state_widths). Every state
+    needs exactly one settled run of each ramp."""
+    ramps = {}
     for row in rows:
         if not measure.settled(row, vdd):
-            raise FlowError(f"{where}: {row.pin} capacitance run not settled (output {row.v_end:.4g} V)")
-        if row.pin not in pin_widths:
-            raise FlowError(f"{where}: capacitance of {row.pin}, which is not an input")
-        width = pin_widths[row.pin]
-        out[row.pin] = (width, max(out.get(row.pin, (width, 0.0))[1], row.c_fF))
-    missing = sorted(set(pin_widths) - set(out))
+            raise FlowError(f"{where}: {row.pin} capacitance run ({row.state or 'no side state'}, {row.in_edge}) "
+                            f"not settled (output {row.v_end:.4g} V)")
+        key = (row.pin, row.state)
+        if key not in widths:
+            raise FlowError(f"{where}: capacitance of {row.pin} with {row.state or 'no side state'}, which is "
+                            "not an input in a sensitising state")
+        if row.in_edge in ramps.setdefault(key, {}):
+            raise FlowError(f"{where}: two {row.in_edge} capacitance runs of {row.pin} with "
+                            f"{row.state or 'no side state'}")
+        ramps[key][row.in_edge] = row.c_fF
+    missing = [f"{pin} {edge} ({state or 'no side state'})" for (pin, state) in sorted(widths)
+               for edge in ("rise", "fall") if edge not in ramps.get((pin, state), {})]
     if missing:
         raise FlowError(f"{where}: no capacitance run of {', '.join(missing)}")
-    return out
+    return {key: (*widths[key], max(ramps[key].values())) for key in sorted(widths)}
 
 
 def fit_corner(kit: CornerKit, cells: list[str]) -> dict:
@@ -77,20 +96,22 @@ def fit_corner(kit: CornerKit, cells: list[str]) -> dict:
     caps = {}
     for c in cells:
         where = run_dir(kit, c) / "caps.csv"
-        found = pin_capacitances(measure.read_csv(where, measure.CapResult), records[c].pin_widths, corner.vdd, where)
-        caps.update({(c, pin): value for pin, value in found.items()})
+        found = pin_capacitances(measure.read_csv(where, measure.CapResult), state_widths(records[c]), corner.vdd,
+                                 where)
+        caps.update({(c, pin, state): value for (pin, state), value in found.items()})
     alpha = gates.alpha(caps)
-    cap_gate = gates.capacitance(caps, alpha, spec["input_capacitance"][lib.capacitance_key])
+    alpha_iso = gates.alpha_iso(caps, alpha)
+    cap_gate = gates.capacitance(caps, alpha, alpha_iso, spec["input_capacitance"][lib.capacitance_key])
     fits = {c: fit_cell_arcs(rows[c], c, pct, ps) for c in cells}
     reference = records[lib.reference]
     tau, _, p_inv = reference_figures(fits[lib.reference], alpha * reference.pin_widths[reference.logic.inputs[0]])
     summary = dict(library=lib.name, variant=kit.variant, corner=corner.name, tau_ps=tau, alpha_fF_per_um=alpha,
-                   p_inv=p_inv, gamma=kit.gamma, capacitance=cap_gate,
+                   alpha_iso_fF_per_um=alpha_iso, p_inv=p_inv, gamma=kit.gamma, capacitance=cap_gate,
                    max_transition_ps=kit.header.max_transition_ps(), cells={})
     for c in cells:
         say(f"fit {lib.name} {kit.variant} {corner.name} {c}")
         cell = records[c]
-        card = cards.model_card(cell, fits[c], tau, alpha, p_inv, caps, plans[c])
+        card = cards.model_card(cell, fits[c], tau, alpha, p_inv, caps, plans[c], alpha_iso)
         path = card_path(kit, c)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(card, indent=1))
@@ -172,7 +193,7 @@ def cell_view(kit: CornerKit, card: dict, tables: dict) -> liberty.CellView:
     by_pin = {a["pin"]: a for a in card["arcs"]}
     pins, arcs = [], []
     for pin in card["inputs"]:
-        cap = by_pin[pin]["C_in_fF"] / cap_fF
+        cap = max(a["C_in_fF"] for a in card["arcs"] if a["pin"] == pin) / cap_fF
         pins.append(liberty.Pin(pin, "input", capacitance=cap, rise_capacitance=cap, fall_capacitance=cap,
                                 related_power_pin=power, related_ground_pin=ground))
         found = {kind: liberty.Table(index_1, index_2, (tables[(pin, kind)] / time_ps).tolist())

@@ -24,26 +24,67 @@ def ratio(model, truth, pct, ps):
     return np.abs(model - truth) / allowance(truth, pct, ps)
 
 
-def alpha(caps: dict) -> float:
-    """alpha (fF/um): least squares of C = alpha*W over every pin, through the origin."""
+NO_ISOLATED = "no pin of the corner has an isolated device in a sensitising state, so alpha_iso is not fitted"
+
+
+def _entries(caps: dict):
+    """(W, W_iso, C) arrays of {(cell, pin, state): (W um, W_iso um, C fF)}, every figure checked."""
     if not caps:
         raise GateError("no pin capacitance measured")
-    w = np.array([v[0] for v in caps.values()])
-    c = np.array([v[1] for v in caps.values()])
-    if np.any(w <= 0) or np.any(~np.isfinite(c)) or np.any(c <= 0):
+    w, w_iso, c = (np.array([v[i] for v in caps.values()], float) for i in range(3))
+    if np.any(~np.isfinite(w)) or np.any(w <= 0) or np.any(~np.isfinite(c)) or np.any(c <= 0):
         raise GateError(f"pin widths or capacitances not positive: {caps}")
-    return float(w @ c / (w @ w))
+    if np.any(~np.isfinite(w_iso)) or np.any(w_iso < 0) or np.any(w_iso > w * (1 + 1e-12)):
+        raise GateError(f"isolated widths not between 0 and the pin's width: {caps}")
+    return w, w_iso, c
 
 
-def capacitance(caps: dict, a: float, bound_fF: float) -> dict:
-    """Every pin's alpha*W against its measured capacitance; the worst pin named."""
+def alpha(caps: dict) -> float:
+    """alpha (fF/um): least squares of C = alpha*W through the origin over every (pin, state) entry
+    of {(cell, pin, state): (W um, W_iso um, C fF)} with no isolated device."""
+    w, w_iso, c = _entries(caps)
+    plain = w_iso == 0
+    if not plain.any():
+        raise GateError("every pin capacitance entry has an isolated device; alpha has nothing to fit")
+    return float(w[plain] @ c[plain] / (w[plain] @ w[plain]))
+
+
+def alpha_iso(caps: dict, a: float) -> float | None:
+    """alpha_iso (fF/um): least squares of C - alpha*(W - W_iso) = alpha_iso*W_iso over every entry
+    with an isolated device, alpha held; None where there is no such entry (NO_ISOLATED)."""
+    w, w_iso, c = _entries(caps)
+    held = w_iso > 0
+    if not held.any():
+        return None
+    found = float(w_iso[held] @ (c[held] - a * (w[held] - w_iso[held])) / (w_iso[held] @ w_iso[held]))
+    if found <= 0:
+        raise GateError(f"alpha_iso {found:.4g} fF/um is not positive: the isolated entries measure below "
+                        f"alpha*(W - W_iso) alone")
+    return found
+
+
+def modelled_capacitance(w: float, w_iso: float, a: float, a_iso: float | None) -> float:
+    """alpha*(W - W_iso) + alpha_iso*W_iso (fF); an isolated width with no alpha_iso fails."""
+    if w_iso == 0:
+        return a * w
+    if a_iso is None:
+        raise GateError(f"{w_iso:g} um isolated but no alpha_iso fitted")
+    return a * (w - w_iso) + a_iso * w_iso
+
+
+def capacitance(caps: dict, a: float, a_iso: float | None, bound_fF: float) -> dict:
+    """Every (pin, state) entry's modelled capacitance against its measurement; the worst named."""
+    _entries(caps)
     pins = []
-    for (cell, pin), (w, c) in sorted(caps.items()):
-        err = a * w - c
-        pins.append(dict(cell=cell, pin=pin, W_um=w, C_ngspice_fF=c, C_model_fF=a * w, error_fF=err,
-                         **{"pass": bool(abs(err) <= bound_fF)}))
+    for (cell, pin, state), (w, w_iso, c) in sorted(caps.items()):
+        model = modelled_capacitance(w, w_iso, a, a_iso)
+        err = model - c
+        pins.append(dict(cell=cell, pin=pin, state=state, W_um=w, W_iso_um=w_iso, C_ngspice_fF=c, C_model_fF=model,
+                         error_fF=err, **{"pass": bool(abs(err) <= bound_fF)}))
     worst = max(pins, key=lambda p: abs(p["error_fF"]))
-    return dict(bound_fF=bound_fF, pins=pins, worst=worst, passed=all(p["pass"] for p in pins))
+    return dict(bound_fF=bound_fF, alpha_fF_per_um=a, alpha_iso_fF_per_um=a_iso,
+                alpha_iso_note=NO_ISOLATED if a_iso is None else "", pins=pins, worst=worst,
+                passed=all(p["pass"] for p in pins))
 
 
 def _by(rows, **kw):

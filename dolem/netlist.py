@@ -273,6 +273,48 @@ def inner_stages(sub: Subckt, pin: str, state: dict, in_edge: str) -> tuple:
     return tuple(stages)
 
 
+def isolated_devices(sub: Subckt, pin: str, state: dict) -> tuple:
+    """The devices gated by `pin` that have no channel to their rail with the side inputs at
+    `state` (pin -> 0/1): taken as on, no path of on devices of their own kind (n to ground, p to
+    supply) reaches the rail from either terminal. Sorted by name; empty when every device has one.
+
+    Each device is judged with the pin at the value that turns it on (1 for n, 0 for p) and every
+    inner gate node at its value there (node_values). A device holds channel charge only at that
+    end of the swing; at the other end it is off whether isolated or not. Both ramps of a
+    capacitance run cross both values, so both kinds are judged and their lists joined."""
+    if pin in state:
+        raise NetlistError(f"{sub.name}: state {state} sets the pin {pin}")
+    gated = [dev for dev in sub.devices if dev.g == pin]
+    if not gated:
+        raise NetlistError(f"{sub.source}: {sub.name}: no device is gated by {pin}")
+    supply, ground, _ = rails(sub)
+    for dev in sub.devices:
+        if dev.g in sub.ports and dev.g not in (pin, supply, ground) and dev.g not in state:
+            raise NetlistError(f"{sub.name}: {dev.name} is gated by {dev.g}, not in state {state}")
+    out = []
+    for kind, value, rail in (("n", 1, ground), ("p", 0, supply)):
+        inputs = {**state, pin: value}
+        values = {**inputs, **node_values(sub, inputs), supply: 1, ground: 0}
+        on = [dev for dev in sub.devices if dev.kind == kind and values[dev.g] == (1 if kind == "n" else 0)]
+        for dev in gated:
+            if dev.kind == kind and not ({dev.d, dev.s} & _reach(on, rail)):
+                out.append(dev)
+    return tuple(sorted(out, key=lambda dev: dev.name))
+
+
+def _reach(devices, node: str) -> set:
+    """The nodes that a network of devices joins to `node`, `node` among them."""
+    nodes = {node}
+    grew = True
+    while grew:
+        grew = False
+        for dev in devices:
+            if (dev.d in nodes) != (dev.s in nodes):
+                nodes |= {dev.d, dev.s}
+                grew = True
+    return nodes
+
+
 def _conductance(devices, a: str, b: str) -> float:
     """Conductance between nodes a and b of a network of conductances W."""
     nodes = {a}

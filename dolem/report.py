@@ -38,6 +38,30 @@ def corner_lines(kit: CornerKit) -> list[str]:
     return lines
 
 
+def capacitance_section(gate: dict) -> list[str]:
+    """The corner's input capacitance: alpha and alpha_iso, and each pin's measured and modelled
+    capacitance per side state."""
+    alpha_iso = gate["alpha_iso_fF_per_um"]
+    out = ["", "## Input capacitance", "",
+           "Each pin is measured and modelled in every sensitising side state. The measurement is the ngspice "
+           "charge over swing, the larger of a rising and a falling ramp. A device gated by the pin that the state "
+           "leaves with no channel to its rail is isolated, and its width (W_iso) counts at alpha_iso while the "
+           "rest of the pin's width counts at alpha: C = alpha (W - W_iso) + alpha_iso W_iso. alpha is fitted by "
+           "least squares through the origin over the entries with no isolated device, and alpha_iso over the "
+           "entries with one, alpha held. The Liberty capacitance of a pin is the largest of its modelled states. The "
+           f"bound is {gate['bound_fF']} fF in every state.", "",
+           f"- alpha = {gate['alpha_fF_per_um']:.4f} fF/um",
+           f"- alpha_iso = {alpha_iso:.4f} fF/um" if alpha_iso is not None else f"- alpha_iso: {gate['alpha_iso_note']}",
+           "",
+           "| cell | pin | side state | W (um) | W_iso (um) | ngspice (fF) | model (fF) | error (fF) |",
+           "|---|---|---|---|---|---|---|---|"]
+    for p in gate["pins"]:
+        out.append(f"| {p['cell']} | {p['pin']} | {p['state'] or 'none'} | {_f(p['W_um'], 2)} | "
+                   f"{_f(p['W_iso_um'], 2)} | {_f(p['C_ngspice_fF'])} | {_f(p['C_model_fF'])} | "
+                   f"{p['error_fF']:+.3f} |")
+    return out
+
+
 def render(kit: CornerKit, cells: list[str]) -> str:
     lib, corner, variant = kit.lib, kit.corner, kit.variant
     summary = json.loads(flow.summary_path(kit).read_text())
@@ -52,7 +76,7 @@ def render(kit: CornerKit, cells: list[str]) -> str:
         "",
         f"- tau = {_f(summary['tau_ps'])} ps (reference inverter {lib.reference}: C_in times the mean of the "
         f"large-load slopes K of its rise and fall step lines)",
-        f"- alpha = {summary['alpha_fF_per_um']:.4f} fF/um (least squares over every characterised pin), "
+        f"- alpha = {summary['alpha_fF_per_um']:.4f} fF/um (see Input capacitance), "
         f"gamma = {summary['gamma']:.4f}, p_inv = {_f(summary['p_inv'])}",
         f"- forms: delay ramp `{mle.DELAY.name}`, slew `{mle.SLEW.name}` ({mle.FORMS_CHOSEN_BY})",
         "",
@@ -95,13 +119,7 @@ def render(kit: CornerKit, cells: list[str]) -> str:
                 "the project's rule gives the lower figure. Beside each, the kit's own transition at its tables' "
                 "last slew and load:", ""]
         out += [f"- {text}" for text in below]
-    out += ["", "## Input capacitance", "",
-            f"alpha*W against the ngspice charge over swing (the larger of a rising and a falling ramp, "
-            f"over sensitising states); bound {summary['capacitance']['bound_fF']} fF.", "",
-            "| cell | pin | W (um) | ngspice (fF) | alpha*W (fF) | error (fF) |", "|---|---|---|---|---|---|"]
-    for p in summary["capacitance"]["pins"]:
-        out.append(f"| {p['cell']} | {p['pin']} | {_f(p['W_um'], 2)} | {_f(p['C_ngspice_fF'])} | "
-                   f"{_f(p['C_model_fF'])} | {p['error_fF']:+.3f} |")
+    out += capacitance_section(summary["capacitance"])
     out += ["", "## MLE figures per arc, output edge and side state", "",
             f"r, q(h) and theta at t_in = the index slew nearest {R_POINT_SLEW_PS:g} ps and h = {R_POINT_H:g}; "
             "q is the zero-load q, q(h) adds the step line's bend; units of tau. M_f is given with two "

@@ -120,27 +120,70 @@ def test_judge_cell_names_the_worst_arc_in_either_order():
 
 # pin capacitance and the load top
 
-def cap(pin, edge, c, v_end=None):
+def cap(pin, edge, c, v_end=None, state=""):
     out = "fall" if edge == "rise" else "rise"
-    return measure.CapResult(pin, "", edge, 10.0, c, (0.0 if out == "fall" else 1.8) if v_end is None else v_end, out)
+    return measure.CapResult(pin, state, edge, 10.0, c, (0.0 if out == "fall" else 1.8) if v_end is None else v_end,
+                             out)
 
 
-@pytest.mark.parametrize("rows", [
-    [cap("A", "rise", 2.0), cap("A", "fall", 2.3), cap("B", "rise", 1.9), cap("B", "fall", 1.7)],
-    [cap("A", "fall", 2.3), cap("A", "rise", 2.0), cap("B", "fall", 1.7), cap("B", "rise", 1.9)],
-])
-def test_pin_capacitance_keeps_the_larger_ramp(rows):
-    got = flow.pin_capacitances(rows, {"A": 1.65, "B": 1.5}, 1.8, "caps.csv")
-    assert got == {"A": (1.65, 2.3), "B": (1.5, 1.9)}
+WIDTHS = {("A", "B=0"): (3.3, 0.0), ("A", "B=1"): (3.3, 0.0), ("B", "A=0"): (3.3, 0.65), ("B", "A=1"): (3.3, 1.0)}
+
+
+def xnor_rows(values=None):
+    """A rising and a falling ramp of each pin and state, C in fF (xnor2_1 at tt, rounded)."""
+    values = values or {("A", "B=0"): (3.81, 3.76), ("A", "B=1"): (3.81, 3.82), ("B", "A=0"): (3.45, 3.45),
+                        ("B", "A=1"): (3.27, 3.26)}
+    return [cap(pin, edge, c, state=state) for (pin, state), pair in values.items()
+            for edge, c in zip(("rise", "fall"), pair)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_capacitance_per_state_keeps_the_larger_ramp(order):
+    got = flow.pin_capacitances(xnor_rows()[::order], WIDTHS, 1.8, "caps.csv")
+    assert got == {("A", "B=0"): (3.3, 0.0, 3.81), ("A", "B=1"): (3.3, 0.0, 3.82),
+                   ("B", "A=0"): (3.3, 0.65, 3.45), ("B", "A=1"): (3.3, 1.0, 3.27)}
+    # a falling ramp above the rising one is kept as well
+    one = flow.pin_capacitances([cap("A", "rise", 2.0), cap("A", "fall", 2.3)], {("A", ""): (1.65, 0.0)}, 1.8, "c")
+    assert one == {("A", ""): (1.65, 0.0, 2.3)}
 
 
 def test_pin_capacitance_refuses():
-    with pytest.raises(flow.FlowError, match="caps.csv: A capacitance run not settled"):
-        flow.pin_capacitances([cap("A", "rise", 2.0, v_end=0.05)], {"A": 1.65}, 1.8, "caps.csv")
-    with pytest.raises(flow.FlowError, match="no capacitance run of B"):
-        flow.pin_capacitances([cap("A", "rise", 2.0)], {"A": 1.65, "B": 1.5}, 1.8, "caps.csv")
-    with pytest.raises(flow.FlowError, match="capacitance of C, which is not an input"):
-        flow.pin_capacitances([cap("C", "rise", 2.0)], {"A": 1.65}, 1.8, "caps.csv")
+    inv = {("A", ""): (1.65, 0.0)}
+    both = [cap("A", "rise", 2.0), cap("A", "fall", 2.0)]
+    with pytest.raises(flow.FlowError, match=r"caps.csv: A capacitance run \(no side state, rise\) not settled"):
+        flow.pin_capacitances([cap("A", "rise", 2.0, v_end=0.05), both[1]], inv, 1.8, "caps.csv")
+    with pytest.raises(flow.FlowError, match=r"no capacitance run of A fall \(no side state\)"):
+        flow.pin_capacitances(both[:1], inv, 1.8, "caps.csv")
+    with pytest.raises(flow.FlowError, match=r"no capacitance run of B rise \(A=1\), B fall \(A=1\)"):
+        flow.pin_capacitances(xnor_rows()[:6], WIDTHS, 1.8, "caps.csv")
+    with pytest.raises(flow.FlowError, match="capacitance of C with no side state, which is not an input"):
+        flow.pin_capacitances(both + [cap("C", "rise", 2.0)], inv, 1.8, "caps.csv")
+    with pytest.raises(flow.FlowError, match="capacitance of B with A=2, which is not an input in a sensitising"):
+        flow.pin_capacitances(xnor_rows() + [cap("B", "rise", 3.0, state="A=2")], WIDTHS, 1.8, "caps.csv")
+    with pytest.raises(flow.FlowError, match="two rise capacitance runs of A with no side state"):
+        flow.pin_capacitances(both + [cap("A", "rise", 2.1)], inv, 1.8, "caps.csv")
+
+
+def test_garbled_or_missing_caps_file_fails(tmp_path):
+    good = "pin,state,in_edge,slew_ps,c_fF,v_end,out_edge\nA,,rise,10.0,2.05,0.0,fall\nA,,fall,10.0,2.05,1.8,rise\n"
+    path = tmp_path / "caps.csv"
+    path.write_text(good)
+    rows = measure.read_csv(path, measure.CapResult)
+    assert flow.pin_capacitances(rows, {("A", ""): (1.65, 0.0)}, 1.8, path) == {("A", ""): (1.65, 0.0, 2.05)}
+    path.write_text(good.replace("2.05,1.8", "two,1.8"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_csv(path, measure.CapResult)
+    with pytest.raises(measure.MeasureError):
+        measure.read_csv(tmp_path / "absent.csv", measure.CapResult)
+
+
+def test_state_widths_of_xnor2_1():
+    """Each of xnor2_1's sensitising states with its pin's width and isolated width (sky130 tt)."""
+    from dolem.cell import cell_kit, corner_kit
+
+    cell = cell_kit(corner_kit("sky130_fd_sc_hd", "plain", "tt_025C_1v80"), "xnor2_1")
+    got = flow.state_widths(cell)
+    assert got == {key: (pytest.approx(w), pytest.approx(w_iso)) for key, (w, w_iso) in WIDTHS.items()}
 
 
 @pytest.mark.parametrize("cin", [{"A": 5.0, "B": 4.9}, {"A": 4.9, "B": 5.0}])

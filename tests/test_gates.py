@@ -21,23 +21,83 @@ def test_ratio():
 
 
 def test_alpha():
-    # sum(W C) / sum(W^2) = (1.1 + 3.8 + 9.6) / 14
-    caps = {("x", "A"): (1.0, 1.1), ("x", "B"): (2.0, 1.9), ("y", "A"): (3.0, 3.2)}
+    # sum(W C) / sum(W^2) = (1.1 + 3.8 + 9.6) / 14 over the entries with no isolated device; the
+    # isolated entry is left out
+    caps = {("x", "A", ""): (1.0, 0.0, 1.1), ("x", "B", "A=0"): (2.0, 0.0, 1.9), ("y", "A", "B=1"): (3.0, 0.0, 3.2),
+            ("y", "B", "A=1"): (3.0, 1.0, 0.5)}
     assert gates.alpha(caps) == pytest.approx(14.5 / 14)
-    for bad in ({}, {("x", "A"): (0.0, 1.0)}, {("x", "A"): (1.0, float("nan"))}, {("x", "A"): (1.0, -1.0)}):
+    for bad in ({}, {("x", "A", ""): (0.0, 0.0, 1.0)}, {("x", "A", ""): (1.0, 0.0, float("nan"))},
+                {("x", "A", ""): (1.0, 0.0, -1.0)}, {("x", "A", ""): (1.0, -0.1, 1.0)},
+                {("x", "A", ""): (1.0, 0.0, 1.0), ("x", "B", ""): (1.0, 1.1, 1.0)}):
         with pytest.raises(GateError):
             gates.alpha(bad)
+    with pytest.raises(GateError, match="every pin capacitance entry has an isolated device"):
+        gates.alpha({("x", "B", "A=1"): (3.0, 1.0, 2.5)})
+
+
+def test_alpha_iso_by_hand_one_entry():
+    """xnor2_1 B at sky130 tt in round figures: W = 3.3 um, W_iso = 1.0 um, C = 3.27 fF, alpha =
+    1.23 fF/um: alpha_iso = (3.27 - 1.23 x 2.3) / 1.0 = 0.441 fF/um, and the model meets C exactly."""
+    caps = {("inv_1", "A", ""): (1.65, 0.0, 1.23 * 1.65), ("xnor2_1", "B", "A=1"): (3.3, 1.0, 3.27)}
+    a = gates.alpha(caps)
+    assert a == pytest.approx(1.23)
+    got = gates.alpha_iso(caps, a)
+    assert got == pytest.approx(0.441)
+    assert gates.modelled_capacitance(3.3, 1.0, a, got) == pytest.approx(3.27)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_alpha_iso_by_hand_two_entries(order):
+    """alpha = 1.2 fF/um held. B (A=0): W 3.3, W_iso 0.65, C 3.45, residual 3.45 - 1.2 x 2.65 = 0.27;
+    B (A=1): W 3.3, W_iso 1.0, C 3.27, residual 3.27 - 1.2 x 2.3 = 0.51. alpha_iso = (0.65 x 0.27 +
+    1.0 x 0.51) / (0.65^2 + 1.0^2) = 0.6855 / 1.4225 = 0.48190 fF/um, in either order."""
+    entries = [(("xnor2_1", "B", "A=0"), (3.3, 0.65, 3.45)), (("xnor2_1", "B", "A=1"), (3.3, 1.0, 3.27))][::order]
+    caps = dict(entries)
+    assert gates.alpha_iso(caps, 1.2) == pytest.approx(0.6855 / 1.4225)
+
+
+def test_alpha_iso_all_isolated():
+    """W_iso = W: the pin is alpha_iso W alone; 2.0 fF on 4.0 um gives 0.5 fF/um whatever alpha."""
+    caps = {("x", "A", "B=0"): (4.0, 4.0, 2.0)}
+    for a in (1.0, 2.0):
+        assert gates.alpha_iso(caps, a) == pytest.approx(0.5)
+    assert gates.modelled_capacitance(4.0, 4.0, 2.0, 0.5) == pytest.approx(2.0)
+
+
+def test_alpha_iso_not_positive_fails():
+    """1.2 x 2.3 = 2.76 fF on the rest of the pin: C = 2.77 fF leaves 0.01 fF on 1.0 um and passes,
+    C = 2.75 fF leaves -0.01 fF and fails."""
+    assert gates.alpha_iso({("x", "B", "A=1"): (3.3, 1.0, 2.77)}, 1.2) == pytest.approx(0.01)
+    with pytest.raises(GateError, match="alpha_iso -0.01 fF/um is not positive"):
+        gates.alpha_iso({("x", "B", "A=1"): (3.3, 1.0, 2.75)}, 1.2)
+
+
+def test_no_isolated_entry_gives_no_alpha_iso():
+    caps = {("inv_1", "A", ""): (1.0, 0.0, 2.1), ("nand3_1", "A", "B=1,C=1"): (1.0, 0.0, 1.9)}
+    assert gates.alpha_iso(caps, 2.0) is None
+    g = gates.capacitance(caps, 2.0, None, 0.5)
+    assert g["alpha_iso_fF_per_um"] is None and "alpha_iso is not fitted" in g["alpha_iso_note"]
+    assert g["passed"]
+    # an isolated width with no alpha_iso can't be modelled
+    with pytest.raises(GateError, match="no alpha_iso fitted"):
+        gates.capacitance({("x", "B", "A=1"): (3.3, 1.0, 3.27)}, 2.0, None, 0.5)
 
 
 def test_capacitance():
     # alpha = 2 fF/um, W = 1 um: model 2 fF
     for c, ok in ((1.51, True), (2.49, True), (1.49, False), (2.51, False)):
-        g = gates.capacitance({("inv_1", "A"): (1.0, c)}, 2.0, 0.5)
+        g = gates.capacitance({("inv_1", "A", ""): (1.0, 0.0, c)}, 2.0, None, 0.5)
         assert g["passed"] is ok and g["pins"][0]["pass"] is ok, c
-    for errs, worst in (((0.2, -0.3), "B"), ((-0.3, 0.2), "A")):
-        caps = {("x", "A"): (1.0, 2.0 - errs[0]), ("x", "B"): (1.0, 2.0 - errs[1])}
-        g = gates.capacitance(caps, 2.0, 0.5)
-        assert g["worst"]["pin"] == worst and g["worst"]["error_fF"] == pytest.approx(min(errs))
+    # alpha 2, alpha_iso 0.5 fF/um, W 2 um of which 1 um isolated: model 2.5 fF, in every state
+    for c, ok in ((2.01, True), (2.99, True), (1.99, False), (3.01, False)):
+        g = gates.capacitance({("x", "B", "A=0"): (2.0, 0.0, 4.0), ("x", "B", "A=1"): (2.0, 1.0, c)}, 2.0, 0.5, 0.5)
+        assert g["passed"] is ok, c
+        one = next(p for p in g["pins"] if p["state"] == "A=1")
+        assert one["C_model_fF"] == pytest.approx(2.5) and one["pass"] is ok
+    for errs, worst in (((0.2, -0.3), "A=1"), ((-0.3, 0.2), "A=0")):
+        caps = {("x", "B", "A=0"): (1.0, 0.0, 2.0 - errs[0]), ("x", "B", "A=1"): (1.0, 0.0, 2.0 - errs[1])}
+        g = gates.capacitance(caps, 2.0, None, 0.5)
+        assert g["worst"]["state"] == worst and g["worst"]["error_fF"] == pytest.approx(min(errs))
 
 
 def result(arc="A-Y-rise-B0", role="fit", s=10.0, c=1.0, d=0.0, t=0.0):

@@ -18,13 +18,15 @@ LIB = kits.library("sky130_fd_sc_hd")
 
 
 def caps():
+    """{(cell, pin, state): (W, W_iso, C)}: C the larger ramp of each state; none of these pins has an
+    isolated device in its sensitising states, so W_iso is 0."""
     with open(RUN_COPIES / "handcalc_caps.csv") as f:
         rows = list(csv.DictReader(f))
     out = {}
     for r in rows:
         sub = netlist.read_subckt(LIB.spice(), LIB.cell(r["cell"]))
-        key = (r["cell"], r["pin"])
-        out[key] = (netlist.pin_width(sub, r["pin"]), max(out.get(key, (0, 0))[1], float(r["c_fF"])))
+        key = (r["cell"], r["pin"], r["state"])
+        out[key] = (netlist.pin_width(sub, r["pin"]), 0.0, max(out.get(key, (0, 0, 0))[2], float(r["c_fF"])))
     return out
 
 
@@ -77,12 +79,13 @@ def large_load_slope(rows, edge, low, high):
 
 
 def test_alpha_by_hand():
-    # sum(C*W)/sum(W^2) over the 8 pins: W = 3.3 (a21oi_2 A1 A2 B1), 1.65 (inv_1 A; nand3_1 A B C),
-    # 13.2 (inv_8 A); C the larger of rise and fall from handcalc_caps.csv:
-    # a21oi_2 4.088 3.969 4.118; inv_1 2.057; inv_8 16.463; nand3_1 2.057 2.018 2.017 (fF)
-    sw2 = 3 * 3.3 ** 2 + 4 * 1.65 ** 2 + 13.2 ** 2  # 217.8 um^2
-    scw = 3.3 * (4.088 + 3.969 + 4.118) + 1.65 * (2.057 + 2.057 + 2.018 + 2.017) + 13.2 * 16.463
-    assert gates.alpha(caps()) == pytest.approx(scw / sw2, rel=1e-3)  # 1.244 fF/um
+    # sum(C*W)/sum(W^2) over the 10 pin and state entries: W = 3.3 (a21oi_2 A1, A2 and B1 in three
+    # states), 1.65 (inv_1 A; nand3_1 A B C), 13.2 (inv_8 A); C the larger of rise and fall from
+    # handcalc_caps.csv: a21oi_2 4.079 3.967 4.114 4.118 4.117; inv_1 2.056; inv_8 16.452;
+    # nand3_1 2.057 2.022 2.018 (fF)
+    sw2 = 5 * 3.3 ** 2 + 4 * 1.65 ** 2 + 13.2 ** 2  # 239.58 um^2
+    scw = 3.3 * (4.079 + 3.967 + 4.114 + 4.118 + 4.117) + 1.65 * (2.056 + 2.057 + 2.022 + 2.018) + 13.2 * 16.452
+    assert gates.alpha(caps()) == pytest.approx(scw / sw2, rel=1e-3)  # 1.2435 fF/um
 
 
 def test_tau_mf_step_by_hand():
@@ -312,9 +315,11 @@ def relabelled_card(cell, rows_name: str, inv_name: str, width_um: float):
     fitted = [dict(by_edge[arc.out_edge], key=arc.key, pin=arc.pin, in_edge=arc.in_edge,
                    state=measure.state_text(arc.state)) for arc in cell.arcs]
     inv = json.loads((RUN_COPIES / inv_name).read_text())
-    caps = {(cell.short, pin): (width_um, inv["alpha_fF_per_um"] * width_um) for pin in cell.logic.inputs}
+    caps = {(cell.short, arc.pin, measure.state_text(arc.state)): (width_um, 0.0, inv["alpha_fF_per_um"] * width_um)
+            for arc in cell.arcs}
     plan = dict(index=asdict(cell.index), load_top_fF=cell.load_top_fF, deck="cell.sp", deck_temp=25.0)
-    return cards.model_card(cell, fitted, inv["tau_ps"], inv["alpha_fF_per_um"], inv["p_inv"], caps, plan), inv
+    return cards.model_card(cell, fitted, inv["tau_ps"], inv["alpha_fF_per_um"], inv["p_inv"], caps, plan,
+                            None), inv
 
 
 def test_a21oi_2_card_g_by_hand():

@@ -275,3 +275,94 @@ def test_garbled_capacitor_fails(tmp_path, line, says):
     path.write_text(text)
     with pytest.raises(NetlistError, match=f"sky130_fd_sc_hd__inv_1.spice:.*{says}"):
         read_subckt(path, "sky130_fd_sc_hd__inv_1")
+
+
+# isolated devices: read by hand from the kit netlists. Each device gated by the pin is judged with
+# the pin at the value that turns it on, the side input at its state and the inner NAND at its
+# value there; it is isolated when neither terminal has a path of on devices of its own kind to
+# its rail.
+# sky130_fd_sc_hd__xnor2_1 (inner node a_47_47# = NAND(A, B)). B gates X1 (p, a_377_297# to Y),
+# X4 (n, VGND to a_285_47#), X5 (n, a_47_47# to a_129_47#) and X6 (p, VPWR to a_47_47#); X4 and
+# X6 sit on their rails. A = 0: X5's a_129_47# reaches VGND only through X3 (gate A, off), and no
+# other n device touches a_47_47#, so X5 (0.65 um) is isolated; X1 reaches VPWR through X0 (gate
+# A, on). A = 1, B = 0: X1's a_377_297# has only X0 (off) and Y only X2 (gate NAND = 1, off), so
+# X1 (1.00 um) is isolated; X5 reaches VGND through X3 (on).
+# sg13g2_xnor2_1 (inner node net1 = NAND(A, B)). B gates XP3 (p, Y to net4), XP1 (p, net1 to VDD),
+# XN0 (n, net1 to net2) and XN4 (n, net3 to VSS). A = 0: XN0's net2 reaches VSS only through XN1
+# (gate A, off), so XN0 (0.64 um) is isolated; XP3 reaches VDD through XP2 (gate A, on). A = 1,
+# B = 0: XP3's net4 has only XP2 (off) and Y only XP4 (gate net1 = 1, off), so XP3 (1.12 um) is
+# isolated; XN0 reaches VSS through XN1.
+# The extracted sky130 xnor2_1 numbers its devices afresh: X2 (n, a_129_47 to a_47_47) and
+# X8 (p, Y to a_377_297) are the plain netlist's X5 and X1.
+XNOR2_B_ISOLATED = {
+    "sky130": {0: ["X5"], 1: ["X1"]},
+    "sg13g2": {0: ["XN0"], 1: ["XP3"]},
+    "extracted": {0: ["X2"], 1: ["X8"]},
+}
+
+
+def xnor2_1(kit):
+    if kit == "extracted":
+        return read_subckt(FIXTURES / "extracted_sky130_fd_sc_hd__xnor2_1.spice", "sky130_fd_sc_hd__xnor2_1")
+    return sky("xnor2_1") if kit == "sky130" else sg("xnor2_1")
+
+
+@pytest.mark.parametrize("kit", list(XNOR2_B_ISOLATED))
+def test_xnor2_1_b_isolated_devices_by_hand(kit):
+    from dolem.netlist import isolated_devices
+
+    sub = xnor2_1(kit)
+    for a, names in XNOR2_B_ISOLATED[kit].items():
+        got = [dev.name for dev in isolated_devices(sub, "B", {"A": a})]
+        print(f"{kit} xnor2_1 B with A = {a}: isolated {got}")
+        assert got == names
+    # A's four devices each sit on a rail
+    for b in (0, 1):
+        assert isolated_devices(sub, "A", {"B": b}) == ()
+
+
+def test_xnor2_1_b_isolated_widths():
+    from dolem.netlist import isolated_devices
+
+    widths = {kit: {a: sum(d.w_um for d in isolated_devices(xnor2_1(kit), "B", {"A": a})) for a in (0, 1)}
+              for kit in XNOR2_B_ISOLATED}
+    assert widths["sky130"] == widths["extracted"] == {0: pytest.approx(0.65), 1: pytest.approx(1.0)}
+    assert widths["sg13g2"] == {0: pytest.approx(0.64), 1: pytest.approx(1.12)}
+
+
+def test_pins_with_no_isolated_device():
+    """inv_1 A and nand3_1 A (B = C = 1): every device has its channel to a rail. a21oi_2 A1 in its
+    one sensitising state (A2 = 1, B1 = 0): X10 reaches VGND through X0 and X11 through X9 (gate
+    A2); X1 and X6 sit on VPWR."""
+    from dolem.netlist import isolated_devices
+
+    assert isolated_devices(sky("inv_1"), "A", {}) == ()
+    assert isolated_devices(sg("inv_1"), "A", {}) == ()
+    assert isolated_devices(sky("nand3_1"), "A", {"B": 1, "C": 1}) == ()
+    assert isolated_devices(sky("a21oi_2"), "A1", {"A2": 1, "B1": 0}) == ()
+
+
+def test_a21oi_2_a1_isolated_where_a2_is_off():
+    """Not a sensitising state, but the rule's other side: with A2 = 0 and B1 = 0, X10's a_114_47#
+    reaches VGND only through X0 and X11's a_285_47# only through X9 (both gated by A2, off), and Y
+    only through the B1 devices (off), so both A1 n devices are isolated. With B1 = 1, Y reaches
+    VGND through X5 and X8 and neither is."""
+    from dolem.netlist import isolated_devices
+
+    sub = sky("a21oi_2")
+    assert [d.name for d in isolated_devices(sub, "A1", {"A2": 0, "B1": 0})] == ["X10", "X11"]
+    assert isolated_devices(sub, "A1", {"A2": 0, "B1": 1}) == ()
+
+
+def test_isolated_devices_bad_state_fails():
+    from dolem.netlist import isolated_devices
+
+    sub = sky("a21oi_2")
+    with pytest.raises(NetlistError, match="not in state"):
+        isolated_devices(sub, "A1", {"A2": 1})
+    with pytest.raises(NetlistError, match="sets the pin A1"):
+        isolated_devices(sub, "A1", {"A1": 1, "A2": 1, "B1": 0})
+    with pytest.raises(NetlistError, match="not 0 or 1"):
+        isolated_devices(sub, "A1", {"A2": 2, "B1": 0})
+    with pytest.raises(NetlistError, match="no device is gated by C1"):
+        isolated_devices(sub, "C1", {"A1": 1, "A2": 1, "B1": 0})

@@ -168,3 +168,22 @@ def test_extraction_section_by_hand(tmp_path, monkeypatch):
     flow.card_path(kit, "inv_1").write_text(json.dumps(card))
     with pytest.raises(ReportError, match="inv_1: arc A-Y-rise-nokit of the extracted card is not in the plain card"):
         extraction_section(kit, ["inv_1"])
+
+
+def test_input_capacitance_section():
+    """alpha_iso beside alpha and a row per pin and state; a corner with no isolated device says
+    that alpha_iso is not fitted and prints no figure for it."""
+    from dolem import gates
+    from dolem.report import capacitance_section
+
+    caps = {("xnor2_1", "B", "A=0"): (3.3, 0.65, 3.45), ("xnor2_1", "B", "A=1"): (3.3, 1.0, 3.27),
+            ("inv_1", "A", ""): (1.65, 0.0, 2.06)}
+    text = "\n".join(capacitance_section(gates.capacitance(caps, 1.2334, 0.3910, 0.5)))
+    assert "- alpha = 1.2334 fF/um\n- alpha_iso = 0.3910 fF/um" in text
+    assert "| xnor2_1 | B | A=1 | 3.30 | 1.00 | 3.270 | 3.228 | -0.042 |" in text
+    assert "| inv_1 | A | none | 1.65 | 0.00 | 2.060 | 2.035 | -0.025 |" in text
+    plain = {("inv_1", "A", ""): (1.65, 0.0, 2.06)}
+    text = "\n".join(capacitance_section(gates.capacitance(plain, 1.2334, None, 0.5)))
+    assert "- alpha_iso: no pin of the corner has an isolated device in a sensitising state, so alpha_iso is " \
+           "not fitted" in text
+    assert "alpha_iso = " not in text
