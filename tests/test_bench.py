@@ -259,7 +259,7 @@ def test_cpu_of_a_cell_deck_against_the_kernels_count(tmp_path, monkeypatch):
     assert (bench_copy / "cell.sp").read_text() == (folder / "cell.sp").read_text()
 
     # a count the deck does not end fails
-    with pytest.raises(BenchError, match="ngspice ended 4 points in its two decks, the run folder holds 5"):
+    with pytest.raises(BenchError, match="ngspice ended 4 points in its 2 decks, the run folder holds 5"):
         bench.measure_cpu("sg13g2_stdcell", "plain", "typ_1p20V_25C", replace(counts, transients=5))
 
 
