@@ -151,8 +151,9 @@ def fit_cell_arcs(rows, cell: str, pct: float, ps: float) -> list:
 
 
 def corner_tables(card: dict) -> dict:
-    """{(pin, 'cell_rise'|...): 2-D array in ps} on the card's table index: the pointwise
-    maximum over the states (and input edges) that give each output edge."""
+    """{(pin, timing_sense, 'cell_rise'|...): 2-D array in ps} on the card's table index: per
+    timing group (mle.state_maximum), the pointwise maximum over the states (and input edges)
+    that give each output edge."""
     slews = np.array(card["table_index"]["slews_ps"])[:, None]
     loads = np.array(card["table_index"]["loads_fF"])[None, :]
     return {key: f(slews, loads) for key, f in mle.state_maximum(card).items()}
@@ -175,9 +176,17 @@ def cell_view(kit: CornerKit, card: dict, tables: dict) -> liberty.CellView:
         cap = by_pin[pin]["C_in_fF"] / cap_fF
         pins.append(liberty.Pin(pin, "input", capacitance=cap, rise_capacitance=cap, fall_capacitance=cap,
                                 related_power_pin=power, related_ground_pin=ground))
-        found = {kind: liberty.Table(index_1, index_2, (tables[(pin, kind)] / time_ps).tolist())
-                 for kind in liberty.TABLES if (pin, kind) in tables}
-        arcs.append(liberty.Arc(related_pin=pin, timing_sense=by_pin[pin]["sense"], **found))
+
+        # one timing group per sense: a non_unate pin gets a positive_unate and a negative_unate one
+        declared = by_pin[pin]["sense"]
+        senses = [sense for sense in mle.GROUP_SENSES if any(key[:2] == (pin, sense) for key in tables)]
+        if senses != (list(mle.GROUP_SENSES) if declared == "non_unate" else [declared]):
+            raise FlowError(f"{card['cell']} {pin}: a {declared} pin with tables of "
+                            f"{', '.join(senses) or 'no sense'}")
+        for sense in senses:
+            found = {kind: liberty.Table(index_1, index_2, (tables[(pin, sense, kind)] / time_ps).tolist())
+                     for kind in liberty.TABLES if (pin, sense, kind) in tables}
+            arcs.append(liberty.Arc(related_pin=pin, timing_sense=sense, **found))
     pins.append(liberty.Pin(card["out"], "output", function=card["function"],
                             max_capacitance=card["max_capacitance_fF"] / cap_fF, arcs=tuple(arcs),
                             related_power_pin=power, related_ground_pin=ground))

@@ -105,12 +105,16 @@ def tables_heldout(card: dict, tables: dict, rows, pct: float, ps: float, role: 
                    probes: dict | None = None) -> list:
     """The written tables (interpolated on the card's table index) and the states' model maximum
     against the slowest state's ngspice value at each held-out point, or at each probe point
-    (every state of a table is run at every probe point of the table's arcs)."""
+    (every state of a table is run at every probe point of the table's arcs). A table's states
+    are those of its pin, timing group sense and output edge."""
     index = card["table_index"]
     out = []
-    for (pin, kind), table in sorted(tables.items()):
+    for (pin, sense, kind), table in sorted(tables.items()):
         edge = kind.split("_")[1] if kind.startswith("cell_") else kind.split("_")[0]
-        arcs = [a for a in card["arcs"] if a["pin"] == pin and a["out_edge"] == edge]
+        arcs = [a for a in card["arcs"] if a["pin"] == pin and a["out_edge"] == edge
+                and mle.group_sense(a["out_edge"], a["in_edge"]) == sense]
+        if not arcs:
+            raise GateError(f"{card['cell']} {pin} {sense} {kind}: no arc of the card gives the table")
         col = "delay_ps" if kind.startswith("cell_") else "transition_ps"
         evaluate = mle.delay if kind.startswith("cell_") else mle.transition
         points, runs = {}, {}
@@ -126,15 +130,15 @@ def tables_heldout(card: dict, tables: dict, rows, pct: float, ps: float, role: 
             planned = sorted({p for a in arcs for p in _planned(card, a["key"], role, probes)})
             short = [p for p in planned if runs.get(p, 0) != len(arcs)]
             if sorted(points) != planned or short:
-                raise GateError(f"{card['cell']} {pin} {kind}: probe points {len(points)} of {len(planned)} "
+                raise GateError(f"{card['cell']} {pin} {sense} {kind}: probe points {len(points)} of {len(planned)} "
                                 f"planned, {len(short)} not run in all {len(arcs)} states")
         elif len(points) != 5:
-            raise GateError(f"{card['cell']} {pin} {kind}: {len(points)} held-out points, not 5")
+            raise GateError(f"{card['cell']} {pin} {sense} {kind}: {len(points)} held-out points, not 5")
         worst = None
         for (s, c), (truth, model) in points.items():
             read = interpolate(index["slews_ps"], index["loads_fF"], table, s, c)
             table_ratio, model_ratio = float(ratio(read, truth, pct, ps)), float(ratio(model, truth, pct, ps))
-            item = dict(pin=pin, table=kind, at=(s, c), ngspice_ps=truth, table_ps=read, model_ps=model,
+            item = dict(pin=pin, sense=sense, table=kind, at=(s, c), ngspice_ps=truth, table_ps=read, model_ps=model,
                         table_ratio=table_ratio, model_ratio=model_ratio)
             if worst is None or max(table_ratio, model_ratio) > max(worst["table_ratio"], worst["model_ratio"]):
                 worst = item
@@ -167,9 +171,9 @@ def density(index: dict, models: dict) -> list:
     """Interpolation of each table's model between index values (slews_ps, loads_fF), at every
     cell midpoint."""
     out = []
-    for (pin, kind), f in models.items():
+    for (pin, sense, kind), f in models.items():
         e = index_density_error(f, index["slews_ps"], index["loads_fF"], DENSITY_PCT, DENSITY_FLOOR_PS, unit_ps=1.0)
-        out.append(dict(pin=pin, table=kind, pct=e.pct, ps=e.ps, at=e.where, ratio=e.ratio,
+        out.append(dict(pin=pin, sense=sense, table=kind, pct=e.pct, ps=e.ps, at=e.where, ratio=e.ratio,
                         **{"pass": e.ok}))
     return out
 
@@ -197,6 +201,13 @@ def judge_cell(card: dict, tables: dict, rows, vdd: float, pct: float, ps: float
                 worst_probe=max(probed, key=lambda a: a["worst_ratio"]))
 
 
+def table_label(item: dict, items: list) -> str:
+    """'PIN KIND' of a table's item, with the timing_sense where its pin has two timing groups
+    among `items`."""
+    split = len({i["sense"] for i in items if i["pin"] == item["pin"]}) > 1
+    return f"{item['pin']} {item['sense']} {item['table']}" if split else f"{item['pin']} {item['table']}"
+
+
 def miss_text(result: dict, capacitance_misses: list) -> str:
     """Each miss of a judged cell with its measured figure, '' when it passed. A pending row
     for a cell left out must carry this text."""
@@ -214,12 +225,12 @@ def miss_text(result: dict, capacitance_misses: list) -> str:
     for t in result["heldout_tables"]:
         ratio = max(t["table_ratio"], t["model_ratio"])
         if ratio > 1:
-            said.append(f"table {t['pin']} {t['table']} {ratio:.2f} of the bound")
+            said.append(f"table {table_label(t, result['heldout_tables'])} {ratio:.2f} of the bound")
     for t in result["probe_tables"]:
         ratio = max(t["table_ratio"], t["model_ratio"])
         if ratio > 1:
-            said.append(f"table {t['pin']} {t['table']} at probe ({t['at'][0]:.4g} ps, {t['at'][1]:.4g} fF) "
-                        f"{ratio:.2f} of the bound")
+            said.append(f"table {table_label(t, result['probe_tables'])} at probe ({t['at'][0]:.4g} ps, "
+                        f"{t['at'][1]:.4g} fF) {ratio:.2f} of the bound")
     said += [f"input capacitance {p['pin']} {p['error_fF']:+.3f} fF" for p in capacitance_misses]
     if result["unsettled"]:
         said.append(f"{len(result['unsettled'])} runs unsettled")

@@ -284,11 +284,22 @@ def _pin_group(cell: str, p: Pin, digits: Precision) -> Group:
         if getattr(p, k) is None:
             raise LibertyError(f"{what}: no {k}")
         attrs.append(Attribute(k, _quoted(getattr(p, k))))
-    related = [a.related_pin for a in p.arcs]
-    if len(set(related)) != len(related):
-        raise LibertyError(f"{what}: two arcs from the same related_pin")
+    check_groups(p.arcs, what)
     return Group("pin", [_quoted(p.name)], attributes=attrs,
                  groups=[_timing_group(cell, p.name, a, digits) for a in p.arcs])
+
+
+def check_groups(arcs, what: str) -> None:
+    """At most one timing group per related_pin, or a positive_unate and a negative_unate one
+    (a non_unate pin written per sense). Without `when`, two groups of one sense, or a non_unate
+    group beside another, would leave the reader to pick one."""
+    senses = {}
+    for a in arcs:
+        senses.setdefault(a.related_pin, []).append(a.timing_sense)
+    for related_pin, found in senses.items():
+        if len(found) > 1 and sorted(found) != ["negative_unate", "positive_unate"]:
+            raise LibertyError(f"{what}: timing groups from {related_pin} of {', '.join(found)}; two must be "
+                               "one positive_unate and one negative_unate")
 
 
 def _pg_pin_group(cell: str, g: PgPin, kinds: dict, voltage_map: dict) -> Group:
@@ -502,8 +513,10 @@ def _read_arc(t: Group, path, what: str) -> Arc:
         if len(gs) > 1:
             raise LibertyError(f"{path}: {what}: {len(gs)} {k} tables")
         tables[k] = _read_table(gs[0], path, f"{what} {k}") if gs else None
-    return Arc(related_pin, text(_one(t, "timing_sense", path, what)), **tables,
-               timing_type=text(_one(t, "timing_type", path, what)))
+    sense = text(_one(t, "timing_sense", path, what))
+    if sense not in SENSES:
+        raise LibertyError(f"{path}: {what}: timing_sense {sense!r} is not one of {', '.join(SENSES)}")
+    return Arc(related_pin, sense, **tables, timing_type=text(_one(t, "timing_type", path, what)))
 
 
 def _opt_num(g, key, path, what):
@@ -530,6 +543,11 @@ def _cell_view(c: Group, path) -> CellView:
     for g in c.get_groups("pin"):
         name = text(g.args[0])
         what = f"{cell} pin {name}"
+        arcs = tuple(_read_arc(t, path, what) for t in g.get_groups("timing"))
+        try:
+            check_groups(arcs, what)
+        except LibertyError as e:
+            raise LibertyError(f"{path}: {e}") from None
         pins.append(Pin(
             name=name, direction=text(_one(g, "direction", path, what)),
             capacitance=_opt_num(g, "capacitance", path, what),
@@ -537,22 +555,32 @@ def _cell_view(c: Group, path) -> CellView:
             fall_capacitance=_opt_num(g, "fall_capacitance", path, what),
             function=_opt_text(g, "function", path, what),
             max_capacitance=_opt_num(g, "max_capacitance", path, what),
-            arcs=tuple(_read_arc(t, path, what) for t in g.get_groups("timing")),
+            arcs=arcs,
             related_power_pin=_opt_text(g, "related_power_pin", path, what),
             related_ground_pin=_opt_text(g, "related_ground_pin", path, what)))
     return CellView(cell, _num(_one(c, "area", path, cell), f"{path}: {cell} area"), pg, tuple(pins))
 
 
-def read_tables(path, cell: str, pin: str, related_pin: str) -> dict[str, Table]:
-    """The tables of one arc by Liberty name (cell_rise, rise_transition, ...)."""
+def read_tables(path, cell: str, pin: str, related_pin: str, sense: str | None = None) -> dict[str, Table]:
+    """The tables of one timing group by Liberty name (cell_rise, rise_transition, ...). A pin with
+    more than one group from related_pin (a non_unate pin written per sense) needs the group's
+    timing_sense."""
+    if sense is not None and sense not in SENSES:
+        raise LibertyError(f"timing_sense {sense!r} is not one of {', '.join(SENSES)}")
     c = _cell(read_library(path), path, cell)
     pins = [g for g in c.get_groups("pin") if text(g.args[0]) == pin]
     if len(pins) != 1:
         raise LibertyError(f"{path}: {cell}: {len(pins)} pins named {pin}")
     what = f"{cell} pin {pin}"
-    arcs = [t for t in pins[0].get_groups("timing")
+    arcs = [_read_arc(t, path, what) for t in pins[0].get_groups("timing")
             if text(_one(t, "related_pin", path, what)) == related_pin]
-    if len(arcs) != 1:
-        raise LibertyError(f"{path}: {what}: {len(arcs)} timing groups from {related_pin}")
-    arc = _read_arc(arcs[0], path, what)
-    return {k: getattr(arc, k) for k in TABLES if getattr(arc, k) is not None}
+    if not arcs:
+        raise LibertyError(f"{path}: {what}: 0 timing groups from {related_pin}")
+    if sense is None and len(arcs) > 1:
+        raise LibertyError(f"{path}: {what}: {len(arcs)} timing groups from {related_pin} "
+                           f"({', '.join(a.timing_sense for a in arcs)}); give the timing_sense")
+    if sense is not None:
+        arcs = [a for a in arcs if a.timing_sense == sense]
+        if len(arcs) != 1:
+            raise LibertyError(f"{path}: {what}: {len(arcs)} {sense} timing groups from {related_pin}")
+    return {k: getattr(arcs[0], k) for k in TABLES if getattr(arcs[0], k) is not None}

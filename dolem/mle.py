@@ -136,13 +136,36 @@ def delay(arc: dict, tau: float, s, c):
     return physical_delay(D0, K, arc["r"], s, c)
 
 
+GROUP_SENSES = ("positive_unate", "negative_unate")
+
+
+def group_sense(out_edge: str, in_edge: str) -> str:
+    """The timing_sense of the Liberty group an arc belongs to: positive_unate where the output
+    moves with the input, negative_unate where it moves against it."""
+    edges = ("rise", "fall")
+    if out_edge not in edges or in_edge not in edges:
+        raise ModelError(f"edges {out_edge!r} and {in_edge!r} are not rise or fall")
+    return "positive_unate" if out_edge == in_edge else "negative_unate"
+
+
 def state_maximum(card: dict) -> dict:
-    """{(pin, 'cell_rise'|'rise_transition'|...): f(slew ps, load fF) -> ps}: per pin and
-    output edge, the pointwise maximum over the states (and input edges) that give it."""
-    givers = {}
+    """{(pin, timing_sense, 'cell_rise'|'rise_transition'|...): f(slew ps, load fF) -> ps}: per pin,
+    group sense and output edge, the pointwise maximum over the states (and input edges) that
+    give it. A non_unate pin has a positive_unate and a negative_unate group, a unate pin one
+    group of its own sense."""
+    givers, senses = {}, {}
     for a in card["arcs"]:
+        sense = group_sense(a["out_edge"], a["in_edge"])
+        if a["sense"] not in (sense, "non_unate"):
+            raise ModelError(f"{card['cell']} {a['key']}: a {sense} arc of a {a['sense']} pin")
+        senses.setdefault(a["pin"], (a["sense"], set()))[1].add(sense)
         for kind, evaluate in ((f"cell_{a['out_edge']}", delay), (f"{a['out_edge']}_transition", transition)):
-            givers.setdefault((a["pin"], kind), []).append((evaluate, a))
+            givers.setdefault((a["pin"], sense, kind), []).append((evaluate, a))
+
+    # a non_unate pin needs states of both senses
+    for pin, (declared, found) in senses.items():
+        if declared == "non_unate" and len(found) != 2:
+            raise ModelError(f"{card['cell']} {pin}: a non_unate pin with {', '.join(sorted(found))} arcs only")
     tau = card["tau_ps"]
     return {key: (lambda s, c, arcs=arcs: np.max([evaluate(a, tau, s, c) for evaluate, a in arcs], axis=0))
             for key, arcs in givers.items()}
@@ -170,7 +193,7 @@ def max_capacitance(card: dict, max_transition_ps: float, steps: int = 400) -> f
     """The load (fF) at which the slowest modelled transition of the cell (every pin, state
     and edge), at an input slew of max_transition_ps, first reaches max_transition_ps; the
     index's top load where it never does."""
-    transitions = [f for (_, kind), f in state_maximum(card).items() if kind.endswith("_transition")]
+    transitions = [f for (_, _, kind), f in state_maximum(card).items() if kind.endswith("_transition")]
     loads = card["index"]["loads_fF"]
     if not transitions or not max_transition_ps > 0:
         raise ModelError(f"{card['cell']}: no transition model, or a limit of {max_transition_ps} ps")

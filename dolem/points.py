@@ -335,12 +335,16 @@ def check_points(library: str, variant: str, corner: str, cell: str, arcs: list)
 
 def probe_plan(index: Index, arcs: list, chosen: dict, checks: dict | None = None) -> dict:
     """{arc key: [(slew ps, load fF), ...]}: every probe chosen, and every check point given
-    ({arc key: points}), for any state of an arc's pin and output edge, so that each table is read
-    against its slowest state at each of them."""
+    ({arc key: points}), for any state of an arc's table (its pin, timing group sense and output
+    edge), so that each table is read against its slowest state at each of them."""
     checks = checks or {}
     plan = {}
+
+    def table(a):
+        return a.pin, mle.group_sense(a.out_edge, a.in_edge), a.out_edge
+
     for arc in arcs:
-        group = [a.key for a in arcs if (a.pin, a.out_edge) == (arc.pin, arc.out_edge)]
+        group = [a.key for a in arcs if table(a) == table(arc)]
         cells = sorted({p.cell for key in group for p in chosen[key]})
         found = {(midpoint(index.slews_ps, i), midpoint(index.loads_fF, j)) for i, j in cells}
         found |= {(float(s), float(c)) for key in group for s, c in checks.get(key, ())}

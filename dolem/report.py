@@ -136,7 +136,7 @@ def render(kit: CornerKit, cells: list[str]) -> str:
         size = len(cards[c]["table_index"]["slews_ps"])
         out.append(f"- {c}: half-step runs: worst {step['ratio']:.2f} of the 0.5 % (0.1 ps floor) bound "
                    f"({step['arc']}); tables of {size} x {size} points, interpolation worst {dense['pct']:.2f} % / "
-                   f"{dense['ps']:.2f} ps ({dense['table']} of {dense['pin']}); unsettled runs: {len(r['unsettled'])}")
+                   f"{dense['ps']:.2f} ps ({density_label(dense, r['density'])}); unsettled runs: {len(r['unsettled'])}")
     return "\n".join(out) + "\n"
 
 
@@ -247,36 +247,45 @@ def extraction_section(kit: CornerKit, cells: list[str]) -> list[str]:
     return out
 
 
+def density_label(item: dict, items: list) -> str:
+    """'KIND of PIN' of a density item, with the timing_sense where its pin has two timing groups."""
+    split = len({i["sense"] for i in items if i["pin"] == item["pin"]}) > 1
+    return f"{item['table']} of {item['pin']}" + (f", {item['sense']}" if split else "")
+
+
 def setting_states(card: dict) -> list[dict]:
-    """Per pin and table with more than one side state: the state whose model sets the
-    table (the pointwise maximum) at each corner of the index, and how many index points
-    each state sets."""
+    """Per table (pin, timing group sense and output edge) with more than one side state: the
+    state whose model sets the table (the pointwise maximum) at each corner of the index, and
+    how many index points each state sets."""
     tau = card["tau_ps"]
     slews, loads = card["table_index"]["slews_ps"], card["table_index"]["loads_fF"]
     s, c = np.meshgrid(slews, loads, indexing="ij")
     out = []
     for pin in card["inputs"]:
-        for edge in ("rise", "fall"):
-            arcs = [a for a in card["arcs"] if a["pin"] == pin and a["out_edge"] == edge]
-            if len(arcs) < 2:
-                continue
-            for kind, evaluate in ((f"cell_{edge}", mle.delay), (f"{edge}_transition", mle.transition)):
-                values = np.array([evaluate(a, tau, s, c) for a in arcs])
-                top = np.argmax(values, axis=0)
-                corners = {f"({slews[i]:g} ps, {loads[j]:g} fF)": arcs[top[i, j]]["key"]
-                           for i in (0, -1) for j in (0, -1)}
-                counts = {a["key"]: int(np.sum(top == k)) for k, a in enumerate(arcs)}
-                out.append(dict(pin=pin, table=kind, sense=arcs[0]["sense"], corners=corners, counts=counts))
+        for sense in mle.GROUP_SENSES:
+            for edge in ("rise", "fall"):
+                arcs = [a for a in card["arcs"] if a["pin"] == pin and a["out_edge"] == edge
+                        and mle.group_sense(a["out_edge"], a["in_edge"]) == sense]
+                if len(arcs) < 2:
+                    continue
+                for kind, evaluate in ((f"cell_{edge}", mle.delay), (f"{edge}_transition", mle.transition)):
+                    values = np.array([evaluate(a, tau, s, c) for a in arcs])
+                    top = np.argmax(values, axis=0)
+                    corners = {f"({slews[i]:g} ps, {loads[j]:g} fF)": arcs[top[i, j]]["key"]
+                               for i in (0, -1) for j in (0, -1)}
+                    counts = {a["key"]: int(np.sum(top == k)) for k, a in enumerate(arcs)}
+                    out.append(dict(pin=pin, table=kind, sense=sense, corners=corners, counts=counts))
     return out
 
 
 def states_section(cards: dict) -> list[str]:
     out = ["", "## Side states", "",
-           "Where an arc has more than one side state, its table is the pointwise maximum of the "
-           "states' models. The tables below are those where the state that sets the table changes "
-           "across the index. Each row names the setting state at the four index corners (slew, load) "
-           "and counts the index points each state sets. In every other table of a multi-state arc, "
-           "one state sets every index point.", "",
+           "Each table belongs to one timing group (a non_unate pin has a positive_unate and a "
+           "negative_unate group), and where the group has more than one side state on an output edge, "
+           "the table is the pointwise maximum of those states' models. The tables below are those where "
+           "the state that sets the table changes across the index. Each row names the setting state at "
+           "the four index corners (slew, load) and counts the index points each state sets. In every "
+           "other table of more than one state, one state sets every index point.", "",
            "| cell | pin | sense | table | state at each corner | index points per state |",
            "|---|---|---|---|---|---|"]
     for c, card in cards.items():

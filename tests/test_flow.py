@@ -83,10 +83,10 @@ def test_tables_are_the_pointwise_maximum_where_states_cross():
     c = np.array(card["table_index"]["loads_fF"])[None, :]
     one, two = (mle.delay(a, card["tau_ps"], s, c) for a in card["arcs"])
     assert (one > two).any() and (two > one).any()  # they cross on the table
-    got = flow.corner_tables(card)[("A", "cell_fall")]
+    got = flow.corner_tables(card)[("A", "negative_unate", "cell_fall")]
     assert np.array_equal(got, np.maximum(one, two))
     card["arcs"].reverse()  # the other order
-    assert np.array_equal(flow.corner_tables(card)[("A", "cell_fall")], np.maximum(one, two))
+    assert np.array_equal(flow.corner_tables(card)[("A", "negative_unate", "cell_fall")], np.maximum(one, two))
 
 
 @pytest.mark.parametrize("text", ["", "* garbled\nR1 a\nXbad 1 2 nosuchsubckt\n.control\ntran 1p 1n\n.endc\n.end\n"])
@@ -181,7 +181,7 @@ def test_table_index_is_the_first_size_that_meets_the_density_check(power, size)
     p = 4 gives 1.25 % at 56 and 0.95 % at 64; p = 10 is 4.6 % even at 80, the largest, which is
     then written and fails the gate."""
     card = dict(index=dict(slews_ps=[10.0, 1500.0], loads_fF=[0.5, 300.0]))
-    models = {("A", "cell_rise"): lambda s, c: 1000.0 * (s / 10.0) ** power + 0.0 * c}
+    models = {("A", "negative_unate", "cell_rise"): lambda s, c: 1000.0 * (s / 10.0) ** power + 0.0 * c}
     got = cards.table_index(card, models)
     assert len(got["slews_ps"]) == len(got["loads_fF"]) == size
     assert (got["slews_ps"][0], got["slews_ps"][-1], got["loads_fF"][-1]) == (10.0, 1500.0, 300.0)

@@ -66,7 +66,8 @@ def test_half_step():
 
 def arc(key, D0, a, S0, S1):
     """tau = g = M_f = C_in = 1: delay = D0 + c + a*s, transition = S0 + S1*c (ps, fF)."""
-    return dict(key=key, pin="A", out_edge="rise", sense="non_unate", g=1.0, M_f=1.0, C_in_fF=1.0, p=D0 / 2, q=D0 / 2,
+    return dict(key=key, pin="A", out_edge="rise", in_edge="fall", sense="negative_unate", g=1.0, M_f=1.0,
+                C_in_fF=1.0, p=D0 / 2, q=D0 / 2,
                 r=dict(a0=a, b=0.0, ln_k=0.0, m=0.5, ln_cp=0.0, d1=0.0), s_1=S1, s_0=S0,
                 s_r=dict(ln_x0=0.0, m=0.0, m2=0.0, ln_cx=0.0, follow=0.0))
 
@@ -95,7 +96,7 @@ def tables():
     s, c = np.array(CARD["index"]["slews_ps"])[:, None], np.array(CARD["index"]["loads_fF"])[None, :]
     d = np.maximum(*[mle.delay(a, 1.0, s, c) for a in CARD["arcs"]])
     t = np.maximum(*[mle.transition(a, 1.0, s, c) for a in CARD["arcs"]])
-    return {("A", "cell_rise"): d, ("A", "rise_transition"): t}
+    return {("A", "negative_unate", "cell_rise"): d, ("A", "negative_unate", "rise_transition"): t}
 
 
 @pytest.mark.parametrize("off, want_d, want_t", [
@@ -138,7 +139,7 @@ def test_four_heldout_points():
     (lambda s, c: 0.21 * s * s, False),  # 0.42 ps
 ])
 def test_density(f, ok):
-    (d,) = gates.density(dict(slews_ps=[1.0, 4.0], loads_fF=[1.0, 4.0]), {("A", "cell_rise"): f})
+    (d,) = gates.density(dict(slews_ps=[1.0, 4.0], loads_fF=[1.0, 4.0]), {("A", "negative_unate", "cell_rise"): f})
     assert d["pass"] is ok and d["at"] == (2.0, 2.0)
 
 
@@ -233,10 +234,10 @@ def test_state_maximum_where_the_states_cross(order):
     either order of the arcs."""
     card = dict(CARD, arcs=[CARD["arcs"][i] for i in order])
     f = mle.state_maximum(card)
-    delay, transition = f[("A", "cell_rise")], f[("A", "rise_transition")]
+    delay, transition = f[("A", "negative_unate", "cell_rise")], f[("A", "negative_unate", "rise_transition")]
     assert delay(np.array([40.0, 50.0, 60.0]), 1.0) == pytest.approx([11.0, 11.0, 12.0])
     assert transition(10.0, np.array([5.0, 10.0, 20.0])) == pytest.approx([25.0, 30.0, 50.0])
-    assert sorted(f) == [("A", "cell_rise"), ("A", "rise_transition")]
+    assert sorted(f) == [("A", "negative_unate", "cell_rise"), ("A", "negative_unate", "rise_transition")]
 
 
 # probe points

@@ -514,7 +514,7 @@ def test_flow_views_of_both_kits(tmp_path):
                 written = getattr(arc, kind)
                 assert [round(v * 1000.0, 9) for v in written.index_1] == card["table_index"]["slews_ps"]
                 assert [round(v * 1000.0, 9) for v in written.index_2] == card["table_index"]["loads_fF"]
-                error = np.abs(np.array(written.values) * 1000.0 - tables[(arc.related_pin, kind)])
+                error = np.abs(np.array(written.values) * 1000.0 - tables[(arc.related_pin, arc.timing_sense, kind)])
                 assert error.max() <= 0.0005 + 1e-9, (name, kind, error.max())
 
 

@@ -13,7 +13,8 @@ INV_1 = ROOT / "liberty" / "sky130_fd_sc_hd" / "plain" / "tt_025C_1v80" / "inv_1
 
 def arc(key, edge, S0, S1):
     """A transition with no slew term: t = S0 + S1*c ps (tau = g = C_in = 1)."""
-    return dict(key=key, pin="A", out_edge=edge, g=1.0, M_f=1.0, C_in_fF=1.0, p=1.0, q=1.0,
+    return dict(key=key, pin="A", out_edge=edge, in_edge="fall" if edge == "rise" else "rise", sense="negative_unate",
+                g=1.0, M_f=1.0, C_in_fF=1.0, p=1.0, q=1.0,
                 r=dict(a0=0.0, b=0.0, ln_k=0.0, m=0.5, ln_cp=0.0, d1=0.0), s_1=S1, s_0=S0,
                 s_r=dict(ln_x0=0.0, m=0.0, m2=0.0, ln_cx=0.0, follow=0.0))
 
@@ -133,7 +134,7 @@ def test_sg13g2_a21oi_1_at_slow_below_the_kit(tmp_path):
     assert limit < 300.0 and kit.header.max_transition_ps() == pytest.approx(2507.4)
 
     # the rule by the card's own models, 1 % either side of the limit
-    slowest = [f for (_, kind), f in mle.state_maximum(card).items() if kind.endswith("_transition")]
+    slowest = [f for (_, _, kind), f in mle.state_maximum(card).items() if kind.endswith("_transition")]
     at = lambda load: max(float(f(2507.4, load)) for f in slowest)
     assert at(0.99 * limit) < 2507.4 < at(1.01 * limit)
 

@@ -15,9 +15,10 @@ def test_mux2i_1_s_rise_slowest_state_flips(tmp_path):
     """S to Y rise has two side states: A0 = 1, A1 = 0 (S rising, through the inner inverter)
     and A0 = 0, A1 = 1 (S falling, direct). Fresh runs at (10 ps, 0.5 fF) and (1.5 ns, 0.5 fF):
     the inner path is slower at 10 ps (84.6 against 69.0 ps), the direct one at 1.5 ns (397
-    against 111 ps). The committed sample's cell_rise of S, read at both index points, is
-    within the held-out bound (5 % or 2 ps) of the slower state at each, so it follows the
-    flip."""
+    against 111 ps). The two states are of opposite sense, so the committed sample writes S
+    as a positive_unate group (the inner path) and a negative_unate one (the direct path).
+    Each group's cell_rise, read at both index points, is within the held-out bound (5 % or
+    2 ps) of its own state at each, and not of the other where the two differ."""
     cell = cell_kit(corner_kit("sky130_fd_sc_hd", "plain", "tt_025C_1v80"), "mux2i_1")
     arcs = {arc.key: arc for arc in cell.arcs if arc.pin == "S" and arc.out_edge == "rise"}
     assert sorted(arcs) == ["S-Y-rise-A00A11", "S-Y-rise-A01A10"]
@@ -33,9 +34,11 @@ def test_mux2i_1_s_rise_slowest_state_flips(tmp_path):
     assert delay[(inner, 1500.0)] == pytest.approx(111.0, abs=1.0)
     assert delay[(direct, 1500.0)] == pytest.approx(397.2, abs=1.0)
 
-    table = liberty.read_tables(MUX2I_1, "sky130_fd_sc_hd__mux2i_1", "Y", "S")["cell_rise"]
-    for slew, load in POINTS:
-        i, j = table.index_1.index(slew / 1000.0), table.index_2.index(load / 1000.0)
-        written = table.values[i][j] * 1000.0
-        slowest = max(delay[(inner, slew)], delay[(direct, slew)])
-        assert float(gates.ratio(written, slowest, 5.0, 2.0)) <= 1.0, (slew, written, slowest)
+    for sense, own, other in (("positive_unate", inner, direct), ("negative_unate", direct, inner)):
+        table = liberty.read_tables(MUX2I_1, "sky130_fd_sc_hd__mux2i_1", "Y", "S", sense)["cell_rise"]
+        for slew, load in POINTS:
+            i, j = table.index_1.index(slew / 1000.0), table.index_2.index(load / 1000.0)
+            written = table.values[i][j] * 1000.0
+            print(f"{sense} cell_rise at {slew:g} ps: {written:.1f} ps, own state {delay[(own, slew)]:.1f} ps")
+            assert float(gates.ratio(written, delay[(own, slew)], 5.0, 2.0)) <= 1.0, (sense, slew, written)
+            assert float(gates.ratio(written, delay[(other, slew)], 5.0, 2.0)) > 1.0, (sense, slew, written)
