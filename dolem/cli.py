@@ -6,7 +6,7 @@ import json
 import sys
 import tomllib
 
-from . import flow, kits, liberty, pending, runs
+from . import flow, gates, kits, liberty, pending, runs
 from .cell import corner_kit
 from .liberty import extrapolation_note
 
@@ -68,8 +68,10 @@ def gates_report(kit, cells, pending_path=PENDING) -> list[str]:
                  f"{worst['transition_ps']:.2f} ps); worst probe {result['worst_probe']['arc']} "
                  f"{result['worst_probe']['worst_ratio']:.2f} of the bound")
     cap = summary["capacitance"]
-    flow.say(f"gates: input capacitance: alpha {summary['alpha_fF_per_um']:.4f} fF/um, worst pin "
-             f"{cap['worst']['cell']} {cap['worst']['pin']} {cap['worst']['error_fF']:+.3f} fF "
+    iso = summary.get("alpha_iso_fF_per_um")
+    flow.say(f"gates: input capacitance: alpha {summary['alpha_fF_per_um']:.4f} fF/um, alpha_iso "
+             f"{'not fitted' if iso is None else f'{iso:.4f} fF/um'}, worst pin "
+             f"{cap['worst']['cell']} {gates.pin_label(cap['worst'])} {cap['worst']['error_fF']:+.3f} fF "
              f"(bound {cap['bound_fF']} fF)")
     rows = dict(pending.read(pending_path))
     judged = kits.judged_corners(kit.lib, kit.variant)[kit.corner.name]

@@ -249,6 +249,11 @@ def table_label(item: dict, items: list) -> str:
     return f"{item['pin']} {item['sense']} {item['table']}" if split else f"{item['pin']} {item['table']}"
 
 
+def pin_label(entry: dict) -> str:
+    """A pin of the capacitance gate with its side state: 'B (A=1)', or 'A' where it has none."""
+    return f"{entry['pin']} ({entry['state']})" if entry.get("state") else entry["pin"]
+
+
 def miss_text(result: dict, capacitance_misses: list) -> str:
     """Each miss of a judged cell with its measured figure, '' when it passed. A pending row
     for a cell left out must carry this text."""
@@ -272,7 +277,7 @@ def miss_text(result: dict, capacitance_misses: list) -> str:
         if ratio > 1:
             said.append(f"table {table_label(t, result['probe_tables'])} at probe ({t['at'][0]:.4g} ps, "
                         f"{t['at'][1]:.4g} fF) {ratio:.2f} of the bound")
-    said += [f"input capacitance {p['pin']} {p['error_fF']:+.3f} fF" for p in capacitance_misses]
+    said += [f"input capacitance {pin_label(p)} {p['error_fF']:+.3f} fF" for p in capacitance_misses]
     if result["unsettled"]:
         said.append(f"{len(result['unsettled'])} runs unsettled")
     steps = [h["ratio"] for h in result["half_step"] if not h["pass"]]

@@ -282,9 +282,9 @@ def test_miss_text_names_each_figure():
     result = gates.judge_cell(card, tables, rows, 1.8, 5.0, 2.0, planned)
     assert gates.miss_text(result, []) == ""
     result["worst_heldout"] = dict(result["worst_heldout"], arc="A-Y-fall-none", worst_ratio=1.234)
-    misses = [dict(pin="A", error_fF=-0.612)]
+    misses = [dict(pin="A", state="", error_fF=-0.612), dict(pin="B", state="A=1", error_fF=0.653)]
     assert gates.miss_text(result, misses) == ("held-out A-Y-fall-none 1.23 of the bound; "
-                                               "input capacitance A -0.612 fF")
+                                               "input capacitance A -0.612 fF; input capacitance B (A=1) +0.653 fF")
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
