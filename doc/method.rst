@@ -196,10 +196,27 @@ step-input delay line for output edge ``e``, taken from its fitted delay form.
    M_{f,e}^{inv} = \frac{C_{in,inv} K_e}{\tau}, \qquad
    p_{inv} = \operatorname{mean}_e \frac{D_{0,e}}{\tau M_{f,e}^{inv}}
 
-alpha (fF/um) is the least-squares fit of ``C = alpha * W`` through the origin
-over all characterised pins of the corner, ``alpha = sum(W*C) / sum(W^2)``, with
-``W`` the summed gate width on the pin and ``C`` its measured capacitance.
-``C_in,inv`` is alpha times the reference inverter's input width. gamma is the
+A pin's capacitance is measured in each side state in which it is characterised,
+as the larger of the charge over the swing of a rising and a falling ramp. alpha
+(fF/um) is the least-squares fit of ``C = alpha * W`` through the origin over
+every pin and state of the corner without an isolated device, ``alpha =
+sum(W*C) / sum(W^2)``, with ``W`` the summed gate width on the pin and ``C`` its
+measured capacitance. A device gated by the pin is isolated in a state when,
+taken as on, neither of its terminals reaches its own rail (ground for an n
+device, the supply for a p device) through devices of its kind that the state
+leaves on. It sits above an off device in a stack, so its channel takes almost no
+charge. In every sensitising state of xnor2_1's B one of B's series devices is
+isolated. Isolated width counts at ``alpha_iso``, fitted by least squares over the
+pin and state entries that have some, with alpha held:
+
+.. math::
+
+   C = \alpha\,(W - W_{iso}) + \alpha_{iso} W_{iso}
+
+Where no pin of the corner has an isolated device, alpha_iso is not fitted and
+the corner report says so. An arc's ``C_in`` is its pin's modelled capacitance in
+the arc's own state, and the Liberty ``capacitance`` of a pin is the largest over
+its states. ``C_in,inv`` is alpha times the reference inverter's input width. gamma is the
 reference inverter's ``W_p / W_n`` (1.00/0.65 for sky130_fd_sc_hd inv_1, 1.12/0.74
 for sg13g2_stdcell inv_1).
 
@@ -220,7 +237,7 @@ transition ``t_in`` that drives a load ``C_L`` has the delay and output transiti
 ========== ====== ====================================================================
 Figure     Unit   Definition
 ========== ====== ====================================================================
-``C_in``   fF     ``alpha * W_pin``
+``C_in``   fF     ``alpha * (W_pin - W_iso) + alpha_iso * W_iso`` in the arc's state
 ``g``      1      ``W_pin / W_ref``, from the netlist's widths, not fitted
 ``M_f``    1      ``C_in * K / (g * tau)``, with a tolerance of two standard errors of ``K``
 ``p``      tau    ``p_inv * W_drain,out / W_ref``
@@ -413,20 +430,20 @@ rising output, with A1 = 0 and A2 = 1.
 
 ``timing_sense`` comes from the function. It is ``positive_unate`` when the output
 rises with the pin in all sensitising states, ``negative_unate`` when it falls in
-all of them, and ``non_unate`` otherwise. Each table of a pin and output edge
-(``cell_rise``, ``rise_transition``, ``cell_fall``, ``fall_transition``) is the
-pointwise maximum over the states and input edges that give that edge. The timing
-group has no ``when``, and the slowest state can change from one table entry to
-the next.
+all of them, and non-unate otherwise. A unate pin has one timing group. A
+non-unate pin has two, as the kits write xnor2_1: one ``positive_unate`` group
+from the states in which the output follows the pin and one ``negative_unate``
+group from the others. Each table of a group (``cell_rise``, ``rise_transition``,
+``cell_fall``, ``fall_transition``) is the pointwise maximum over the group's
+states and input edges that give that output edge. The groups have no ``when``,
+and the slowest state can change from one table entry to the next. One group
+holding both senses would time a path through xnor2_1's A with B tied at the
+slower sense's delay, which OpenSTA can't drop (the design review, case R21).
 
-A ``non_unate`` arc has states of both senses, so one output edge comes from a
-rising input in some states and from a falling input in others. On mux2i_1's S,
-with A0 = 1 and A1 = 0, Y rises as S rises, through the inner inverter on S. With
-A0 = 0 and A1 = 1, Y rises as S falls, directly. The inner path is the slower at a
-10 ps input and the direct one at 1.5 ns, so the ``cell_rise`` table of S follows
-one state at fast slews and the other at slow ones. The corner report's Side
-states section shows you the state that sets each such table at each index corner,
-and how many index points each state sets.
+Within one group the slowest state can still change along the index. On
+sky130_fd_sc_hd a21oi_2's B1, the three states give a rising output of different
+strength, and the corner report's Side states section shows you the state that
+sets each table at each index corner, and how many index points each state sets.
 
 Measurement
 -----------
@@ -648,7 +665,7 @@ Fit points        each model against its own runs, its 28 fit points      5 % or
 Held-out tables   tables and model maximum against the slowest state      5 % or 2 ps
 Probe models      each model against its own runs, its probe points        5 % or 2 ps
 Probe tables      tables and model maximum against the slowest state      5 % or 2 ps
-Input capacitance ``alpha * W_pin`` against the measured value, each pin  0.5 or 0.6 fF
+Input capacitance modelled against measured, each pin and side state     0.5 or 0.6 fF
 Settling          each delay and transition run, at the stop time         1 % of supply
 Half-step         the half-step runs against the normal step              0.5 % or 0.1 ps
 Index density     each table against the model, geometric cell midpoints  1 % or 0.4 ps
@@ -851,10 +868,13 @@ Group                     Attributes
 ``cell``                  ``area``, ``pg_pin`` with ``voltage_name``, ``pg_type`` and, on
                           the primary rails, ``related_bias_pin``
 input ``pin``             ``direction``, ``capacitance``, ``rise_capacitance`` and
-                          ``fall_capacitance`` (each ``alpha * W_pin``), related pg pins
+                          ``fall_capacitance`` (each the largest modelled capacitance over
+                          the pin's states), related pg pins
 output ``pin``            ``direction``, ``function``, ``max_capacitance``, related pg pins
 ``timing``                ``related_pin``, ``timing_sense``, ``timing_type : combinational``,
-                          ``cell_rise``, ``rise_transition``, ``cell_fall``, ``fall_transition``
+                          ``cell_rise``, ``rise_transition``, ``cell_fall``, ``fall_transition``;
+                          a non-unate pin has one ``positive_unate`` and one
+                          ``negative_unate`` group
 ========================= ==================================================================
 
 Units, thresholds, derate and ``voltage_map`` are the kit header's (ns, pF and V
