@@ -55,15 +55,16 @@ key given.
        test; the ``mf_one`` fault fails ``make gates`` (signoff's faults check runs both).
    * - R6 slowest side state flips along the slew axis
      - high
-     - Every sensitising state is its own model. Tables are the pointwise maximum, and held-out
-       points are judged against the slowest state there. A ``non_unate`` pin's table takes
-       the states of both input edges.
+     - Every sensitising state is its own model. A table is the pointwise maximum over the
+       states of its timing group (R21), and held-out points are judged against the slowest of
+       them there.
      - ``tests/test_states.py`` runs mux2i_1 S to Y rise in both states at (10 ps, 0.5 fF) and
        (1.5 ns, 0.5 fF): 84.6 ps through the inner inverter against 69.0 ps direct, then 111.0
-       against 397.2 ps, and holds the committed ``cell_rise`` of S within 5 % or 2 ps of the
-       slower at each. ``tests/test_gates.py`` and ``tests/test_report.py`` test the maximum and
-       the setting state where two states cross, in both orders. The tt report's Side states
-       section lists each table whose setting state changes across the index.
+       against 397.2 ps. The two states are of opposite sense, and the committed ``cell_rise``
+       of each of S's groups is held within 5 % or 2 ps of its own state at each point.
+       ``tests/test_gates.py`` and ``tests/test_report.py`` test the maximum and the setting
+       state where two states cross, in both orders. The tt report's Side states section lists
+       each table whose setting state changes across the index.
    * - R7 one alpha against the largest drive strengths
      - medium
      - The 0.5 fF and 0.6 fF bounds hold at every pin, and the worst pin is named.
@@ -162,6 +163,25 @@ key given.
      - ``tests/test_handcalc.py::test_buf_8_stage_1_M_f_by_hand`` (sg13g2_stdcell buf_8 at
        typ_1p20V_25C, both edges, from the committed stage runs) and
        ``::test_staged_delay_is_stage_1_plus_stage_2_by_hand``; ``tests/test_stages.py``.
+   * - R21 one ``non_unate`` group per pin times tied paths 87 % high
+     - high
+     - A ``non_unate`` pin is written as one ``positive_unate`` and one ``negative_unate``
+       timing group, as the kit writes xnor2_1. An arc belongs to the ``positive_unate`` group
+       where its output edge is its input edge. Each group's tables are the pointwise maximum
+       over its own states, and the held-out, probe and density gates read each group against
+       its own states. ``when`` groups for states of one sense are not built
+       (``dolem:build:arcs:state-dependent``).
+     - ``tests/test_senses.py``: a made-up xnor2_1 card gives A and B exactly one group of
+       each sense, each table its own state's model within 1 fs; two ``positive_unate`` states
+       give their larger in every order of the card's arcs; every pin of a21oi_2 keeps one
+       group; a garbled or missing ``timing_sense``, and ``read_tables`` of a ``non_unate``
+       pin without the sense, fail. ``signoff run`` of ``signoff/sky130hd.toml`` and
+       ``signoff/sky130hd_extracted.toml`` on the libraries of a ``make`` at 3297553 (liberty,
+       logic, arcs and reference checks) judges each group as an arc of its own (``S-Y~pos``
+       and ``S-Y~neg``) against its own state's ngspice run and compares it with the kit's
+       group of the same sense. Every item of mux2i_1 (plain tt and ff, extracted tt and
+       ss_125C_1v60) and of xnor2_1 (extracted tt) passes. The OpenSTA run of a tied path
+       against the calculator is not built (``dolem:build:sta``).
    * - Case 1 paths timed in one side state, Liberty in the slowest
      - medium
      - The calculator, sizer and path deck take, per stage, the slowest sensitising side state.
