@@ -1,4 +1,5 @@
 """Fitting the forms."""
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -192,10 +193,56 @@ def test_refit_lands_on_one_optimum(folder, arc):
         assert tables(again_model, rows) == pytest.approx(tables(model, rows), rel=1e-7)
 
 
+STAGED = (
+    # Listed miss (dolem:miss:staged-refit): the output stage's delay line is nearly flat along D0
+    # against d1 here (cp 0.05 fF, below every load), and stage 1's transition carries the
+    # refit's 1e-12 moves into its slews, so D0 moves by up to 1e-4 ps and its fourth digit flips.
+    pytest.param("sky130_fd_sc_hd/plain/ff_n40C_1v95/xnor2_1", "B-Y-rise-A1",
+                 marks=pytest.mark.xfail(strict=True, reason="D0 moves by up to 1e-4 ps under 1e-12 moves")),
+    ("sg13g2_stdcell/plain/typ_1p20V_25C/buf_8", "A-X-fall-none"),
+)
+
+
+def staged_refit(rows, order, move):
+    """points.fit_arcs on the arc's fit points in `order` and its stage runs, every time moved by
+    (1 + move): stage 1's figures, the output stage's lines, and the composed model on a grid."""
+    fit_rows = [rows[i] for i in order if rows[i].role == "fit"]
+    moved = [dataclasses.replace(r, delay_ps=r.delay_ps * (1 + move), transition_ps=r.transition_ps * (1 + move),
+                                 inner_delay_ps=r.inner_delay_ps * (1 + move),
+                                 inner_transition_ps=r.inner_transition_ps * (1 + move))
+             for r in fit_rows + [r for r in rows if r.role == "stage"]]
+    (arc,) = points.fit_arcs(moved, "cell", 5.0, 2.0)
+    stage = arc["stage1"]
+    figures = dict(D0=arc["D0"], K=arc["K"], S0=arc["S0"], S1=arc["S1"], D_step=stage["D_step"], K1=stage["K1"],
+                   T0=stage["T0"])
+    delay, transition = points.stage_models(arc)
+    s = np.geomspace(min(r.slew_ps for r in fit_rows), max(r.slew_ps for r in fit_rows), 40)[:, None]
+    c = np.geomspace(min(r.load_fF for r in fit_rows), max(r.load_fF for r in fit_rows), 40)[None, :]
+    return figures, np.concatenate([delay(s, c).ravel(), transition(s, c).ravel()])
+
+
+@pytest.mark.parametrize("folder, arc", STAGED)
+def test_staged_refit_lands_on_one_optimum(folder, arc):
+    rows = [r for r in measure.read_csv(MEASUREMENTS / folder / "measure.csv")
+            if r.arc == arc and r.role in ("fit", "stage")]
+    assert sum(r.role == "fit" for r in rows) == 28 and sum(r.role == "stage" for r in rows) == 3
+    forward = np.arange(len(rows))
+    first, model = staged_refit(rows, forward, 0.0)
+    print(f"{folder} {arc}: " + ", ".join(f"{k} {v:.6g}" for k, v in first.items()))
+    for order, move in ((forward[::-1], 0.0), (forward, 1e-12), (forward[::-1], -1e-12)):
+        again, again_model = staged_refit(rows, order, move)
+        assert again == pytest.approx(first, rel=1e-7)
+        assert [f"{again[k]:.4g}" for k in first] == [f"{first[k]:.4g}" for k in first]
+        assert again_model == pytest.approx(model, rel=1e-7)
+
+
 def test_xnor2_1_transition_lands_on_the_domain_edge():
-    """Unbounded, most starts crawl toward m -> 0, follow -> inf, cx -> 0 (cost 0.367) and stop where
-    the last bits say; one start finds the inside optimum (S0 9.345 ps, cost 1.63, worst 0.84).
-    On the domain, the crawl ends at follow = 20 ps^0.2 and ln cx = -8: S0 8.980 ps, worst 0.31."""
+    """The single-stage transition fit on the fit points of an arc that the project now fits as two
+    stages (xnor2_1 B-Y-rise-A1 at ff_n40C_1v95, through the inner NAND), kept as a case of a limit
+    outside the form. Unbounded, most starts crawl toward m -> 0, follow -> inf, cx -> 0 (cost 0.367)
+    and stop where the last bits say; one start finds the inside optimum (S0 9.345 ps, cost 1.63,
+    worst 0.84). On the domain, the crawl ends at follow = 20 ps^0.2 and ln cx = -8: S0 8.980 ps,
+    worst 0.31."""
     rows = [r for r in measure.read_csv(MEASUREMENTS / ARCS[0][0] / "measure.csv")
             if r.arc == ARCS[0][1] and r.role == "fit"]
     s, c, t = ([getattr(r, k) for r in rows] for k in ("slew_ps", "load_fF", "transition_ps"))
