@@ -58,7 +58,7 @@ test: $(VENV)/done
 clean:
 	rm -rf build
 
-.PHONY: all check test gates signoff rebuilt pending-check samples reports histograms clean forms bench \
+.PHONY: all check test gates signoff rebuilt pending-check samples reports histograms clean forms sweeps bench \
 	sample-compare freeze lib-check
 
 ifeq ($(LIB),)
@@ -80,8 +80,15 @@ $(foreach g,all reports rebuilt lib-check,$(eval $(g)@sky130_fd_sc_hd.extracted:
 check: test lib-check
 	+$(MAKE) --no-print-directory pending-check
 
-# the form study and the bench are sky130_fd_sc_hd's
-forms bench: $(VENV)/done
+# the form study sweeps both libraries' plain netlists, and the bench is sky130_fd_sc_hd's
+STUDY_LIBS := sky130_fd_sc_hd sg13g2_stdcell
+forms: $(addprefix sweeps@,$(STUDY_LIBS))
+	$(PY) -m dolem.study report
+
+$(addprefix sweeps@,$(STUDY_LIBS)): sweeps@%: $(VENV)/done
+	+$(MAKE) --no-print-directory LIB=$* VARIANT=plain sweeps
+
+bench: $(VENV)/done
 	+$(MAKE) --no-print-directory LIB=sky130_fd_sc_hd VARIANT=plain $@
 
 else
@@ -222,20 +229,31 @@ freeze: $(foreach s,$(STEMS),$(RUNS)/$(s)/measure.csv)
 lib-check: all gates rebuilt sample-compare
 
 # The form study: dense sweeps of the cells and corners the forms in dolem/mle.py and the fit
-# design in dolem/points.py were chosen on, then reports/forms.md. Not part of `make` or
-# `make check`; run it when the forms or the design change (about a minute per sweep).
+# design in dolem/points.py were chosen on, and of the two-stage arcs at each library's slowest and
+# fastest corner, then reports/forms.md. Not part of `make` or `make check`; run it when the forms,
+# the stage fit or the design change (about a minute per single-stage sweep, half an hour for
+# sg13g2 mux2_1).
 STUDY := build/study/$(LIB)
-STUDY_SWEEPS := $(foreach k,tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95,$(foreach c,inv_1 nand3_1 a21oi_2,$(STUDY)/$(k)/$(c)/sweep.csv)) \
-	$(STUDY)/tt_025C_1v80/inv_8/sweep.csv
+STUDY_SWEEPS_sky130_fd_sc_hd := $(foreach k,tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95,$(foreach c,inv_1 nand3_1 a21oi_2,$(STUDY)/$(k)/$(c)/sweep.csv)) \
+	$(STUDY)/tt_025C_1v80/inv_8/sweep.csv \
+	$(foreach k,ss_100C_1v60 ff_n40C_1v95,$(STUDY)/$(k)/xnor2_1/sweep.csv)
+STUDY_SWEEPS_sg13g2_stdcell := $(foreach k,slow_1p08V_125C fast_1p32V_m40C,$(foreach c,mux2_1 buf_8,$(STUDY)/$(k)/$(c)/sweep.csv))
+STUDY_SWEEPS := $(STUDY_SWEEPS_$(LIB))
+# the pins a sweep is restricted to, where it is (B of xnor2_1 runs through the inner NAND)
+STUDY_PINS_sky130_fd_sc_hd.xnor2_1 := B
+STUDY_PINS_sg13g2_stdcell.mux2_1 := A0,S
+study_pins = $(if $(STUDY_PINS_$(LIB).$(1)),--pins $(STUDY_PINS_$(LIB).$(1)))
 
 # a sweep's runs do not read the fit, which only the probe pass of a cell's runs does
 $(STUDY)/%/sweep.csv: $(VENV)/done $(filter-out dolem/fit.py dolem/mle.py spec/acceptance.toml,$(SIM_SOURCES)) \
 		dolem/study.py
 	@$(call fresh,$@)
-	$(PY) -m dolem.study sweep $(LIB) $(*D) $(*F)
+	$(PY) -m dolem.study sweep $(LIB) $(*D) $(*F) $(call study_pins,$(*F))
 	@$(call written,$@)
 
-forms: $(STUDY_SWEEPS)
+sweeps: $(STUDY_SWEEPS)
+
+forms: sweeps
 	$(PY) -m dolem.study report
 
 # The bench: transients, ngspice CPU and model load of the corner's cells, .ci/run on a clean clone of

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import fit, flow, kits, measure, mle, points, runs
-from .cell import cell_kit, corner_kit
+from .cell import CellError, cell_kit, corner_kit
 from .kits import ROOT
 
 N_STUDY = 16  # study grid values per axis
@@ -44,21 +44,51 @@ def grid_points(slews, loads) -> list[tuple[float, float]]:
     return idx + mid
 
 
-def sweep(library: str, corner_name: str, short: str) -> Path:
-    """Run the study grid for every arc, edge and side state of a cell; write sweep.csv.
-    Widths, load top and time steps as dolem.runs.simulate takes them."""
+def selected_arcs(cell, pins=None) -> list:
+    """The cell's arcs from the named input pins (every arc when pins is None)."""
+    if pins is None:
+        return list(cell.arcs)
+    unknown = [p for p in pins if p not in cell.logic.inputs]
+    if unknown or not pins:
+        raise StudyError(f"{cell.name}: pins {', '.join(unknown) or '(none)'} are not inputs of the cell "
+                         f"({', '.join(cell.logic.inputs)})")
+    return [arc for arc in cell.arcs if arc.pin in pins]
+
+
+def stage_points(cell, arcs) -> tuple[str | None, list]:
+    """(the node the stage deck brings out, the stage runs of the chosen arcs), as dolem.runs plans
+    them for the cell's own runs."""
+    node, planned = runs.plan_stages(cell)
+    keys = {arc.key for arc in arcs}
+    planned = [p for p in planned if p.arc.key in keys]
+    return (node if planned else None), planned
+
+
+def sweep(library: str, corner_name: str, short: str, pins=None) -> Path:
+    """Run the study grid for every arc, edge and side state of a cell (of the named pins only, when
+    given), and the stage runs of its staged arcs; write sweep.csv. Widths, load top, time steps
+    and stage runs as dolem.runs.simulate takes them."""
     cell = cell_kit(corner_kit(library, "plain", corner_name), short)
+    arcs = selected_arcs(cell, pins)
     slews, loads = grid(cell)
-    planned = [measure.point(cell, arc, s, c, "sweep") for arc in cell.arcs for s, c in grid_points(slews, loads)]
-    ids = [p.id for p in planned]
+    planned = [measure.point(cell, arc, s, c, "sweep") for arc in arcs for s, c in grid_points(slews, loads)]
+    node, staged = stage_points(cell, arcs)
+    ids = [p.id for p in planned + staged]
     if len(set(ids)) != len(ids):
         raise StudyError(f"{cell.name}: two study points share a deck id")
     path = sweep_path(library, corner_name, short)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.unlink(missing_ok=True)
     label = f"study sweep {library} {corner_name} {short}"
-    flow.say(f"{label}: {len(planned)} transients")
+    flow.say(f"{label}: {len(planned)} transients, pins {', '.join(dict.fromkeys(a.pin for a in arcs))}")
     results, _ = measure.run_deck(cell, planned, path.parent, name="sweep", progress=runs.progress(label, len(planned)))
+
+    # stage runs in the stage deck, as the cell's own runs take them
+    if staged:
+        flow.say(f"{label}: {len(staged)} stage transients, {node} brought out")
+        found, _ = measure.run_deck(cell, staged, path.parent, name="stage", stage=node,
+                                    progress=runs.progress(f"{label} stage", len(staged)))
+        results += found
     measure.write_csv(path, results)
     return path
 
@@ -88,7 +118,7 @@ def read_sweep(path: Path) -> list:
         rows = measure.read_csv(path)
     except measure.MeasureError as e:
         raise StudyError(f"sweep {e}") from None
-    bad = [r for r in rows if r.role != "sweep"]
+    bad = [r for r in rows if r.role not in ("sweep", "stage")]
     if bad:
         raise StudyError(f"{path}: {len(bad)} rows are not study points (role {bad[0].role!r})")
     return rows
@@ -442,21 +472,24 @@ def main(argv=None) -> int:
     p.add_argument("library")
     p.add_argument("corner")
     p.add_argument("cell")
+    p.add_argument("--pins", help="comma-separated input pins to sweep (default: every pin)")
     sub.add_parser("report")
     args = ap.parse_args(argv)
     try:
         if args.cmd == "sweep":
-            path = sweep(args.library, args.corner, args.cell)
+            pins = args.pins.split(",") if args.pins else None
+            path = sweep(args.library, args.corner, args.cell, pins)
             lib = kits.library(args.library)
             vdd = kits.corner(lib, args.corner).vdd
             rows = read_sweep(path)
             bad = sum(1 for r in rows if not measure.settled(r, vdd))
-            print(f"dolem: study sweep {args.library} {args.corner} {args.cell}: {len(rows)} transients, "
-                  f"{bad} unsettled: {path.relative_to(ROOT)}")
+            staged = sum(1 for r in rows if r.role == "stage")
+            print(f"dolem: study sweep {args.library} {args.corner} {args.cell}: {len(rows)} transients "
+                  f"({staged} stage runs), {bad} unsettled: {path.relative_to(ROOT)}")
         else:
             print(f"dolem: study report: {REPORT.relative_to(ROOT)}: {report()}")
     except (StudyError, kits.KitError, measure.MeasureError, flow.FlowError, points.PointsError,
-            fit.FitError) as e:
+            fit.FitError, runs.RunError, CellError) as e:
         print(f"dolem: study: {e}", file=sys.stderr)
         return 1
     return 0
