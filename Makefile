@@ -231,8 +231,8 @@ lib-check: all gates rebuilt sample-compare
 # The form study: dense sweeps of the cells and corners the forms in dolem/mle.py and the fit
 # design in dolem/points.py were chosen on, and of the two-stage arcs at each library's slowest and
 # fastest corner, then reports/forms.md. Not part of `make` or `make check`; run it when the forms,
-# the stage fit or the design change (about a minute per single-stage sweep, half an hour for
-# sg13g2 mux2_1).
+# the stage fit or the design change (half a minute to seven minutes per sky130_fd_sc_hd sweep,
+# half an hour for sg13g2 mux2_1 at slow_1p08V_125C).
 STUDY := build/study/$(LIB)
 STUDY_SWEEPS_sky130_fd_sc_hd := $(foreach k,tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95,$(foreach c,inv_1 nand3_1 a21oi_2,$(STUDY)/$(k)/$(c)/sweep.csv)) \
 	$(STUDY)/tt_025C_1v80/inv_8/sweep.csv \

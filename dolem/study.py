@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import inspect
 import math
 import sys
@@ -222,6 +223,153 @@ def probe_shares(fitted: dict, fit_rows, rows, err, mid, slews, loads, pct: floa
     return out
 
 
+# two-stage arcs
+
+# Candidates for a staged arc, each fitted on the design's points of the sweep and its stage runs.
+# 'composed' is dolem.points' own fit; 'single' and 'measured' are written here for the study only.
+CANDIDATES = ("composed", "single", "measured")
+CANDIDATE_TEXT = {
+    "composed": "stage 1 in the input slew, the output stage fitted and evaluated at stage 1's modelled "
+                "transition T1(s) (dolem.points.fit_arcs)",
+    "single": "(a) the single-stage forms across both stages, the model before stages (dolem.points.fit_arcs "
+              "on the rows without their inner node)",
+    "measured": "(b) stage 1 as in dolem.points, the output stage fitted at the inner node's measured "
+                "transition and evaluated at T1(s)",
+}
+INNER_FIELDS = ("inner_node", *measure.INNER_FIELDS)
+
+
+def arc_groups(rows, stage_nodes: dict, name: str, what) -> dict:
+    """{arc key: (sweep rows, stage rows)} of a sweep; an arc that the cell drives through an inner
+    node (stage_nodes, as dolem.cell reads them) needs that node measured on every sweep row and
+    its stage runs, and a single-stage arc has neither."""
+    keys = list(dict.fromkeys(r.arc for r in rows if r.role == "sweep"))
+    stray = sorted({r.arc for r in rows if r.role == "stage"} - set(keys))
+    if stray:
+        raise StudyError(f"{what}: {name}: stage runs of {', '.join(stray)}, which the sweep does not hold")
+    out = {}
+    for key in keys:
+        if key not in stage_nodes:
+            raise StudyError(f"{what}: {name} has no arc {key}")
+        node = stage_nodes[key]
+        swept = [r for r in rows if r.arc == key and r.role == "sweep"]
+        staged = [r for r in rows if r.arc == key and r.role == "stage"]
+        if node is None:
+            if staged or any(r.staged for r in swept):
+                raise StudyError(f"{what}: {name}: arc {key} is a single stage, but its sweep measures an "
+                                 "inner node")
+        elif any(r.inner_node != node for r in swept + staged):
+            raise StudyError(f"{what}: {name}: arc {key} is driven through {node}, but its rows do not all "
+                             "measure that node")
+        elif len(staged) != len(runs.STAGE_LOADS):
+            raise StudyError(f"{what}: {name}: arc {key} is driven through {node}, but the sweep holds "
+                             f"{len(staged)} stage runs of it, not {len(runs.STAGE_LOADS)}; sweep it again")
+        out[key] = (swept, staged)
+    return out
+
+
+def single_stage_fit(fit_rows, cell: str, pct: float, ps: float) -> dict:
+    """Candidate (a): dolem.points' fit of the rows as if the arc had no inner node."""
+    plain = [dataclasses.replace(r, **{k: ("" if k == "inner_node" else None) for k in INNER_FIELDS})
+             for r in fit_rows]
+    return points.fit_arcs(plain, cell, pct, ps)[0]
+
+
+def measured_fit(fit_rows, stage_rows, cell: str, key: str, pct: float, ps: float) -> dict:
+    """Candidate (b): stage 1 as dolem.points fits it; the output stage fitted on the inner node's
+    measured transition (the delay less stage 1's modelled delay, as dolem.points takes it)."""
+    stage1 = points.fit_stage(fit_rows + stage_rows, fit_rows, cell, key, pct, ps)
+    s = np.array([r.slew_ps for r in fit_rows])
+    c = [r.load_fF for r in fit_rows]
+    inner = [r.inner_transition_ps for r in fit_rows]
+    d = np.array([r.delay_ps for r in fit_rows]) - stage1["D_step"] - mle.inner_ramp(stage1["r"], s)
+    fast = s <= s.min() * (1 + 1e-9)
+    D0, K, ramp, _ = fit.fit_delay(inner, c, d, pct, ps, f"{cell} {key} delay", fast)
+    S0, S1, slew, _ = fit.fit_transition(inner, c, [r.transition_ps for r in fit_rows], pct, ps,
+                                         f"{cell} {key} transition")
+    return dict(key=key, D0=D0, K=K, r=ramp, S0=S0, S1=S1, s_r=slew, stage1=stage1)
+
+
+def judge(fitted: dict, rows, on_fit, mid, pct: float, ps: float) -> dict:
+    """Worst signed error over allowance of a fit's composed model (dolem.points.stage_models) at
+    the other grid points and at the midpoints, and the largest at the fit points; delay and
+    transition."""
+    s = np.array([r.slew_ps for r in rows])
+    c = np.array([r.load_fF for r in rows])
+    other = ~on_fit & ~mid
+    out = dict(raised=None)
+    for kind, model in zip(("delay", "transition"), points.stage_models(fitted)):
+        y = np.array([getattr(r, f"{kind}_ps") for r in rows])
+        err = (model(s, c) - y) / fit.allowance(y, pct, ps)
+        out[kind] = dict(raised=None, other=worst(err[other], s[other], c[other]),
+                         mid=worst(err[mid], s[mid], c[mid]), fit_max=float(np.max(np.abs(err[on_fit]))))
+    return out
+
+
+def stage1_figures(stage1: dict, rows, on_fit, pct: float, ps: float) -> dict:
+    """Stage 1's fit residuals at the fit points (dolem.points), and its modelled delay and
+    transition against the inner node's measured ones at every other point of the sweep."""
+    s = np.array([r.slew_ps for r in rows])
+    c = np.array([r.load_fF for r in rows])
+    delay = stage1["D_step"] + mle.inner_ramp(stage1["r"], s)
+    transition = mle.inner_transition(stage1["T0"], stage1["s_r"], s)
+    out = dict(node=stage1["node"], K1=stage1["K1"], fit_delay=stage1["fit_worst_delay"],
+               fit_transition=stage1["fit_worst_transition"])
+    for kind, model in (("delay", delay), ("transition", transition)):
+        y = np.array([getattr(r, f"inner_{kind}_ps") for r in rows])
+        err = (model - y) / fit.allowance(y, pct, ps)
+        out[kind] = worst(err[~on_fit], s[~on_fit], c[~on_fit])
+    return out
+
+
+def evaluate_staged(rows, stage_rows, pct: float, ps: float, what: str, cell: str) -> dict:
+    """Every candidate fitted on the design's points of one staged arc's sweep and its stage runs,
+    and judged at the other grid points and midpoints; stage 1's figures."""
+    slews, loads, mid = split_grid(rows, what)
+    chosen = {(slews[i], loads[j]) for i, j in design(len(slews))}
+    on_fit = np.array([(r.slew_ps, r.load_fF) in chosen for r in rows])
+    fit_rows = [dataclasses.replace(r, role="fit") for r, on in zip(rows, on_fit) if on]
+    key = rows[0].arc
+    fits = dict(composed=lambda: points.fit_arcs(fit_rows + stage_rows, cell, pct, ps)[0],
+                single=lambda: single_stage_fit(fit_rows, cell, pct, ps),
+                measured=lambda: measured_fit(fit_rows, stage_rows, cell, key, pct, ps))
+    out = dict(fit_points=int(on_fit.sum()), slews=slews, loads=loads, stage1=None,
+               stage_runs=[(r.slew_ps, r.load_fF, r.inner_load_fF) for r in stage_rows])
+    for name in CANDIDATES:
+        try:
+            fitted = fits[name]()
+        except (points.PointsError, fit.FitError) as e:
+            out[name] = dict(raised=str(e))
+            continue
+        out[name] = judge(fitted, rows, on_fit, mid, pct, ps)
+        if name == "composed":
+            out["stage1"] = stage1_figures(fitted["stage1"], rows, on_fit, pct, ps)
+    return out
+
+
+def candidate_worst(ev: dict):
+    """The largest |error|/allowance of a candidate over the other grid points and midpoints, delay
+    and transition; None when its fit raised."""
+    if ev["raised"]:
+        return None
+    return max(abs(ev[k][w][0]) for k in ("delay", "transition") for w in ("other", "mid"))
+
+
+def choose(worsts: dict) -> tuple[str | None, dict]:
+    """(the candidate whose largest per-arc worst is least, {candidate: (largest, arcs above MARGIN,
+    arcs above 1.0, fits raised)}) from {candidate: [per-arc worst or None]}. A candidate with a fit
+    that raised is never chosen; ties go to the first in CANDIDATES."""
+    table = {}
+    for name in CANDIDATES:
+        values = worsts[name]
+        scored = [w for w in values if w is not None]
+        table[name] = (max(scored) if scored else None, sum(1 for w in scored if w > MARGIN),
+                       sum(1 for w in scored if w > 1.0), len(values) - len(scored))
+    fair = [n for n in CANDIDATES if table[n][3] == 0 and table[n][0] is not None]
+    best = min(fair, key=lambda n: table[n][0]) if fair else None
+    return best, table
+
+
 def arc_worst(ev: dict):
     """The largest |error|/allowance over the other grid points and midpoints, delay and
     transition, of the fits that did not raise (None when both raised)."""
@@ -248,7 +396,7 @@ def form_comments(source: str | None = None) -> dict:
     """The comment block above DELAY = and SLEW = in dolem/mle.py (or `source`), as written there."""
     lines = (inspect.getsource(mle) if source is None else source).splitlines()
     out = {}
-    for name in ("DELAY", "SLEW"):
+    for name in ("DELAY", "SLEW", "INNER_DELAY"):
         at = [i for i, ln in enumerate(lines) if ln.startswith(f"{name} = Shape(")]
         if len(at) != 1:
             raise StudyError(f"{mle.__file__}: not one '{name} = Shape(' line but {len(at)}")
@@ -275,8 +423,9 @@ def _cell(ev: dict, kind: str, which: str) -> str:
     return f"{e[which]:.2f}" if which == "fit_max" else _at(e[which])
 
 
-def render(results: list, files: list, pct: float, ps: float, commit: str) -> str:
-    """reports/forms.md from [(lib, corner, cell, arc, evaluation)] and [(path, rows, unsettled)]."""
+def render(results: list, files: list, pct: float, ps: float, commit: str, staged: list = ()) -> str:
+    """reports/forms.md from the single-stage [(lib, corner, cell, arc, evaluation)], the staged
+    [(lib, corner, cell, arc, evaluate_staged)] and [(path, rows, unsettled)]."""
     worsts = [(arc_worst(ev), r) for *r, ev in results]
     n_arc, largest, n_margin, n_bound = summary([w for w, _ in worsts])
     top = next((r for w, r in worsts if w is not None and w == largest), None)
@@ -288,14 +437,15 @@ def render(results: list, files: list, pct: float, ps: float, commit: str) -> st
     L = [
         "# Delay and transition forms, and the fit design: the study",
         "",
-        "The evidence for the forms in dolem/mle.py and the fit design in dolem/points.py: per arc, "
-        "edge and side state, both forms fitted by dolem.fit on the design's points of a dense ngspice "
-        "sweep, and the error at every other point of the sweep against the specification's allowance, "
-        f"max({pct:g} % of |ngspice|, {ps:g} ps) (spec/acceptance.toml [arcs]).",
+        "The evidence for the forms in dolem/mle.py, the fit design in dolem/points.py and the fit of "
+        "two-stage arcs: per arc, edge and side state, both forms fitted by dolem.fit on the design's "
+        "points of a dense ngspice sweep, and the error at every other point of the sweep against the "
+        f"specification's allowance, max({pct:g} % of |ngspice|, {ps:g} ps) (spec/acceptance.toml [arcs]). "
+        "Arcs whose output is driven through an inner node are judged in their own section, Two-stage arcs.",
         "",
         f"Generated by `python -m dolem.study report` (run by `make forms`) at commit {commit}, from "
-        "the sweeps `python -m dolem.study sweep LIBRARY CORNER CELL` wrote (decks "
-        "build/study/LIBRARY/CORNER/CELL/sweep.sp: dolem.measure, decks/arc.sp.j2, one ngspice process "
+        "the sweeps `python -m dolem.study sweep LIBRARY CORNER CELL [--pins PINS]` wrote (decks "
+        "build/study/LIBRARY/CORNER/CELL/sweep.sp and stage.sp: dolem.measure, decks/arc.sp.j2, one ngspice process "
         "and one thread per cell and corner). Not part of `make` or `make check`; rerun when the forms or "
         "the design change.",
         "",
@@ -305,17 +455,27 @@ def render(results: list, files: list, pct: float, ps: float, commit: str) -> st
         f"range (slew: the kit cell's own table span at that corner; load {points.LOAD_MIN_FF:g} fF to the "
         f"cell's load top), plus the "
         f"{N_STUDY - 1} x {N_STUDY - 1} arithmetic midpoints of adjacent grid values in both axes: "
-        f"{N_STUDY ** 2 + (N_STUDY - 1) ** 2} transients each.",
+        f"{N_STUDY ** 2 + (N_STUDY - 1) ** 2} transients each. An arc driven through an inner node adds "
+        f"its {len(runs.STAGE_LOADS)} stage runs (dolem.runs.plan_stages, the stage deck), so that it can be "
+        "fitted from the sweep alone. A sweep restricted to some of the cell's pins names them.",
         "",
-        "| library | corner | cell | arc-edge-states | transients | slew (ps) | load (fF) | unsettled |",
-        "|---|---|---|---|---|---|---|---|",
+        "| library | corner | cell | pins | arc-edge-states | transients | of which stage runs | slew (ps) "
+        "| load (fF) | unsettled |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for p, rows, u in files:
         lib, corner, cell = p.parts[-4:-1]
-        evs = [ev for r0, r1, r2, _, ev in results if (r0, r1, r2) == (lib, corner, cell)]
-        g = evs[0]
-        L.append(f"| {lib} | {corner} | {cell} | {len(evs)} | {len(rows)} | {g['slews'][0]:g}..{g['slews'][-1]:g} "
-                 f"| {g['loads'][0]:g}..{g['loads'][-1]:g} | {len(u)} |")
+        swept = [r for r in rows if r.role == "sweep"]
+        keys = list(dict.fromkeys(r.arc for r in swept))
+        slews, loads, _ = split_grid([r for r in swept if r.arc == keys[0]], str(p))
+        pins = ", ".join(dict.fromkeys(r.pin for r in swept))
+        L.append(f"| {lib} | {corner} | {cell} | {pins} | {len(keys)} | {len(rows)} | {len(rows) - len(swept)} "
+                 f"| {slews[0]:g}..{slews[-1]:g} | {loads[0]:g}..{loads[-1]:g} | {len(u)} |")
+    total = sum(len(rows) for _, rows, _ in files)
+    stage_total = sum(1 for _, rows, _ in files for r in rows if r.role == "stage")
+    two_stage = sum(1 for _, rows, _ in files for r in rows if r.staged)
+    L += ["", f"{total} transients in all, {two_stage} of them on arcs driven through an inner node "
+          f"({stage_total} stage runs among these)."]
     L += ["", "## Forms (dolem/mle.py, its comments as written there)", "",
           f"Delay ramp `{mle.DELAY.name}`, parameters D0, K, {', '.join(mle.DELAY.params)}:", "", "```",
           comments["DELAY"], "```", "",
@@ -335,7 +495,8 @@ def render(results: list, files: list, pct: float, ps: float, commit: str) -> st
           "    " + " ".join(f"({i},{j})" for i, j in dz), "",
           f"Evidence: worst signed error/allowance over the {N_STUDY ** 2 - len(dz)} other grid points and "
           f"over the {(N_STUDY - 1) ** 2} midpoints, at (slew ps, load fF).", "",
-          "## Summary", ""]
+          "## Summary", "",
+          "Single-stage arcs (the two-stage arcs are summarised in their own section):", ""]
     L.append(f"{n_arc} arc-edge-states; worst {largest:.2f} ({' '.join(top)}); above {MARGIN}: {n_margin}; "
              f"above 1.0: {n_bound}; fits raised: {len(raised)}; unsettled points: {len(unsettled)}"
              if top else f"{n_arc} arc-edge-states; every fit raised; unsettled points: {len(unsettled)}")
@@ -358,6 +519,8 @@ def render(results: list, files: list, pct: float, ps: float, commit: str) -> st
     for p, _, _ in files:
         key = tuple(p.parts[-4:-1])
         evs = [ev for *r, ev in results if tuple(r[:3]) == key]
+        if not evs:
+            continue
         cols = []
         for k in ("delay", "transition"):
             v = [abs(ev[k][w][0]) for ev in evs if not ev[k]["raised"] for w in ("other", "mid")]
@@ -376,6 +539,7 @@ def render(results: list, files: list, pct: float, ps: float, commit: str) -> st
                  f"{_cell(ev, 'delay', 'mid')} | {_cell(ev, 'delay', 'fit_max')} | "
                  f"{_cell(ev, 'transition', 'other')} | {_cell(ev, 'transition', 'mid')} | "
                  f"{_cell(ev, 'transition', 'fit_max')} | {rz}{flag} |")
+    L += staged_section(staged, pct, ps)
     L += ["", FIRST_STUDY, ""]
     return "\n".join(L)
 
@@ -400,27 +564,159 @@ def probe_section(results: list) -> list[str]:
     return L
 
 
+def staged_worsts(staged: list) -> dict:
+    """{candidate: [per-arc worst or None]} over the staged arcs, in their order."""
+    return {name: [candidate_worst(ev[name]) for *_, ev in staged] for name in CANDIDATES}
+
+
+def _worst_text(value) -> str:
+    return "raised" if value is None else f"{value:.2f}"
+
+
+def staged_section(staged: list, pct: float, ps: float) -> list[str]:
+    """The Two-stage arcs section: the candidates' worst per arc, the choice, stage 1's residuals."""
+    L = ["", "## Two-stage arcs", ""]
+    if not staged:
+        return L + ["No sweep holds an arc driven through an inner node."]
+    best, table = choose(staged_worsts(staged))
+    comments = form_comments()
+    cells = sorted({(r[0], r[1], r[2]) for *r, _ in staged})
+    L += [
+        "An arc whose output is driven through an inner node (dolem.netlist.driving_node) is fitted as two "
+        "stages. Stage 1 runs from the input to the inner node and drives only that node's own load, so its "
+        "delay and transition are fitted in the input slew alone, on the arc's fit points, with its step delay "
+        "anchored by the stage runs (forms `phi1` and `psi1` below). The output stage takes the single-stage "
+        "forms in the load and in the transition that reaches it. The candidates differ in that transition "
+        "and in whether there are stages at all:",
+        "",
+        "| candidate | fit |",
+        "|---|---|",
+        *[f"| {name} | {CANDIDATE_TEXT[name]} |" for name in CANDIDATES],
+        "",
+        "The output stage cannot be evaluated at the inner node's measured transition, because a table "
+        "knows only the input slew and the load. Candidate (b) therefore fits it at the measured transition "
+        "and evaluates it at T1(s). Note that the inner node's measured transition moves with the output "
+        "load through the output stage's gate-drain capacitance, which T1(s) does not.",
+        "",
+        f"Every candidate is fitted on the same {staged[0][-1]['fit_points']} design points of each sweep "
+        "(the design above) and judged, as the single-stage arcs are, at every other grid point and "
+        "midpoint: the worst |error|/allowance of the delay and the transition, allowance "
+        f"max({pct:g} % of |ngspice|, {ps:g} ps). The sweeps choose the candidate whose worst arc is least. "
+        "A candidate whose fit raised on any arc is not chosen.",
+        "",
+        f"Stage 1's forms (dolem/mle.py, `{mle.INNER_DELAY.name}` and `{mle.INNER_SLEW.name}`, its comments "
+        "as written there):",
+        "", "```", comments["INNER_DELAY"], "```", "",
+        "### Choice", "",
+        f"Sweeps: {', '.join(f'{lib} {cell} at {corner}' for lib, corner, cell in cells)}; "
+        f"{len(staged)} staged arc-edge-states.",
+        "",
+        "| candidate | worst arc | arcs above 0.8 | arcs above 1.0 | fits raised |",
+        "|---|---|---|---|---|",
+    ]
+    for name in CANDIDATES:
+        largest, margin, bound, raised = table[name]
+        L.append(f"| {name} | {_worst_text(largest)} | {margin} | {bound} | {raised} |")
+    if best is None:
+        L += ["", "The sweeps choose no candidate: every one raised on some arc."]
+    else:
+        L += ["", f"The sweeps choose **{best}** ({CANDIDATE_TEXT[best]}), worst arc "
+              f"{table[best][0]:.2f} of the bound."]
+        if table[best][2]:
+            L[-1] += (f" It still misses the bound on {table[best][2]} of the {len(staged)} staged arc-edge-states "
+                      "(Worst per arc below).")
+        if best != "composed":
+            L[-1] += " This is not the fit dolem.points makes."
+    L += ["", "Worst arc per cell and corner:", "",
+          "| library | corner | cell | composed | (a) single | (b) measured |", "|---|---|---|---|---|---|"]
+    for lib, corner, cell in sorted(dict.fromkeys((r[0], r[1], r[2]) for *r, _ in staged)):
+        group = [ev for *r, ev in staged if (r[0], r[1], r[2]) == (lib, corner, cell)]
+        cols = []
+        for name in CANDIDATES:
+            values = [candidate_worst(ev[name]) for ev in group]
+            cols.append("raised" if None in values else f"{max(values):.2f}")
+        L.append(f"| {lib} | {corner} | {cell} | {' | '.join(cols)} |")
+    L += ["", "### Worst per arc", "",
+          "Worst |error|/allowance over the other grid points and midpoints, delay and transition:", "",
+          "| library | corner | cell | arc | composed | (a) single | (b) measured | least |",
+          "|---|---|---|---|---|---|---|---|"]
+    for *r, ev in staged:
+        values = {name: candidate_worst(ev[name]) for name in CANDIDATES}
+        scored = {n: v for n, v in values.items() if v is not None}
+        least = min(scored, key=scored.get) if scored else "-"
+        L.append(f"| {' | '.join(r)} | " + " | ".join(_worst_text(values[n]) for n in CANDIDATES) + f" | {least} |")
+    L += ["", "### Stage 1", "",
+          "Stage 1's worst normalised residual at the fit points (as dolem.points reports it on the card), "
+          "and its modelled delay and transition against the inner node's measured ones at every other point "
+          "of the sweep (signed, at slew ps, load fF). K1 is the slope of the stage runs' inner delay "
+          "in the load added on the inner node.", "",
+          "| corner | cell | arc | node | stage runs: slew ps, load fF, added fF | K1 (ps/fF) | fit: delay "
+          "| fit: transition | delay, other points | transition, other points |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    fit_worsts = []
+    for *r, ev in staged:
+        one = ev["stage1"]
+        if one is None:
+            L.append(f"| {r[1]} | {r[2]} | {r[3]} | raised | | | | | | |")
+            continue
+        fit_worsts.append((max(one["fit_delay"], one["fit_transition"]), r))
+        runs_text = "; ".join(f"{s:g}, {c:g}, {a:g}" for s, c, a in ev["stage_runs"])
+        L.append(f"| {r[1]} | {r[2]} | {r[3]} | {one['node']} | {runs_text} | {one['K1']:.4g} | "
+                 f"{one['fit_delay']:.2f} | {one['fit_transition']:.2f} | {_at(one['delay'])} | "
+                 f"{_at(one['transition'])} |")
+    if fit_worsts:
+        value, r = max(fit_worsts, key=lambda x: x[0])
+        L += ["", f"Worst stage-1 fit residual: {value:.2f} of the bound ({' '.join(r)})."]
+    L += ["", "### Evidence", "",
+          "| corner | cell | arc | candidate | delay: worst other grid point | delay: worst midpoint | delay fit max "
+          "| transition: worst other grid point | transition: worst midpoint | transition fit max |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    for *r, ev in staged:
+        for name in CANDIDATES:
+            e = ev[name]
+            if e["raised"]:
+                L.append(f"| {r[1]} | {r[2]} | {r[3]} | {name} | raised: {e['raised']} | | | | | |")
+                continue
+            L.append(f"| {r[1]} | {r[2]} | {r[3]} | {name} | {_cell(e, 'delay', 'other')} | "
+                     f"{_cell(e, 'delay', 'mid')} | {_cell(e, 'delay', 'fit_max')} | "
+                     f"{_cell(e, 'transition', 'other')} | {_cell(e, 'transition', 'mid')} | "
+                     f"{_cell(e, 'transition', 'fit_max')} |")
+    return L
+
+
+def staged_summary(staged: list) -> str:
+    """One line: the candidate the sweeps choose and each candidate's worst arc."""
+    if not staged:
+        return "no staged arc swept"
+    best, table = choose(staged_worsts(staged))
+    worsts = ", ".join(f"{name} {_worst_text(table[name][0])}" for name in CANDIDATES)
+    return f"{len(staged)} staged arc-edge-states; chosen {best or 'none'} (worst arc: {worsts})"
+
+
 def report(out: Path = REPORT, root: Path = STUDY) -> str:
-    """Evaluate every sweep.csv under `root` and write `out`; returns the summary line."""
+    """Evaluate every sweep.csv under `root` and write `out`; returns the summary lines."""
     spec = kits.acceptance()
     pct, ps = spec["arcs"]["heldout_error_pct"], spec["arcs"]["heldout_error_ps"]
-    results, files = [], []
+    results, staged, files = [], [], []
     for path in sweeps(root):
-        lib_name, corner_name, cell = path.parts[-4:-1]
-        lib = kits.library(lib_name)
-        corner = kits.corner(lib, corner_name)
+        lib_name, corner_name, short = path.parts[-4:-1]
         rows = read_sweep(path)
+        cell = cell_kit(corner_kit(lib_name, "plain", corner_name), short)
         files.append((path.relative_to(ROOT) if path.is_relative_to(ROOT) else path, rows,
-                      [r for r in rows if not measure.settled(r, corner.vdd)]))
-        for key in dict.fromkeys(r.arc for r in rows):
-            ev = evaluate([r for r in rows if r.arc == key], pct, ps, f"{path}: {key}")
-            results.append((lib_name, corner_name, cell, key, ev))
-    text = render(results, files, pct, ps, flow.commit())
+                      [r for r in rows if not measure.settled(r, cell.kit.corner.vdd)]))
+        for key, (swept, stage_rows) in arc_groups(rows, cell.stage_nodes, cell.name, path).items():
+            what = f"{path}: {key}"
+            if stage_rows:
+                ev = evaluate_staged(swept, stage_rows, pct, ps, what, cell.name)
+                staged.append((lib_name, corner_name, short, key, ev))
+            else:
+                results.append((lib_name, corner_name, short, key, evaluate(swept, pct, ps, what)))
+    text = render(results, files, pct, ps, flow.commit(), staged)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".md.tmp")
     tmp.write_text(text)
     tmp.replace(out)
-    return next(ln for ln in text.splitlines() if "arc-edge-states;" in ln)
+    return next(ln for ln in text.splitlines() if "arc-edge-states;" in ln) + "; " + staged_summary(staged)
 
 
 # The first study's record, quoted from its report (run with its own scipy fit code and a

@@ -1,4 +1,4 @@
-"""Form study: design, worst pick, sweep files."""
+"""Form study: design, worst pick, sweep files, two-stage candidates."""
 import dataclasses
 from types import SimpleNamespace
 
@@ -213,3 +213,187 @@ def test_probe_section_reads_every_arc():
         assert "| probes | 4 | 0.870 | 1 of 2 | 1 of 2 | 0.790 |" in text
         assert "| probes | 6 | 0.875 | 1 of 2 | 2 of 2 | 0.800 |" in text
     assert "no probe was scored" in "\n".join(study.probe_section([("l", "c", "x", "a", {})]))
+
+
+# two-stage arcs
+
+STAGE1 = dict(D_step=20.0, r=dict(a0=0.3, b=0.2, ln_k=4.0, m=0.7), T0=15.0,
+              s_r=dict(ln_x0=0.5, m=0.5, m2=0.02, follow=0.05))
+OUTPUT_DELAY = dict(a0=0.4, b=0.2, ln_k=2.0, m=0.7, ln_cp=1.0, d1=2.0)
+OUTPUT_SLEW = dict(ln_x0=0.5, m=0.5, m2=0.02, ln_cx=0.3, follow=0.05)
+STAGED_ARC = "A-X-rise-none"
+K1_PS_PER_FF = 5.0
+
+
+def _t1(s):
+    return mle.inner_transition(STAGE1["T0"], STAGE1["s_r"], s)
+
+
+def _d1(s):
+    return STAGE1["D_step"] + mle.inner_ramp(STAGE1["r"], s)
+
+
+def _staged_rows(inner_spread=0.0, two_stage=True):
+    """A staged arc made by the forms: stage 1 in the slew alone, the output stage at T1(s) (or, with
+    two_stage False, the single-stage forms from the input to the output); the inner node's
+    'measured' transition is T1(s) times (1 + inner_spread*5/(C + 5)), so that it moves with the
+    load as sg13g2 buf_8's net1 does. Three stage runs at the smallest slew and load."""
+    slews, loads = study.grid(CELL)
+
+    def row(s, c, role="sweep", added=0.0):
+        t1 = float(_t1(s))
+        delay = _d1(s) + mle.physical_delay(8.0, 3.0, OUTPUT_DELAY, t1, c) if two_stage else \
+            mle.physical_delay(30.0, 3.0, OUTPUT_DELAY, s, c)
+        transition = mle.physical_transition(4.0, 2.5, OUTPUT_SLEW, t1 if two_stage else s, c)
+        return measure.Result(STAGED_ARC, "A", "X", "rise", "rise", "", role, s, c,
+                              float(delay), float(transition), 1.2, 1.0, 100.0,
+                              inner_node="net1", inner_load_fF=added,
+                              inner_delay_ps=float(_d1(s)) + K1_PS_PER_FF * added,
+                              inner_transition_ps=t1 * (1 + inner_spread * 5 / (c + 5)))
+
+    swept = [row(s, c) for s, c in study.grid_points(slews, loads)]
+    staged = [row(slews[0], loads[0], "stage", added) for added in (0.0, 2.0, 4.0)]
+    return swept, staged
+
+
+def _worsts(swept, staged):
+    ev = study.evaluate_staged(swept, staged, 5.0, 2.0, "synthetic", "made_up_buf")
+    worst = {name: study.candidate_worst(ev[name]) for name in study.CANDIDATES}
+    print("candidate worst:", {name: round(w, 3) for name, w in worst.items()})
+    return ev, worst
+
+
+def test_staged_candidates_on_two_stages_made_by_the_forms():
+    """Two stages made by the forms, the inner transition exactly T1(s): the composed fit and (b)
+    meet every other point, stage 1 is exact, and the single-stage forms miss."""
+    ev, worst = _worsts(*_staged_rows())
+    assert ev["fit_points"] == 28 and ev["stage_runs"] == [(10.0, 0.5, 0.0), (10.0, 0.5, 2.0), (10.0, 0.5, 4.0)]
+    assert worst["composed"] < 0.01 and worst["measured"] < 0.01
+    assert worst["single"] > 0.3
+    assert ev["stage1"]["K1"] == pytest.approx(K1_PS_PER_FF)
+    assert max(ev["stage1"]["fit_delay"], ev["stage1"]["fit_transition"]) < 0.01
+    assert max(abs(ev["stage1"]["delay"][0]), abs(ev["stage1"]["transition"][0])) < 0.01
+
+
+def test_staged_candidates_on_one_stage_made_by_the_forms():
+    """Input to output made by the single-stage forms: candidate (a) meets every other point."""
+    _, worst = _worsts(*_staged_rows(two_stage=False))
+    assert worst["single"] < 0.01
+    assert worst["composed"] > 0.1 and worst["measured"] > 0.1
+
+
+def test_staged_candidates_when_the_inner_transition_moves_with_load():
+    """Output made at T1(s) while the inner node's measured transition moves with the load: the
+    fit at the measured transition learns the output stage at slews it is never evaluated at, and
+    the sweeps choose the composed fit."""
+    ev, worst = _worsts(*_staged_rows(inner_spread=1.0))
+    assert worst["measured"] > 2 * worst["composed"]
+    assert ev["stage1"]["transition"][0] < -0.3  # T1(s) lies under the spread measured transition
+    assert study.choose({name: [w] for name, w in worst.items()})[0] == "composed"
+
+
+def test_choose_least_worst_in_both_orders():
+    for a, b in ((0.9, 1.1), (1.1, 0.9)):
+        best, table = study.choose({"composed": [0.5, a], "single": [2.0, 1.5], "measured": [0.4, b]})
+        assert best == ("composed" if a < b else "measured")
+        assert table["single"] == (2.0, 2, 2, 0)
+    # just past the margin and the bound, on each side
+    _, table = study.choose({"composed": [0.79, 0.81], "single": [1.0, 1.01], "measured": [0.8]})
+    assert table["composed"][1:3] == (1, 0) and table["single"][1:3] == (2, 1) and table["measured"][1:3] == (0, 0)
+    # a tie goes to the first candidate, a fit that raised is never chosen
+    assert study.choose({"composed": [0.7], "single": [0.7], "measured": [0.7]})[0] == "composed"
+    best, table = study.choose({"composed": [0.2, None], "single": [0.9, 0.8], "measured": [None, None]})
+    assert best == "single" and table["composed"] == (0.2, 0, 0, 1) and table["measured"] == (None, 0, 0, 2)
+    assert study.choose({"composed": [None], "single": [None], "measured": [None]})[0] is None
+
+
+def test_arc_groups_needs_the_stage_runs():
+    swept, staged = _staged_rows(inner_spread=0.0)
+    nodes = {STAGED_ARC: "net1"}
+    groups = study.arc_groups(swept + staged, nodes, "sg13g2_buf_8", "sweep.csv")
+    assert [len(g) for g in groups[STAGED_ARC]] == [481, 3]
+    with pytest.raises(StudyError, match="sg13g2_buf_8: arc A-X-rise-none is driven through net1, but the sweep "
+                                         "holds 0 stage runs"):
+        study.arc_groups(swept, nodes, "sg13g2_buf_8", "sweep.csv")
+    with pytest.raises(StudyError, match="holds 2 stage runs"):
+        study.arc_groups(swept + staged[:2], nodes, "sg13g2_buf_8", "sweep.csv")
+    with pytest.raises(StudyError, match="sg13g2_buf_8: arc A-X-rise-none is driven through net2"):
+        study.arc_groups(swept + staged, {STAGED_ARC: "net2"}, "sg13g2_buf_8", "sweep.csv")
+    with pytest.raises(StudyError, match="is a single stage, but its sweep measures an inner node"):
+        study.arc_groups(swept + staged, {STAGED_ARC: None}, "sg13g2_buf_8", "sweep.csv")
+    with pytest.raises(StudyError, match="sg13g2_buf_8 has no arc A-X-rise-none"):
+        study.arc_groups(swept, {}, "sg13g2_buf_8", "sweep.csv")
+    with pytest.raises(StudyError, match="stage runs of A-X-rise-none, which the sweep does not hold"):
+        study.arc_groups(_rows() + staged, {"A-Y-fall-none": None}, "sg13g2_buf_8", "sweep.csv")
+
+
+def test_report_fails_on_a_sweep_without_its_stage_runs(tmp_path):
+    """sg13g2 buf_8 drives X through net1 on both arcs; its sweep without stage runs fails, naming
+    the cell, and writes no report."""
+    swept, _ = _staged_rows()
+    path = tmp_path / "study" / "sg13g2_stdcell" / "typ_1p20V_25C" / "buf_8" / "sweep.csv"
+    path.parent.mkdir(parents=True)
+    measure.write_csv(path, swept)
+    with pytest.raises(StudyError, match="sg13g2_buf_8: arc A-X-rise-none is driven through net1, but the sweep "
+                                         "holds 0 stage runs"):
+        study.report(tmp_path / "forms.md", tmp_path / "study")
+    assert not (tmp_path / "forms.md").exists()
+
+
+def test_sweep_restricted_to_a_pin(tmp_path, monkeypatch):
+    """A real ngspice sweep of sky130 xnor2_1 pin B on a 2 x 2 grid (slews 10 and 40 ps, loads 0.5
+    and 8 fF) and its midpoint: the four arcs of B only, ten transients on the two driven through
+    the inner NAND with their inner node measured, and three stage runs each at (10 ps, 0.5 fF)."""
+    monkeypatch.setattr(study, "STUDY", tmp_path / "study")
+    monkeypatch.setattr(study, "grid", lambda cell: ((10.0, 40.0), (0.5, 8.0)))
+    path = study.sweep("sky130_fd_sc_hd", "tt_025C_1v80", "xnor2_1", ["B"])
+    rows = study.read_sweep(path)
+    swept = [r for r in rows if r.role == "sweep"]
+    staged = [r for r in rows if r.role == "stage"]
+    assert {r.pin for r in rows} == {"B"}
+    assert sorted({r.arc for r in swept}) == ["B-Y-fall-A0", "B-Y-fall-A1", "B-Y-rise-A0", "B-Y-rise-A1"]
+    assert len(swept) == 20 and len(staged) == 6
+    assert {r.arc for r in swept if r.staged} == {r.arc for r in staged} == {"B-Y-fall-A1", "B-Y-rise-A1"}
+    assert {r.inner_node for r in rows if r.staged} == {"a_47_47#"}
+    assert {(r.slew_ps, r.load_fF) for r in staged} == {(10.0, 0.5)}
+
+    # the stage run with nothing added is the sweep's own point; added load slows the inner node
+    for key in ("B-Y-fall-A1", "B-Y-rise-A1"):
+        runs_by_load = sorted((r for r in staged if r.arc == key), key=lambda r: r.inner_load_fF)
+        own = next(r for r in swept if r.arc == key and (r.slew_ps, r.load_fF) == (10.0, 0.5))
+        assert runs_by_load[0].inner_load_fF == 0 and runs_by_load[0].inner_delay_ps == pytest.approx(own.inner_delay_ps)
+        assert runs_by_load[0].inner_delay_ps < runs_by_load[1].inner_delay_ps < runs_by_load[2].inner_delay_ps
+    groups = study.arc_groups(rows, {k: ("a_47_47#" if k.endswith("A1") else None) for k in
+                                     ("B-Y-fall-A0", "B-Y-fall-A1", "B-Y-rise-A0", "B-Y-rise-A1")}, "xnor2_1", path)
+    assert [len(groups[k][1]) for k in sorted(groups)] == [0, 3, 0, 3]
+
+    # a pin the cell does not have
+    with pytest.raises(StudyError, match="sky130_fd_sc_hd__xnor2_1: pins C are not inputs of the cell"):
+        study.sweep("sky130_fd_sc_hd", "tt_025C_1v80", "xnor2_1", ["C"])
+
+
+def _staged_ev(composed, single, measured, stage_fit):
+    def candidate(value):
+        if value is None:
+            return dict(raised="no start converged")
+        return dict(raised=None, delay=dict(raised=None, other=(value, 10, 1), mid=(0.1, 15, 2), fit_max=0.1),
+                    transition=dict(raised=None, other=(-0.1, 10, 1), mid=(0.1, 15, 2), fit_max=0.1))
+
+    return dict(fit_points=28, stage_runs=[(10.0, 0.5, 0.0), (10.0, 0.5, 2.0), (10.0, 0.5, 4.0)],
+                composed=candidate(composed), single=candidate(single), measured=candidate(measured),
+                stage1=dict(node="net1", K1=5.0, fit_delay=stage_fit, fit_transition=0.2, delay=(0.3, 10, 1),
+                            transition=(-0.4, 10, 1)))
+
+
+def test_staged_section_least_and_worst_in_both_orders():
+    arcs = [("lib", "slow", "buf", "A-X-rise-none", _staged_ev(0.5, 1.5, 0.7, 0.9)),
+            ("lib", "slow", "buf", "A-X-fall-none", _staged_ev(1.2, 0.6, None, 1.1))]
+    for order in (arcs, arcs[::-1]):
+        text = "\n".join(study.staged_section(order, 5.0, 2.0))
+        assert "| lib | slow | buf | A-X-rise-none | 0.50 | 1.50 | 0.70 | composed |" in text
+        assert "| lib | slow | buf | A-X-fall-none | 1.20 | 0.60 | raised | single |" in text
+        assert "| lib | slow | buf | 1.20 | 1.50 | raised |" in text
+        assert "| composed | 1.20 | 1 | 1 | 0 |" in text and "| measured | 0.70 | 0 | 0 | 1 |" in text
+        assert "The sweeps choose **composed**" in text and "still misses the bound on 1 of the 2" in text
+        assert "Worst stage-1 fit residual: 1.10 of the bound (lib slow buf A-X-fall-none)." in text
+    assert study.staged_section([], 5.0, 2.0)[-1] == "No sweep holds an arc driven through an inner node."
