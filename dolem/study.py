@@ -230,9 +230,9 @@ def probe_shares(fitted: dict, fit_rows, rows, err, mid, slews, loads, pct: floa
 CANDIDATES = ("composed", "single", "measured")
 CANDIDATE_TEXT = {
     "composed": "stage 1 in the input slew, the output stage fitted and evaluated at stage 1's modelled "
-                "transition T1(s) (dolem.points.fit_arcs)",
-    "single": "(a) the single-stage forms across both stages, the model before stages (dolem.points.fit_arcs "
-              "on the rows without their inner node)",
+                "transition T1(s), as dolem.points.fit_arcs fits it",
+    "single": "(a) the single-stage forms across both stages, the model before stages, as dolem.points.fit_arcs "
+              "fits the rows without their inner node",
     "measured": "(b) stage 1 as in dolem.points, the output stage fitted at the inner node's measured "
                 "transition and evaluated at T1(s)",
 }
@@ -620,8 +620,7 @@ def staged_section(staged: list, pct: float, ps: float) -> list[str]:
     if best is None:
         L += ["", "The sweeps choose no candidate: every one raised on some arc."]
     else:
-        L += ["", f"The sweeps choose **{best}** ({CANDIDATE_TEXT[best]}), worst arc "
-              f"{table[best][0]:.2f} of the bound."]
+        L += ["", f"The sweeps choose **{best}**, whose worst arc is {table[best][0]:.2f} of the bound."]
         if table[best][2]:
             L[-1] += (f" It still misses the bound on {table[best][2]} of the {len(staged)} staged arc-edge-states "
                       "(Worst per arc below).")
