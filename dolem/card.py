@@ -40,6 +40,14 @@ def arc_figures(fitted: dict, w_pin: float, w_ref: float, w_drain: float, tau: f
                 q=fitted["D0"] / (tau * effort) - p, s_1=fitted["S1"] * cin / (g * tau), s_0=fitted["S0"] / tau)
 
 
+STAGES_CHOSEN_BY = (
+    "16 x 16 index plus 15 x 15 midpoint ngspice sweeps of the staged arcs of sg13g2_stdcell mux2_1 (A0, S) and "
+    "buf_8 (A) at slow_1p08V_125C and fast_1p32V_m40C and of sky130_fd_sc_hd xnor2_1 (B) at ss_100C_1v60 and "
+    "ff_n40C_1v95, against the single-stage forms across both stages and the output stage fitted at the inner "
+    "node's measured transition; see reports/forms.md, Two-stage arcs"
+)
+
+
 def stage_figures(stage: dict, cell: CellKit, key: str, w_pin: float, cin: float, tau: float, alpha: float, p_inv: float) -> dict:
     """Stage 1 of a staged arc: g1, h1 (fixed by the cell), M_f1 from the stage runs' slope, p1, q1 from
     its step intercept, and its ramp and transition shapes; the output stage's own g beside them."""
@@ -104,7 +112,8 @@ def model_card(cell: CellKit, fitted: list, tau: float, alpha: float, p_inv: flo
                                         for (pin, state), (w_iso, c, cin) in sorted(modelled.items()) if pin == p]
                                     for p in cell.logic.inputs},
                 forms=dict(delay=mle.DELAY.name, slew=mle.SLEW.name, stage_delay=mle.INNER_DELAY.name,
-                           stage_slew=mle.INNER_SLEW.name, chosen_by=mle.FORMS_CHOSEN_BY),
+                           stage_slew=mle.INNER_SLEW.name, chosen_by=mle.FORMS_CHOSEN_BY,
+                           stages_chosen_by=STAGES_CHOSEN_BY),
                 arcs=arcs)
     card["max_transition_ps"] = kit.header.max_transition_ps()
     card["max_capacitance_fF"] = mle.max_capacitance(card, card["max_transition_ps"])

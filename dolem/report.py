@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import card as cards
 from . import flow, histogram, kits, mle, pending
 from .card import read_card
 from .liberty import extrapolation_note
@@ -79,6 +80,8 @@ def render(kit: CornerKit, cells: list[str]) -> str:
         f"- alpha = {summary['alpha_fF_per_um']:.4f} fF/um (see Input capacitance), "
         f"gamma = {summary['gamma']:.4f}, p_inv = {_f(summary['p_inv'])}",
         f"- forms: delay ramp `{mle.DELAY.name}`, slew `{mle.SLEW.name}` ({mle.FORMS_CHOSEN_BY})",
+        f"- staged arcs: stage 1 `{mle.INNER_DELAY.name}` and `{mle.INNER_SLEW.name}` in the input slew, the output "
+        f"stage at stage 1's modelled transition ({cards.STAGES_CHOSEN_BY})",
         "",
         "## Cells",
         "",
