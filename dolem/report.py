@@ -8,9 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import card as cards
 from . import flow, histogram, kits, mle, pending
-from .card import read_card
+from .card import STAGES_CHOSEN_BY, read_card
 from .liberty import extrapolation_note
 from .cell import CornerKit, cell_kit, corner_kit
 
@@ -81,7 +80,7 @@ def render(kit: CornerKit, cells: list[str]) -> str:
         f"gamma = {summary['gamma']:.4f}, p_inv = {_f(summary['p_inv'])}",
         f"- forms: delay ramp `{mle.DELAY.name}`, slew `{mle.SLEW.name}` ({mle.FORMS_CHOSEN_BY})",
         f"- staged arcs: stage 1 `{mle.INNER_DELAY.name}` and `{mle.INNER_SLEW.name}` in the input slew, the output "
-        f"stage at stage 1's modelled transition ({cards.STAGES_CHOSEN_BY})",
+        f"stage at stage 1's modelled transition ({STAGES_CHOSEN_BY})",
         "",
         "## Cells",
         "",
