@@ -685,9 +685,11 @@ The tables give the worst held-out, fit-point and probe model error per cell and
 corner, as a share of the bound, from the corner summaries of the build whose
 reports are committed (they name its commit), for sky130_fd_sc_hd on the plain (p)
 and extracted (x) netlists and for sg13g2_stdcell. A star marks a cell left out of
-that corner's library. The probes of sky130_fd_sc_hd inv_8, mux2i_1 and a21oi_2
-at the ss corners, sg13g2_stdcell nor3_1 at fast_1p32V_m40C and the check point
-of a21oi_1 at slow_1p08V_125C found misses that the held-out points had passed.
+that corner's library, by these figures or by its input capacitance (buf_8). The
+probes of sky130_fd_sc_hd inv_8, mux2i_1 and a21oi_2 at the ss corners and of
+xnor2_1 at ff_n40C_1v95 and ss_125C_1v60, sg13g2_stdcell nor3_1 at
+fast_1p32V_m40C and the check point of a21oi_1 at slow_1p08V_125C found misses
+that the held-out points had passed.
 
 ============ ==================== ==================== ==================== ====================
 Cell         tt_025C_1v80         ff_n40C_1v95         ss_100C_1v60         ss_125C_1v60
@@ -702,10 +704,10 @@ inv_8 p      0.39 / 0.52 / 0.46   0.41 / 0.70 / 0.77   0.45 / 0.92 / 1.08 * 0.47
 inv_8 x      0.23 / 0.33 / 0.34   0.39 / 0.57 / 0.45   0.37 / 0.59 / 0.63   0.43 / 0.59 / 0.64
 o211ai_1 p   0.43 / 0.55 / 0.63   0.45 / 0.49 / 0.59   0.56 / 0.67 / 0.81   0.55 / 0.76 / 0.85
 o211ai_1 x   0.71 / 0.47 / 0.56   0.42 / 0.38 / 0.56   0.56 / 0.57 / 0.65   0.54 / 0.55 / 0.65
-mux2i_1 p    0.73 / 0.67 / 0.76   0.58 / 0.56 / 0.74   0.85 / 0.69 / 1.01 * 0.82 / 0.66 / 1.01 *
+mux2i_1 p    0.73 / 0.67 / 0.76   0.58 / 0.63 / 0.74   0.85 / 0.69 / 1.01 * 0.82 / 0.66 / 1.01 *
 mux2i_1 x    0.76 / 0.71 / 0.75   0.62 / 0.59 / 0.76   0.83 / 0.73 / 0.85   0.81 / 0.70 / 0.84
-xnor2_1 p    0.69 / 1.08 / 0.86 * 1.16 / 2.64 / 3.43 * 1.21 / 1.62 / 1.30 * 1.16 / 1.64 / 1.34 *
-xnor2_1 x    0.51 / 0.64 / 0.65   0.93 / 1.74 / 0.86 * 0.99 / 1.03 / 0.80 * 1.01 / 1.09 / 0.86 *
+xnor2_1 p    0.54 / 0.50 / 0.56   0.57 / 0.55 / 1.32 * 0.62 / 0.54 / 0.84   0.63 / 0.56 / 1.01 *
+xnor2_1 x    0.51 / 0.49 / 0.47   0.48 / 0.44 / 0.49   0.60 / 0.56 / 0.61   0.59 / 0.56 / 0.68
 ============ ==================== ==================== ==================== ====================
 
 ============ ==================== ==================== ====================
@@ -714,30 +716,30 @@ sg13g2 cell  typ_1p20V_25C        fast_1p32V_m40C      slow_1p08V_125C
 inv_1        0.43 / 0.54 / 0.42   0.43 / 0.47 / 0.53   0.47 / 0.41 / 0.53
 a21oi_1      0.73 / 0.74 / 0.93   0.73 / 0.62 / 0.87   0.50 / 0.90 / 1.01 *
 nor3_1       0.69 / 0.74 / 0.75   0.94 / 0.83 / 1.08 * 0.51 / 0.57 / 0.72
-mux2_1       1.58 / 1.59 / 2.29 * 1.40 / 1.45 / 1.77 * 1.68 / 1.73 / 2.32 *
-xnor2_1      0.87 / 1.11 / 1.21 * 0.87 / 1.26 / 1.31 * 0.69 / 0.96 / 0.95
-buf_8        0.95 / 1.36 / 1.57 * 0.69 / 1.37 / 1.55 * 0.76 / 1.28 / 1.48 *
+mux2_1       1.15 / 0.99 / 1.58 * 0.72 / 0.69 / 0.98   1.32 / 1.08 / 1.40 *
+xnor2_1      0.49 / 0.45 / 0.68   0.41 / 0.46 / 0.64   0.46 / 0.48 / 0.50
+buf_8        0.45 / 0.36 / 0.50 * 0.32 / 0.31 / 0.55 * 0.51 / 0.69 / 0.59 *
 ============ ==================== ==================== ====================
 
 Corner figures are from the same reports. Half-step is the worst share of its
 bound among the cells in the library, and the median is sign-off's.
 
-=============== =============== ======== ============ ======== ========================= ========= ==========
-Library         Corner          tau (ps) alpha        p_inv    worst pin in the library  half-step median
-                                         (fF/um)
-=============== =============== ======== ============ ======== ========================= ========= ==========
-sky130 plain    tt_025C_1v80    10.724   1.2302       0.558    inv_8 A, -0.213 fF        0.24      8.92 %
-sky130 plain    ff_n40C_1v95    9.184    1.2536       0.593    inv_8 A, -0.224 fF        0.09      12.07 %
-sky130 plain    ss_100C_1v60    14.900   1.1999       0.581    a21oi_2 A2, +0.086 fF     0.40      20.44 %
-sky130 plain    ss_125C_1v60    14.774   1.2143       0.575    o211ai_1 A1, +0.041 fF    0.33      no table
-sky130 extr.    tt_025C_1v80    12.699   1.4572       0.958    xnor2_1 A, +0.320 fF      0.27      5.65 %
-sky130 extr.    ff_n40C_1v95    10.836   1.4803       0.907    mux2i_1 A1, -0.290 fF     0.42      left out
-sky130 extr.    ss_100C_1v60    17.711   1.4266       1.034    mux2i_1 A1, -0.291 fF     0.65      left out
-sky130 extr.    ss_125C_1v60    17.521   1.4407       1.032    mux2i_1 A1, -0.291 fF     0.59      no table
-sg13g2          typ_1p20V_25C   8.412    1.8309       0.956    nor3_1 C, -0.356 fF       0.09      3.85 %
-sg13g2          fast_1p32V_m40C 5.778    1.9399       0.968    inv_1 A, -0.347 fF        0.15      4.55 %
-sg13g2          slow_1p08V_125C 12.792   1.7289       0.965    xnor2_1 B, +0.590 fF      0.17      2.55 %
-=============== =============== ======== ============ ======== ========================= ========= ==========
+=============== =============== ======== ======== ========= ====== ======================================== ========= ==========
+Library         Corner          tau (ps) alpha    alpha_iso p_inv  worst pin and state in the library       half-step median
+                                         (fF/um)  (fF/um)
+=============== =============== ======== ======== ========= ====== ======================================== ========= ==========
+sky130 plain    tt_025C_1v80    10.752   1.2334   0.3910    0.557  xnor2_1 A (B=0), +0.262 fF               0.24      9.66 %
+sky130 plain    ff_n40C_1v95    9.209    1.2570   0.3882    0.591  mux2i_1 S (A0=1,A1=0), +0.212 fF         0.09      11.94 %
+sky130 plain    ss_100C_1v60    14.935   1.2027   0.3966    0.579  xnor2_1 A (B=0), +0.248 fF               0.40      21.59 %
+sky130 plain    ss_125C_1v60    14.809   1.2172   0.3910    0.574  o211ai_1 A1 (A2=0,B1=1,C1=1), +0.046 fF  0.33      no table
+sky130 extr.    tt_025C_1v80    12.726   1.4603   1.1416    0.956  xnor2_1 A (B=0), +0.340 fF               0.27      5.69 %
+sky130 extr.    ff_n40C_1v95    10.859   1.4835   1.1406    0.905  xnor2_1 A (B=0), +0.351 fF               0.42      left out
+sky130 extr.    ss_100C_1v60    17.746   1.4295   1.1490    1.032  xnor2_1 A (B=0), +0.329 fF               0.65      left out
+sky130 extr.    ss_125C_1v60    17.559   1.4438   1.1421    1.030  xnor2_1 A (B=0), +0.329 fF               0.59      no table
+sg13g2          typ_1p20V_25C   8.502    1.8504   0.5886    0.946  xnor2_1 A (B=1), +0.451 fF               0.09      4.11 %
+sg13g2          fast_1p32V_m40C 5.843    1.9616   0.5926    0.957  xnor2_1 A (B=1), +0.457 fF               0.54      3.73 %
+sg13g2          slow_1p08V_125C 12.927   1.7472   0.5858    0.955  xnor2_1 A (B=1), +0.436 fF               0.17      3.59 %
+=============== =============== ======== ======== ========= ====== ======================================== ========= ==========
 
 No run in these reports was left unsettled. tau is lower at ss_125C_1v60 than at
 ss_100C_1v60, because at 1.6 V the hvt pull-up of inv_1 speeds up with temperature
@@ -746,37 +748,38 @@ the rising delay drops from 3076.4 ps (ss_100C_1v60) to 2941.8 ps (ss_125C_1v60)
 and the falling delay grows from 1477.8 ps to 1520.5 ps.
 
 The extraction leaves all device widths as they are and adds wiring capacitance,
-0.32 fF on inv_1's A and up to 0.96 fF on xnor2_1's B. It goes into alpha (1.2302
-to 1.4572 fF/um at tt_025C_1v80) and into ``p`` through p_inv (0.558 to 0.958),
-while ``M_f`` stays within 0.052 of its plain figure on all arcs (the most on
-mux2i_1 S-Y-rise-A01A10, 1.392 to 1.340 at tt_025C_1v80).
+0.32 fF on inv_1's A and up to 0.96 fF on xnor2_1's B. It goes into alpha (1.2334
+to 1.4603 fF/um at tt_025C_1v80), alpha_iso (0.3910 to 1.1416 fF/um, because B's
+isolated devices now sit on wired nodes) and ``p`` through p_inv (0.557 to 0.956).
+``M_f`` stays within 0.011 of its plain figure on every arc but xnor2_1's B (the
+most on mux2i_1 S-Y-rise-A01A10, 1.429 to 1.419), and B's moves with its modelled
+``C_in`` (3.23 to 4.50 fF with A = 1), by up to 0.19.
 
 Cells that miss
 ~~~~~~~~~~~~~~~
 
-xnor2_1 misses at every plain sky130_fd_sc_hd corner. Its B pin measures 3.45 fF
-at tt_025C_1v80 against 4.06 fF from ``alpha * W`` (+0.607 fF), while A, with the
-same widths, measures 3.82 fF, because in either side state one of B's series
-devices sits on an off device, whose channel then takes little charge. At ff and
-ss its B-Y-fall-A1 transition, which falls through the inner NAND, also misses the
-held-out bound (up to 1.21 of it at ss_100C_1v60, slow inputs into small loads),
-and at each corner an arc through the inner NAND misses at its fit points (1.08 at
-tt_025C_1v80, 2.64 at ff_n40C_1v95). xnor2_1 enters the extracted tt_025C_1v80
-library, because B's wiring (+0.96 fF) outweighs the charge its series devices
-miss, and B sits at +0.216 fF. On sg13g2_stdcell, xnor2_1's B pin misses the
-capacitance bound at typ and fast for the same reason, by +0.653 and +0.722 fF.
+The figures here are from the committed corner reports. With its arcs through
+the inner NAND modelled as two stages and B's isolated devices counted at
+alpha_iso, xnor2_1 enters the plain sky130_fd_sc_hd libraries at tt_025C_1v80 and
+ss_100C_1v60, every extracted corner, and all three sg13g2_stdcell corners. Before
+these two changes it missed at every plain corner on both kits (fit points up to
+2.64 of the bound at ff_n40C_1v95, B's capacitance +0.607 fF at tt_025C_1v80). At
+ff_n40C_1v95 its staged arc B-Y-rise-A1 still misses at one probe (1.32 of the
+bound at 1410 ps and 5.52 fF, where stage 1's delay is -62 ps), and at
+ss_125C_1v60 its single-stage arc B-Y-fall-A0 misses at one probe (1.01, at
+941 ps and 0.545 fF).
 
-mux2_1 and buf_8 of sg13g2_stdcell drive their output from an inner stage.
-mux2_1's inner node net6 is pulled through stacked devices, so the output inverter
-sees a slow edge at all input slews. In its committed typ_1p20V_25C measurements,
-the A0 and A1 transitions at 0.5 fF grow like ``s^0.5`` from 1.3 to 2.5 ns, and
-the delay's step line bends (A0-X-fall-A10S0 at 18.6 ps rises by 6.5, 3.5 and
-2.2 ps/fF between 0.5, 2.8, 15.7 and 413 fF). The forms, chosen on direct stages,
-follow neither. buf_8's delay at the slowest slew, 2507.4 ps, into 92.1 fF is 6.8
-% low at typ_1p20V_25C and fast_1p32V_m40C and 6.4 % low at slow_1p08V_125C (a fit
-of the committed measurements at af17ce2, against the fit point there). buf_8
-passes its held-out points (0.94 of the bound at typ_1p20V_25C), because no
-held-out point lies at that slew, and the fit-point check catches it.
+sg13g2_stdcell buf_8 now meets every timing gate (held-out worst 0.51, fit points
+0.69 of the bound), where the single-stage forms had missed its own fit points by
+1.28 to 1.37. Its A pin misses the capacitance bound instead, by +0.635 to +0.639
+fF: it measures 1.737 fF/um at typ_1p20V_25C against inv_1's 2.016 fF/um with the
+same ``W_p / W_n``, so neither alpha_iso nor separate n and p coefficients can
+follow it. mux2_1 enters the fast_1p32V_m40C library. At typ_1p20V_25C and
+slow_1p08V_125C its delays pass, but the falling transition of X at small loads
+misses (1.58 and 1.40 of the bound at the probes). There net6 rises more slowly
+than X falls, and its measured transition moves with the output load while the
+output stage reads stage 1's modelled transition, the same at every load. The form
+study's sweeps (Form study, Two-stage arcs) find the same arcs as the worst.
 
 The probes leave out cells whose held-out points passed, each by a small margin at
 the smallest loads, where delays are a few tens of ps. sky130_fd_sc_hd inv_8 misses
@@ -784,9 +787,8 @@ at ss_100C_1v60 and ss_125C_1v60 (cell_fall of A at about 0.56 fF, 1.08 and 1.07
 of the bound), mux2i_1 at the same corners (A0 rising at 53.5 ps and 0.545 fF,
 1.01), and a21oi_2 at ss_125C_1v60 (A1's rise_transition at 263 ps and 0.55 fF,
 1.20). On sg13g2_stdcell, nor3_1 misses at fast_1p32V_m40C (A's cell_rise, 1.08
-at its check point and 1.05 at its own probe) and a21oi_1 at slow_1p08V_125C
-(B1's fall_transition at its check point, 1.01). Each stands in the pending list
-with its measured error.
+at its check point) and a21oi_1 at slow_1p08V_125C (B1's fall_transition at its
+check point, 1.01). Each stands in the pending list with its measured error.
 
 Cells and corners left out
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -11,7 +11,6 @@ from dolem.cell import cell_kit, corner_kit
 
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 MEASUREMENTS = Path(__file__).resolve().parents[1] / "measurements"
-RUN_COPIES = Path(__file__).parent / "cases" / "runs"
 CORNERS = [("sky130_fd_sc_hd", corner) for corner in ("tt_025C_1v80", "ff_n40C_1v95", "ss_100C_1v60", "ss_125C_1v60")]
 CORNERS += [("sg13g2_stdcell", corner) for corner in ("typ_1p20V_25C", "fast_1p32V_m40C", "slow_1p08V_125C")]
 # xnor2_1 B's isolated width per state of A, um, read by hand (tests/test_netlist.py names the devices)
@@ -59,14 +58,11 @@ def test_xnor2_1_per_state_against_ngspice(library, corner):
 
 
 def xnor2_1_card(library: str, corner: str):
-    """xnor2_1's model card at the corner: the fit runs of a21oi_2 B1 (tests/cases/runs) relabelled for
-    every xnor2_1 arc, since the card's capacitance fields come from the widths and caps alone."""
+    """xnor2_1's model card at the corner, fitted from its committed runs (stage runs included)."""
     kit, caps = corner_caps(library, corner)
     cell = cell_kit(kit, "xnor2_1")
-    rows = measure.read_csv(RUN_COPIES / "handcalc_a21oi_2_B1_measure.csv")
-    by_edge = {f["out_edge"]: f for f in flow.fit_cell_arcs(rows, "a21oi_2", 5.0, 2.0)}
-    fitted = [dict(by_edge[arc.out_edge], key=arc.key, pin=arc.pin, in_edge=arc.in_edge,
-                   state=measure.state_text(arc.state)) for arc in cell.arcs]
+    rows = measure.read_csv(MEASUREMENTS / library / "plain" / corner / "xnor2_1" / "measure.csv")
+    fitted = flow.fit_cell_arcs(rows, "xnor2_1", 5.0, 2.0)
     alpha = gates.alpha(caps)
     alpha_iso = gates.alpha_iso(caps, alpha)
     plan = dict(index=asdict(cell.index), load_top_fF=cell.load_top_fF, deck="cell.sp", deck_temp=25.0)

@@ -105,7 +105,8 @@ def test_judge_cell_names_the_worst_arc_in_either_order():
 
     from test_gates import probe_rows
 
-    rows = measure.read_csv(Path(__file__).parent / "cases" / "runs" / "handcalc_inv_1_measure.csv")
+    rows = [r for r in measure.read_csv(Path(__file__).parent / "cases" / "runs" / "handcalc_inv_1_measure.csv")
+            if r.role != "probe"]
     card = cards.read_card(CARD)
     planned, probed = probe_rows(card)
     rows += probed

@@ -235,7 +235,7 @@ def fixture_cell():
 
     card = cards.read_card(RUN_COPIES / "card_inv_1.json")
     planned, probed = probe_rows(card)
-    rows = measure.read_csv(RUN_COPIES / "handcalc_inv_1_measure.csv") + probed
+    rows = [r for r in measure.read_csv(RUN_COPIES / "handcalc_inv_1_measure.csv") if r.role != "probe"] + probed
     return card, flow.corner_tables(card), rows, planned
 
 

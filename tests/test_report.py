@@ -154,8 +154,8 @@ def test_extraction_section_by_hand(tmp_path, monkeypatch):
     assert "| cell | width | plain | extracted |" not in lines
     assert "| inv_1 | 15 | A 0.319, Y 0.389 |" in lines
     assert "Median error against the kit's tables (signoff's figure): plain 4.25 %, extracted 5.50 %." in lines
-    assert "| inv_1 | A-Y-fall-none | 0.558 | 0.600 | 0.116 | 0.125 | 0.605 | 0.620 |" in lines
-    assert "| inv_1 | A-Y-rise-none | 0.558 | 0.558 | -0.116 | -0.116 | 1.395 | 1.395 |" in lines
+    assert "| inv_1 | A-Y-fall-none | 0.557 | 0.600 | 0.115 | 0.125 | 0.605 | 0.620 |" in lines
+    assert "| inv_1 | A-Y-rise-none | 0.557 | 0.557 | -0.115 | -0.115 | 1.395 | 1.395 |" in lines
 
     # a wider n device
     netlist.write_text(netlist.read_text().replace("w=0.65", "w=0.7"))
