@@ -309,7 +309,9 @@ arcs with the other input at 1 run through the inner NAND, every arc of
 sg13g2_stdcell mux2_1 and buf_8 through the node that drives the output inverter,
 and sky130_fd_sc_hd mux2i_1's S arcs with A0 = 1 and A1 = 0 through the inverted
 select. mux2i_1's S arcs with A0 = 0 and A1 = 1 pull the output through S's own
-devices and stay single-stage. The delay and output transition of a staged arc
+devices and stay single-stage. Only the node that drives the output stage is
+measured. Where more nodes switch before it (mux2_1's S drives net6 both directly
+and through its inverted copy), they all belong to stage 1. The delay and output transition of a staged arc
 are those of its two stages in series:
 
 .. math::
