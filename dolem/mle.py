@@ -86,7 +86,11 @@ SLEW_CP_BOUNDS = (-6.0, 10.0)
 #   D1 = D1(0) + s*phi(s/k)                      (phi as the delay's, x = s/k in ps/ps)
 #   T1 = T0*F + follow*s^0.8*(1 - 1/F),  F = exp(m*u + m2*u^2),  u = ln(1 + (s/(T0*x0))^3)/3
 # D1(0) comes from the stage runs, so only the ramp term phi and the transition are fitted on the
-# arc's points. Starts and domain are the single-stage forms', the knee k in ps.
+# arc's points. The domains are the single-stage forms'; the knee k is in ps and starts at e^3 and
+# e^6 ps. The output stage is fitted and read at T1, the modelled transition, not at the inner
+# node's measured one, which moves with the output load; the two-stage sweeps chose this over the
+# measured transition and over one single-stage form across both stages (reports/forms.md,
+# Two-stage arcs).
 INNER_DELAY = Shape(
     "phi1",
     ("a0", "b", "ln_k", "m"),

@@ -317,14 +317,7 @@ def _reach(devices, node: str) -> set:
 
 def _conductance(devices, a: str, b: str) -> float:
     """Conductance between nodes a and b of a network of conductances W."""
-    nodes = {a}
-    grew = True
-    while grew:  # the part of the network connected to a
-        grew = False
-        for dev in devices:
-            if (dev.d in nodes) != (dev.s in nodes):
-                nodes |= {dev.d, dev.s}
-                grew = True
+    nodes = _reach(devices, a)
     if b not in nodes:
         return 0.0
     index = {n: i for i, n in enumerate(sorted(nodes))}
@@ -390,20 +383,9 @@ def _on_path(on, dev: Device, a: str, b: str) -> bool:
     a to b that does not pass through it."""
     rest = [d for d in on if d is not dev]
     for near, far in ((dev.d, dev.s), (dev.s, dev.d)):
-        if _reaches(rest, a, near) and _reaches(rest, far, b):
+        if near in _reach(rest, a) and b in _reach(rest, far):
             return True
     return False
-
-
-def _reaches(devices, a: str, b: str) -> bool:
-    nodes, grew = {a}, True
-    while grew:
-        grew = False
-        for dev in devices:
-            if (dev.d in nodes) != (dev.s in nodes):
-                nodes |= {dev.d, dev.s}
-                grew = True
-    return b in nodes
 
 
 def port_copy(sub: Subckt, node: str, name: str) -> str:

@@ -140,8 +140,8 @@ def as_array(points):
 
 def fit_arcs(rows, cell: str, pct: float, ps: float) -> list:
     """Physical fits (D0, K, shapes) of every arc, edge and state of a cell, on its fit points. A
-    staged arc's D0, K and shapes are its output stage's, fitted on the inner node's measured
-    transition and the load, and its 'stage1' holds stage 1's fit (fit_stage)."""
+    staged arc's D0, K and shapes are its output stage's, fitted at stage 1's modelled transition
+    and the load, and its 'stage1' holds stage 1's fit (fit_stage)."""
     out = []
     for key in dict.fromkeys(r.arc for r in rows if r.role != "stage"):
         chosen = [r for r in rows if r.arc == key and r.role == "fit"]
