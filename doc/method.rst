@@ -340,7 +340,7 @@ transition, because that moves with the output load through the output stage's
 gate-drain capacitance (sg13g2_stdcell buf_8's net1 at typ_1p20V_25C and an 18.6
 ps input: 32.8 ps at 0.5 fF, 22.4 ps at 38.6 fF), while the model can only read
 ``T_1`` at the input slew. The form study's sweeps of the staged arcs compare the
-two (Form study, the two-stage section). The arc's figures on the model card
+two (the form study report, section Two-stage arcs). The arc's figures on the model card
 (``g``, ``M_f``, ``p``, ``q``, ``r``, ``s_1``, ``s_0``) are the output stage's,
 referred to the pin as for any arc, so ``M_f`` is still the arc's slope over the
 slope that logical effort predicts. ``stage1`` on the card holds ``g_1``, ``h_1``,
@@ -781,7 +781,7 @@ slow_1p08V_125C its delays pass, but the falling transition of X at small loads
 misses (1.58 and 1.40 of the bound at the probes). There net6 rises more slowly
 than X falls, and its measured transition moves with the output load while the
 output stage reads stage 1's modelled transition, the same at every load. The form
-study's sweeps (Form study, Two-stage arcs) find the same arcs as the worst.
+study's sweeps (the form study report, section Two-stage arcs) find the same arcs as the worst.
 
 The probes leave out cells whose held-out points passed, each by a small margin at
 the smallest loads, where delays are a few tens of ps. sky130_fd_sc_hd inv_8 misses
