@@ -42,7 +42,8 @@ CI_SAMPLE_sg13g2_stdcell.plain := typ_1p20V_25C/buf_8 fast_1p32V_m40C/mux2_1 slo
 # what a simulation depends on (the probe pass chooses its points from a fit of the first pass's rows
 # against the specification's bound); the fit, gates and Liberty depend on all of dolem/
 SIM_SOURCES := $(addprefix dolem/,kits.py cell.py header.py netlist.py logic.py lef.py decks.py spice.py \
-	measure.py points.py table.py runs.py liberty.py fit.py mle.py) $(wildcard decks/*.j2) $(wildcard signoff/*.limits.toml) \
+	measure.py points.py table.py runs.py liberty.py fit.py mle.py) decks/arc.sp.j2 decks/spiceinit.j2 \
+	$(wildcard signoff/*.limits.toml) \
 	spec/acceptance.toml
 SOURCES := $(wildcard dolem/*.py) $(wildcard decks/*.j2) spec/acceptance.toml
 

@@ -1,0 +1,1 @@
+"""Path timing: reading, the calculator and the transistor-level check."""
