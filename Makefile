@@ -60,7 +60,7 @@ clean:
 	rm -rf build
 
 .PHONY: all check test gates signoff rebuilt pending-check samples reports histograms clean forms sweeps bench \
-	sample-compare freeze lib-check
+	sample-compare freeze lib-check paths
 
 ifeq ($(LIB),)
 # Every library and variant: each goal runs a make of its own per build (LIB=... VARIANT=...), side
@@ -78,8 +78,20 @@ endef
 $(foreach g,$(LIB_GOALS),$(eval $(call per_build,$(g))))
 $(foreach g,all reports rebuilt lib-check,$(eval $(g)@sky130_fd_sc_hd.extracted: $(g)@sky130_fd_sc_hd.plain))
 
+# the paths read every corner's library, so they start once lib-check has built them all
 check: test lib-check
+	+$(MAKE) --no-print-directory paths
 	+$(MAKE) --no-print-directory pending-check
+
+# no accuracy gate on the list, no key twice
+pending-check: $(VENV)/done
+	$(PY) -m dolem.cli pending signoff/pending
+
+# paths run on the plain netlists only; the extracted variant holds the brief's cells alone
+PATH_BUILDS := $(filter %.plain,$(BUILDS))
+paths: $(addprefix paths@,$(PATH_BUILDS))
+$(addprefix paths@,$(PATH_BUILDS)): paths@%: $(VENV)/done
+	+$(MAKE) --no-print-directory LIB=$(basename $*) VARIANT=plain paths
 
 # the form study sweeps both libraries' plain netlists, and the bench is sky130_fd_sc_hd's
 STUDY_LIBS := sky130_fd_sc_hd sg13g2_stdcell
@@ -190,10 +202,38 @@ $(REPORT_DIR)/%.md: $(call merged,%) $(SIGNOFF_OUT) $(PLAIN_SIGNOFF) dolem/repor
 
 signoff: $(SIGNOFF_OUT)
 
+# Paths: per corner, the calculator on every path, load and edge of paths/LIB/, then one ngspice
+# process for all of them; the report sets every corner side by side, and the gate holds each path
+# to the specification's bound
+PATH_DIR := build/paths/$(LIB)/plain
+PATH_RESULTS := $(foreach k,$(CORNERS),$(PATH_DIR)/$(k)/results.json)
+PATH_REPORT := build/reports/paths/$(LIB).md
+PATH_SOURCES := $(wildcard dolem/path/*.py) decks/path.sp.j2 $(wildcard paths/$(LIB)/*) spec/acceptance.toml
+ifeq ($(VARIANT),plain)
+$(PATH_DIR)/%/results.json: $(call merged,%) $(PATH_SOURCES)
+	@$(call fresh,$@)
+	$(PY) -m dolem.path.flow corner $(LIB) $*
+	@$(call written,$@)
+
+$(PATH_REPORT): $(PATH_RESULTS)
+	@$(call fresh,$@)
+	mkdir -p $(dir $@)
+	$(PY) -m dolem.path.flow report $(LIB) $(CORNERS) > $@.tmp
+	mv $@.tmp $@
+
+paths: $(PATH_REPORT)
+	$(PY) -m dolem.path.flow gate $(LIB) $(CORNERS)
+	$(PY) -m dolem.report compare reports/paths/$(LIB).md $(PATH_REPORT)
+else
+paths:
+	@echo "paths: $(LIB) $(VARIANT) is not timed; paths run on the plain netlists"
+endif
+
 # the committed reports and Liberty samples, rewritten by these targets only
-reports: $(REPORTS)
+reports: $(REPORTS) $(if $(filter plain,$(VARIANT)),$(PATH_REPORT))
 	mkdir -p $(COMMITTED_DIR)
 	cp $(REPORTS) $(COMMITTED_DIR)/
+	$(if $(filter plain,$(VARIANT)),mkdir -p reports/paths && cp $(PATH_REPORT) reports/paths/)
 
 # error histograms per corner, against the kit's tables (signoff's comparison) and against ngspice at
 # the held-out points

@@ -87,6 +87,22 @@ def announce(kit) -> None:
         flow.say(note)
 
 
+def time_one_path(args) -> int:
+    """`dolem path`: the stage table and path figures per input edge."""
+    from .path import calc, read
+    from .path.flow import stage_table
+
+    flow.say(f"path: reading {args.verilog} against {args.library}'s cells (Yosys)")
+    path = read.read_path(args.verilog, args.library, args.input)
+    flow.say(f"path: {path.module}, {path.input} to {path.output}, {len(path.stages)} cells; "
+             f"reading the model cards of {args.corner}")
+    models = calc.corner_models(args.library, args.corner)
+    for edge in ("rise", "fall") if args.edge == "both" else (args.edge,):
+        timing = calc.time_path(path, models, edge, args.slew, args.load)
+        print("\n".join(stage_table(timing)), flush=True)
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="dolem", description="DOLEM: characterise, fit, gate and merge")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -98,8 +114,18 @@ def main(argv=None) -> int:
         p.add_argument("cells", nargs="+")
     p = commands.add_parser("pending")
     p.add_argument("path")
+    p = commands.add_parser("path", help="time a Yosys-mapped path on a corner's model cards")
+    p.add_argument("library")
+    p.add_argument("corner")
+    p.add_argument("verilog")
+    p.add_argument("--load", type=float, required=True, help="output load, fF")
+    p.add_argument("--slew", type=float, required=True, help="input transition, ps")
+    p.add_argument("--edge", choices=("rise", "fall", "both"), default="both", help="input edge")
+    p.add_argument("--input", help="the path's input port, where several reach the output")
     args = parser.parse_args(argv)
     try:
+        if args.command == "path":
+            return time_one_path(args)
         if args.command == "pending":
             problems = pending.check(pending.read(args.path))
         else:

@@ -24,7 +24,7 @@ else that is planned stands in `signoff/pending`, one row each with its reason.
 ## Two commands
 
     make          # characterise (ngspice), fit, gate, write and merge Liberty per corner, signoff, reports under build/
-    make check    # unit tests, the build from a fresh sample and the committed measurements, gates, report check; prints signoff/pending
+    make check    # unit tests, the build from a fresh sample and the committed measurements, gates, paths, report check; prints signoff/pending
 
 Each builds every library and variant side by side, one `make LIB=... VARIANT=...` per
 build. To work on one, name it: `make LIB=sg13g2_stdcell CORNERS=typ_1p20V_25C gates` or
@@ -33,16 +33,27 @@ build. To work on one, name it: `make LIB=sg13g2_stdcell CORNERS=typ_1p20V_25C g
 Both make their own virtual environment (`.venv`, Python 3.11, the pinned packages of
 `pyproject.toml`). `.ci/run` installs what they use and runs `make check`.
 
+To time a path of your own, give the library, the corner, a Yosys-mapped gate-level Verilog module
+of the kit's cells, the output load (fF) and the input transition (ps) once `make` has built that
+corner:
+
+    .venv/bin/dolem path sky130_fd_sc_hd tt_025C_1v80 paths/sky130_fd_sc_hd/chain.v --load 150 --slew 50
+
+It prints every stage (cell, arc, side state, edges, g, C_on, C_off, b, h, M_f, theta, t_in, t_out,
+delay, and whether the stage lies inside its card's characterised range) and the path figures (G,
+B, M, H, F, f, N, the minimum delay and the delay), for both input edges unless `--edge` names one.
+
 Other targets:
 
 | target | what it does |
 |---|---|
-| `make reports` | copies the built corner reports to `reports/` (the committed copies) |
+| `make reports` | copies the built corner reports and path reports to `reports/` (the committed copies) |
 | `make histograms` | writes each corner's error histograms (against the kit's tables and at the held-out points) to `reports/` |
 | `make freeze` | rewrites the committed measurement files under `measurements/`, with their stamps, from the build |
 | `make samples` | copies the built per-cell Liberty files of tt_025C_1v80 (plain and extracted) and typ_1p20V_25C to `liberty/` (the committed samples) |
 | `make forms` | reruns the form study (dense ngspice sweeps) and writes `reports/forms.md` |
 | `make bench` | measures transients, ngspice CPU and model load of the sky130_fd_sc_hd cells, and `.ci/run` on 2 cores and on all, and writes `reports/bench.md` |
+| `make paths` | times every path of `paths/<library>/` at every load, edge and corner with the calculator and with one ngspice process per corner, writes the path report and holds each path to the specification's 10 % (part of `make check`) |
 
 Only `make reports`, `make histograms`, `make freeze`, `make samples`, `make forms` and `make bench` rewrite committed files. `make check`
 holds the committed reports to the build (`make rebuilt`), and signoff holds the samples.
@@ -63,7 +74,9 @@ holds the committed reports to the build (`make rebuilt`), and signoff holds the
 | folder | contents |
 |---|---|
 | `dolem/` | the package: kits, cell, header, netlist, logic, lef, decks, spice, measure, points, runs, mle, fit, card, gates, table, liberty, flow, report, histogram, study, sta, bench, pending, cli |
-| `decks/` | ngspice deck templates (Jinja2) |
+| `dolem/path/` | paths: the reader (Yosys JSON), the calculator, the path deck and the path flow |
+| `paths/` | the path set of each library (`paths.toml` and the Verilog of each path) |
+| `decks/` | ngspice deck templates (Jinja2): `arc.sp.j2` for cells, `path.sp.j2` for paths |
 | `sta/` | OpenSTA Tcl: the slew and load limit check |
 | `spec/` | acceptance.toml, the specification's bounds (locked) |
 | `signoff/` | configurations, locked limits, the pending list |
