@@ -942,3 +942,98 @@ A corner whose temperature lies outside -40 C to 125 C (both ends inside) gets a
 the Liberty comment, at the top of the corner report and on the command line of
 every ``dolem`` step at that corner. None of the corners built here lies outside
 it.
+Paths
+-----
+
+DOLEM times a path from its input port to its output port on the model cards of
+one corner, and holds the result to a transistor-level run of the same netlist.
+You give a Yosys-mapped gate-level Verilog module of the kit's cells, the output
+load and the input transition (``dolem path``, or a path set under
+``paths/<library>/`` for ``make paths``).
+
+Reading a path
+~~~~~~~~~~~~~~
+
+Yosys reads the module against the kit's cell interfaces (sky130_fd_sc_hd's
+blackbox Verilog; each used sg13g2_stdcell cell cut from the kit's Verilog), checks
+the hierarchy and writes JSON, which is the only netlist form DOLEM reads. The
+module must have one output port. The path starts at the only input port that
+reaches it, or at the port you name with ``--input``. The constants ``1'b0`` and
+``1'b1`` and the kit's tie cells (sky130_fd_sc_hd conb_1, sg13g2_stdcell tiehi and
+tielo) set their nets, and every gate whose output the constants decide sets its
+net too. Each cell on the route is a stage, and a side input takes the value the
+constants give it. Where logic or another input port drives a side input, the
+calculator takes the slowest sensitising state of that stage.
+
+Reading fails, with a message that names the net or instance, on a file Yosys
+can't parse, a cell that is not one of the kit's, no route from input to output,
+more than one route (the net where the routes split is named), a combinational
+loop, a floating input (unconnected, ``x`` or ``z``, or a net nothing drives), a
+net driven twice, and a stage that the constants block.
+
+The calculator
+~~~~~~~~~~~~~~
+
+The calculator reads the model cards of the corner and never the Liberty tables.
+It loads only the cells in the corner's library. A path that needs a cell left out
+of that library is not timed there; it is reported with the cell's own measured
+error, and it stands in ``signoff/pending`` under
+``dolem:absent:<library>:<path>/<corner>``.
+
+Per stage, ``C_on`` is the next on-path pin's modelled capacitance in its side
+state (``alpha * W``, with ``alpha_iso`` for isolated devices), or the port load
+at the last stage. ``C_off`` is the sum of the modelled capacitances of the other
+pins on the stage's output net, each in the state its tied inputs set, or its
+largest state where they leave it open. Then
+
+.. code-block:: text
+
+   b = (C_on + C_off) / C_on        h = (C_on + C_off) / C_in
+   d = tau * M_f * (g * h + theta(t_in, h))
+
+with ``theta = p + q(h) + r(t_in, h)`` from the card. The first stage's ``t_in``
+is your input transition, and each later stage's is the previous stage's modelled
+output transition. The edge flips through an inverting stage and follows the side
+state through a non-unate one. A cell whose arc drives its output through an
+inner node gives two stages: stage 1 with its fixed inner load
+(``h_1 = C_node / C_in``, ``b = 1``) and the output stage (``g`` its own
+``g_out``, ``h = (C_on + C_off) / C_node``), so that ``N`` counts both. The path
+figures are:
+
+================= ========================================================
+Figure            Definition
+================= ========================================================
+``G``             product of the stages' ``g``
+``B``             product of the stages' ``b``
+``M``             product of the stages' ``M_f``
+``H``             ``C_L / C_in`` of the path's first pin
+``F``             ``G B M H``
+``f``             ``F^(1/N)``
+``theta_M``       ``sum M_f theta`` at the path's own transitions (tau)
+minimum delay     ``N F^(1/N) + theta_M`` (tau)
+``D``             ``sum M_f (g h + theta)`` (tau), reported in ps as ``D tau``
+================= ========================================================
+
+The product of the stages' ``h`` is ``B H``. A stage whose input transition or
+load lies outside its card's characterised index is reported as extrapolated, and
+its figures are the model's, never clipped.
+
+Transistor-level check
+~~~~~~~~~~~~~~~~~~~~~~
+
+``decks/path.sp.j2`` writes one ngspice deck per library and corner that holds
+every path of the set, each path's nets apart, with every instance of each module
+(off-path gates and tie cells too), side inputs on the rails, each other input port
+at the value that gives the side states the calculator took, a straight input ramp
+at the library's slew thresholds and the load on the output. One ngspice process
+runs every path, load and edge of the corner in turn, so the device models are
+loaded once. It measures the path delay and output transition at the library's
+thresholds, and every stage's crossing and transition at its own output (an inner
+node inside its instance), so that a path's error can be placed on a stage.
+
+A path's error is the worst of its two input edges, at each load. The bound is the
+specification's 10 % per path, and ``make check`` fails when a timed path misses
+it. The path report (``reports/paths/<library>.md``) gives every path, load, edge
+and corner with both delays and transitions, the error and the worst stage. Paths
+run on the plain netlists only. The extracted variant holds the specification's
+cells alone, so most paths would need cells it does not have.

@@ -90,7 +90,6 @@ def announce(kit) -> None:
 def time_one_path(args) -> int:
     """`dolem path`: the stage table and path figures per input edge."""
     from .path import calc, read
-    from .path.flow import stage_table
 
     flow.say(f"path: reading {args.verilog} against {args.library}'s cells (Yosys)")
     path = read.read_path(args.verilog, args.library, args.input)
@@ -99,7 +98,7 @@ def time_one_path(args) -> int:
     models = calc.corner_models(args.library, args.corner)
     for edge in ("rise", "fall") if args.edge == "both" else (args.edge,):
         timing = calc.time_path(path, models, edge, args.slew, args.load)
-        print("\n".join(stage_table(timing)), flush=True)
+        print("\n".join(calc.stage_table(timing)), flush=True)
     return 0
 
 

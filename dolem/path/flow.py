@@ -264,29 +264,6 @@ def render(corners: list[dict], library: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def stage_table(t: calc.PathTiming) -> list[str]:
-    """The calculator's stage table and path figures, as `dolem path` prints them."""
-    lines = [f"{t.name} at {t.corner}: input {t.in_edge}, {t.slew_ps:g} ps, load {t.load_fF:g} fF, "
-             f"tau {t.tau_ps:.3f} ps",
-             f"{'stage':<18} {'arc':<20} {'side':<12} {'edge':<10} {'g':>6} {'C_on':>8} {'C_off':>8} {'b':>6} "
-             f"{'h':>8} {'M_f':>6} {'theta':>7} {'t_in':>8} {'t_out':>8} {'delay':>8}  range",
-             f"{'':<18} {'':<20} {'':<12} {'':<10} {'':>6} {'fF':>8} {'fF':>8} {'':>6} {'':>8} {'':>6} "
-             f"{'tau':>7} {'ps':>8} {'ps':>8} {'ps':>8}"]
-    for s in t.stages:
-        name = f"{s.instance} {s.cell}" + ("" if s.kind == "cell" else f" {s.kind}")
-        side = ",".join(f"{k}={v}" for k, v in sorted(s.side.items())) or "none"
-        inside = "inside" if s.slew_inside and s.load_inside else \
-            "EXTRAPOLATED " + " and ".join(w for w, ok in (("slew", s.slew_inside), ("load", s.load_inside)) if not ok)
-        lines.append(f"{name:<18} {s.arc:<20} {side:<12} {s.in_edge + '>' + s.out_edge:<10} {s.g:6.3f} "
-                     f"{s.C_on_fF:8.3f} {s.C_off_fF:8.3f} {s.b:6.3f} {s.h:8.3f} {s.M_f:6.3f} {s.theta:7.3f} "
-                     f"{s.t_in_ps:8.2f} {s.t_out_ps:8.2f} {s.delay_ps:8.2f}  {inside}")
-    lines += [f"G {t.G:.4g}  B {t.B:.4g}  M {t.M:.4g}  H {t.H:.4g}  F {t.F:.4g}  f {t.f:.4g}  N {t.N}",
-              f"minimum delay N F^(1/N) + theta_M = {t.D_min:.3f} tau ({t.D_min * t.tau_ps:.2f} ps), "
-              f"theta_M {t.theta_M:.3f} tau",
-              f"delay D = {t.D:.3f} tau = {t.delay_ps:.2f} ps, output {t.out_edge} transition {t.transition_ps:.2f} ps"]
-    return lines
-
-
 def corner_file(library: str, corner: str) -> Path:
     return BUILD / "paths" / library / "plain" / corner / "results.json"
 

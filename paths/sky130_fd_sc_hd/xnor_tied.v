@@ -1,5 +1,5 @@
-// xnor: a non-unate cell with its other input tied, so that Y follows B through the inner NAND
-module xnor (A, Y);
+// xnor_tied: a non-unate cell with its other input tied, so that Y follows B through the inner NAND
+module xnor_tied (A, Y);
   input A;
   output Y;
   wire n1, n2;
