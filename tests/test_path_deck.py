@@ -11,7 +11,7 @@ from dolem.cell import corner_kit
 from dolem.measure import T0_PS, spiceinit
 from dolem.path import deck
 from dolem.path.calc import PathTiming, StageTiming
-from dolem.path.deck import Job, Measured, read_csv, run_corner, write_csv, write_deck
+from dolem.path.deck import Job, Measured, StageMeasured, read_csv, run_corner, write_csv, write_deck
 from dolem.path.read import HIGH, Instance, PathError, PathNetlist, Pin, Stage
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -250,8 +250,8 @@ def test_measures_by_hand(monkeypatch, tmp_path):
     (got,) = run_with(monkeypatch, tmp_path, output_of([job], {job.id: inv2_values()}), [job])
     # 120 - 35 ps; 20-80 % of Y from 90 to 150 ps; n1 falls 80-20 % from 45 to 60 ps
     assert got.delay_ps == pytest.approx(85.0) and got.transition_ps == pytest.approx(60.0)
-    assert got.stage_delay_ps == pytest.approx((15.0, 70.0))
-    assert got.stage_transition_ps == pytest.approx((15.0, 60.0))
+    assert [s.delay_ps for s in got.stages] == pytest.approx([15.0, 70.0])
+    assert [s.transition_ps for s in got.stages] == pytest.approx([15.0, 60.0])
     assert (got.name, got.in_edge, got.slew_ps, got.load_fF) == ("inv2", "rise", 50.0, 20.0)
 
 
@@ -292,7 +292,7 @@ def test_slew_points_out_of_order_fail(monkeypatch, tmp_path):
         run_with(monkeypatch, tmp_path, output_of([job], {job.id: values}), [job])
 
 
-ROW = Measured("inv2", "fall", 50.0, 20.0, 101.25, 140.5, (20.125, 81.125), (25.0, 140.5))
+ROW = Measured("inv2", "fall", 50.0, 20.0, 101.25, 140.5, (StageMeasured(20.125, 25.0), StageMeasured(81.125, 140.5)))
 
 
 def test_csv_round_trip(tmp_path):
@@ -381,12 +381,12 @@ def test_two_inverters_against_a_deck_by_hand():
     for row in rows:
         m = hand[row.in_edge]
         delay = (m["tout"] - m["tin"]) / PS
-        transitions = (abs(m["himid"] - m["lomid"]) / PS, abs(m["hiy"] - m["loy"]) / PS)
+        transitions = [abs(m["himid"] - m["lomid"]) / PS, abs(m["hiy"] - m["loy"]) / PS]
         print(f"test_path_deck: {row.in_edge} input, delay {row.delay_ps:.3f} ps (by hand {delay:.3f}), stages "
-              f"{', '.join(f'{d:.3f}' for d in row.stage_delay_ps)} ps, transitions "
-              f"{', '.join(f'{t:.3f}' for t in row.stage_transition_ps)} ps "
+              f"{', '.join(f'{s.delay_ps:.3f}' for s in row.stages)} ps, transitions "
+              f"{', '.join(f'{s.transition_ps:.3f}' for s in row.stages)} ps "
               f"(by hand {', '.join(f'{t:.3f}' for t in transitions)})")
-        assert sum(row.stage_delay_ps) == pytest.approx(row.delay_ps, abs=0.01)
+        assert sum(s.delay_ps for s in row.stages) == pytest.approx(row.delay_ps, abs=0.01)
         assert row.delay_ps == pytest.approx(delay, rel=0.005)
-        assert row.stage_transition_ps == pytest.approx(transitions, rel=0.005)
-        assert row.transition_ps == row.stage_transition_ps[-1]
+        assert [s.transition_ps for s in row.stages] == pytest.approx(transitions, rel=0.005)
+        assert row.transition_ps == row.stages[-1].transition_ps

@@ -38,6 +38,12 @@ class Job:
 
 
 @dataclass(frozen=True)
+class StageMeasured:
+    delay_ps: float  # the stage's output crossing less its input's
+    transition_ps: float  # at its own output
+
+
+@dataclass(frozen=True)
 class Measured:
     name: str
     in_edge: str
@@ -45,8 +51,7 @@ class Measured:
     load_fF: float
     delay_ps: float  # input port to output port
     transition_ps: float  # of the output port
-    stage_delay_ps: tuple  # aligned with PathTiming.stages
-    stage_transition_ps: tuple
+    stages: tuple  # StageMeasured, aligned with PathTiming.stages
 
 
 def _clean(name: str) -> str:
@@ -306,17 +311,16 @@ def measured(kit, job: Job, got: dict) -> Measured:
         return width * 1e12 / derate
 
     settled(got["vend"], timing.out_edge, job.path.output)
-    before, delays, transitions = got["tin"], [], []
+    before, stages = got["tin"], []
     for i, stage in enumerate(timing.stages):
         node = stage.node if stage.kind != "inner" else f"{stage.instance}.{stage.node}"
         settled(got[f"vs{i}"], stage.out_edge, node)
-        delays.append((got[f"ts{i}"] - before) * 1e12)
-        transitions.append(transition(got[f"los{i}"], got[f"his{i}"], stage.out_edge, node))
+        stages.append(StageMeasured((got[f"ts{i}"] - before) * 1e12,
+                                    transition(got[f"los{i}"], got[f"his{i}"], stage.out_edge, node)))
         before = got[f"ts{i}"]
     return Measured(job.name, timing.in_edge, float(timing.slew_ps), float(timing.load_fF),
                     (got["tout"] - got["tin"]) * 1e12,
-                    transition(got["tlo"], got["thi"], timing.out_edge, job.path.output),
-                    tuple(delays), tuple(transitions))
+                    transition(got["tlo"], got["thi"], timing.out_edge, job.path.output), tuple(stages))
 
 
 def run_corner(kit, jobs: list[Job], run_dir: Path, progress=None, justify=read.justify) -> list[Measured]:
@@ -327,9 +331,9 @@ def run_corner(kit, jobs: list[Job], run_dir: Path, progress=None, justify=read.
     return [measured(kit, job, got[job.id]) for job in jobs]
 
 
-FIELDS = tuple(Measured.__dataclass_fields__)
 FLOATS = ("slew_ps", "load_fF", "delay_ps", "transition_ps")
 LISTS = ("stage_delay_ps", "stage_transition_ps")
+FIELDS = ("name", "in_edge") + FLOATS + LISTS
 
 
 def write_csv(path: Path, rows: list[Measured]) -> None:
@@ -342,8 +346,9 @@ def write_csv(path: Path, rows: list[Measured]) -> None:
         w = csv.writer(f)
         w.writerow(FIELDS)
         for r in rows:
-            w.writerow([" ".join(repr(float(v)) for v in getattr(r, k)) if k in LISTS else getattr(r, k)
-                        for k in FIELDS])
+            w.writerow([r.name, r.in_edge, *(repr(float(getattr(r, k))) for k in FLOATS),
+                        " ".join(repr(float(s.delay_ps)) for s in r.stages),
+                        " ".join(repr(float(s.transition_ps)) for s in r.stages)])
 
 
 def read_csv(path: Path) -> list[Measured]:
@@ -359,18 +364,17 @@ def read_csv(path: Path) -> list[Measured]:
             raise PathError(f"{path}: line {n}: columns {sorted(k for k in row if k)} are not {sorted(FIELDS)}")
         try:
             values = {k: float(row[k]) for k in FLOATS}
-            values.update({k: tuple(float(v) for v in row[k].split()) for k in LISTS})
+            delays, transitions = ([float(v) for v in row[k].split()] for k in LISTS)
         except ValueError as e:
             raise PathError(f"{path}: line {n}: {e}") from None
-        numbers = [values[k] for k in FLOATS] + [v for k in LISTS for v in values[k]]
-        if not all(math.isfinite(v) for v in numbers):
+        if not all(math.isfinite(v) for v in [*values.values(), *delays, *transitions]):
             raise PathError(f"{path}: line {n}: a figure is not finite: {row}")
-        stages = {len(values[k]) for k in LISTS}
-        if len(stages) != 1 or 0 in stages:
+        if len(delays) != len(transitions) or not delays:
             raise PathError(f"{path}: line {n}: stage delays and transitions of unequal or no length")
         if not NAME.fullmatch(row["name"]) or row["in_edge"] not in EDGES:
             raise PathError(f"{path}: line {n}: path {row['name']!r}, edge {row['in_edge']!r}")
-        out.append(Measured(name=row["name"], in_edge=row["in_edge"], **values))
+        stages = tuple(StageMeasured(d, t) for d, t in zip(delays, transitions))
+        out.append(Measured(name=row["name"], in_edge=row["in_edge"], stages=stages, **values))
     if not out:
         raise PathError(f"{path}: no path measurements")
     return out
