@@ -144,12 +144,13 @@ def test_deck_text(tmp_path):
     second = text[text.index("DOLEM begin side_fall_50_20"):text.index("DOLEM end side_fall_50_20")]
     assert "alter @Vside_A[pwl] = [ 0 1.8 10p 1.8 93.3333333p 0 ]" in second
 
-    # time step a 60th of the fastest stage (30 ps), stop past ramp, 3 delays and 8 slowest transitions
-    assert "tran 0.5p 1743.33333p 0 0.5p" in first
+    # time step a 20th of the fastest stage (30 ps), stop past ramp, 1.5 delays and 4 slowest transitions
+    assert "tran 1.5p 918.333333p 0 1.5p" in first
+    assert "save v(side_A) v(side_Y) v(side_n1) v(side_n2)" in first
     assert "meas tran tin when v(side_A)=0.9 rise=1" in first
     assert "meas tran ts1 when v(side_n2)=0.9 rise=1" in first
     assert "meas tran los2 when v(side_Y)=0.36 fall=1" in first
-    assert "meas tran vend find v(side_Y) at=1742.83333p" in first
+    assert "meas tran vend find v(side_Y) at=916.833333p" in first
 
 
 BUF = PathNetlist(

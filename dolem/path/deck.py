@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import decks, spice
-from ..measure import SETTLE_FRACTION, STEPS_PER_TRANSITION, STOP_TRANSITIONS, T0_PS, ramp_ps, spiceinit
+from ..measure import SETTLE_FRACTION, T0_PS, ramp_ps, spiceinit
 from . import read
 from .calc import PathTiming
 from .read import HIGH, LOW, PathError, PathNetlist
@@ -151,13 +151,21 @@ def check_job(kit, job: Job) -> None:
         raise PathError(f"{job.id}: timed delay {timing.delay_ps} ps")
 
 
+# tmax is the fastest stage's modelled transition over PATH_STEPS. Runs of the sky130_fd_sc_hd
+# tt_025C_1v80 path set (24 jobs) at 8, 20 and 60 steps agreed within 0.02 % in delay and 0.08 % in
+# transition, and 60 steps took 244 s of ngspice against 43 s at 8.
+PATH_STEPS = 20
+# the stop: the ramp, 1.5 timed path delays and this many of the slowest stage's transitions, so
+# that an exponential tail has passed 1 % of the swing; every node's settling is checked there
+STOP_PATH_TRANSITIONS = 4.0
+
+
 def times(kit, timing: PathTiming) -> tuple[float, float, float]:
-    """(ramp, tmax, stop) in ps: tmax a share of the fastest stage's transition, the stop a margin
-    of the slowest's past the ramp and three timed path delays."""
+    """(ramp, tmax, stop) in ps."""
     ramp = ramp_ps(timing.slew_ps, kit.header, timing.in_edge)
     t_out = [s.t_out_ps for s in timing.stages]
-    tmax = min(t_out) / STEPS_PER_TRANSITION
-    stop = T0_PS + ramp + 3 * timing.delay_ps + STOP_TRANSITIONS * max(t_out)
+    tmax = min(t_out) / PATH_STEPS
+    stop = T0_PS + ramp + 1.5 * timing.delay_ps + STOP_PATH_TRANSITIONS * max(t_out)
     return ramp, tmax, stop
 
 
@@ -184,6 +192,13 @@ def job_measures(kit, job: Job, layout: dict, at_ps: float) -> list[str]:
     for i, stage in enumerate(timing.stages):
         out += node_lines(stage_names(i), stage_node(job, stage, layout), stage.out_edge)
     return out
+
+
+def saved_nodes(job: Job, layout: dict) -> list[str]:
+    """The nodes a job's measures read, the only ones ngspice keeps."""
+    nodes = [layout["input_net"], layout["output_net"]]
+    nodes += [stage_node(job, s, layout) for s in job.timing.stages]
+    return [f"v({n})" for n in dict.fromkeys(nodes)]
 
 
 def stage_node(job: Job, stage, layout: dict) -> str:
@@ -277,7 +292,8 @@ def _rows(kit, jobs: list[Job], justify):
         rows.append(dict(
             id=job.id, waves=waves, load=layout["load"], load_fF=job.timing.load_fF,
             levels=[(f["source"], vdd * levels[f["port"]]) for f in layout["free"]],
-            tmax_ps=tmax, tstop_ps=stop, meas=job_measures(kit, job, layout, stop - tmax)))
+            tmax_ps=tmax, tstop_ps=stop, meas=job_measures(kit, job, layout, stop - tmax),
+            save=saved_nodes(job, layout)))
         for free in layout["free"]:
             free.setdefault("volts", vdd * levels[free["port"]])
     return list(paths.values()), rows, supply, ground
