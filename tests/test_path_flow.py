@@ -62,6 +62,16 @@ def test_worst_path_and_load_in_the_summary():
         assert "| chain | tt_025C_1v80 | 4.00 | 300 | pass |" in text
 
 
+def test_worst_path_either_order():
+    first = corner([timed("chain", {("rise", 20.0): 3.0}), timed("branch", {("fall", 150.0): -6.0})])
+    second = corner([timed("branch", {("fall", 150.0): -6.0}), timed("chain", {("rise", 20.0): 3.0})], "ff_n40C_1v95")
+    for corners in ([first, second], [second, first]):
+        name, corner_name, load, error = flow.worst_path(corners)
+        assert (name, load) == ("branch", 150.0) and error == pytest.approx(6.0)
+        assert corner_name == corners[0]["corner"]
+    assert flow.worst_path([corner([copy.deepcopy(ABSENT)], "ss_100C_1v60")]) is None
+
+
 def test_worst_stage_either_order():
     for stages, worst in (([(40.0, 45.0), (60.0, 58.0)], 0), ([(60.0, 58.0), (40.0, 45.0)], 1)):
         j = job("rise", 20.0, 100.0, 103.0, stages)

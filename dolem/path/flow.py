@@ -167,6 +167,17 @@ def path_errors(record: dict) -> list[tuple[float, float, dict]]:
     return out
 
 
+def worst_path(corners: list[dict]) -> tuple[str, str, float, float] | None:
+    """(path, corner, load fF, |error| %) of the timed path furthest from ngspice; None where no path
+    is timed. The first of equals, in the order given."""
+    found = [(record["name"], result["corner"], load, error)
+             for result in corners for record in result["paths"] if not record["absent"]
+             for load, error, _ in path_errors(record)]
+    if not found:
+        return None
+    return found[worst_index([f[3] for f in found])]
+
+
 def gate(corners: list[dict], rows: dict) -> list[str]:
     """Problems: a timed path past the bound at a load, a corner that timed none of a path's loads,
     an untimed path with no pending row naming each absent cell and its error, a row for a timed one."""
@@ -298,6 +309,12 @@ def main(argv=None) -> int:
             sys.stdout.write(render(corners, args.library))
             return 0
         problems = gate(corners, dict(pending.read(pending.PENDING)))
+        worst = worst_path(corners)
+        if worst is None:
+            problems.append(f"{args.library}: no path is timed at {', '.join(args.corners)}")
+        else:
+            say(f"paths: {args.library}: worst path {worst[0]} at {worst[1]}, {worst[2]:g} fF: {worst[3]:.2f} % "
+                f"(bound {corners[0]['bound_pct']:g} %)")
         for line in problems:
             say(f"paths: {line}")
         say(f"paths: {args.library}: {'MISS' if problems else 'every timed path within the bound'}")
