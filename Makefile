@@ -23,6 +23,8 @@ export MKL_NUM_THREADS := 1
 
 # what this release builds, per library and variant (the rest stands in signoff/pending)
 BUILDS := sky130_fd_sc_hd.plain sky130_fd_sc_hd.extracted sg13g2_stdcell.plain
+# paths run on the plain netlists only; the extracted variant holds the brief's cells alone
+PATH_BUILDS := $(filter %.plain,$(BUILDS))
 VARIANT := plain
 PREFIX_sky130_fd_sc_hd := sky130_fd_sc_hd__
 CORNERS_sky130_fd_sc_hd := tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60 ss_125C_1v60
@@ -87,8 +89,6 @@ check: test lib-check
 pending-check: $(VENV)/done
 	$(PY) -m dolem.cli pending signoff/pending
 
-# paths run on the plain netlists only; the extracted variant holds the brief's cells alone
-PATH_BUILDS := $(filter %.plain,$(BUILDS))
 paths: $(addprefix paths@,$(PATH_BUILDS))
 $(addprefix paths@,$(PATH_BUILDS)): paths@%: $(VENV)/done
 	+$(MAKE) --no-print-directory LIB=$(basename $*) VARIANT=plain paths
@@ -101,7 +101,7 @@ forms: $(addprefix sweeps@,$(STUDY_LIBS))
 $(addprefix sweeps@,$(STUDY_LIBS)): sweeps@%: $(VENV)/done
 	+$(MAKE) --no-print-directory LIB=$* VARIANT=plain sweeps
 
-bench: $(VENV)/done
+bench: $(VENV)/done paths
 	+$(MAKE) --no-print-directory LIB=sky130_fd_sc_hd VARIANT=plain $@
 
 else
@@ -302,6 +302,7 @@ forms: sweeps
 # check`; run it unpinned on an otherwise idle machine, after committing what it should measure.
 bench: $(foreach k,$(CORNERS),$(foreach c,$(CELLS),$(RUNS)/$(k)/$(c)/measure.csv))
 	mkdir -p reports
-	$(PY) -m dolem.bench run $(LIB) $(VARIANT) $(subst $(eval) ,$(comma),$(CORNERS)) $(CELLS) > reports/bench.md.tmp
+	$(PY) -m dolem.bench run $(LIB) $(VARIANT) $(subst $(eval) ,$(comma),$(CORNERS)) $(CELLS) \
+	  --paths $(subst $(eval) ,$(comma),$(basename $(PATH_BUILDS))) > reports/bench.md.tmp
 	mv reports/bench.md.tmp reports/bench.md
 endif

@@ -2,7 +2,7 @@ Design review
 =============
 
 This table holds what became of each finding of the DOLEM design review (R1 to
-R18, R21) and of the second review's cases 1 and 2, which were found by reading the
+R18, R21, R22) and of the second review's cases 1 and 2, which were found by reading the
 plan and the specification. Severity is high where the finding would let a wrong
 figure pass a gate, and medium where it costs time or leaves a part unguarded. A
 run named here is ``make`` at tt_025C_1v80 as the committed report under
@@ -41,8 +41,16 @@ key given.
        and slew of a written table to the project's interpolation at two points.
    * - R4 branching effort unguarded, sizer drops C_off
      - high
-     - ``C_i = b_i C_{i+1} / h_iR``, with B and F held to a hand calculation on ``tree``.
-     - Not built (``dolem:build:paths``, ``dolem:build:sizing``, ``dolem:build:fault:branching``).
+     - The calculator reports ``b = (C_on + C_off) / C_on`` per stage and ``B``, ``F``, ``f`` and
+       ``N F^(1/N) + theta_M`` per path, held to a hand calculation on a branching inverter whose
+       on-path and off-path loads are equal. The sizer's ``C_i = b_i C_{i+1} / h_iR`` is not
+       built (``dolem:build:sizing``), and ``tree`` waits for the path families
+       (``dolem:build:paths``).
+     - ``tests/test_path_calc.py::test_branching_inverter_by_hand`` (b = 2, B = 2, F, f, the
+       minimum delay and D by hand from the inv_1 cards of sky130_fd_sc_hd tt_025C_1v80 and
+       sg13g2_stdcell typ_1p20V_25C). The ``branching`` fault (``tests/faults/branching.patch``,
+       b = C_off/C_on) fails it on b; signoff's faults check runs it in both plain
+       configurations.
    * - R5 g absorbed by M_f
      - high
      - g, M_f, p and q are reported figures held to hand calculations from the widths, and every
@@ -182,11 +190,23 @@ key given.
        group of the same sense. Every item of mux2i_1 (plain tt and ff, extracted tt and
        ss_125C_1v60) and of xnor2_1 (extracted tt) passes. The OpenSTA run of a tied path
        against the calculator is not built (``dolem:build:sta``).
+   * - R22 paths on the extracted variant
+     - medium
+     - Paths run on the plain netlists only (``make paths`` builds the plain variant of each
+       library), and the path report says that the extracted variant is not timed.
+     - ``tests/test_path_flow.py::test_report_names_the_untimed_extracted_variant_and_absent_cells``;
+       the path reports "Paths of sky130_fd_sc_hd" and "Paths of sg13g2_stdcell", opening section.
    * - Case 1 paths timed in one side state, Liberty in the slowest
      - medium
-     - The calculator, sizer and path deck take, per stage, the slowest sensitising side state.
-       Every state's model is in the card already.
-     - Not built (``dolem:build:paths``, whose row states the rule).
+     - The calculator takes each stage in the state its tied side inputs set, and where logic
+       or another input port drives a side input, the slowest sensitising state at the stage's
+       own input transition and load. The path deck sets the other input ports so that the
+       side inputs take the states the calculator chose. The sizer is not built
+       (``dolem:build:sizing``).
+     - ``tests/test_path_calc.py::test_open_side_input_takes_the_slowest_state`` (a21oi_2 B1
+       with A1 and A2 open, its three states in both orders of the card);
+       ``tests/test_path_read.py`` (justify on both kits); ``tests/test_path_deck.py``
+       (the free input at its justified level in the deck).
    * - Case 2 load range tied to input capacitance
      - medium
      - The load index tops at the largest of 300 fF, 60 times the input capacitance and 300 fF

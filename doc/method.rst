@@ -827,11 +827,12 @@ check held both libraries to fresh ngspice runs within 5 % or 2 ps on every item
 Planted faults
 ~~~~~~~~~~~~~~
 
-Two deliberate test bugs under ``tests/faults/`` show that the gates read the
-model as the card stores it. Sign-off's faults check applies each patch to a copy
-of the project and runs the command of its ``[[fault]]`` entry in
-``signoff/sky130hd.toml``, which must pass on a clean copy and fail on the patched
-one with the entry's text.
+Three deliberate test bugs under ``tests/faults/`` show that the gates read the
+model as the card stores it and that the path figures follow their definitions.
+Sign-off's faults check applies each patch to a copy of the project and runs the
+command of its ``[[fault]]`` entry in ``signoff/sky130hd.toml`` (the branching fault
+in ``signoff/sg13g2.toml`` too), which must pass on a clean copy and fail on the
+patched one with the entry's text.
 
 ================ ======================================= ==================================
 Patch            Bug                                     Caught by
@@ -841,6 +842,9 @@ Patch            Bug                                     Caught by
                  and state on a21oi_2's model card        on B1, and the hand calculation of
                                                           the card's ``g``
                                                           (``tests/test_handcalc.py``)
+``branching``    ``b = C_off / C_on`` for a path stage    the hand calculation of b, B and F
+                                                          on a branching inverter
+                                                          (``tests/test_path_calc.py``)
 ================ ======================================= ==================================
 
 The ``M_f`` fault bites because no fitted ``M_f`` is near 1. In the plain
@@ -849,7 +853,10 @@ tt_025C_1v80 corner report, falling outputs sit at 0.46 to 0.61 and rising ones 
 mux2i_1 S-Y-fall-A01A10 among the cells in the library). Each arc is more than its
 tolerance and 5 % away from 1, and with ``M_f = 1`` its load slope is off by 24 %
 or more. The ``g`` fault leaves A1 and A2 unchanged (``g = 2`` on both edges) and
-moves B1's load term by a factor of 1.5 to 2.
+moves B1's load term by a factor of 1.5 to 2. The branching fault gives b = 1
+where the inverter drives equal on-path and off-path loads (b = 2). The path delay
+reads each stage's whole load and not b, so only B, F, f and the minimum delay
+move.
 
 Liberty output
 --------------

@@ -392,6 +392,67 @@ def ci_run(label: str, pinned: bool, log: Path) -> CiRun:
                  code, log)
 
 
+# path decks
+
+@dataclass(frozen=True)
+class PathCpu:
+    library: str
+    corner: str
+    jobs: int
+    deck_s: float
+    load_s: float
+
+
+def measure_path_decks(libraries: list[str]) -> list[PathCpu]:
+    """CPU (s) of each corner's path deck and of its model-load deck, rerun in build/bench/paths/;
+    every plain corner of each library must have one."""
+    out = []
+    for lib in libraries:
+        kit_env = kits.library(lib).env()
+        for corner in kits.corners(kits.library(lib)):
+            source = flow.BUILD / "paths" / lib / "plain" / corner
+            deck, init = source / "paths.sp", source / ".spiceinit"
+            for path in (deck, init):
+                if not path.is_file():
+                    raise BenchError(f"{path}: missing; make paths writes it")
+            check_includes(deck.read_text(), deck)
+            target = flow.BUILD / "bench" / "paths" / lib / corner
+            if target.exists():
+                shutil.rmtree(target)
+            target.mkdir(parents=True)
+            shutil.copyfile(deck, target / deck.name)
+            shutil.copyfile(init, target / ".spiceinit")
+            say(f"paths {lib} {corner}: ngspice {(target / deck.name).relative_to(ROOT)}")
+            deck_s, text = cpu_seconds(target / deck.name, kit_env)
+            jobs = sum(1 for line in deck.read_text().splitlines() if line.startswith('echo "DOLEM begin '))
+            ends = sum(1 for line in text.splitlines() if line.startswith("DOLEM end "))
+            if not jobs or ends != jobs:
+                raise BenchError(f"{deck}: ngspice ended {ends} of its {jobs} jobs")
+            load = target / "load.sp"
+            load.write_text(model_load_deck(deck.read_text(), deck))
+            load_s, _ = cpu_seconds(load, kit_env)
+            say(f"paths {lib} {corner}: {deck_s:.2f} s CPU, model load {load_s:.2f} s")
+            out.append(PathCpu(lib, corner, jobs, deck_s, load_s))
+    return out
+
+
+def render_paths(paths: list[PathCpu]) -> list[str]:
+    total = sum(p.deck_s for p in paths)
+    out = ["", "## Path decks", "",
+           "Each corner's path deck (`make paths`, one ngspice process per library and corner holding every path, "
+           "load and edge of the corner) was copied to build/bench/paths/LIBRARY/CORNER/ and run there alone, "
+           "with its model-load deck.", "",
+           "| library | corner | transients | CPU (s) | model load (s) | CPU per transient without the model load (s) |",
+           "|---|---|---|---|---|---|"]
+    for p in paths:
+        out.append(f"| {p.library} | {p.corner} | {p.jobs} | {p.deck_s:.2f} | {p.load_s:.2f} | "
+                   f"{(p.deck_s - p.load_s) / p.jobs:.2f} |")
+    out += [f"| all | | {sum(p.jobs for p in paths)} | {total:.2f} | {sum(p.load_s for p in paths):.2f} | |",
+            "", f"Spread over {CORES} busy cores, the path decks add {wall_min(total, CORES):.1f} min of ngspice to "
+            f"a .ci/run, which runs every one of them."]
+    return out
+
+
 # report
 
 def _range(pair: tuple[int, int]) -> str:
@@ -407,7 +468,7 @@ def _fits(flag: bool) -> str:
 
 
 def render(command: str, lib: str, variant: str, corners: list[str], counts: list[Counts], cpus: list[Cpu],
-           version: str, commit: str, ci: list[CiRun] | None = None) -> str:
+           version: str, commit: str, ci: list[CiRun] | None = None, paths: list[PathCpu] | None = None) -> str:
     cells = list(dict.fromkeys(c.cell for c in counts))
     runs = f"build/runs/{lib}/{variant}/CORNER"
     out = [
@@ -459,6 +520,8 @@ def render(command: str, lib: str, variant: str, corners: list[str], counts: lis
             raise BenchError(f"no CPU measured at {corner}")
         out.append(f"| {corner} | {len(loads)} | {sum(loads) / len(loads):.2f} | {min(loads):.2f} | "
                    f"{max(loads):.2f} |")
+    if paths:
+        out += render_paths(paths)
     if ci is not None:
         out += render_ci(ci) + render_projection(corners, counts, cpus) + render_sample_mode(ci, counts)
     return "\n".join(out) + "\n"
@@ -534,8 +597,9 @@ def render_sample_mode(ci: list[CiRun], counts: list[Counts]) -> list[str]:
             f"committed measurement files, so the .ci/run above is the sample-mode run for {measured} cell-corner "
             f"targets. Scaled whole to the release's {release_targets()} targets it takes {wall:.1f} min on "
             f"{CORES} cores, which {_fits(wall <= LIMIT_CI_MIN)} the CI limit of {LIMIT_CI_MIN:g} minutes. The scale "
-            "takes installation, tests and the fixed sample as growing with the targets, so it errs high; path "
-            "decks are not built yet and are not in it."]
+            "takes installation, tests and the fixed sample as growing with the targets, so it errs high. The "
+            "run holds the path decks of both libraries (see Path decks), and the release's topologies are not "
+            "in it."]
 
 
 # command line
@@ -558,6 +622,7 @@ def main(argv=None) -> int:
         p.add_argument("variant")
         p.add_argument("corners", help="comma-separated corner names")
         p.add_argument("cells", nargs="+")
+        p.add_argument("--paths", help="comma-separated libraries whose path decks (make paths) are timed too")
     args = parser.parse_args(argv)
     lib, variant, cells = args.library, args.variant, args.cells
     corners = [k for k in args.corners.split(",") if k]
@@ -576,12 +641,13 @@ def main(argv=None) -> int:
             found = measure_corner(lib, variant, corner, cells)
             counts += found[0]
             cpus += found[1]
+        paths = measure_path_decks(args.paths.split(",")) if args.paths else None
         ci = None
         if args.command == "run":
             logs = flow.BUILD / "bench"
             ci = [ci_run(f"{CORES} cores", True, logs / "ci-2-cores.log"),
                   ci_run("all cores", False, logs / "ci-all-cores.log")]
-        sys.stdout.write(render(args.command, lib, variant, corners, counts, cpus, version, commit, ci))
+        sys.stdout.write(render(args.command, lib, variant, corners, counts, cpus, version, commit, ci, paths))
     except (BenchError, flow.FlowError, OSError) as e:
         print(f"bench: {args.command} failed: {type(e).__name__}: {e}", file=sys.stderr)
         return 1

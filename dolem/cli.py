@@ -95,7 +95,7 @@ def time_one_path(args) -> int:
     path = read.read_path(args.verilog, args.library, args.input)
     flow.say(f"path: {path.module}, {path.input} to {path.output}, {len(path.stages)} cells; "
              f"reading the model cards of {args.corner}")
-    models = calc.corner_models(args.library, args.corner)
+    models = calc.corner_models(args.library, args.corner, models=args.models)
     for edge in ("rise", "fall") if args.edge == "both" else (args.edge,):
         timing = calc.time_path(path, models, edge, args.slew, args.load)
         print("\n".join(calc.stage_table(timing)), flush=True)
@@ -121,6 +121,7 @@ def main(argv=None) -> int:
     p.add_argument("--slew", type=float, required=True, help="input transition, ps")
     p.add_argument("--edge", choices=("rise", "fall", "both"), default="both", help="input edge")
     p.add_argument("--input", help="the path's input port, where several reach the output")
+    p.add_argument("--models", help="the folder of model cards (default build/models, where make writes them)")
     args = parser.parse_args(argv)
     try:
         if args.command == "path":

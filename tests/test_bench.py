@@ -282,3 +282,27 @@ def test_copy_deck_needs_every_file(tmp_path):
     assert bench.copy_deck(source, tmp_path / "bench") == [tmp_path / "bench" / "cell.sp",
                                                           tmp_path / "bench" / "probe.sp"]
     assert sorted(p.name for p in (tmp_path / "bench").iterdir()) == [".spiceinit", "cell.sp", "probe.sp"]
+
+
+def test_path_decks_need_every_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench.flow, "BUILD", tmp_path)
+    folder = tmp_path / "paths" / "sg13g2_stdcell" / "plain" / "typ_1p20V_25C"
+    folder.mkdir(parents=True)
+    (folder / "paths.sp").write_text("* deck\n")
+    with pytest.raises(bench.BenchError, match=r"\.spiceinit: missing; make paths writes it"):
+        bench.measure_path_decks(["sg13g2_stdcell"])
+    (folder / "paths.sp").unlink()
+    with pytest.raises(bench.BenchError, match=r"paths\.sp: missing"):
+        bench.measure_path_decks(["sg13g2_stdcell"])
+
+
+def test_path_decks_by_hand():
+    rows = [bench.PathCpu("sky130_fd_sc_hd", "tt_025C_1v80", 24, 70.0, 10.0),
+            bench.PathCpu("sg13g2_stdcell", "typ_1p20V_25C", 18, 50.0, 14.0)]
+    text = "\n".join(bench.render_paths(rows))
+    print(text)
+    assert "| sky130_fd_sc_hd | tt_025C_1v80 | 24 | 70.00 | 10.00 | 2.50 |" in text
+    assert "| sg13g2_stdcell | typ_1p20V_25C | 18 | 50.00 | 14.00 | 2.00 |" in text
+    assert "| all | | 42 | 120.00 | 24.00 | |" in text
+    # 120 s over 2 cores is one minute
+    assert "the path decks add 1.0 min of ngspice" in text

@@ -272,3 +272,34 @@ def test_corner_models_reads_the_summary(tmp_path):
         calc.corner_models("sky130_fd_sc_hd", "tt_025C_1v80", models=tmp_path)
     with pytest.raises(PathError, match="no corner summary"):
         calc.corner_models("sky130_fd_sc_hd", "ff_n40C_1v95", models=tmp_path)
+
+
+def test_dolem_path_prints_the_stage_table(tmp_path, capsys):
+    """`dolem path` on a two-cell path of the kit, with the copied tt_025C_1v80 cards."""
+    from dolem import cli
+    folder = tmp_path / "sky130_fd_sc_hd" / "plain" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    for name in ("inv_1", "nand3_1"):
+        (folder / f"{name}.json").write_text(json.dumps(SKY[name]))
+    (folder / "corner.json").write_text(json.dumps(dict(tau_ps=TAU, cells={
+        "inv_1": dict(passed=True, miss=""), "nand3_1": dict(passed=True, miss="")})))
+    verilog = tmp_path / "two.v"
+    verilog.write_text("module two (A, Y);\n  input A;\n  output Y;\n  wire n1;\n"
+                       "  sky130_fd_sc_hd__inv_1 u1 (.A(A), .Y(n1));\n"
+                       "  sky130_fd_sc_hd__nand3_1 u2 (.A(n1), .B(1'b1), .C(1'b1), .Y(Y));\nendmodule\n")
+    code = cli.main(["path", "sky130_fd_sc_hd", "tt_025C_1v80", str(verilog), "--load", "20", "--slew", "50",
+                     "--edge", "fall", "--models", str(tmp_path)])
+    out = capsys.readouterr().out
+    print(out)
+    assert code == 0
+    assert "dolem: path: two, A to Y, 2 cells" in out
+    assert "two at tt_025C_1v80: input fall, 50 ps, load 20 fF" in out
+    assert "u1 inv_1" in out and "u2 nand3_1" in out and "A-Y-fall-B1C1" in out
+    g = arc(SKY["nand3_1"], "A-Y-fall-B1C1")["g"]
+    assert f"G {g:.4g}  B 1  M" in out and "N 2" in out and "minimum delay N F^(1/N) + theta_M" in out
+    # a cell the corner lacks fails with its name
+    (folder / "corner.json").write_text(json.dumps(dict(tau_ps=TAU, cells={
+        "inv_1": dict(passed=True, miss=""), "nand3_1": dict(passed=False, miss="probe 1.10 of the bound")})))
+    assert cli.main(["path", "sky130_fd_sc_hd", "tt_025C_1v80", str(verilog), "--load", "20", "--slew", "50",
+                     "--models", str(tmp_path)]) == 1
+    assert "nand3_1 absent at tt_025C_1v80: probe 1.10 of the bound" in capsys.readouterr().err
