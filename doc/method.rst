@@ -1044,3 +1044,47 @@ it. The path report (``reports/paths/<library>.md``) gives every path, load, edg
 and corner with both delays and transitions, the error and the worst stage. Paths
 run on the plain netlists only. The extracted variant holds the specification's
 cells alone, so most paths would need cells it does not have.
+
+Path results
+~~~~~~~~~~~~
+
+The table gives each path's worst error over its loads and edges at every corner,
+from ``make paths`` at 258e38e (the path reports "Paths of sky130_fd_sc_hd" and
+"Paths of sg13g2_stdcell", section "Worst error per path and corner"), with the
+stage whose delay is furthest from its own ngspice delay at that load and edge.
+Every timed path is within 4.32 % of ngspice, and the worst errors sit at 20 fF,
+where the path delay is shortest. A path is not timed at a corner whose library
+lacks one of its cells.
+
+=============== =============== ========= ========= ========= ============================
+Library         Corner          Path      Error (%) Load (fF) Worst stage, its error
+=============== =============== ========= ========= ========= ============================
+sky130_fd_sc_hd tt_025C_1v80    chain     3.43      20        u3 a21oi_2, +6.19 ps
+sky130_fd_sc_hd tt_025C_1v80    branch    1.25      20        u6 inv_1, -7.35 ps
+sky130_fd_sc_hd tt_025C_1v80    xnor_tied 1.40      20        u3 inv_1, -3.74 ps
+sky130_fd_sc_hd tt_025C_1v80    mux       0.60      150       u3 inv_1, -9.06 ps
+sky130_fd_sc_hd ff_n40C_1v95    chain     4.32      20        u3 a21oi_2, +4.34 ps
+sky130_fd_sc_hd ff_n40C_1v95    branch    1.32      20        u2 inv_1, +2.75 ps
+sky130_fd_sc_hd ff_n40C_1v95    xnor_tied not timed           xnor2_1 absent
+sky130_fd_sc_hd ff_n40C_1v95    mux       0.80      20        u1 inv_1, +3.07 ps
+sky130_fd_sc_hd ss_100C_1v60    chain     not timed           inv_8 absent
+sky130_fd_sc_hd ss_100C_1v60    branch    2.47      20        u6 inv_1, -13.55 ps
+sky130_fd_sc_hd ss_100C_1v60    xnor_tied 2.52      20        u3 inv_1, -7.33 ps
+sky130_fd_sc_hd ss_100C_1v60    mux       not timed           mux2i_1 absent
+sky130_fd_sc_hd ss_125C_1v60    chain     not timed           a21oi_2, inv_8 absent
+sky130_fd_sc_hd ss_125C_1v60    branch    2.39      20        u6 inv_1, -13.35 ps
+sky130_fd_sc_hd ss_125C_1v60    xnor_tied not timed           xnor2_1 absent
+sky130_fd_sc_hd ss_125C_1v60    mux       not timed           mux2i_1 absent
+sg13g2_stdcell  typ_1p20V_25C   chain     2.51      20        u4 inv_1, -10.28 ps
+sg13g2_stdcell  typ_1p20V_25C   branch    0.94      20        u2 inv_1, +6.33 ps
+sg13g2_stdcell  typ_1p20V_25C   xnor_tied 2.52      20        u3 inv_1, -5.47 ps
+sg13g2_stdcell  typ_1p20V_25C   mux       not timed           mux2_1 absent
+sg13g2_stdcell  fast_1p32V_m40C chain     not timed           nor3_1 absent
+sg13g2_stdcell  fast_1p32V_m40C branch    0.32      150       u4 inv_1, -4.42 ps
+sg13g2_stdcell  fast_1p32V_m40C xnor_tied 2.33      20        u3 inv_1, -3.72 ps
+sg13g2_stdcell  fast_1p32V_m40C mux       1.61      20        u1 inv_1, +3.05 ps
+sg13g2_stdcell  slow_1p08V_125C chain     not timed           a21oi_1 absent
+sg13g2_stdcell  slow_1p08V_125C branch    1.38      20        u3 xnor2_1 (inner), -9.80 ps
+sg13g2_stdcell  slow_1p08V_125C xnor_tied 2.70      20        u3 inv_1, -6.89 ps
+sg13g2_stdcell  slow_1p08V_125C mux       not timed           mux2_1 absent
+=============== =============== ========= ========= ========= ============================
