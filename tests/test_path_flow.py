@@ -140,3 +140,11 @@ def test_read_set(tmp_path):
         flow.read_set("sky130_fd_sc_hd", tmp_path)
     with pytest.raises(flow.FlowError, match="no path set"):
         flow.read_set("sky130_fd_sc_hd", tmp_path / "none")
+
+
+def test_missing_or_garbled_results_fail(tmp_path):
+    with pytest.raises(flow.PathError, match="no path results; make paths writes them"):
+        flow.read_corner(tmp_path / "results.json")
+    (tmp_path / "results.json").write_text("{")
+    with pytest.raises(flow.PathError, match="garbled"):
+        flow.read_corner(tmp_path / "results.json")

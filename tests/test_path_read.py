@@ -96,6 +96,8 @@ MALFORMED = [
     ("path_unconnected.v", SKY, None, "instance u1 pin C: unconnected"),
     ("path_omitted.v", SG, None, "instance u1 pin B1: unconnected"),
     ("path_x.v", SKY, None, "instance u1 pin B: tied to 1'bx"),
+    ("path_z.v", SKY, None, "instance u1 pin C: tied to 1'bz"),
+    ("path_bus.v", SKY, None, r"Resizing cell port path_bus\.u3\.A from 2 bits to 1 bits"),
     ("path_undriven.v", SKY, None, "instance u1 pin B: net nd has no driver"),
     ("path_unknown.v", SKY, None, "instance u2: cell type sg13g2_inv_1 is not a sky130_fd_sc_hd cell"),
     ("path_unknown.v", SG, None, "instance u1: cell type sky130_fd_sc_hd__inv_1 is not a sg13g2_stdcell cell"),

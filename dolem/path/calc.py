@@ -85,17 +85,22 @@ class CornerModels:
     absent: dict  # short name -> miss text, cells characterised there and left out
 
 
+def read_json(path: Path, missing: str):
+    """A JSON file; a missing one fails with `missing`, a garbled one with its parse error."""
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise PathError(f"{path}: {missing}") from None
+    except json.JSONDecodeError as e:
+        raise PathError(f"{path}: garbled: {e}") from None
+
+
 def corner_models(library: str, corner: str, variant: str = "plain", models: Path | None = None) -> CornerModels:
     """The cards of the cells in the corner's library (those that passed every gate), and the
     measured miss of each cell left out."""
     folder = Path(models or BUILD / "models") / library / variant / corner
     summary_file = folder / "corner.json"
-    try:
-        summary = json.loads(summary_file.read_text())
-    except FileNotFoundError:
-        raise PathError(f"{summary_file}: no corner summary; make builds it") from None
-    except json.JSONDecodeError as e:
-        raise PathError(f"{summary_file}: garbled: {e}") from None
+    summary = read_json(summary_file, "no corner summary; make builds it")
     try:
         tau, results = float(summary["tau_ps"]), summary["cells"]
     except (KeyError, TypeError, ValueError) as e:

@@ -280,12 +280,7 @@ def corner_file(library: str, corner: str) -> Path:
 
 
 def read_corner(path: Path) -> dict:
-    try:
-        return json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise FlowError(f"{path}: no path results; make paths writes them") from None
-    except json.JSONDecodeError as e:
-        raise FlowError(f"{path}: garbled: {e}") from None
+    return calc.read_json(path, "no path results; make paths writes them")
 
 
 def main(argv=None) -> int:

@@ -69,6 +69,9 @@ class PathNetlist:
 
 # Yosys
 
+TRISTATE = re.compile(r"Warning: Yosys has only limited support for tri-state logic")
+
+
 def _yosys(script: str, source: Path, out: Path) -> dict:
     exe = shutil.which("yosys")
     if not exe:
@@ -78,6 +81,13 @@ def _yosys(script: str, source: Path, out: Path) -> dict:
         lines = (run.stderr.strip() or run.stdout.strip()).splitlines()
         said = [line for line in lines if "ERROR" in line] or lines[-3:]
         raise PathError(f"{source}: yosys: {' / '.join(said)}")
+
+    # A warning (a port resized to its connection, say) means Yosys read something else than written.
+    # Its tri-state warning on a 1'bz is left to the floating-input check, which names the pin.
+    warned = [line.strip() for line in (run.stdout + run.stderr).splitlines()
+              if line.strip() and not TRISTATE.search(line)]
+    if warned:
+        raise PathError(f"{source}: yosys: {' / '.join(warned)}")
     try:
         return json.loads(out.read_text())
     except (OSError, ValueError) as e:
