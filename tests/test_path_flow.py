@@ -121,7 +121,7 @@ def test_untimed_path_needs_its_row():
 
 
 def test_report_names_the_untimed_extracted_variant_and_absent_cells():
-    """Design review R22: the path report says the extracted variant is not timed."""
+    """The path report says that the extracted variant is not timed, and names each absent cell."""
     text = flow.render([corner([timed("branch", {})]), corner([copy.deepcopy(ABSENT)], "ss_100C_1v60")],
                        "sky130_fd_sc_hd")
     assert "The extracted variant is not timed." in text
