@@ -210,9 +210,15 @@ def _rows(stage: Stage, card: dict, arc: dict, tau: float, t_in: float, c_on: fl
     return [first, second]
 
 
+def _absent(models: CornerModels, cells) -> dict:
+    """{cell: its own miss, or why it has none} of the cells the corner's library lacks."""
+    return {cell: models.absent.get(cell, "not characterised in this release") for cell in cells
+            if cell not in models.cards}
+
+
 def _card(models: CornerModels, cell: str) -> dict:
     if cell not in models.cards:
-        raise AbsentCell({cell: models.absent.get(cell, "not characterised in this release")}, models.corner)
+        raise AbsentCell(_absent(models, [cell]), models.corner)
     return models.cards[cell]
 
 
@@ -223,8 +229,7 @@ def needed_cells(path: PathNetlist) -> list:
 
 
 def check_present(path: PathNetlist, models: CornerModels) -> None:
-    missing = {cell: models.absent.get(cell, "not characterised in this release") for cell in needed_cells(path)
-               if cell not in models.cards}
+    missing = _absent(models, needed_cells(path))
     if missing:
         raise AbsentCell(missing, models.corner)
 

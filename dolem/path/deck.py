@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import decks, spice
-from ..measure import SETTLE_FRACTION, T0_PS, ramp_ps, spiceinit
+from ..measure import SETTLE_FRACTION, T0_PS, _wave, ramp_ps, spiceinit
 from . import read
 from .calc import PathTiming
 from .read import HIGH, LOW, PathError, PathNetlist
@@ -72,7 +72,8 @@ class _Names:
 
 
 def subckt_ports(spice_file: Path) -> dict:
-    """{subcircuit: its ports} of every .subckt in a SPICE file."""
+    """{subcircuit: its ports} of every .subckt in a SPICE file. Only the .subckt lines are read,
+    because netlist.read_subckt refuses the resistors of the tie cells (conb_1)."""
     lines = []
     for raw in Path(spice_file).read_text().splitlines():
         if raw.startswith("+") and lines:
@@ -214,10 +215,6 @@ def stage_measures(timing: PathTiming) -> tuple:
     return PATH_MEASURES + tuple(name for i in range(len(timing.stages)) for name in stage_names(i))
 
 
-def _wave(v0: float, v1: float, ramp: float) -> str:
-    return f"0 {v0:.6g} {T0_PS:.6g}p {v0:.6g} {T0_PS + ramp:.9g}p {v1:.6g}"
-
-
 def _path_layout(job: Job, lib, ports: dict, names: _Names) -> dict:
     """A path's deck names (each net and instance under the path's prefix), instances and sources."""
     path, prefix = job.path, f"{job.name}_"
@@ -286,7 +283,7 @@ def _rows(kit, jobs: list[Job], justify):
 
         # the active path ramps, every other path's input sits at 0 V
         rising = job.timing.in_edge == "rise"
-        ramped = _wave(0.0 if rising else vdd, vdd if rising else 0.0, ramp)
+        ramped = _wave(0.0 if rising else vdd, vdd if rising else 0.0, T0_PS, ramp)
         waves = [(p["source"], ramped if name == job.name else "0 0 1 0") for name, p in paths.items()]
 
         rows.append(dict(

@@ -11,7 +11,7 @@ from pathlib import Path
 from .. import kits, pending
 from ..cell import corner_kit
 from ..flow import commit, library_cells
-from ..runs import BUILD, say
+from ..runs import BUILD, progress, say
 from . import calc, deck
 from .read import PathError, read_path
 
@@ -88,10 +88,9 @@ def time_corner(library: str, corner: str, out: Path, folder: Path | None = None
                 record["jobs"].append(dict(in_edge=edge, load_fF=load, calc=timing_record(timing)))
         results.append(record)
 
-    # one ngspice process for the corner
-    run = BUILD / "paths" / library / "plain" / corner
+    # one ngspice process for the corner, in the results' folder
     say(f"paths: {library} {corner}: {len(jobs)} transients in one ngspice process")
-    measured = deck.run_corner(kit, jobs, run, progress=_progress(f"paths {corner}", len(jobs)))
+    measured = deck.run_corner(kit, jobs, out.parent, progress=progress(f"paths {corner}", len(jobs)))
     by_job = {(m.name, m.in_edge, m.load_fF): m for m in measured}
     for record in results:
         for job in record["jobs"]:
@@ -106,16 +105,6 @@ def time_corner(library: str, corner: str, out: Path, folder: Path | None = None
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(corner_result, indent=1) + "\n")
     return corner_result
-
-
-def _progress(label: str, total: int):
-    done = [0]
-
-    def job_done(_):
-        done[0] += 1
-        say(f"{label}: {done[0]} of {total}")
-
-    return job_done
 
 
 def timing_record(t: calc.PathTiming) -> dict:
@@ -253,7 +242,8 @@ def render(corners: list[dict], library: str) -> str:
                            f"{job['error_pct']:+.2f} | {job['calc']['transition_ps']:.2f} | "
                            f"{job['ngspice']['transition_ps']:.2f} | {_stage_label(job, job['worst_stage'])} | "
                            f"{job['worst_stage_error_ps']:+.2f} | {', '.join(outside) or 'none'} |")
-            worst = max(path_errors(record), key=lambda e: e[1])
+            errors = path_errors(record)
+            worst = errors[worst_index([e[1] for e in errors])]
             summary.append(f"| {record['name']} | {result['corner']} | {worst[1]:.2f} | {worst[0]:g} | "
                            f"{'pass' if worst[1] <= bound else 'MISS'} |")
     out += ["", "## Worst error per path and corner", "",
