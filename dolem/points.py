@@ -383,13 +383,15 @@ def choose_probes(index: Index, fitted: list, rows, pct: float, ps: float, what:
     return out
 
 
-# Points where independent ngspice runs on 10 x 10 grids of index-cell midpoints found a written
-# table outside the bound that the gates had passed. They run with the probes of their pin and
-# output edge and are judged as probes, so that the gate keeps looking there.
+# Points where independent ngspice runs found a written table outside the bound that the gates had
+# passed. They run with the probes of their pin and output edge and are judged as probes, so that
+# the gate keeps looking there.
 # {(library, variant, corner, cell): {arc key: ((slew ps, load fF), ...)}}
 CHECK_POINTS = {
     ("sg13g2_stdcell", "plain", "fast_1p32V_m40C", "nor3_1"): {"A-Y-rise-B0C0": ((93.0, 0.5),)},
     ("sg13g2_stdcell", "plain", "slow_1p08V_125C", "a21oi_1"): {"B1-Y-fall-A11A20": ((30.0, 8.6),)},
+    # the input ramp ends inside the output's 20 to 80 % window
+    ("sky130_fd_sc_hd", "extracted", "tt_025C_1v80", "o211ai_1"): {"A2-Y-rise-A10B11C11": ((415.068, 0.5),)},
 }
 
 

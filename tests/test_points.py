@@ -319,3 +319,12 @@ def test_check_points_of_the_review():
     with pytest.raises(points.PointsError, match="check points name arcs it does not have: A-Y-rise-B0C0"):
         points.check_points("sg13g2_stdcell", "plain", "fast_1p32V_m40C", "nor3_1",
                             [Arc("A", "Y", "fall", "rise", (("B", 0), ("C", 0)))])
+
+
+def test_check_point_of_an_extracted_cell():
+    """o211ai_1's A2 rise at (415.068 ps, 0.5 fF) holds on the extracted netlist only."""
+    arcs = [Arc("A2", "Y", "rise", "fall", (("A1", 0), ("B1", 1), ("C1", 1)))]
+    assert arcs[0].key == "A2-Y-rise-A10B11C11"
+    found = points.check_points("sky130_fd_sc_hd", "extracted", "tt_025C_1v80", "o211ai_1", arcs)
+    assert found == {"A2-Y-rise-A10B11C11": ((415.068, 0.5),)}
+    assert points.check_points("sky130_fd_sc_hd", "plain", "tt_025C_1v80", "o211ai_1", arcs) == {}
