@@ -581,13 +581,15 @@ slowest state. On the form study's sweeps (the form study report, section
 Probes), four probes found 0.85 of each arc's worst midpoint error on average,
 against 0.58 for the five held-out points.
 
-Check points run beside the probes. They are the points where independent ngspice
-runs on 10 x 10 grids found a written table outside the bound that the gates had
+Check points run beside the probes. They are the points where ngspice runs
+outside the flow found a written table outside the bound that the gates had
 passed (``CHECK_POINTS`` in ``dolem/points.py``). sg13g2_stdcell nor3_1 at
 fast_1p32V_m40C, cell_rise of A at (93 ps, 0.5 fF), is one, which its probes
 also catch. a21oi_1 at slow_1p08V_125C, fall_transition of B1 at (30 ps,
-8.6 fF), is the other, which the probes bracket (0.978 of the bound at 6.4 fF and
-0.851 at 14.5 fF) but do not hit. You will find the probe and check rows in
+8.6 fF), is another, which the probes bracket (0.978 of the bound at 6.4 fF and
+0.851 at 14.5 fF) but do not hit. The third is the extracted o211ai_1 at
+tt_025C_1v80, rise_transition of A2 at (415.068 ps, 0.5 fF), where the input ramp
+ends inside the output's 20 to 80 % window. You will find the probe and check rows in
 ``measure.csv`` with the role ``probe``. They are judged as the held-out points
 are, and each report names the worst probe beside the worst held-out point.
 Because the choice depends on the fit, ``dolem/fit.py``, ``dolem/mle.py`` and
@@ -690,8 +692,9 @@ and extracted (x) netlists and for sg13g2_stdcell. A star marks a cell left out 
 that corner's library, by these figures or by its input capacitance (buf_8). The
 probes of sky130_fd_sc_hd inv_8, mux2i_1 and a21oi_2 at the ss corners and of
 xnor2_1 at ff_n40C_1v95 and ss_125C_1v60, sg13g2_stdcell nor3_1 at
-fast_1p32V_m40C and the check point of a21oi_1 at slow_1p08V_125C found misses
-that the held-out points had passed.
+fast_1p32V_m40C and the check points of a21oi_1 at slow_1p08V_125C and of the
+extracted o211ai_1 at tt_025C_1v80 found misses that the held-out points had
+passed.
 
 ============ ==================== ==================== ==================== ====================
 Cell         tt_025C_1v80         ff_n40C_1v95         ss_100C_1v60         ss_125C_1v60
@@ -705,7 +708,7 @@ a21oi_2 x    0.71 / 0.60 / 0.79   0.64 / 0.58 / 0.74   0.73 / 0.62 / 0.89   0.73
 inv_8 p      0.39 / 0.52 / 0.46   0.41 / 0.70 / 0.77   0.45 / 0.92 / 1.08 * 0.47 / 0.90 / 1.07 *
 inv_8 x      0.23 / 0.33 / 0.34   0.39 / 0.57 / 0.45   0.37 / 0.59 / 0.63   0.43 / 0.59 / 0.64
 o211ai_1 p   0.43 / 0.55 / 0.63   0.45 / 0.49 / 0.59   0.56 / 0.67 / 0.81   0.55 / 0.76 / 0.85
-o211ai_1 x   0.71 / 0.47 / 0.56   0.42 / 0.38 / 0.56   0.56 / 0.57 / 0.65   0.54 / 0.55 / 0.65
+o211ai_1 x   0.71 / 0.47 / 1.11 * 0.42 / 0.38 / 0.56   0.56 / 0.57 / 0.65   0.54 / 0.55 / 0.65
 mux2i_1 p    0.73 / 0.67 / 0.76   0.58 / 0.63 / 0.74   0.85 / 0.69 / 1.01 * 0.82 / 0.66 / 1.01 *
 mux2i_1 x    0.76 / 0.71 / 0.75   0.62 / 0.59 / 0.76   0.83 / 0.73 / 0.85   0.81 / 0.70 / 0.84
 xnor2_1 p    0.54 / 0.50 / 0.56   0.57 / 0.55 / 1.32 * 0.62 / 0.54 / 0.84   0.63 / 0.56 / 1.01 *
@@ -734,7 +737,7 @@ sky130 plain    tt_025C_1v80    10.752   1.2334   0.3910    0.557  xnor2_1 A (B=
 sky130 plain    ff_n40C_1v95    9.209    1.2570   0.3882    0.591  mux2i_1 S (A0=1,A1=0), +0.212 fF         0.09      11.94 %
 sky130 plain    ss_100C_1v60    14.935   1.2027   0.3966    0.579  xnor2_1 A (B=0), +0.248 fF               0.40      21.59 %
 sky130 plain    ss_125C_1v60    14.809   1.2172   0.3910    0.574  o211ai_1 A1 (A2=0,B1=1,C1=1), +0.046 fF  0.33      no table
-sky130 extr.    tt_025C_1v80    12.726   1.4603   1.1416    0.956  xnor2_1 A (B=0), +0.340 fF               0.27      5.69 %
+sky130 extr.    tt_025C_1v80    12.726   1.4603   1.1416    0.956  xnor2_1 A (B=0), +0.340 fF               0.27      4.86 %
 sky130 extr.    ff_n40C_1v95    10.859   1.4835   1.1406    0.905  xnor2_1 A (B=0), +0.351 fF               0.42      left out
 sky130 extr.    ss_100C_1v60    17.746   1.4295   1.1490    1.032  xnor2_1 A (B=0), +0.329 fF               0.65      left out
 sky130 extr.    ss_125C_1v60    17.559   1.4438   1.1421    1.030  xnor2_1 A (B=0), +0.329 fF               0.59      no table
@@ -790,7 +793,10 @@ of the bound), mux2i_1 at the same corners (A0 rising at 53.5 ps and 0.545 fF,
 1.01), and a21oi_2 at ss_125C_1v60 (A1's rise_transition at 263 ps and 0.55 fF,
 1.20). On sg13g2_stdcell, nor3_1 misses at fast_1p32V_m40C (A's cell_rise, 1.08
 at its check point) and a21oi_1 at slow_1p08V_125C (B1's fall_transition at its
-check point, 1.01). Each stands in the pending list with its measured error.
+check point, 1.01). The extracted o211ai_1 misses at tt_025C_1v80 at its check
+point, A2's rise_transition at (415.1 ps, 0.5 fF), 1.11 of the bound (156.87 ps
+by ngspice against the table's 148.13 ps), while its held-out points pass at 0.71.
+Each stands in the pending list with its measured error.
 
 Cells and corners left out
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
