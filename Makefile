@@ -93,13 +93,14 @@ paths: $(addprefix paths@,$(PATH_BUILDS))
 $(addprefix paths@,$(PATH_BUILDS)): paths@%: $(VENV)/done
 	+$(MAKE) --no-print-directory LIB=$(basename $*) VARIANT=plain paths
 
-# the form study sweeps both libraries' plain netlists, and the bench is sky130_fd_sc_hd's
-STUDY_LIBS := sky130_fd_sc_hd sg13g2_stdcell
-forms: $(addprefix sweeps@,$(STUDY_LIBS))
+# the form study sweeps both libraries' plain netlists and one extracted cell, and the bench is
+# sky130_fd_sc_hd's
+STUDY_BUILDS := sky130_fd_sc_hd.plain sky130_fd_sc_hd.extracted sg13g2_stdcell.plain
+forms: $(addprefix sweeps@,$(STUDY_BUILDS))
 	$(PY) -m dolem.study report
 
-$(addprefix sweeps@,$(STUDY_LIBS)): sweeps@%: $(VENV)/done
-	+$(MAKE) --no-print-directory LIB=$* VARIANT=plain sweeps
+$(addprefix sweeps@,$(STUDY_BUILDS)): sweeps@%: $(VENV)/done
+	+$(MAKE) --no-print-directory LIB=$(basename $*) VARIANT=$(subst .,,$(suffix $*)) sweeps
 
 bench: $(VENV)/done paths
 	+$(MAKE) --no-print-directory LIB=sky130_fd_sc_hd VARIANT=plain $@
@@ -270,16 +271,18 @@ freeze: $(foreach s,$(STEMS),$(RUNS)/$(s)/measure.csv)
 lib-check: all gates rebuilt sample-compare
 
 # The form study: dense sweeps of the cells and corners the forms in dolem/mle.py and the fit
-# design in dolem/points.py were chosen on, and of the two-stage arcs at each library's slowest and
-# fastest corner, then reports/forms.md. Not part of `make` or `make check`; run it when the forms,
-# the stage fit or the design change (half a minute to seven minutes per sky130_fd_sc_hd sweep,
-# half an hour for sg13g2 mux2_1 at slow_1p08V_125C).
-STUDY := build/study/$(LIB)
-STUDY_SWEEPS_sky130_fd_sc_hd := $(foreach k,tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95,$(foreach c,inv_1 nand3_1 a21oi_2,$(STUDY)/$(k)/$(c)/sweep.csv)) \
+# design in dolem/points.py were chosen on, of the two-stage arcs at each library's slowest and
+# fastest corner, and of the extracted o211ai_1 at tt_025C_1v80, whose A2 rise chose the fitted
+# knee of the transition, then reports/forms.md. Not part of `make` or `make check`; run it when the
+# forms, the stage fit or the design change (half a minute to seven minutes per sky130_fd_sc_hd
+# sweep, half an hour for sg13g2 mux2_1 at slow_1p08V_125C).
+STUDY := build/study/$(LIB)$(addprefix .,$(filter-out plain,$(VARIANT)))
+STUDY_SWEEPS_sky130_fd_sc_hd.plain := $(foreach k,tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95,$(foreach c,inv_1 nand3_1 a21oi_2,$(STUDY)/$(k)/$(c)/sweep.csv)) \
 	$(STUDY)/tt_025C_1v80/inv_8/sweep.csv \
 	$(foreach k,ss_100C_1v60 ff_n40C_1v95,$(STUDY)/$(k)/xnor2_1/sweep.csv)
-STUDY_SWEEPS_sg13g2_stdcell := $(foreach k,slow_1p08V_125C fast_1p32V_m40C,$(foreach c,mux2_1 buf_8,$(STUDY)/$(k)/$(c)/sweep.csv))
-STUDY_SWEEPS := $(STUDY_SWEEPS_$(LIB))
+STUDY_SWEEPS_sky130_fd_sc_hd.extracted := $(STUDY)/tt_025C_1v80/o211ai_1/sweep.csv
+STUDY_SWEEPS_sg13g2_stdcell.plain := $(foreach k,slow_1p08V_125C fast_1p32V_m40C,$(foreach c,mux2_1 buf_8,$(STUDY)/$(k)/$(c)/sweep.csv))
+STUDY_SWEEPS := $(STUDY_SWEEPS_$(LIB).$(VARIANT))
 # the pins a sweep is restricted to, where it is (B of xnor2_1 runs through the inner NAND)
 STUDY_PINS_sky130_fd_sc_hd.xnor2_1 := B
 STUDY_PINS_sg13g2_stdcell.mux2_1 := A0,S
@@ -287,9 +290,9 @@ study_pins = $(if $(STUDY_PINS_$(LIB).$(1)),--pins $(STUDY_PINS_$(LIB).$(1)))
 
 # a sweep's runs do not read the fit, which only the probe pass of a cell's runs does
 $(STUDY)/%/sweep.csv: $(VENV)/done $(filter-out dolem/fit.py dolem/mle.py spec/acceptance.toml,$(SIM_SOURCES)) \
-		dolem/study.py
+		dolem/study.py $(NETLISTS)
 	@$(call fresh,$@)
-	$(PY) -m dolem.study sweep $(LIB) $(*D) $(*F) $(call study_pins,$(*F))
+	$(PY) -m dolem.study sweep $(LIB) $(*D) $(*F) $(call study_pins,$(*F)) --variant $(VARIANT)
 	@$(call written,$@)
 
 sweeps: $(STUDY_SWEEPS)

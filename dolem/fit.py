@@ -187,23 +187,29 @@ def slope_error(s, c, d, D0, K, shape, pct, ps, what="delay") -> float:
     return float(standard_errors(lambda v: (model(v) - d) / scale, x, names, what)["K"])
 
 
-def fit_transition(s, c, t, pct, ps, what="transition"):
+def fit_transition(s, c, t, pct, ps, what="transition", knee=None):
     """(S0, S1, shape dict, worst normalised fit residual) for points (s ps, c fF, t ps).
 
     The step line is fitted as S1*(C + cp) (cp > 0 through ln cp) and returned
-    as S0 = S1*cp and S1."""
+    as S0 = S1*cp and S1. The knee power n is fitted, or held at `knee` when given."""
     s, c, t = points(s, c, t, what)
-    names = ("S1", "ln_cp") + mle.SLEW.params
+    fitted = tuple(p for p in mle.SLEW.params if knee is None or p != "n")
+    names = ("S1", "ln_cp") + fitted
     s1 = np.ptp(t) / np.ptp(c) if np.ptp(c) > 0 else float(np.max(t))
-    starts = [(s1, lcp) + st for lcp in mle.SLEW_CP_STARTS for st in mle.SLEW.starts]
+    held = {} if knee is None else {"n": float(knee)}
+    starts = [(s1, lcp) + tuple(v for p, v in zip(mle.SLEW.params, st) if p in fitted)
+              for lcp in mle.SLEW_CP_STARTS for st in mle.SLEW.starts]
+    bounds = ((-np.inf, np.inf), mle.SLEW_CP_BOUNDS) + tuple(b for p, b in zip(mle.SLEW.params, mle.SLEW.bounds)
+                                                             if p in fitted)
 
     def model(v):
-        return mle.physical_transition(v[0] * np.exp(v[1]), v[0], dict(zip(mle.SLEW.params, v[2:])), s, c)
+        shape = dict(zip(fitted, v[2:]), **held)
+        return mle.physical_transition(v[0] * np.exp(v[1]), v[0], shape, s, c)
 
-    bounds = ((-np.inf, np.inf), mle.SLEW_CP_BOUNDS) + mle.SLEW.bounds
     vals, worst = _least_squares(names, model, starts, t, pct, ps, what, bounds)
     S1 = vals["S1"]
-    return S1 * np.exp(vals["ln_cp"]), S1, {k: vals[k] for k in mle.SLEW.params}, worst
+    shape = dict({k: vals[k] for k in fitted}, **held)
+    return S1 * np.exp(vals["ln_cp"]), S1, {k: shape[k] for k in mle.SLEW.params}, worst
 
 
 def fit_stage_delay(s, d, s_anchor: float, d_anchor: float, pct, ps, what="stage 1 delay"):

@@ -8,9 +8,14 @@ from scipy.optimize import brentq
 
 FORMS_CHOSEN_BY = (
     "16 x 16 index plus 15 x 15 midpoint ngspice sweeps of sky130_fd_sc_hd inv_1, nand3_1, a21oi_2 "
-    "(every arc, edge and side state) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and inv_8 at "
-    "tt_025C_1v80; see reports/forms.md"
+    "(every arc, edge and side state) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, inv_8 at "
+    "tt_025C_1v80, and the extracted o211ai_1 at tt_025C_1v80 for the transition's knee power; see "
+    "reports/forms.md"
 )
+
+
+# the transition's knee power where it is not fitted: stage 1 and a staged arc's output stage
+KNEE_POWER = 3.0
 
 
 class ModelError(Exception):
@@ -51,31 +56,45 @@ DELAY = Shape(
           for m in (0.5, 1.0) for lc in (0.0, 2.0)),
 )
 
-# Transition, 7 coefficients with S1 and the step line's cp:
+# Transition, 8 coefficients with S1 and the step line's cp:
 #   T = T0*F + follow*s^0.8*(1 - 1/F),  T0 = S1*(C + cp) = S0 + S1*C,
-#   F = exp(m*u + m2*u^2),  u = ln(1 + (x/x0)^3)/3,  x = s/(S1*(C + cx))
+#   F = exp(m*u + m2*u^2),  u = ln(1 + (x/x0)^n)/n,  x = s/(S1*(C + cx))
 # Step input: T = T0, the line of S1 and cp. At slow inputs T0*F is the lag limited by the
 # output charge. Its log-log slope in x is m + 2*m2*u, so m is the slope past the knee and m2
-# its drift. The knee sits at x = x0, and cx sets how it moves with load. follow*s^0.8 is the
-# part that does not scale with load, where the output follows the input ramp. It sets the
-# transition at small loads, and the factor 1 - 1/F opens it at the same knee.
-# The knee power 3 and the exponent 0.8 are fixed. Of the powers 2 to 8 and exponents 0.5 to 1
-# tried on the study sweeps (reports/forms.md), they came within 0.01 of the lowest worst error.
-# A free exponent overfitted, 1.57 at ss a21oi_2 A1-Y-rise at 0.5 fF.
-# Starts: ln cp in (0, 1); ln x0 in (0, 1); m in (0.4, 0.6); m2 = 0.02; ln cx = 0; follow in (0, 0.1) ps^0.2.
+# its drift. The knee sits at x = x0, cx sets how it moves with load, and the knee power n sets
+# how sharply T leaves T0 there. follow*s^0.8 is the part that does not scale with load, where the
+# output follows the input ramp. It sets the transition at small loads, and the factor 1 - 1/F
+# opens it at the same knee. The exponent 0.8 is fixed; of the exponents 0.5 to 1 tried on the
+# study sweeps (reports/forms.md) it came within 0.01 of the lowest worst error, and a free one
+# overfitted (1.57 at ss a21oi_2 A1-Y-rise at 0.5 fF).
+# n is fitted because the straight input ramp has a sharp end. While the ramp ends before the
+# output's 20 % crossing, T stays at T0 whatever the slew; once the end falls inside the 20 to 80 %
+# window, T climbs steeply. On the extracted o211ai_1 A2-Y-rise at tt_025C_1v80 and 0.5 fF, T is
+# 119.13 ps at 10 and 19 ps and 156.87 ps at 415 ps; a fixed n = 3 rounded that corner off and read
+# 148.13 ps there, 1.11 of the bound. A staged arc's output stage keeps n = KNEE_POWER: its input
+# is the inner node's edge, which has no sharp end, and a fitted n there (domain 1.5 to 12) took
+# sg13g2 buf_8's falling output at slow_1p08V_125C from 0.79 to 1.14 of the bound on the study
+# sweep. Stage 1 keeps it too.
+# Starts: ln cp in (0, 1); ln x0 in (0, 1); m in (0.4, 0.6); m2 = 0.02; ln cx = 0; follow in (0, 0.1) ps^0.2;
+# n = 3.
 # Domain: follow within 20 ps^0.2, about four times the value at which the output follows a 5 ns
 # ramp one to one (5000^0.2 = 5.5), and cx above e^-8 fF (a thousandth of the smallest load). On some
 # arcs the cost falls for ever as m, m2 -> 0 with follow*m fixed and cx -> 0, a limit outside the
 # form; unbounded, the fit crawls along it and stops where the arithmetic's last bits say. The bounds
-# turn that limit into one optimum on the domain's edge. The other fits sat inside (ln x0 -5.3 to
-# 4.5, m -0.2 to 2.4, m2 -1.4 to 0.53, follow -13.3 to 1.1).
+# turn that limit into one optimum on the domain's edge. n lies within 1 to 12. With a floor of 2,
+# the single-stage fit of the study's synthetic two-stage arc crept toward that floor and the cx
+# edge together and was still moving after its evaluations at every start; with 1 it settles at
+# n = 1.98. Of the 568 transition fits of the committed sets (466 with n fitted), six staged output
+# stages end on an edge: sg13g2 mux2_1 A0 and A1 falling at typ_1p20V_25C at follow = 20, and sky130
+# mux2i_1 S-Y-rise-A01A10 at tt_025C_1v80 and ff_n40C_1v95, plain and extracted, at m or m2 = 3 or
+# -3. The others sit inside (ln x0 -0.57 to 1.24, m -0.28 to 1.83, m2 -0.56 to 0.90, ln cx -1.26 to
+# 4.31, follow -1.38 to 2.68, n 1.92 to 11.21).
 SLEW = Shape(
     "psi",
-    ("ln_x0", "m", "m2", "ln_cx", "follow"),
-    ((-10.0, 10.0), (-3.0, 3.0), (-3.0, 3.0), (-8.0, 10.0), (-20.0, 20.0)),
-    tuple((lx, m, 0.02, 0.0, f) for lx in (0.0, 1.0) for m in (0.4, 0.6) for f in (0.0, 0.1)),
+    ("ln_x0", "m", "m2", "ln_cx", "follow", "n"),
+    ((-10.0, 10.0), (-3.0, 3.0), (-3.0, 3.0), (-8.0, 10.0), (-20.0, 20.0), (1.0, 12.0)),
+    tuple((lx, m, 0.02, 0.0, f, KNEE_POWER) for lx in (0.0, 1.0) for m in (0.4, 0.6) for f in (0.0, 0.1)),
 )
-SLEW_KNEE_POWER = 3.0
 SLEW_FOLLOW_EXPONENT = 0.8
 SLEW_CP_STARTS = (0.0, 1.0)  # ln cp of the step line, outer loop of the transition starts
 SLEW_CP_BOUNDS = (-6.0, 10.0)
@@ -84,7 +103,7 @@ SLEW_CP_BOUNDS = (-6.0, 10.0)
 # Stage 1 of a staged arc drives its inner node's own, fixed load, so its forms are the delay's and
 # transition's at one load, in the input slew alone:
 #   D1 = D1(0) + s*phi(s/k)                      (phi as the delay's, x = s/k in ps/ps)
-#   T1 = T0*F + follow*s^0.8*(1 - 1/F),  F = exp(m*u + m2*u^2),  u = ln(1 + (s/(T0*x0))^3)/3
+#   T1 = T0*F + follow*s^0.8*(1 - 1/F),  F = exp(m*u + m2*u^2),  u = ln(1 + (s/(T0*x0))^3)/3  (n = 3)
 # D1(0) comes from the stage runs, so only the ramp term phi and the transition are fitted on the
 # arc's points. The domains are the single-stage forms'; the knee k is in ps and starts at e^3 and
 # e^6 ps. The output stage is fitted and read at T1, the modelled transition, not at the inner
@@ -134,7 +153,7 @@ def slew_factor(shape: dict, s, c, S1):
     s = np.asarray(s, float)
     c = np.asarray(c, float)
     x = s / (S1 * (c + np.exp(shape["ln_cx"])))
-    n = SLEW_KNEE_POWER
+    n = shape["n"]
     u = np.log1p((x / np.exp(shape["ln_x0"])) ** n) / n
     return np.exp(shape["m"] * u + shape["m2"] * u * u)
 
@@ -149,7 +168,7 @@ def inner_ramp(shape: dict, s):
 def inner_transition(T0, shape: dict, s):
     """Stage 1's transition in ps at input slew s (ps); T0 its step transition."""
     s = np.asarray(s, float)
-    n = SLEW_KNEE_POWER
+    n = KNEE_POWER
     u = np.log1p((s / (T0 * np.exp(shape["ln_x0"]))) ** n) / n
     F = np.exp(shape["m"] * u + shape["m2"] * u * u)
     return T0 * F + shape["follow"] * s ** SLEW_FOLLOW_EXPONENT * (1.0 - 1.0 / F)

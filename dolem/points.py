@@ -163,8 +163,10 @@ def fit_arcs(rows, cell: str, pct: float, ps: float) -> list:
             fast = [r.slew_ps == min(q.slew_ps for q in chosen) for r in chosen]
         D0, K, ramp, delay_worst = fit.fit_delay(s, c, d, pct, ps, f"{cell} {key} delay", fast)
         K_se = fit.slope_error(s, c, d, D0, K, ramp, pct, ps, f"{cell} {key} delay")
+        # the output stage of a staged arc holds the fixed knee power
         S0, S1, slew, transition_worst = fit.fit_transition(s, c, [r.transition_ps for r in chosen], pct, ps,
-                                                             f"{cell} {key} transition")
+                                                             f"{cell} {key} transition",
+                                                             None if stage1 is None else mle.KNEE_POWER)
         first = chosen[0]
         arc = dict(key=key, pin=first.pin, out=first.out, out_edge=first.out_edge, in_edge=first.in_edge,
                    state=first.state, D0=D0, K=K, K_se=K_se, r=ramp, S0=S0, S1=S1, s_r=slew,
@@ -292,12 +294,16 @@ def forms(fitted: dict):
         out = mle.physical_delay(v[0], v[1], dict(zip(mle.DELAY.params, v[2:])), slew_in(s), c)
         return out if stage is None else out + stage["D_step"] + mle.inner_ramp(stage["r"], s)
 
+    # a staged arc's knee power is held, not fitted, so it is no parameter here
+    slew_params = [n for n in mle.SLEW.params if stage is None or n != "n"]
+    held = {} if stage is None else {"n": fitted["s_r"]["n"]}
+
     def transition(v, s, c):
-        return mle.physical_transition(v[0], v[1], dict(zip(mle.SLEW.params, v[2:])), slew_in(s), c)
+        return mle.physical_transition(v[0], v[1], dict(zip(slew_params, v[2:]), **held), slew_in(s), c)
 
     return (("delay", "delay_ps", [fitted["D0"], fitted["K"]] + [fitted["r"][n] for n in mle.DELAY.params], delay),
             ("transition", "transition_ps",
-             [fitted["S0"], fitted["S1"]] + [fitted["s_r"][n] for n in mle.SLEW.params], transition))
+             [fitted["S0"], fitted["S1"]] + [fitted["s_r"][n] for n in slew_params], transition))
 
 
 def spread(model, x, s, c, y, at_s, at_c, pct: float, ps: float, what: str):

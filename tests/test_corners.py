@@ -11,7 +11,7 @@ CORNERS = ("ff_n40C_1v95", "tt_025C_1v80", "ss_100C_1v60")
 HELD = [(15.0, 5.0), (30.0, 50.0), (80.0, 5.0), (150.0, 5.0), (150.0, 50.0)]
 ARC = dict(key="A-Y-rise-none", pin="A", out_edge="rise", sense="negative_unate", g=1.0, M_f=1.0, C_in_fF=1.0,
            p=50.0, q=50.0, r=dict(a0=0.0, b=0.0, ln_k=0.0, m=0.5, ln_cp=0.0, d1=0.0), s_1=1.0, s_0=20.0,
-           s_r=dict(ln_x0=0.0, m=0.0, m2=0.0, ln_cx=0.0, follow=0.0))
+           s_r=dict(ln_x0=0.0, m=0.0, m2=0.0, ln_cx=0.0, follow=0.0, n=3.0))
 CARD = dict(cell="inv_1", tau_ps=1.0, arcs=[ARC])  # delay 100 + c ps: 5 % rules over 2 ps
 
 

@@ -56,8 +56,8 @@ def test_fit_delay_recovers_its_own_form():
 
 
 def test_fit_transition_recovers_its_own_form():
-    # the first starting shape (0.0, 0.4, 0.02, 0.0, 0.0), perturbed
-    shape = dict(zip(mle.SLEW.params, (0.2, 0.5, 0.03, 0.3, 0.05)))
+    # the first starting shape (0.0, 0.4, 0.02, 0.0, 0.0, 3.0), perturbed, with a sharper knee
+    shape = dict(zip(mle.SLEW.params, (0.2, 0.5, 0.03, 0.3, 0.05, 4.5)))
     t = mle.physical_transition(8.0, 2.0, shape, S, C)
     S0, S1, got, worst = fit.fit_transition(S, C, t, 5.0, 2.0)
     assert (S0, S1) == pytest.approx((8.0, 2.0), rel=1e-6)
@@ -65,8 +65,33 @@ def test_fit_transition_recovers_its_own_form():
     assert worst < 1e-6
 
 
+def test_fit_transition_holds_a_given_knee():
+    """With the knee power given, n is no parameter: a form made at n = 3 comes back with n = 3
+    exactly, and one made at n = 6 does not fit it."""
+    shape = dict(zip(mle.SLEW.params, (0.2, 0.5, 0.03, 0.3, 0.05, 3.0)))
+    t = mle.physical_transition(8.0, 2.0, shape, S, C)
+    S0, S1, got, worst = fit.fit_transition(S, C, t, 5.0, 2.0, knee=3.0)
+    assert got["n"] == 3.0 and list(got) == list(mle.SLEW.params)
+    assert (S0, S1) == pytest.approx((8.0, 2.0), rel=1e-6) and worst < 1e-6
+    sharp = mle.physical_transition(8.0, 2.0, dict(shape, n=6.0), S, C)
+    *_, got, worst = fit.fit_transition(S, C, sharp, 5.0, 2.0, knee=3.0)
+    assert got["n"] == 3.0 and worst > 1e-3
+
+
+def test_knee_power_sharpens_the_corner():
+    """At the knee x = x0, F = 2^(m/n) (m2 = 0): a larger n keeps T nearer T0 there, and far below
+    the knee F - 1 falls as (x/x0)^n."""
+    shape = dict(zip(mle.SLEW.params, (0.0, 0.5, 0.0, 0.0, 0.0, 3.0)))
+    S1, c = 2.0, 1.0
+    knee = S1 * (c + 1.0)  # slew at x = x0 = 1 with cx = 1 fF
+    for n in (3.0, 6.0):
+        assert mle.slew_factor(dict(shape, n=n), knee, c, S1) == pytest.approx(2 ** (0.5 / n), rel=1e-12)
+        low = mle.slew_factor(dict(shape, n=n), knee / 10, c, S1) - 1
+        assert low == pytest.approx(0.5 * 10 ** -n / n, rel=1e-3)
+
+
 def test_nan_in_measured_values_fails():
-    y = mle.physical_transition(8.0, 2.0, dict(zip(mle.SLEW.params, (0.2, 0.5, 0.03, 0.3, 0.05))), S, C)
+    y = mle.physical_transition(8.0, 2.0, dict(zip(mle.SLEW.params, (0.2, 0.5, 0.03, 0.3, 0.05, 3.0))), S, C)
     y[3] = np.nan
     with pytest.raises(FitError, match="inv_1 A-Y-fall delay"):
         fit.fit_delay(S, C, y, 5.0, 2.0, "inv_1 A-Y-fall delay")
@@ -152,6 +177,8 @@ ARCS = (
     ("sky130_fd_sc_hd/plain/ff_n40C_1v95/xnor2_1", "B-Y-rise-A1"),
     # a well-conditioned arc
     ("sky130_fd_sc_hd/plain/tt_025C_1v80/inv_1", "A-Y-fall-none"),
+    # a knee sharper than n = 3, where the input ramp ends inside the output's window
+    ("sky130_fd_sc_hd/extracted/tt_025C_1v80/o211ai_1", "A2-Y-rise-A10B11C11"),
 )
 
 
@@ -239,17 +266,18 @@ def test_staged_refit_lands_on_one_optimum(folder, arc):
 def test_xnor2_1_transition_lands_on_the_domain_edge():
     """The single-stage transition fit on the fit points of an arc that the project now fits as two
     stages (xnor2_1 B-Y-rise-A1 at ff_n40C_1v95, through the inner NAND), kept as a case of a limit
-    outside the form. Unbounded, most starts crawl toward m -> 0, follow -> inf, cx -> 0 (cost 0.367)
-    and stop where the last bits say; one start finds the inside optimum (S0 9.345 ps, cost 1.63,
-    worst 0.84). On the domain, the crawl ends at follow = 20 ps^0.2 and ln cx = -8: S0 8.980 ps,
-    worst 0.31."""
+    outside the form. Unbounded, most starts crawl toward m -> 0, follow -> inf, cx -> 0 and stop
+    where the last bits say. On the domain, the crawl ends at its edge: follow within 2e-4 of
+    20 ps^0.2 and ln cx within 1e-6 of -8 (refits of the rows reversed and moved by 1e-12 land within
+    1e-4 and 3e-7 of them, and S0 within 1e-8 ps), n 2.674, S0 8.9717 ps, worst 0.3025."""
     rows = [r for r in measure.read_csv(MEASUREMENTS / ARCS[0][0] / "measure.csv")
             if r.arc == ARCS[0][1] and r.role == "fit"]
     s, c, t = ([getattr(r, k) for r in rows] for k in ("slew_ps", "load_fF", "transition_ps"))
     S0, S1, slew, worst = fit.fit_transition(s, c, t, 5.0, 2.0)
-    assert S0 == pytest.approx(8.9802, abs=1e-4) and S1 == pytest.approx(9.3853, abs=1e-4)
-    assert slew["follow"] == pytest.approx(20.0, abs=1e-6) and slew["ln_cx"] == pytest.approx(-8.0, abs=1e-6)
-    assert worst == pytest.approx(0.3076, abs=1e-4)
+    assert S0 == pytest.approx(8.9717, abs=1e-4) and S1 == pytest.approx(9.3847, abs=1e-4)
+    assert slew["follow"] == pytest.approx(20.0, abs=2e-4) and slew["ln_cx"] == pytest.approx(-8.0, abs=1e-6)
+    assert slew["n"] == pytest.approx(2.674, abs=1e-3)
+    assert worst == pytest.approx(0.3025, abs=1e-4)
 
 
 def test_every_start_inside_its_domain():

@@ -129,7 +129,7 @@ def arc(key, D0, a, S0, S1):
     return dict(key=key, pin="A", out_edge="rise", in_edge="fall", sense="negative_unate", g=1.0, M_f=1.0,
                 C_in_fF=1.0, p=D0 / 2, q=D0 / 2,
                 r=dict(a0=a, b=0.0, ln_k=0.0, m=0.5, ln_cp=0.0, d1=0.0), s_1=S1, s_0=S0,
-                s_r=dict(ln_x0=0.0, m=0.0, m2=0.0, ln_cx=0.0, follow=0.0))
+                s_r=dict(ln_x0=0.0, m=0.0, m2=0.0, ln_cx=0.0, follow=0.0, n=3.0))
 
 
 # state B0: d = 10 + c, t = 20 + c; state B1: d = 5 + c + 0.1 s, t = 10 + 2 c.

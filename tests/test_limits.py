@@ -16,7 +16,7 @@ def arc(key, edge, S0, S1):
     return dict(key=key, pin="A", out_edge=edge, in_edge="fall" if edge == "rise" else "rise", sense="negative_unate",
                 g=1.0, M_f=1.0, C_in_fF=1.0, p=1.0, q=1.0,
                 r=dict(a0=0.0, b=0.0, ln_k=0.0, m=0.5, ln_cp=0.0, d1=0.0), s_1=S1, s_0=S0,
-                s_r=dict(ln_x0=0.0, m=0.0, m2=0.0, ln_cx=0.0, follow=0.0))
+                s_r=dict(ln_x0=0.0, m=0.0, m2=0.0, ln_cx=0.0, follow=0.0, n=3.0))
 
 
 def card(*arcs, top=300.0):
@@ -62,7 +62,7 @@ def test_slew_term_read_at_the_limit_slew():
     """With a slew term the limit is read at an input slew of max_transition: the factor
     exp(m u) at x >> x0 grows the transition, so the crossing comes at a smaller load."""
     slow = arc("A-Y-rise", "rise", 100.0, 10.0)
-    slow["s_r"] = dict(ln_x0=0.0, m=0.1, m2=0.0, ln_cx=0.0, follow=0.0)
+    slow["s_r"] = dict(ln_x0=0.0, m=0.1, m2=0.0, ln_cx=0.0, follow=0.0, n=3.0)
     at_limit = mle.max_capacitance(card(slow), 1500.0)
     assert at_limit < 140.0
     assert float(mle.transition(slow, 1.0, 1500.0, at_limit)) == pytest.approx(1500.0, abs=1e-6)
@@ -144,7 +144,7 @@ def test_sg13g2_a21oi_1_at_slow_below_the_kit(tmp_path):
     path = liberty.write_library(tmp_path / "a21oi_1.lib", flow.header_view(kit, notes),
                                  [flow.cell_view(kit, card, flow.corner_tables(card))])
     text = path.read_text()
-    assert f"max_capacitance : {round(limit / 1000, 6):g};" in text  # pF
+    assert f"max_capacitance : {limit / 1000:.6f};" in text  # pF, to 1 aF
     assert (f"sg13g2_a21oi_1 {limit:.1f} fF against the kit's 300 fF (the kit's own transition at 2507.4 ps "
             "and 300 fF is 3926.8 ps)") in text
     assert "because the slowest transition at an input slew of default_max_transition passes" in text

@@ -79,7 +79,7 @@ def transition_by_hand(a, t_in, load, tau=TAU):
     S1 = tau * a["s_1"] * a["g"] / a["C_in_fF"]
     T0 = tau * a["s_0"] + S1 * load
     x = t_in / (S1 * (load + math.exp(sr["ln_cx"])))
-    u = math.log1p((x / math.exp(sr["ln_x0"])) ** 3) / 3
+    u = math.log1p((x / math.exp(sr["ln_x0"])) ** sr["n"]) / sr["n"]
     F = math.exp(sr["m"] * u + sr["m2"] * u * u)
     return T0 * F + sr["follow"] * t_in ** 0.8 * (1 - 1 / F)
 

@@ -198,7 +198,7 @@ def test_nearest_fit_point_first_on_a_tie():
 
 # a known arc: D = 10 + 2 C + ramp, T = (5 + 3 C) F + follow, the forms of dolem.mle
 KNOWN = dict(key="A-Y-rise-B0", D0=10.0, K=2.0, r=dict(a0=0.4, b=0.3, ln_k=1.0, m=0.5, ln_cp=0.5, d1=1.0),
-             S0=5.0, S1=3.0, s_r=dict(ln_x0=0.5, m=0.5, m2=0.02, ln_cx=0.0, follow=0.05))
+             S0=5.0, S1=3.0, s_r=dict(ln_x0=0.5, m=0.5, m2=0.02, ln_cx=0.0, follow=0.05, n=3.0))
 
 
 def known_rows(moved=None):

@@ -11,7 +11,7 @@ TT = corner_kit("sky130_fd_sc_hd", "plain", "tt_025C_1v80")
 # each arc's "ngspice" values: the forms of dolem.mle at fixed coefficients, 10 % high at one fit
 # point of the rising output's delay
 RAMP = dict(a0=0.4, b=0.3, ln_k=1.0, m=0.5, ln_cp=0.5, d1=1.0)
-SLEW = dict(ln_x0=0.5, m=0.5, m2=0.02, ln_cx=0.0, follow=0.05)
+SLEW = dict(ln_x0=0.5, m=0.5, m2=0.02, ln_cx=0.0, follow=0.05, n=3.0)
 
 
 def stand_in(moved):

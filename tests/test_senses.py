@@ -23,7 +23,7 @@ def arc(pin, out_edge, in_edge, state, D0, a, S0, S1, sense="non_unate"):
     return dict(key=f"{pin}-Y-{out_edge}-{state}", pin=pin, out="Y", out_edge=out_edge, in_edge=in_edge,
                 state=state, sense=sense, g=1.0, M_f=1.0, C_in_fF=1.0, p=D0 / 2, q=D0 / 2,
                 r=dict(a0=a, b=0.0, ln_k=0.0, m=0.5, ln_cp=0.0, d1=0.0), s_1=S1, s_0=S0,
-                s_r=dict(ln_x0=0.0, m=0.0, m2=0.0, ln_cx=0.0, follow=0.0))
+                s_r=dict(ln_x0=0.0, m=0.0, m2=0.0, ln_cx=0.0, follow=0.0, n=3.0))
 
 
 def xnor_arcs(pin, side):

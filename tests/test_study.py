@@ -102,7 +102,7 @@ def test_split_grid():
 def test_evaluate_on_the_forms_own_values():
     """Data made by the forms themselves: the fit on 28 design points meets every other point."""
     dshape = dict(a0=0.4, b=0.2, ln_k=2.0, m=0.7, ln_cp=1.0, d1=2.0)
-    tshape = dict(ln_x0=0.5, m=0.5, m2=0.02, ln_cx=0.3, follow=0.05)
+    tshape = dict(ln_x0=0.5, m=0.5, m2=0.02, ln_cx=0.3, follow=0.05, n=3.0)
     rows = _rows(lambda s, c: mle.physical_delay(8.0, 3.0, dshape, s, c),
                  lambda s, c: mle.physical_transition(4.0, 2.5, tshape, s, c))
     ev = study.evaluate(rows, 5.0, 2.0, "synthetic")
@@ -220,7 +220,7 @@ def test_probe_section_reads_every_arc():
 STAGE1 = dict(D_step=20.0, r=dict(a0=0.3, b=0.2, ln_k=4.0, m=0.7), T0=15.0,
               s_r=dict(ln_x0=0.5, m=0.5, m2=0.02, follow=0.05))
 OUTPUT_DELAY = dict(a0=0.4, b=0.2, ln_k=2.0, m=0.7, ln_cp=1.0, d1=2.0)
-OUTPUT_SLEW = dict(ln_x0=0.5, m=0.5, m2=0.02, ln_cx=0.3, follow=0.05)
+OUTPUT_SLEW = dict(ln_x0=0.5, m=0.5, m2=0.02, ln_cx=0.3, follow=0.05, n=3.0)
 STAGED_ARC = "A-X-rise-none"
 K1_PS_PER_FF = 5.0
 
@@ -397,3 +397,12 @@ def test_staged_section_least_and_worst_in_both_orders():
         assert "The sweeps choose **composed**" in text and "still misses the bound on 1 of the 2" in text
         assert "Worst stage-1 fit residual: 1.10 of the bound (lib slow buf A-X-fall-none)." in text
     assert study.staged_section([], 5.0, 2.0)[-1] == "No sweep holds an arc driven through an inner node."
+
+
+def test_build_names_carry_the_variant():
+    assert study.build_name("sky130_fd_sc_hd", "plain") == "sky130_fd_sc_hd"
+    assert study.build_name("sky130_fd_sc_hd", "extracted") == "sky130_fd_sc_hd.extracted"
+    assert study.split_build("sky130_fd_sc_hd.extracted") == ("sky130_fd_sc_hd", "extracted")
+    assert study.split_build("sg13g2_stdcell") == ("sg13g2_stdcell", "plain")
+    assert study.sweep_path("sky130_fd_sc_hd", "tt_025C_1v80", "o211ai_1", "extracted") == \
+        study.STUDY / "sky130_fd_sc_hd.extracted" / "tt_025C_1v80" / "o211ai_1" / "sweep.csv"
