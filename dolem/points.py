@@ -231,8 +231,8 @@ def composed_worst(fitted: dict, chosen, pct: float, ps: float) -> tuple[float, 
 # for the delay and for the transition, the |normalised residual| of its nearest fit point plus
 # the prediction's standard error over the allowance there, and takes the larger of the two. The
 # highest scores are taken in order, skipping a midpoint closer than one fit-level step to one
-# already taken. On the study sweeps (reports/forms.md, Probes) 4 probes found 0.85 of each arc's
-# worst midpoint error on average and the five held-out cells 0.58; 8 probes found 0.90.
+# already taken. On the study sweeps (reports/forms.md, Probes) 4 probes found 0.80 of each arc's
+# worst midpoint error on average and the five held-out cells 0.54; 8 probes found 0.89.
 PROBES = 4
 SCORE_DIGITS = 3  # significant digits of the scores ranked, so that last bits never choose
 
