@@ -2,8 +2,8 @@ Design review
 =============
 
 This table holds what became of each finding of the DOLEM design review (R1 to
-R18, R21, R22) and of the second review's cases 1 and 2, which were found by reading the
-plan and the specification. Severity is high where the finding would let a wrong
+R18, R21, R22), of the second review's cases 1 and 2, which were found by reading the
+plan and the specification, and of case 3. Severity is high where the finding would let a wrong
 figure pass a gate, and medium where it costs time or leaves a part unguarded. A
 run named here is ``make`` at tt_025C_1v80 as the committed report under
 ``reports/`` records it. Parts not built stand in ``signoff/pending`` under the
@@ -22,9 +22,10 @@ key given.
      - The ramp terms ``r(t_in, h)`` and ``s_r(t_in, h)``, whose slew term fades with load, were
        chosen on 2-D ngspice sweeps of inv_1, nand3_1 and a21oi_2 (and inv_8 at tt).
      - ``make forms`` and the form study report; the held-out gate of every ``make``. On each
-       cell's own slew span (to 5 ns at ss) all 56 models meet the bound, worst 0.98 (delay) and
-       0.96 (transition). The transition form gained a load-independent slow-input term; without
-       it 4 a21oi_2 transitions missed, worst 1.71.
+       cell's own slew span (to 5 ns at ss) all 72 models of those cells and of the extracted
+       o211ai_1 at tt meet the bound, worst 0.98 (delay) and 0.96 (transition). The transition form
+       gained a load-independent slow-input term; without it 4 a21oi_2 transitions missed, worst
+       1.71.
    * - R2 ss_125C_1v60 built as a 100 C corner
      - high
      - Process, voltage and temperature come from the locked limits. Only thresholds, units,
@@ -213,3 +214,8 @@ key given.
        times the drive over inv_1's. ``max_capacitance`` follows the limit rule of R13.
      - ``tests/test_points.py`` (tops of 300, 300, 600 and 2400 fF). tt run: inv_8's
        last-interval held-out point within 0.06 of the bound.
+   * - Case 3 ramp ending inside the output window
+     - high
+     - Transition knee power fitted on ramp-driven arcs; a check point holds the case.
+     - Extracted o211ai_1 tt A2 rise_transition at (415.068 ps, 0.5 fF): 1.11 of the bound
+       before, 0.16 after.

@@ -335,7 +335,8 @@ points, with the forms below at one load (``mle.INNER_DELAY`` and
 intercept at zero load, ``D_1(0) - K_1 * alpha * W_gate,1``.
 
 The output stage is fitted with the single-stage forms in ``T_1``, the modelled
-transition of stage 1, and the load. It is not fitted in the node's measured
+transition of stage 1, and the load, with the transition's knee power held at 3.
+It is not fitted in the node's measured
 transition, because that moves with the output load through the output stage's
 gate-drain capacitance (sg13g2_stdcell buf_8's net1 at typ_1p20V_25C and an 18.6
 ps input: 32.8 ps at 0.5 fF, 22.4 ps at 38.6 fF), while the model can only read
@@ -392,17 +393,28 @@ Transition form psi
    F = \exp\left(m u + m_2 u^2\right), \qquad
    T_0 = S_0 + S_1 C = S_1 (C + c_p)
 
-   u = \tfrac{1}{3}\ln\left(1 + (x/x_0)^3\right), \qquad
+   u = \tfrac{1}{n}\ln\left(1 + (x/x_0)^n\right), \qquad
    x = \frac{s}{S_1 (C + c_x)}
 
 For a fast input ``F`` is 1 and ``t_out`` equals ``T_0``. For a slow input
 ``T_0 F`` is the lag limited by the output charge. Its log-log slope in ``x`` is
-``m + 2 m_2 u``, and its knee lies at ``x = x_0``. The term in ``follow`` does not
-scale with the load. It carries the output following the input ramp, which sets
-the transition at small loads, and the factor ``1 - 1/F`` opens it at the same
-knee. The knee power 3 and the exponent 0.8 are fixed, chosen on the sweeps of the
-form study (below). The transition fit has a separate ``c_p``, which keeps
-``S_0 = S_1 c_p`` positive.
+``m + 2 m_2 u``, its knee lies at ``x = x_0``, and the knee power ``n`` sets how
+sharply ``t_out`` leaves ``T_0`` there. The term in ``follow`` does not scale
+with the load. It carries the output following the input ramp, which sets the
+transition at small loads, and the factor ``1 - 1/F`` opens it at the same knee.
+The exponent 0.8 is fixed, chosen on the sweeps of the form study (below). The
+transition fit has a separate ``c_p``, which keeps ``S_0 = S_1 c_p`` positive.
+
+``n`` is fitted on every arc that the input ramp drives directly, because the
+ramp has a sharp end. While the ramp ends before the output's 20 % crossing, the
+output transition is the step-input one whatever the slew. Once the ramp's end
+falls inside the output's 20 to 80 % window, the transition climbs steeply with
+the slew. On the extracted o211ai_1's A2 rise at tt_025C_1v80 and 0.5 fF, the
+committed runs give 119.13 ps at 10 and 19 ps of input slew and 156.87 ps at
+415 ps. A knee power fixed at 3 rounds that corner off and reads 148.13 ps at
+415 ps, 1.11 of the bound. The output stage of a staged arc is driven by its
+inner node's edge, which has no sharp end, so it keeps ``n = 3``, as does
+stage 1.
 
 =========== ========== ============================== =======================================
 Coefficient Unit       Role                           Starting values
@@ -414,6 +426,7 @@ Coefficient Unit       Role                           Starting values
 ``m_2``     1          drift of that slope            0.02
 ``c_x``     fF         load scale of the knee         ``ln c_x`` = 0
 ``follow``  ps^0.2     load-free slow-input part      0, 0.1
+``n``       1          knee power, 1 to 12            3 (held at 3 on a staged arc)
 =========== ========== ============================== =======================================
 
 The fits and the model card use the logarithms ``ln_cp``, ``ln_k``, ``ln_x0`` and
@@ -578,8 +591,8 @@ position. A midpoint closer than one fit-level step (five index positions) to a
 probe already taken is skipped. Every state of a pin and output edge is run at
 every probe of any of them, so that the written table can be read against its
 slowest state. On the form study's sweeps (the form study report, section
-Probes), four probes found 0.85 of each arc's worst midpoint error on average,
-against 0.58 for the five held-out points.
+Probes), four probes found 0.80 of each arc's worst midpoint error on average,
+against 0.54 for the five held-out points.
 
 Check points run beside the probes. They are the points where ngspice runs
 outside the flow found a written table outside the bound that the gates had
@@ -600,19 +613,23 @@ Form study
 ~~~~~~~~~~
 
 ``make forms`` runs each model of inv_1, nand3_1 and a21oi_2 at tt_025C_1v80,
-ss_100C_1v60 and ff_n40C_1v95, and of inv_8 at tt_025C_1v80, on a 16 x 16
-geometric grid over the cell's index range plus its 15 x 15 arithmetic midpoints.
-The forms are fitted on the fit design mapped onto the grid and judged at the
-other 228 grid points and 225 midpoints. The committed study ran on each cell's
-slew span, to 5 ns at ss_100C_1v60. With the transition form above, all 56 models
-meet the bound, the worst delay at 0.98 of it and the worst transition at 0.96
-(both a21oi_2, in the Summary of "Delay and transition forms, and the fit design:
-the study"). The earlier transition form, without the ``follow`` term, missed on 4
-a21oi_2 transitions (worst 1.71, ss_100C_1v60 A1-Y-rise-A21B10 at 5 ns and
-90.6 fF, in that report as committed at 202de57), because its slow-input term grew
-with load while the measured one hardly does at small loads. The remaining error
-sits where the input ramp's sharp end falls inside the output's 20 to 80 % window,
-a kink no smooth form follows.
+ss_100C_1v60 and ff_n40C_1v95, of inv_8 at tt_025C_1v80 and of the extracted
+o211ai_1 at tt_025C_1v80, on a 16 x 16 geometric grid over the cell's index range
+plus its 15 x 15 arithmetic midpoints. The forms are fitted on the fit design
+mapped onto the grid and judged at the other 228 grid points and 225 midpoints.
+The committed study ran on each cell's slew span, to 5 ns at ss_100C_1v60. With
+the forms above, all 72 models of these cells meet the bound, the worst delay at
+0.98 of it and the worst transition at 0.96 (both a21oi_2 at ss_100C_1v60, in the
+Summary of "Delay and transition forms, and the fit design: the study"). The
+study also holds the single-stage arcs of xnor2_1's B with A = 0 at ss_100C_1v60
+and ff_n40C_1v95, and B-Y-fall-A0 at ss_100C_1v60 misses there in delay, 1.09 of
+the bound at (3304 ps, 0.5 fF). The earlier transition form, without the
+``follow`` term, missed on 4 a21oi_2 transitions (worst 1.71, ss_100C_1v60
+A1-Y-rise-A21B10 at 5 ns and 90.6 fF, in that report as committed at 202de57),
+because its slow-input term grew with load while the measured one hardly does at
+small loads. The remaining transition error sits where the input ramp's sharp end
+falls inside the output's 20 to 80 % window, which the fitted knee power follows
+(section Transition form psi).
 
 Fitting
 -------
@@ -690,39 +707,38 @@ corner, as a share of the bound, from the corner summaries of the build whose
 reports are committed (they name its commit), for sky130_fd_sc_hd on the plain (p)
 and extracted (x) netlists and for sg13g2_stdcell. A star marks a cell left out of
 that corner's library, by these figures or by its input capacitance (buf_8). The
-probes of sky130_fd_sc_hd inv_8, mux2i_1 and a21oi_2 at the ss corners and of
-xnor2_1 at ff_n40C_1v95 and ss_125C_1v60, sg13g2_stdcell nor3_1 at
-fast_1p32V_m40C and the check points of a21oi_1 at slow_1p08V_125C and of the
-extracted o211ai_1 at tt_025C_1v80 found misses that the held-out points had
-passed.
+probes of sky130_fd_sc_hd inv_8 and mux2i_1 at the ss corners, of a21oi_2 at
+ss_125C_1v60 and of xnor2_1 at ff_n40C_1v95 and ss_125C_1v60, and the check point
+of sg13g2_stdcell nor3_1 at fast_1p32V_m40C found misses that the held-out points
+had passed.
 
 ============ ==================== ==================== ==================== ====================
 Cell         tt_025C_1v80         ff_n40C_1v95         ss_100C_1v60         ss_125C_1v60
 ============ ==================== ==================== ==================== ====================
-inv_1 p      0.24 / 0.24 / 0.45   0.35 / 0.53 / 0.74   0.39 / 0.45 / 0.77   0.42 / 0.47 / 0.73
-inv_1 x      0.28 / 0.26 / 0.33   0.41 / 0.42 / 0.43   0.33 / 0.35 / 0.34   0.31 / 0.35 / 0.36
-nand3_1 p    0.40 / 0.41 / 0.43   0.35 / 0.51 / 0.71   0.57 / 0.52 / 0.70   0.58 / 0.49 / 0.92
-nand3_1 x    0.34 / 0.39 / 0.58   0.33 / 0.33 / 0.51   0.53 / 0.47 / 0.55   0.57 / 0.49 / 0.76
-a21oi_2 p    0.57 / 0.59 / 0.78   0.61 / 0.51 / 0.60   0.64 / 0.58 / 0.94   0.64 / 0.60 / 1.20 *
-a21oi_2 x    0.71 / 0.60 / 0.79   0.64 / 0.58 / 0.74   0.73 / 0.62 / 0.89   0.73 / 0.61 / 0.87
-inv_8 p      0.39 / 0.52 / 0.46   0.41 / 0.70 / 0.77   0.45 / 0.92 / 1.08 * 0.47 / 0.90 / 1.07 *
-inv_8 x      0.23 / 0.33 / 0.34   0.39 / 0.57 / 0.45   0.37 / 0.59 / 0.63   0.43 / 0.59 / 0.64
-o211ai_1 p   0.43 / 0.55 / 0.63   0.45 / 0.49 / 0.59   0.56 / 0.67 / 0.81   0.55 / 0.76 / 0.85
-o211ai_1 x   0.71 / 0.47 / 1.11 * 0.42 / 0.38 / 0.56   0.56 / 0.57 / 0.65   0.54 / 0.55 / 0.65
+inv_1 p      0.18 / 0.24 / 0.36   0.35 / 0.51 / 0.41   0.33 / 0.45 / 0.77   0.31 / 0.47 / 0.73
+inv_1 x      0.19 / 0.25 / 0.33   0.48 / 0.39 / 0.36   0.24 / 0.35 / 0.31   0.22 / 0.34 / 0.36
+nand3_1 p    0.27 / 0.24 / 0.41   0.41 / 0.51 / 0.71   0.38 / 0.46 / 0.64   0.43 / 0.49 / 0.92
+nand3_1 x    0.34 / 0.31 / 0.50   0.32 / 0.33 / 0.51   0.53 / 0.47 / 0.55   0.57 / 0.49 / 0.59
+a21oi_2 p    0.51 / 0.49 / 0.65   0.57 / 0.49 / 0.71   0.64 / 0.53 / 0.87   0.64 / 0.56 / 1.07 *
+a21oi_2 x    0.57 / 0.54 / 0.71   0.48 / 0.42 / 0.58   0.68 / 0.58 / 0.85   0.66 / 0.57 / 0.87
+inv_8 p      0.30 / 0.40 / 0.34   0.26 / 0.45 / 0.65   0.69 / 0.92 / 1.08 * 0.66 / 0.90 / 1.07 *
+inv_8 x      0.22 / 0.29 / 0.33   0.31 / 0.53 / 0.43   0.37 / 0.59 / 0.61   0.40 / 0.59 / 0.55
+o211ai_1 p   0.43 / 0.56 / 0.66   0.45 / 0.43 / 0.59   0.50 / 0.69 / 0.82   0.52 / 0.76 / 0.86
+o211ai_1 x   0.43 / 0.43 / 0.51   0.42 / 0.38 / 0.53   0.56 / 0.57 / 0.65   0.54 / 0.55 / 0.65
 mux2i_1 p    0.73 / 0.67 / 0.76   0.58 / 0.63 / 0.74   0.85 / 0.69 / 1.01 * 0.82 / 0.66 / 1.01 *
 mux2i_1 x    0.76 / 0.71 / 0.75   0.62 / 0.59 / 0.76   0.83 / 0.73 / 0.85   0.81 / 0.70 / 0.84
-xnor2_1 p    0.54 / 0.50 / 0.56   0.57 / 0.55 / 1.32 * 0.62 / 0.54 / 0.84   0.63 / 0.56 / 1.01 *
-xnor2_1 x    0.51 / 0.49 / 0.47   0.48 / 0.44 / 0.49   0.60 / 0.56 / 0.61   0.59 / 0.56 / 0.68
+xnor2_1 p    0.54 / 0.49 / 0.56   0.44 / 0.55 / 1.32 * 0.62 / 0.54 / 0.86   0.63 / 0.53 / 1.01 *
+xnor2_1 x    0.51 / 0.49 / 0.47   0.48 / 0.44 / 0.49   0.60 / 0.56 / 0.61   0.59 / 0.56 / 0.61
 ============ ==================== ==================== ==================== ====================
 
 ============ ==================== ==================== ====================
 sg13g2 cell  typ_1p20V_25C        fast_1p32V_m40C      slow_1p08V_125C
 ============ ==================== ==================== ====================
-inv_1        0.43 / 0.54 / 0.42   0.43 / 0.47 / 0.53   0.47 / 0.41 / 0.53
-a21oi_1      0.73 / 0.74 / 0.93   0.73 / 0.62 / 0.87   0.50 / 0.90 / 1.01 *
-nor3_1       0.69 / 0.74 / 0.75   0.94 / 0.83 / 1.08 * 0.51 / 0.57 / 0.72
+inv_1        0.34 / 0.48 / 0.37   0.28 / 0.36 / 0.25   0.34 / 0.28 / 0.43
+a21oi_1      0.73 / 0.73 / 0.74   0.73 / 0.62 / 0.87   0.46 / 0.86 / 0.97
+nor3_1       0.69 / 0.74 / 0.74   0.94 / 0.83 / 1.08 * 0.43 / 0.55 / 0.75
 mux2_1       1.15 / 0.99 / 1.58 * 0.72 / 0.69 / 0.98   1.32 / 1.08 / 1.40 *
-xnor2_1      0.49 / 0.45 / 0.68   0.41 / 0.46 / 0.64   0.46 / 0.48 / 0.50
+xnor2_1      0.49 / 0.45 / 0.55   0.41 / 0.45 / 0.64   0.32 / 0.48 / 0.50
 buf_8        0.45 / 0.36 / 0.50 * 0.32 / 0.31 / 0.55 * 0.51 / 0.69 / 0.59 *
 ============ ==================== ==================== ====================
 
@@ -733,17 +749,17 @@ bound among the cells in the library, and the median is sign-off's.
 Library         Corner          tau (ps) alpha    alpha_iso p_inv  worst pin and state in the library       half-step median
                                          (fF/um)  (fF/um)
 =============== =============== ======== ======== ========= ====== ======================================== ========= ==========
-sky130 plain    tt_025C_1v80    10.752   1.2334   0.3910    0.557  xnor2_1 A (B=0), +0.262 fF               0.24      9.66 %
-sky130 plain    ff_n40C_1v95    9.209    1.2570   0.3882    0.591  mux2i_1 S (A0=1,A1=0), +0.212 fF         0.09      11.94 %
-sky130 plain    ss_100C_1v60    14.935   1.2027   0.3966    0.579  xnor2_1 A (B=0), +0.248 fF               0.40      21.59 %
+sky130 plain    tt_025C_1v80    10.752   1.2334   0.3910    0.557  xnor2_1 A (B=0), +0.262 fF               0.24      9.69 %
+sky130 plain    ff_n40C_1v95    9.209    1.2570   0.3882    0.591  mux2i_1 S (A0=1,A1=0), +0.212 fF         0.09      11.90 %
+sky130 plain    ss_100C_1v60    14.935   1.2027   0.3966    0.579  xnor2_1 A (B=0), +0.248 fF               0.40      21.61 %
 sky130 plain    ss_125C_1v60    14.809   1.2172   0.3910    0.574  o211ai_1 A1 (A2=0,B1=1,C1=1), +0.046 fF  0.33      no table
-sky130 extr.    tt_025C_1v80    12.726   1.4603   1.1416    0.956  xnor2_1 A (B=0), +0.340 fF               0.27      4.86 %
+sky130 extr.    tt_025C_1v80    12.726   1.4603   1.1416    0.956  xnor2_1 A (B=0), +0.340 fF               0.27      5.72 %
 sky130 extr.    ff_n40C_1v95    10.859   1.4835   1.1406    0.905  xnor2_1 A (B=0), +0.351 fF               0.42      left out
 sky130 extr.    ss_100C_1v60    17.746   1.4295   1.1490    1.032  xnor2_1 A (B=0), +0.329 fF               0.65      left out
 sky130 extr.    ss_125C_1v60    17.559   1.4438   1.1421    1.030  xnor2_1 A (B=0), +0.329 fF               0.59      no table
 sg13g2          typ_1p20V_25C   8.502    1.8504   0.5886    0.946  xnor2_1 A (B=1), +0.451 fF               0.09      4.11 %
-sg13g2          fast_1p32V_m40C 5.843    1.9616   0.5926    0.957  xnor2_1 A (B=1), +0.457 fF               0.54      3.73 %
-sg13g2          slow_1p08V_125C 12.927   1.7472   0.5858    0.955  xnor2_1 A (B=1), +0.436 fF               0.17      3.59 %
+sg13g2          fast_1p32V_m40C 5.843    1.9616   0.5926    0.957  xnor2_1 A (B=1), +0.457 fF               0.54      3.72 %
+sg13g2          slow_1p08V_125C 12.927   1.7472   0.5858    0.955  xnor2_1 A (B=1), +0.436 fF               0.17      3.23 %
 =============== =============== ======== ======== ========= ====== ======================================== ========= ==========
 
 No run in these reports was left unsettled. tau is lower at ss_125C_1v60 than at
@@ -791,12 +807,16 @@ the smallest loads, where delays are a few tens of ps. sky130_fd_sc_hd inv_8 mis
 at ss_100C_1v60 and ss_125C_1v60 (cell_fall of A at about 0.56 fF, 1.08 and 1.07
 of the bound), mux2i_1 at the same corners (A0 rising at 53.5 ps and 0.545 fF,
 1.01), and a21oi_2 at ss_125C_1v60 (A1's rise_transition at 263 ps and 0.55 fF,
-1.20). On sg13g2_stdcell, nor3_1 misses at fast_1p32V_m40C (A's cell_rise, 1.08
-at its check point) and a21oi_1 at slow_1p08V_125C (B1's fall_transition at its
-check point, 1.01). The extracted o211ai_1 misses at tt_025C_1v80 at its check
-point, A2's rise_transition at (415.1 ps, 0.5 fF), 1.11 of the bound (156.87 ps
-by ngspice against the table's 148.13 ps), while its held-out points pass at 0.71.
-Each stands in the pending list with its measured error.
+1.07). On sg13g2_stdcell, nor3_1 misses at fast_1p32V_m40C (A's cell_rise, 1.08
+at its check point). Each stands in the pending list with its measured error.
+
+With the transition's knee power fixed at 3, two more cells missed at their check
+points: the extracted o211ai_1 at tt_025C_1v80 on A2's rise_transition (1.11 of
+the bound), where the input ramp ends inside the output's 20 to 80 % window, and
+sg13g2_stdcell a21oi_1 at slow_1p08V_125C on B1's fall_transition (1.01), and
+a21oi_2 missed by 1.20 at its probe. With ``n`` fitted, o211ai_1 reads 155.63 ps
+against ngspice's 156.87 ps at its check point (0.16 of the bound, ``n = 4.71``),
+and a21oi_1 passes at 0.97 there.
 
 Cells and corners left out
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -824,11 +844,12 @@ never pick up a library that missed. Its merge writes
 ``build/models/<library>/<variant>/<corner>/merged.txt`` saying so, and its
 cards, per-cell Liberty files, gates and report are built as at any other corner.
 
-The extracted sky130_fd_sc_hd libraries at ff_n40C_1v95 (19.843 %) and
-ss_100C_1v60 (14.198 %) are left out this way, against the 10 % bound. Both
-medians were measured by ``signoff run signoff/sky130hd_extracted.toml`` at
-7b8f609 with each corner's library given, and in the same run sign-off's arcs
-check held both libraries to fresh ngspice runs within 5 % or 2 ps on every item.
+The extracted sky130_fd_sc_hd libraries at ff_n40C_1v95 (17.519 %) and
+ss_100C_1v60 (13.768 %) are left out this way, against the 10 % bound. Both
+medians were measured by ``signoff run`` at bc8e6ff on a copy of
+``signoff/sky130hd_extracted.toml`` that gives each corner a library merged from
+its per-cell files, and in the same run sign-off's arcs check held both libraries
+to fresh ngspice runs within 5 % or 2 ps on every item.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -1055,42 +1076,42 @@ Path results
 ~~~~~~~~~~~~
 
 The table gives each path's worst error over its loads and edges at every corner,
-from ``make paths`` at 258e38e (the path reports "Paths of sky130_fd_sc_hd" and
+from ``make paths`` at bc8e6ff (the path reports "Paths of sky130_fd_sc_hd" and
 "Paths of sg13g2_stdcell", section "Worst error per path and corner"), with the
 stage whose delay is furthest from its own ngspice delay at that load and edge.
-Every timed path is within 4.32 % of ngspice, and the worst errors sit at 20 fF,
+Every timed path is within 4.25 % of ngspice, and the worst errors sit at 20 fF,
 where the path delay is shortest. A path is not timed at a corner whose library
 lacks one of its cells.
 
 =============== =============== ========= ========= ========= ============================
 Library         Corner          Path      Error (%) Load (fF) Worst stage, its error
 =============== =============== ========= ========= ========= ============================
-sky130_fd_sc_hd tt_025C_1v80    chain     3.43      20        u3 a21oi_2, +6.19 ps
-sky130_fd_sc_hd tt_025C_1v80    branch    1.25      20        u6 inv_1, -7.35 ps
-sky130_fd_sc_hd tt_025C_1v80    xnor_tied 1.40      20        u3 inv_1, -3.74 ps
-sky130_fd_sc_hd tt_025C_1v80    mux       0.60      150       u3 inv_1, -9.06 ps
-sky130_fd_sc_hd ff_n40C_1v95    chain     4.32      20        u3 a21oi_2, +4.34 ps
-sky130_fd_sc_hd ff_n40C_1v95    branch    1.32      20        u2 inv_1, +2.75 ps
+sky130_fd_sc_hd tt_025C_1v80    chain     3.45      20        u3 a21oi_2, +6.25 ps
+sky130_fd_sc_hd tt_025C_1v80    branch    1.32      20        u6 inv_1, -7.36 ps
+sky130_fd_sc_hd tt_025C_1v80    xnor_tied 1.38      20        u3 inv_1, -3.74 ps
+sky130_fd_sc_hd tt_025C_1v80    mux       0.62      150       u3 inv_1, -9.06 ps
+sky130_fd_sc_hd ff_n40C_1v95    chain     4.25      20        u3 a21oi_2, +4.44 ps
+sky130_fd_sc_hd ff_n40C_1v95    branch    1.38      20        u2 inv_1, +2.81 ps
 sky130_fd_sc_hd ff_n40C_1v95    xnor_tied not timed           xnor2_1 absent
-sky130_fd_sc_hd ff_n40C_1v95    mux       0.80      20        u1 inv_1, +3.07 ps
+sky130_fd_sc_hd ff_n40C_1v95    mux       0.76      20        u1 inv_1, +3.07 ps
 sky130_fd_sc_hd ss_100C_1v60    chain     not timed           inv_8 absent
-sky130_fd_sc_hd ss_100C_1v60    branch    2.47      20        u6 inv_1, -13.55 ps
-sky130_fd_sc_hd ss_100C_1v60    xnor_tied 2.52      20        u3 inv_1, -7.33 ps
+sky130_fd_sc_hd ss_100C_1v60    branch    2.53      20        u6 inv_1, -13.54 ps
+sky130_fd_sc_hd ss_100C_1v60    xnor_tied 2.57      20        u3 inv_1, -7.33 ps
 sky130_fd_sc_hd ss_100C_1v60    mux       not timed           mux2i_1 absent
 sky130_fd_sc_hd ss_125C_1v60    chain     not timed           a21oi_2, inv_8 absent
-sky130_fd_sc_hd ss_125C_1v60    branch    2.39      20        u6 inv_1, -13.35 ps
+sky130_fd_sc_hd ss_125C_1v60    branch    2.46      20        u6 inv_1, -13.35 ps
 sky130_fd_sc_hd ss_125C_1v60    xnor_tied not timed           xnor2_1 absent
 sky130_fd_sc_hd ss_125C_1v60    mux       not timed           mux2i_1 absent
-sg13g2_stdcell  typ_1p20V_25C   chain     2.51      20        u4 inv_1, -10.28 ps
-sg13g2_stdcell  typ_1p20V_25C   branch    0.94      20        u2 inv_1, +6.33 ps
-sg13g2_stdcell  typ_1p20V_25C   xnor_tied 2.52      20        u3 inv_1, -5.47 ps
+sg13g2_stdcell  typ_1p20V_25C   chain     2.53      20        u4 inv_1, -10.28 ps
+sg13g2_stdcell  typ_1p20V_25C   branch    0.88      20        u2 inv_1, +6.34 ps
+sg13g2_stdcell  typ_1p20V_25C   xnor_tied 2.59      20        u3 inv_1, -5.47 ps
 sg13g2_stdcell  typ_1p20V_25C   mux       not timed           mux2_1 absent
 sg13g2_stdcell  fast_1p32V_m40C chain     not timed           nor3_1 absent
-sg13g2_stdcell  fast_1p32V_m40C branch    0.32      150       u4 inv_1, -4.42 ps
-sg13g2_stdcell  fast_1p32V_m40C xnor_tied 2.33      20        u3 inv_1, -3.72 ps
-sg13g2_stdcell  fast_1p32V_m40C mux       1.61      20        u1 inv_1, +3.05 ps
-sg13g2_stdcell  slow_1p08V_125C chain     not timed           a21oi_1 absent
-sg13g2_stdcell  slow_1p08V_125C branch    1.38      20        u3 xnor2_1 (inner), -9.80 ps
-sg13g2_stdcell  slow_1p08V_125C xnor_tied 2.70      20        u3 inv_1, -6.89 ps
+sg13g2_stdcell  fast_1p32V_m40C branch    0.45      20        u4 inv_1, -4.14 ps
+sg13g2_stdcell  fast_1p32V_m40C xnor_tied 2.23      20        u3 inv_1, -3.72 ps
+sg13g2_stdcell  fast_1p32V_m40C mux       1.65      20        u1 inv_1, +3.05 ps
+sg13g2_stdcell  slow_1p08V_125C chain     3.26      20        u4 inv_1, -15.53 ps
+sg13g2_stdcell  slow_1p08V_125C branch    1.38      20        u3 xnor2_1 (inner), -9.65 ps
+sg13g2_stdcell  slow_1p08V_125C xnor_tied 2.75      20        u3 inv_1, -6.89 ps
 sg13g2_stdcell  slow_1p08V_125C mux       not timed           mux2_1 absent
 =============== =============== ========= ========= ========= ============================
