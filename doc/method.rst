@@ -451,7 +451,9 @@ from the states in which the output follows the pin and one ``negative_unate``
 group from the others. Each table of a group (``cell_rise``, ``rise_transition``,
 ``cell_fall``, ``fall_transition``) is the pointwise maximum over the group's
 states and input edges that give that output edge. The groups have no ``when``,
-and the slowest state can change from one table entry to the next. One group
+and the slowest state can change from one table entry to the next. A min-delay
+(hold) check reads the same tables, so it is optimistic wherever a faster state is
+active. One group
 holding both senses would time a path through xnor2_1's A with B tied at the
 slower sense's delay, which OpenSTA can't drop (the design review, case R21).
 
@@ -952,9 +954,13 @@ pass ``default_max_transition`` before its figure (at slow_1p08V_125C the kit's
 a21oi_1 and nor3_1 transitions at 2.507 ns and 300 fF are 3.93 ns and 5.72 ns, in
 the corner report's Limits section). Where the project's figure is lower, the
 library's ``comment`` and that section name the cell, both figures and the kit's
-transition at its last slew and load. When you time a design with the written
-library, OpenSTA's ``report_check_types -max_slew -max_capacitance -violators``
-reports each stage that would be timed past these limits.
+transition at its last slew and load.
+
+When you time a design with the written library, OpenSTA's ``report_check_types
+-max_slew -max_capacitance -violators`` reports each output whose load passes
+``max_capacitance`` or whose transition passes ``default_max_transition``. The
+input pins carry no ``max_transition``, so a transition past
+``default_max_transition`` that you set on an input port is not reported.
 
 Comment, merge and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1079,8 +1085,10 @@ The table gives each path's worst error over its loads and edges at every corner
 from ``make paths`` at bc8e6ff (the path reports "Paths of sky130_fd_sc_hd" and
 "Paths of sg13g2_stdcell", section "Worst error per path and corner"), with the
 stage whose delay is furthest from its own ngspice delay at that load and edge.
-Every timed path is within 4.25 % of ngspice, and the worst errors sit at 20 fF,
-where the path delay is shortest. A path is not timed at a corner whose library
+Every timed path is within 4.25 % of ngspice from the path sets' 50 ps input
+transition, and the worst errors sit at 20 fF, where the path delay is shortest.
+From a slower input the first stage's error grows, and the chain misses the 10 %
+bound at 20 fF from a 1200 ps input (tt_025C_1v80, rising input). A path is not timed at a corner whose library
 lacks one of its cells.
 
 =============== =============== ========= ========= ========= ============================
