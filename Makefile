@@ -192,9 +192,11 @@ $(SIGNOFF_OUT): $(MERGED)
 	tail -n 1 $@.tmp | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 	mv $@.tmp $@
 
-# an extracted report sets its figures beside the plain build's, which must be built first
+# an extracted report sets its figures beside the plain build's, which must be built first; a
+# corner left out of sign-off quotes its signoff/pending row
 PLAIN_SIGNOFF := $(if $(filter extracted,$(VARIANT)),build/signoff-$(notdir $(CONFIG_$(LIB).plain:.toml=)).txt)
-$(REPORT_DIR)/%.md: $(call merged,%) $(SIGNOFF_OUT) $(PLAIN_SIGNOFF) dolem/report.py dolem/histogram.py
+$(REPORT_DIR)/%.md: $(call merged,%) $(SIGNOFF_OUT) $(PLAIN_SIGNOFF) dolem/report.py dolem/histogram.py \
+		signoff/pending
 	@$(call fresh,$@)
 	mkdir -p $(dir $@)
 	$(PY) -m dolem.report render $(LIB) $(VARIANT) $* $(CELLS) > $@.tmp
